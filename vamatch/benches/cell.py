@@ -1,0 +1,71 @@
+"""The unit-cell transient bench: integrated voltage, gain error, nonlinearity, supply current."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from vamatch import VamatchError, kits, templates
+from vamatch.benches import ngspice
+
+INPUTS = [1.2e-9, 12.3e-9, 25e-9, 55e-9]     # the brief's bench inputs
+RDET = 1e6                                    # detector shunt resistance of the brief
+SETTLE = 5                                    # start reading 5 edge times after reset opens
+
+
+def workers(n):
+    """Share the cores: never more workers than jobs or than cores."""
+    return max(1, min(n, os.cpu_count() or 1))
+
+
+def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6, tedge=10e-9):
+    tint = params["inputs"]["tint"]
+    return templates.render(
+        "bench_cell.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
+        netlist=str(netlist), vdd=kit["vdd"], bias=params["bias"], rdet=f"{RDET:g}",
+        t0=t0, tedge=tedge, tint=tint, ts=t0 + SETTLE * tedge, tstep=tint / 1000, currents=[0.0] + list(inputs))
+
+
+def figures(res, params, inputs=INPUTS, t0=1e-6, tedge=10e-9):
+    """Figures from the raw readings. The integrated voltage is v(out) at the end of the
+    window minus v(out) just after reset opens (so the switch's charge step is not signal),
+    held against I * window / C. The zero-current run gives the cell's own output offset."""
+    tint, cint = params["inputs"]["tint"], params["inputs"]["cint"]
+    window = tint - SETTLE * tedge
+    v0 = res["v_0"]
+    i = np.array(inputs)
+    v = np.array([res[f"v_{k + 1}"] - res[f"vs_{k + 1}"] for k in range(len(inputs))])
+    ideal = i * window / cint
+    gain_err = v / ideal - 1.0
+    fit = np.polyfit(i, v, 1)
+    inl = np.max(np.abs(v - np.polyval(fit, i)))
+    isup = max(abs(res[f"isup_{k}"]) for k in range(len(inputs) + 1))
+    return {
+        "v0_v": float(v0),
+        "vint_v": [float(x) for x in v],
+        "inject_v": float(res["vs_0"]),
+        "gain_error": {f"{x * 1e9:g}n": float(g) for x, g in zip(inputs, gain_err)},
+        "gain_error_12n3": float(gain_err[list(inputs).index(12.3e-9)]) if 12.3e-9 in inputs else None,
+        "nonlinearity_v": float(inl),
+        "supply_a": float(isup),
+        "det_bias_v": [float(res[f"vdet_{k + 1}"]) for k in range(len(inputs))],
+    }
+
+
+def run(kit, params, netlist, corners, run_root, kind="schematic"):
+    """Run the bench at each corner (one run folder and one ngspice a corner, in parallel)."""
+    for c in corners:
+        kits.corner(kit, c)
+    netlist = Path(netlist).resolve()
+    if not netlist.exists():
+        raise VamatchError(f"netlist not found: {netlist}")
+
+    def one(c):
+        out = ngspice.run(kit, deck(kit, params, netlist, c, kind), Path(run_root) / f"{kind}_{c}", "bench")
+        res = ngspice.results(out)
+        if "v_0" not in res or any(np.isnan(v) for v in res.values()):
+            raise VamatchError(f"bench at {c} gave no readings; run folder kept: {Path(run_root) / f'{kind}_{c}'}")
+        return c, figures(res, params)
+
+    with ThreadPoolExecutor(workers(len(corners))) as ex:
+        return dict(ex.map(one, corners))

@@ -1,0 +1,49 @@
+"""Batch ngspice: one deck, one run folder, one thread."""
+import re
+import subprocess
+from pathlib import Path
+
+from vamatch import VamatchError, kits
+
+RESULT = re.compile(r"^RES\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def run(kit, deck, run_dir, name="deck"):
+    """Write `deck` into run_dir and run it; returns ngspice's stdout.
+
+    The kit's .spiceinit goes beside the deck (one thread a run). A failure keeps
+    the folder and names it in the one-line error.
+    """
+    exe = kits.tool("ngspice")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(kit["spiceinit"])
+    sp = run_dir / f"{name}.sp"
+    sp.write_text(deck)
+    log = run_dir / f"{name}.log"
+    env = dict(__import__("os").environ)
+    env.update({k: v for k, v in kit.get("env", {}).items()})
+    with open(log, "w") as fh:
+        p = subprocess.run([exe, "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, env=env)
+        fh.write(p.stdout)
+    if p.returncode != 0 or "fatal error" in p.stdout.lower():
+        tail = [l for l in p.stdout.splitlines() if "rror" in l][:1]
+        raise VamatchError(f"ngspice failed on {sp} ({tail[0].strip() if tail else 'exit ' + str(p.returncode)}); "
+                           f"run folder kept: {run_dir}")
+    return p.stdout
+
+
+def results(text):
+    """Values the deck printed as `RES name value` lines (our control scripts echo them)."""
+    out = {}
+    for k, v in RESULT.findall(text):
+        try:
+            out[k] = float(v)
+        except ValueError:
+            out[k] = float("nan")
+    return out
+
+
+def models(kit, corner):
+    return kit["models"].format(pdk_root=kits.require(kit), corner=corner)

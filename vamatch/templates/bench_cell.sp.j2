@@ -1,0 +1,30 @@
+* CMI unit-cell bench, corner {{ corner }}: {{ netlist_kind }} netlist.
+* Detector: a current source in parallel with {{ rdet }} Ohm. Reset high until t0, then the
+* cell integrates for tint; v(out) is read at ts (after the reset edge) and t0 + tint. One process runs every input.
+{{ models }}
+.include {{ netlist }}
+X1 vdd 0 det out vbp vbn rst rstb cmi_cell
+Vdd vdd 0 {{ vdd }}
+Vbp vbp 0 {{ bias.vbp }}
+Vbn vbn 0 {{ bias.vbn }}
+Vrst rst 0 pwl(0 {{ vdd }} {{ t0 }} {{ vdd }} {{ t0 + tedge }} 0)
+Vrstb rstb 0 pwl(0 0 {{ t0 }} 0 {{ t0 + tedge }} {{ vdd }})
+Idet det 0 {idet}
+Rdet det 0 {{ rdet }}
+.param idet=0
+.control
+{% for i in currents %}
+alterparam idet={{ i }}
+reset
+tran {{ tstep }} {{ t0 + tint + 20 * tstep }}
+meas tran vs find v(out) at={{ ts }}
+meas tran vo find v(out) at={{ t0 + tint }}
+meas tran vdet find v(det) at={{ t0 + tint }}
+meas tran isup avg i(vdd) from={{ t0 + tedge }} to={{ t0 + tint }}
+echo "RES v_{{ loop.index0 }} $&vo"
+echo "RES vs_{{ loop.index0 }} $&vs"
+echo "RES vdet_{{ loop.index0 }} $&vdet"
+echo "RES isup_{{ loop.index0 }} $&isup"
+{% endfor %}
+.endc
+.end
