@@ -1,4 +1,5 @@
 """Batch ngspice: one deck, one run folder, one thread."""
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -17,12 +18,15 @@ def run(kit, deck, run_dir, name="deck"):
     exe = kits.tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(kit["spiceinit"])
+    init = kit["spiceinit"]
+    if kit.get("spiceinit_file"):
+        init = kits.path(kit, kit["spiceinit_file"]).read_text() + "\n" + init
+    (run_dir / ".spiceinit").write_text(init)
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
     log = run_dir / f"{name}.log"
-    env = dict(__import__("os").environ)
-    env.update({k: v for k, v in kit.get("env", {}).items()})
+    env = dict(os.environ)
+    env.update(kit.get("env", {}))
     with open(log, "w") as fh:
         p = subprocess.run([exe, "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True, env=env)

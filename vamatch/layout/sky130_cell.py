@@ -301,10 +301,6 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
         if k not in devs:
             devs[k] = Dev(ly, gds[k], k)
 
-    # spine order: ports first (subckt order), then other nets by first use -> deterministic
-    tracks = {}            # net -> list of (y, [stub x...])
-    zones = []             # per region: list of channels
-
     # ---- vertical stack: channels and rows, both regions
     placed = []            # (region, row index, [(unit, dev, x, y)])
     y = 0
@@ -314,7 +310,7 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
     for ri, typ in enumerate(order):
         rows = regs[typ]["rows"]
         if ri:
-            y += REG_GAP + 2 * RW + NW_ENC + 2 * MR
+            y += REG_GAP + 2 * RW + NW_ENC
         y0 = y
         y += MR - M
         prev = None
@@ -362,12 +358,14 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
                 cx, cy = b.center().x + ox, b.center().y + oy
                 ty = by_chan[(typ, i, "sd", n)]
                 pen.via1(cx, cy)
+                pen.via1(cx, ty)
                 pen.box("m2", cx - W1 // 2, ty - W1 // 2, cx + W1 // 2, cy + W1 // 2)
                 stubs.setdefault((n, ty), []).append(cx)
             # gate: via on a pad sitting on the gate strip, stub up to the next channel (lower zone)
             gx, gy = d.gate.center().x + ox, d.gate.bottom + oy + W1 // 2
             ty = by_chan[(typ, i + 1, "g", u["g"])]
             pen.via1(gx, gy)
+            pen.via1(gx, ty)
             pen.box("m2", gx - W1 // 2, gy - W1 // 2, gx + W1 // 2, ty + W1 // 2)
             stubs.setdefault((u["g"], ty), []).append(gx)
         # implants/markers filled across the row so unit gaps never make spacing errors
@@ -391,8 +389,6 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
         if n not in spines:
             spines.append(n)
     sx = {n: -MR - W1 // 2 - j * P for j, n in enumerate(spines)}
-    sx = {n: v - (len(spines) - 1) * P for n, v in sx.items()}  # ports nearest the ring edge... reversed below
-    sx = {n: -MR - W1 // 2 - (len(spines) - 1 - j) * P for j, n in enumerate(spines)}
     sy = {n: [] for n in spines}   # y points each spine must reach
     xmin_sp = min(sx.values()) if sx else 0
     for (n, ty), xs in sorted(stubs.items()):
@@ -433,12 +429,13 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
     # ---- MIM array over the rows, bottom plate on met3 (vss), top plate bus on met4
     if cap:
         c = Dev(ly, gds[f"mim_w{cap['w']:g}_l{cap['l']:g}".replace(".", "p")], "mim_unit", mos=False)
-        _cap_array(ly, top, pen, c, cap, sx, sy, hvb)
+        _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax)
 
     # ---- spines and pins
     for n in spines:
         ys = sy[n]
-        pen.box("m2", sx[n] - W1 // 2, min(ys) - W1 // 2, sx[n] + W1 // 2, max(ys) + W1 // 2)
+        # ends reach 0.22 past the last via: via2 needs 0.085 met2 overlap along the spine
+        pen.box("m2", sx[n] - W1 // 2, min(ys) - 220, sx[n] + W1 // 2, max(ys) + 220)
     for n in net["ports"]:
         x, yp = sx[n], max(sy[n])
         pen.box("m2pin", x - W1 // 2, yp - W1 // 2, x + W1 // 2, yp + W1 // 2)
@@ -457,6 +454,8 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
     opt = db.SaveLayoutOptions()
     opt.gds2_write_timestamps = False   # fixed output: same netlist -> same bytes
     ly.write(str(out), opt)
+    # GDS has no port order: keep the subckt's beside it for extraction (pex.port_order)
+    out.with_suffix(".ports").write_text(" ".join(net["ports"]) + "\n")
     return out
 
 
@@ -482,7 +481,7 @@ def _first_use(stubs):
     return seen
 
 
-def _cap_array(ly, top, pen, c, cap, sx, sy, hvb):
+def _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax):
     """m units in a near-square array over the device rows; plates joined on met3, tops on met4."""
     m = cap["m"]
     cols = math.ceil(math.sqrt(m))
@@ -493,7 +492,7 @@ def _cap_array(ly, top, pen, c, cap, sx, sy, hvb):
     tp = [p.bbox() for p in m4.each() if capm.interacting(db.Region(p)).count()][0]  # top plate
     aw, ah = cols * bw + (cols - 1) * CAP_GX, nrow * bh + (nrow - 1) * CAP_GY
     # centre the array over the device stack (hv box spans both regions)
-    x0 = _g(max(0, (hvb.right + 0 - aw) // 2)) if hvb.right > aw else 0
+    x0 = _g((xmax - aw) // 2) if xmax > aw else 0
     y0 = _g(hvb.center().y - ah // 2)
     cx = []
     k = 0

@@ -39,15 +39,24 @@ def mirror(kit, dev, imin, imax, gates, tau, units, avt_pair, tables, key, lc, v
     best = None
     for l in sorted(gmid.lengths(kit, dev))[1:]:
         # gm at Imin of a nominal device; it changes little with W in weak inversion
-        op = gmid.at_current(tab, l, units * d["wmin"] * 4, imin)
-        cmax = op["gm"] * tau / gates              # gate capacitance one device may have
-        w = cmax / op["cgg_w"]
-        wu = snap(w / units, up=False)
+        # gate capacitance one device may have; gm moves a little with W, so iterate (by count)
+        w = units * d["wmin"] * 4
+        for _ in range(6):
+            small = gmid.at_current(tab, l, w, imin)
+            w_new = w * tau / (gates * small["cgg"] / small["gm"])
+            wu = snap(w_new / units, up=False)
+            w_new = wu * units
+            if abs(w_new - w) < 1e-9:
+                break
+            w = w_new
+        small = gmid.at_current(tab, l, w, imin)
+        while gates * small["cgg"] / small["gm"] > tau and wu >= d["wmin"]:
+            wu = snap(wu - 0.01)
+            w = wu * units
+            small = gmid.at_current(tab, l, w, imin)
         if wu < d["wmin"]:
             continue
-        w = wu * units
         big = gmid.at_current(tab, l, w, imax)
-        small = gmid.at_current(tab, l, w, imin)
         sig = big["gmid"] * avt_pair / math.sqrt(w * l)   # sigma(dI/I) of a pair at Imax
         cand = dict(w=w, l=l, wu=wu, gmid_max=big["gmid"], gmid_min=small["gmid"],
                     vgs_max=big["vgs"], vgs_min=small["vgs"],

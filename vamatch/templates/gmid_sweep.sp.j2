@@ -12,13 +12,13 @@ Vg g 0 {{ vs }}
 .control
 {% for l in lengths %}
 {% set i = loop.index %}
-save {% for p in params %}{{ dev.op.format(name='m%d' % i, param=p) }} {% endfor %}
+save {% for p in params %}{{ dev.op.format(name='m%d' % i, param=dev.get('op_names', {}).get(p, p)) }} {% endfor %}
 
 {% endfor %}
 dc vg {{ vs }} {{ vend }} {{ step }}
 {% for l in lengths %}
 {% set i = loop.index %}
-wrdata sweep_{{ i }}.txt {% for p in params %}{{ dev.op.format(name='m%d' % i, param=p) }} {% endfor %}
+wrdata sweep_{{ i }}.txt {% for p in params %}{{ dev.op.format(name='m%d' % i, param=dev.get('op_names', {}).get(p, p)) }} {% endfor %}
 
 {% endfor %}
 .endc

@@ -1,0 +1,53 @@
+"""Shared fixtures. Kit tests report `nokit` when the kit is absent, never a silent pass.
+
+Measured figures go to runs/pytest/measured (cleared at the start of a session), which
+`vamatch spec --runs runs/pytest` prints after the tests."""
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = Path(os.environ.setdefault("VAMATCH_RUNS", str(ROOT / "runs" / "pytest")))
+
+
+def pytest_sessionstart(session):
+    shutil.rmtree(RUNS / "measured", ignore_errors=True)
+
+
+def kit_or_nokit(name):
+    from vamatch import kits
+    kit = kits.load(name)
+    if not kits.installed(kit):
+        pytest.skip(f"nokit: {kit['pdk']} not found under $PDK_ROOT ('{os.environ.get('PDK_ROOT', '')}')")
+    for tool in ("ngspice", "magic", "netgen", "klayout"):
+        if not shutil.which(tool):
+            pytest.fail(f"kit {name} installed but tool '{tool}' missing from PATH")
+    return kit
+
+
+@pytest.fixture(scope="session")
+def sky130():
+    return kit_or_nokit("sky130")
+
+
+@pytest.fixture(scope="session")
+def ihp():
+    return kit_or_nokit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="session")
+def cell_params(sky130, tmp_path_factory):
+    """The cell sized by the tool from its defaults (the committed view must equal it)."""
+    from vamatch import flow
+    return flow.size(sky130, out=tmp_path_factory.mktemp("views"))
+
+
+@pytest.fixture(scope="session")
+def cell_flow(sky130, cell_params):
+    """The whole spine once: layout, checks, DRC, LVS, extraction, benches at tt/ff/ss."""
+    from vamatch import flow
+    res = flow.layout_cell(sky130, flow.CORNERS, params=cell_params)
+    flow.write_report(sky130, cell_params, res["summary"], flow.CORNERS)
+    return res

@@ -1,0 +1,47 @@
+"""gm/ID tables, the cell sizing, and the schematic bench at tt, ff, ss."""
+import math
+
+import pytest
+import yaml
+
+from vamatch import flow, spec
+from vamatch.models import gmid
+
+
+def test_gmid_table_physical(sky130):
+    for dev in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        t = gmid.table(sky130, dev, "tt")
+        # weak inversion bounds gm/ID by 1/(n kT/q) with n >= 1: below 38.7 /V at 300 K
+        assert 15 < t.gmid.max() < 38.7
+        for l, g in t.groupby("l"):
+            assert (g.sort_values("vgs").id.diff().dropna() >= -1e-15).all(), f"{dev} L={l}: ID not monotonic"
+
+
+def test_sizing_meets_its_own_rules(sky130, cell_params):
+    p = cell_params
+    tau_max = p["inputs"]["tint"] / p["inputs"]["ntau"]
+    assert p["predicted"]["tau_n_s"] <= tau_max * 1.02 and p["predicted"]["tau_p_s"] <= tau_max * 1.02
+    assert p["predicted"]["cint_drawn_f"] == pytest.approx(460e-15, rel=0.005)
+    assert p["predicted"]["vbn_margin_v"] >= 0 and p["predicted"]["vbp_margin_v"] >= 0
+    d = p["devices"]
+    assert d["MRD"]["w"] == pytest.approx(d["MR"]["w"] / 2, abs=0.011)       # dummy switch is half of MR
+    for m in ("MN1", "MN2", "MP1", "MP2", "MP3"):
+        assert d[m]["m"] >= 2                                               # units for common centroid
+
+
+def test_committed_view_is_the_sizing(sky130, cell_params):
+    committed = yaml.safe_load((flow.ROOT / "views" / "sky130" / "cell_params.yaml").read_text())
+    assert committed == yaml.safe_load(yaml.safe_dump(cell_params, sort_keys=False))
+
+
+def test_schematic_bench_corners(sky130, cell_params):
+    figs, run = flow.bench_cell(sky130, flow.CORNERS, params=cell_params)
+    flow.record_bench(sky130, figs, "", None)
+    for c, f in figs.items():
+        ideal = [i * (cell_params["inputs"]["tint"] - 50e-9) / 460e-15 for i in (1.2e-9, 12.3e-9, 25e-9, 55e-9)]
+        # the measured voltages are real integrations, not a copy of the ideal
+        assert all(0.5 * a < v < 1.5 * a for v, a in zip(f["vint_v"], ideal)), (c, f["vint_v"])
+        assert spec.check("cell_gain_error", abs(f["gain_error_12n3"]) * 100), (c, f["gain_error"])
+        assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3), (c, f["nonlinearity_v"])
+        assert spec.check("cell_supply", f["supply_a"] * 1e6)
+        assert math.isfinite(f["v0_v"])

@@ -1,0 +1,116 @@
+"""vamatch command line: a thin layer over the flow."""
+import argparse
+import json
+import sys
+
+from vamatch import VamatchError, flow, kits, spec, units
+
+
+def parser():
+    ap = argparse.ArgumentParser(prog="vamatch", description="Size, bench and sign off an IR readout channel.")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--runs", help="folder for run folders and measured figures (default ./runs)")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    s = sub.add_parser("size", parents=[common], help="size a block by gm/ID and Pelgrom")
+    s.add_argument("block", choices=["cell", "channel"])
+    s.add_argument("--kit", default="sky130")
+    s.add_argument("--iin", default="1.2n,55n", help="detector current range, A")
+    s.add_argument("--tint", default="10u", help="integration time, s")
+    s.add_argument("--cint", default="460f,920f", help="integration capacitors, F")
+    s.add_argument("--offset", default="10m", help="offset target, V (channel)")
+    s.add_argument("--out", help="folder for the parameter view (default views/<kit>)")
+
+    b = sub.add_parser("bench", parents=[common], help="batch ngspice over corners")
+    b.add_argument("block", choices=["cell", "channel"])
+    b.add_argument("--kit", default="sky130")
+    b.add_argument("--corners", default="tt,ff,ss")
+    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs (channel)")
+    b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
+
+    la = sub.add_parser("layout", parents=[common], help="layout, DRC, LVS, extraction and re-simulation")
+    la.add_argument("block", choices=["cell", "channel"])
+    la.add_argument("--kit", default="sky130")
+    la.add_argument("--corners", default="tt,ff,ss")
+
+    r = sub.add_parser("run", parents=[common], help="the main job: size, bench, layout and sign off the unit cell, print the spec")
+    r.add_argument("--kit", default="sky130")
+    r.add_argument("--corners", default="tt,ff,ss")
+
+    p = sub.add_parser("pelgrom", parents=[common], help="fit AVT and Abeta from a fixed-seed Monte Carlo of one pair")
+    p.add_argument("--kit", default="sky130")
+    p.add_argument("--dev", required=True)
+    p.add_argument("--out")
+
+    sp = sub.add_parser("spec", parents=[common], help="print the specification table and the unmet list")
+    sp.add_argument("--strict", action="store_true", help="exit 1 while the unmet list holds a row")
+    return ap
+
+
+def corners(kit, text):
+    cs = [c.strip() for c in text.split(",") if c.strip()]
+    for c in cs:
+        kits.corner(kit, c)
+    return cs
+
+
+def not_yet(what):
+    raise VamatchError(f"{what} is not built yet (it stands in the unmet list: `vamatch spec`)")
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return dispatch(args)
+    except VamatchError as e:
+        print(f"vamatch: error: {e}", file=sys.stderr)
+        return 2
+
+
+def dispatch(a):
+    if a.cmd == "spec":
+        print(spec.report(a.runs))
+        return 1 if a.strict and spec.unmet(a.runs) else 0
+    kit = kits.load(a.kit)
+    if a.cmd == "pelgrom":
+        kits.device(kit, a.dev)
+        not_yet("the Pelgrom fit")
+    if getattr(a, "block", "cell") == "channel":
+        not_yet(f"`{a.cmd} channel`")
+    if a.cmd == "size":
+        iin, tint, cint = units.values(a.iin), units.value(a.tint), units.values(a.cint)
+        if not iin or any(i <= 0 for i in iin):
+            raise VamatchError(f"detector currents must be positive: {a.iin}")
+        params = flow.size(kit, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint)
+        print(json.dumps(params["predicted"], indent=1))
+        return 0
+    if a.cmd == "bench":
+        figs, run = flow.bench_cell(kit, corners(kit, a.corners), a.runs, netlist=a.netlist,
+                                    kind="extracted" if a.netlist else "schematic")
+        if not a.netlist:
+            flow.record_bench(kit, figs, "", a.runs)
+        print(json.dumps(figs, indent=1))
+        print(f"run folder: {run}")
+        return 0
+    if a.cmd == "layout":
+        cs = corners(kit, a.corners)
+        res = flow.layout_cell(kit, cs, a.runs)
+        print(json.dumps(res["summary"], indent=1))
+        print(f"report: {flow.write_report(kit, flow.load_params(kit), res['summary'], cs)}")
+        print(f"run folder: {res['run']}")
+        return 0 if res["ok"] else 1
+    if a.cmd == "run":
+        cs = corners(kit, a.corners)
+        flow.size(kit)
+        figs, _ = flow.bench_cell(kit, cs, a.runs)
+        flow.record_bench(kit, figs, "", a.runs)
+        res = flow.layout_cell(kit, cs, a.runs)
+        flow.write_report(kit, flow.load_params(kit), res["summary"], cs)
+        print(spec.report(a.runs))
+        print(f"run folder: {res['run']}")
+        return 0 if res["ok"] else 1
+    raise VamatchError(f"unknown command {a.cmd}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+"""The unit-cell flow: size -> schematic -> bench -> layout -> DRC -> LVS -> extraction -> re-bench."""
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import yaml
+
+from vamatch import VamatchError, kits, spec, templates
+from vamatch.benches import cell as bench
+from vamatch.sizing import cell as sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ff", "ss"]
+
+
+def view_dir(kit):
+    return ROOT / "views" / kit["name"]
+
+
+def new_run(runs, name):
+    """A fresh numbered run folder: a failed run is never overwritten."""
+    base = spec.runs_dir(runs)
+    base.mkdir(parents=True, exist_ok=True)
+    n = 1
+    while (base / f"{name}-{n:03d}").exists():
+        n += 1
+    d = base / f"{name}-{n:03d}"
+    d.mkdir()
+    return d
+
+
+def size(kit, out=None, **kw):
+    """Size the cell, write the parameter view and the schematic netlist; returns params."""
+    kits.require(kit)
+    params = sizing.size(kit, **kw)
+    out = Path(out) if out else view_dir(kit)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "cell_params.yaml").write_text(yaml.safe_dump(params, sort_keys=False))
+    (out / "cmi_cell.sp").write_text(templates.cell_netlist(kit, params))
+    return params
+
+
+def load_params(kit, path=None):
+    p = Path(path) if path else view_dir(kit) / "cell_params.yaml"
+    if not p.exists():
+        raise VamatchError(f"no cell parameters at {p}: run `vamatch size cell --kit {kit['name']}` first")
+    return yaml.safe_load(p.read_text())
+
+
+def worst(figs, key):
+    """Worst corner of one figure (largest magnitude), with the corner name."""
+    c = max(figs, key=lambda c: abs(figs[c][key]))
+    return figs[c][key], c
+
+
+def record_bench(kit, figs, suffix, runs):
+    for row, (v, detail) in bench_values(figs, suffix).items():
+        spec.record(kit["name"], row, v, detail, runs)
+
+
+def bench_cell(kit, corners, runs=None, params=None, netlist=None, kind="schematic", run_dir=None):
+    params = params or load_params(kit)
+    run_dir = run_dir or new_run(runs, f"{kit['name']}-bench-{kind}")
+    if netlist is None:
+        netlist = run_dir / "cmi_cell.sp"
+        netlist.write_text(templates.cell_netlist(kit, params))
+    figs = bench.run(kit, params, netlist, corners, run_dir, kind)
+    (run_dir / "figures.json").write_text(json.dumps(figs, indent=1))
+    return figs, run_dir
+
+
+def area_um2(gds, top):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    b = ly.cell(top).dbbox()
+    return b.width() * b.height()
+
+
+def signoff(kit, gds, top, schematic, run_dir):
+    """DRC on both decks and LVS of one GDS, in parallel; a dict of raw results."""
+    from vamatch.signoff import drc, lvs, pex
+
+    def do_lvs():
+        lay = pex.extract(gds, top, kit, run_dir / "lvs", "lvs")
+        return lvs.netgen(lay, schematic, top, kit, run_dir / "lvs")
+
+    jobs = {"drc_magic": lambda: drc.magic(gds, top, kit, run_dir / "drc_magic"),
+            "drc_klayout": lambda: drc.klayout(gds, top, kit, run_dir / "drc_klayout"),
+            "lvs": do_lvs,
+            "pex": lambda: pex.extract(gds, top, kit, run_dir / "pex", "c")}
+    with ThreadPoolExecutor(bench.workers(len(jobs))) as ex:
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=True):
+    """Lay out the cell, check it, sign it off, extract and re-bench it at each corner."""
+    from vamatch.layout import check, sky130_cell
+
+    kits.require(kit)
+    params = params or load_params(kit)
+    run = new_run(runs, f"{kit['name']}-layout")
+    sch = run / "cmi_cell.sp"
+    sch.write_text(templates.cell_netlist(kit, params))
+    gds = sky130_cell.build(sch, run / "layout", overrides=overrides)
+    top = "cmi_cell"
+    rings = check.guard_rings(gds, top)
+    dums = check.dummies(gds, top, kit, run / "check")
+    with ThreadPoolExecutor(1) as ex:      # the schematic bench runs beside sign-off
+        fut = ex.submit(bench_cell, kit, corners, params=params, run_dir=run / "bench_schematic")
+        so = signoff(kit, gds, top, sch, run)
+        pre, _ = fut.result()
+    post, _ = bench_cell(kit, corners, params=params, netlist=so["pex"], kind="extracted",
+                         run_dir=run / "bench_extracted")
+    area = area_um2(gds, top)
+    closed = [r for r in rings if r.get("closed")]
+    summary = {
+        "area_um2": area,
+        "drc_magic": so["drc_magic"]["count"], "drc_klayout": so["drc_klayout"]["count"],
+        "drc_rules": {"magic": so["drc_magic"]["rules"], "klayout": so["drc_klayout"]["rules"]},
+        "lvs": {k: so["lvs"][k] for k in ("match", "property_errors", "pins_ok")},
+        "guard_rings": len(closed), "dummies": len(dums),
+        "schematic": pre, "extracted": post,
+    }
+    vals = cell_values(summary)
+    if record:
+        for row, (v, detail) in vals.items():
+            spec.record(kit["name"], row, v, detail, runs)
+    (run / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    verdict = {row: spec.check(row, v) for row, (v, _) in vals.items()}
+    return {"run": run, "gds": gds, "summary": summary, "verdict": verdict,
+            "ok": all(x is not False for x in verdict.values()), "signoff": so}
+
+
+def bench_values(figs, suffix=""):
+    """Spine-row values (row units) of one bench: worst corner of each figure."""
+    g, gc = worst(figs, "gain_error_12n3")
+    n, nc = worst(figs, "nonlinearity_v")
+    out = {f"cell_gain_error{suffix}": (abs(g) * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": gc}),
+           f"cell_nonlinearity{suffix}": (n * 1e3, {c: figs[c]["nonlinearity_v"] for c in figs} | {"worst": nc})}
+    if not suffix:
+        s, sc = worst(figs, "supply_a")
+        out["cell_supply"] = (s * 1e6, {"worst": sc})
+    return out
+
+
+def lvs_ok(r):
+    return bool(r["match"] and not r["property_errors"] and r["pins_ok"])
+
+
+def cell_values(summary):
+    s = summary
+    return {
+        "cell_drc_magic": (s["drc_magic"], s["drc_rules"]["magic"]),
+        "cell_drc_klayout": (s["drc_klayout"], s["drc_rules"]["klayout"]),
+        "cell_lvs": (int(lvs_ok(s["lvs"])), s["lvs"]),
+        "cell_layout_check": (int(s["guard_rings"] > 0 and s["dummies"] > 0),
+                              {"guard_rings": s["guard_rings"], "dummies": s["dummies"]}),
+        "cell_area": (s["area_um2"], None),
+        **bench_values(s["schematic"]), **bench_values(s["extracted"], "_pex"),
+    }
+
+
+def report(kit, params, summary, corners):
+    """The short committed report of the unit cell: figures before and after extraction."""
+    s = summary
+    lines = [f"# CMI unit cell on {kit['name']}: measured", "",
+             "Written by `vamatch layout cell` (or `vamatch run`); every figure below was measured by",
+             "ngspice, Magic, Netgen and KLayout in that run.", "",
+             f"- Inputs: {params['inputs']['iin'][0]:g}..{params['inputs']['iin'][1]:g} A, "
+             f"tint {params['inputs']['tint']:g} s, Cint {params['inputs']['cint']:g} F "
+             f"(drawn {params['predicted']['cint_drawn_f']:g} F, {params['cap']['m']} MIM units)",
+             f"- Bias: vbn {params['bias']['vbn']} V, vbp {params['bias']['vbp']} V (bench supplies)",
+             f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)",
+             f"- DRC: Magic drc(full) {s['drc_magic']} errors; KLayout sky130A_mr.drc (feol, beol, offgrid) "
+             f"{s['drc_klayout']} errors",
+             f"- LVS (netgen): match {s['lvs']['match']}, property errors {s['lvs']['property_errors']}, "
+             f"pins matched {s['lvs']['pins_ok']}",
+             f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
+             "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        for kind in ("schematic", "extracted"):
+            f = s[kind][c]
+            ge = " | ".join(f"{v * 100:+.3f} %" for v in f["gain_error"].values())
+            lines.append(f"| {c} | {kind} | {ge} | {f['nonlinearity_v'] * 1e3:.3f} | {f['supply_a'] * 1e9:.1f} |")
+    lines += ["", "Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after",
+              "reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four",
+              "integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV."]
+    return "\n".join(lines) + "\n"
+
+
+def write_report(kit, params, summary, corners):
+    p = ROOT / "reports" / kit["name"] / "unit_cell.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(report(kit, params, summary, corners))
+    return p
