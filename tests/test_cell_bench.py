@@ -21,7 +21,9 @@ def test_sizing_meets_its_own_rules(sky130, cell_params):
     p = cell_params
     tau_max = p["inputs"]["tint"] / p["inputs"]["ntau"]
     assert p["predicted"]["tau_n_s"] <= tau_max * 1.02 and p["predicted"]["tau_p_s"] <= tau_max * 1.02
-    assert p["predicted"]["cint_drawn_f"] == pytest.approx(460e-15, rel=0.005)
+    # MIM plus the back-annotated out-node parasitic make the integration capacitor
+    assert p["predicted"]["cint_total_f"] == pytest.approx(460e-15, rel=0.005)
+    assert p["predicted"]["cint_drawn_f"] < 460e-15 or p["predicted"]["cout_parasitic_f"] == 0
     assert p["predicted"]["vbn_margin_v"] >= 0 and p["predicted"]["vbp_margin_v"] >= 0
     d = p["devices"]
     assert d["MRD"]["w"] == pytest.approx(d["MR"]["w"] / 2, abs=0.011)       # dummy switch is half of MR

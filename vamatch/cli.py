@@ -97,6 +97,7 @@ def dispatch(a):
         res = flow.layout_cell(kit, cs, a.runs)
         print(json.dumps(res["summary"], indent=1))
         print(f"report: {flow.write_report(kit, flow.load_params(kit), res['summary'], cs)}")
+        print(f"out-node parasitic: {flow.annotate(kit, res['summary'])} (re-run `vamatch size cell` to take it)")
         print(f"run folder: {res['run']}")
         return 0 if res["ok"] else 1
     if a.cmd == "run":

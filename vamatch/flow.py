@@ -29,10 +29,18 @@ def new_run(runs, name):
     return d
 
 
+PARASITICS = "cell_parasitics.yaml"
+
+
 def size(kit, out=None, **kw):
-    """Size the cell, write the parameter view and the schematic netlist; returns params."""
+    """Size the cell, write the parameter view and the schematic netlist; returns params.
+
+    The out-node parasitic measured on the last extracted layout (views/<kit>/cell_parasitics.yaml,
+    written by `vamatch layout cell`) is taken off the drawn MIM capacitance."""
     kits.require(kit)
-    params = sizing.size(kit, **kw)
+    ann = view_dir(kit) / PARASITICS
+    cpar = yaml.safe_load(ann.read_text())["cout_parasitic_f"] if ann.exists() else 0.0
+    params = sizing.size(kit, cpar=cpar, **kw)
     out = Path(out) if out else view_dir(kit)
     out.mkdir(parents=True, exist_ok=True)
     (out / "cell_params.yaml").write_text(yaml.safe_dump(params, sort_keys=False))
@@ -60,7 +68,8 @@ def record_bench(kit, figs, suffix, runs):
 
 def bench_cell(kit, corners, runs=None, params=None, netlist=None, kind="schematic", run_dir=None):
     params = params or load_params(kit)
-    run_dir = run_dir or new_run(runs, f"{kit['name']}-bench-{kind}")
+    run_dir = Path(run_dir) if run_dir else new_run(runs, f"{kit['name']}-bench-{kind}")
+    run_dir.mkdir(parents=True, exist_ok=True)
     if netlist is None:
         netlist = run_dir / "cmi_cell.sp"
         netlist.write_text(templates.cell_netlist(kit, params))
@@ -114,6 +123,7 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
     post, _ = bench_cell(kit, corners, params=params, netlist=so["pex"], kind="extracted",
                          run_dir=run / "bench_extracted")
     area = area_um2(gds, top)
+    tt = "tt" if "tt" in corners else corners[0]
     closed = [r for r in rings if r.get("closed")]
     summary = {
         "area_um2": area,
@@ -122,6 +132,7 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
         "lvs": {k: so["lvs"][k] for k in ("match", "property_errors", "pins_ok")},
         "guard_rings": len(closed), "dummies": len(dums),
         "schematic": pre, "extracted": post,
+        "cout_parasitic_f": out_parasitic(params, pre[tt], post[tt]),
     }
     vals = cell_values(summary)
     if record:
@@ -131,6 +142,24 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
     verdict = {row: spec.check(row, v) for row, (v, _) in vals.items()}
     return {"run": run, "gds": gds, "summary": summary, "verdict": verdict,
             "ok": all(x is not False for x in verdict.values()), "signoff": so}
+
+
+def out_parasitic(params, pre, post):
+    """Capacitance the layout adds on `out`, from the integrated voltages at the largest input:
+    the schematic bench integrates on the drawn MIM plus the annotated estimate, the extracted
+    cell on MIM plus its real parasitic, so C_par = (C_mim + C_est) x dV_sch / dV_ext - C_mim."""
+    ratio = pre["vint_v"][-1] / post["vint_v"][-1]
+    pr = params["predicted"]
+    return float((pr["cint_drawn_f"] + pr["cout_parasitic_f"]) * ratio - pr["cint_drawn_f"])
+
+
+def annotate(kit, summary):
+    """Write the measured out-node parasitic as the view the next sizing takes off the MIM."""
+    p = view_dir(kit) / PARASITICS
+    p.write_text(yaml.safe_dump({
+        "cout_parasitic_f": float(f"{summary['cout_parasitic_f']:.4g}"),
+        "source": "vamatch layout cell: extracted vs schematic integrated voltage at 55 nA, tt"}, sort_keys=False))
+    return p
 
 
 def bench_values(figs, suffix=""):
@@ -170,7 +199,10 @@ def report(kit, params, summary, corners):
              "ngspice, Magic, Netgen and KLayout in that run.", "",
              f"- Inputs: {params['inputs']['iin'][0]:g}..{params['inputs']['iin'][1]:g} A, "
              f"tint {params['inputs']['tint']:g} s, Cint {params['inputs']['cint']:g} F "
-             f"(drawn {params['predicted']['cint_drawn_f']:g} F, {params['cap']['m']} MIM units)",
+             f"(MIM drawn {params['predicted']['cint_drawn_f']:g} F in {params['cap']['m']} units, plus the "
+             f"out-node parasitic {params['predicted']['cout_parasitic_f']:g} F of the last extraction)",
+             f"- Out-node parasitic measured in this run: {s['cout_parasitic_f']:.4g} F "
+             f"(extracted against schematic integrated voltage at 55 nA, tt)",
              f"- Bias: vbn {params['bias']['vbn']} V, vbp {params['bias']['vbp']} V (bench supplies)",
              f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)",
              f"- DRC: Magic drc(full) {s['drc_magic']} errors; KLayout sky130A_mr.drc (feol, beol, offgrid) "

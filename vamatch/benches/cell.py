@@ -23,6 +23,7 @@ def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6,
     return templates.render(
         "bench_cell.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
         netlist=str(netlist), vdd=kit["vdd"], bias=params["bias"], rdet=f"{RDET:g}",
+        cpar=params["predicted"].get("cout_parasitic_f", 0.0) if kind == "schematic" else 0.0,
         t0=t0, tedge=tedge, tint=tint, ts=t0 + SETTLE * tedge, tstep=tint / 1000, currents=[0.0] + list(inputs))
 
 

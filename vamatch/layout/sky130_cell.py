@@ -7,12 +7,14 @@ Floorplan (bottom to top), all parametric in the rendered netlist:
     cascode row, mirror row (common centroid, dummies at the ends)
   MIM array over the device rows: its met3 bottom plate is the vss net and shields the rows
   from the `out` top plate (met4).
-Wiring: every device terminal gets a met2 stub (gate up, source/drain down) to a met1 track in the
-channel between rows; a net with more than one track, a port, a bulk net and the cap nets get a
-vertical met2 spine left of the rows. Routing uses met1/met2 only, so met3/met4 stay free for the cap.
+Rows of one region share a line while it stays within the widest row (pack=True); units much wider
+than tall (long L) are turned 90 degrees so a long-L mirror row stays short.
+Wiring: every device terminal gets a met2 stub (up or down) to a met1 track in the channel between
+rows; every net gets a vertical met2 spine left of the rows, carrying its label (and the pin of a
+port). Routing uses met1/met2 only, so met3/met4 stay free for the cap.
+All nfets share one bulk net (the p+ ring), all pfets another (the n+ ring in one HV nwell).
 """
 import math
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -35,6 +37,7 @@ P = 500          # track and spine pitch: 320 wide + 180 space (met1/met2 space 
 M = 400          # track edge to device shapes
 MR = 800         # device / track to the ring's inner edge (implant and HV diff-to-tap room)
 GAP = 400        # space between unit bboxes in a row (HV diff spacing 0.3 plus margin)
+GROUP = 1200     # space between two device groups sharing a line
 RW = 410         # ring tap width: licon 170 + 2 x 120 tap enclosure
 CP = 500         # licon/mcon pitch on the ring (mcon pitch must be >= 0.36)
 NW_ENC = 330     # HV nwell enclosure of the n+ tap ring (as Magic's own guard ring draws it)
@@ -43,6 +46,12 @@ SD_ENC = 125     # nsdm/psdm enclosure of tap
 REG_GAP = 1500   # NMOS ring tap to PMOS nwell
 CAP_GX, CAP_GY = 600, 1200  # MIM unit gaps: capm spacing 0.84 and met4 spacing in the vertical gap
 V2, V3 = 200, 200
+# top-plate strap: Magic puts metal4 and capm in separate planes, so metal4 lying over a MIM top
+# plate is extracted as met4-to-met3 overlap (84 aF/um2 + fringe: 5.4 fF a 7.4 um unit) that
+# the capm plate shields in silicon and the MIM model already counts. The generator's full
+# metal4 cover is cut back to one strap a column, which keeps that false load small.
+STRAP = 800
+V3_ENC = 100     # via3 kept only this far inside the strap (met4 enclosure of via3 is 0.065)
 
 
 def _g(v):
@@ -201,7 +210,12 @@ def generate(kit, run_dir, units, caps):
 
 
 class Dev:
-    """A generated device: its cell in the target layout plus terminal geometry (dbu, cell coords)."""
+    """A generated device: its cell in the target layout plus terminal pads (dbu, cell coords).
+
+    A unit much wider than tall (long L) is turned by 90 degrees so a matched row of long devices
+    stays short; its source stub then leaves downwards and drain and gate stubs upwards.
+    terms: [(terminal, pad x, pad y, 'up'|'down')], pads are W1 squares carrying a via1.
+    """
 
     def __init__(self, ly, gds, name, mos=True):
         src = db.Layout()
@@ -210,16 +224,34 @@ class Dev:
         self.cell = ly.create_cell(name)
         self.cell.copy_tree(top)
         self.box = self.cell.bbox()
+        self.rot = False
         if not mos:
             return
+        if self.box.width() > 2 * self.box.height():
+            self.rot = True
+            self.cell.transform(db.Trans(db.Trans.R90))
+            self.box = self.cell.bbox()
         m1 = db.Region(self.cell.begin_shapes_rec(ly.layer(*L["m1"]))).merged()
-        shapes = sorted((p.bbox() for p in m1.each()), key=lambda b: b.center().y)
+        shapes = [p.bbox() for p in m1.each()]
         if len(shapes) != 3:
             raise VamatchError(f"layout: {name}: expected 3 met1 terminals, found {len(shapes)}")
-        self.gate = shapes[-1]
-        sd = sorted(shapes[:2], key=lambda b: b.center().x)
-        self.s, self.d = sd
-        self.top = max(self.box.top, self.gate.bottom + W1)
+        h = W1 // 2
+        if not self.rot:
+            # gate strip on top (topc); source left, drain right; pad sits on the gate strip's
+            # lower edge and grows upwards, away from the source/drain strips
+            shapes.sort(key=lambda b: b.center().y)
+            g = shapes[-1]
+            s, d = sorted(shapes[:2], key=lambda b: b.center().x)
+            self.terms = [("s", s.center().x, s.center().y, "down"), ("d", d.center().x, d.center().y, "down"),
+                          ("g", g.center().x, g.bottom + h, "up")]
+        else:
+            # turned: gate strip on the left, source at the bottom, drain on top
+            shapes.sort(key=lambda b: b.center().x)
+            g = shapes[0]
+            s, d = sorted(shapes[1:], key=lambda b: b.center().y)
+            self.terms = [("s", s.center().x, s.center().y, "down"), ("d", d.center().x, d.center().y, "up"),
+                          ("g", g.center().x, g.center().y, "up")]
+        self.top = max([self.box.top] + [t[2] + h for t in self.terms])
 
 
 # ---------------------------------------------------------------- drawing helpers
@@ -274,11 +306,14 @@ def ring(pen, inner, kind):
 
 # ---------------------------------------------------------------- build
 
-def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, kit=None):
+def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pack=True, kit=None):
     """Write run_dir/cmi_cell.gds (top cell named after the subckt) and return its path.
 
     overrides: {device: W} changes a device's unit width in the layout only (fault planting).
     no_guard / no_dummies: leave out the tap rings / matching dummies (to prove the checks can fail).
+    pack: rows of a region share a line, side by side with a GROUP gap, while the line stays within
+    the widest row of the cell (each group keeps its own row segment; the mirror row keeps its
+    dummies at both ends). pack=False stacks every row on its own line.
     """
     kit = kit or kits.load("sky130")
     kits.require(kit)
@@ -300,13 +335,16 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
         k = _key(u)
         if k not in devs:
             devs[k] = Dev(ly, gds[k], k)
+    for r in regs.values():
+        r["rows"] = _lines(r["rows"], devs, pack, max(_width(row, devs) for q in regs.values()
+                                                        for row in q["rows"]))
 
     # ---- vertical stack: channels and rows, both regions
-    placed = []            # (region, row index, [(unit, dev, x, y)])
+    placed = []            # (region, line index, [dict(u=unit, d=Dev, ox, oy)])
     y = 0
     reg_boxes = {}
     order = [t for t in ("n", "p") if t in regs]
-    chan_tracks = []       # (net, y, kind, region)
+    chan_tracks = []       # (net, track y, zone, region, channel)
     for ri, typ in enumerate(order):
         rows = regs[typ]["rows"]
         if ri:
@@ -315,13 +353,13 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
         y += MR - M
         prev = None
         for i in range(len(rows) + 1):
-            lower = _nets(prev, "g") if prev else []
-            upper = _nets([(u, devs[_key(u)]) for u in rows[i]], "sd") if i < len(rows) else []
+            # a channel holds the upward stubs of the row below (lower zone) and the downward
+            # stubs of the row above (upper zone); zones never overlap, so stubs never cross
+            lower = _nets(prev, devs, "up") if prev else []
+            upper = _nets(rows[i], devs, "down") if i < len(rows) else []
             y += M
-            ys = {}
-            for zone, nets in (("g", lower), ("sd", upper)):
+            for zone, nets in (("up", lower), ("down", upper)):
                 for n in nets:
-                    ys[(zone, n)] = y + W1 // 2
                     chan_tracks.append((n, y + W1 // 2, zone, typ, i))
                     y += P
             if lower or upper:
@@ -333,16 +371,16 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
             for u in rows[i]:
                 d = devs[_key(u)]
                 ox, oy = x - d.box.left, y - d.box.bottom
-                row.append(dict(u=u, d=d, ox=ox, oy=oy, ys=ys))
-                x += d.box.width() + GAP
+                row.append(dict(u=u, d=d, ox=ox, oy=oy))
+                x += d.box.width() + (GROUP if u.get("last") else GAP)
             h = max(r["d"].top - r["d"].box.bottom for r in row)
             placed.append((typ, i, row))
-            prev = [(r["u"], r["d"], r) for r in row]
+            prev = rows[i]
             y += h
         y += MR - M
         reg_boxes[typ] = [y0, y]
 
-    # next-channel track y of each gate: fill in after the stack is known
+    # (region, channel, zone, net) -> track y
     by_chan = {}
     for n, ty, zone, typ, i in chan_tracks:
         by_chan[(typ, i, zone, n)] = ty
@@ -353,21 +391,14 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
         for r in row:
             u, d, ox, oy = r["u"], r["d"], r["ox"], r["oy"]
             top.insert(db.CellInstArray(d.cell.cell_index(), db.Trans(db.Vector(ox, oy))))
-            # source/drain: via at the strip middle, stub down to this row's channel (upper zone)
-            for b, n in ((d.s, u["s"]), (d.d, u["d"])):
-                cx, cy = b.center().x + ox, b.center().y + oy
-                ty = by_chan[(typ, i, "sd", n)]
-                pen.via1(cx, cy)
-                pen.via1(cx, ty)
-                pen.box("m2", cx - W1 // 2, ty - W1 // 2, cx + W1 // 2, cy + W1 // 2)
-                stubs.setdefault((n, ty), []).append(cx)
-            # gate: via on a pad sitting on the gate strip, stub up to the next channel (lower zone)
-            gx, gy = d.gate.center().x + ox, d.gate.bottom + oy + W1 // 2
-            ty = by_chan[(typ, i + 1, "g", u["g"])]
-            pen.via1(gx, gy)
-            pen.via1(gx, ty)
-            pen.box("m2", gx - W1 // 2, gy - W1 // 2, gx + W1 // 2, ty + W1 // 2)
-            stubs.setdefault((u["g"], ty), []).append(gx)
+            for t, px, py, dr in d.terms:
+                n = u[t]
+                ty = by_chan[(typ, i, "down", n)] if dr == "down" else by_chan[(typ, i + 1, "up", n)]
+                px, py = px + ox, py + oy
+                pen.via1(px, py)
+                pen.via1(px, ty)
+                pen.box("m2", px - W1 // 2, min(py, ty) - W1 // 2, px + W1 // 2, max(py, ty) + W1 // 2)
+                stubs.setdefault((n, ty), []).append(px)
         # implants/markers filled across the row so unit gaps never make spacing errors
         for lay in ROWFILL:
             rg = db.Region()
@@ -378,12 +409,10 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
     xmax = max(r["ox"] + r["d"].box.right for _, _, row in placed for r in row)
 
     # ---- spines
-    cnt = {}
-    for (n, _ty) in stubs:
-        cnt[n] = cnt.get(n, 0) + 1
     cap = net["caps"][0] if net["caps"] else None
     need = list(net["ports"]) + [r["bulk"] for r in regs.values()] + ([cap["p"], cap["n"]] if cap else [])
-    need += [n for n in _first_use(stubs) if cnt[n] > 1]
+    # every net gets a spine: one place to label it, probe it, or plant a fault on it
+    need += _first_use(stubs)
     spines = []
     for n in need:
         if n not in spines:
@@ -436,15 +465,19 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
         ys = sy[n]
         # ends reach 0.22 past the last via: via2 needs 0.085 met2 overlap along the spine
         pen.box("m2", sx[n] - W1 // 2, min(ys) - 220, sx[n] + W1 // 2, max(ys) + 220)
-    for n in net["ports"]:
+    for n in spines:
         x, yp = sx[n], max(sy[n])
-        pen.box("m2pin", x - W1 // 2, yp - W1 // 2, x + W1 // 2, yp + W1 // 2)
-        pen.text("m2pin", n, x, yp)
+        if n in net["ports"]:
+            pen.box("m2pin", x - W1 // 2, yp - W1 // 2, x + W1 // 2, yp + W1 // 2)
+            pen.text("m2pin", n, x, yp)
+        # internal nets: a plain label (xx/5) names the node in extraction without making a port
         pen.text("m2txt", n, x, yp)
 
     # flatten: HV devices in separate subcells trip Magic's abutment check; drop their prBoundary
     top.flatten(-1, True)
     top.shapes(ly.layer(*L["bnd"])).clear()
+    if cap:
+        _trim_top_plates(ly, top, cap)
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         if ly.is_valid_cell_index(ci):
             ly.delete_cell(ci)
@@ -459,17 +492,39 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, ki
     return out
 
 
+def _width(row, devs):
+    return sum(devs[_key(u)].box.width() for u in row) + GAP * (len(row) - 1)
+
+
+def _lines(rows, devs, pack, wmax):
+    """Greedy packing of rows into lines no wider than wmax; the last unit of a group is marked
+    so the placer leaves GROUP, not GAP, before the next group."""
+    lines, cur, w = [], [], 0
+    for row in rows:
+        rw = _width(row, devs)
+        if cur and (not pack or w + GROUP + rw > wmax):
+            lines.append(cur)
+            cur, w = [], 0
+        if cur:
+            cur[-1] = dict(cur[-1], last=True)
+            w += GROUP
+        cur = cur + [dict(u) for u in row]
+        w += rw
+    if cur:
+        lines.append(cur)
+    return lines
+
+
 def _xy(b):
     return b.left, b.bottom, b.right, b.top
 
 
-def _nets(items, zone):
+def _nets(row, devs, direction):
     out = []
-    for it in items:
-        u = it[0]
-        for n in ((u["g"],) if zone == "g" else (u["s"], u["d"])):
-            if n not in out:
-                out.append(n)
+    for u in row:
+        for t, _x, _y, dr in devs[_key(u)].terms:
+            if dr == direction and u[t] not in out:
+                out.append(u[t])
     return out
 
 
@@ -479,6 +534,24 @@ def _first_use(stubs):
         if n not in seen:
             seen.append(n)
     return seen
+
+
+def _trim_top_plates(ly, top, cap):
+    """Cut the generator's metal4 over each MIM top plate back to the column strap (see STRAP)."""
+    li = {k: ly.layer(*L[k]) for k in ("capm", "m4", "via3")}
+    capm = db.Region(top.begin_shapes_rec(li["capm"])).merged()
+    m4 = db.Region(top.begin_shapes_rec(li["m4"])).merged()
+    straps = db.Region()
+    for p in capm.each():
+        b = p.bbox()
+        straps.insert(db.Box(b.center().x - STRAP // 2, b.bottom, b.center().x + STRAP // 2, b.top))
+    m4_new = m4 - (capm - straps)
+    v3 = db.Region(top.begin_shapes_rec(li["via3"]))
+    keep = straps.sized(-V3_ENC)
+    v3_new = (v3 - capm) + v3.inside(keep)
+    for k, r in (("m4", m4_new), ("via3", v3_new)):
+        top.shapes(li[k]).clear()
+        top.shapes(li[k]).insert(r)
 
 
 def _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax):
@@ -503,12 +576,12 @@ def _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax):
             ox, oy = x0 + col * (bw + CAP_GX) - c.box.left, y0 + r * (bh + CAP_GY) - c.box.bottom
             top.insert(db.CellInstArray(c.cell.cell_index(), db.Trans(db.Vector(ox, oy))))
             if r == 0:
-                cx.append(tp.center().x + ox)
+                cx.append(capm.bbox().center().x + ox)   # the strap _trim_top_plates keeps
             k += 1
     # one met3 bottom plate under all units
     pen.box("m3", x0, y0, x0 + aw, y0 + ah)
     # top plates: met4 straps up each column to a bus above the array
-    tx = _g(tp.width() // 4)
+    tx = STRAP // 2
     ytop = y0 + ah
     bus0, bus1 = ytop + 1400, ytop + 2200
     for col, x in enumerate(cx):

@@ -12,8 +12,11 @@ def run(name, args, run_dir, log, timeout=600, env=None):
     Exit codes of Magic and Netgen say little, so callers also check their outputs;
     this only catches a missing tool, a crash (rc != 0) or a hang.
     """
-    exe = kits.tool(name)
     run_dir = Path(run_dir)
+    try:
+        exe = kits.tool(name)
+    except VamatchError as e:
+        raise VamatchError(f"{e} (run folder {run_dir})") from None
     run_dir.mkdir(parents=True, exist_ok=True)
     logp = run_dir / log
     # one thread a tool run: the caller may run up to 3 tools side by side

@@ -25,15 +25,15 @@ def netgen(layout_spice, schematic_spice, top, kit, run_dir):
 
 
 def parse(text, top):
-    """Verdict of the top cell's section of a netgen report (subcells come first in the file)."""
-    # the top cell is compared last; its section starts at the last "Circuit 1 contains" header
-    sec = text
+    """Verdict of the top cell's section of a netgen report (subcells are compared first)."""
     heads = [m.start() for m in re.finditer(r"^Subcircuit summary:", text, re.M)]
-    if heads:
-        sec = text[heads[-1]:]
-    match = "Circuits match uniquely." in sec
+    sec = text[heads[-1]:] if heads else text
+    final = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    match = "Circuits match uniquely." in sec and (not final or "Circuits match uniquely." in final[-1])
     prop = "Property errors were found." in sec
-    pins_bad = re.search(r"(?i)pin mismatch|Cells have no pins|do not match pins|mismatched pins", sec) is not None
-    # the pin table is printed only when pins are compared; "Circuits match" requires nets incl. pins
-    pins_ok = match and not pins_bad and re.search(r"^Subcircuit pins:", sec, re.M) is not None
+    # the top cell's pin table: every row must pair the same pin, no "**Mismatch**"
+    pins = re.findall(r"^Subcircuit pins:\n(.*?)^-{20,}\s*$", sec, re.M | re.S)
+    table = pins[-1] if pins else ""
+    pins_ok = bool(table) and "Mismatch" not in table and "(no pin" not in table and \
+        "failed pin matching" not in sec and "Cell pin lists are equivalent." in sec
     return dict(match=match, property_errors=prop, pins_ok=pins_ok)

@@ -3,7 +3,6 @@
 The subckt written keeps the schematic's port order, so a bench can `.include` it in place of the
 schematic netlist.
 """
-import re
 from pathlib import Path
 
 from vamatch import VamatchError
@@ -34,6 +33,16 @@ def extract(gds, top, kit, run_dir, mode, ports=None):
     if mode not in MODES:
         raise VamatchError(f"pex: unknown mode '{mode}' (known: {', '.join(MODES)})")
     order = port_order(gds, ports)
+    out = magic_extract(gds, top, kit, run_dir, mode)
+    # a shorted layout loses a port name: LVS must still run (and fail), a bench can not use it
+    fix_ports(out, top, order, strict=(mode != "lvs"))
+    return out
+
+
+def magic_extract(gds, top, kit, run_dir, mode="lvs"):
+    """Magic extraction as written by ext2spice (ports in Magic's order). Returns the SPICE path."""
+    if mode not in MODES:
+        raise VamatchError(f"pex: unknown mode '{mode}' (known: {', '.join(MODES)})")
     # .ext/.sim files land in the current folder: one subfolder a mode keeps runs apart
     rd = Path(run_dir) / f"pex_{mode}"
     rd.mkdir(parents=True, exist_ok=True)
@@ -45,12 +54,15 @@ def extract(gds, top, kit, run_dir, mode, ports=None):
            f"ext2spice -o {out.name}"]
     tool.magic(kit, "\n".join(tcl), rd, f"pex_{mode}")
     tool.need(out, f"pex {mode}", rd, f"pex_{mode}.log")
-    fix_ports(out, top, order)
     return out
 
 
-def fix_ports(path, top, order):
-    """Rewrite the `.subckt top ...` line with the schematic order; every schematic port must exist."""
+def fix_ports(path, top, order, strict=True):
+    """Rewrite the `.subckt top ...` line in the schematic order.
+
+    strict: every schematic port must exist (a simulation netlist). Otherwise missing ports are
+    left out and noted, extra ones kept after the ordered ones (LVS then reports the pin mismatch).
+    """
     text = Path(path).read_text()
     lines = text.splitlines()
     i0 = next((i for i, s in enumerate(lines) if s.lower().startswith(f".subckt {top.lower()} ")
@@ -62,12 +74,17 @@ def fix_ports(path, top, order):
         i1 += 1
     have = " ".join([lines[i0]] + [s[1:] for s in lines[i0 + 1:i1]]).split()[2:]
     missing = [p for p in order if p not in have]
-    if missing:
+    if missing and strict:
         raise VamatchError(f"pex: port(s) {', '.join(missing)} not extracted in {path}")
     extra = [p for p in have if p not in order]
-    lines[i0:i1] = [f".subckt {top} " + " ".join(order)]
-    if extra:
+    if strict:
         # extra ports (e.g. a floating well) stay internal nodes; say so in the file
-        lines.insert(i0, "* pex: internal, was a port: " + " ".join(extra))
+        lines[i0:i1] = [f".subckt {top} " + " ".join(order)]
+        if extra:
+            lines.insert(i0, "* pex: internal, was a port: " + " ".join(extra))
+    else:
+        lines[i0:i1] = [f".subckt {top} " + " ".join([p for p in order if p in have] + extra)]
+        if missing:
+            lines.insert(i0, "* pex: port(s) not found in the layout: " + " ".join(missing))
     Path(path).write_text("\n".join(lines) + "\n")
     return extra

@@ -82,7 +82,10 @@ def cascode_bias(tab_c, lc, w, imin, imax, vgs_m, vds_min):
     return (lo + hi) / 2, (hi - lo) / 2
 
 
-def size(kit, iin=None, tint=None, cint=None, tables=None, **kw):
+def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):
+    """Size the cell. `cpar` is the out-node parasitic capacitance measured on the extracted
+    layout (back-annotation): the MIM array is drawn for cint - cpar, so the node integrates
+    on cint in silicon, not on cint plus the drains and wiring."""
     p = dict(DEFAULTS)
     p.update({k: v for k, v in dict(iin=iin, tint=tint, cint=cint, **kw).items() if v is not None})
     imin, imax = min(p["iin"]), max(p["iin"])
@@ -102,12 +105,15 @@ def size(kit, iin=None, tint=None, cint=None, tables=None, **kw):
     mn = mirror(kit, n, imin, imax, 2, tau, p["units"], p["avt_pair"]["n"], tables, "sigma_vt", lc, p["vds_min"], cn)
     mp = mirror(kit, pdev, imin, imax, 3, tau, p["units"], p["avt_pair"]["p"], tables, "sigma_i", lc, p["vds_min"], cp)
     vbn, mbn, vbp_mag, mbp = mn["vb"], mn["vb_margin"], mp["vb"], mp["vb_margin"]
-    dn, dp = kits.device(kit, n), kits.device(kit, pdev)
+    dn = kits.device(kit, n)
     wsw = snap(2 * dn["wmin"], up=True)
     # unit MIM capacitors of about cap_unit; side from C = density (s + edge)^2
     cap = kit["cap"]
-    m = max(1, round(c0 / p["cap_unit"]))
-    side = snap(math.sqrt(c0 / m / cap["density"]) - cap["edge"], cap["grid"])
+    cmim = c0 - cpar
+    if cmim <= 0:
+        raise VamatchError(f"out-node parasitic {cpar:g} F leaves no room for a {c0:g} F integration capacitor")
+    m = max(1, round(cmim / p["cap_unit"]))
+    side = snap(math.sqrt(cmim / m / cap["density"]) - cap["edge"], cap["grid"])
     c_drawn = m * cap["density"] * (side + cap["edge"]) ** 2
 
     def unit(dev, w, l, m):
@@ -135,7 +141,9 @@ def size(kit, iin=None, tint=None, cint=None, tables=None, **kw):
         "gmid_n": [mn["gmid_min"], mn["gmid_max"]], "gmid_p": [mp["gmid_min"], mp["gmid_max"]],
         "vbn_margin_v": mbn, "vbp_margin_v": mbp,
         "cint_drawn_f": c_drawn,
-        "vout_max_v": imax * p["tint"] / c_drawn,
+        "cout_parasitic_f": float(cpar),
+        "cint_total_f": c_drawn + cpar,
+        "vout_max_v": imax * p["tint"] / (c_drawn + cpar),
         "ktc_e": math.sqrt(1.380649e-23 * 300 * c0) / e,
     }
     return {

@@ -81,3 +81,11 @@ rows:
   - {id: cell_layout_check, kind: spine, kits: [sky130], op: "==", limit: 1, unit: found,
      brief: "(spine) found", what: "unit cell: closed guard ring and tied-off dummies found in the GDS"}
   - {id: cell_area, kind: spine, kits: [sky130], unit: um2, brief: "(spine) reported", what: "unit-cell layout area"}
+  - {id: cell_fault_missized, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: MP3 at half width in layout -> LVS property error AND gain-error check fail"}
+  - {id: cell_fault_spacing, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: spacing cut -> both DRC decks report errors"}
+  - {id: cell_fault_open, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: a net opened in layout -> LVS mismatch"}
+  - {id: cell_fault_short, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: two nets shorted in layout -> LVS mismatch"}

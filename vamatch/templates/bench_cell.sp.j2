@@ -11,6 +11,11 @@ Vrst rst 0 pwl(0 {{ vdd }} {{ t0 }} {{ vdd }} {{ t0 + tedge }} 0)
 Vrstb rstb 0 pwl(0 0 {{ t0 }} 0 {{ t0 + tedge }} {{ vdd }})
 Idet det 0 {idet}
 Rdet det 0 {{ rdet }}
+{% if cpar %}
+* pre-layout estimate of the out-node layout parasitic (back-annotated from the last
+* extraction); a bench load only, the extracted netlist carries the real one
+Cpar out 0 {{ cpar }}
+{% endif %}
 .param idet=0
 .control
 {% for i in currents %}

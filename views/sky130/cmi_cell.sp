@@ -21,5 +21,5 @@ XMR out rst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1 m=1
 XMRD out rstb out vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 m=1
 XMDN vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3.18 L=2.0 nf=1 m=2
 XMDP vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=2
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=7.43 L=7.43 m=4
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=7.27 L=7.27 m=4
 .ends cmi_cell
