@@ -97,7 +97,10 @@ def signoff(kit, gds, top, schematic, run_dir):
     jobs = {"drc_magic": lambda: drc.magic(gds, top, kit, run_dir / "drc_magic"),
             "drc_klayout": lambda: drc.klayout(gds, top, kit, run_dir / "drc_klayout"),
             "lvs": do_lvs,
-            "pex": lambda: pex.extract(gds, top, kit, run_dir / "pex", "c")}
+            # C-only is the sign-off netlist: at nA and us the wiring R (hundreds of ohms on
+            # fF) adds ps; Magic's R+C netlist is re-simulated too and reported beside it
+            "pex": lambda: pex.extract(gds, top, kit, run_dir / "pex", "c"),
+            "pex_rc": lambda: pex.extract(gds, top, kit, run_dir / "pex", "rc")}
     with ThreadPoolExecutor(bench.workers(len(jobs))) as ex:
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
@@ -106,6 +109,7 @@ def signoff(kit, gds, top, schematic, run_dir):
 def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=True):
     """Lay out the cell, check it, sign it off, extract and re-bench it at each corner."""
     from vamatch.layout import check, sky130_cell
+    from vamatch.signoff import pex
 
     kits.require(kit)
     params = params or load_params(kit)
@@ -114,16 +118,20 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
     sch.write_text(templates.cell_netlist(kit, params))
     gds = sky130_cell.build(sch, run / "layout", overrides=overrides)
     top = "cmi_cell"
+    tt = "tt" if "tt" in corners else corners[0]
     rings = check.guard_rings(gds, top)
     dums = check.dummies(gds, top, kit, run / "check")
     with ThreadPoolExecutor(1) as ex:      # the schematic bench runs beside sign-off
         fut = ex.submit(bench_cell, kit, corners, params=params, run_dir=run / "bench_schematic")
         so = signoff(kit, gds, top, sch, run)
         pre, _ = fut.result()
-    post, _ = bench_cell(kit, corners, params=params, netlist=so["pex"], kind="extracted",
-                         run_dir=run / "bench_extracted")
+    with ThreadPoolExecutor(2) as ex:
+        f_rc = ex.submit(bench_cell, kit, [tt], params=params, netlist=so["pex_rc"], kind="extracted_rc",
+                         run_dir=run / "bench_extracted_rc")
+        post, _ = bench_cell(kit, corners, params=params, netlist=so["pex"], kind="extracted",
+                             run_dir=run / "bench_extracted")
+        post_rc, _ = f_rc.result()
     area = area_um2(gds, top)
-    tt = "tt" if "tt" in corners else corners[0]
     closed = [r for r in rings if r.get("closed")]
     summary = {
         "area_um2": area,
@@ -131,8 +139,10 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
         "drc_rules": {"magic": so["drc_magic"]["rules"], "klayout": so["drc_klayout"]["rules"]},
         "lvs": {k: so["lvs"][k] for k in ("match", "property_errors", "pins_ok")},
         "guard_rings": len(closed), "dummies": len(dums),
-        "schematic": pre, "extracted": post,
+        "schematic": pre, "extracted": post, "extracted_rc": post_rc,
         "cout_parasitic_f": out_parasitic(params, pre[tt], post[tt]),
+        # ground caps written by the two extractions: the R+C one writes them twice (see report)
+        "cap_to_vss_f": {k: pex.cap_sum(so[k], "vss") for k in ("pex", "pex_rc")},
     }
     vals = cell_values(summary)
     if record:
@@ -213,13 +223,22 @@ def report(kit, params, summary, corners):
              "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) |",
              "|---|---|---|---|---|---|---|---|"]
     for c in corners:
-        for kind in ("schematic", "extracted"):
+        for kind in ("schematic", "extracted", "extracted_rc"):
+            if c not in s.get(kind, {}):
+                continue
             f = s[kind][c]
             ge = " | ".join(f"{v * 100:+.3f} %" for v in f["gain_error"].values())
             lines.append(f"| {c} | {kind} | {ge} | {f['nonlinearity_v'] * 1e3:.3f} | {f['supply_a'] * 1e9:.1f} |")
     lines += ["", "Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after",
               "reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four",
-              "integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV."]
+              "integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV,",
+              "held on the schematic and the C-extracted netlist at every corner. `extracted_rc` is Magic's",
+              "extresist netlist (tt only, reported, not gating): its parasitic caps to vss sum to "
+              f"{s['cap_to_vss_f']['pex_rc'] * 1e15:.1f} fF",
+              f"against {s['cap_to_vss_f']['pex'] * 1e15:.1f} fF in the C-only netlist of the same layout: it writes "
+              "each node's ground cap",
+              "twice (lumped on the net and again spread over the resistor nodes), so its gain error carries",
+              "a false extra load on `out`."]
     return "\n".join(lines) + "\n"
 
 

@@ -6,6 +6,7 @@ schematic netlist.
 from pathlib import Path
 
 from vamatch import VamatchError
+from vamatch.units import value
 from vamatch.layout import tool
 
 MODES = {
@@ -88,3 +89,18 @@ def fix_ports(path, top, order, strict=True):
             lines.insert(i0, "* pex: port(s) not found in the layout: " + " ".join(missing))
     Path(path).write_text("\n".join(lines) + "\n")
     return extra
+
+
+def cap_sum(path, net):
+    """Total of the C elements from any node of `net` (net, net.t0, net.n1 ...) to other nets, in F."""
+    tot = 0.0
+    for line in Path(path).read_text().splitlines():
+        t = line.split()
+        if len(t) >= 4 and t[0][:1] in "Cc" and not t[0].lower().startswith("cx"):
+            ends = [n.split(".")[0] for n in t[1:3]]
+            if ends.count(net) == 1:
+                try:
+                    tot += value(t[3])
+                except Exception:  # noqa: BLE001 - a device line, not a parasitic C
+                    continue
+    return tot

@@ -1,0 +1,52 @@
+"""xschem view of the CMI cell: render the schematic, netlist it in batch with the kit's xschemrc."""
+import os
+import subprocess
+from pathlib import Path
+
+from vamatch import VamatchError, kits
+from vamatch.templates import render
+
+# `lvs_netlist` uses the kit symbols' lvs_format (W L nf m only, no ad/as/pd/ps), the form
+# netgen compares; `top_is_subckt` wraps the top cell in .subckt with its ipin/opin/iopin ports.
+TCL = "set lvs_netlist 1; set top_is_subckt 1"
+
+
+def cell_schematic(kit, params):
+    """The CMI unit cell as xschem .sch text (same topology and sizes as cell_netlist)."""
+    return render("cmi_cell.sch.j2", kit=kit, devs=params["devices"], cap=params["cap"])
+
+
+def netlist(sch_path, run_dir, kit, timeout=120):
+    """SPICE netlist of sch_path written by batch xschem in run_dir; returns its path.
+
+    xschem exits 0 even when a symbol is missing, so its log is checked for that too.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sch = Path(sch_path).resolve()
+    rc = kits.path(kit, f"{kit['pdk']}/libs.tech/xschem/xschemrc")
+    try:
+        exe = kits.tool("xschem")
+    except VamatchError as e:
+        raise VamatchError(f"{e} (run folder {run_dir})") from None
+    out = run_dir / f"{sch.stem}.spice"
+    out.unlink(missing_ok=True)
+    log = run_dir / "xschem.log"
+    args = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", TCL,
+            "-o", str(run_dir.resolve()), "-N", out.name, str(sch)]
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(log, "w") as f:
+            r = subprocess.run(args, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired:
+        raise VamatchError(f"xschem timed out after {timeout} s in {run_dir} (log {log.name})") from None
+    text = log.read_text(errors="replace")
+    if r.returncode != 0:
+        raise VamatchError(f"xschem failed (rc={r.returncode}) in {run_dir} (log {log.name})")
+    bad = [ln.strip() for ln in text.splitlines() if "not found" in ln.lower() or "error" in ln.lower()]
+    if bad:
+        raise VamatchError(f"xschem: {bad[0]} in {run_dir} (log {log.name})")
+    if not out.is_file() or out.stat().st_size == 0:
+        raise VamatchError(f"xschem: no {out.name} written in {run_dir} (log {log.name})")
+    return out

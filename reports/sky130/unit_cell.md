@@ -15,6 +15,7 @@ ngspice, Magic, Netgen and KLayout in that run.
 |---|---|---|---|---|---|---|---|
 | tt | schematic | +16.658 % | +0.420 % | +0.003 % | -0.193 % | 1.054 | 165.4 |
 | tt | extracted | +13.607 % | -0.414 % | -0.227 % | -0.192 % | 1.879 | 164.5 |
+| tt | extracted_rc | +13.070 % | -1.452 % | -1.323 % | -1.302 % | 1.850 | 164.6 |
 | ff | schematic | +17.436 % | +0.381 % | -0.042 % | -0.240 % | 1.138 | 165.3 |
 | ff | extracted | +14.417 % | -0.406 % | -0.224 % | -0.191 % | 1.960 | 164.5 |
 | ss | schematic | +16.151 % | +0.488 % | +0.077 % | -0.113 % | 1.008 | 165.5 |
@@ -22,4 +23,9 @@ ngspice, Magic, Netgen and KLayout in that run.
 
 Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after
 reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four
-integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV.
+integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV,
+held on the schematic and the C-extracted netlist at every corner. `extracted_rc` is Magic's
+extresist netlist (tt only, reported, not gating): its parasitic caps to vss sum to 264.3 fF
+against 130.6 fF in the C-only netlist of the same layout: it writes each node's ground cap
+twice (lumped on the net and again spread over the resistor nodes), so its gain error carries
+a false extra load on `out`.
