@@ -220,18 +220,22 @@ def report(kit, params, summary, corners):
              f"- LVS (netgen): match {s['lvs']['match']}, property errors {s['lvs']['property_errors']}, "
              f"pins matched {s['lvs']['pins_ok']}",
              f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
-             "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
+             "| detector bias at 1.2n (uV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         for kind in ("schematic", "extracted", "extracted_rc"):
             if c not in s.get(kind, {}):
                 continue
             f = s[kind][c]
             ge = " | ".join(f"{v * 100:+.3f} %" for v in f["gain_error"].values())
-            lines.append(f"| {c} | {kind} | {ge} | {f['nonlinearity_v'] * 1e3:.3f} | {f['supply_a'] * 1e9:.1f} |")
+            lines.append(f"| {c} | {kind} | {ge} | {f['nonlinearity_v'] * 1e3:.3f} | {f['supply_a'] * 1e9:.1f} "
+                         f"| {f['det_bias_v'][0] * 1e6:.0f} |")
     lines += ["", "Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after",
               "reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four",
-              "integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV,",
+              "integrated voltages from their best straight line. At 1.2 nA the gain error is dominated by",
+              "the detector node sitting a few hundred uV off ground (the detector-bias column): on the 1 MOhm detector that is a few tenths of a nA, an offset-like current that",
+              "the straight-line fit absorbs. Spine limits: 1 % at 12.3 nA, 10 mV,",
               "held on the schematic and the C-extracted netlist at every corner. `extracted_rc` is Magic's",
               "extresist netlist (tt only, reported, not gating): its parasitic caps to vss sum to "
               f"{s['cap_to_vss_f']['pex_rc'] * 1e15:.1f} fF",

@@ -11,19 +11,21 @@ ngspice, Magic, Netgen and KLayout in that run.
 - LVS (netgen): match True, property errors False, pins matched True
 - Layout check: 2 closed guard ring(s), 4 tied-off dummy device(s)
 
-| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) |
-|---|---|---|---|---|---|---|---|
-| tt | schematic | +16.658 % | +0.420 % | +0.003 % | -0.193 % | 1.054 | 165.4 |
-| tt | extracted | +13.607 % | -0.414 % | -0.227 % | -0.192 % | 1.879 | 164.5 |
-| tt | extracted_rc | +13.070 % | -1.452 % | -1.323 % | -1.302 % | 1.850 | 164.6 |
-| ff | schematic | +17.436 % | +0.381 % | -0.042 % | -0.240 % | 1.138 | 165.3 |
-| ff | extracted | +14.417 % | -0.406 % | -0.224 % | -0.191 % | 1.960 | 164.5 |
-| ss | schematic | +16.151 % | +0.488 % | +0.077 % | -0.113 % | 1.008 | 165.5 |
-| ss | extracted | +13.059 % | -0.387 % | -0.197 % | -0.154 % | 1.832 | 164.7 |
+| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) | detector bias at 1.2n (uV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | +16.658 % | +0.420 % | +0.003 % | -0.193 % | 1.054 | 165.4 | 199 |
+| tt | extracted | +13.607 % | -0.414 % | -0.227 % | -0.192 % | 1.879 | 164.5 | 163 |
+| tt | extracted_rc | +13.070 % | -1.452 % | -1.323 % | -1.302 % | 1.850 | 164.6 | 170 |
+| ff | schematic | +17.436 % | +0.381 % | -0.042 % | -0.240 % | 1.138 | 165.3 | 209 |
+| ff | extracted | +14.417 % | -0.406 % | -0.224 % | -0.191 % | 1.960 | 164.5 | 173 |
+| ss | schematic | +16.151 % | +0.488 % | +0.077 % | -0.113 % | 1.008 | 165.5 | 193 |
+| ss | extracted | +13.059 % | -0.387 % | -0.197 % | -0.154 % | 1.832 | 164.7 | 157 |
 
 Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after
 reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four
-integrated voltages from their best straight line. Spine limits: 1 % at 12.3 nA, 10 mV,
+integrated voltages from their best straight line. At 1.2 nA the gain error is dominated by
+the detector node sitting a few hundred uV off ground (the detector-bias column): on the 1 MOhm detector that is a few tenths of a nA, an offset-like current that
+the straight-line fit absorbs. Spine limits: 1 % at 12.3 nA, 10 mV,
 held on the schematic and the C-extracted netlist at every corner. `extracted_rc` is Magic's
 extresist netlist (tt only, reported, not gating): its parasitic caps to vss sum to 264.3 fF
 against 130.6 fF in the C-only netlist of the same layout: it writes each node's ground cap
