@@ -4,7 +4,8 @@ import math
 import pytest
 import yaml
 
-from vamatch import flow, spec
+from vamatch import flow, spec, templates
+from vamatch.templates import xschem
 from vamatch.models import gmid
 
 
@@ -32,8 +33,12 @@ def test_sizing_meets_its_own_rules(sky130, cell_params):
 
 
 def test_committed_view_is_the_sizing(sky130, cell_params):
-    committed = yaml.safe_load((flow.ROOT / "views" / "sky130" / "cell_params.yaml").read_text())
+    views = flow.ROOT / "views" / "sky130"
+    committed = yaml.safe_load((views / "cell_params.yaml").read_text())
     assert committed == yaml.safe_load(yaml.safe_dump(cell_params, sort_keys=False))
+    # the SPICE and xschem views are rendered from those parameters
+    assert (views / "cmi_cell.sp").read_text() == templates.cell_netlist(sky130, cell_params)
+    assert (views / "cmi_cell.sch").read_text() == xschem.cell_schematic(sky130, cell_params)
 
 
 def test_schematic_bench_corners(sky130, cell_params):

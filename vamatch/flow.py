@@ -8,6 +8,7 @@ import yaml
 from vamatch import VamatchError, kits, spec, templates
 from vamatch.benches import cell as bench
 from vamatch.sizing import cell as sizing
+from vamatch.templates import xschem
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ff", "ss"]
@@ -45,6 +46,7 @@ def size(kit, out=None, **kw):
     out.mkdir(parents=True, exist_ok=True)
     (out / "cell_params.yaml").write_text(yaml.safe_dump(params, sort_keys=False))
     (out / "cmi_cell.sp").write_text(templates.cell_netlist(kit, params))
+    (out / "cmi_cell.sch").write_text(xschem.cell_schematic(kit, params))
     return params
 
 

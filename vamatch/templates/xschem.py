@@ -19,7 +19,9 @@ def cell_schematic(kit, params):
 def netlist(sch_path, run_dir, kit, timeout=120):
     """SPICE netlist of sch_path written by batch xschem in run_dir; returns its path.
 
-    xschem exits 0 even when a symbol is missing, so its log is checked for that too.
+    The subckt takes the name of the .sch file (cmi_cell.sch -> .subckt cmi_cell).
+    xschem can write a netlist (rc 0) around a missing symbol or an open net, so its
+    log (-l) is read too: any `not found`, `Error` or `open net` line is a failure.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -32,21 +34,25 @@ def netlist(sch_path, run_dir, kit, timeout=120):
     out = run_dir / f"{sch.stem}.spice"
     out.unlink(missing_ok=True)
     log = run_dir / "xschem.log"
-    args = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", TCL,
+    out_log = run_dir / "xschem.out"
+    log.unlink(missing_ok=True)
+    # -q quits after netlisting; without it -x waits for commands and never returns
+    args = [exe, "-n", "-s", "-q", "-x", "-l", log.name, "--rcfile", str(rc), "--tcl", TCL,
             "-o", str(run_dir.resolve()), "-N", out.name, str(sch)]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with open(log, "w") as f:
+        with open(out_log, "w") as f:
             r = subprocess.run(args, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT,
                                stdin=subprocess.DEVNULL, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:
         raise VamatchError(f"xschem timed out after {timeout} s in {run_dir} (log {log.name})") from None
-    text = log.read_text(errors="replace")
+    text = (log.read_text(errors="replace") if log.is_file() else "") + out_log.read_text(errors="replace")
+    bad = [ln.strip() for ln in text.splitlines()
+           if any(w in ln.lower() for w in ("not found", "error", "open net"))]
+    if bad:  # the first complaint says more than the exit code (a missing symbol gives rc 10)
+        raise VamatchError(f"xschem (rc={r.returncode}): {bad[0]} in {run_dir} (log {log.name})")
     if r.returncode != 0:
         raise VamatchError(f"xschem failed (rc={r.returncode}) in {run_dir} (log {log.name})")
-    bad = [ln.strip() for ln in text.splitlines() if "not found" in ln.lower() or "error" in ln.lower()]
-    if bad:
-        raise VamatchError(f"xschem: {bad[0]} in {run_dir} (log {log.name})")
     if not out.is_file() or out.stat().st_size == 0:
         raise VamatchError(f"xschem: no {out.name} written in {run_dir} (log {log.name})")
     return out
