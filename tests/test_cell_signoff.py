@@ -34,13 +34,16 @@ def test_bench_limits_every_corner(cell_flow, kind):
         assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3), (kind, c, f["nonlinearity_v"])
 
 
-def test_extracted_netlist_has_parasitics(cell_flow):
-    text = cell_flow["signoff"]["pex"].read_text()
-    caps = [l for l in text.splitlines() if l[:1] in "Cc" and not l.lower().startswith("c1 ")]
-    assert len(caps) > 5, "extraction wrote no parasitic capacitors"
-    # and the extraction changed the result: the benches are not reading the same netlist
-    pre, post = (cell_flow["summary"][k]["tt"]["vint_v"] for k in ("schematic", "extracted"))
-    assert pre != post
+@pytest.mark.parametrize("mode,kind", [("pex", "extracted"), ("pex_rc", "extracted_rc")])
+def test_extracted_netlist_has_parasitics(cell_flow, mode, kind):
+    lines = cell_flow["signoff"][mode].read_text().splitlines()
+    assert ".subckt cmi_cell vdd vss det out vbp vbn rst rstb" in lines      # the schematic's port order
+    assert sum(1 for l in lines if l[:1] == "C") > 5, "extraction wrote no parasitic capacitors"
+    if mode == "pex_rc":
+        assert sum(1 for l in lines if l[:1] == "R") > 5, "R+C extraction wrote no resistors"
+    # the bench ran on it, and the extraction changed the result
+    pre, post = (cell_flow["summary"][k]["tt"]["vint_v"] for k in ("schematic", kind))
+    assert pre != post and all(0.9 < b / a < 1.1 for a, b in zip(pre[1:], post[1:])), (pre, post)
 
 
 def test_fault_half_width_mirror(sky130, cell_params):
