@@ -59,3 +59,19 @@ both the matched device and the cascode saturate (4 kT/q) from Imin to Imax.
 numpy, scipy, pandas, jinja2, pyyaml, klayout, spicelib and pytest come from PyPI (pyproject.toml).
 Decks are read through `RES name value` lines that the control scripts echo (ngspice's own `meas`),
 so spicelib is installed but not yet needed; optuna comes with the area-versus-offset search.
+
+## Kit recipes learned here (beyond shared KITNOTES)
+
+- Magic (sky130A) extracts metal4 lying over a MIM top plate as met4-to-met3 overlap: capm sits in
+  its own plane and shields nothing in extraction. The generator's full metal4 cover costs 5.4 fF a
+  7.4 um unit that silicon does not have; the layout cuts it back to a 0.8 um strap a column.
+- Magic's R+C netlist (`extresist` + `ext2spice extresist on`) writes each node's ground cap twice:
+  on the cell its caps to vss sum to 264 fF against 131 fF in the C-only netlist of the same GDS.
+  Sign-off re-simulates the C-only netlist; the R+C one is re-simulated at tt and reported.
+- The out node carries about 20 fF of drains and wiring (4 % of 460 fF). `vamatch layout cell`
+  measures it (extracted against schematic integration) into `views/<kit>/cell_parasitics.yaml`;
+  `vamatch size cell` then draws the MIM for 460 fF minus that, and the schematic bench loads
+  `out` with the same estimate (a bench element, not part of the cell).
+- ngspice `meas ... at=T` with T equal to the stop time is "out of interval": run a few steps past it.
+- xschem batch netlisting needs `-q` (else `-x` waits), `--tcl "set lvs_netlist 1; set top_is_subckt 1"`
+  for a netgen-comparable subckt, and its messages reach only the `-l` log.
