@@ -9,9 +9,11 @@ from vamatch.templates import xschem
 from vamatch.models import gmid
 
 
-def test_gmid_table_physical(sky130):
-    for dev in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
-        t = gmid.table(sky130, dev, "tt")
+@pytest.mark.parametrize("kitname", ["sky130", "ihp"])
+def test_gmid_table_physical(kitname, request):
+    kit = request.getfixturevalue(kitname)     # nokit when that kit is absent
+    for dev in (kit["mirror_n"], kit["mirror_p"]):
+        t = gmid.table(kit, dev, "tt")
         # weak inversion bounds gm/ID by 1/(n kT/q) with n >= 1: below 38.7 /V at 300 K
         assert 15 < t.gmid.max() < 38.7
         for l, g in t.groupby("l"):
