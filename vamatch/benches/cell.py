@@ -27,7 +27,7 @@ def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6,
         t0=t0, tedge=tedge, tint=tint, ts=t0 + SETTLE * tedge, tstep=tint / 1000, currents=[0.0] + list(inputs))
 
 
-def figures(res, params, inputs=INPUTS, t0=1e-6, tedge=10e-9):
+def figures(res, params, inputs=INPUTS, tedge=10e-9):
     """Figures from the raw readings. The integrated voltage is v(out) at the end of the
     window minus v(out) just after reset opens (so the switch's charge step is not signal),
     held against I * window / C. The zero-current run gives the cell's own output offset."""

@@ -31,8 +31,6 @@ def port_order(gds, ports=None):
 
 def extract(gds, top, kit, run_dir, mode, ports=None):
     """Magic extraction of `top` in gds; mode 'lvs' | 'c' | 'rc'. Returns the SPICE file path."""
-    if mode not in MODES:
-        raise VamatchError(f"pex: unknown mode '{mode}' (known: {', '.join(MODES)})")
     order = port_order(gds, ports)
     out = magic_extract(gds, top, kit, run_dir, mode)
     # a shorted layout loses a port name: LVS must still run (and fail), a bench can not use it
