@@ -37,17 +37,24 @@ def ihp():
     return kit_or_nokit("ihp-sg13g2")
 
 
+@pytest.fixture(scope="session", params=["sky130", "ihp-sg13g2"])
+def kit(request):
+    """Each kit in turn (`nokit` where it is absent): the unit cell goes through one chain on both."""
+    return kit_or_nokit(request.param)
+
+
 @pytest.fixture(scope="session")
-def cell_params(sky130, tmp_path_factory):
+def cell_params(kit, tmp_path_factory):
     """The cell sized by the tool from its defaults (the committed view must equal it)."""
     from vamatch import flow
-    return flow.size(sky130, out=tmp_path_factory.mktemp("views"))
+    return flow.size(kit, out=tmp_path_factory.mktemp(f"views-{kit['name']}"))
 
 
 @pytest.fixture(scope="session")
-def cell_flow(sky130, cell_params):
-    """The whole spine once: layout, checks, DRC, LVS, extraction, benches at tt/ff/ss."""
+def cell_flow(kit, cell_params):
+    """The whole spine once a kit: layout, checks, DRC, LVS, extraction, benches at the kit's corners."""
     from vamatch import flow
-    res = flow.layout_cell(sky130, flow.CORNERS, params=cell_params)
-    flow.write_report(sky130, cell_params, res["summary"], flow.CORNERS)
+    cs = flow.corners(kit)
+    res = flow.layout_cell(kit, cs, params=cell_params)
+    flow.write_report(kit, cell_params, res["summary"], cs)
     return res

@@ -20,7 +20,7 @@ def test_gmid_table_physical(kitname, request):
             assert (g.sort_values("vgs").id.diff().dropna() >= -1e-15).all(), f"{dev} L={l}: ID not monotonic"
 
 
-def test_sizing_meets_its_own_rules(sky130, cell_params):
+def test_sizing_meets_its_own_rules(kit, cell_params):
     p = cell_params
     tau_max = p["inputs"]["tint"] / p["inputs"]["ntau"]
     assert p["predicted"]["tau_n_s"] <= tau_max * 1.02 and p["predicted"]["tau_p_s"] <= tau_max * 1.02
@@ -34,23 +34,40 @@ def test_sizing_meets_its_own_rules(sky130, cell_params):
         assert d[m]["m"] >= 2                                               # units for common centroid
 
 
-def test_committed_view_is_the_sizing(sky130, cell_params):
-    views = flow.ROOT / "views" / "sky130"
+def test_cap_model_is_the_kits(kit, cell_params):
+    """The drawn MIM value is the kit's own model: a one-unit deck measured by ngspice's .op charge."""
+    import numpy as np
+    from vamatch.benches import ngspice
+    from vamatch.sizing import cell as sizing
+    cap = cell_params["cap"]
+    inst = kit["cap"]["inst"].format(name="C1", p="p", n="0", w=cap["w"], l=cap["l"], m=1)
+    deck = (f"* one MIM unit, charged by a 1 uA step for 1 us: C = I t / V\n{ngspice.models(kit, 'tt')}\n"
+            f"{inst}\nI1 0 p pwl(0 0 1n 1u)\n.control\ntran 1n 1.1u uic\nmeas tran v find v(p) at=1u\n"
+            "echo \"RES v $&v\"\n.endc\n.end\n")
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        v = ngspice.results(ngspice.run(kit, deck, d, "cap"))["v"]
+    c_meas = 1e-6 * (1e-6 - 0.5e-9) / v
+    assert c_meas == pytest.approx(sizing.cap_value(kit["cap"], cap["w"], cap["l"]), rel=0.01), c_meas
+
+
+def test_committed_view_is_the_sizing(kit, cell_params):
+    views = flow.ROOT / "views" / kit["name"]
     committed = yaml.safe_load((views / "cell_params.yaml").read_text())
     assert committed == yaml.safe_load(yaml.safe_dump(cell_params, sort_keys=False))
     # the SPICE and xschem views are rendered from those parameters
-    assert (views / "cmi_cell.sp").read_text() == templates.cell_netlist(sky130, cell_params)
-    assert (views / "cmi_cell.sch").read_text() == xschem.cell_schematic(sky130, cell_params)
+    assert (views / "cmi_cell.sp").read_text() == templates.cell_netlist(kit, cell_params)
+    assert (views / "cmi_cell.sch").read_text() == xschem.cell_schematic(kit, cell_params)
 
 
-def test_schematic_bench_corners(sky130, cell_params):
-    figs, run = flow.bench_cell(sky130, flow.CORNERS, params=cell_params)
-    flow.record_bench(sky130, figs, "", None)
+def test_schematic_bench_corners(kit, cell_params):
+    figs, run = flow.bench_cell(kit, flow.corners(kit), params=cell_params)
+    flow.record_bench(kit, figs, "", None)
     for c, f in figs.items():
         ideal = [i * (cell_params["inputs"]["tint"] - 50e-9) / 460e-15 for i in (1.2e-9, 12.3e-9, 25e-9, 55e-9)]
         # the measured voltages are real integrations, not a copy of the ideal
         assert all(0.5 * a < v < 1.5 * a for v, a in zip(f["vint_v"], ideal)), (c, f["vint_v"])
-        assert spec.check("cell_gain_error", abs(f["gain_error_12n3"]) * 100), (c, f["gain_error"])
-        assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3), (c, f["nonlinearity_v"])
-        assert spec.check("cell_supply", f["supply_a"] * 1e6)
+        assert spec.check("cell_gain_error", f["gain_error_12n3"] * 100, kit["name"]), (c, f["gain_error"])
+        assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3, kit["name"]), (c, f["nonlinearity_v"])
+        assert spec.check("cell_supply", f["supply_a"] * 1e6, kit["name"])
         assert math.isfinite(f["v0_v"])

@@ -51,3 +51,73 @@ def test_nokit_reported_not_passed(tmp_path):
                         "-p", "no:cacheprovider"], capture_output=True, text=True,
                        env=dict(os.environ, PDK_ROOT="", VAMATCH_RUNS=str(tmp_path)))
     assert "nokit" in p.stdout and " passed" not in p.stdout, p.stdout[-2000:]
+
+
+@pytest.mark.parametrize("args", [["size", "cell", "--iin", "-1n,5n"], ["size", "cell", "--iin", "5n,-.1n"],
+                                  ["size", "cell", "--kit", "sky130", "--iin", "-1n"]])
+def test_negative_current_as_separate_argument(args):
+    """argparse takes `-1n,5n` for an option; the CLI hands it to the check instead."""
+    p = vamatch(*args)
+    lines = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(lines) == 1, p.stderr
+    assert "detector currents must be positive" in lines[0] and "usage" not in p.stderr, p.stderr
+
+
+def test_join_negative_only_joins_value_options():
+    from vamatch import cli
+    opts = cli.value_options(cli.parser())
+    assert {"--iin", "--tint", "--cint", "--kit", "--corners"} <= opts and "--strict" not in opts
+    assert cli.join_negative(["size", "cell", "--iin", "-1n,5n", "--tint", "10u"], opts) == \
+        ["size", "cell", "--iin=-1n,5n", "--tint", "10u"]
+    assert cli.join_negative(["spec", "--strict", "-1"], opts) == ["spec", "--strict", "-1"]
+    assert cli.join_negative(["size", "cell", "--out", "-x"], opts) == ["size", "cell", "--out", "-x"]
+
+
+def test_workers_follow_the_affinity_mask(monkeypatch):
+    from vamatch.benches import cell
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    assert cell.cores() == 2 and cell.workers(5) == 2 and cell.workers(1) == 1 and cell.workers(0) == 1
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(6)), raising=False)
+    assert cell.workers(5) == 5 and cell.workers(9) == 6
+
+
+def test_size_prints_where_it_wrote(sky130, tmp_path):
+    out = tmp_path / "views"
+    p = vamatch("size", "cell", "--kit", "sky130", "--out", str(out))
+    assert p.returncode == 0, p.stderr
+    last = p.stdout.strip().splitlines()[-1]
+    assert last == f"views written: {out.resolve()}", last
+    assert {"cell_params.yaml", "cmi_cell.sp", "cmi_cell.sch"} <= {f.name for f in out.iterdir()}
+
+
+@pytest.mark.parametrize("cmd", ["layout", "run"])
+def test_layout_refused_without_layout_section(cmd, monkeypatch, capsys, tmp_path):
+    """A kit whose file has no `layout:` section is refused up front: one line, exit 2, nothing run."""
+    import copy
+
+    from vamatch import cli, flow, kits
+    real = kits.load
+
+    def load(name, layout):
+        kit = copy.deepcopy(real(name))
+        kit.pop("layout", None)
+        if layout:
+            kit["layout"] = {"devices": "stub"}
+        return kit
+
+    called = []
+    stub = lambda *a, **k: called.append(a) or (_ for _ in ()).throw(cli.VamatchError("stub flow reached"))
+    for f in ("size", "bench_cell", "layout_cell"):
+        monkeypatch.setattr(flow, f, stub)
+    argv = [cmd] + (["cell"] if cmd == "layout" else []) + ["--kit", "ihp-sg13g2", "--runs", str(tmp_path)]
+
+    monkeypatch.setattr(kits, "load", lambda name: load(name, False))
+    assert cli.main(argv) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "no `layout:` section" in err[0] and "ihp-sg13g2" in err[0], err
+    assert called == [] and not any(tmp_path.iterdir())
+
+    monkeypatch.setattr(kits, "load", lambda name: load(name, True))     # with the section it goes on
+    assert cli.main(argv) == 2 and called
+    assert "stub flow reached" in capsys.readouterr().err

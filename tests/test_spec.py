@@ -1,9 +1,14 @@
-"""The specification table holds every row of the brief, and the unmet list works."""
+"""The specification table holds every row of the brief, and the unmet list works; every
+limit, corner list and bench input the code uses is the table's, and the table's are the brief's."""
 import re
 
 import pytest
+import yaml
 
-from vamatch import spec
+from vamatch import cli, flow, kits, spec, units
+from vamatch.benches import cell as bench_cell
+from vamatch.benches import ngspice
+from vamatch.sizing import cell as sizing
 
 BRIEF_ROWS = {  # row id -> the brief's figure as written
     "offset_3sigma": 10, "tdi_gain_error": 1, "nonlinearity": 10, "noise_e": 1000, "supply_current": 250,
@@ -53,5 +58,87 @@ def test_unmet_list_tracks_measurements(tmp_path):
     assert ("sky130", "supply_current") not in {(s["kit"], s["id"]) for s in spec.unmet(tmp_path)}
     text = spec.report(tmp_path)
     assert "UNMET LIST" in text and "<= 250 uA" in text
-    # stretch and compared rows never enter the unmet list
+    # stretch and compared rows never enter the unmet list (a spine row only as a measured miss)
     assert not {s["kind"] for s in spec.unmet(tmp_path)} - set(spec.GATING)
+
+
+# The brief's bench, as the brief writes it: "Bench inputs are 1.2, 12.3, 25 and 55 nA for 10 us",
+# "integration capacitors of 460 fF and 920 fF", "one 3.3 V channel on both kits", "at typical and
+# at least two extreme corners". The 1 MOhm detector is the thesis's (README), not the brief's.
+BRIEF_BENCH = {"inputs": [1.2e-9, 12.3e-9, 25e-9, 55e-9], "tint": 10e-6, "cint": [460e-15, 920e-15], "vdd": 3.3}
+THESIS_RDET = 1e6
+# spine limits stand for the brief's channel rows on the unit cell
+SPINE_OF = {"cell_gain_error": "tdi_gain_error", "cell_gain_error_pex": "tdi_gain_error",
+            "cell_gain_error_rc": "tdi_gain_error", "cell_nonlinearity_rc": "nonlinearity",
+            "cell_nonlinearity": "nonlinearity", "cell_nonlinearity_pex": "nonlinearity",
+            "cell_supply": "supply_current", "cell_drc_magic": "channel_drc", "cell_drc_klayout": "channel_drc",
+            "cell_lvs": "channel_lvs"}
+
+
+def test_bench_section_is_the_brief():
+    b, text = spec.bench(), spec.bench(brief=True)
+    for k, v in BRIEF_BENCH.items():
+        assert b[k] == pytest.approx(v, rel=1e-12), k
+    assert b["rdet"] == THESIS_RDET
+    # the brief's text stands beside each entry, with the figure in it
+    assert "1.2, 12.3, 25 and 55 nA" in text["inputs"] and "10 us" in text["tint"]
+    assert "460 fF and 920 fF" in text["cint"] and "3.3 V" in text["vdd"] and "not in the brief" in text["rdet"]
+    assert "typical" in text["corners"] and "two extreme" in text["corners"]
+    report = spec.report("/nonexistent-runs")
+    assert "BENCH" in report and "1.2n, 12.3n, 25n, 55n A" in report
+
+
+def test_code_reads_the_bench_section():
+    b = spec.bench()
+    assert bench_cell.INPUTS == b["inputs"] and bench_cell.RDET == b["rdet"]
+    d = sizing.DEFAULTS
+    assert list(d["iin"]) == [min(b["inputs"]), max(b["inputs"])] and d["tint"] == b["tint"]
+    assert list(d["cint"]) == b["cint"]
+    # the CLI's defaults are the table's
+    a = cli.parser().parse_args(["size", "cell"])
+    assert units.values(a.iin) == [min(b["inputs"]), max(b["inputs"])]
+    assert units.value(a.tint) == b["tint"] and units.values(a.cint) == b["cint"]
+    for name in kits.names():
+        kit = kits.load(name)
+        assert kit["vdd"] == b["vdd"], name
+        assert cli.corners(kit, None) == b["corners"][name]
+        # the flow benches and signs off at the table's corners
+        assert flow.corners(kit) == b["corners"][name]
+
+
+def test_kit_corner_pairing():
+    b = spec.bench()
+    assert set(b["corners"]) == set(kits.names())
+    for name, cs in b["corners"].items():
+        kit = yaml.safe_load((kits.HERE / f"{name}.yaml").read_text())
+        assert set(cs) <= set(kit["corners"]), (name, cs, kit["corners"])
+        assert "tt" in cs and len(set(cs) - {"tt"}) >= 2, f"{name}: typical and two extreme corners"
+
+
+def test_bench_deck_carries_the_table(monkeypatch):
+    """The rendered deck drives the table's currents into the table's detector at the kit's vdd."""
+    monkeypatch.setattr(ngspice, "models", lambda kit, corner: f"* models {corner}")
+    b = spec.bench()
+    params = {"inputs": {"tint": b["tint"], "cint": b["cint"][0]}, "bias": {"vbp": 2.0, "vbn": 1.0},
+              "predicted": {"cout_parasitic_f": 0.0}}
+    for name in kits.names():
+        deck = bench_cell.deck(kits.load(name), params, "cell.sp", "tt")
+        assert f"Vdd vdd 0 {b['vdd']}" in deck and re.search(r"^Rdet det 0 (\S+)$", deck, re.M)
+        assert units.value(re.search(r"^Rdet det 0 (\S+)$", deck, re.M).group(1)) == b["rdet"]
+        idet = [float(x) for x in re.findall(r"^alterparam idet=(\S+)$", deck, re.M)]
+        assert idet == [0.0] + b["inputs"]
+        # each input's waveform is written for an independent read
+        assert re.findall(r"^write (\S+) v\(out\) v\(det\) i\(vdd\)$", deck, re.M) == \
+            [bench_cell.RAW.format(k=k) for k in range(len(idet))]
+
+
+def test_spine_limits_are_the_brief_rows():
+    rows = {(r["id"], r["kit"]): r for r in spec.rows()}
+    assert {r["id"] for r in spec.rows() if r["id"].startswith("cell_") and r.get("op") is not None
+            and r["unit"] != "caught"} - {"cell_layout_check", "cell_out_cap"} == set(SPINE_OF)
+    for name in kits.names():
+        for cell_row, brief_row in SPINE_OF.items():
+            if (cell_row, name) not in rows:      # a deck or extraction the kit does not run
+                continue
+            c, b = rows[(cell_row, name)], rows[(brief_row, name)]
+            assert (c["op"], c["limit"], bool(c.get("abs"))) == (b["op"], b["limit"], bool(b.get("abs"))), cell_row

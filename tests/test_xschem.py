@@ -1,19 +1,28 @@
-"""The xschem view of the unit cell against the SPICE template, compared by netgen (SKY130).
+"""The xschem view of the unit cell against the SPICE template, compared by netgen, on each kit.
 
-The .sch is rendered from the committed sizes, netlisted by batch xschem with the kit's
-symbols, and must match cmi_cell.sp.j2 uniquely with equal W/L/m; a planted size fault
-proves the comparison can fail."""
+The .sch is rendered from the kit's sizes (the committed views/<kit>/cell_params.yaml, else
+sized here), netlisted by batch xschem with the kit's symbols and xschemrc, and must match
+cmi_cell.sp.j2 uniquely with equal W/L/m; a planted size fault proves the comparison can fail."""
 import copy
 from pathlib import Path
 
+import pytest
 import yaml
 
-from vamatch import templates
+from vamatch import flow, kits, templates
 from vamatch.signoff import lvs
 from vamatch.templates import xschem
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "views" / "sky130" / "cell_params.yaml"
+KITS = ["sky130", "ihp"]        # fixtures of conftest.py: `nokit` when the kit is absent
+
+
+def kit_params(kit, tmp_path):
+    """The committed sizes of the kit, or (no committed view yet) the tool's sizing of it."""
+    committed = ROOT / "views" / kit["name"] / "cell_params.yaml"
+    if committed.is_file():
+        return yaml.safe_load(committed.read_text())
+    return flow.size(kit, out=tmp_path / "views")
 
 
 def compare(kit, sch_params, ref_params, run_dir):
@@ -29,20 +38,32 @@ def compare(kit, sch_params, ref_params, run_dir):
     return lvs.netgen(sch_sp, ref, "cmi_cell", kit, run_dir / "netgen")
 
 
-def test_schematic_matches_template(sky130, tmp_path):
-    params = yaml.safe_load(PARAMS.read_text())
-    v = compare(sky130, params, params, tmp_path)
+def test_committed_sky130_schematic_is_the_render():
+    """The shared template renders the committed SKY130 view byte for byte (no kit needed)."""
+    kit = kits.load("sky130")
+    views = ROOT / "views" / "sky130"
+    params = yaml.safe_load((views / "cell_params.yaml").read_text())
+    assert (views / "cmi_cell.sch").read_text() == xschem.cell_schematic(kit, params)
+
+
+@pytest.mark.parametrize("kitname", KITS)
+def test_schematic_matches_template(kitname, request, tmp_path):
+    kit = request.getfixturevalue(kitname)
+    params = kit_params(kit, tmp_path)
+    v = compare(kit, params, params, tmp_path / "cmp")
     assert v["match"] and not v["property_errors"] and v["pins_ok"], v
     # netgen pairs pins by name; benches instantiate by position, so the order must match too
     heads = [next(l for l in f.read_text().splitlines() if l.lower().startswith(".subckt"))
-             for f in (tmp_path / "xschem" / "cmi_cell.spice", tmp_path / "cmi_cell_ref.spice")]
+             for f in (tmp_path / "cmp" / "xschem" / "cmi_cell.spice", tmp_path / "cmp" / "cmi_cell_ref.spice")]
     assert heads[0].split() == heads[1].split(), heads
 
 
-def test_planted_width_fault_is_caught(sky130, tmp_path):
-    params = yaml.safe_load(PARAMS.read_text())
+@pytest.mark.parametrize("kitname", KITS)
+def test_planted_width_fault_is_caught(kitname, request, tmp_path):
+    kit = request.getfixturevalue(kitname)
+    params = kit_params(kit, tmp_path)
     bad = copy.deepcopy(params)
     # MP3 at half width: the output copy of the mirror, a gain error the netlists alone would hide
     bad["devices"]["MP3"]["w"] = round(params["devices"]["MP3"]["w"] / 2, 3)
-    v = compare(sky130, bad, params, tmp_path)
+    v = compare(kit, bad, params, tmp_path / "cmp")
     assert v["match"] and v["property_errors"], v

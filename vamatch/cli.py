@@ -1,9 +1,24 @@
 """vamatch command line: a thin layer over the flow."""
 import argparse
 import json
+import re
 import sys
+from pathlib import Path
 
 from vamatch import VamatchError, flow, kits, spec, units
+
+NEGATIVE = re.compile(r"^-(\d|\.\d)")     # "-1n,5n": a value, not an option
+
+
+def eng(xs):
+    """SI values as the field writes them (1.2e-09 -> 1.2n), for the defaults' help."""
+    out = []
+    for x in xs:
+        for s, f in (("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("", 1.0)):
+            if abs(x) < f * 1000 or s == "":
+                out.append(f"{x / f:.12g}{s}")
+                break
+    return ",".join(out)
 
 
 def parser():
@@ -11,31 +26,32 @@ def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--runs", help="folder for run folders and measured figures (default ./runs)")
     sub = ap.add_subparsers(dest="cmd", required=True)
+    b0 = spec.bench()             # defaults: the table's bench section
 
     s = sub.add_parser("size", parents=[common], help="size a block by gm/ID and Pelgrom")
     s.add_argument("block", choices=["cell", "channel"])
     s.add_argument("--kit", default="sky130")
-    s.add_argument("--iin", default="1.2n,55n", help="detector current range, A")
-    s.add_argument("--tint", default="10u", help="integration time, s")
-    s.add_argument("--cint", default="460f,920f", help="integration capacitors, F")
+    s.add_argument("--iin", default=eng([min(b0["inputs"]), max(b0["inputs"])]), help="detector current range, A (default %(default)s)")
+    s.add_argument("--tint", default=eng([b0["tint"]]), help="integration time, s (default %(default)s)")
+    s.add_argument("--cint", default=eng(b0["cint"]), help="integration capacitors, F (default %(default)s)")
     s.add_argument("--offset", default="10m", help="offset target, V (channel)")
     s.add_argument("--out", help="folder for the parameter view (default views/<kit>)")
 
     b = sub.add_parser("bench", parents=[common], help="batch ngspice over corners")
     b.add_argument("block", choices=["cell", "channel"])
     b.add_argument("--kit", default="sky130")
-    b.add_argument("--corners", default="tt,ff,ss")
+    b.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
     b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs (channel)")
     b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
 
     la = sub.add_parser("layout", parents=[common], help="layout, DRC, LVS, extraction and re-simulation")
     la.add_argument("block", choices=["cell", "channel"])
     la.add_argument("--kit", default="sky130")
-    la.add_argument("--corners", default="tt,ff,ss")
+    la.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
 
     r = sub.add_parser("run", parents=[common], help="the main job: size, bench, layout and sign off the unit cell, print the spec")
     r.add_argument("--kit", default="sky130")
-    r.add_argument("--corners", default="tt,ff,ss")
+    r.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
 
     p = sub.add_parser("pelgrom", parents=[common], help="fit AVT and Abeta from a fixed-seed Monte Carlo of one pair")
     p.add_argument("--kit", default="sky130")
@@ -48,7 +64,11 @@ def parser():
 
 
 def corners(kit, text):
+    if text is None:
+        text = ",".join(spec.bench()["corners"].get(kit["name"], []))
     cs = [c.strip() for c in text.split(",") if c.strip()]
+    if not cs:
+        raise VamatchError(f"no corners given for kit {kit['name']}")
     for c in cs:
         kits.corner(kit, c)
     return cs
@@ -58,8 +78,38 @@ def not_yet(what):
     raise VamatchError(f"{what} is not built yet (it stands in the unmet list: `vamatch spec`)")
 
 
+def value_options(ap):
+    """Options of the parser and its sub-commands that take one value."""
+    out, todo = set(), [ap]
+    while todo:
+        p = todo.pop()
+        for a in p._actions:
+            if isinstance(a, argparse._SubParsersAction):
+                todo += list(a.choices.values())
+            elif a.option_strings and a.nargs is None and a.const is None:
+                out.update(a.option_strings)
+    return out
+
+
+def join_negative(argv, opts):
+    """`--iin -1n,5n` -> `--iin=-1n,5n`: argparse takes a value that starts with '-' (and is
+    not a plain number) for an option; a number is meant here, and its check gives the error."""
+    out, i = [], 0
+    while i < len(argv):
+        a = argv[i]
+        if a in opts and i + 1 < len(argv) and NEGATIVE.match(argv[i + 1]):
+            out.append(f"{a}={argv[i + 1]}")
+            i += 2
+        else:
+            out.append(a)
+            i += 1
+    return out
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    ap = parser()
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = ap.parse_args(join_negative(argv, value_options(ap)))
     try:
         return dispatch(args)
     except VamatchError as e:
@@ -72,6 +122,9 @@ def dispatch(a):
         print(spec.report(a.runs))
         return 1 if a.strict and spec.unmet(a.runs) else 0
     kit = kits.load(a.kit)
+    if a.cmd in ("layout", "run") and not kit.get("layout"):
+        raise VamatchError(f"kit {kit['name']} has no `layout:` section in its kit file: "
+                           f"`vamatch {a.cmd}` cannot lay out on it yet")
     if a.cmd == "pelgrom":
         kits.device(kit, a.dev)
         not_yet("the Pelgrom fit")
@@ -83,6 +136,7 @@ def dispatch(a):
             raise VamatchError(f"detector currents must be positive: {a.iin}")
         params = flow.size(kit, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint)
         print(json.dumps(params["predicted"], indent=1))
+        print(f"views written: {Path(a.out).resolve() if a.out else flow.view_dir(kit)}")
         return 0
     if a.cmd == "bench":
         figs, run = flow.bench_cell(kit, corners(kit, a.corners), a.runs, netlist=a.netlist,

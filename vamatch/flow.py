@@ -11,7 +11,11 @@ from vamatch.sizing import cell as sizing
 from vamatch.templates import xschem
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ff", "ss"]
+
+
+def corners(kit):
+    """The corners the cell is benched at on this kit (the spec table's bench section)."""
+    return list(spec.bench()["corners"][kit["name"]])
 
 
 def view_dir(kit):
@@ -57,12 +61,6 @@ def load_params(kit, path=None):
     return yaml.safe_load(p.read_text())
 
 
-def worst(figs, key):
-    """Worst corner of one figure (largest magnitude), with the corner name."""
-    c = max(figs, key=lambda c: abs(figs[c][key]))
-    return figs[c][key], c
-
-
 def record_bench(kit, figs, suffix, runs):
     for row, (v, detail) in bench_values(figs, suffix).items():
         spec.record(kit["name"], row, v, detail, runs)
@@ -88,29 +86,58 @@ def area_um2(gds, top):
     return b.width() * b.height()
 
 
-def signoff(kit, gds, top, schematic, run_dir):
-    """DRC on both decks and LVS of one GDS, in parallel; a dict of raw results."""
-    from vamatch.signoff import drc, lvs, pex
+DRC_DECKS = {   # the functions of signoff/drc.py a kit's `signoff.drc` names, and what the report calls them
+    "magic": "Magic drc(full), euclidean",
+    "klayout": "KLayout sky130A_mr.drc (feol, beol, offgrid)",
+    "run_drc_py": "KLayout run_drc.py, the kit's own deck",
+}
 
-    def do_lvs():
+
+def drc_decks(kit):
+    """{row name: the drc.py function} of the kit's decks (a row cell_drc_<name> each)."""
+    from vamatch.signoff import drc
+    return {name: getattr(drc, fn) for name, fn in kit["signoff"]["drc"].items()}
+
+
+def signoff(kit, gds, top, schematic, run_dir):
+    """DRC on the kit's decks, LVS with the kit's tools, extraction: in parallel; a dict of results.
+
+    drc: {deck: dict(count, rules, ...)}; lvs: {tool: dict(match, property_errors, pins_ok)};
+    pex: the C-only netlist (the sign-off netlist: at nA and us the wiring R, hundreds of ohms on
+    fF, adds ps); pex_rc: the R+C netlist where the kit's extresist runs (reported beside it).
+    """
+    from vamatch.signoff import lvs, pex
+
+    so = kit["signoff"]
+    jobs = {}
+    for deck, fn in drc_decks(kit).items():
+        jobs[("drc", deck)] = (lambda fn=fn, deck=deck: fn(gds, top, kit, run_dir / f"drc_{deck}"))
+
+    def netgen():
         lay = pex.extract(gds, top, kit, run_dir / "lvs", "lvs")
         return lvs.netgen(lay, schematic, top, kit, run_dir / "lvs")
 
-    jobs = {"drc_magic": lambda: drc.magic(gds, top, kit, run_dir / "drc_magic"),
-            "drc_klayout": lambda: drc.klayout(gds, top, kit, run_dir / "drc_klayout"),
-            "lvs": do_lvs,
-            # C-only is the sign-off netlist: at nA and us the wiring R (hundreds of ohms on
-            # fF) adds ps; Magic's R+C netlist is re-simulated too and reported beside it
-            "pex": lambda: pex.extract(gds, top, kit, run_dir / "pex", "c"),
-            "pex_rc": lambda: pex.extract(gds, top, kit, run_dir / "pex", "rc")}
+    tools = {"netgen": netgen, "klayout": lambda: lvs.klayout_lvs(gds, schematic, top, kit, run_dir / "lvs_klayout")}
+    for t in so["lvs"]:
+        jobs[("lvs", t)] = tools[t]
+    jobs[("pex", "c")] = lambda: pex.extract(gds, top, kit, run_dir / "pex", "c")
+    if so.get("rc"):
+        jobs[("pex", "rc")] = lambda: pex.extract(gds, top, kit, run_dir / "pex", "rc")
     with ThreadPoolExecutor(bench.workers(len(jobs))) as ex:
         futs = {k: ex.submit(f) for k, f in jobs.items()}
-        return {k: f.result() for k, f in futs.items()}
+        res = {k: f.result() for k, f in futs.items()}
+    out = {"drc": {}, "lvs": {}}
+    for (kind, name), r in res.items():
+        if kind == "pex":
+            out["pex" if name == "c" else "pex_rc"] = r
+        else:
+            out[kind][name] = r
+    return out
 
 
 def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=True):
     """Lay out the cell, check it, sign it off, extract and re-bench it at each corner."""
-    from vamatch.layout import check, sky130_cell
+    from vamatch.layout import check, placer
     from vamatch.signoff import pex
 
     kits.require(kit)
@@ -118,40 +145,49 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
     run = new_run(runs, f"{kit['name']}-layout")
     sch = run / "cmi_cell.sp"
     sch.write_text(templates.cell_netlist(kit, params))
-    gds = sky130_cell.build(sch, run / "layout", overrides=overrides)
+    gds = placer.build(kit, sch, run / "layout", overrides=overrides)
     top = "cmi_cell"
     tt = "tt" if "tt" in corners else corners[0]
-    rings = check.guard_rings(gds, top)
+    rings = check.guard_rings(gds, top, kit)
     dums = check.dummies(gds, top, kit, run / "check")
     with ThreadPoolExecutor(1) as ex:      # the schematic bench runs beside sign-off
         fut = ex.submit(bench_cell, kit, corners, params=params, run_dir=run / "bench_schematic")
         so = signoff(kit, gds, top, sch, run)
         pre, _ = fut.result()
     with ThreadPoolExecutor(2) as ex:
-        f_rc = ex.submit(bench_cell, kit, [tt], params=params, netlist=so["pex_rc"], kind="extracted_rc",
-                         run_dir=run / "bench_extracted_rc")
+        f_rc = (ex.submit(bench_cell, kit, [tt], params=params, netlist=so["pex_rc"], kind="extracted_rc",
+                          run_dir=run / "bench_extracted_rc") if "pex_rc" in so else None)
         post, _ = bench_cell(kit, corners, params=params, netlist=so["pex"], kind="extracted",
                              run_dir=run / "bench_extracted")
-        post_rc, _ = f_rc.result()
+        post_rc = f_rc.result()[0] if f_rc else {}
     area = area_um2(gds, top)
     closed = [r for r in rings if r.get("closed")]
     summary = {
         "area_um2": area,
-        "drc_magic": so["drc_magic"]["count"], "drc_klayout": so["drc_klayout"]["count"],
-        "drc_rules": {"magic": so["drc_magic"]["rules"], "klayout": so["drc_klayout"]["rules"]},
-        "lvs": {k: so["lvs"][k] for k in ("match", "property_errors", "pins_ok")},
+        "drc": {d: {"count": r["count"], "rules": r["rules"], "deck": DRC_DECKS[kit["signoff"]["drc"][d]],
+                    # the deck's own options (the layout, top cell and run folder are this run's)
+                    "options": [o for o in r.get("options") or []
+                                if not o.startswith(("--path=", "--topcell=", "--run_dir="))]}
+                for d, r in so["drc"].items()},
+        "lvs": {t: {k: r[k] for k in ("match", "property_errors", "pins_ok") if k in r} for t, r in so["lvs"].items()},
         "guard_rings": len(closed), "dummies": len(dums),
         "schematic": pre, "extracted": post, "extracted_rc": post_rc,
         "cout_parasitic_f": out_parasitic(params, pre[tt], post[tt]),
-        # ground caps written by the two extractions: the R+C one writes them twice (see report)
-        "cap_to_vss_f": {k: pex.cap_sum(so[k], "vss") for k in ("pex", "pex_rc")},
+        # capacitance on `out` as extracted: the MIM devices by the kit's model, plus parasitic C
+        "out_cap": pex.net_cap(so["pex"], "out", kit, sizing.cap_value),
+        "out_cap_sized_f": params["predicted"]["cint_total_f"],
+        "schematic_mim_units": params["cap"]["m"],
+        # the bench's integration window (benches/cell.py: reading starts SETTLE edge times late)
+        "window_s": params["inputs"]["tint"] - bench.SETTLE * 10e-9,
     }
+    if "pex_rc" in so:
+        summary["node_cap_f"] = {k: pex.node_caps(so[k]) for k in ("pex", "pex_rc")}
     vals = cell_values(summary)
     if record:
         for row, (v, detail) in vals.items():
             spec.record(kit["name"], row, v, detail, runs)
     (run / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
-    verdict = {row: spec.check(row, v) for row, (v, _) in vals.items()}
+    verdict = {row: spec.check(row, v, kit["name"]) for row, (v, _) in vals.items()}
     return {"run": run, "gds": gds, "summary": summary, "verdict": verdict,
             "ok": all(x is not False for x in verdict.values()), "signoff": so}
 
@@ -175,56 +211,77 @@ def annotate(kit, summary):
 
 
 def bench_values(figs, suffix=""):
-    """Spine-row values (row units) of one bench: worst corner of each figure."""
-    g, gc = worst(figs, "gain_error_12n3")
-    n, nc = worst(figs, "nonlinearity_v")
-    out = {f"cell_gain_error{suffix}": (abs(g) * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": gc}),
+    """Spine-row values (row units) of one bench: worst corner of each figure, gain error signed."""
+    g, gc = spec.worst(figs, "gain_error_12n3")
+    n, nc = spec.worst(figs, "nonlinearity_v")
+    out = {f"cell_gain_error{suffix}": (g * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": gc}),
            f"cell_nonlinearity{suffix}": (n * 1e3, {c: figs[c]["nonlinearity_v"] for c in figs} | {"worst": nc})}
     if not suffix:
-        s, sc = worst(figs, "supply_a")
+        s, sc = spec.worst(figs, "supply_a")
         out["cell_supply"] = (s * 1e6, {"worst": sc})
     return out
 
 
 def lvs_ok(r):
-    return bool(r["match"] and not r["property_errors"] and r["pins_ok"])
+    """One LVS tool's verdict: unique match, no property errors, pins matched."""
+    return bool(r["match"] and not r.get("property_errors") and r.get("pins_ok", True))
+
+
+def out_cap_error(summary):
+    """Extracted capacitance on `out` (MIM devices by the kit's model plus parasitic C) against the
+    capacitance the cell was sized to integrate on (MIM model value plus the wiring estimate of the
+    last extraction), signed, in %. A MIM counted twice reads about +100 %, a lost one -100 %."""
+    want = summary["out_cap_sized_f"]
+    return (summary["out_cap"]["total_f"] / want - 1.0) * 100
 
 
 def cell_values(summary):
+    """Spine-row values (row units) of one layout run, keyed by row id."""
     s = summary
-    return {
-        "cell_drc_magic": (s["drc_magic"], s["drc_rules"]["magic"]),
-        "cell_drc_klayout": (s["drc_klayout"], s["drc_rules"]["klayout"]),
-        "cell_lvs": (int(lvs_ok(s["lvs"])), s["lvs"]),
+    out = {f"cell_drc_{d}": (r["count"], r["rules"]) for d, r in s["drc"].items()}
+    out |= {
+        "cell_lvs": (int(all(lvs_ok(r) for r in s["lvs"].values())), s["lvs"]),
         "cell_layout_check": (int(s["guard_rings"] > 0 and s["dummies"] > 0),
                               {"guard_rings": s["guard_rings"], "dummies": s["dummies"]}),
         "cell_area": (s["area_um2"], None),
+        "cell_out_cap": (out_cap_error(s), s["out_cap"] | {"sized_f": s["out_cap_sized_f"]}),
         **bench_values(s["schematic"]), **bench_values(s["extracted"], "_pex"),
     }
+    if s.get("extracted_rc"):
+        out |= bench_values(s["extracted_rc"], "_rc")
+    return out
 
 
 def report(kit, params, summary, corners):
     """The short committed report of the unit cell: figures before and after extraction."""
     s = summary
+    oc = s["out_cap"]
     lines = [f"# CMI unit cell on {kit['name']}: measured", "",
              "Written by `vamatch layout cell` (or `vamatch run`); every figure below was measured by",
              "ngspice, Magic, Netgen and KLayout in that run.", "",
              f"- Inputs: {params['inputs']['iin'][0]:g}..{params['inputs']['iin'][1]:g} A, "
              f"tint {params['inputs']['tint']:g} s, Cint {params['inputs']['cint']:g} F "
-             f"(MIM drawn {params['predicted']['cint_drawn_f']:g} F in {params['cap']['m']} units, plus the "
+             f"(MIM drawn {params['predicted']['cint_drawn_f']:g} F in {params['cap']['m']} units of "
+             f"{params['cap']['w']:g} x {params['cap']['l']:g} um, plus the "
              f"out-node parasitic {params['predicted']['cout_parasitic_f']:g} F of the last extraction)",
              f"- Out-node parasitic measured in this run: {s['cout_parasitic_f']:.4g} F "
              f"(extracted against schematic integrated voltage at 55 nA, tt)",
+             f"- Extracted capacitance on `out`: {oc['mim_f'] * 1e15:.1f} fF of {kit['cap']['model']} "
+             f"({oc['mim_devices']} devices, by the kit's model) + {oc['parasitic_f'] * 1e15:.1f} fF parasitic C "
+             f"= {oc['total_f'] * 1e15:.1f} fF, against {s['out_cap_sized_f'] * 1e15:.1f} fF sized "
+             f"({out_cap_error(s):+.1f} %)",
              f"- Bias: vbn {params['bias']['vbn']} V, vbp {params['bias']['vbp']} V (bench supplies)",
-             f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)",
-             f"- DRC: Magic drc(full) {s['drc_magic']} errors; KLayout sky130A_mr.drc (feol, beol, offgrid) "
-             f"{s['drc_klayout']} errors",
-             f"- LVS (netgen): match {s['lvs']['match']}, property errors {s['lvs']['property_errors']}, "
-             f"pins matched {s['lvs']['pins_ok']}",
-             f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
-             "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
-             "| detector bias at 1.2n (uV) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)"]
+    for d, r in s["drc"].items():
+        opts = f"; options: {' '.join(r['options'])}" if r.get("options") else ""
+        lines.append(f"- DRC, {r['deck']}: {r['count']} errors{opts}")
+    for t, r in s["lvs"].items():
+        lines.append(f"- LVS ({t}): match {r['match']}, property errors {r.get('property_errors')}, "
+                     f"pins matched {r.get('pins_ok', '-')}")
+    lines += [f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
+              "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
+              "| detector bias at 1.2n (uV) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         for kind in ("schematic", "extracted", "extracted_rc"):
             if c not in s.get(kind, {}):
@@ -236,15 +293,16 @@ def report(kit, params, summary, corners):
     lines += ["", "Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after",
               "reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four",
               "integrated voltages from their best straight line. At 1.2 nA the gain error is dominated by",
-              "the detector node sitting a few hundred uV off ground (the detector-bias column): on the 1 MOhm detector that is a few tenths of a nA, an offset-like current that",
-              "the straight-line fit absorbs. Spine limits: 1 % at 12.3 nA, 10 mV,",
-              "held on the schematic and the C-extracted netlist at every corner. `extracted_rc` is Magic's",
-              "extresist netlist (tt only, reported, not gating): its parasitic caps to vss sum to "
-              f"{s['cap_to_vss_f']['pex_rc'] * 1e15:.1f} fF",
-              f"against {s['cap_to_vss_f']['pex'] * 1e15:.1f} fF in the C-only netlist of the same layout: it writes "
-              "each node's ground cap",
-              "twice (lumped on the net and again spread over the resistor nodes), so its gain error carries",
-              "a false extra load on `out`."]
+              "the detector node sitting off ground (the detector-bias column): on the 1 MOhm detector each",
+              "100 uV is 0.1 nA, an offset-like current that the straight-line fit absorbs. Spine limits:",
+              "1 % at 12.3 nA, 10 mV, held on the schematic and the C-extracted netlist at every corner."]
+    if s.get("node_cap_f"):
+        nc = s["node_cap_f"]
+        worst_dev = max(abs(nc["pex_rc"].get(n, 0.0) / v - 1) for n, v in nc["pex"].items() if v > 0)
+        lines += ["`extracted_rc` is Magic's R+C netlist (tt), gating the same limits. Magic's `extresist`",
+                  "re-adds every coupling capacitor to ground at both of its ends while `ext2spice extresist on`",
+                  "keeps the original coupling caps; the R+C netlist here is made so that each node's total",
+                  f"capacitance equals the C-only netlist's (largest difference over the nodes {worst_dev * 100:.2f} %)."]
     return "\n".join(lines) + "\n"
 
 

@@ -17,3 +17,11 @@ def value(text):
 
 def values(text):
     return [value(t) for t in str(text).split(",") if t.strip()]
+
+
+def um(text):
+    """A length as a kit's netlist writes it, in um: SKY130 writes bare um (SCALE=1e-6), IHP writes
+    metres with an SI suffix (3.8u), Magic's IHP extraction may write plain metres (3.8e-06)."""
+    t = str(text).strip()
+    v = value(t)
+    return float(f"{v * 1e6:.9g}") if t[-1:].isalpha() or abs(v) < 1e-3 else v

@@ -5,17 +5,27 @@ from pathlib import Path
 
 import numpy as np
 
-from vamatch import VamatchError, kits, templates
+from vamatch import VamatchError, kits, spec, templates
 from vamatch.benches import ngspice
 
-INPUTS = [1.2e-9, 12.3e-9, 25e-9, 55e-9]     # the brief's bench inputs
-RDET = 1e6                                    # detector shunt resistance of the brief
+_BENCH = spec.bench()                         # the table's bench section (spec/table.yaml)
+INPUTS = list(_BENCH["inputs"])               # the brief's bench inputs, A
+RDET = _BENCH["rdet"]                         # detector shunt resistance, Ohm
 SETTLE = 5                                    # start reading 5 edge times after reset opens
+RAW = "bench_{k}.raw"                         # waveform of input k (0 = zero current), beside the deck
+
+
+def cores():
+    """Cores this process may run on (its affinity mask, not the machine's count)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:                    # no affinity call on this OS
+        return os.cpu_count() or 1
 
 
 def workers(n):
     """Share the cores: never more workers than jobs or than cores."""
-    return max(1, min(n, os.cpu_count() or 1))
+    return max(1, min(n, cores()))
 
 
 def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6, tedge=10e-9):
@@ -24,7 +34,8 @@ def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6,
         "bench_cell.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
         netlist=str(netlist), vdd=kit["vdd"], bias=params["bias"], rdet=f"{RDET:g}",
         cpar=params["predicted"].get("cout_parasitic_f", 0.0) if kind == "schematic" else 0.0,
-        t0=t0, tedge=tedge, tint=tint, ts=t0 + SETTLE * tedge, tstep=tint / 1000, currents=[0.0] + list(inputs))
+        t0=t0, tedge=tedge, tint=tint, ts=t0 + SETTLE * tedge, tstep=tint / 1000, currents=[0.0] + list(inputs),
+        raw=RAW)
 
 
 def figures(res, params, inputs=INPUTS, tedge=10e-9):

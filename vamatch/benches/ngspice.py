@@ -7,6 +7,7 @@ from pathlib import Path
 from vamatch import VamatchError, kits
 
 RESULT = re.compile(r"^RES\s+(\S+)\s+(\S+)\s*$", re.M)
+MEAS = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)     # meas's own print: `name = 1.234567e-02 ...`
 
 
 def run(kit, deck, run_dir, name="deck"):
@@ -39,13 +40,25 @@ def run(kit, deck, run_dir, name="deck"):
 
 
 def results(text):
-    """Values the deck printed as `RES name value` lines (our control scripts echo them)."""
+    """Values the deck printed as `RES name value` lines (our control scripts echo them).
+
+    echo writes 6 significant digits, meas prints its result with 7: where a meas of the
+    same name printed a value that the echoed one rounds, the 7-digit value is taken."""
     out = {}
     for k, v in RESULT.findall(text):
         try:
             out[k] = float(v)
         except ValueError:
             out[k] = float("nan")
+    for k, v in MEAS.findall(text):
+        if k not in out:
+            continue
+        try:
+            fine = float(v)
+        except ValueError:
+            continue
+        if abs(fine - out[k]) <= 6e-6 * abs(fine):        # the echoed value is this one rounded
+            out[k] = fine
     return out
 
 

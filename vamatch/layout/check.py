@@ -4,8 +4,17 @@ from pathlib import Path
 import klayout.db as db
 
 from vamatch import VamatchError
+from vamatch.units import um
 
-TAP, DIFF, POLY, NSDM, PSDM, NWELL = (65, 44), (65, 20), (66, 20), (93, 44), (94, 20), (64, 20)
+
+def _roles(kit):
+    """The layers a check reads, from the kit's layout data: tap (the ring's first band layer),
+    diffusion, poly, the implants that mark p+ and n+ (n+ may be the default, None) and the nwell."""
+    lay = kit["layout"]
+    L = {k: tuple(v) for k, v in lay["layers"].items()}
+    imp = lay["ring"]["implant"]
+    return dict(tap=L[lay["ring"]["band"][0]], diff=L["diff"], poly=L["poly"],
+                pimp=L[imp["p"]], nimp=L[imp["n"]] if imp.get("n") else None, nwell=L[lay["wells"]["nwell"]])
 
 
 def _layout(gds, top):
@@ -25,21 +34,26 @@ def _reg(ly, c, ld):
     return db.Region() if li is None else db.Region(c.begin_shapes_rec(li)).merged()
 
 
-def guard_rings(gds, top):
+def guard_rings(gds, top, kit):
     """Tap rings found by geometry (klayout.db), one dict a ring, sorted bottom-up.
 
     A ring is a merged tap polygon that has a hole with device gates inside (closed=True), or a tap
-    polygon without a hole whose bounding box holds gates (an open ring, closed=False).
+    polygon without a hole whose bounding box holds gates (an open ring, closed=False). Where tap
+    and diffusion are one layer (IHP Activ), a polygon that carries a gate is a device, not a ring.
     Each dict: kind ('p+ tap' / 'n+ tap'), in_nwell, closed, bbox (um), width (um), gates (count),
     encloses ({'nfet': n, 'pfet': n}).
     """
     ly, c = _layout(gds, top)
-    tap = _reg(ly, c, TAP)
-    gates = _reg(ly, c, POLY) & _reg(ly, c, DIFF)
-    psdm, nsdm, nwell = _reg(ly, c, PSDM), _reg(ly, c, NSDM), _reg(ly, c, NWELL)
+    ro = _roles(kit)
+    tap = _reg(ly, c, ro["tap"])
+    gates = _reg(ly, c, ro["poly"]) & _reg(ly, c, ro["diff"])
+    pimp, nwell = _reg(ly, c, ro["pimp"]), _reg(ly, c, ro["nwell"])
+    nimp = _reg(ly, c, ro["nimp"]) if ro["nimp"] else None
     out = []
     for p in tap.each():
         pr = db.Region(p)
+        if not pr.interacting(gates).is_empty():
+            continue   # a device's diffusion
         if p.holes():
             inner = db.Region()
             for h in range(p.holes()):
@@ -51,8 +65,10 @@ def guard_rings(gds, top):
             closed = False
         if g.is_empty():
             continue
-        kind = "p+ tap" if not (pr & psdm).is_empty() else "n+ tap" if not (pr & nsdm).is_empty() else "tap"
-        enc = {"pfet": g.interacting(psdm).count(), "nfet": g.interacting(nsdm).count()}
+        n_plus = nimp is None or not (pr & nimp).is_empty()     # n+ is the default where no layer marks it
+        kind = "p+ tap" if not (pr & pimp).is_empty() else "n+ tap" if n_plus else "tap"
+        npf = g.interacting(pimp).count()
+        enc = {"pfet": npf, "nfet": g.count() - npf}
         out.append(dict(kind=kind, in_nwell=(pr - nwell).is_empty(), closed=closed,
                         bbox=[round(v * ly.dbu, 3) for v in (p.bbox().left, p.bbox().bottom,
                                                                p.bbox().right, p.bbox().top)],
@@ -75,15 +91,15 @@ def dummies(gds, top, kit, run_dir):
     """
     from vamatch.signoff import pex   # signoff imports layout tools; import late
     sp = pex.magic_extract(gds, top, kit, Path(run_dir) / "check_dummies", "lvs")
+    models = {d["model"] for d in kit["devices"].values()}
     out = []
     for tok in _cards(sp.read_text()):
-        if not tok[0].upper().startswith("X") or len(tok) < 6 or "fet" not in tok[5]:
+        if tok[0][:1].upper() not in "XM" or len(tok) < 6 or tok[5] not in models:
             continue
         d, g, s, b, model = tok[1:6]
         if d == g == s:
             par = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[6:] if "=" in t)}
-            out.append(dict(name=tok[0], model=model, net=d, bulk=b, w=float(par.get("w", 0)),
-                            l=float(par.get("l", 0))))
+            out.append(dict(name=tok[0], model=model, net=d, bulk=b, w=um(par.get("w", 0)), l=um(par.get("l", 0))))
     return out
 
 

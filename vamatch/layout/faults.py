@@ -1,13 +1,24 @@
 """Planted layout faults for proving the sign-off catches them. Each reads gds_in and writes gds_out
-(a run-folder copy; gds_in is never written) and returns one line saying what was changed."""
+(a run-folder copy; gds_in is never written) and returns one line saying what was changed.
+Layers and the rule values used come from the kit's layout data (the placer's names)."""
 from pathlib import Path
 
 import klayout.db as db
 
 from vamatch import VamatchError
 
-M1, M2, M3, V1, V2, CAPM = (68, 20), (69, 20), (70, 20), (68, 44), (69, 44), (89, 44)
-TEXT = [(69, 5), (69, 16), (68, 5), (68, 16), (70, 5), (70, 16)]
+
+
+class _K:
+    """The kit's layers and rules as the faults use them (placer names: m1, via1, m2, via2, m3)."""
+
+    def __init__(self, kit):
+        lay = kit["layout"]
+        self.L = {k: tuple(v) for k, v in lay["layers"].items()}
+        pins = lay["pins"]
+        self.text = [self.L[k] for k in dict.fromkeys([*pins["text"], pins["net_text"]])]
+        self.rules = lay["rules"]
+        self.marker = self.L[lay["cap"]["marker"]]
 
 
 def _open(gds_in, gds_out, top):
@@ -42,8 +53,8 @@ def _um(v, ly):
     return int(round(v / ly.dbu))
 
 
-def _label(ly, c, net):
-    for ld in TEXT:
+def _label(ly, c, k, net):
+    for ld in k.text:
         li = ly.find_layer(*ld)
         if li is None:
             continue
@@ -53,20 +64,22 @@ def _label(ly, c, net):
     raise VamatchError(f"faults: no pin label '{net}' in {c.name}")
 
 
-def _spine(ly, c, net):
-    """The met2 polygon under the pin label of `net`."""
-    p = _label(ly, c, net)
-    hit = _reg(ly, c, M2).interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+def _spine(ly, c, k, net):
+    """The m2 polygon under the pin label of `net`."""
+    p = _label(ly, c, k, net)
+    hit = _reg(ly, c, k.L["m2"]).interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
     if hit.is_empty():
-        raise VamatchError(f"faults: pin '{net}' is not on met2")
+        raise VamatchError(f"faults: pin '{net}' is not on m2")
     return list(hit.each())[0]
 
 
-def spacing_cut(gds_in, gds_out, top):
-    """Place a met1 patch 0.07 um beside a met1 edge (met1 spacing is 0.14) where nothing else is near."""
+def spacing_cut(gds_in, gds_out, top, kit):
+    """Place an m1 patch half the m1 spacing beside an m1 edge where nothing else is near."""
+    k = _K(kit)
     ly, c = _open(gds_in, gds_out, top)
-    m1 = _reg(ly, c, M1)
-    s, a = _um(0.07, ly), _um(0.4, ly)
+    m1 = _reg(ly, c, k.L["m1"])
+    gap = k.rules["m1_space"] / 2
+    s, a = _um(gap, ly), _um(0.4, ly)
     for p in sorted(m1.each(), key=lambda q: (q.bbox().bottom, q.bbox().left)):
         b = p.bbox()
         if b.height() < a:
@@ -76,18 +89,19 @@ def spacing_cut(gds_in, gds_out, top):
         # the patch must face only this shape, so the violation is exactly the planted one
         if (m1 & db.Region(patch.enlarged(_um(0.3, ly), _um(0.3, ly)))).count() == 1 and \
                 m1.interacting(db.Region(patch.enlarged(_um(0.3, ly), _um(0.3, ly)))).count() == 1:
-            c.shapes(ly.layer(*M1)).insert(patch)
+            c.shapes(ly.layer(*k.L["m1"])).insert(patch)
             _save(ly, gds_out)
-            return (f"met1 patch 0.40x0.40 um placed 0.07 um right of the met1 shape at "
-                    f"({b.right * ly.dbu:.3f}, {y * ly.dbu:.3f}) um (met1 spacing 0.14)")
-    raise VamatchError(f"faults: no free met1 edge for a spacing fault in {gds_in}")
+            return (f"m1 patch 0.40x0.40 um placed {gap:.3f} um right of the m1 shape at "
+                    f"({b.right * ly.dbu:.3f}, {y * ly.dbu:.3f}) um (m1 spacing {k.rules['m1_space']})")
+    raise VamatchError(f"faults: no free m1 edge for a spacing fault in {gds_in}")
 
 
-def open_net(gds_in, gds_out, top, net):
-    """Cut the met1 track that joins the spine of `net` (its pin's met2) to device stubs."""
+def open_net(gds_in, gds_out, top, kit, net):
+    """Cut the m1 track that joins the spine of `net` (its pin's m2) to device stubs."""
+    k = _K(kit)
     ly, c = _open(gds_in, gds_out, top)
-    sp = db.Region(_spine(ly, c, net))
-    m1, v1 = _reg(ly, c, M1), _reg(ly, c, V1)
+    sp = db.Region(_spine(ly, c, k, net))
+    m1, v1 = _reg(ly, c, k.L["m1"]), _reg(ly, c, k.L["via1"])
     for via in sorted((v1 & sp).each(), key=lambda q: (q.bbox().bottom, q.bbox().left)):
         vb = via.bbox()
         for t in sorted(m1.interacting(db.Region(vb)).each(), key=lambda q: q.bbox().left):
@@ -100,29 +114,31 @@ def open_net(gds_in, gds_out, top, net):
             # cut between the spine via and the next via along the track
             x1 = vb.right + _um(0.2, ly)
             x2 = min(o.left for o in others) - _um(0.1, ly)
-            if x2 - x1 < _um(0.14, ly):
+            if x2 - x1 < _um(k.rules["m1_space"], ly):
                 continue
             cut = db.Box(x1, tb.bottom - 5, x2, tb.top + 5)
-            _set(ly, c, M1, m1 - db.Region(cut))
+            _set(ly, c, k.L["m1"], m1 - db.Region(cut))
             _save(ly, gds_out)
-            return (f"met1 track of '{net}' at y={tb.center().y * ly.dbu:.3f} um cut from x="
+            return (f"m1 track of '{net}' at y={tb.center().y * ly.dbu:.3f} um cut from x="
                     f"{x1 * ly.dbu:.3f} to {x2 * ly.dbu:.3f} um")
-    raise VamatchError(f"faults: no met1 track of '{net}' to cut in {gds_in}")
+    raise VamatchError(f"faults: no m1 track of '{net}' to cut in {gds_in}")
 
 
-def short_nets(gds_in, gds_out, top, a, b):
-    """Bridge the met2 spines of nets a and b with a met3 strap and a via2 at each end.
+def short_nets(gds_in, gds_out, top, kit, a, b):
+    """Bridge the m2 spines of nets a and b with an m3 strap and a via2 at each end.
 
     The strap leaves each spine sideways (away from the cell) and joins on a vertical leg outside
-    both spines, so it crosses met2 only; it keeps 1.3 um off the MIM bottom plate (capm.2b) and
-    0.4 um off other met3/via2, so the short is the only change.
+    both spines, so it crosses m2 only; it keeps 1.3 um off a cap plate on m3 (SKY130 capm.2b) and
+    0.4 um off other m3/via2, so the short is the only change.
     """
+    k = _K(kit)
     ly, c = _open(gds_in, gds_out, top)
-    pa, pb = _spine(ly, c, a).bbox(), _spine(ly, c, b).bbox()
-    m3 = _reg(ly, c, M3)
-    plate = m3.interacting(_reg(ly, c, CAPM))
-    other = (m3 - plate) + _reg(ly, c, V2)
-    # via2 at least 0.22 um from a spine end (met2 overlap of via2 0.085 along the spine)
+    pa, pb = _spine(ly, c, k, a).bbox(), _spine(ly, c, k, b).bbox()
+    m3 = _reg(ly, c, k.L["m3"])
+    plate = m3.interacting(_reg(ly, c, k.marker))
+    other = (m3 - plate) + _reg(ly, c, k.L["via2"])
+    v2 = _um(k.rules["via2"], ly) // 2
+    # via2 at least 0.22 um from a spine end (SKY130 met2 overlap of via2 0.085 along the spine)
     h, g, t = _um(0.3, ly), _um(0.05, ly), _um(0.22, ly)
     xa, xb = pa.center().x, pb.center().x
     for dx in range(_um(1.0, ly), _um(6.0, ly), _um(0.5, ly)):
@@ -135,13 +151,13 @@ def short_nets(gds_in, gds_out, top, a, b):
             if not (plate & strap.sized(_um(1.3, ly))).is_empty() or \
                     not (other & strap.sized(_um(0.4, ly))).is_empty():
                 continue
-            c.shapes(ly.layer(*M3)).insert(strap.merged())
+            c.shapes(ly.layer(*k.L["m3"])).insert(strap.merged())
             for x, y in ((xa, y1), (xb, y2)):
-                c.shapes(ly.layer(*V2)).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+                c.shapes(ly.layer(*k.L["via2"])).insert(db.Box(x - v2, y - v2, x + v2, y + v2))
             _save(ly, gds_out)
-            return (f"met3 strap with via2 on both spines shorts '{a}' (y={y1 * ly.dbu:.3f} um) "
+            return (f"m3 strap with via2 on both spines shorts '{a}' (y={y1 * ly.dbu:.3f} um) "
                     f"and '{b}' (y={y2 * ly.dbu:.3f} um)")
-    raise VamatchError(f"faults: no room for a met3 strap between '{a}' and '{b}' in {gds_in}")
+    raise VamatchError(f"faults: no room for an m3 strap between '{a}' and '{b}' in {gds_in}")
 
 
 def _snap(v):

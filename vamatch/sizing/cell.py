@@ -19,7 +19,7 @@ from vamatch.models import gmid
 Q = 1.602176634e-19
 
 DEFAULTS = dict(iin=(1.2e-9, 55e-9), tint=10e-6, cint=(460e-15, 920e-15), ntau=5.0,
-                units=2, vds_min=4 * 0.02585, cap_unit=115e-15, avt_pair={"n": 11.6e-3, "p": 17.0e-3})
+                units=2, vds_min=4 * 0.02585, cap_unit=115e-15)
 
 
 def snap(x, grid=0.01, up=False):
@@ -82,11 +82,23 @@ def cascode_bias(tab_c, lc, w, imin, imax, vgs_m, vds_min):
     return (lo + hi) / 2, (hi - lo) / 2
 
 
+def cap_value(cap, w, l):
+    """The kit's MIM model: density on (W + edge)(L + edge) plus perimeter on 2 (W + L), in F."""
+    return cap["density"] * (w + cap["edge"]) * (l + cap["edge"]) + cap.get("perimeter", 0.0) * 2 * (w + l)
+
+
+def cap_side(cap, c):
+    """Side of a square unit of capacitance c (the root of cap_value(s, s) = c), snapped to the grid."""
+    a, e, p = cap["density"], cap["edge"], cap.get("perimeter", 0.0)
+    b, k = 2 * a * e + 4 * p, a * e * e - c
+    return snap((-b + math.sqrt(b * b - 4 * a * k)) / (2 * a), cap["grid"])
+
+
 def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):
     """Size the cell. `cpar` is the out-node parasitic capacitance measured on the extracted
     layout (back-annotation): the MIM array is drawn for cint - cpar, so the node integrates
     on cint in silicon, not on cint plus the drains and wiring."""
-    p = dict(DEFAULTS)
+    p = dict(DEFAULTS, avt_pair=kit["mismatch"]["avt_pair"])
     p.update({k: v for k, v in dict(iin=iin, tint=tint, cint=cint, **kw).items() if v is not None})
     imin, imax = min(p["iin"]), max(p["iin"])
     if imin <= 0:
@@ -113,8 +125,8 @@ def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):
     if cmim <= 0:
         raise VamatchError(f"out-node parasitic {cpar:g} F leaves no room for a {c0:g} F integration capacitor")
     m = max(1, round(cmim / p["cap_unit"]))
-    side = snap(math.sqrt(cmim / m / cap["density"]) - cap["edge"], cap["grid"])
-    c_drawn = m * cap["density"] * (side + cap["edge"]) ** 2
+    side = cap_side(cap, cmim / m)
+    c_drawn = m * cap_value(cap, side, side)
 
     def unit(dev, w, l, m):
         return dict(dev=dev, w=w, l=l, m=m)

@@ -7,12 +7,15 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
 import yaml
 
-from vamatch import kits
+from vamatch import kits, units
 
 TABLE = Path(__file__).parent / "table.yaml"
 GATING = ("binding", "agreement", "fault")
+OPS = ("<=", "<", ">=", "==")
+INTEGER_UNITS = ("errors", "match", "found", "caught")     # count-valued rows
 Q, K = 1.602176634e-19, 1.380649e-23
 
 
@@ -20,13 +23,48 @@ def runs_dir(path=None):
     return Path(path or os.environ.get("VAMATCH_RUNS", "runs"))
 
 
+def table():
+    return yaml.safe_load(TABLE.read_text())
+
+
+def validate(r):
+    """The row schema: a limit needs a known op and a number; `abs` only on upper limits."""
+    if r.get("op") is not None:
+        if r["op"] not in OPS or not isinstance(r.get("limit"), (int, float)) or isinstance(r["limit"], bool):
+            raise ValueError(f"spec row {r['id']}: op {r.get('op')!r} / limit {r.get('limit')!r} invalid")
+    if r.get("abs") not in (None, True, False) or r.get("abs") and r.get("op") not in ("<=", "<"):
+        raise ValueError(f"spec row {r['id']}: abs applies to an upper limit (<=, <) only")
+    return r
+
+
 def rows():
     """Table rows expanded per kit: each row gets a `kit` ('' for kit-free rows)."""
     out = []
-    for r in yaml.safe_load(TABLE.read_text())["rows"]:
+    for r in table()["rows"]:
+        validate(r)
         ks = kits.names() if r["kits"] == "each" else ([] if r["kits"] == "none" else r["kits"])
         for k in ks or [""]:
             out.append(dict(r, kit=k))
+    return out
+
+
+def integer(row):
+    """True for count-valued rows (DRC errors, LVS match, found, faults caught)."""
+    return row.get("unit") in INTEGER_UNITS
+
+
+def bench(brief=False):
+    """The bench section of the table in SI units: inputs [A], tint [s], cint [F], vdd [V],
+    rdet [Ohm], corners {kit: [corner]}. brief=True gives the brief's text of each entry."""
+    sec = table()["bench"]
+    if brief:
+        return {k: v["brief"] for k, v in sec.items()}
+
+    def si(v):
+        return [units.value(x) for x in v] if isinstance(v, list) else units.value(v)
+
+    out = {k: si(v["value"]) for k, v in sec.items() if k != "corners"}
+    out["corners"] = {k: list(v) for k, v in sec["corners"]["value"].items()}
     return out
 
 
@@ -40,6 +78,33 @@ def record(kit, row_id, value, detail=None, runs=None):
     tmp = p.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps({"value": value, "detail": detail}, indent=1, default=float))
     tmp.replace(p)
+
+
+def record_fault(kit, row_id, caught, returned, runs=None):
+    """Record a planted fault as its check returned it: value 1 if caught else 0, and the
+    check's returned figures (LVS verdict, DRC count, faulty gain error ...) as the detail.
+    `caught` must be the check's verdict (a bool), never a constant 1."""
+    row = next((r for r in rows() if r["id"] == row_id and r["kit"] == kit), None)
+    if row is None:
+        raise KeyError(f"no spec row '{row_id}' for kit '{kit}'")
+    if row["unit"] != "caught":
+        raise ValueError(f"spec row '{row_id}' is not a planted-fault row")
+    if not isinstance(caught, (bool, np.bool_)):
+        raise TypeError(f"caught must be the check's verdict (bool), got {caught!r}")
+    if not isinstance(returned, dict) or not returned:
+        raise ValueError(f"{row_id}: record what the check returned (a non-empty dict)")
+    record(kit, row_id, 1 if caught else 0, returned, runs)
+    return bool(caught)
+
+
+def worst(figs, key):
+    """Worst corner of one figure over {corner: {key: value}}: (the signed value of largest
+    magnitude, its corner). Corners without the figure (None) are passed over."""
+    have = [c for c in figs if figs[c].get(key) is not None]
+    if not have:
+        return None, None
+    c = max(have, key=lambda c: abs(figs[c][key]))
+    return figs[c][key], c
 
 
 def measured(runs=None):
@@ -62,15 +127,21 @@ def recomputed():
 
 
 def met(row, value):
+    """Verdict of a value against a row: None without a limit or a value. Rows flagged
+    `abs` hold the magnitude: |value| is compared, the value itself keeps its sign."""
     if value is None or row.get("op") is None:
         return None
     lim = row["limit"]
-    return {"<=": value <= lim, "<": value < lim, ">=": value >= lim, "==": value == lim}[row["op"]]
+    v = abs(value) if row.get("abs") else value
+    return bool({"<=": v <= lim, "<": v < lim, ">=": v >= lim, "==": v == lim}[row["op"]])
 
 
-def check(row_id, value):
-    """Verdict of one value against its row's limit (None where the row has no limit)."""
-    row = next(r for r in rows() if r["id"] == row_id)
+def check(row_id, value, kit=None):
+    """Verdict of one value against its row's limit (None where the row has no limit).
+    With `kit`, the row of that kit (KeyError when the row does not apply to it)."""
+    row = next((r for r in rows() if r["id"] == row_id and (kit is None or r["kit"] == kit)), None)
+    if row is None:
+        raise KeyError(f"no spec row '{row_id}'" + (f" for kit '{kit}'" if kit else ""))
     return met(row, value)
 
 
@@ -88,9 +159,15 @@ def status(runs=None):
     return out
 
 
+def in_unmet(s):
+    """Gating rows not yet measured and met, and any measured miss of a spine row
+    (a planted fault not caught, a DRC error ...); stretch and compared rows never."""
+    return (s["kind"] in GATING and s["verdict"] != "met") or (s["kind"] == "spine" and s["verdict"] == "MISS")
+
+
 def unmet(runs=None):
-    """The ONE unmet list: every gating row, per kit, not yet measured and met."""
-    return [s for s in status(runs) if s["kind"] in GATING and s["verdict"] != "met"]
+    """The ONE unmet list (see in_unmet), per kit."""
+    return [s for s in status(runs) if in_unmet(s)]
 
 
 def fmt(v):
@@ -104,7 +181,7 @@ def fmt(v):
 def limit_text(r):
     if r.get("op") is None:
         return "-"
-    s = f"{r['op']} {r['limit']}"
+    s = f"{'|v| ' if r.get('abs') else ''}{r['op']} {r['limit']}"
     if r.get("revised"):
         s += f" (revised: {r['revised']['reason']})"
     return s
@@ -117,7 +194,14 @@ def report(runs=None):
     for s in st:
         lines.append(f"{s['kit'] or '-':<11} {s['id']:<28} {s['kind']:<9} {limit_text(s):<9} {s['unit']:<8} "
                      f"{s['brief']:<28} {fmt(s['value']):<10} {s['verdict']}")
-    um = [s for s in st if s["kind"] in GATING and s["verdict"] != "met"]
-    lines += ["", f"UNMET LIST ({len(um)} binding rows not yet measured and met)"]
+    um = [s for s in st if in_unmet(s)]
+    sec = table()["bench"]
+    lines += ["", "BENCH (table `bench:`, read by the benches; the brief's text beside)"]
+    for k, e in sec.items():
+        v = e["value"]
+        v = (", ".join(f"{kk}: {'/'.join(vv)}" for kk, vv in v.items()) if isinstance(v, dict)
+             else ", ".join(map(str, v)) if isinstance(v, list) else str(v))
+        lines.append(f"  {k:<8} {v + ' ' + e['unit']:<36} {e['brief']}")
+    lines += ["", f"UNMET LIST ({len(um)} rows: gating rows not yet measured and met, measured spine misses)"]
     lines += [f"  {s['kit']:<11} {s['id']:<28} {s['verdict']:<13} {s['what']}" for s in um]
     return "\n".join(lines)

@@ -7,11 +7,27 @@
 #       spine     - this project's own step checks (issue 2); a miss fails CI through its test
 # `brief` is the brief's figure, printed beside `limit`. A limit is revised at most once,
 # by at most 2x (6 dB, 10 deg), with a written reason from hand analysis (`revised`).
+# abs: true - the limit holds a magnitude (gain errors, agreements): the verdict compares
+#             |value| with the limit, the table stores and shows the signed value.
+# Rows in units errors/match/found/caught are counts (integers); faults record 1 caught, 0 not.
+#
+# bench: the bench inputs every bench and default of the code reads (spec.bench()); `brief`
+# is the brief's text beside each. Values are engineering numbers (vamatch.units).
+bench:
+  inputs:  {value: [1.2n, 12.3n, 25n, 55n], unit: A, brief: "Bench inputs are 1.2, 12.3, 25 and 55 nA for 10 us."}
+  tint:    {value: 10u, unit: s, brief: "Bench inputs are 1.2, 12.3, 25 and 55 nA for 10 us."}
+  cint:    {value: [460f, 920f], unit: F, brief: "integration capacitors of 460 fF and 920 fF"}
+  vdd:     {value: 3.3, unit: V, brief: "The proof block is one 3.3 V channel on both kits."}
+  rdet:    {value: 1meg, unit: Ohm, brief: "(not in the brief) thesis detector shunt, README: a 1 MOhm detector"}
+  corners:
+    value: {sky130: [tt, ff, ss], ihp-sg13g2: [tt, ff, ss]}
+    unit: corner
+    brief: "a script holds each measured figure against the specification table at typical and at least two extreme corners"
 rows:
   # --- binding, per kit, after extraction -------------------------------------------
   - {id: offset_3sigma, kind: binding, kits: each, op: "<=", limit: 10, unit: mV,
      brief: "<= 10 mV", what: "channel output offset after replica subtraction, mean + 3 sigma over 40 MC runs"}
-  - {id: tdi_gain_error, kind: binding, kits: each, op: "<=", limit: 1, unit: "%",
+  - {id: tdi_gain_error, kind: binding, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
      brief: "<= 1 %", what: "TDI gain error, four equal inputs against four times one input"}
   - {id: nonlinearity, kind: binding, kits: each, op: "<=", limit: 10, unit: mV,
      brief: "<= 10 mV", what: "channel nonlinearity 1.2-55 nA at 460 fF"}
@@ -24,9 +40,9 @@ rows:
   - {id: channel_lvs, kind: binding, kits: each, op: "==", limit: 1, unit: match,
      brief: "match, pins and sizes", what: "channel LVS: unique match, no property errors, pins matched"}
   # --- agreement with ngspice -------------------------------------------------------
-  - {id: mc_offset_agreement, kind: agreement, kits: each, op: "<=", limit: 25, unit: "%",
+  - {id: mc_offset_agreement, kind: agreement, kits: each, op: "<=", limit: 25, abs: true, unit: "%",
      brief: "within 25 %", what: "Monte Carlo offset sigma against the predicted sigma"}
-  - {id: noise_agreement, kind: agreement, kits: each, op: "<=", limit: 20, unit: "%",
+  - {id: noise_agreement, kind: agreement, kits: each, op: "<=", limit: 20, abs: true, unit: "%",
      brief: "within 20 %", what: ".noise against the predicted noise"}
   # --- planted faults (each must make its check fail) -------------------------------
   - {id: fault_half_width_mirror, kind: fault, kits: each, op: "==", limit: 1, unit: caught,
@@ -61,31 +77,37 @@ rows:
      what: "thesis residual offset, compared only"}
   - {id: thesis_total_noise, kind: compared, kits: none, unit: e-, brief: "2989 e-",
      what: "thesis total input-referred noise, compared only"}
-  # --- spine: the CMI unit cell through sign-off (issue 2), SKY130 -------------------
-  - {id: cell_gain_error, kind: spine, kits: [sky130], op: "<=", limit: 1, unit: "%",
+  # --- spine: the CMI unit cell through sign-off (issue 2), every kit -----------------
+  - {id: cell_gain_error, kind: spine, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
      brief: "(spine) <= 1 % at 12.3 nA", what: "unit-cell current gain error at 12.3 nA, worst of tt/ff/ss, schematic"}
-  - {id: cell_nonlinearity, kind: spine, kits: [sky130], op: "<=", limit: 10, unit: mV,
+  - {id: cell_nonlinearity, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
      brief: "(spine) <= 10 mV", what: "unit-cell nonlinearity over 1.2-55 nA, worst of tt/ff/ss, schematic"}
-  - {id: cell_supply, kind: spine, kits: [sky130], op: "<=", limit: 250, unit: uA,
+  - {id: cell_supply, kind: spine, kits: each, op: "<=", limit: 250, unit: uA,
      brief: "(spine) <= 250 uA", what: "unit-cell supply current, worst of tt/ff/ss, schematic"}
-  - {id: cell_gain_error_pex, kind: spine, kits: [sky130], op: "<=", limit: 1, unit: "%",
+  - {id: cell_gain_error_pex, kind: spine, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
      brief: "(spine) <= 1 % at 12.3 nA", what: "unit-cell gain error at 12.3 nA, worst of tt/ff/ss, extracted"}
-  - {id: cell_nonlinearity_pex, kind: spine, kits: [sky130], op: "<=", limit: 10, unit: mV,
+  - {id: cell_nonlinearity_pex, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
      brief: "(spine) <= 10 mV", what: "unit-cell nonlinearity, worst of tt/ff/ss, extracted"}
+  - {id: cell_gain_error_rc, kind: spine, kits: [sky130], op: "<=", limit: 1, abs: true, unit: "%",
+     brief: "(spine) <= 1 % at 12.3 nA", what: "unit-cell gain error at 12.3 nA, tt, R+C extracted (Magic extresist; IHP: see README)"}
+  - {id: cell_nonlinearity_rc, kind: spine, kits: [sky130], op: "<=", limit: 10, unit: mV,
+     brief: "(spine) <= 10 mV", what: "unit-cell nonlinearity, tt, R+C extracted"}
   - {id: cell_drc_magic, kind: spine, kits: [sky130], op: "<=", limit: 0, unit: errors,
      brief: "(spine) zero", what: "unit cell, Magic drc(full)"}
-  - {id: cell_drc_klayout, kind: spine, kits: [sky130], op: "<=", limit: 0, unit: errors,
-     brief: "(spine) zero", what: "unit cell, KLayout sky130A_mr.drc feol+beol+offgrid"}
-  - {id: cell_lvs, kind: spine, kits: [sky130], op: "==", limit: 1, unit: match,
-     brief: "(spine) match", what: "unit cell, netgen LVS: unique match, no property errors, pins matched"}
-  - {id: cell_layout_check, kind: spine, kits: [sky130], op: "==", limit: 1, unit: found,
+  - {id: cell_drc_klayout, kind: spine, kits: each, op: "<=", limit: 0, unit: errors,
+     brief: "(spine) zero", what: "unit cell, the kit's KLayout deck (sky130A_mr.drc feol+beol+offgrid; IHP run_drc.py, density off)"}
+  - {id: cell_lvs, kind: spine, kits: each, op: "==", limit: 1, unit: match,
+     brief: "(spine) match", what: "unit cell, every LVS tool of the kit (netgen; IHP also KLayout run_lvs.py): match, no property errors, pins"}
+  - {id: cell_layout_check, kind: spine, kits: each, op: "==", limit: 1, unit: found,
      brief: "(spine) found", what: "unit cell: closed guard ring and tied-off dummies found in the GDS"}
-  - {id: cell_area, kind: spine, kits: [sky130], unit: um2, brief: "(spine) reported", what: "unit-cell layout area"}
-  - {id: cell_fault_missized, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
-     brief: "(spine) must fail", what: "unit cell: MP3 at half width in layout -> LVS property error AND gain-error check fail"}
-  - {id: cell_fault_spacing, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
-     brief: "(spine) must fail", what: "unit cell: spacing cut -> both DRC decks report errors"}
-  - {id: cell_fault_open, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
-     brief: "(spine) must fail", what: "unit cell: a net opened in layout -> LVS mismatch"}
-  - {id: cell_fault_short, kind: spine, kits: [sky130], op: "==", limit: 1, unit: caught,
-     brief: "(spine) must fail", what: "unit cell: two nets shorted in layout -> LVS mismatch"}
+  - {id: cell_out_cap, kind: spine, kits: each, op: "<=", limit: 10, abs: true, unit: "%",
+     brief: "(spine) within 10 %", what: "unit cell: extracted out-node C (MIM by the kit's model + parasitic) against the C it was sized to integrate on, signed"}
+  - {id: cell_area, kind: spine, kits: each, unit: um2, brief: "(spine) reported", what: "unit-cell layout area"}
+  - {id: cell_fault_missized, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: MP3 at half width in layout -> LVS property error (every tool) AND gain-error check fail"}
+  - {id: cell_fault_spacing, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: spacing cut -> every DRC deck of the kit reports errors"}
+  - {id: cell_fault_open, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: a net opened in layout -> LVS mismatch (every tool)"}
+  - {id: cell_fault_short, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "unit cell: two nets shorted in layout -> LVS mismatch (every tool)"}

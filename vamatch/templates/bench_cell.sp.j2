@@ -1,6 +1,9 @@
 * CMI unit-cell bench, corner {{ corner }}: {{ netlist_kind }} netlist.
 * Detector: a current source in parallel with {{ rdet }} Ohm. Reset high until t0, then the
 * cell integrates for tint; v(out) is read at ts (after the reset edge) and t0 + tint. One process runs every input.
+* Each input's waveform (v(out), v(det), i(vdd) against time) is written to {{ raw.format(k="<k>") }}
+* (k = 0 the zero-current run), so the figures can be recomputed without the meas lines.
+* Each meas is named as its RES line: meas prints 7 digits, echo 6 (ngspice.results takes the 7).
 {{ models }}
 .include {{ netlist }}
 X1 vdd 0 det out vbp vbn rst rstb cmi_cell
@@ -22,14 +25,15 @@ Cpar out 0 {{ cpar }}
 alterparam idet={{ i }}
 reset
 tran {{ tstep }} {{ t0 + tint + 20 * tstep }}
-meas tran vs find v(out) at={{ ts }}
-meas tran vo find v(out) at={{ t0 + tint }}
-meas tran vdet find v(det) at={{ t0 + tint }}
-meas tran isup avg i(vdd) from={{ t0 + tedge }} to={{ t0 + tint }}
-echo "RES v_{{ loop.index0 }} $&vo"
-echo "RES vs_{{ loop.index0 }} $&vs"
-echo "RES vdet_{{ loop.index0 }} $&vdet"
-echo "RES isup_{{ loop.index0 }} $&isup"
+write {{ raw.format(k=loop.index0) }} v(out) v(det) i(vdd)
+meas tran vs_{{ loop.index0 }} find v(out) at={{ ts }}
+meas tran v_{{ loop.index0 }} find v(out) at={{ t0 + tint }}
+meas tran vdet_{{ loop.index0 }} find v(det) at={{ t0 + tint }}
+meas tran isup_{{ loop.index0 }} avg i(vdd) from={{ t0 + tedge }} to={{ t0 + tint }}
+echo "RES v_{{ loop.index0 }} $&v_{{ loop.index0 }}"
+echo "RES vs_{{ loop.index0 }} $&vs_{{ loop.index0 }}"
+echo "RES vdet_{{ loop.index0 }} $&vdet_{{ loop.index0 }}"
+echo "RES isup_{{ loop.index0 }} $&isup_{{ loop.index0 }}"
 {% endfor %}
 .endc
 .end

@@ -13,24 +13,26 @@ E {}
   drawing stays readable without routing and a moved symbol cannot short nets.
   Rows: PMOS mirror, PMOS cascodes, NMOS cascodes, NMOS pair + switches; one
   column a branch (input, feedback, output), dummies and the cap on the right.
+  Kit differences are data (`xs`, the kit's `xschem` section, see xschem.py): the
+  symbol library, the symbols' parameter lines, the cap symbol. Both kits' symbols
+  put the pins at the same offsets, so the drawing is shared.
 #}
-{% set sym = 'sky130_fd_pr/' %}
+{# instance attributes: fmt is the kit's `key=value` words, written one a line #}
+{% macro attrs(fmt, name) -%}
+{name={{ name }}
+{{ fmt.format(**kwargs).split() | join('\n') }}
+}
+{%- endmacro %}
 {% macro lab(x, y, net, flip) -%}
 C {lab_pin.sym} {{ x }} {{ y }} 0 {{ flip }} {name=l_{{ net }}_{{ x|string|replace('-', 'm') }}_{{ y|string|replace('-', 'm') }} lab={{ net }}}
 {%- endmacro %}
-{# a MOS with stubs: D/S 20 up/down, G 20 left, B 20 right (pin offsets of the kit symbols) #}
+{# a MOS with stubs: D/S 20 up/down, G 20 left, B 20 right (pin offsets of the kit symbols:
+   D/S at (20, -/+30), G at (-20, 0), B at (20, 0); n has D on top, p has S on top) #}
 {% macro mos(name, x, y, d, g, s, b) -%}
 {%- set p = devs[name] -%}
 {%- set k = kit.devices[p.dev] -%}
 {%- set top, bot = (d, s) if k.type == 'n' else (s, d) -%}
-C {{ '{' }}{{ sym }}{{ p.dev }}.sym{{ '}' }} {{ x }} {{ y }} 0 0 {name={{ name }}
-L={{ p.l }}
-W={{ p.w }}
-nf=1
-mult={{ p.m }}
-model={{ p.dev }}
-spiceprefix=X
-}
+C {{ '{' }}{{ xs.lib }}{{ p.dev }}.sym{{ '}' }} {{ x }} {{ y }} 0 0 {{ attrs(xs.mos_params, name, w=p.w, l=p.l, m=p.m, dev=p.dev) }}
 N {{ x + 20 }} {{ y - 30 }} {{ x + 20 }} {{ y - 50 }} {lab={{ top }}}
 N {{ x + 20 }} {{ y + 30 }} {{ x + 20 }} {{ y + 50 }} {lab={{ bot }}}
 N {{ x - 20 }} {{ y }} {{ x - 40 }} {{ y }} {lab={{ g }}}
@@ -68,14 +70,8 @@ C {ipin.sym} -400 -120 0 0 {name=p8 lab=rstb}
 {{ mos('MR', 600, 50, 'out', 'rst', 'vss', 'vss') }}
 {{ mos('MRD', 900, 50, 'out', 'rstb', 'out', 'vss') }}
 {{ mos('MDN', 1200, 50, 'vss', 'vss', 'vss', 'vss') }}
-{# integration cap: MIM, MF parallel units #}
-C {{ '{' }}{{ sym }}cap_mim_m3_1.sym{{ '}' }} 900 -250 0 0 {name=C1
-model=cap_mim_m3_1
-W={{ cap.w }}
-L={{ cap.l }}
-MF={{ cap.m }}
-spiceprefix=X
-}
+{# integration cap: MIM, cap.m parallel units #}
+C {{ '{' }}{{ xs.lib }}{{ xs.cap_symbol }}{{ '}' }} 900 -250 0 0 {{ attrs(xs.cap_params, 'C1', w=cap.w, l=cap.l, m=cap.m) }}
 N 900 -280 900 -300 {lab=out}
 N 900 -220 900 -200 {lab=vss}
 {{ lab(900, -300, 'out', 1) }}

@@ -1,57 +1,61 @@
-"""Layout of the CMI unit cell on sky130A: Magic generates the devices, klayout.db places and wires them.
+"""The kit-neutral placer: one cell layout from its rendered SPICE subckt, on any kit.
+
+The kit's device module (vamatch/layout/devices_<kit>.py, named by kit['layout']['devices'])
+makes one GDS per distinct unit; klayout.db places and wires them here. Everything kit-specific
+(GDS layers, the rule values used, ring and well recipe, cap plates and via stacks) is read from
+the kit's data file (kit['layout']), so no kit name appears below.
 
 Floorplan (bottom to top), all parametric in the rendered netlist:
   NMOS region inside a p+ tap ring (psub, bulk net of the nfets):
     switch row, mirror row (common centroid, dummies at the ends), cascode row
-  PMOS region inside an n+ tap ring in one HV nwell (bulk net of the pfets):
+  PMOS region inside an n+ tap ring in one nwell (bulk net of the pfets):
     cascode row, mirror row (common centroid, dummies at the ends)
-  MIM array over the device rows: its met3 bottom plate is the vss net and shields the rows
-  from the `out` top plate (met4).
+  Cap array over the device rows: its bottom-plate sheet is the vss net and shields the rows
+  from the top plate.
 Rows of one region share a line while it stays within the widest row (pack=True); units much wider
 than tall (long L) are turned 90 degrees so a long-L mirror row stays short.
-Wiring: every device terminal gets a met2 stub (up or down) to a met1 track in the channel between
-rows; every net gets a vertical met2 spine left of the rows, carrying its label (and the pin of a
-port). Routing uses met1/met2 only, so met3/met4 stay free for the cap.
-All nfets share one bulk net (the p+ ring), all pfets another (the n+ ring in one HV nwell).
+Wiring: every device terminal gets an m2 stub (up or down) to an m1 track in the channel between
+rows; every net gets a vertical m2 spine left of the rows, carrying its label (and the pin of a
+port). Routing uses m1/m2 only, so the metals above stay free for the cap.
+All nfets share one bulk net (the p+ ring), all pfets another (the n+ ring in one nwell).
 """
+import importlib
 import math
 from pathlib import Path
 
 import klayout.db as db
 
 from vamatch import VamatchError, kits
-from vamatch.layout import tool
-
-# GDS layers (layer, datatype)
-L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
-         mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
-         via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), hvi=(75, 20),
-         hvntm=(125, 20), npc=(95, 20), m2pin=(69, 16), m2txt=(69, 5), bnd=(235, 4))
-# layers a row fills over its units so that unit-to-unit gaps never create spacing errors
-ROWFILL = ("nsdm", "psdm", "hvntm", "hvi", "nwell")
+from vamatch.units import um as _um
 
 U = 1000         # dbu per um (1 nm)
-W1 = 320         # via1 landing pad / met1 track / met2 stub width: via 150 + 2 x 85 enclosure
-V1 = 150         # via1 size
-P = 500          # track and spine pitch: 320 wide + 180 space (met1/met2 space is 140)
-M = 400          # track edge to device shapes
-MR = 800         # device / track to the ring's inner edge (implant and HV diff-to-tap room)
-GAP = 400        # space between unit bboxes in a row (HV diff spacing 0.3 plus margin)
-GROUP = 1200     # space between two device groups sharing a line
-RW = 410         # ring tap width: licon 170 + 2 x 120 tap enclosure
-CP = 500         # licon/mcon pitch on the ring (mcon pitch must be >= 0.36)
-NW_ENC = 330     # HV nwell enclosure of the n+ tap ring (as Magic's own guard ring draws it)
-HVI_ENC = 185    # hvi enclosure of the p+ tap ring (as Magic's own guard ring draws it)
-SD_ENC = 125     # nsdm/psdm enclosure of tap
-REG_GAP = 1500   # NMOS ring tap to PMOS nwell
-CAP_GX, CAP_GY = 600, 1200  # MIM unit gaps: capm spacing 0.84 and met4 spacing in the vertical gap
-V2, V3 = 200, 200
-# top-plate strap: Magic puts metal4 and capm in separate planes, so metal4 lying over a MIM top
-# plate is extracted as met4-to-met3 overlap (84 aF/um2 + fringe: 5.4 fF a 7.4 um unit) that
-# the capm plate shields in silicon and the MIM model already counts. The generator's full
-# metal4 cover is cut back to one strap a column, which keeps that false load small.
-STRAP = 800
-V3_ENC = 100     # via3 kept only this far inside the strap (met4 enclosure of via3 is 0.065)
+
+
+class Tech:
+    """The kit's layout data in dbu: layers by name, rules as integers."""
+
+    def __init__(self, kit):
+        lay = kit.get("layout")
+        if not lay:
+            raise VamatchError(f"kit {kit['name']} has no layout recipe (no `layout:` in its kit file)")
+        self.kit, self.d = kit, lay
+        self.layers = {k: tuple(v) for k, v in lay["layers"].items()}
+        self.r = {k: self.n(v) for k, v in lay["rules"].items()}
+        self.ring, self.wells, self.cap = lay["ring"], lay["wells"], lay["cap"]
+        self.row_fill = lay.get("row_fill", [])
+        self.devices = importlib.import_module(f"vamatch.layout.devices_{lay['devices']}")
+        self.models = {d["model"]: d["type"] for d in kit["devices"].values()}
+        self.cap_model = kit["cap"]["model"]
+
+    @staticmethod
+    def n(v):
+        """um -> dbu on the 5 nm grid."""
+        return int(round(v * U / 5.0)) * 5
+
+    def L(self, name):
+        if name not in self.layers:
+            raise VamatchError(f"layout: kit {self.kit['name']} has no layer '{name}'")
+        return self.layers[name]
 
 
 def _g(v):
@@ -61,8 +65,9 @@ def _g(v):
 
 # ---------------------------------------------------------------- netlist
 
-def parse(netlist):
-    """Read the rendered subckt: ports, MOS devices and caps (name, nets, W, L, m)."""
+def parse(netlist, kit):
+    """Read the rendered subckt: ports, MOS devices and caps (name, nets, W, L in um, m)."""
+    tech = Tech(kit) if not isinstance(kit, Tech) else kit
     text = Path(netlist).read_text() if not isinstance(netlist, str) or "\n" not in netlist else netlist
     lines, cur = [], ""
     for raw in text.splitlines():
@@ -89,19 +94,18 @@ def parse(netlist):
         model = nets.pop()
         name = tok[0][1:]
         try:
-            w, l_, m = float(par["w"]), float(par["l"]), int(float(par.get("m", 1)))
-        except (KeyError, ValueError):
+            w, l_, m = _um(par["w"]), _um(par["l"]), int(float(par.get("m", 1)))
+        except (KeyError, ValueError, VamatchError):
             raise VamatchError(f"layout: cannot read W/L/m of {tok[0]} in {netlist}")
-        if "cap_mim" in model:
+        if model == tech.cap_model:
             caps.append(dict(name=name, model=model, p=nets[0], n=nets[1], w=w, l=l_, m=m))
-        elif "fet" in model:
+        elif model in tech.models:
             if len(nets) != 4:
                 raise VamatchError(f"layout: {tok[0]} needs 4 nets, has {len(nets)}")
-            typ = "p" if "pfet" in model else "n"
-            devs.append(dict(name=name, model=model, typ=typ, d=nets[0], g=nets[1], s=nets[2], b=nets[3],
-                             w=w, l=l_, m=m))
+            devs.append(dict(name=name, model=model, typ=tech.models[model], d=nets[0], g=nets[1], s=nets[2],
+                             b=nets[3], w=w, l=l_, m=m))
         else:
-            raise VamatchError(f"layout: no generator for {tok[0]} ({model})")
+            raise VamatchError(f"layout: no generator for {tok[0]} ({model}) on kit {tech.kit['name']}")
     if ports is None:
         raise VamatchError(f"layout: no .subckt in {netlist}")
     return dict(top=top, ports=ports, devs=devs, caps=caps)
@@ -183,30 +187,18 @@ def floorplan(net, overrides=None, no_dummies=False):
 # ---------------------------------------------------------------- devices
 
 def _key(u):
-    return f"{u['typ']}fet_w{u['w']:g}_l{u['l']:g}".replace(".", "p")
+    return f"{u['typ']}mos_w{u['w']:g}_l{u['l']:g}".replace(".", "p")
 
 
-def generate(kit, run_dir, units, caps):
-    """One Magic run writes one GDS per distinct (type, W, L) and one per distinct MIM size."""
-    specs = {}
-    for u in units:
-        specs[_key(u)] = (f"sky130::{u['model']}",
-                          f"w {u['w']:g} l {u['l']:g} nf 1 guard 0 topc 1 botc 0")
-    for c in caps:
-        specs[f"mim_w{c['w']:g}_l{c['l']:g}".replace(".", "p")] = (f"sky130::{c['model']}",
-                                                                  f"w {c['w']:g} l {c['l']:g}")
-    gen = Path(run_dir) / "gen"
-    gen.mkdir(parents=True, exist_ok=True)
-    tcl = []
-    for k in sorted(specs):
-        (gen / f"{k}.gds").unlink(missing_ok=True)
-        dev, par = specs[k]
-        # gencell_makecell form: the wrapper form reuses stale .mag files (0-byte GDS on a re-run)
-        tcl += [f"set c [magic::gencell_makecell {dev} {{*}}{{{par}}}]", "load $c", f"gds write {k}.gds"]
-    tool.magic(kit, "\n".join(tcl), gen, "gen")
-    for k in specs:
-        tool.need(gen / f"{k}.gds", "device generation", gen, "gen.log")
-    return {k: gen / f"{k}.gds" for k in specs}
+def _cap_key(c):
+    return f"cap_w{c['w']:g}_l{c['l']:g}".replace(".", "p")
+
+
+def generate(tech, run_dir, units, caps):
+    """The kit's device module writes one GDS per distinct (type, W, L) and per distinct cap size."""
+    specs = {_key(u): dict(kind="mos", model=u["model"], typ=u["typ"], w=u["w"], l=u["l"]) for u in units}
+    specs.update({_cap_key(c): dict(kind="cap", model=c["model"], w=c["w"], l=c["l"]) for c in caps})
+    return tech.devices.generate(tech.kit, run_dir, specs)
 
 
 class Dev:
@@ -214,10 +206,10 @@ class Dev:
 
     A unit much wider than tall (long L) is turned by 90 degrees so a matched row of long devices
     stays short; its source stub then leaves downwards and drain and gate stubs upwards.
-    terms: [(terminal, pad x, pad y, 'up'|'down')], pads are W1 squares carrying a via1.
+    terms: [(terminal, pad x, pad y, 'up'|'down')], pads are `pad` squares carrying a via1.
     """
 
-    def __init__(self, ly, gds, name, mos=True):
+    def __init__(self, ly, tech, gds, name, mos=True):
         src = db.Layout()
         src.read(str(gds))
         top = src.top_cells()[0]
@@ -231,13 +223,13 @@ class Dev:
             self.rot = True
             self.cell.transform(db.Trans(db.Trans.R90))
             self.box = self.cell.bbox()
-        m1 = db.Region(self.cell.begin_shapes_rec(ly.layer(*L["m1"]))).merged()
+        m1 = db.Region(self.cell.begin_shapes_rec(ly.layer(*tech.L("m1")))).merged()
         shapes = [p.bbox() for p in m1.each()]
         if len(shapes) != 3:
-            raise VamatchError(f"layout: {name}: expected 3 met1 terminals, found {len(shapes)}")
-        h = W1 // 2
+            raise VamatchError(f"layout: {name}: expected 3 m1 terminals, found {len(shapes)}")
+        h = tech.r["pad"] // 2
         if not self.rot:
-            # gate strip on top (topc); source left, drain right; pad sits on the gate strip's
+            # gate strip on top; source left, drain right; the pad sits on the gate strip's
             # lower edge and grows upwards, away from the source/drain strips
             shapes.sort(key=lambda b: b.center().y)
             g = shapes[-1]
@@ -257,87 +249,118 @@ class Dev:
 # ---------------------------------------------------------------- drawing helpers
 
 class Pen:
-    def __init__(self, ly, cell):
-        self.ly, self.cell = ly, cell
+    def __init__(self, ly, cell, tech):
+        self.ly, self.cell, self.tech = ly, cell, tech
+
+    def layer(self, lay):
+        return self.ly.layer(*self.tech.L(lay))
 
     def box(self, lay, x1, y1, x2, y2):
-        self.cell.shapes(self.ly.layer(*L[lay])).insert(db.Box(_g(min(x1, x2)), _g(min(y1, y2)),
-                                                               _g(max(x1, x2)), _g(max(y1, y2))))
+        self.cell.shapes(self.layer(lay)).insert(db.Box(_g(min(x1, x2)), _g(min(y1, y2)),
+                                                        _g(max(x1, x2)), _g(max(y1, y2))))
 
     def sq(self, lay, x, y, a):
         self.box(lay, x - a // 2, y - a // 2, x + a // 2, y + a // 2)
 
     def poly(self, lay, poly):
-        self.cell.shapes(self.ly.layer(*L[lay])).insert(poly)
+        self.cell.shapes(self.layer(lay)).insert(poly)
 
     def via1(self, x, y):
-        self.sq("m1", x, y, W1)
-        self.sq("m2", x, y, W1)
-        self.sq("via1", x, y, V1)
+        r = self.tech.r
+        self.sq("m1", x, y, r["pad"])
+        self.sq("m2", x, y, r["pad"])
+        self.via("via1", x, y, r["via1"], self.tech.d["rules"].get("via1_n", 1))
+
+    def via(self, lay, x, y, size, n=1, pitch=None):
+        """An n x n array of cuts of `size` centred on (x, y)."""
+        pitch = pitch or 2 * size
+        off = (n - 1) * pitch // 2
+        for i in range(n):
+            for j in range(n):
+                self.sq(lay, x - off + i * pitch, y - off + j * pitch, size)
+
+    def stack(self, x, y, steps):
+        """Vias and metal islands from one metal down to another: [[layer, size(, n, pitch)], ...]."""
+        for st in steps:
+            lay, size = st[0], self.tech.n(st[1])
+            if len(st) > 2:
+                self.via(lay, x, y, size, int(st[2]), self.tech.n(st[3]))
+            else:
+                self.sq(lay, x, y, size)
 
     def text(self, lay, s, x, y):
-        self.cell.shapes(self.ly.layer(*L[lay])).insert(db.Text(s, db.Trans(db.Vector(_g(x), _g(y)))))
+        self.cell.shapes(self.layer(lay)).insert(db.Text(s, db.Trans(db.Vector(_g(x), _g(y)))))
 
 
 def ring(pen, inner, kind):
-    """Closed tap ring just outside box `inner`: tap+implant, licon/li, mcon/met1 all the way round.
+    """Closed tap ring just outside box `inner`: the band layers, implant, contacts all the way round.
 
     One polygon with a hole per layer, so a check can tell a closed ring from an open one.
+    kind 'p' (p+ tap, round the nfets) or 'n' (n+ tap, round the pfets).
     """
-    outer = inner.enlarged(RW, RW)
+    t = pen.tech
+    rg = t.ring
+    rw, enc = t.n(rg["width"]), t.n(rg["implant_enc"])
+    cs, cp = t.n(rg["contact"]), t.n(rg["contact_pitch"])
+    outer = inner.enlarged(rw, rw)
     band = (db.Region(outer) - db.Region(inner)).merged()
-    for lay in ("tap", "li", "m1"):
+    for lay in rg["band"]:
         for p in band.each():
             pen.poly(lay, p)
-    imp = (db.Region(outer.enlarged(SD_ENC, SD_ENC)) - db.Region(inner.enlarged(-SD_ENC, -SD_ENC))).merged()
-    for p in imp.each():
-        pen.poly("psdm" if kind == "p" else "nsdm", p)
+    imp_layer = rg["implant"].get(kind)
+    if imp_layer:
+        imp = (db.Region(outer.enlarged(enc, enc)) - db.Region(inner.enlarged(-enc, -enc))).merged()
+        for p in imp.each():
+            pen.poly(imp_layer, p)
     # contacts along the centre line of each side, clear of the corners
-    c = RW // 2
-    xs = range(outer.left + RW + CP, outer.right - RW - CP + 1, CP)
-    ys = range(outer.bottom + RW + CP, outer.top - RW - CP + 1, CP)
+    c = rw // 2
+    xs = range(outer.left + rw + cp, outer.right - rw - cp + 1, cp)
+    ys = range(outer.bottom + rw + cp, outer.top - rw - cp + 1, cp)
     pts = [(x, outer.bottom + c) for x in xs] + [(x, outer.top - c) for x in xs]
     pts += [(outer.left + c, y) for y in ys] + [(outer.right - c, y) for y in ys]
     for x, y in pts:
-        pen.sq("licon", x, y, 170)
-        pen.sq("mcon", x, y, 170)
+        for lay in rg["contacts"]:
+            pen.sq(lay, x, y, cs)
     return outer
 
 
 # ---------------------------------------------------------------- build
 
-def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pack=True, kit=None):
-    """Write run_dir/cmi_cell.gds (top cell named after the subckt) and return its path.
+def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pack=True):
+    """Write run_dir/<subckt>.gds (top cell named after the subckt) and return its path.
 
     overrides: {device: W} changes a device's unit width in the layout only (fault planting).
     no_guard / no_dummies: leave out the tap rings / matching dummies (to prove the checks can fail).
-    pack: rows of a region share a line, side by side with a GROUP gap, while the line stays within
+    pack: rows of a region share a line, side by side with a `group` gap, while the line stays within
     the widest row of the cell (each group keeps its own row segment; the mirror row keeps its
     dummies at both ends). pack=False stacks every row on its own line.
     """
-    kit = kit or kits.load("sky130")
+    tech = Tech(kit)
     kits.require(kit)
+    r = tech.r
+    W1, P, M, MR, GAP, GROUP = r["pad"], r["pitch"], r["margin"], r["ring_margin"], r["gap"], r["group"]
+    RW = tech.n(tech.ring["width"])
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    net = parse(netlist)
+    net = parse(netlist, tech)
     if len(net["caps"]) > 1:
-        raise VamatchError("layout: more than one MIM cap instance is not supported")
+        raise VamatchError("layout: more than one cap instance is not supported")
     regs = floorplan(net, overrides, no_dummies)
-    units = [u for r in regs.values() for row in r["rows"] for u in row]
-    gds = generate(kit, run_dir, units, net["caps"])
+    units = [u for rg in regs.values() for row in rg["rows"] for u in row]
+    gds = generate(tech, run_dir, units, net["caps"])
 
     ly = db.Layout()
     ly.dbu = 1.0 / U
     top = ly.create_cell(net["top"])
-    pen = Pen(ly, top)
+    pen = Pen(ly, top, tech)
     devs = {}
     for u in units:
         k = _key(u)
         if k not in devs:
-            devs[k] = Dev(ly, gds[k], k)
-    for r in regs.values():
-        r["rows"] = _lines(r["rows"], devs, pack, max(_width(row, devs) for q in regs.values()
-                                                        for row in q["rows"]))
+            devs[k] = Dev(ly, tech, gds[k], k)
+    wmax = max(_width(row, devs, GAP) for q in regs.values() for row in q["rows"])
+    for rg in regs.values():
+        rg["rows"] = _lines(rg["rows"], devs, pack, wmax, GAP, GROUP)
 
     # ---- vertical stack: channels and rows, both regions
     placed = []            # (region, line index, [dict(u=unit, d=Dev, ox, oy)])
@@ -348,7 +371,7 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
     for ri, typ in enumerate(order):
         rows = regs[typ]["rows"]
         if ri:
-            y += REG_GAP + 2 * RW + NW_ENC
+            y += r["region_gap"] + 2 * RW + tech.n(tech.wells["nwell_enc"])
         y0 = y
         y += MR - M
         prev = None
@@ -373,7 +396,7 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
                 ox, oy = x - d.box.left, y - d.box.bottom
                 row.append(dict(u=u, d=d, ox=ox, oy=oy))
                 x += d.box.width() + (GROUP if u.get("last") else GAP)
-            h = max(r["d"].top - r["d"].box.bottom for r in row)
+            h = max(q["d"].top - q["d"].box.bottom for q in row)
             placed.append((typ, i, row))
             prev = rows[i]
             y += h
@@ -388,8 +411,8 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
     # ---- place units and stubs
     stubs = {}             # (net, track y) -> [x]
     for typ, i, row in placed:
-        for r in row:
-            u, d, ox, oy = r["u"], r["d"], r["ox"], r["oy"]
+        for q in row:
+            u, d, ox, oy = q["u"], q["d"], q["ox"], q["oy"]
             top.insert(db.CellInstArray(d.cell.cell_index(), db.Trans(db.Vector(ox, oy))))
             for t, px, py, dr in d.terms:
                 n = u[t]
@@ -400,17 +423,17 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
                 pen.box("m2", px - W1 // 2, min(py, ty) - W1 // 2, px + W1 // 2, max(py, ty) + W1 // 2)
                 stubs.setdefault((n, ty), []).append(px)
         # implants/markers filled across the row so unit gaps never make spacing errors
-        for lay in ROWFILL:
+        for lay in tech.row_fill:
             rg = db.Region()
-            for r in row:
-                rg.insert(db.Region(r["d"].cell.begin_shapes_rec(ly.layer(*L[lay]))).moved(r["ox"], r["oy"]))
+            for q in row:
+                rg.insert(db.Region(q["d"].cell.begin_shapes_rec(pen.layer(lay))).moved(q["ox"], q["oy"]))
             if not rg.is_empty():
                 pen.box(lay, *_xy(rg.bbox()))
-    xmax = max(r["ox"] + r["d"].box.right for _, _, row in placed for r in row)
+    xmax = max(q["ox"] + q["d"].box.right for _, _, row in placed for q in row)
 
     # ---- spines
     cap = net["caps"][0] if net["caps"] else None
-    need = list(net["ports"]) + [r["bulk"] for r in regs.values()] + ([cap["p"], cap["n"]] if cap else [])
+    need = list(net["ports"]) + [rg["bulk"] for rg in regs.values()] + ([cap["p"], cap["n"]] if cap else [])
     # every net gets a spine: one place to label it, probe it, or plant a fault on it
     need += _first_use(stubs)
     spines = []
@@ -431,7 +454,7 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
         if not ys and n not in (cap or {}).values():
             raise VamatchError(f"layout: net {n} has a spine but no track")
 
-    # ---- rings, wells, hvi
+    # ---- rings, wells, the HV marker
     left, right = xmin_sp - W1 // 2 - MR, xmax + MR
     rbox = {t: db.Box(left, reg_boxes[t][0], right, reg_boxes[t][1]) for t in order}
     outer = {t: rbox[t].enlarged(RW, RW) for t in order}
@@ -443,41 +466,49 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
             ry = outer[t].bottom + RW // 2 if t == "n" else outer[t].top - RW // 2
             pen.via1(sx[b], ry)
             sy[b].append(ry)
+    wl = tech.wells
     hv = []
     if "p" in rbox:
-        nw = outer["p"].enlarged(NW_ENC, NW_ENC)
-        pen.box("nwell", *_xy(nw))
+        e = tech.n(wl["nwell_enc"])
+        nw = outer["p"].enlarged(e, e)
+        pen.box(wl["nwell"], *_xy(nw))
         hv.append(nw)
     if "n" in rbox:
-        hv.append(outer["n"].enlarged(HVI_ENC, HVI_ENC))
+        e = tech.n(wl["hv_enc"])
+        hv.append(outer["n"].enlarged(e, e))
     hvb = hv[0]
     for b in hv[1:]:
         hvb = hvb + b
-    pen.box("hvi", *_xy(hvb))
+    if wl.get("hv"):
+        pen.box(wl["hv"], *_xy(hvb))
 
-    # ---- MIM array over the rows, bottom plate on met3 (vss), top plate bus on met4
+    # ---- cap array over the rows: bottom plates on one sheet (vss), top plates to a bus
     if cap:
-        c = Dev(ly, gds[f"mim_w{cap['w']:g}_l{cap['l']:g}".replace(".", "p")], "mim_unit", mos=False)
+        c = Dev(ly, tech, gds[_cap_key(cap)], "cap_unit", mos=False)
         _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax)
 
     # ---- spines and pins
+    ov = r["spine_overrun"]
     for n in spines:
         ys = sy[n]
-        # ends reach 0.22 past the last via: via2 needs 0.085 met2 overlap along the spine
-        pen.box("m2", sx[n] - W1 // 2, min(ys) - 220, sx[n] + W1 // 2, max(ys) + 220)
+        pen.box("m2", sx[n] - W1 // 2, min(ys) - ov, sx[n] + W1 // 2, max(ys) + ov)
+    pins = tech.d["pins"]
     for n in spines:
         x, yp = sx[n], max(sy[n])
         if n in net["ports"]:
-            pen.box("m2pin", x - W1 // 2, yp - W1 // 2, x + W1 // 2, yp + W1 // 2)
-            pen.text("m2pin", n, x, yp)
-        # internal nets: a plain label (xx/5) names the node in extraction without making a port
-        pen.text("m2txt", n, x, yp)
+            pen.box(pins["shape"], x - W1 // 2, yp - W1 // 2, x + W1 // 2, yp + W1 // 2)
+            for lay in pins["text"]:
+                pen.text(lay, n, x, yp)
+        else:
+            # internal nets: a text that names the spine without making a port
+            pen.text(pins["net_text"], n, x, yp)
 
-    # flatten: HV devices in separate subcells trip Magic's abutment check; drop their prBoundary
+    # flatten: HV devices in separate subcells trip Magic's abutment check; drop their boundaries
     top.flatten(-1, True)
-    top.shapes(ly.layer(*L["bnd"])).clear()
-    if cap:
-        _trim_top_plates(ly, top, cap)
+    if "boundary" in tech.layers:
+        top.shapes(pen.layer("boundary")).clear()
+    if cap and tech.cap.get("trim"):
+        _trim_top_plates(ly, top, tech)
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         if ly.is_valid_cell_index(ci):
             ly.delete_cell(ci)
@@ -492,22 +523,22 @@ def build(netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pa
     return out
 
 
-def _width(row, devs):
-    return sum(devs[_key(u)].box.width() for u in row) + GAP * (len(row) - 1)
+def _width(row, devs, gap):
+    return sum(devs[_key(u)].box.width() for u in row) + gap * (len(row) - 1)
 
 
-def _lines(rows, devs, pack, wmax):
+def _lines(rows, devs, pack, wmax, gap, group):
     """Greedy packing of rows into lines no wider than wmax; the last unit of a group is marked
-    so the placer leaves GROUP, not GAP, before the next group."""
+    so the placer leaves `group`, not `gap`, before the next group."""
     lines, cur, w = [], [], 0
     for row in rows:
-        rw = _width(row, devs)
-        if cur and (not pack or w + GROUP + rw > wmax):
+        rw = _width(row, devs, gap)
+        if cur and (not pack or w + group + rw > wmax):
             lines.append(cur)
             cur, w = [], 0
         if cur:
             cur[-1] = dict(cur[-1], last=True)
-            w += GROUP
+            w += group
         cur = cur + [dict(u) for u in row]
         w += rw
     if cur:
@@ -536,35 +567,42 @@ def _first_use(stubs):
     return seen
 
 
-def _trim_top_plates(ly, top, cap):
-    """Cut the generator's metal4 over each MIM top plate back to the column strap (see STRAP)."""
-    li = {k: ly.layer(*L[k]) for k in ("capm", "m4", "via3")}
-    capm = db.Region(top.begin_shapes_rec(li["capm"])).merged()
-    m4 = db.Region(top.begin_shapes_rec(li["m4"])).merged()
+def _trim_top_plates(ly, top, tech):
+    """Cut the generator's top-plate metal over each cap unit back to the column strap (kit
+    cap.strap: a Magic extraction artifact, see the kit file)."""
+    cp = tech.cap
+    li = {k: ly.layer(*tech.L(cp[k])) for k in ("marker", "top", "strap_via")}
+    strap = tech.n(cp["strap"])
+    marker = db.Region(top.begin_shapes_rec(li["marker"])).merged()
+    tm = db.Region(top.begin_shapes_rec(li["top"])).merged()
     straps = db.Region()
-    for p in capm.each():
+    for p in marker.each():
         b = p.bbox()
-        straps.insert(db.Box(b.center().x - STRAP // 2, b.bottom, b.center().x + STRAP // 2, b.top))
-    m4_new = m4 - (capm - straps)
-    v3 = db.Region(top.begin_shapes_rec(li["via3"]))
-    keep = straps.sized(-V3_ENC)
-    v3_new = (v3 - capm) + v3.inside(keep)
-    for k, r in (("m4", m4_new), ("via3", v3_new)):
+        straps.insert(db.Box(b.center().x - strap // 2, b.bottom, b.center().x + strap // 2, b.top))
+    tm_new = tm - (marker - straps)
+    v = db.Region(top.begin_shapes_rec(li["strap_via"]))
+    keep = straps.sized(-tech.n(cp["strap_via_enc"]))
+    v_new = (v - marker) + v.inside(keep)
+    for k, rg in (("top", tm_new), ("strap_via", v_new)):
         top.shapes(li[k]).clear()
-        top.shapes(li[k]).insert(r)
+        top.shapes(li[k]).insert(rg)
 
 
 def _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax):
-    """m units in a near-square array over the device rows; plates joined on met3, tops on met4."""
+    """m units in a near-square array over the device rows; bottom plates joined on one sheet,
+    top plates by straps up each column to a bus, both brought down to their m2 spines."""
+    tech = pen.tech
+    cp = tech.cap
+    gx, gy = tech.n(cp["gx"]), tech.n(cp["gy"])
     m = cap["m"]
     cols = math.ceil(math.sqrt(m))
     nrow = math.ceil(m / cols)
     bw, bh = c.box.width(), c.box.height()
-    capm = db.Region(c.cell.begin_shapes_rec(ly.layer(*L["capm"])))
-    m4 = db.Region(c.cell.begin_shapes_rec(ly.layer(*L["m4"])))
-    tp = [p.bbox() for p in m4.each() if capm.interacting(db.Region(p)).count()][0]  # top plate
-    aw, ah = cols * bw + (cols - 1) * CAP_GX, nrow * bh + (nrow - 1) * CAP_GY
-    # centre the array over the device stack (hv box spans both regions)
+    marker = db.Region(c.cell.begin_shapes_rec(ly.layer(*tech.L(cp["marker"]))))
+    tmet = db.Region(c.cell.begin_shapes_rec(ly.layer(*tech.L(cp["top"]))))
+    tp = [p.bbox() for p in tmet.each() if marker.interacting(db.Region(p)).count()][0]  # top plate
+    aw, ah = cols * bw + (cols - 1) * gx, nrow * bh + (nrow - 1) * gy
+    # centre the array over the device stack (the HV box spans both regions)
     x0 = _g((xmax - aw) // 2) if xmax > aw else 0
     y0 = _g(hvb.center().y - ah // 2)
     cx = []
@@ -573,33 +611,32 @@ def _cap_array(ly, top, pen, c, cap, sx, sy, hvb, xmax):
         for col in range(cols):
             if k == m:
                 break
-            ox, oy = x0 + col * (bw + CAP_GX) - c.box.left, y0 + r * (bh + CAP_GY) - c.box.bottom
+            ox, oy = x0 + col * (bw + gx) - c.box.left, y0 + r * (bh + gy) - c.box.bottom
             top.insert(db.CellInstArray(c.cell.cell_index(), db.Trans(db.Vector(ox, oy))))
             if r == 0:
-                cx.append(capm.bbox().center().x + ox)   # the strap _trim_top_plates keeps
+                cx.append(marker.bbox().center().x + ox)   # the column's strap
             k += 1
-    # one met3 bottom plate under all units
-    pen.box("m3", x0, y0, x0 + aw, y0 + ah)
-    # top plates: met4 straps up each column to a bus above the array
-    tx = STRAP // 2
+    # one bottom-plate sheet under all units
+    pen.box(cp["bottom"], x0, y0, x0 + aw, y0 + ah)
+    # top plates: straps up each column to a bus above the array
+    tx = tech.n(cp["strap"]) // 2
     ytop = y0 + ah
-    bus0, bus1 = ytop + 1400, ytop + 2200
+    bus0, bus1 = ytop + tech.n(cp["bus"][0]), ytop + tech.n(cp["bus"][1])
     for col, x in enumerate(cx):
         n_in_col = len([1 for kk in range(m) if kk % cols == col])
         for r in range(n_in_col):
-            ylo = y0 + r * (bh + CAP_GY) - c.box.bottom + tp.top
-            yhi = (y0 + (r + 1) * (bh + CAP_GY) - c.box.bottom + tp.bottom) if r < n_in_col - 1 else bus0
-            pen.box("m4", x - tx, ylo - 10, x + tx, yhi + 10)
+            ylo = y0 + r * (bh + gy) - c.box.bottom + tp.top
+            yhi = (y0 + (r + 1) * (bh + gy) - c.box.bottom + tp.bottom) if r < n_in_col - 1 else bus0
+            pen.box(cp["top"], x - tx, ylo - 10, x + tx, yhi + 10)
     xo = sx[cap["p"]]
-    pen.box("m4", xo - 400, bus0, max(cx) + tx, bus1)
+    pen.box(cp["top"], xo - 400, bus0, max(cx) + tx, bus1)
     yb = (bus0 + bus1) // 2
-    # out: met4 bus -> via3 -> met3 island (>= 1.2 um from the bottom plate) -> via2 -> met2 spine
-    pen.sq("m3", xo, yb, 600)
-    pen.sq("via3", xo, yb, V3)
-    pen.sq("via2", xo, yb, V2)
+    # top net: bus -> stack down to the m2 spine, on an island clear of the bottom plate
+    pen.stack(xo, yb, cp["top_stack"])
     sy[cap["p"]].append(yb)
-    # vss: a met3 tab from the bottom plate to the spine, via2 outside the capm footprint
+    # bottom net: a tab on the bottom-plate metal from the sheet to the spine, then down
     xv = sx[cap["n"]]
-    pen.box("m3", xv - 300, y0, x0, y0 + 1000)
-    pen.sq("via2", xv, y0 + 500, V2)
-    sy[cap["n"]].append(y0 + 500)
+    tab = tech.n(cp["bottom_tab"])
+    pen.box(cp["bottom"], xv - 300, y0, x0, y0 + tab)
+    pen.stack(xv, y0 + tab // 2, cp["bottom_stack"])
+    sy[cap["n"]].append(y0 + tab // 2)

@@ -1,0 +1,72 @@
+"""The unit-cell layout on each kit: built by the one placer from the rendered schematic, checked
+for guard rings and dummies, and the checks shown to fail on layouts built without them.
+Sign-off figures and planted faults are in test_cell_signoff.py.
+
+Kit missing -> `nokit` skip (conftest's `kit` fixture); a missing tool is a failure."""
+import pytest
+
+from vamatch import VamatchError
+from vamatch.flow import area_um2, drc_decks
+from vamatch.layout import check, faults, placer
+
+TOP = "cmi_cell"
+
+
+@pytest.fixture(scope="module")
+def sch(cell_flow):
+    return cell_flow["run"] / "cmi_cell.sp"
+
+
+@pytest.fixture(scope="module")
+def gds(cell_flow):
+    """The layout the flow signed off (DRC, LVS: tests/test_cell_signoff.py)."""
+    return cell_flow["gds"]
+
+
+def test_build_is_deterministic(kit, sch, gds, tmp_path):
+    again = placer.build(kit, sch, tmp_path)
+    assert again.read_bytes() == gds.read_bytes()
+    assert 100 < area_um2(gds, TOP) < 10000
+
+
+def _units(params, typ, kit):
+    return sum(d["m"] for d in params["devices"].values() if kit["devices"][d["dev"]]["type"] == typ)
+
+
+def test_guard_rings_found_and_absent(kit, sch, gds, cell_params, tmp_path):
+    rings = check.guard_rings(gds, TOP, kit)
+    assert [(r["kind"], r["closed"]) for r in rings] == [("p+ tap", True), ("n+ tap", True)], rings
+    nn, np_ = _units(cell_params, "n", kit), _units(cell_params, "p", kit)
+    assert rings[0]["encloses"] == {"nfet": nn, "pfet": 0} and not rings[0]["in_nwell"]
+    assert rings[1]["encloses"] == {"nfet": 0, "pfet": np_} and rings[1]["in_nwell"]
+    bare = placer.build(kit, sch, tmp_path, no_guard=True)
+    assert check.guard_rings(bare, TOP, kit) == []
+
+
+def test_dummies_found_and_absent(kit, sch, gds, cell_params, tmp_path):
+    found = check.dummies(gds, TOP, kit, tmp_path / "with")
+    want = cell_params["devices"]["MDN"]["m"] + cell_params["devices"]["MDP"]["m"]
+    assert len(found) == want and {d["net"] for d in found} == {"vss", "vdd"}, found
+    bare = placer.build(kit, sch, tmp_path / "nodum", no_dummies=True)
+    assert check.dummies(bare, TOP, kit, tmp_path / "without") == []
+
+
+def test_no_layout_recipe_refused(kit, sch, tmp_path):
+    bare = {k: v for k, v in kit.items() if k != "layout"}
+    with pytest.raises(VamatchError, match="no layout recipe"):
+        placer.build(bare, sch, tmp_path)
+
+
+def test_missing_tool_names_run_folder(kit, gds, tmp_path, monkeypatch):
+    fn = next(iter(drc_decks(kit).values()))
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "empty" / "python3"))
+    with pytest.raises(VamatchError) as e:
+        fn(gds, TOP, kit, tmp_path / "m")
+    msg = str(e.value)
+    assert "\n" not in msg and str(tmp_path / "m") in msg
+
+
+def test_faults_refuse_the_original(kit, gds):
+    with pytest.raises(VamatchError):
+        faults.spacing_cut(gds, gds, TOP, kit)
