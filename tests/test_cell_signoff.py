@@ -59,6 +59,15 @@ def test_lvs_every_tool_matches(kit, cell_flow):
     assert cell_flow["verdict"]["cell_lvs"]
 
 
+def test_lvs_from_a_relative_run_folder(kit, cell_flow, tmp_path, monkeypatch):
+    """`vamatch ... --runs runs` gives relative folders; the tools run inside them."""
+    monkeypatch.chdir(tmp_path)
+    lay = pex.extract(cell_flow["gds"], TOP, kit, Path("rel"), "lvs")
+    r = lvs.netgen(lay, cell_flow["run"] / "cmi_cell.sp", TOP, kit, Path("rel") / "lvs")
+    assert r["match"] and not r["property_errors"] and r["pins_ok"], r
+    assert flow.new_run("runs", "x").is_absolute()
+
+
 @pytest.mark.parametrize("kind", ["schematic", "extracted", "extracted_rc"])
 def test_bench_limits_every_corner(kit, cell_flow, kind):
     figs = cell_flow["summary"][kind]

@@ -23,8 +23,9 @@ def view_dir(kit):
 
 
 def new_run(runs, name):
-    """A fresh numbered run folder: a failed run is never overwritten."""
-    base = spec.runs_dir(runs)
+    """A fresh numbered run folder (absolute: tools run inside their own sub-folders): a failed run
+    is never overwritten."""
+    base = spec.runs_dir(runs).resolve()
     base.mkdir(parents=True, exist_ok=True)
     n = 1
     while (base / f"{name}-{n:03d}").exists():

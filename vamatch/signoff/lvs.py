@@ -20,7 +20,7 @@ def netgen(layout_spice, schematic_spice, top, kit, run_dir):
     models would not meet the setup's devices) and parasitic C lines dropped from the layout netlist
     (netgen counts them as devices: `Netlists do not match.`).
     """
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()       # netgen runs inside it: the rewritten netlists are named absolute
     run_dir.mkdir(parents=True, exist_ok=True)
     rep = run_dir / "lvs.out"
     rep.unlink(missing_ok=True)
