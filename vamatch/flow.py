@@ -178,8 +178,7 @@ def layout_cell(kit, corners, runs=None, params=None, overrides=None, record=Tru
         "out_cap": pex.net_cap(so["pex"], "out", kit, sizing.cap_value),
         "out_cap_sized_f": params["predicted"]["cint_total_f"],
         "schematic_mim_units": params["cap"]["m"],
-        # the bench's integration window (benches/cell.py: reading starts SETTLE edge times late)
-        "window_s": params["inputs"]["tint"] - bench.SETTLE * 10e-9,
+        "window_s": bench.window(params),
     }
     if "pex_rc" in so:
         summary["node_cap_f"] = {k: pex.node_caps(so[k]) for k in ("pex", "pex_rc")}

@@ -12,6 +12,7 @@ _BENCH = spec.bench()                         # the table's bench section (spec/
 INPUTS = list(_BENCH["inputs"])               # the brief's bench inputs, A
 RDET = _BENCH["rdet"]                         # detector shunt resistance, Ohm
 SETTLE = 5                                    # start reading 5 edge times after reset opens
+TEDGE = 10e-9                                 # reset edge time
 RAW = "bench_{k}.raw"                         # waveform of input k (0 = zero current), beside the deck
 
 
@@ -28,7 +29,12 @@ def workers(n):
     return max(1, min(n, cores()))
 
 
-def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6, tedge=10e-9):
+def window(params, tedge=TEDGE):
+    """The integration window the bench reads: tint less the SETTLE edge times after reset opens."""
+    return params["inputs"]["tint"] - SETTLE * tedge
+
+
+def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6, tedge=TEDGE):
     tint = params["inputs"]["tint"]
     return templates.render(
         "bench_cell.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
@@ -38,16 +44,16 @@ def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6,
         raw=RAW)
 
 
-def figures(res, params, inputs=INPUTS, tedge=10e-9):
+def figures(res, params, inputs=INPUTS, tedge=TEDGE):
     """Figures from the raw readings. The integrated voltage is v(out) at the end of the
     window minus v(out) just after reset opens (so the switch's charge step is not signal),
     held against I * window / C. The zero-current run gives the cell's own output offset."""
-    tint, cint = params["inputs"]["tint"], params["inputs"]["cint"]
-    window = tint - SETTLE * tedge
+    cint = params["inputs"]["cint"]
+    win = window(params, tedge)
     v0 = res["v_0"]
     i = np.array(inputs)
     v = np.array([res[f"v_{k + 1}"] - res[f"vs_{k + 1}"] for k in range(len(inputs))])
-    ideal = i * window / cint
+    ideal = i * win / cint
     gain_err = v / ideal - 1.0
     fit = np.polyfit(i, v, 1)
     inl = np.max(np.abs(v - np.polyval(fit, i)))
