@@ -122,9 +122,8 @@ def dispatch(a):
         print(spec.report(a.runs))
         return 1 if a.strict and spec.unmet(a.runs) else 0
     kit = kits.load(a.kit)
-    if a.cmd in ("layout", "run") and not kit.get("layout"):
-        raise VamatchError(f"kit {kit['name']} has no `layout:` section in its kit file: "
-                           f"`vamatch {a.cmd}` cannot lay out on it yet")
+    if a.cmd in ("layout", "run"):
+        kits.layout(kit)          # refused up front, before any sizing or bench runs
     if a.cmd == "pelgrom":
         kits.device(kit, a.dev)
         not_yet("the Pelgrom fit")

@@ -61,6 +61,13 @@ def corner(kit, c):
     return c
 
 
+def layout(kit):
+    """The kit's layout recipe (its `layout:` section), or a one-line error."""
+    if not kit.get("layout"):
+        raise VamatchError(f"kit {kit['name']} has no layout recipe (no `layout:` section in its kit file)")
+    return kit["layout"]
+
+
 def tool(name):
     """Path of an EDA tool on PATH, or a one-line error."""
     p = shutil.which(name)

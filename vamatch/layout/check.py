@@ -8,13 +8,14 @@ from vamatch.units import um
 
 
 def _roles(kit):
-    """The layers a check reads, from the kit's layout data: tap (the ring's first band layer),
-    diffusion, poly, the implants that mark p+ and n+ (n+ may be the default, None) and the nwell."""
-    lay = kit["layout"]
-    L = {k: tuple(v) for k, v in lay["layers"].items()}
-    imp = lay["ring"]["implant"]
-    return dict(tap=L[lay["ring"]["band"][0]], diff=L["diff"], poly=L["poly"],
-                pimp=L[imp["p"]], nimp=L[imp["n"]] if imp.get("n") else None, nwell=L[lay["wells"]["nwell"]])
+    """The layers a check reads, from the kit's layout data (through the placer's Tech): tap (the
+    ring's first band layer), diffusion, poly, the implants that mark p+ and n+ (n+ may be the
+    default, None) and the nwell."""
+    from vamatch.layout.placer import Tech
+    t = Tech(kit)
+    imp = t.ring["implant"]
+    return dict(tap=t.L(t.ring["band"][0]), diff=t.L("diff"), poly=t.L("poly"), pimp=t.L(imp["p"]),
+                nimp=t.L(imp["n"]) if imp.get("n") else None, nwell=t.L(t.wells["nwell"]))
 
 
 def _layout(gds, top):

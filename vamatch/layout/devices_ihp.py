@@ -143,7 +143,7 @@ def generate(kit, run_dir, specs):
         indent=1, sort_keys=True))
     (gen / "gen.py").write_text(_GEN.lstrip())
     try:
-        kl = kits.path(kit, kit.get("klayout_path", "ihp-sg13g2/libs.tech/klayout"))
+        kl = kits.path(kit, kit["klayout_path"])
     except VamatchError as e:
         raise VamatchError(f"{e} (run folder {gen})") from None
     tool.run("klayout", ["-zz", "-r", "gen.py"], gen, "gen.log", env={"KLAYOUT_PATH": str(kl)})

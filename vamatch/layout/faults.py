@@ -10,15 +10,15 @@ from vamatch import VamatchError
 
 
 class _K:
-    """The kit's layers and rules as the faults use them (placer names: m1, via1, m2, via2, m3)."""
+    """The kit's layers and rules as the faults use them, read through the placer's Tech (the
+    placer's names: m1, via1, m2, via2, m3; rules in um)."""
 
     def __init__(self, kit):
-        lay = kit["layout"]
-        self.L = {k: tuple(v) for k, v in lay["layers"].items()}
-        pins = lay["pins"]
-        self.text = [self.L[k] for k in dict.fromkeys([*pins["text"], pins["net_text"]])]
-        self.rules = lay["rules"]
-        self.marker = self.L[lay["cap"]["marker"]]
+        from vamatch.layout.placer import Tech
+        t = Tech(kit)
+        self.L, self.rules, self.marker = t.layers, t.d["rules"], t.L(t.cap["marker"])
+        pins = t.d["pins"]
+        self.text = [t.L(k) for k in dict.fromkeys([*pins["text"], pins["net_text"]])]
 
 
 def _open(gds_in, gds_out, top):

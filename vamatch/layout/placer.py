@@ -35,9 +35,7 @@ class Tech:
     """The kit's layout data in dbu: layers by name, rules as integers."""
 
     def __init__(self, kit):
-        lay = kit.get("layout")
-        if not lay:
-            raise VamatchError(f"kit {kit['name']} has no layout recipe (no `layout:` in its kit file)")
+        lay = kits.layout(kit)
         self.kit, self.d = kit, lay
         self.layers = {k: tuple(v) for k, v in lay["layers"].items()}
         self.r = {k: self.n(v) for k, v in lay["rules"].items()}
