@@ -70,4 +70,5 @@ def test_schematic_bench_corners(kit, cell_params):
         assert spec.check("cell_gain_error", f["gain_error_12n3"] * 100, kit["name"]), (c, f["gain_error"])
         assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3, kit["name"]), (c, f["nonlinearity_v"])
         assert spec.check("cell_supply", f["supply_a"] * 1e6, kit["name"])
+        assert all(spec.check("cell_det_bias", v * 1e6, kit["name"]) for v in f["det_bias_v"].values()), (c, f["det_bias_v"])
         assert math.isfinite(f["v0_v"])

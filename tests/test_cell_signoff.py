@@ -78,6 +78,9 @@ def test_bench_limits_every_corner(kit, cell_flow, kind):
     for c, f in figs.items():
         assert spec.check("cell_gain_error", f["gain_error_12n3"] * 100, kit["name"]), (kind, c, f["gain_error"])
         assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3, kit["name"]), (kind, c, f["nonlinearity_v"])
+        # the detector-node bias at zero light and at every input (issue 6)
+        assert set(f["det_bias_v"]) == {"0", "1.2n", "12.3n", "25n", "55n"}
+        assert all(spec.check("cell_det_bias", v * 1e6, kit["name"]) for v in f["det_bias_v"].values()), (kind, c, f["det_bias_v"])
 
 
 @pytest.mark.parametrize("mode,kind", [("pex", "extracted"), ("pex_rc", "extracted_rc")])

@@ -33,7 +33,7 @@ def read(path):
     head = path.read_bytes()[:2000]
     assert b"\nBinary:\n" in head, f"{path} is not ngspice's binary raw"
     r = RawRead(str(path))
-    return {n: np.asarray(r.get_trace(n).get_wave(), dtype=float) for n in ("time", "v(out)", "i(vdd)")}
+    return {n: np.asarray(r.get_trace(n).get_wave(), dtype=float) for n in ("time", "v(out)", "v(det)", "i(vdd)")}
 
 
 def average(t, y, a, b):
@@ -43,8 +43,8 @@ def average(t, y, a, b):
     return np.trapezoid(np.interp(tt, t, y), tt) / (b - a)
 
 
-def recompute(waves, currents, t0, tedge, tint, cint, t_end=None, signed_supply=False):
-    """Figures from the waveforms. t_end and signed_supply exist to make deliberately wrong reads."""
+def recompute(waves, currents, t0, tedge, tint, cint, t_end=None, signed_supply=False, det_sign=1.0):
+    """Figures from the waveforms. t_end, signed_supply and det_sign exist to make deliberately wrong reads."""
     ts, te = t0 + cell.SETTLE * tedge, t_end if t_end is not None else t0 + tint
     sup = [average(w["time"], w["i(vdd)"], t0 + tedge, t0 + tint) for w in waves]
     v, i = [], []
@@ -57,8 +57,12 @@ def recompute(waves, currents, t0, tedge, tint, cint, t_end=None, signed_supply=
     gain = v / (i * (t0 + tint - ts) / cint) - 1.0
     a = np.column_stack([i, np.ones_like(i)])
     line = a @ np.linalg.lstsq(a, v, rcond=None)[0]
+    # the detector node at the end of reset (t0) and of the window, zero light first
+    det = [det_sign * float(np.interp(t0, w["time"], w["v(det)"])) for w in waves]
+    det_end = [float(np.interp(te, w["time"], w["v(det)"])) for w in waves]
     return {"vint_v": v, "gain_error": gain, "nonlinearity_v": float(np.max(np.abs(v - line))),
-            "supply_a": float(max(sup) if signed_supply else max(abs(s) for s in sup))}
+            "supply_a": float(max(sup) if signed_supply else max(abs(s) for s in sup)), "det_bias_v": det,
+            "det_bias_end_v": det_end}
 
 
 def agrees(rec, rep):
@@ -70,6 +74,10 @@ def agrees(rec, rep):
         "gain_error_12n3": rec["gain_error"][1] == pytest.approx(rep["gain_error_12n3"], rel=REL, abs=GAIN_ABS),
         "nonlinearity_v": rec["nonlinearity_v"] == pytest.approx(rep["nonlinearity_v"], rel=REL),
         "supply_a": rec["supply_a"] == pytest.approx(rep["supply_a"], rel=REL),
+        # a few uV: the 2 % agreement, or 0.5 uV (meas's 7 digits on the reading, the waveform's step)
+        "det_bias_v": bool(np.allclose(rec["det_bias_v"], list(rep["det_bias_v"].values()), rtol=REL, atol=0.5e-6)),
+        "det_bias_end_v": bool(np.allclose(rec["det_bias_end_v"], list(rep["det_bias_end_v"].values()),
+                                           rtol=REL, atol=0.5e-6)),
     }
 
 
@@ -105,6 +113,8 @@ def test_reported_figures_recomputed_from_raw(kit, cell_params, cell_flow, kind)
     assert not wrong_edge["vint_v"] and not wrong_edge["gain_error_12n3"] and not wrong_edge["nonlinearity_v"]
     wrong_sign = agrees(recompute(waves, currents, t0, tedge, tint, cint, signed_supply=True), rep)
     assert not wrong_sign["supply_a"]
+    # the detector bias with its sign swapped does not agree (every reading is tens of uV)
+    assert not agrees(recompute(waves, currents, t0, tedge, tint, cint, det_sign=-1.0), rep)["det_bias_v"]
 
 
 def test_results_take_the_meas_digits():

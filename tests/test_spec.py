@@ -72,7 +72,9 @@ SPINE_OF = {"cell_gain_error": "tdi_gain_error", "cell_gain_error_pex": "tdi_gai
             "cell_gain_error_rc": "tdi_gain_error", "cell_nonlinearity_rc": "nonlinearity",
             "cell_nonlinearity": "nonlinearity", "cell_nonlinearity_pex": "nonlinearity",
             "cell_supply": "supply_current", "cell_drc_magic": "channel_drc", "cell_drc_klayout": "channel_drc",
-            "cell_lvs": "channel_lvs"}
+            "cell_lvs": "channel_lvs", "cell_mc_agreement": "mc_offset_agreement"}
+# the cell's own limits, from issue 6 (not a figure of the brief): the detector-node bias
+OWN_LIMITS = {"cell_layout_check", "cell_out_cap", "cell_det_bias", "cell_det_bias_pex"}
 
 
 def test_bench_section_is_the_brief():
@@ -135,7 +137,7 @@ def test_bench_deck_carries_the_table(monkeypatch):
 def test_spine_limits_are_the_brief_rows():
     rows = {(r["id"], r["kit"]): r for r in spec.rows()}
     assert {r["id"] for r in spec.rows() if r["id"].startswith("cell_") and r.get("op") is not None
-            and r["unit"] != "caught"} - {"cell_layout_check", "cell_out_cap"} == set(SPINE_OF)
+            and r["unit"] != "caught" and r["kind"] != "stretch"} - OWN_LIMITS == set(SPINE_OF)
     for name in kits.names():
         for cell_row, brief_row in SPINE_OF.items():
             if (cell_row, name) not in rows:      # a deck or extraction the kit does not run

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from vamatch import VamatchError, flow, kits, spec, units
+from vamatch.models import pelgrom
 
 NEGATIVE = re.compile(r"^-(\d|\.\d)")     # "-1n,5n": a value, not an option
 
@@ -41,7 +42,8 @@ def parser():
     b.add_argument("block", choices=["cell", "channel"])
     b.add_argument("--kit", default="sky130")
     b.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
-    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs (channel)")
+    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs: the cell's matching against the prediction")
+    b.add_argument("--seed", type=int, help="Monte Carlo seed (default fixed)")
     b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
 
     la = sub.add_parser("layout", parents=[common], help="layout, DRC, LVS, extraction and re-simulation")
@@ -53,10 +55,15 @@ def parser():
     r.add_argument("--kit", default="sky130")
     r.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
 
-    p = sub.add_parser("pelgrom", parents=[common], help="fit AVT and Abeta from a fixed-seed Monte Carlo of one pair")
+    # not `common`: here --runs counts Monte Carlo draws, as the customer writes it; the run
+    # folder goes under $VAMATCH_RUNS (default ./runs)
+    p = sub.add_parser("pelgrom", help="fit AVT and Abeta from a fixed-seed Monte Carlo of one pair")
     p.add_argument("--kit", default="sky130")
     p.add_argument("--dev", required=True)
-    p.add_argument("--out")
+    p.add_argument("--out", help="folder for pelgrom_<kit>_<dev>.csv and .yaml (default: the view "
+                                 "views/<kit>/pelgrom_<dev>.yaml that the sizing reads)")
+    p.add_argument("--runs", default=str(pelgrom.RUNS), help="draws a geometry (default %(default)s)")
+    p.add_argument("--seed", default=str(pelgrom.SEED), help="ngspice setseed (default %(default)s)")
 
     sp = sub.add_parser("spec", parents=[common], help="print the specification table and the unmet list")
     sp.add_argument("--strict", action="store_true", help="exit 1 while the unmet list holds a row")
@@ -125,8 +132,9 @@ def dispatch(a):
     if a.cmd in ("layout", "run"):
         kits.layout(kit)          # refused up front, before any sizing or bench runs
     if a.cmd == "pelgrom":
-        kits.device(kit, a.dev)
-        not_yet("the Pelgrom fit")
+        doc, _, _ = pelgrom.run(kit, a.dev, a.out, a.runs, a.seed)
+        print(pelgrom.summary(doc))
+        return 0
     if getattr(a, "block", "cell") == "channel":
         not_yet(f"`{a.cmd} channel`")
     if a.cmd == "size":
@@ -137,6 +145,16 @@ def dispatch(a):
         print(json.dumps(params["predicted"], indent=1))
         print(f"views written: {Path(a.out).resolve() if a.out else flow.view_dir(kit)}")
         return 0
+    if a.cmd == "bench" and a.mc:
+        if a.mc < 2:
+            raise VamatchError(f"--mc needs at least 2 runs, got {a.mc}")
+        if a.seed is not None and a.seed < 0:
+            raise VamatchError(f"--seed must not be negative, got {a.seed}")
+        res = flow.mc_cell(kit, a.runs, a.mc, a.seed)
+        print(json.dumps({k: res[k] for k in ("agreement_pct", "agreement", "agreement_x3_pct", "det_3sigma_v",
+                                              "det_3sigma_at", "dark_3sigma_a", "fault_avt_x3_caught")}, indent=1))
+        print(f"run folder: {res['run']}")
+        return 0 if spec.check("cell_mc_agreement", res["agreement_pct"], kit["name"]) else 1
     if a.cmd == "bench":
         figs, run = flow.bench_cell(kit, corners(kit, a.corners), a.runs, netlist=a.netlist,
                                     kind="extracted" if a.netlist else "schematic")

@@ -79,6 +79,55 @@ def bench_cell(kit, corners, runs=None, params=None, netlist=None, kind="schemat
     return figs, run_dir
 
 
+MC_RUNS = 200          # draws of the agreement figure (issue 6); CI's short form runs 40 in its test
+
+
+def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
+    """The cell's matching: a fixed-seed Monte Carlo (benches/cell_mc.py) against the Pelgrom
+    prediction from the committed fits (sizing/matching.py), and the planted fault `fault_avt_x3`:
+    the same Monte Carlo against a prediction whose fitted AVT is scaled by 3, on a copy.
+
+    Records cell_mc_agreement (the worst signed error of measured against predicted sigma, V(det)
+    and current gain, at 1.2/12.3/55 nA), cell_det_bias_3sigma (stretch) and fault_avt_x3."""
+    from vamatch.benches import cell_mc
+    from vamatch.sizing import matching
+
+    params = params or load_params(kit)
+    run_dir = new_run(runs, f"{kit['name']}-mc")
+    netlist = run_dir / "cmi_cell.sp"
+    netlist.write_text(templates.cell_netlist(kit, params))
+    mc = cell_mc.run(kit, params, netlist, run_dir, runs=n, seed=cell_mc.SEED if seed is None else seed)
+    fits = matching.pelgrom_fits(kit)
+    pred = matching.predict(kit, params, fits, netlist=netlist)
+    x3 = {t: dict(f, avt=3 * f["avt"]) for t, f in fits.items()}
+    pred3 = matching.predict(kit, params, x3, netlist=netlist)
+
+    def worst(p):
+        errs = {(c, k): (mc["figures"][c][k] / p["currents"][c][k] - 1) * 100
+                for c in mc["figures"] for k in ("vdet_sigma_v", "gain_sigma")}
+        key = max(errs, key=lambda k: abs(errs[k]))
+        return errs[key], {f"{c} {k}": round(v, 2) for (c, k), v in errs.items()} | {"worst": " ".join(key)}
+
+    err, detail = worst(pred)
+    err3, detail3 = worst(pred3)
+    three = {c: f["vdet_3sigma_v"] for c, f in mc["figures"].items()}
+    c3 = max(three, key=three.get)
+    out = {"mc": mc, "predicted": pred, "agreement_pct": err, "agreement": detail,
+           "agreement_x3_pct": err3, "run": run_dir,
+           "det_3sigma_v": three[c3], "det_3sigma_at": c3, "dark_3sigma_a": mc["figures"][c3]["dark_3sigma_a"]}
+    caught = not spec.check("cell_mc_agreement", err3, kit["name"])
+    out["fault_avt_x3_caught"] = caught
+    if record:
+        spec.record(kit["name"], "cell_mc_agreement", err, detail | {"runs": n, "seed": mc["seed"]}, runs)
+        spec.record(kit["name"], "cell_det_bias_3sigma", three[c3] * 1e3,
+                    {"at": c3, "dark_3sigma_nA": mc["figures"][c3]["dark_3sigma_a"] * 1e9,
+                     "per_current_mV": {c: v * 1e3 for c, v in three.items()}}, runs)
+        spec.record_fault(kit["name"], "fault_avt_x3", caught,
+                          {"check": "cell_mc_agreement", "agreement_pct_avt_x3": round(err3, 2), **detail3}, runs)
+    (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
+    return out
+
+
 def area_um2(gds, top):
     import klayout.db as db
     ly = db.Layout()
@@ -216,6 +265,11 @@ def bench_values(figs, suffix=""):
     n, nc = spec.worst(figs, "nonlinearity_v")
     out = {f"cell_gain_error{suffix}": (g * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": gc}),
            f"cell_nonlinearity{suffix}": (n * 1e3, {c: figs[c]["nonlinearity_v"] for c in figs} | {"worst": nc})}
+    if suffix in ("", "_pex"):
+        # the detector-node bias: the largest |V(det)| over the inputs (zero light too) and corners
+        d = {c: {"v": max(figs[c]["det_bias_v"].values(), key=abs)} for c in figs}
+        dv, dc = spec.worst(d, "v")
+        out[f"cell_det_bias{suffix}"] = (dv * 1e6, {c: figs[c]["det_bias_v"] for c in figs} | {"worst": dc})
     if not suffix:
         s, sc = spec.worst(figs, "supply_a")
         out["cell_supply"] = (s * 1e6, {"worst": sc})
@@ -280,22 +334,28 @@ def report(kit, params, summary, corners):
                      f"pins matched {r.get('pins_ok', '-')}")
     lines += [f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
               "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
-              "| detector bias at 1.2n (uV) |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| detector bias at 0 / 1.2n / 55n (uV) | same, end of window (uV) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         for kind in ("schematic", "extracted", "extracted_rc"):
             if c not in s.get(kind, {}):
                 continue
             f = s[kind][c]
+            db, de = f["det_bias_v"], f["det_bias_end_v"]
             ge = " | ".join(f"{v * 100:+.3f} %" for v in f["gain_error"].values())
             lines.append(f"| {c} | {kind} | {ge} | {f['nonlinearity_v'] * 1e3:.3f} | {f['supply_a'] * 1e9:.1f} "
-                         f"| {f['det_bias_v'][0] * 1e6:.0f} |")
+                         f"| {' / '.join(f'{db[k] * 1e6:.0f}' for k in ('0', '1.2n', '55n'))} "
+                         f"| {' / '.join(f'{de[k] * 1e6:.0f}' for k in ('0', '1.2n', '55n'))} |")
     lines += ["", "Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after",
               "reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four",
               "integrated voltages from their best straight line. At 1.2 nA the gain error is dominated by",
               "the detector node sitting off ground (the detector-bias column): on the 1 MOhm detector each",
               "100 uV is 0.1 nA, an offset-like current that the straight-line fit absorbs. Spine limits:",
-              "1 % at 12.3 nA, 10 mV, held on the schematic and the C-extracted netlist at every corner."]
+              "1 % at 12.3 nA, 10 mV, held on the schematic and the C-extracted netlist at every corner.",
+              "Detector bias: v(det) at the end of reset, the loop's operating point (row cell_det_bias,",
+              "|v| <= 100 uV at every input and zero light); at the end of the window the out ramp adds",
+              "C_c dV(out)/dt through the extracted out-to-g and out-to-det coupling, a term in proportion",
+              "to the signal that the gain-error rows hold."]
     if s.get("node_cap_f"):
         nc = s["node_cap_f"]
         worst_dev = max(abs(nc["pex_rc"].get(n, 0.0) / v - 1) for n, v in nc["pex"].items() if v > 0)

@@ -44,6 +44,11 @@ def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6,
         raw=RAW)
 
 
+def label(i):
+    """A current as the figures key it: 0, 1.2n, 12.3n ..."""
+    return f"{i * 1e9:g}n" if i else "0"
+
+
 def figures(res, params, inputs=INPUTS, tedge=TEDGE):
     """Figures from the raw readings. The integrated voltage is v(out) at the end of the
     window minus v(out) just after reset opens (so the switch's charge step is not signal),
@@ -62,11 +67,15 @@ def figures(res, params, inputs=INPUTS, tedge=TEDGE):
         "v0_v": float(v0),
         "vint_v": [float(x) for x in v],
         "inject_v": float(res["vs_0"]),
-        "gain_error": {f"{x * 1e9:g}n": float(g) for x, g in zip(inputs, gain_err)},
+        "gain_error": {label(x): float(g) for x, g in zip(inputs, gain_err)},
         "gain_error_12n3": float(gain_err[list(inputs).index(12.3e-9)]) if 12.3e-9 in inputs else None,
         "nonlinearity_v": float(inl),
         "supply_a": float(isup),
-        "det_bias_v": [float(res[f"vdet_{k + 1}"]) for k in range(len(inputs))],
+        # V(det) at zero light and at each input: the detector's bias. At the end of reset it is the
+        # loop's operating point (systematic); at the end of the window the out ramp's coupling into
+        # g and det adds C dV/dt, a term in proportion to the signal that the gain error holds
+        "det_bias_v": {label(x): float(res[f"vdet_{k}"]) for k, x in enumerate([0.0] + list(inputs))},
+        "det_bias_end_v": {label(x): float(res[f"vdete_{k}"]) for k, x in enumerate([0.0] + list(inputs))},
     }
 
 

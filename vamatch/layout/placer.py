@@ -77,8 +77,11 @@ def parse(netlist, kit):
             lines.append(cur)
         cur = s
     lines.append(cur)
-    ports, devs, caps, top = None, [], [], None
+    ports, devs, caps, top, loud = None, [], [], None, []
     for s in lines:
+        if s.lower().startswith("* layout: loud "):
+            loud = s.split()[3:]
+            continue
         if not s or s.startswith("*"):
             continue
         tok = s.split()
@@ -106,7 +109,7 @@ def parse(netlist, kit):
             raise VamatchError(f"layout: no generator for {tok[0]} ({model}) on kit {tech.kit['name']}")
     if ports is None:
         raise VamatchError(f"layout: no .subckt in {netlist}")
-    return dict(top=top, ports=ports, devs=devs, caps=caps)
+    return dict(top=top, ports=ports, devs=devs, caps=caps, loud=loud)
 
 
 def cc_sequence(groups):
@@ -434,6 +437,13 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
     need = list(net["ports"]) + [rg["bulk"] for rg in regs.values()] + ([cap["p"], cap["n"]] if cap else [])
     # every net gets a spine: one place to label it, probe it, or plant a fault on it
     need += _first_use(stubs)
+    # the block's loud nets (a `* layout: loud ...` line: nodes that swing or switch) take the spines
+    # nearest the rows, then the supplies shield them from the rest: adjacent m2 spines run the
+    # cell's full height side by side, and their coupling is what a ramp or an edge reaches a
+    # quiet node through
+    sup = [rg["bulk"] for rg in regs.values()]
+    if net["loud"]:
+        need = net["loud"] + sup + [n for n in need if n not in net["loud"] + sup]
     spines = []
     for n in need:
         if n not in spines:

@@ -25,8 +25,12 @@ bench:
     brief: "a script holds each measured figure against the specification table at typical and at least two extreme corners"
 rows:
   # --- binding, per kit, after extraction -------------------------------------------
+  # Offset (issue 6): measured with ZERO input current, each input held by a 0 A source as the replica
+  # channel's inputs are: the offset that switching, parasitics and the amplifiers make, which the replica
+  # subtracts. The detector-bias error (V(det) through the detector's shunt) is a separate figure of the
+  # detector interface: rows cell_det_bias* below.
   - {id: offset_3sigma, kind: binding, kits: each, op: "<=", limit: 10, unit: mV,
-     brief: "<= 10 mV", what: "channel output offset after replica subtraction, mean + 3 sigma over 40 MC runs"}
+     brief: "<= 10 mV", what: "channel output offset after replica subtraction, |mean| + 3 sigma over 40 MC runs, zero input current (inputs held by 0 A sources)"}
   - {id: tdi_gain_error, kind: binding, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
      brief: "<= 1 %", what: "TDI gain error, four equal inputs against four times one input"}
   - {id: nonlinearity, kind: binding, kits: each, op: "<=", limit: 10, unit: mV,
@@ -102,6 +106,17 @@ rows:
      brief: "(spine) found", what: "unit cell: closed guard ring and tied-off dummies found in the GDS"}
   - {id: cell_out_cap, kind: spine, kits: each, op: "<=", limit: 10, abs: true, unit: "%",
      brief: "(spine) within 10 %", what: "unit cell: extracted out-node C (MIM by the kit's model + parasitic) against the C it was sized to integrate on, signed"}
+  # detector interface (issue 6): V(det) drives a dark current V(det)/Rdet through the 1 MOhm detector
+  - {id: cell_det_bias, kind: spine, kits: each, op: "<=", limit: 100, abs: true, unit: uV,
+     brief: "(issue 6) |V(det)| <= 100 uV", what: "systematic detector-node bias at 0, 1.2, 12.3, 25, 55 nA, worst of tt/ff/ss, schematic, signed"}
+  - {id: cell_det_bias_pex, kind: spine, kits: each, op: "<=", limit: 100, abs: true, unit: uV,
+     brief: "(issue 6) |V(det)| <= 100 uV", what: "systematic detector-node bias at 0, 1.2, 12.3, 25, 55 nA, worst of tt/ff/ss, extracted, signed"}
+  - {id: cell_det_bias_3sigma, kind: stretch, kits: each, op: "<=", limit: 2.5, unit: mV,
+     brief: "<= 2.5 mV (thesis 2.2.10: CMI cell-to-cell detector bias within ~2.5 mV)",
+     what: "Monte Carlo 3 sigma of V(det), worst of 1.2/12.3/55 nA, tt, 200 runs; the dark current 3 sigma / 1 MOhm beside it"}
+  - {id: cell_mc_agreement, kind: agreement, kits: each, op: "<=", limit: 25, abs: true, unit: "%",
+     brief: "within 25 % (the brief's Monte Carlo agreement, on the cell)",
+     what: "cell Monte Carlo sigma of V(det) and of the current gain (PMOS copy) against the Pelgrom prediction, worst of 1.2/12.3/55 nA, tt, 200 runs, signed"}
   - {id: cell_area, kind: spine, kits: each, unit: um2, brief: "(spine) reported", what: "unit-cell layout area"}
   - {id: cell_fault_missized, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
      brief: "(spine) must fail", what: "unit cell: MP3 at half width in layout -> LVS property error (every tool) AND gain-error check fail"}

@@ -6,6 +6,9 @@
 * matched pairs, so DIBL does not turn into detector bias (1 nA per mV on a 1 MOhm detector).
 * MRD is the dummy switch: half of MR, source and drain on `out`, driven by rstb,
 * so it absorbs the channel charge MR releases at the end of reset.
+* out ramps by up to a volt an integration and rst/rstb switch 3.3 V: their routing keeps away
+* from the loop's nodes (det, g, vm, p, q, a, b), behind the supplies
+* layout: loud out rst rstb
 {% macro dev(name, d, g, s, b) -%}
 {%- set p = devs[name] -%}
 {{ kit.devices[p.dev].inst.format(name=name, d=d, g=g, s=s, b=b, w=p.w, l=p.l, m=p.m) }}

@@ -6,20 +6,23 @@
 * matched pairs, so DIBL does not turn into detector bias (1 nA per mV on a 1 MOhm detector).
 * MRD is the dummy switch: half of MR, source and drain on `out`, driven by rstb,
 * so it absorbs the channel charge MR releases at the end of reset.
+* out ramps by up to a volt an integration and rst/rstb switch 3.3 V: their routing keeps away
+* from the loop's nodes (det, g, vm, p, q, a, b), behind the supplies
+* layout: loud out rst rstb
 .subckt cmi_cell vdd vss det out vbp vbn rst rstb
-XMN1 p g det vss sg13_hv_nmos w=3.8u l=4.0u ng=1 m=2
-XMN1C vm vbn p vss sg13_hv_nmos w=7.6u l=1.0u ng=1 m=1
-XMN2 q g vss vss sg13_hv_nmos w=3.8u l=4.0u ng=1 m=2
-XMN2C g vbn q vss sg13_hv_nmos w=7.6u l=1.0u ng=1 m=1
+XMN1 p g det vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
+XMN1C vm vbn p vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=1
+XMN2 q g vss vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
+XMN2C g vbn q vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=1
 XMP1 a vm vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XMP1C vm vbp a vdd sg13_hv_pmos w=1.42u l=1.0u ng=1 m=1
+XMP1C vm vbp a vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=1
 XMP2 b vm vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XMP2C g vbp b vdd sg13_hv_pmos w=1.42u l=1.0u ng=1 m=1
+XMP2C g vbp b vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=1
 XMP3 c vm vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XMP3C out vbp c vdd sg13_hv_pmos w=1.42u l=1.0u ng=1 m=1
+XMP3C out vbp c vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=1
 XMR out rst vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XMRD out rstb out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XMDN vss vss vss vss sg13_hv_nmos w=3.8u l=4.0u ng=1 m=2
+XMDN vss vss vss vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
 XMDP vdd vdd vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XC1 out vss cap_cmim w=8.49u l=8.49u m=4
+XC1 out vss cap_cmim w=8.51u l=8.51u m=4
 .ends cmi_cell

@@ -20,10 +20,17 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
     vamatch layout cell --kit K [--corners tt,ff,ss]   # layout, checks, DRC, LVS, PEX, re-bench, report
     vamatch run --kit K                                # all of the above, then the spec
     vamatch spec [--runs runs/pytest] [--strict]       # the table, the bench inputs and the unmet list
+    vamatch pelgrom --kit K --dev D [--out DIR] [--runs 200] [--seed 130813]  # AVT, Abeta from a pair's MC
+    vamatch bench cell --kit K --mc 200 [--seed S]     # the cell's matching: Monte Carlo against prediction
+    python3 benchmarks/speed.py --kit K                # ratios: cached gm/ID read / sweep, MC loop / processes
 
 Defaults (currents, time, capacitors, corners of each kit) come from the `bench:` section of the
 specification table (vamatch/spec/table.yaml), which a test holds against the brief's figures.
-Not built yet (they stand in the unmet list): `pelgrom`, `size/bench/layout channel`.
+Not built yet (they stand in the unmet list): `size/bench/layout channel`.
+`pelgrom` takes `--runs` as the customer writes it, draws a geometry (its run folder goes under
+`$VAMATCH_RUNS`, default `./runs`); without `--out` it writes the view the sizing reads,
+`views/<kit>/pelgrom_<dev>.yaml`. The four fits are committed there and, with their per-draw CSV,
+in `tests/cases/`.
 Bad input (unknown kit, device or corner, a non-positive current, a missing tool or kit, a kit
 without a layout recipe) gives one line on stderr and exit code 2; every run has its own numbered
 folder under `runs/`, kept on failure.
@@ -33,14 +40,15 @@ folder under `runs/`, kept on failure.
 | folder | what |
 |---|---|
 | `vamatch/kits/` | one YAML file a kit: models, corners, devices, mismatch, the layout recipe (layers, rule values, rings, wells, cap plates and via stacks), sign-off decks, xschem symbols |
-| `vamatch/models/` | gm/ID tables (swept once per kit, device, corner; cached in `~/.cache/vamatch`) |
-| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom) and the kits' MIM model |
+| `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
+| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
-| `vamatch/benches/` | batch ngspice runner and benches |
+| `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo |
 | `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks; planted faults |
 | `vamatch/signoff/` | DRC (Magic, KLayout sky130A_mr.drc, the IHP kit's run_drc.py), LVS (Netgen; the IHP kit's run_lvs.py), extraction (Magic) |
 | `vamatch/spec/` | the specification table (`table.yaml`: rows, bench inputs), checker, unmet list |
-| `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic, out-node parasitic |
+| `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic, out-node parasitic, Pelgrom fits |
+| `benchmarks/` | `speed.py`: ratios, never seconds in a test |
 | `reports/<kit>/` | short committed reports of measured figures |
 
 ## The unit cell (issues 2 and 5)
@@ -69,16 +77,77 @@ spine row (`cell_out_cap`) holds the extracted capacitance on `out` (MIM devices
 model plus parasitic C) within 10 % of what the cell was sized to integrate on, so a MIM counted
 twice (IHP-Open-PDK issues 802/803) or lost fails it.
 
+## The detector bias (issue 6)
+
+The detector sits between `det` and ground with a 1 MOhm shunt, so every 100 uV on `det` is a
+0.1 nA dark current. Before this issue the cell held `det` 463 uV off ground with no light and
+199 uV at 1.2 nA (SKY130 tt; IHP 83 / 53 uV, 155 uV at ff), and the gain error at 1.2 nA was
++16.7 % (IHP +4 %). Hand analysis and measurement, in that order:
+
+1. With no light the MN1/MN2 loop carries only I0 = V(det)/Rdet, and a current dI that enters one
+   branch and not the other holds the detector at V(det) = sqrt(n kT/q dI Rdet): 0.3 pA is
+   100 uV. ngspice's GMIN (default 1e-12 S) sits across every pn junction: the drains at `vm`
+   (2.5 V) and `g` (0.4 V) leaked 2.5 and 0.4 pA of it, 4 pA of imbalance, where the models' own
+   junction currents are ~10 fA (`show` of the devices). Every bench sets `.option gmin=1e-15`.
+   This took the zero-light bias from 463 to 208 uV; the rest was the circuit.
+2. At I0 ~ 0.1 nA the diode-side cascodes (MN2C drains to `g`, MP1C to `vm`) fall into triode:
+   the window in which pair and cascode both saturate is n kT/q ln(Imax/I0) of cascode VGS
+   against a pair VGS of ~0.45 V, short of 2 x 4 kT/q by 40-70 mV on both kits for any length.
+   The sizing now computes that window from I0 (the detector-bias limit through Rdet), takes the
+   NMOS length whose window is widest (L = 8 um: a long channel raises VGS(I0)), gives the pair
+   at least 6.5 kT/q at Imax (where its sensitivity to p - q, e^(-VDS/UT)/UT, is largest) and the
+   zero-light cascode the rest: a cascode in triode at I0 moves p - q by tens of mV while the pair,
+   deep in saturation there, turns little of it into current. Cascodes take the matched length
+   (DIBL: p - q 10 mV at L = 1 um) and one unit's width (their drains are the loop's high-voltage
+   junctions; IHP's real junction leakage, 0.4 pA at ff, holds 100 uV there).
+3. The layout's m2 spines ran `det` beside `out` and `rst`: the extracted cell rang for
+   microseconds after the reset edge and the out ramp pulled the loop (gain error -1.3 % at
+   12.3 nA on SKY130). The cell template now names its loud nets (`* layout: loud out rst rstb`)
+   and the placer puts them nearest the rows, behind the supply spines.
+
+After: SKY130 60 / 35 uV at 0 / 1.2 nA (tt; worst 79 uV, ff, zero light), IHP 60 / 33 uV (worst
+97 uV, ff, zero light), schematic and extracted alike; gain error at 1.2 nA +2.7 % (SKY130) and
++2.5 % (IHP). The row `cell_det_bias` reads v(det) at the end of reset, the loop's operating
+point (out is not in the loop). At the end of the window the out ramp adds C_c dV(out)/dt through
+the extracted out-to-g and out-to-det coupling (~1 fF: up to 110 uV at 55 nA, reported beside
+it); that term is in proportion to the signal, and the gain-error rows hold it.
+
 ## Libraries
 
 numpy, scipy, pandas, jinja2, pyyaml, klayout, spicelib and pytest come from PyPI (pyproject.toml).
 The benches report through `RES name value` lines that the control scripts echo (ngspice's own
 `meas`), because one ngspice process runs all five transients of a corner and `meas` reads them
 in place. Each transient also writes its waveform (`bench_<k>.raw`), and tests/test_recompute.py
-re-reads it with spicelib's RawRead and recomputes gain error, nonlinearity and supply current
-independently. optuna comes with the area-versus-offset search; scipy is not used yet.
+re-reads it with spicelib's RawRead and recomputes gain error, nonlinearity, supply current and
+detector bias independently. The gm/ID sweep writes one binary raw file that gmid.py reads with
+RawRead. Still through `meas`/echo: the transient benches' readings (above). Through `wrdata`/echo
+text: the Monte Carlo loops (Pelgrom pairs, the cell), whose draws are separate operating points
+of one process (`mc_source` rebuilds the circuit each draw), not a waveform or a sweep. scipy
+fits the censored sigma of the cell Monte Carlo; optuna comes with the area-versus-offset search.
 
 ## Kit recipes learned here (beyond shared KITNOTES)
+
+- ngspice GMIN (1e-12 S by default) across every junction is pA at volts: in a loop carrying
+  0.1 nA it was 4 pA of false leakage. Benches of nA circuits set `.option gmin=1e-15`.
+- SKY130 `m=N` multiplies the current but not the mismatch: the `_mm` delvto divides by
+  sqrt(l*w*mult) and `mult` defaults to 1, so an m=2 device draws one unit's mismatch (measured:
+  3.19 mV against 2.33 for the same total area). The kit file writes `m={m} mult={m}`; netgen's
+  setup deletes `mult`. IHP puts `m` in its sqrt(m*l*w) (measured correct).
+- ngspice `mc_source` builds a new circuit and drops the `save` list: save again after each one,
+  or op-point vectors of a `dc` sweep silently hold the last point only.
+- SKY130 `_mm` varies VT only, yet in strong inversion the current factor follows it (BSIM4's
+  mobility reads Vth): dbeta tracks dVT with correlation -1. The fit reports Abeta as it comes
+  and beside it the part not explained by dVT (0.002 %um, interval through 0).
+- IHP's 3 nm per-instance dW/dL adds beta mismatch that does not scale with area (pmos fit
+  chi2 12.5; its interval is widened by it). IHP HV PMOS pair AVT fits 6.5 mV um [6.1, 6.9]
+  against the model's 6.36 (KITNOTES' 7.2 is not reproduced).
+- ngspice 45 looks up a relative `.lib`/`.include` first in the current folder, then in every
+  `sourcepath` entry, then beside the including file; IHP's .spiceinit puts its models folder on
+  `sourcepath`, so a patched copy of cornerMOShv.lib still loads the kit's own includes. ngspice
+  opens the includes of every section of a `.lib` file, used or not. The gm/ID cache key hashes
+  the files the deck reaches (119 on SKY130, 10 with the OSDI binaries on IHP).
+- The same corner name means opposite skews: SKY130 `sf` is fast-N / slow-P and lies beyond
+  ff/ss; IHP `sf` is slow-N / fast-P and lies inside them (tests/test_gmid.py measures both).
 
 - Magic (sky130A) extracts metal4 lying over a MIM top plate as met4-to-met3 overlap: capm sits in
   its own plane and shields nothing in extraction. The generator's full metal4 cover costs 5.4 fF a
