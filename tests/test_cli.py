@@ -21,6 +21,8 @@ def vamatch(*args, env=None):
     (["size", "cell", "--tint=ten"], "not a number"),
     (["bench", "cell", "--corners", "tt,zz"], "unknown corner"),
     (["pelgrom", "--dev", "nfet_bogus"], "unknown device"),
+    (["bench", "cell", "--mc", "1"], "at least 2 runs"),
+    (["bench", "cell", "--mc", "40", "--seed", "-3"], "must not be negative"),
 ])
 def test_bad_input_one_line(args, msg):
     p = vamatch(*args)

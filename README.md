@@ -63,8 +63,10 @@ gates vbn/vbp are bench supplies for this cell; the channel will bias them on ch
 
 Sizing rules (vamatch/sizing/cell.py): the mirror gate area is capped by settling, tau = C_gate /
 gm(Imin) <= tint / 5; among the lengths that allow it, the PMOS takes the lowest current-copy
-mismatch and the NMOS the lowest offset; cascode gate bias is the centre of the window in which
-both the matched device and the cascode saturate (4 kT/q) from Imin to Imax. The MIM unit is
+mismatch and the NMOS the widest cascode window at the zero-light current (then the lowest
+offset); the cascode gate bias is the centre of the window in which both the matched device and
+the cascode saturate (4 kT/q) from the zero-light current to Imax, but the matched NMOS keeps at
+least 6.5 kT/q at Imax (the detector-bias section below says why). The MIM unit is
 sized on the kit's own model: C = density (W + edge)(L + edge) + perimeter 2 (W + L) (SKY130
 2 fF/um2 on W + 0.15; IHP cap_cmim 1.5 fF/um2 plus 40 aF/um), which a test measures in ngspice.
 
@@ -111,6 +113,35 @@ After: SKY130 60 / 35 uV at 0 / 1.2 nA (tt; worst 79 uV, ff, zero light), IHP 60
 point (out is not in the loop). At the end of the window the out ramp adds C_c dV(out)/dt through
 the extracted out-to-g and out-to-det coupling (~1 fF: up to 110 uV at 55 nA, reported beside
 it); that term is in proportion to the signal, and the gain-error rows hold it.
+
+## Matching: Pelgrom fits and the cell's Monte Carlo (issue 6)
+
+`vamatch pelgrom` runs one matched pair at five geometries (1 to 100 um2, the cell's own among
+them) and two biases (weak inversion at 0.9 of the subthreshold gm/ID plateau, strong at
+gm/ID = 5 /V), all draws in ONE ngspice process; per draw the log current ratio at the two biases
+and the pair's gm/ID give dVT and dbeta/beta; sigma = A/sqrt(WL) is fitted by weighted least
+squares (weights 2(n-1)/sigma^2) with 95 % intervals. Pair AVT fitted / the model file's
+(sqrt 2 x a device's): SKY130 nfet 11.57 / 11.60, pfet 16.89 / 16.97; IHP nmos 10.06 / 9.90,
+pmos 6.51 / 6.36 mV um (a test holds each within 15 %). The sizing reads AVT from these fits.
+
+The cell's matching (sizing/matching.py): sigma(V(det))^2 = [sn_vt^2 + (sn_b/(gm/ID)n)^2 +
+((gm/ID)p sp_vt/(gm/ID)n)^2 + (sp_b/(gm/ID)n)^2] / n^2, where n = 1 + gmb/gm because MN1's
+source is the detector node (without it the prediction is 30-50 % high); the copy MP1 -> MP3,
+sigma^2 = ((gm/ID)p sp_vt)^2 + sp_b^2; cascodes enter divided by their gm ro (24-4000: left
+out). `vamatch bench cell --mc 200` (one ngspice process, fixed seed, `out` held at half its
+largest swing) measures both at 1.2, 12.3 and 55 nA; the worst error against the prediction is
+-6.9 % on SKY130 and -10.5 % on IHP (row cell_mc_agreement, 25 %). CI also runs the 40-run short
+form, whose 95 % band is 0.75 (1 - 1.96/sqrt(2n)) .. 1.25 (1 + 1.96/sqrt(2n)) = 0.59 .. 1.52.
+With the fitted AVT x 3 (fault_avt_x3) the error reads about -70 %: caught on both kits.
+A run whose V(det) would lie below -I_det Rdet has no operating point with current in MN1 (the
+shunt takes the photocurrent): at 1.2 nA about a third of the SKY130 draws (sigma(V(det)) 4.3 mV
+against 1.2 mV) starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
+The 3 sigma of V(det) is 12 mV (SKY130) and 5 mV (IHP) against the thesis's 2.5 mV (stretch row):
+the mirror area is capped by settling at 1.2 nA (tau = C_gate/gm <= tint/5).
+
+Benchmarks (`benchmarks/speed.py`, ratios): cached gm/ID read / fresh sweep 0.001 (SKY130) and
+0.011 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw processes 0.028 (SKY130,
+whose model load dominates) and 0.099 (IHP).
 
 ## Libraries
 
