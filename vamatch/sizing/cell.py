@@ -26,7 +26,7 @@ Hand analysis behind the rules (thesis 3.3.1.1; the bench checks every figure):
   current; at Imax the pair's |VDS| is smallest and the detector-bias error goes as
   e^(-VDS/UT)/UT times p - q. So the matched device gets at least vds_pair = 6.5 kT/q at Imax
   (0.06 /V of that sensitivity) and the zero-light cascode what remains; measured on SKY130 at
-  ff/ss, this takes the worst |V(det)| from 199 to 77 uV against the window's centre.
+  ff/ss, this took the worst |V(det)| from 199 uV (the centre) to 73 uV.
 """
 import math
 

@@ -65,7 +65,7 @@ Sizing rules (vamatch/sizing/cell.py): the mirror gate area is capped by settlin
 gm(Imin) <= tint / 5; among the lengths that allow it, the PMOS takes the lowest current-copy
 mismatch and the NMOS the widest cascode window at the zero-light current (then the lowest
 offset); the cascode gate bias is the centre of the window in which both the matched device and
-the cascode saturate (4 kT/q) from the zero-light current to Imax, but the matched NMOS keeps at
+the cascode saturate (4 kT/q) from the zero-light current to Imax, but the matched device keeps at
 least 6.5 kT/q at Imax (the detector-bias section below says why). The MIM unit is
 sized on the kit's own model: C = density (W + edge)(L + edge) + perimeter 2 (W + L) (SKY130
 2 fF/um2 on W + 0.15; IHP cap_cmim 1.5 fF/um2 plus 40 aF/um), which a test measures in ngspice.
@@ -134,8 +134,8 @@ largest swing) measures both at 1.2, 12.3 and 55 nA; the worst error against the
 form, whose 95 % band is 0.75 (1 - 1.96/sqrt(2n)) .. 1.25 (1 + 1.96/sqrt(2n)) = 0.59 .. 1.52.
 With the fitted AVT x 3 (fault_avt_x3) the error reads about -70 %: caught on both kits.
 A run whose V(det) would lie below -I_det Rdet has no operating point with current in MN1 (the
-shunt takes the photocurrent): at 1.2 nA about a third of the SKY130 draws (sigma(V(det)) 4.3 mV
-against 1.2 mV) starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
+shunt takes the photocurrent): at 1.2 nA 81 of 200 SKY130 draws (sigma(V(det)) 4.3 mV
+against 1.2 mV) and 47 of 200 IHP draws starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
 The 3 sigma of V(det) is 12 mV (SKY130) and 5 mV (IHP) against the thesis's 2.5 mV (stretch row):
 the mirror area is capped by settling at 1.2 nA (tau = C_gate/gm <= tint/5).
 
