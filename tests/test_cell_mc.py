@@ -146,3 +146,8 @@ def test_flow_records_the_agreement_rows(kit):
     # 3 sigma of V(det) against the CSV the run wrote (another read: pandas over every live run)
     df = pd.read_csv(res["mc"]["csv"])
     assert set(df.run.unique()) >= set(range(200))
+    for k, (c, f) in enumerate(res["mc"]["figures"].items()):
+        if f["starved"] == 0:           # no censoring there: the plain sample sigma of the CSV's draws
+            v = df[(df.k == k) & (df.run >= 0)].vdet
+            assert len(v) == 200 and 3 * v.std(ddof=1) == pytest.approx(f["vdet_3sigma_v"], rel=1e-6), c
+    assert any(f["starved"] == 0 for f in res["mc"]["figures"].values())

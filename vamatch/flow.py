@@ -103,8 +103,9 @@ def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
     pred3 = matching.predict(kit, params, x3, netlist=netlist)
 
     def worst(p):
-        errs = {(c, k): (mc["figures"][c][k] / p["currents"][c][k] - 1) * 100
-                for c in mc["figures"] for k in ("vdet_sigma_v", "gain_sigma")}
+        """The signed error of largest magnitude over the currents and both figures (matching.compare's)."""
+        cmp = matching.compare(mc, p)["currents"]
+        errs = {(c, k): cmp[c][k]["error_pct"] for c in cmp for k in ("vdet_sigma_v", "gain_sigma")}
         key = max(errs, key=lambda k: abs(errs[k]))
         return errs[key], {f"{c} {k}": round(v, 2) for (c, k), v in errs.items()} | {"worst": " ".join(key)}
 

@@ -9,7 +9,6 @@ a dict (vamatch.sizing.matching predicts the same sigmas by hand analysis).
 """
 import math
 import re
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +17,8 @@ from scipy import optimize, stats
 
 from vamatch import VamatchError, kits, spec, templates
 from vamatch.benches import ngspice
+from vamatch.benches.ngspice import lib_path, read, section     # the kits' .lib files, as ngspice finds them
+from vamatch.benches.cell import label      # one key for a current in every bench's figures
 
 _BENCH = spec.bench()
 RDET = _BENCH["rdet"]
@@ -30,28 +31,6 @@ STARVED = 0.1                # a run is starved when the mirror carries < 10 % o
 DATA = "cell_mc.txt"         # the deck's MC lines (appended: removed before each run)
 LINE = re.compile(r"^MC\s+(ref|run)\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
 LIB = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
-
-
-def label(i):
-    return f"{i * 1e9:g}n"
-
-
-def lib_path(kit, f):
-    """A `.lib` file as ngspice finds it: absolute (SKY130), or on the kit .spiceinit's sourcepath,
-    the models folder beside it (IHP)."""
-    p = Path(f)
-    return p if p.is_absolute() else kits.path(kit, kit["spiceinit_file"]).parent / "models" / f
-
-
-@lru_cache(maxsize=None)
-def read(path):
-    return Path(path).read_text(errors="replace")
-
-
-def section(path, name):
-    """The body of `.lib name` ... `.endl` in a model file, or None."""
-    m = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl", read(path), re.M | re.I | re.S)
-    return m.group(1) if m else None
 
 
 def suffix(kit):

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 from vamatch import VamatchError, kits
@@ -64,3 +65,21 @@ def results(text):
 
 def models(kit, corner):
     return kit["models"].format(pdk_root=kits.require(kit), corner=corner)
+
+
+def lib_path(kit, f):
+    """A `.lib` file of the kit's models line as ngspice finds it: absolute (SKY130), or on the kit
+    .spiceinit's sourcepath, the models folder beside it (IHP)."""
+    p = Path(f)
+    return p if p.is_absolute() else kits.path(kit, kit["spiceinit_file"]).parent / "models" / f
+
+
+@lru_cache(maxsize=None)
+def read(path):
+    return Path(path).read_text(errors="replace")
+
+
+def section(path, name):
+    """The body of `.lib name` ... `.endl` in a model file, or None."""
+    m = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl", read(path), re.M | re.I | re.S)
+    return m.group(1) if m else None

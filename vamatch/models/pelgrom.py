@@ -282,14 +282,12 @@ def lib_files(kit, corner):
     """(section, its text, [files it includes]) of each `.lib FILE SECTION` line of the kit's models."""
     out = []
     for f, name in re.findall(r"^\s*\.lib\s+(\S+)\s+(\S+)", ngspice.models(kit, corner), re.M | re.I):
-        p = Path(f)
-        if not p.is_absolute():     # IHP: found through the kit .spiceinit's sourcepath (its models/)
-            p = kits.path(kit, kit["spiceinit_file"]).parent / "models" / f
-        m = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl", p.read_text(), re.M | re.I | re.S)
-        if not m:
+        p = ngspice.lib_path(kit, f)
+        body = ngspice.section(p, name)
+        if body is None:
             raise VamatchError(f"section {name} not found in {p}")
-        inc = re.findall(r"^\s*\.include\s+[\"']?([^\s\"']+)", m.group(1), re.M | re.I)
-        out.append((name, m.group(1), [p.parent / i for i in inc]))
+        inc = re.findall(r"^\s*\.include\s+[\"']?([^\s\"']+)", body, re.M | re.I)
+        out.append((name, body, [p.parent / i for i in inc]))
     return out
 
 

@@ -192,7 +192,7 @@ def predict(kit, params, fits, tables=None, currents=None, draws="kit", netlist=
                  "mp_vt": gp * sp_vt / gn / n, "mp_beta": sp_b / gn / n}
         sv = math.sqrt(sum(x * x for x in terms.values()))
         sg = math.hypot(gp * sp_vt, sp_b)
-        out[f"{i * 1e9:g}n"] = {
+        out[cell_mc.label(i)] = {
             "idet_a": i, "gmid_n": gn, "gmid_p": gp, "n_body": n,
             "vdet_sigma_v": sv, "vdet_terms_v": terms,
             "gain_sigma": sg, "gain_terms": {"mp_vt": gp * sp_vt, "mp_beta": sp_b},
