@@ -55,6 +55,23 @@ def cell_flow(kit, cell_params):
     """The whole spine once a kit: layout, checks, DRC, LVS, extraction, benches at the kit's corners."""
     from vamatch import flow
     cs = flow.corners(kit)
-    res = flow.layout_cell(kit, cs, params=cell_params)
+    res = flow.layout(kit, cs, "cell", params=cell_params)
     flow.write_report(kit, cell_params, res["summary"], cs)
+    return res
+
+
+@pytest.fixture(scope="session")
+def tdi_params(kit, tmp_path_factory):
+    """The TDI stage sized by the tool from the committed cell view (the committed view must equal it)."""
+    from vamatch import flow
+    return flow.size(kit, "tdi", out=tmp_path_factory.mktemp(f"tdi-views-{kit['name']}"))
+
+
+@pytest.fixture(scope="session")
+def tdi_flow(kit, tdi_params):
+    """The amplifier through the one chain once a kit: layout, checks, DRC, LVS, extraction, benches."""
+    from vamatch import flow
+    cs = flow.corners(kit)
+    res = flow.layout(kit, cs, "tdi", params=tdi_params)
+    flow.write_report(kit, tdi_params, res["summary"], cs, "tdi")
     return res

@@ -61,8 +61,8 @@ def test_committed_view_is_the_sizing(kit, cell_params):
 
 
 def test_schematic_bench_corners(kit, cell_params):
-    figs, run = flow.bench_cell(kit, flow.corners(kit), params=cell_params)
-    flow.record_bench(kit, figs, "", None)
+    figs, run = flow.bench_block(kit, flow.corners(kit), "cell", params=cell_params)
+    flow.record_bench(kit, figs, "", None, "cell", cell_params)
     for c, f in figs.items():
         ideal = [i * (cell_params["inputs"]["tint"] - 50e-9) / 460e-15 for i in (1.2e-9, 12.3e-9, 25e-9, 55e-9)]
         # the measured voltages are real integrations, not a copy of the ideal

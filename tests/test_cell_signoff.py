@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from vamatch import flow, spec
+from vamatch.blocks import cell as cell_block
 from vamatch.layout import faults
 from vamatch.signoff import lvs, pex
 
@@ -89,7 +90,7 @@ def test_extracted_netlist_has_parasitics(kit, cell_flow, mode, kind):
         assert mode == "pex_rc" and not kit["signoff"].get("rc")
         return
     lines = cell_flow["signoff"][mode].read_text().splitlines()
-    assert f".subckt {TOP} vdd vss det out vbp vbn rst rstb" in lines      # the schematic's port order
+    assert f".subckt {TOP} vdd vss det out vbp vbn rst rstb cb" in lines      # the schematic's port order
     assert sum(1 for l in lines if l[:1] == "C") > 5, "extraction wrote no parasitic capacitors"
     if mode == "pex_rc":
         assert sum(1 for l in lines if l[:1] == "R") > 5, "R+C extraction wrote no resistors"
@@ -105,21 +106,21 @@ def test_out_cap_is_the_mim_plus_wiring(kit, cell_flow):
     s = cell_flow["summary"]
     oc = s["out_cap"]
     assert oc["mim_devices"] == cell_flow["summary"]["schematic_mim_units"], oc
-    assert spec.check("cell_out_cap", flow.out_cap_error(s), kit["name"]), (oc, s["out_cap_sized_f"])
+    assert spec.check("cell_out_cap", cell_block.out_cap_error(s), kit["name"]), (oc, s["out_cap_sized_f"])
     # independent read: the extracted bench integrates 55 nA on the same capacitance
     f = s["extracted"]["tt"]
     c_sim = 55e-9 * (cell_flow["summary"]["window_s"]) / f["vint_v"][-1]
     assert c_sim == pytest.approx(oc["total_f"], rel=0.10), (c_sim, oc)
     # the check bites: the MIM written twice reads far past the limit
     doubled = dict(s, out_cap=dict(oc, total_f=oc["total_f"] + oc["mim_f"]))
-    assert spec.check("cell_out_cap", flow.out_cap_error(doubled), kit["name"]) is False
+    assert spec.check("cell_out_cap", cell_block.out_cap_error(doubled), kit["name"]) is False
 
 
 def test_fault_half_width_mirror(kit, cell_params):
     """MP3 (the output copy) at half width in layout: LVS property error (every LVS tool of the
     kit) AND the extracted gain-error check fails."""
     w = cell_params["devices"]["MP3"]["w"]
-    res = flow.layout_cell(kit, ["tt"], params=cell_params, overrides={"MP3": w / 2}, record=False)
+    res = flow.layout(kit, ["tt"], "cell", params=cell_params, overrides={"MP3": w / 2}, record_rows=False)
     s = res["summary"]
     assert all(r["count"] == 0 for r in s["drc"].values()), s["drc"]     # the fault is the size alone
     prop = {t: bool(r["match"] and r.get("property_errors")) or not r["match"] for t, r in s["lvs"].items()}

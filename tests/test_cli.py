@@ -23,6 +23,10 @@ def vamatch(*args, env=None):
     (["pelgrom", "--dev", "nfet_bogus"], "unknown device"),
     (["bench", "cell", "--mc", "1"], "at least 2 runs"),
     (["bench", "cell", "--mc", "40", "--seed", "-3"], "must not be negative"),
+    (["size", "tdi", "--iin=-1n,55n"], "must be positive"),
+    (["size", "tdi", "--tint=0"], "must be positive"),
+    (["bench", "tdi", "--mc", "40"], "built for the cell"),
+    (["bench", "tdi", "--corners", "tt,zz"], "unknown corner"),
 ])
 def test_bad_input_one_line(args, msg):
     p = vamatch(*args)
@@ -110,7 +114,7 @@ def test_layout_refused_without_layout_section(cmd, monkeypatch, capsys, tmp_pat
 
     called = []
     stub = lambda *a, **k: called.append(a) or (_ for _ in ()).throw(cli.VamatchError("stub flow reached"))
-    for f in ("size", "bench_cell", "layout_cell"):
+    for f in ("size", "bench_block", "layout"):
         monkeypatch.setattr(flow, f, stub)
     argv = [cmd] + (["cell"] if cmd == "layout" else []) + ["--kit", "ihp-sg13g2", "--runs", str(tmp_path)]
 

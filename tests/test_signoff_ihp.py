@@ -44,6 +44,6 @@ def test_klayout_schematic_form_of_the_cell(ihp, tmp_path):
         line = next(l for l in cdl if l.split()[0] == "M" + name)
         assert f" {p['dev']} w={p['w']}u l={p['l']}u ng=1 m={p['m']}" in line, line
     cap = params["cap"]
-    assert f"CC1 out vss cap_cmim w={cap['w']}u l={cap['l']}u m={cap['m']}" in cdl
+    assert f"CC1 out cb cap_cmim w={cap['w']}u l={cap['l']}u m={cap['m']}" in cdl
     assert not any(l.startswith("X") for l in cdl)
     assert lvs.device_form("\n".join(cdl), ihp, "X") == lvs.device_form(text, ihp, "X")   # round trip

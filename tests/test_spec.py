@@ -72,9 +72,18 @@ SPINE_OF = {"cell_gain_error": "tdi_gain_error", "cell_gain_error_pex": "tdi_gai
             "cell_gain_error_rc": "tdi_gain_error", "cell_nonlinearity_rc": "nonlinearity",
             "cell_nonlinearity": "nonlinearity", "cell_nonlinearity_pex": "nonlinearity",
             "cell_supply": "supply_current", "cell_drc_magic": "channel_drc", "cell_drc_klayout": "channel_drc",
-            "cell_lvs": "channel_lvs", "cell_mc_agreement": "mc_offset_agreement"}
+            "cell_lvs": "channel_lvs", "cell_mc_agreement": "mc_offset_agreement",
+            # the TDI stage's schematic figures and the amplifier's sign-off (issue 7)
+            "tdi_gain_error_sch": "tdi_gain_error", "tdi_nonlinearity_sch": "nonlinearity",
+            "tdi_amp_drc_magic": "channel_drc", "tdi_amp_drc_klayout": "channel_drc", "tdi_amp_lvs": "channel_lvs",
+            "tdi_amp_noise_agreement": "noise_agreement",
+            "tdi_amp_gain_pex": "tdi_amp_gain", "tdi_amp_pm_pex": "tdi_amp_pm"}
 # the cell's own limits, from issue 6 (not a figure of the brief): the detector-node bias
-OWN_LIMITS = {"cell_layout_check", "cell_out_cap", "cell_det_bias", "cell_det_bias_pex"}
+OWN_LIMITS = {"cell_layout_check", "cell_out_cap", "cell_det_bias", "cell_det_bias_pex",
+              # issue 7: the amplifier's share of the channel's 250 uA, the chosen transfer window,
+              # the sizing's offset target, the layout check
+              "tdi_amp_supply", "tdi_settling", "tdi_settling_pex", "tdi_amp_offset", "tdi_amp_offset_pex",
+              "tdi_amp_layout_check", "tdi_cp_term"}
 
 
 def test_bench_section_is_the_brief():
@@ -136,11 +145,26 @@ def test_bench_deck_carries_the_table(monkeypatch):
 
 def test_spine_limits_are_the_brief_rows():
     rows = {(r["id"], r["kit"]): r for r in spec.rows()}
-    assert {r["id"] for r in spec.rows() if r["id"].startswith("cell_") and r.get("op") is not None
-            and r["unit"] != "caught" and r["kind"] != "stretch"} - OWN_LIMITS == set(SPINE_OF)
+    assert {r["id"] for r in spec.rows() if r["id"].startswith(("cell_", "tdi_")) and r.get("op") is not None
+            and r["unit"] != "caught" and (r["kind"] != "stretch" or r["id"].endswith("_pex"))
+            and r["id"] not in BRIEF_ROWS} - OWN_LIMITS == set(SPINE_OF)
     for name in kits.names():
         for cell_row, brief_row in SPINE_OF.items():
             if (cell_row, name) not in rows:      # a deck or extraction the kit does not run
                 continue
             c, b = rows[(cell_row, name)], rows[(brief_row, name)]
             assert (c["op"], c["limit"], bool(c.get("abs"))) == (b["op"], b["limit"], bool(b.get("abs"))), cell_row
+
+
+def test_tdi_sizing_reads_the_table():
+    """The stage's window, offset target and supply budget are the table's rows, not copies."""
+    from vamatch.sizing import tdi
+    lim = {r["id"]: r["limit"] for r in spec.rows() if "limit" in r}
+    assert tdi.DEFAULTS["window"] == pytest.approx(lim["tdi_settling"] * 1e-9, rel=1e-12)
+    assert lim["tdi_settling"] == lim["tdi_settling_pex"] and lim["tdi_settling"] * 1e-9 <= 1e-6
+    assert tdi.DEFAULTS["offset_sigma"] == pytest.approx(lim["tdi_amp_offset"] * 1e-3, rel=1e-12)
+    assert tdi.DEFAULTS["supply_max"] == pytest.approx(lim["tdi_amp_supply"] * 1e-6, rel=1e-12)
+    assert lim["tdi_amp_offset"] == lim["tdi_amp_offset_pex"]
+    # the supply budget: two stages (signal and replica) and the subtraction in the brief's 250 uA
+    assert 2 * lim["tdi_amp_supply"] < lim["supply_current"]
+    assert tdi.DEFAULTS["n_tdi"] == 4

@@ -67,3 +67,32 @@ def test_planted_width_fault_is_caught(kitname, request, tmp_path):
     bad["devices"]["MP3"]["w"] = round(params["devices"]["MP3"]["w"] / 2, 3)
     v = compare(kit, bad, params, tmp_path / "cmp")
     assert v["match"] and v["property_errors"], v
+
+
+@pytest.mark.parametrize("kitname", KITS)
+def test_amp_schematic_matches_template(kitname, request, tmp_path):
+    """The TDI amplifier's xschem view (committed views/<kit>/tdi_amp.sch) against tdi_amp.sp.j2,
+    by netgen, pins in order; MP1 at half width in the schematic is a property error."""
+    from vamatch.blocks import tdi
+    kit = request.getfixturevalue(kitname)
+    views = ROOT / "views" / kit["name"]
+    params = yaml.safe_load((views / tdi.PARAMS).read_text())
+    assert (views / "tdi_amp.sch").read_text() == xschem.amp_schematic(kit, params)
+
+    def cmp(sch_params, d):
+        d.mkdir(parents=True, exist_ok=True)
+        sch = d / "tdi_amp.sch"
+        sch.write_text(xschem.amp_schematic(kit, sch_params))
+        sch_sp = xschem.netlist(sch, d / "xschem", kit)
+        ref = d / "tdi_amp_ref.spice"
+        ref.write_text(tdi.netlist(kit, params))
+        heads = [next(l for l in f.read_text().splitlines() if l.lower().startswith(".subckt")) for f in (sch_sp, ref)]
+        assert heads[0].split() == heads[1].split(), heads
+        return lvs.netgen(sch_sp, ref, "tdi_amp", kit, d / "netgen")
+
+    v = cmp(params, tmp_path / "ok")
+    assert v["match"] and not v["property_errors"] and v["pins_ok"], v
+    bad = copy.deepcopy(params)
+    bad["devices"]["MP1"]["w"] = round(params["devices"]["MP1"]["w"] / 2, 3)
+    v = cmp(bad, tmp_path / "bad")
+    assert v["match"] and v["property_errors"], v

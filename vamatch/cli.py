@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from vamatch import VamatchError, flow, kits, spec, units
+from vamatch import VamatchError, blocks, flow, kits, spec, units
 from vamatch.models import pelgrom
 
 NEGATIVE = re.compile(r"^-(\d|\.\d)")     # "-1n,5n": a value, not an option
@@ -30,7 +30,7 @@ def parser():
     b0 = spec.bench()             # defaults: the table's bench section
 
     s = sub.add_parser("size", parents=[common], help="size a block by gm/ID and Pelgrom")
-    s.add_argument("block", choices=["cell", "channel"])
+    s.add_argument("block", choices=[*blocks.NAMES, "channel"])
     s.add_argument("--kit", default="sky130")
     s.add_argument("--iin", default=eng([min(b0["inputs"]), max(b0["inputs"])]), help="detector current range, A (default %(default)s)")
     s.add_argument("--tint", default=eng([b0["tint"]]), help="integration time, s (default %(default)s)")
@@ -39,15 +39,15 @@ def parser():
     s.add_argument("--out", help="folder for the parameter view (default views/<kit>)")
 
     b = sub.add_parser("bench", parents=[common], help="batch ngspice over corners")
-    b.add_argument("block", choices=["cell", "channel"])
+    b.add_argument("block", choices=[*blocks.NAMES, "channel"])
     b.add_argument("--kit", default="sky130")
     b.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
-    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs: the cell's matching against the prediction")
+    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs: the cell's matching against the prediction (cell)")
     b.add_argument("--seed", type=int, help="Monte Carlo seed (default fixed)")
     b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
 
     la = sub.add_parser("layout", parents=[common], help="layout, DRC, LVS, extraction and re-simulation")
-    la.add_argument("block", choices=["cell", "channel"])
+    la.add_argument("block", choices=[*blocks.NAMES, "channel"])
     la.add_argument("--kit", default="sky130")
     la.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
 
@@ -137,15 +137,18 @@ def dispatch(a):
         return 0
     if getattr(a, "block", "cell") == "channel":
         not_yet(f"`{a.cmd} channel`")
+    block = getattr(a, "block", "cell")
     if a.cmd == "size":
         iin, tint, cint = units.values(a.iin), units.value(a.tint), units.values(a.cint)
         if not iin or any(i <= 0 for i in iin):
             raise VamatchError(f"detector currents must be positive: {a.iin}")
-        params = flow.size(kit, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint)
+        params = flow.size(kit, block, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint)
         print(json.dumps(params["predicted"], indent=1))
         print(f"views written: {Path(a.out).resolve() if a.out else flow.view_dir(kit)}")
         return 0
     if a.cmd == "bench" and a.mc:
+        if block != "cell":
+            raise VamatchError(f"--mc: the Monte Carlo is built for the cell, not yet for block '{block}'")
         if a.mc < 2:
             raise VamatchError(f"--mc needs at least 2 runs, got {a.mc}")
         if a.seed is not None and a.seed < 0:
@@ -156,28 +159,33 @@ def dispatch(a):
         print(f"run folder: {res['run']}")
         return 0 if spec.check("cell_mc_agreement", res["agreement_pct"], kit["name"]) else 1
     if a.cmd == "bench":
-        figs, run = flow.bench_cell(kit, corners(kit, a.corners), a.runs, netlist=a.netlist,
-                                    kind="extracted" if a.netlist else "schematic")
+        params = flow.load_params(kit, block)
+        figs, run = flow.bench_block(kit, corners(kit, a.corners), block, a.runs, params=params, netlist=a.netlist,
+                                     kind="extracted" if a.netlist else "schematic")
         if not a.netlist:
-            flow.record_bench(kit, figs, "", a.runs)
-        print(json.dumps(figs, indent=1))
+            flow.record_bench(kit, figs, "", a.runs, block, params)
+        print(json.dumps(figs, indent=1, default=float))
         print(f"run folder: {run}")
         return 0
     if a.cmd == "layout":
         cs = corners(kit, a.corners)
-        res = flow.layout_cell(kit, cs, a.runs)
-        print(json.dumps(res["summary"], indent=1))
-        print(f"report: {flow.write_report(kit, flow.load_params(kit), res['summary'], cs)}")
-        print(f"out-node parasitic: {flow.annotate(kit, res['summary'])} (re-run `vamatch size cell` to take it)")
+        res = flow.layout(kit, cs, block, a.runs)
+        params = flow.load_params(kit, block)
+        print(json.dumps(res["summary"], indent=1, default=str))
+        print(f"report: {flow.write_report(kit, params, res['summary'], cs, block)}")
+        b = blocks.get(block)
+        if hasattr(b, "annotate"):
+            print(f"annotated: {b.annotate(kit, res['summary'], flow.view_dir(kit))} "
+                  f"(re-run `vamatch size {block}` to take it)")
         print(f"run folder: {res['run']}")
         return 0 if res["ok"] else 1
     if a.cmd == "run":
         cs = corners(kit, a.corners)
-        flow.size(kit)
-        figs, _ = flow.bench_cell(kit, cs, a.runs)
-        flow.record_bench(kit, figs, "", a.runs)
-        res = flow.layout_cell(kit, cs, a.runs)
-        flow.write_report(kit, flow.load_params(kit), res["summary"], cs)
+        params = flow.size(kit)
+        figs, _ = flow.bench_block(kit, cs, "cell", a.runs, params=params)
+        flow.record_bench(kit, figs, "", a.runs, "cell", params)
+        res = flow.layout(kit, cs, "cell", a.runs, params=params)
+        flow.write_report(kit, params, res["summary"], cs)
         print(spec.report(a.runs))
         print(f"run folder: {res['run']}")
         return 0 if res["ok"] else 1

@@ -5,13 +5,16 @@ makes one GDS per distinct unit; klayout.db places and wires them here. Everythi
 (GDS layers, the rule values used, ring and well recipe, cap plates and via stacks) is read from
 the kit's data file (kit['layout']), so no kit name appears below.
 
-Floorplan (bottom to top), all parametric in the rendered netlist:
+Floorplan (bottom to top), all parametric in the rendered netlist (floorplan() says how devices
+are classed):
   NMOS region inside a p+ tap ring (psub, bulk net of the nfets):
-    switch row, mirror row (common centroid, dummies at the ends), cascode row
-  PMOS region inside an n+ tap ring in one nwell (bulk net of the pfets):
-    cascode row, mirror row (common centroid, dummies at the ends)
-  Cap array over the device rows: its bottom-plate sheet is the vss net and shields the rows
-  from the top plate.
+    switch row, pair rows, mirror rows, cascode row
+  PMOS region inside an n+ tap ring in one nwell (bulk net of the pfets): the same, top to bottom
+  A differential pair is one common-centroid row (pair_sequence), a mirror (an internal gate net,
+  or a gate port with a diode-connected device on it) one common-centroid row (cc_sequence); the
+  region's dummies go to the ends of its first pair row, or of its first mirror row if it has no pair.
+  Cap array over the device rows: its bottom plates on one sheet (the cap's n net; on the unit cell
+  it shields the rows from the top plate).
 Rows of one region share a line while it stays within the widest row (pack=True); units much wider
 than tall (long L) are turned 90 degrees so a long-L mirror row stays short.
 Wiring: every device terminal gets an m2 stub (up or down) to an m1 track in the channel between
@@ -131,11 +134,46 @@ def cc_sequence(groups):
     return half + centre + half[::-1]
 
 
+def pair_sequence(a, b, m):
+    """Common-centroid order of a differential pair's units, m of each: names, None for a slot left
+    empty. Even m: cc_sequence (A B B A ...). Odd m >= 3: no row of 2m like slots puts both
+    centroids on one point (the two slot sums differ by an odd number), so the row takes 2m + 1
+    slots with the centre one empty: a core A B B _ A A B (both sums equal about its centre, each
+    device with one unit at an end of the core, one beside the empty slot, one inside) and the other
+    (m - 3) / 2 units of each device in mirror pairs round it, A and B alternately from the outside
+    in. m = 1: A B (one row cannot hold a common centroid of single units)."""
+    if m % 2 == 0:
+        return cc_sequence([(a, m), (b, m)])
+    if m == 1:
+        return [a, b]
+    side = [a if i % 2 == 0 else b for i in range(m - 3)]
+    return side + [a, b, b, None, a, a, b] + side[::-1]
+
+
+def pairs(devs, bulk):
+    """Differential pairs among a region's active devices: two devices of one model, W, L and m on
+    one source net with different gate nets, each alone on its gate net (so a pair never takes a
+    device from a mirror), the source not the region's bulk (two like switches on a supply are no
+    pair). Returns [[a, b], ...] in netlist order."""
+    gates = {}
+    for d in devs:
+        gates[d["g"]] = gates.get(d["g"], 0) + 1
+    like = {}
+    for d in devs:
+        if gates[d["g"]] == 1 and d["s"] != bulk and d["s"] != d["g"]:
+            like.setdefault((d["model"], d["w"], d["l"], d["m"], d["s"]), []).append(d)
+    return [g for g in like.values() if len(g) == 2 and g[0]["g"] != g[1]["g"]]
+
+
 def floorplan(net, overrides=None, no_dummies=False):
     """Rows of units per region from the netlist alone (no device names are assumed).
 
-    dummy: all terminals on one net; mirror: >= 2 devices sharing an internal gate net;
-    cascode: >= 2 devices sharing a gate port (a bias); switch: the rest.
+    dummy: all terminals on one net; pair: a differential pair (pairs()), one common-centroid row;
+    mirror: >= 2 devices sharing an internal gate net, or a gate port when one of them is
+    diode-connected (d == g: a bias mirror fed from a pin), one common-centroid row each;
+    cascode: >= 2 devices sharing a gate port (a bias) with no diode among them; switch: the rest.
+    The region's dummies go to the ends of its first pair row, else of its first mirror row.
+    Each region: dict(rows, bulk, pairs=[[name, name]], mirrors=[[name, ...]]).
     """
     ov = {k.upper(): float(v) for k, v in (overrides or {}).items()}
     names = {d["name"].upper() for d in net["devs"]}
@@ -150,13 +188,21 @@ def floorplan(net, overrides=None, no_dummies=False):
         bulks = {d["b"] for d in ds}
         if len(bulks) != 1:
             raise VamatchError(f"layout: {typ}fets on more than one bulk net ({', '.join(sorted(bulks))})")
+        bulk = next(iter(bulks))
         dum = [d for d in ds if d["d"] == d["g"] == d["s"]]
         act = [d for d in ds if d not in dum]
+        prs = pairs(act, bulk)
+        paired = {d["name"] for p in prs for d in p}
         by_gate = {}
         for d in act:
-            by_gate.setdefault(d["g"], []).append(d)
-        mirrors = [g for g in by_gate.values() if len(g) > 1 and g[0]["g"] not in net["ports"]]
-        casc = [d for g in by_gate.values() if len(g) > 1 and g[0]["g"] in net["ports"] for d in g]
+            if d["name"] not in paired:
+                by_gate.setdefault(d["g"], []).append(d)
+
+        def is_mirror(g):
+            return len(g) > 1 and (g[0]["g"] not in net["ports"] or any(d["d"] == d["g"] for d in g))
+
+        mirrors = [g for g in by_gate.values() if is_mirror(g)]
+        casc = [d for g in by_gate.values() if len(g) > 1 and not is_mirror(g) for d in g]
         sw = [d for g in by_gate.values() if len(g) == 1 for d in g]
 
         def unit(d):
@@ -166,22 +212,31 @@ def floorplan(net, overrides=None, no_dummies=False):
         def flat(group):
             return [unit(d) for d in group for _ in range(d["m"])]
 
+        # matched rows: pairs first (they take the dummies when there is one), then mirrors
         mrows = []
-        for i, g in enumerate(mirrors):
-            seq = cc_sequence([(d["name"], d["m"]) for d in g])
+        for i, g in enumerate(prs + mirrors):
+            if i < len(prs):
+                seq = pair_sequence(g[0]["name"], g[1]["name"], g[0]["m"])
+            else:
+                seq = cc_sequence([(d["name"], d["m"]) for d in g])
             byn = {d["name"]: d for d in g}
-            row = [unit(byn[n]) for n in seq]
+            row = []
+            for j, n in enumerate(seq):
+                if n is not None:
+                    # `skip`: empty unit slots left before this unit (the odd pair's centre)
+                    row.append(dict(unit(byn[n]), skip=1) if j and seq[j - 1] is None else unit(byn[n]))
             if i == 0 and not no_dummies:
                 du = flat(dum)
                 k = len(du) // 2
                 row = du[:k] + row + du[k:]
             mrows.append(row)
-        if not mirrors and dum and not no_dummies:
+        if not mrows and dum and not no_dummies:
             mrows.append(flat(dum))
         rows = [r for r in ([flat(sw)] if sw else []) + mrows + ([flat(casc)] if casc else [])]
         if typ == "p":
             rows = rows[::-1]   # PMOS region mirrored: cascodes face the NMOS cascodes
-        regions[typ] = dict(rows=rows, bulk=bulks.pop())
+        regions[typ] = dict(rows=rows, bulk=bulk, pairs=[[d["name"] for d in p] for p in prs],
+                            mirrors=[[d["name"] for d in g] for g in mirrors])
     return regions
 
 
@@ -394,6 +449,7 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
             x, row = 0, []
             for u in rows[i]:
                 d = devs[_key(u)]
+                x += u.get("skip", 0) * (d.box.width() + GAP)
                 ox, oy = x - d.box.left, y - d.box.bottom
                 row.append(dict(u=u, d=d, ox=ox, oy=oy))
                 x += d.box.width() + (GROUP if u.get("last") else GAP)
@@ -532,7 +588,7 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
 
 
 def _width(row, devs, gap):
-    return sum(devs[_key(u)].box.width() for u in row) + gap * (len(row) - 1)
+    return sum((devs[_key(u)].box.width() + gap) * (1 + u.get("skip", 0)) for u in row) - gap
 
 
 def _lines(rows, devs, pack, wmax, gap, group):

@@ -126,3 +126,46 @@ rows:
      brief: "(spine) must fail", what: "unit cell: a net opened in layout -> LVS mismatch (every tool)"}
   - {id: cell_fault_short, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
      brief: "(spine) must fail", what: "unit cell: two nets shorted in layout -> LVS mismatch (every tool)"}
+  # --- spine: the TDI summing stage and its amplifier (issue 7), every kit ------------
+  # the amplifier's own sign-off (laid out alone), its benches with the stage's real load before
+  # and after extraction, and the stage's first schematic-level figures of the channel's rows
+  - {id: tdi_amp_gain_pex, kind: stretch, kits: each, op: ">=", limit: 60, unit: dB,
+     brief: ">= 60 dB (after extraction)", what: "TDI amplifier open-loop gain with the stage's load, worst of tt/ff/ss, extracted"}
+  - {id: tdi_amp_pm_pex, kind: stretch, kits: each, op: ">=", limit: 60, unit: deg,
+     brief: ">= 60 deg (after extraction)", what: "TDI amplifier phase margin, worst of the transfer and C_TDI-reset loops and tt/ff/ss, extracted"}
+  - {id: tdi_amp_supply, kind: spine, kits: each, op: "<=", limit: 100, unit: uA,
+     brief: "(issue 7) <= 100 uA: two stages and the subtraction share the brief's 250 uA",
+     what: "TDI amplifier supply current with its reference current, worst of tt/ff/ss, schematic"}
+  - {id: tdi_settling, kind: spine, kits: each, op: "<=", limit: 500, unit: ns,
+     brief: "(issue 7) 0.05 % within the transfer window (at most 1 us; 500 ns chosen)",
+     what: "one transfer at 55 nA settles to 0.05 % of its step: time from S2 closing, worst of tt/ff/ss, schematic"}
+  - {id: tdi_settling_pex, kind: spine, kits: each, op: "<=", limit: 500, unit: ns,
+     brief: "(issue 7) 0.05 % within the transfer window (at most 1 us; 500 ns chosen)",
+     what: "the same with the extracted amplifier, worst of tt/ff/ss"}
+  - {id: tdi_gain_error_sch, kind: spine, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
+     brief: "(spine) <= 1 %", what: "TDI gain error of the stage (four equal inputs against four times one), worst of 1.2/12.3/55 nA and tt/ff/ss, schematic, signed"}
+  - {id: tdi_nonlinearity_sch, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
+     brief: "(spine) <= 10 mV", what: "nonlinearity of the stage's summed output over 1.2-55 nA, worst of tt/ff/ss, schematic"}
+  - {id: tdi_cp_term, kind: spine, kits: each, op: "<=", limit: 20, abs: true, unit: "%",
+     brief: "(issue 7) eq. 3.4's bottom-plate term against its hand value, within 20 %",
+     what: "sum C_p / C_TDI measured (slope of V_TDI against V+ at zero input, less 1) against the hand value from the switches' op-point capacitances, worst of tt/ff/ss, schematic, signed"}
+  - {id: tdi_amp_offset, kind: spine, kits: each, op: "<=", limit: 2, abs: true, unit: mV,
+     brief: "(issue 7) |systematic offset| <= 2 mV, the sizing's mismatch sigma target",
+     what: "TDI amplifier systematic input offset (out - V+ with out on inn), worst of tt/ff/ss, schematic, signed"}
+  - {id: tdi_amp_offset_pex, kind: spine, kits: each, op: "<=", limit: 2, abs: true, unit: mV,
+     brief: "(issue 7) |systematic offset| <= 2 mV, the sizing's mismatch sigma target",
+     what: "the same, extracted: the planted half-width input device must fail it"}
+  - {id: tdi_amp_noise_agreement, kind: agreement, kits: each, op: "<=", limit: 20, abs: true, unit: "%",
+     brief: "within 20 % (the brief's noise agreement, at the amplifier)",
+     what: ".noise input-referred noise of the amplifier in its transfer loop, integrated over the band the transfer sees, against the sizing's prediction, tt, signed"}
+  - {id: tdi_amp_drc_magic, kind: spine, kits: [sky130], op: "<=", limit: 0, unit: errors,
+     brief: "(spine) zero", what: "TDI amplifier, Magic drc(full)"}
+  - {id: tdi_amp_drc_klayout, kind: spine, kits: each, op: "<=", limit: 0, unit: errors,
+     brief: "(spine) zero", what: "TDI amplifier, the kit's KLayout deck (sky130A_mr.drc feol+beol+offgrid; IHP run_drc.py, density off)"}
+  - {id: tdi_amp_lvs, kind: spine, kits: each, op: "==", limit: 1, unit: match,
+     brief: "(spine) match", what: "TDI amplifier, every LVS tool of the kit: match with sizes (the triode nulling device and the MIM too), no property errors, pins"}
+  - {id: tdi_amp_layout_check, kind: spine, kits: each, op: "==", limit: 1, unit: found,
+     brief: "(spine) found", what: "TDI amplifier: closed guard rings and tied-off dummies found in the GDS"}
+  - {id: tdi_amp_area, kind: spine, kits: each, unit: um2, brief: "(spine) reported", what: "TDI amplifier layout area"}
+  - {id: tdi_amp_fault_missized, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "TDI amplifier: MP1 (input pair) at half width in layout -> LVS property error (every tool) AND the extracted offset check fails"}

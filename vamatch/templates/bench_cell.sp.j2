@@ -12,7 +12,7 @@
 * silicon does not leak (the models' own junction currents are ~10 fA here) and which the loop of the
 * cell turns into detector bias (4 pA of it held the detector 460 uV off ground at zero light).
 .option gmin=1e-15
-X1 vdd 0 det out vbp vbn rst rstb cmi_cell
+X1 vdd 0 det out vbp vbn rst rstb 0 cmi_cell
 Vdd vdd 0 {{ vdd }}
 Vbp vbp 0 {{ bias.vbp }}
 Vbn vbn 0 {{ bias.vbn }}

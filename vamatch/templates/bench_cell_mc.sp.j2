@@ -10,7 +10,7 @@
 .include {{ netlist }}
 * ngspice's default gmin (1e-12 S across every junction) is pA of false leakage at nA currents
 .option gmin=1e-15
-X1 vdd 0 det out vbp vbn rst rstb cmi_cell
+X1 vdd 0 det out vbp vbn rst rstb 0 cmi_cell
 Vdd vdd 0 {{ vdd }}
 Vbp vbp 0 {{ bias.vbp }}
 Vbn vbn 0 {{ bias.vbn }}

@@ -17,32 +17,8 @@ E {}
   symbol library, the symbols' parameter lines, the cap symbol. Both kits' symbols
   put the pins at the same offsets, so the drawing is shared.
 #}
-{# instance attributes: fmt is the kit's `key=value` words, written one a line #}
-{% macro attrs(fmt, name) -%}
-{name={{ name }}
-{{ fmt.format(**kwargs).split() | join('\n') }}
-}
-{%- endmacro %}
-{% macro lab(x, y, net, flip) -%}
-C {lab_pin.sym} {{ x }} {{ y }} 0 {{ flip }} {name=l_{{ net }}_{{ x|string|replace('-', 'm') }}_{{ y|string|replace('-', 'm') }} lab={{ net }}}
-{%- endmacro %}
-{# a MOS with stubs: D/S 20 up/down, G 20 left, B 20 right (pin offsets of the kit symbols:
-   D/S at (20, -/+30), G at (-20, 0), B at (20, 0); n has D on top, p has S on top) #}
-{% macro mos(name, x, y, d, g, s, b) -%}
-{%- set p = devs[name] -%}
-{%- set k = kit.devices[p.dev] -%}
-{%- set top, bot = (d, s) if k.type == 'n' else (s, d) -%}
-C {{ '{' }}{{ xs.lib }}{{ p.dev }}.sym{{ '}' }} {{ x }} {{ y }} 0 0 {{ attrs(xs.mos_params, name, w=p.w, l=p.l, m=p.m, dev=p.dev) }}
-N {{ x + 20 }} {{ y - 30 }} {{ x + 20 }} {{ y - 50 }} {lab={{ top }}}
-N {{ x + 20 }} {{ y + 30 }} {{ x + 20 }} {{ y + 50 }} {lab={{ bot }}}
-N {{ x - 20 }} {{ y }} {{ x - 40 }} {{ y }} {lab={{ g }}}
-N {{ x + 20 }} {{ y }} {{ x + 40 }} {{ y }} {lab={{ b }}}
-{{ lab(x + 20, y - 50, top, 1) }}
-{{ lab(x + 20, y + 50, bot, 1) }}
-{{ lab(x - 40, y, g, 0) }}
-{{ lab(x + 40, y, b, 1) }}
-{%- endmacro %}
-{# ports in the subckt order of cmi_cell.sp.j2: vdd vss det out vbp vbn rst rstb #}
+{% from "xschem_lib.j2" import attrs, lab, mos with context %}
+{# ports in the subckt order of cmi_cell.sp.j2: vdd vss det out vbp vbn rst rstb cb #}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=det}
@@ -51,6 +27,7 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=rst}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=rstb}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=cb}
 {# PMOS mirror: MP1 diode side (gate vm), MP2 feedback copy, MP3 output copy #}
 {{ mos('MP1', 0, -400, 'a', 'vm', 'vdd', 'vdd') }}
 {{ mos('MP2', 300, -400, 'b', 'vm', 'vdd', 'vdd') }}
@@ -73,6 +50,6 @@ C {ipin.sym} -400 -120 0 0 {name=p8 lab=rstb}
 {# integration cap: MIM, cap.m parallel units #}
 C {{ '{' }}{{ xs.lib }}{{ xs.cap_symbol }}{{ '}' }} 900 -250 0 0 {{ attrs(xs.cap_params, 'C1', w=cap.w, l=cap.l, m=cap.m) }}
 N 900 -280 900 -300 {lab=out}
-N 900 -220 900 -200 {lab=vss}
+N 900 -220 900 -200 {lab=cb}
 {{ lab(900, -300, 'out', 1) }}
-{{ lab(900, -200, 'vss', 1) }}
+{{ lab(900, -200, 'cb', 1) }}

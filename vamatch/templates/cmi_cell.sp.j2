@@ -8,12 +8,14 @@
 * so it absorbs the channel charge MR releases at the end of reset.
 * out ramps by up to a volt an integration and rst/rstb switch 3.3 V: their routing keeps away
 * from the loop's nodes (det, g, vm, p, q, a, b), behind the supplies
+* cb is the integration capacitor's bottom plate: on vss in the cell's own benches; in the TDI stage
+* S1 holds it at vss while the cell integrates and S2 puts it on the amplifier's input (thesis Fig. 3.8)
 * layout: loud out rst rstb
 {% macro dev(name, d, g, s, b) -%}
 {%- set p = devs[name] -%}
 {{ kit.devices[p.dev].inst.format(name=name, d=d, g=g, s=s, b=b, w=p.w, l=p.l, m=p.m) }}
 {%- endmacro %}
-.subckt cmi_cell vdd vss det out vbp vbn rst rstb
+.subckt cmi_cell vdd vss det out vbp vbn rst rstb cb
 {{ dev('MN1', 'p', 'g', 'det', 'vss') }}
 {{ dev('MN1C', 'vm', 'vbn', 'p', 'vss') }}
 {{ dev('MN2', 'q', 'g', 'vss', 'vss') }}
@@ -28,5 +30,5 @@
 {{ dev('MRD', 'out', 'rstb', 'out', 'vss') }}
 {{ dev('MDN', 'vss', 'vss', 'vss', 'vss') }}
 {{ dev('MDP', 'vdd', 'vdd', 'vdd', 'vdd') }}
-{{ kit.cap.inst.format(name='C1', p='out', n='vss', w=cap.w, l=cap.l, m=cap.m) }}
+{{ kit.cap.inst.format(name='C1', p='out', n='cb', w=cap.w, l=cap.l, m=cap.m) }}
 .ends cmi_cell

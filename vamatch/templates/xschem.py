@@ -34,6 +34,11 @@ def cell_schematic(kit, params):
                   cap=params["cap"])
 
 
+def amp_schematic(kit, params):
+    """The TDI amplifier as xschem .sch text (same topology and sizes as tdi_amp.sp.j2)."""
+    return render("tdi_amp.sch.j2", kit=kit, xs=kit_data(kit), devs=params["devices"], cap=params["cap"])
+
+
 def netlist(sch_path, run_dir, kit, timeout=120):
     """SPICE netlist of sch_path written by batch xschem in run_dir; returns its path.
 

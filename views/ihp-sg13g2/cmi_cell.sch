@@ -13,6 +13,7 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=rst}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=rstb}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=cb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MP1
 l=8.0u
 w=0.71u
@@ -245,6 +246,6 @@ m=4
 spiceprefix=X
 }
 N 900 -280 900 -300 {lab=out}
-N 900 -220 900 -200 {lab=vss}
+N 900 -220 900 -200 {lab=cb}
 C {lab_pin.sym} 900 -300 0 1 {name=l_out_900_m300 lab=out}
-C {lab_pin.sym} 900 -200 0 1 {name=l_vss_900_m200 lab=vss}
+C {lab_pin.sym} 900 -200 0 1 {name=l_cb_900_m200 lab=cb}

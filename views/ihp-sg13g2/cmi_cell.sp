@@ -8,8 +8,10 @@
 * so it absorbs the channel charge MR releases at the end of reset.
 * out ramps by up to a volt an integration and rst/rstb switch 3.3 V: their routing keeps away
 * from the loop's nodes (det, g, vm, p, q, a, b), behind the supplies
+* cb is the integration capacitor's bottom plate: on vss in the cell's own benches; in the TDI stage
+* S1 holds it at vss while the cell integrates and S2 puts it on the amplifier's input (thesis Fig. 3.8)
 * layout: loud out rst rstb
-.subckt cmi_cell vdd vss det out vbp vbn rst rstb
+.subckt cmi_cell vdd vss det out vbp vbn rst rstb cb
 XMN1 p g det vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
 XMN1C vm vbn p vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=1
 XMN2 q g vss vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
@@ -24,5 +26,5 @@ XMR out rst vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XMRD out rstb out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 XMDN vss vss vss vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
 XMDP vdd vdd vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XC1 out vss cap_cmim w=8.51u l=8.51u m=4
+XC1 out cb cap_cmim w=8.51u l=8.51u m=4
 .ends cmi_cell

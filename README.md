@@ -15,9 +15,9 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
 
 ## Commands
 
-    vamatch size cell --kit sky130|ihp-sg13g2 [--iin 1.2n,55n --tint 10u --cint 460f,920f]  # writes views/<kit>/
-    vamatch bench cell --kit K [--corners tt,ff,ss] [--netlist extracted.spice]
-    vamatch layout cell --kit K [--corners tt,ff,ss]   # layout, checks, DRC, LVS, PEX, re-bench, report
+    vamatch size cell|tdi --kit sky130|ihp-sg13g2 [--iin 1.2n,55n --tint 10u --cint 460f,920f]  # writes views/<kit>/
+    vamatch bench cell|tdi --kit K [--corners tt,ff,ss] [--netlist extracted.spice]
+    vamatch layout cell|tdi --kit K [--corners tt,ff,ss]   # layout, checks, DRC, LVS, PEX, re-bench, report
     vamatch run --kit K                                # all of the above, then the spec
     vamatch spec [--runs runs/pytest] [--strict]       # the table, the bench inputs and the unmet list
     vamatch pelgrom --kit K --dev D [--out DIR] [--runs 200] [--seed 130813]  # AVT, Abeta from a pair's MC
@@ -41,6 +41,7 @@ folder under `runs/`, kept on failure.
 |---|---|
 | `vamatch/kits/` | one YAML file a kit: models, corners, devices, mismatch, the layout recipe (layers, rule values, rings, wells, cap plates and via stacks), sign-off decks, xschem symbols |
 | `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
+| `vamatch/blocks/` | one module a block (`cell`, `tdi`): its templates, sizing, benches, spec rows and report, for the ONE chain of `vamatch/flow.py` (size -> views -> benches -> layout -> checks -> DRC -> LVS -> extraction -> re-bench -> report) |
 | `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
 | `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo |
@@ -142,6 +143,50 @@ the mirror area is capped by settling at 1.2 nA (tau = C_gate/gm <= tint/5).
 Benchmarks (`benchmarks/speed.py`, ratios): cached gm/ID read / fresh sweep 0.001 (SKY130) and
 0.011 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw processes 0.028 (SKY130,
 whose model load dominates) and 0.099 (IHP).
+
+## The TDI summing stage (issue 7)
+
+Thesis 3.3.2, Fig. 3.8 and 3.9, eq. 3.4. `vamatch size tdi` sizes the stage from the cell's view
+(`views/<kit>/cell_params.yaml`: C_int, tint, Imax); `bench tdi` runs the amplifier's benches at the
+table's corners; `layout tdi` lays out and signs off the amplifier (the stage's laid-out part in
+this issue; the stage is assembled and laid out with the channel) and re-runs its benches on the
+extracted netlist. Report: `reports/<kit>/tdi_amp.md`.
+
+- The cell's integration capacitor has its bottom plate on a port, `cb` (vss in the cell's own
+  benches). In the stage, S1 holds cb at vss while the cell integrates; S2 then puts cb on the
+  amplifier's inverting input (the island) and the cell's `out` on V+, so both plates end at V+ and
+  the island takes C_int V_int + C_p V+ onto C_TDI (eq. 3.4). Half-size dummy switches guard the
+  island side of S2 and the cb side of S1, where released channel charge becomes output error.
+- Each cell integrates exactly tint: the four resets release one window apart, so the four
+  transfers land one after another. V+ is a pin reference (the chip's shared bias generator; a
+  bench source here), 0.6 V: the output rises from V+ and must hold 4 x 55 nA x 10 us.
+- C_TDI from the swing: Q = 4 Imax tint on C_TDI below vdd - 0.4 V with 10 % margin (about 1.07 pF,
+  10 MIM units). The window is 500 ns (row tdi_settling; at most 1 us): the frame of 10 us holds the
+  C_TDI reset, four transfers and the read-out with half of it free, and 0.05 % (7.6 time constants)
+  in 40 % of it asks for about 6 MHz of loop bandwidth, a few uA.
+- The amplifier: PMOS pair (V+ may sit low), NMOS mirror, NMOS common source, a MIM Miller
+  capacitor (half the load) with an NMOS in triode as the nulling element (gate on vdd; its
+  resistance from the table's gm a micron at that VGS, set to (1 + C_L/C_c)/gm6 to put the zero on
+  the second pole), biased from ONE pin `iref` (a PMOS diode; the bench's current source stands
+  for the chip's bias generator and counts in the supply). The pair's area holds sigma(Vos) to the
+  table's 2 mV share; of the lengths that give gm1 without more current the longest (narrower
+  drains on the mirror node). The mirror's length holds its share while its pole stays above 4 x
+  the unity-gain frequency.
+- Benches: open loop with the stage's real load, broken at the inverting input, in both loops the
+  stage closes (transfer: C_TDI / C_int / C_p; reset of C_TDI: beta = 1); the PM row takes the
+  lower. `.noise` in the transfer loop with the noise source in series with the non-inverting pin
+  only (the amplifier's own input-referred noise), integrated from 1/tint to pi/2 beta UGB; the
+  prediction composes the devices' measured noise (`vamatch/models/noise.py`: one ngspice `.noise`
+  per device at its operating point) by hand: pair, mirror over gm1^2, second stage and the
+  nulling element raised by (2 pi f C_c / gm1)^2. ngspice 45 prints `inoise_total` as an rms value.
+- Layout: the same placer as the cell. Its floorplan now also knows a differential pair (two
+  equal devices alone on their gates, sharing a source that is not the bulk): one common-centroid
+  row (ABBA...; an odd m leaves the centre slot empty so the centroids still coincide) with the
+  region's dummies at its ends; and a group on a gate port with a diode-connected device (the iref
+  mirror) is a mirror row in common centroid. `check.common_centroid` reads the pair's centroids
+  back from Magic's extraction of the GDS. The Miller cap's bottom sheet is `out` (the driven node).
+- Planted fault: MP1 at half width in the layout -> LVS property error on every tool of the kit
+  and the extracted offset row (|Vos| <= 2 mV, out - V+ with out on inn) fails.
 
 ## Libraries
 

@@ -1,0 +1,46 @@
+# TDI amplifier on ihp-sg13g2: measured
+
+Written by `vamatch layout tdi`; every figure below was measured by ngspice, Magic, Netgen
+and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS
+pair, NMOS mirror, NMOS common source, Miller MIM with an NMOS in triode as the nulling
+element, biased from one reference-current pin.
+
+- Load (the stage's): C_TDI 1064 fF, C_int 460 fF, next stage 500 fF; transfer beta 0.664
+- Miller C 850 fF (7 MIM units), nulling element 8.2 kOhm predicted
+- Predicted: gain 90.8 dB, UGB 9.36 MHz, PM 85 (transfer) / 82 (reset) deg, supply 42.9 uA, input noise 97.6 uV rms over 100 kHz-9.44 MHz, sigma(Vos) 2.77 mV
+- Layout area: 1744.9 um2 (0.00174 mm2)
+- DRC, KLayout run_drc.py, the kit's own deck: 0 errors; options: --no_density --mp=1 --density_thr=1
+- LVS (netgen): match True, property errors False, pins matched True
+- LVS (klayout): match True, property errors False, pins matched True
+- Layout check: 2 closed guard ring(s), 4 tied-off dummy device(s)
+
+| corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) | supply (uA) | input noise (uV rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 81.4 | 9.03 | 78.6 | 76.9 | +0.183 | 43.5 | 103.4 |
+| tt | extracted | 81.4 | 8.73 | 75.6 | 72.8 | +0.183 | 43.5 | - |
+| ff | schematic | 81.3 | 9.20 | 78.0 | 76.1 | +0.182 | 43.5 | - |
+| ff | extracted | 81.3 | 8.88 | 75.1 | 72.0 | +0.182 | 43.5 | - |
+| ss | schematic | 81.6 | 8.86 | 79.1 | 77.8 | +0.187 | 43.4 | - |
+| ss | extracted | 81.6 | 8.56 | 76.2 | 73.6 | +0.187 | 43.4 | - |
+
+The summing stage (four schematic unit cells, S1/S2 with half-size dummies, C_TDI, this
+amplifier): gain error = dV(four at I) / (4 dV(cell 1 alone at I)) - 1; nonlinearity over
+1.2-55 nA of dV(four); the C_p term of eq. 3.4 (slope of V_TDI against V+ at zero input, less
+1) measured and by hand; one transfer at 55 nA: settling to 0.05 % of its step from S2 closing,
+and the amplifier's slew in the step's direction; the amplifier's mean current over the sum.
+
+| corner | amplifier | gain error 1.2n / 12.3n / 55n (%) | nonlinearity (mV) | C_p term meas / hand | settling (ns) | slew (V/us) | amp current (uA) | max v(out) (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | -0.001 / +0.007 / +0.006 | 0.020 | 0.00913 / 0.00856 | 178.8 | 27.6 | 43.5 | 2.656 |
+| tt | extracted | - | - | - | 166.9 | 24.6 | 43.3 | 1.113 |
+| ff | schematic | +0.008 / +0.007 / +0.006 | 0.056 | 0.00918 / 0.00859 | 174.4 | 28.1 | 43.5 | 2.655 |
+| ff | extracted | - | - | - | 161.2 | 25.0 | 43.3 | 1.113 |
+| ss | schematic | +0.012 / +0.007 / +0.006 | 0.154 | 0.00909 / 0.00854 | 184.2 | 27.3 | 43.4 | 2.657 |
+| ss | extracted | - | - | - | 172.4 | 24.2 | 43.2 | 1.114 |
+
+Open loop with the stage's real load, broken at the inverting input (DC closed through
+a 1e9 H choke, AC injected through 1 F). Transfer loop: C_TDI from out to the island,
+C_int to V+, the bottom-plate estimate to ground. Reset loop: out on inn (beta = 1). PM is
+180 deg plus the phase of the loop gain where it crosses 0 dB; the row takes the lower of
+the two loops. Offset: out - V+ with out on inn. Supply: i(vdd), the reference current
+included (it is drawn from vdd through the diode MPB).

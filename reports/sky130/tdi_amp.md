@@ -1,0 +1,46 @@
+# TDI amplifier on sky130: measured
+
+Written by `vamatch layout tdi`; every figure below was measured by ngspice, Magic, Netgen
+and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS
+pair, NMOS mirror, NMOS common source, Miller MIM with an NMOS in triode as the nulling
+element, biased from one reference-current pin.
+
+- Load (the stage's): C_TDI 1080 fF, C_int 460 fF, next stage 500 fF; transfer beta 0.620
+- Miller C 856 fF (7 MIM units), nulling element 7.9 kOhm predicted
+- Predicted: gain 84.3 dB, UGB 9.31 MHz, PM 85 (transfer) / 82 (reset) deg, supply 41.9 uA, input noise 91.4 uV rms over 100 kHz-8.91 MHz, sigma(Vos) 2.98 mV
+- Layout area: 2909.3 um2 (0.00291 mm2)
+- DRC, Magic drc(full), euclidean: 0 errors
+- DRC, KLayout sky130A_mr.drc (feol, beol, offgrid): 0 errors
+- LVS (netgen): match True, property errors False, pins matched True
+- Layout check: 2 closed guard ring(s), 4 tied-off dummy device(s)
+
+| corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) | supply (uA) | input noise (uV rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 75.5 | 9.10 | 78.1 | 74.0 | +0.194 | 44.7 | 99.1 |
+| tt | extracted | 75.5 | 8.62 | 72.7 | 65.9 | +0.194 | 44.7 | - |
+| ff | schematic | 75.3 | 9.17 | 77.3 | 72.7 | +0.157 | 44.9 | - |
+| ff | extracted | 75.3 | 8.70 | 72.0 | 64.8 | +0.157 | 44.9 | - |
+| ss | schematic | 75.0 | 9.04 | 79.2 | 75.6 | +0.247 | 44.5 | - |
+| ss | extracted | 75.0 | 8.57 | 73.6 | 67.4 | +0.247 | 44.5 | - |
+
+The summing stage (four schematic unit cells, S1/S2 with half-size dummies, C_TDI, this
+amplifier): gain error = dV(four at I) / (4 dV(cell 1 alone at I)) - 1; nonlinearity over
+1.2-55 nA of dV(four); the C_p term of eq. 3.4 (slope of V_TDI against V+ at zero input, less
+1) measured and by hand; one transfer at 55 nA: settling to 0.05 % of its step from S2 closing,
+and the amplifier's slew in the step's direction; the amplifier's mean current over the sum.
+
+| corner | amplifier | gain error 1.2n / 12.3n / 55n (%) | nonlinearity (mV) | C_p term meas / hand | settling (ns) | slew (V/us) | amp current (uA) | max v(out) (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | +0.055 / +0.012 / +0.010 | 0.421 | 0.01009 / 0.01008 | 197.0 | 26.3 | 44.7 | 2.624 |
+| tt | extracted | - | - | - | 172.1 | 19.8 | 43.9 | 1.105 |
+| ff | schematic | +0.002 / +0.015 / +0.010 | 0.406 | 0.00959 / 0.00959 | 192.5 | 26.8 | 44.9 | 2.623 |
+| ff | extracted | - | - | - | 165.6 | 20.1 | 44.1 | 1.105 |
+| ss | schematic | +0.019 / +0.012 / +0.009 | 0.518 | 0.01064 / 0.01052 | 202.2 | 26.0 | 44.5 | 2.626 |
+| ss | extracted | - | - | - | 179.8 | 19.5 | 43.7 | 1.105 |
+
+Open loop with the stage's real load, broken at the inverting input (DC closed through
+a 1e9 H choke, AC injected through 1 F). Transfer loop: C_TDI from out to the island,
+C_int to V+, the bottom-plate estimate to ground. Reset loop: out on inn (beta = 1). PM is
+180 deg plus the phase of the loop gain where it crosses 0 dB; the row takes the lower of
+the two loops. Offset: out - V+ with out on inn. Supply: i(vdd), the reference current
+included (it is drawn from vdd through the diode MPB).
