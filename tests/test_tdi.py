@@ -58,6 +58,16 @@ def test_sizing_by_hand(kit, tdi_params):
     assert (d["MDP"]["w"], d["MDP"]["l"]) == (d["MP1"]["w"], d["MP1"]["l"])
 
 
+def test_corner_predictions_are_the_sizing(kit, tdi_params):
+    """The per-corner hand figures come from one function (loop_figures): at tt they are the view's."""
+    pr = tdi_params["predicted"]
+    assert set(pr["corners"]) == set(flow.corners(kit))
+    for k in ("gain_db", "ugb_hz", "pm_transfer_deg", "pm_reset_deg", "rz_ohm"):
+        assert pr["corners"]["tt"][k] == pytest.approx(pr[k], rel=1e-4), k
+    # the triode resistance follows the corner: lower where the devices are fast
+    assert pr["corners"]["ff"]["rz_ohm"] < pr["corners"]["tt"]["rz_ohm"] < pr["corners"]["ss"]["rz_ohm"]
+
+
 def test_amp_netlist_has_no_ideal_element(kit, tdi_params):
     """The block's netlist holds the kit's devices only (X lines of the kit's models)."""
     text = block.netlist(kit, tdi_params)

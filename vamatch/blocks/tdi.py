@@ -168,6 +168,13 @@ def report(kit, params, summary, corners):
               "", "| corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) "
               "| supply (uA) | input noise (uV rms) |", "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
+        pc = pr.get("corners", {}).get(c)
+        if pc:
+            lines.append(f"| {c} | predicted | {pc['gain_db']:.1f} | {pc['ugb_hz'] / 1e6:.2f} | {pc['pm_transfer_deg']:.1f} "
+                         f"| {pc['pm_reset_deg']:.1f} | - | {pr['supply_a'] * 1e6:.1f} | "
+                         f"{pr['noise_in_vrms'] * 1e6:.1f} |" if c == "tt" else
+                         f"| {c} | predicted | {pc['gain_db']:.1f} | {pc['ugb_hz'] / 1e6:.2f} | {pc['pm_transfer_deg']:.1f} "
+                         f"| {pc['pm_reset_deg']:.1f} | - | {pr['supply_a'] * 1e6:.1f} | - |")
         for kind in ("schematic", "extracted"):
             f = s.get(kind, {}).get(c)
             if not f:
@@ -199,5 +206,8 @@ def report(kit, params, summary, corners):
               "C_int to V+, the bottom-plate estimate to ground. Reset loop: out on inn (beta = 1). PM is",
               "180 deg plus the phase of the loop gain where it crosses 0 dB; the row takes the lower of",
               "the two loops. Offset: out - V+ with out on inn. Supply: i(vdd), the reference current",
-              "included (it is drawn from vdd through the diode MPB)."]
+              "included (it is drawn from vdd through the diode MPB). Predicted: the sizing's hand figures",
+              "from each corner's gm/ID tables (gds at VDS = vdd/2, so the gain reads high where a device",
+              "sits at a lower VDS; the pair's drain junctions on x and y are not in the tables, so the",
+              "margins read high)."]
     return "\n".join(lines) + "\n"

@@ -264,28 +264,6 @@ def size(kit, cell=None, tables=None, **kw):
         lz = max(gmid.lengths(kit, n))
         best_z = (lz, dn["wmin"])
     lz, wz = best_z
-    rz = 1 / (gm_per_um_at_vgs(tn, lz, vgs_z) * wz)
-
-    # ---- predictions
-    a1 = op1["gmid"] / (gds_at(tp, l_pair, op1) + gds_at(tn, l3, op3))
-    op7 = gmid.at_current(tp, l_sig, wp_unit * m7, i6)
-    a2 = op6["gmid"] / (gds_at(tn, l_sig, op6) + gds_at(tp, l_sig, op7))
-    a0_db = 20 * math.log10(a1 * a2)
-    beta = ctdi / (ctdi + cint + cp + op1["cgg"])
-    cl = p["cload"] + ctdi * (1 - beta) + p["cwire"]
-    gm1 = op1["gm"]
-    ugb = gm1 / (TWO_PI * cc)
-    c1 = op6["cgg"] + p["cwire"]
-    p2 = gm6 / (cl + c1)                       # rad/s
-    zero = 1 / (cc * (rz - 1 / gm6)) if rz > 1 / gm6 else float("inf")
-    p3 = 1 / (rz * c1)
-    # the mirror: a pole at gm3 / C_y and a zero at twice it (the doublet of a mirror-loaded pair)
-    pm_y = op3["gm"] / (2 * op3["cgg"] + p["cwire"])
-
-    def pm(beta_):
-        wc = TWO_PI * ugb * beta_
-        return 90 - math.degrees(math.atan(wc / p2) + math.atan(wc / p3) - math.atan(wc / zero)
-                                 + math.atan(wc / pm_y) - math.atan(wc / (2 * pm_y)))
 
     sigma_vos = math.hypot(avt_p / math.sqrt(w_pair * l_pair), sig3)
     devs = {
@@ -302,6 +280,9 @@ def size(kit, cell=None, tables=None, **kw):
         "MDP": dict(dev=pd, w=wu1, l=l_pair, m=2),
         "MDN": dict(dev=n, w=wu3, l=l3, m=2),
     }
+    lp = loop_figures(kit, devs, dict(i1=i1, i6=i6, cc=cc, ctdi=ctdi, cint=cint, cp=cp, cload=p["cload"],
+                                      cwire=p["cwire"]), tables)
+    beta, cl, ugb = lp["beta_transfer"], lp["cload_total_f"], lp["ugb_hz"]
     # summing-stage switches: minimum length, twice the minimum width; dummies half of it
     wsw = snap(2 * dn["wmin"], up=True)
     switches = {"w": wsw, "l": dn["lmin"], "dummy_w": snap(wsw / 2)}
@@ -310,16 +291,11 @@ def size(kit, cell=None, tables=None, **kw):
     # integral and the prediction's cover one band
     f1 = grid_down(1 / tint)
     f2 = grid_down(math.pi / 2 * beta * ugb)
-    pred = {
-        "gain_db": a0_db, "gain1": a1, "gain2": a2,
-        "ugb_hz": ugb, "gbw_target_hz": gbw,
-        "pm_transfer_deg": pm(beta), "pm_reset_deg": pm(1.0),
-        "p2_hz": p2 / TWO_PI, "p3_hz": p3 / TWO_PI, "mirror_pole_hz": pm_y / TWO_PI, "zero_hz": zero / TWO_PI if math.isfinite(zero) else None,
-        "rz_ohm": rz, "rz_target_ohm": rz_want,
+    pred = dict(lp)
+    pred.update({
+        "gbw_target_hz": gbw, "rz_target_ohm": rz_want,
         "slew_v_per_s": 2 * i1 / cc, "slew_needed_v_per_s": sr,
-        "step_v": step, "beta_transfer": beta, "cload_total_f": cl,
-        "gm1_s": gm1, "cin_f": op1["cgg"], "gm6_s": gm6, "gm3_s": op3["gm"],
-        "gmid1": op1["gmid"], "gmid3": op3["gmid"], "gmid6": op6["gmid"],
+        "step_v": step,
         "i1_a": i1, "i6_a": i6, "iref_a": iref, "supply_a": supply,
         "ctdi_f": ctdi, "ctdi_min_f": ctdi_min, "cc_f": cc, "cp_est_f": cp,
         "vout_max_v": p["vref"] + q * (1 + p["gain_margin"]) / ctdi,
@@ -327,7 +303,15 @@ def size(kit, cell=None, tables=None, **kw):
         "tau_cl_s": 1 / (TWO_PI * beta * ugb),
         "settle_time_s": math.log(1 / p["settle"]) / (TWO_PI * beta * ugb),
         "noise_band_hz": [f1, f2],
-    }
+    })
+    # the same loop figures from each bench corner's tables (the sizes fixed, the devices' gm, gds
+    # and the triode resistance moving)
+    from vamatch import spec
+    pred["corners"] = {}
+    for c in spec.bench()["corners"].get(kit["name"], []):
+        lc = loop_figures(kit, devs, dict(i1=i1, i6=i6, cc=cc, ctdi=ctdi, cint=cint, cp=cp, cload=p["cload"],
+                                          cwire=p["cwire"]), lambda dev, c=c: gmid.table(kit, dev, c))
+        pred["corners"][c] = {k: float(f"{lc[k]:.5g}") for k in ("gain_db", "ugb_hz", "pm_transfer_deg", "pm_reset_deg", "rz_ohm")}
     return {
         "kit": kit["name"],
         "inputs": {"cint": cint, "tint": tint, "imax": imax, "n_tdi": p["n_tdi"], "vref": p["vref"],
@@ -338,6 +322,52 @@ def size(kit, cell=None, tables=None, **kw):
         "switches": switches,
         "predicted": {k: (float(f"{v:.5g}") if isinstance(v, float) else v) for k, v in pred.items()},
     }
+
+
+def loop_figures(kit, devs, c, tables):
+    """Gain, unity-gain frequency and the phase margins of both loops (transfer, C_TDI reset) from the
+    sized devices and one corner's tables. c: i1, i6 (A), cc, ctdi, cint, cp, cload, cwire (F).
+
+    A0 = gm1 / (gds1 + gds3) x gm6 / (gds6 + gds7), gds at each device's gm/ID (tables at VDS =
+    vdd/2). UGB = gm1 / (2 pi C_c). Poles: p2 = gm6 / (C_L + C_1), p3 = 1 / (R_z C_1), the mirror's
+    gm3 / C_y with its zero at twice it; the nulling zero 1 / (C_c (R_z - 1/gm6)); R_z the triode
+    device's 1 / (uCox W/L Vov) at VGS = vdd - VGS6, read as the saturated gm a micron at that VGS."""
+    d = devs
+
+    def op(name, i):
+        x = d[name]
+        return gmid.at_current(tables(x["dev"]), x["l"], x["w"] * x["m"], i)
+
+    def gds(name, o):
+        x = d[name]
+        return gds_at(tables(x["dev"]), x["l"], o)
+
+    op1, op3, op6, op7 = op("MP1", c["i1"]), op("MN3", c["i1"]), op("MN6", c["i6"]), op("MP7", c["i6"])
+    a1 = op1["gmid"] / (gds("MP1", op1) + gds("MN3", op3))
+    a2 = op6["gmid"] / (gds("MN6", op6) + gds("MP7", op7))
+    z = d["MNZ"]
+    rz = 1 / (gm_per_um_at_vgs(tables(z["dev"]), z["l"], kit["vdd"] - op6["vgs"]) * z["w"] * z["m"])
+    beta = c["ctdi"] / (c["ctdi"] + c["cint"] + c["cp"] + op1["cgg"])
+    cl = c["cload"] + c["ctdi"] * (1 - beta) + c["cwire"]
+    gm1, gm6, cc = op1["gm"], op6["gm"], c["cc"]
+    ugb = gm1 / (TWO_PI * cc)
+    c1 = op6["cgg"] + c["cwire"]
+    p2 = gm6 / (cl + c1)                       # rad/s
+    zero = 1 / (cc * (rz - 1 / gm6)) if rz > 1 / gm6 else float("inf")
+    p3 = 1 / (rz * c1)
+    pm_y = op3["gm"] / (2 * op3["cgg"] + c["cwire"])
+
+    def pm(beta_):
+        wc = TWO_PI * ugb * beta_
+        return 90 - math.degrees(math.atan(wc / p2) + math.atan(wc / p3) - math.atan(wc / zero)
+                                 + math.atan(wc / pm_y) - math.atan(wc / (2 * pm_y)))
+
+    return {"gain_db": 20 * math.log10(a1 * a2), "gain1": a1, "gain2": a2, "ugb_hz": ugb,
+            "pm_transfer_deg": pm(beta), "pm_reset_deg": pm(1.0),
+            "p2_hz": p2 / TWO_PI, "p3_hz": p3 / TWO_PI, "mirror_pole_hz": pm_y / TWO_PI,
+            "zero_hz": zero / TWO_PI if math.isfinite(zero) else None, "rz_ohm": rz,
+            "beta_transfer": beta, "cload_total_f": cl, "gm1_s": gm1, "cin_f": op1["cgg"], "gm6_s": gm6,
+            "gm3_s": op3["gm"], "gmid1": op1["gmid"], "gmid3": op3["gmid"], "gmid6": op6["gmid"]}
 
 
 NOISE_PPD = 40

@@ -16,10 +16,13 @@ element, biased from one reference-current pin.
 
 | corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) | supply (uA) | input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|
+| tt | predicted | 90.8 | 9.36 | 84.8 | 82.3 | - | 42.9 | 97.6 |
 | tt | schematic | 81.4 | 9.03 | 78.6 | 76.9 | +0.183 | 43.5 | 103.4 |
 | tt | extracted | 81.4 | 8.73 | 75.6 | 72.8 | +0.183 | 43.5 | - |
+| ff | predicted | 90.8 | 9.54 | 84.0 | 81.1 | - | 42.9 | - |
 | ff | schematic | 81.3 | 9.20 | 78.0 | 76.1 | +0.182 | 43.5 | - |
 | ff | extracted | 81.3 | 8.88 | 75.1 | 72.0 | +0.182 | 43.5 | - |
+| ss | predicted | 90.7 | 9.18 | 86.0 | 83.9 | - | 42.9 | - |
 | ss | schematic | 81.6 | 8.86 | 79.1 | 77.8 | +0.187 | 43.4 | - |
 | ss | extracted | 81.6 | 8.56 | 76.2 | 73.6 | +0.187 | 43.4 | - |
 
@@ -36,11 +39,14 @@ and the amplifier's slew in the step's direction; the amplifier's mean current o
 | ff | schematic | +0.008 / +0.007 / +0.006 | 0.056 | 0.00918 / 0.00859 | 174.4 | 28.1 | 43.5 | 2.655 |
 | ff | extracted | - | - | - | 161.2 | 25.0 | 43.3 | 1.113 |
 | ss | schematic | +0.012 / +0.007 / +0.006 | 0.154 | 0.00909 / 0.00854 | 184.2 | 27.3 | 43.4 | 2.657 |
-| ss | extracted | - | - | - | 172.4 | 24.2 | 43.2 | 1.114 |
+| ss | extracted | - | - | - | 172.3 | 24.2 | 43.2 | 1.114 |
 
 Open loop with the stage's real load, broken at the inverting input (DC closed through
 a 1e9 H choke, AC injected through 1 F). Transfer loop: C_TDI from out to the island,
 C_int to V+, the bottom-plate estimate to ground. Reset loop: out on inn (beta = 1). PM is
 180 deg plus the phase of the loop gain where it crosses 0 dB; the row takes the lower of
 the two loops. Offset: out - V+ with out on inn. Supply: i(vdd), the reference current
-included (it is drawn from vdd through the diode MPB).
+included (it is drawn from vdd through the diode MPB). Predicted: the sizing's hand figures
+from each corner's gm/ID tables (gds at VDS = vdd/2, so the gain reads high where a device
+sits at a lower VDS; the pair's drain junctions on x and y are not in the tables, so the
+margins read high).

@@ -16,10 +16,13 @@ element, biased from one reference-current pin.
 
 | corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) | supply (uA) | input noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|
+| tt | predicted | 84.3 | 9.31 | 85.1 | 82.2 | - | 41.9 | 91.4 |
 | tt | schematic | 75.5 | 9.10 | 78.1 | 74.0 | +0.194 | 44.7 | 99.1 |
 | tt | extracted | 75.5 | 8.62 | 72.7 | 65.9 | +0.194 | 44.7 | - |
+| ff | predicted | 84.1 | 9.34 | 84.9 | 81.9 | - | 41.9 | - |
 | ff | schematic | 75.3 | 9.17 | 77.3 | 72.7 | +0.157 | 44.9 | - |
 | ff | extracted | 75.3 | 8.70 | 72.0 | 64.8 | +0.157 | 44.9 | - |
+| ss | predicted | 84.4 | 9.29 | 85.3 | 82.5 | - | 41.9 | - |
 | ss | schematic | 75.0 | 9.04 | 79.2 | 75.6 | +0.247 | 44.5 | - |
 | ss | extracted | 75.0 | 8.57 | 73.6 | 67.4 | +0.247 | 44.5 | - |
 
@@ -43,4 +46,7 @@ a 1e9 H choke, AC injected through 1 F). Transfer loop: C_TDI from out to the is
 C_int to V+, the bottom-plate estimate to ground. Reset loop: out on inn (beta = 1). PM is
 180 deg plus the phase of the loop gain where it crosses 0 dB; the row takes the lower of
 the two loops. Offset: out - V+ with out on inn. Supply: i(vdd), the reference current
-included (it is drawn from vdd through the diode MPB).
+included (it is drawn from vdd through the diode MPB). Predicted: the sizing's hand figures
+from each corner's gm/ID tables (gds at VDS = vdd/2, so the gain reads high where a device
+sits at a lower VDS; the pair's drain junctions on x and y are not in the tables, so the
+margins read high).
