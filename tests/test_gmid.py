@@ -26,17 +26,8 @@ SKEW = {"sky130": {"sf": ("fast", "slow", "out"), "fs": ("slow", "fast", "out")}
 @pytest.fixture(scope="module")
 def tabs(kit):
     """All devices at all corners, swept once (one ngspice process a corner); the runs it took."""
-    real, runs = ngspice.run, []
-
-    def counted(*a, **kw):
-        runs.append(a[2])
-        return real(*a, **kw)
-
-    ngspice.run = counted
-    try:
+    with ngspice.counting() as runs:
         return gmid.tables(kit), runs
-    finally:
-        ngspice.run = real
 
 
 def current(tab, l, vgs=VGS):

@@ -34,17 +34,8 @@ def measured(kit):
     process: (points, results, fits, ngspice runs taken), the POINT pair first."""
     devs = [kit["mirror_n"], kit["mirror_p"]]
     pts = [dict(dev=d, **POINT) for d in devs] + [dict(dev=d, **WEAK) for d in devs]
-    real, runs = ngspice.run, []
-
-    def counted(*a, **kw):
-        runs.append(a[2])
-        return real(*a, **kw)
-
-    ngspice.run = counted
-    try:
+    with ngspice.counting() as runs:
         res = noise.device_noise(kit, pts)
-    finally:
-        ngspice.run = real
     fits = noise.fit(res)
     summary = [dict(p, gm=r["gm"], gm_fd=r["gm_fd"], vgs=r["vgs"], id_meas=r["id"], **fit)
                for p, r, fit in zip(pts, res, fits)]

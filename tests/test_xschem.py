@@ -25,17 +25,24 @@ def kit_params(kit, tmp_path):
     return flow.size(kit, out=tmp_path / "views")
 
 
-def compare(kit, sch_params, ref_params, run_dir):
-    """Schematic rendered from sch_params, netlisted by xschem, against the template SPICE
-    rendered from ref_params; netgen's parsed verdict."""
+def compare(kit, sch_text, ref_text, name, run_dir):
+    """A schematic (.sch text) netlisted by xschem against a template's SPICE text, by netgen: its
+    parsed verdict, and the two .subckt lines (benches instantiate by position: the order matters)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     # the file stem names xschem's subckt, so it must be the cell name
-    sch = run_dir / "cmi_cell.sch"
-    sch.write_text(xschem.cell_schematic(kit, sch_params))
+    sch = run_dir / f"{name}.sch"
+    sch.write_text(sch_text)
     sch_sp = xschem.netlist(sch, run_dir / "xschem", kit)
-    ref = run_dir / "cmi_cell_ref.spice"
-    ref.write_text(templates.cell_netlist(kit, ref_params))
-    return lvs.netgen(sch_sp, ref, "cmi_cell", kit, run_dir / "netgen")
+    ref = run_dir / f"{name}_ref.spice"
+    ref.write_text(ref_text)
+    heads = [next(l for l in f.read_text().splitlines() if l.lower().startswith(".subckt")).split()
+             for f in (sch_sp, ref)]
+    return lvs.netgen(sch_sp, ref, name, kit, run_dir / "netgen"), heads
+
+
+def compare_cell(kit, sch_params, ref_params, run_dir):
+    return compare(kit, xschem.cell_schematic(kit, sch_params), templates.cell_netlist(kit, ref_params),
+                   "cmi_cell", run_dir)
 
 
 def test_committed_sky130_schematic_is_the_render():
@@ -50,12 +57,10 @@ def test_committed_sky130_schematic_is_the_render():
 def test_schematic_matches_template(kitname, request, tmp_path):
     kit = request.getfixturevalue(kitname)
     params = kit_params(kit, tmp_path)
-    v = compare(kit, params, params, tmp_path / "cmp")
+    v, heads = compare_cell(kit, params, params, tmp_path / "cmp")
     assert v["match"] and not v["property_errors"] and v["pins_ok"], v
     # netgen pairs pins by name; benches instantiate by position, so the order must match too
-    heads = [next(l for l in f.read_text().splitlines() if l.lower().startswith(".subckt"))
-             for f in (tmp_path / "cmp" / "xschem" / "cmi_cell.spice", tmp_path / "cmp" / "cmi_cell_ref.spice")]
-    assert heads[0].split() == heads[1].split(), heads
+    assert heads[0] == heads[1], heads
 
 
 @pytest.mark.parametrize("kitname", KITS)
@@ -65,7 +70,7 @@ def test_planted_width_fault_is_caught(kitname, request, tmp_path):
     bad = copy.deepcopy(params)
     # MP3 at half width: the output copy of the mirror, a gain error the netlists alone would hide
     bad["devices"]["MP3"]["w"] = round(params["devices"]["MP3"]["w"] / 2, 3)
-    v = compare(kit, bad, params, tmp_path / "cmp")
+    v, _ = compare_cell(kit, bad, params, tmp_path / "cmp")
     assert v["match"] and v["property_errors"], v
 
 
@@ -79,20 +84,10 @@ def test_amp_schematic_matches_template(kitname, request, tmp_path):
     params = yaml.safe_load((views / tdi.PARAMS).read_text())
     assert (views / "tdi_amp.sch").read_text() == xschem.amp_schematic(kit, params)
 
-    def cmp(sch_params, d):
-        d.mkdir(parents=True, exist_ok=True)
-        sch = d / "tdi_amp.sch"
-        sch.write_text(xschem.amp_schematic(kit, sch_params))
-        sch_sp = xschem.netlist(sch, d / "xschem", kit)
-        ref = d / "tdi_amp_ref.spice"
-        ref.write_text(tdi.netlist(kit, params))
-        heads = [next(l for l in f.read_text().splitlines() if l.lower().startswith(".subckt")) for f in (sch_sp, ref)]
-        assert heads[0].split() == heads[1].split(), heads
-        return lvs.netgen(sch_sp, ref, "tdi_amp", kit, d / "netgen")
-
-    v = cmp(params, tmp_path / "ok")
-    assert v["match"] and not v["property_errors"] and v["pins_ok"], v
+    ref = tdi.netlist(kit, params)
+    v, heads = compare(kit, xschem.amp_schematic(kit, params), ref, "tdi_amp", tmp_path / "ok")
+    assert v["match"] and not v["property_errors"] and v["pins_ok"] and heads[0] == heads[1], (v, heads)
     bad = copy.deepcopy(params)
     bad["devices"]["MP1"]["w"] = round(params["devices"]["MP1"]["w"] / 2, 3)
-    v = cmp(bad, tmp_path / "bad")
+    v, _ = compare(kit, xschem.amp_schematic(kit, bad), ref, "tdi_amp", tmp_path / "bad")
     assert v["match"] and v["property_errors"], v

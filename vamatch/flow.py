@@ -258,6 +258,19 @@ def layout_values(b, summary, params=None):
     return out
 
 
+def signoff_lines(s):
+    """The report lines every block's layout run has: area, DRC a deck, LVS a tool, the layout check."""
+    lines = [f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)"]
+    for d, r in s["drc"].items():
+        opts = f"; options: {' '.join(r['options'])}" if r.get("options") else ""
+        lines.append(f"- DRC, {r['deck']}: {r['count']} errors{opts}")
+    for t, r in s["lvs"].items():
+        lines.append(f"- LVS ({t}): match {r['match']}, property errors {r.get('property_errors')}, "
+                     f"pins matched {r.get('pins_ok', '-')}")
+    lines.append(f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)")
+    return lines
+
+
 def write_report(kit, params, summary, corners, block="cell"):
     b = blocks.get(block)
     p = ROOT / "reports" / kit["name"] / b.REPORT

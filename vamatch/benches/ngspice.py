@@ -1,7 +1,9 @@
 """Batch ngspice: one deck, one run folder, one thread."""
+import contextlib
 import os
 import re
 import subprocess
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -83,3 +85,20 @@ def section(path, name):
     """The body of `.lib name` ... `.endl` in a model file, or None."""
     m = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl", read(path), re.M | re.I | re.S)
     return m.group(1) if m else None
+
+
+@contextlib.contextmanager
+def counting():
+    """Count the ngspice processes a step takes: yields the list of their run folders (one a run).
+    Tests use it to hold a step to its process budget (one sweep a kit and corner, one deck ...)."""
+    mod, real, runs = sys.modules[__name__], run, []
+
+    def counted(*a, **kw):
+        runs.append(a[2] if len(a) > 2 else kw.get("run_dir"))
+        return real(*a, **kw)
+
+    mod.run = counted
+    try:
+        yield runs
+    finally:
+        mod.run = real

@@ -102,6 +102,7 @@ def annotate(kit, summary, view_dir):
 
 def report(kit, params, summary, corners):
     """The short committed report of the unit cell: figures before and after extraction."""
+    from vamatch import flow
     s = summary
     oc = s["out_cap"]
     lines = [f"# CMI unit cell on {kit['name']}: measured", "",
@@ -119,15 +120,8 @@ def report(kit, params, summary, corners):
              f"= {oc['total_f'] * 1e15:.1f} fF, against {s['out_cap_sized_f'] * 1e15:.1f} fF sized "
              f"({out_cap_error(s):+.1f} %)",
              f"- Bias: vbn {params['bias']['vbn']} V, vbp {params['bias']['vbp']} V (bench supplies)",
-             f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)"]
-    for d, r in s["drc"].items():
-        opts = f"; options: {' '.join(r['options'])}" if r.get("options") else ""
-        lines.append(f"- DRC, {r['deck']}: {r['count']} errors{opts}")
-    for t, r in s["lvs"].items():
-        lines.append(f"- LVS ({t}): match {r['match']}, property errors {r.get('property_errors')}, "
-                     f"pins matched {r.get('pins_ok', '-')}")
-    lines += [f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
-              "", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
+             *flow.signoff_lines(s)]
+    lines += ["", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
               "| detector bias at 0 / 1.2n / 55n (uV) | same, end of window (uV) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for c in corners:

@@ -143,6 +143,8 @@ def layout_values(summary):
 
 
 def report(kit, params, summary, corners):
+    """The short committed report of the amplifier and its stage: figures before and after extraction."""
+    from vamatch import flow
     s, pr = summary, params["predicted"]
     lines = [f"# TDI amplifier on {kit['name']}: measured", "",
              "Written by `vamatch layout tdi`; every figure below was measured by ngspice, Magic, Netgen",
@@ -157,15 +159,8 @@ def report(kit, params, summary, corners):
              f"(transfer) / {pr['pm_reset_deg']:.0f} (reset) deg, supply {pr['supply_a'] * 1e6:.1f} uA, "
              f"input noise {pr['noise_in_vrms'] * 1e6:.1f} uV rms over {pr['noise_band_hz'][0] / 1e3:.0f} kHz-"
              f"{pr['noise_band_hz'][1] / 1e6:.2f} MHz, sigma(Vos) {pr['sigma_vos_v'] * 1e3:.2f} mV",
-             f"- Layout area: {s['area_um2']:.1f} um2 ({s['area_um2'] * 1e-6:.5f} mm2)"]
-    for d, r in s["drc"].items():
-        opts = f"; options: {' '.join(r['options'])}" if r.get("options") else ""
-        lines.append(f"- DRC, {r['deck']}: {r['count']} errors{opts}")
-    for t, r in s["lvs"].items():
-        lines.append(f"- LVS ({t}): match {r['match']}, property errors {r.get('property_errors')}, "
-                     f"pins matched {r.get('pins_ok', '-')}")
-    lines += [f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)",
-              "", "| corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) "
+             *flow.signoff_lines(s)]
+    lines += ["", "| corner | netlist | gain (dB) | UGB (MHz) | PM transfer (deg) | PM reset (deg) | offset (mV) "
               "| supply (uA) | input noise (uV rms) |", "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         pc = pr.get("corners", {}).get(c)
