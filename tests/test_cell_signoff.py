@@ -119,17 +119,11 @@ def test_out_cap_is_the_mim_plus_wiring(kit, cell_flow):
 def test_fault_half_width_mirror(kit, cell_params):
     """MP3 (the output copy) at half width in layout: LVS property error (every LVS tool of the
     kit) AND the extracted gain-error check fails."""
-    w = cell_params["devices"]["MP3"]["w"]
-    res = flow.layout(kit, ["tt"], "cell", params=cell_params, overrides={"MP3": w / 2}, record_rows=False)
-    s = res["summary"]
-    assert all(r["count"] == 0 for r in s["drc"].values()), s["drc"]     # the fault is the size alone
-    prop = {t: bool(r["match"] and r.get("property_errors")) or not r["match"] for t, r in s["lvs"].items()}
-    ge = s["extracted"]["tt"]["gain_error_12n3"] * 100
-    caught = all(prop.values()) and res["verdict"]["cell_lvs"] is False and \
-        spec.check("cell_gain_error_pex", ge, kit["name"]) is False
-    spec.record_fault(kit["name"], "cell_fault_missized", caught,
-                      {"lvs": s["lvs"], "gain_error_12n3_pct": ge})
-    assert caught, (s["lvs"], ge)
+    caught, got = flow.missized(kit, "cell", cell_params, "MP3", "cell_gain_error_pex",
+                                lambda f: f["gain_error_12n3"] * 100)
+    assert all(n == 0 for n in got["drc"].values()), got          # the fault is the size alone
+    spec.record_fault(kit["name"], "cell_fault_missized", caught, got)
+    assert caught, got
 
 
 def test_fault_spacing_cut(kit, cell_flow, tmp_path):

@@ -5,6 +5,7 @@ device at half width) caught by LVS and by the extracted offset check. Kit missi
 import pytest
 
 from vamatch import flow, spec
+from vamatch.benches import tdi_amp
 
 
 def test_signoff_rows_met(kit, tdi_flow):
@@ -31,6 +32,13 @@ def test_extracted_holds_the_figures(kit, tdi_flow, tdi_params):
         assert abs(post["gain_db"] - pre["gain_db"]) < 3, (c, pre["gain_db"], post["gain_db"])
         assert abs(post["pm_deg"] - pre["pm_deg"]) < 10, (c, pre["pm_deg"], post["pm_deg"])
     assert v["tdi_amp_offset_pex"] is True, s["extracted"]
+    # the extracted figures read twice too: the ac raw by spicelib, the transfer's raw by numpy
+    for c, f in s["extracted"].items():
+        r = tdi_amp.loop_from_raw(f["raw_ac"])
+        assert r["a0_db"] == pytest.approx(f["gain_db"], abs=0.05), c
+        assert r["pm_t_deg"] == pytest.approx(f["pm_transfer_deg"], abs=0.5), c
+        assert r["pm_r_deg"] == pytest.approx(f["pm_reset_deg"], abs=0.5), c
+        assert f["stage"]["transfer"]["agree"] is True, (c, f["stage"]["transfer"])
     for row in ("tdi_amp_gain_pex", "tdi_amp_pm_pex"):     # stretch rows: measured and printed
         print(kit["name"], row, v[row])
 
@@ -38,13 +46,7 @@ def test_extracted_holds_the_figures(kit, tdi_flow, tdi_params):
 def test_fault_half_width_input_device(kit, tdi_params):
     """MP1 (one device of the input pair) at half width in the layout: LVS property error on every
     tool of the kit AND the extracted offset check fails."""
-    w = tdi_params["devices"]["MP1"]["w"]
-    res = flow.layout(kit, ["tt"], "tdi", params=tdi_params, overrides={"MP1": w / 2}, record_rows=False)
-    s = res["summary"]
-    assert all(r["count"] == 0 for r in s["drc"].values()), s["drc"]     # the fault is the size alone
-    prop = {t: bool(r["match"] and r.get("property_errors")) or not r["match"] for t, r in s["lvs"].items()}
-    vos = s["extracted"]["tt"]["offset_v"] * 1e3
-    caught = all(prop.values()) and res["verdict"]["tdi_amp_lvs"] is False and \
-        spec.check("tdi_amp_offset_pex", vos, kit["name"]) is False
-    spec.record_fault(kit["name"], "tdi_amp_fault_missized", caught, {"lvs": s["lvs"], "offset_pex_mV": vos})
-    assert caught, (s["lvs"], vos)
+    caught, got = flow.missized(kit, "tdi", tdi_params, "MP1", "tdi_amp_offset_pex", lambda f: f["offset_v"] * 1e3)
+    assert all(n == 0 for n in got["drc"].values()), got          # the fault is the size alone
+    spec.record_fault(kit["name"], "tdi_amp_fault_missized", caught, got)
+    assert caught, got

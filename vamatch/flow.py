@@ -234,6 +234,22 @@ def layout(kit, corners, block="cell", runs=None, params=None, overrides=None, r
             "ok": all(x is not False for x in verdict.values()), "signoff": so}
 
 
+def missized(kit, block, params, device, row, read):
+    """The planted fault of a mis-sized device: `device` at half width in the layout only, the chain
+    run at tt. Caught when every LVS tool of the kit reports a property error (or a mismatch), the
+    block's LVS row fails, AND `row` fails on read(extracted figures at tt) (its value in row units).
+    Returns (caught, what the checks returned); records nothing."""
+    b = blocks.get(block)
+    w = params["devices"][device]["w"]
+    res = layout(kit, ["tt"], block, params=params, overrides={device: w / 2}, record_rows=False)
+    s = res["summary"]
+    prop = {t: bool(r["match"] and r.get("property_errors")) or not r["match"] for t, r in s["lvs"].items()}
+    v = read(s["extracted"]["tt"])
+    caught = bool(all(prop.values()) and res["verdict"][f"{b.PREFIX}_lvs"] is False
+                  and spec.check(row, v, kit["name"]) is False)
+    return caught, {"lvs": s["lvs"], row: v, "drc": {d: r["count"] for d, r in s["drc"].items()}}
+
+
 def lvs_ok(r):
     """One LVS tool's verdict: unique match, no property errors, pins matched."""
     return bool(r["match"] and not r.get("property_errors") and r.get("pins_ok", True))
