@@ -127,7 +127,7 @@ def test_censored_sigma_on_real_draws(kit, mc):
 def test_flow_records_the_agreement_rows(kit):
     """`vamatch bench cell --mc 200` (flow.mc_cell): the agreement figure with the committed Pelgrom
     fits, 200 runs (the brief's 25 %, no widening), the stretch 3 sigma of V(det), and the planted
-    fault fault_avt_x3, each recorded with what its check returned."""
+    fault cell_fault_avt_x3, each recorded with what its check returned."""
     from vamatch import spec
     res = flow.mc_cell(kit, n=flow.MC_RUNS)
     assert res["mc"]["runs"] == 200
@@ -141,7 +141,7 @@ def test_flow_records_the_agreement_rows(kit):
     assert res["predicted"]["fits"] == fits
     assert res["fault_avt_x3_caught"] and not spec.check("cell_mc_agreement", res["agreement_x3_pct"], kit["name"])
     m = spec.measured()
-    assert m[(kit["name"], "fault_avt_x3")]["value"] == 1
+    assert m[(kit["name"], "cell_fault_avt_x3")]["value"] == 1
     assert m[(kit["name"], "cell_det_bias_3sigma")]["value"] == pytest.approx(res["det_3sigma_v"] * 1e3)
     # 3 sigma of V(det) against the CSV the run wrote (another read: pandas over every live run)
     df = pd.read_csv(res["mc"]["csv"])

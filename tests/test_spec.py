@@ -74,7 +74,12 @@ SPINE_OF = {"cell_gain_error": "tdi_gain_error", "cell_gain_error_pex": "tdi_gai
             "cell_supply": "supply_current", "cell_drc_magic": "channel_drc", "cell_drc_klayout": "channel_drc",
             "cell_lvs": "channel_lvs", "cell_mc_agreement": "mc_offset_agreement",
             # the TDI stage's schematic figures and the amplifier's sign-off (issue 7)
-            "tdi_gain_error_sch": "tdi_gain_error", "tdi_nonlinearity_sch": "nonlinearity",
+            "stage_gain_error_sch": "tdi_gain_error", "stage_nonlinearity_sch": "nonlinearity",
+            # the channel at schematic level (issue 12): the binding rows' schematic twins
+            "offset_3sigma_sch": "offset_3sigma",
+            "tdi_gain_error_sch": "tdi_gain_error", "nonlinearity_sch": "nonlinearity",
+            "supply_current_sch": "supply_current", "tdi_gain_error_mc": "tdi_gain_error",
+            "nonlinearity_mc": "nonlinearity",
             "tdi_amp_drc_magic": "channel_drc", "tdi_amp_drc_klayout": "channel_drc", "tdi_amp_lvs": "channel_lvs",
             "tdi_amp_noise_agreement": "noise_agreement",
             "tdi_amp_gain_pex": "tdi_amp_gain", "tdi_amp_pm_pex": "tdi_amp_pm"}
@@ -83,7 +88,9 @@ OWN_LIMITS = {"cell_layout_check", "cell_out_cap", "cell_det_bias", "cell_det_bi
               # issue 7: the amplifier's share of the channel's 250 uA, the chosen transfer window,
               # the sizing's offset target, the layout check
               "tdi_amp_supply", "tdi_settling", "tdi_settling_pex", "tdi_amp_offset", "tdi_amp_offset_pex",
-              "tdi_amp_layout_check", "tdi_cp_term"}
+              "tdi_amp_layout_check", "tdi_cp_term",
+              # issue 12: the systematic offset (signed) a corner, held to the offset row's 10 mV
+              "channel_offset_sch"}
 
 
 def test_bench_section_is_the_brief():
@@ -145,8 +152,10 @@ def test_bench_deck_carries_the_table(monkeypatch):
 
 def test_spine_limits_are_the_brief_rows():
     rows = {(r["id"], r["kit"]): r for r in spec.rows()}
-    assert {r["id"] for r in spec.rows() if r["id"].startswith(("cell_", "tdi_")) and r.get("op") is not None
-            and r["unit"] != "caught" and (r["kind"] != "stretch" or r["id"].endswith("_pex"))
+    assert {r["id"] for r in spec.rows() if (r["id"].startswith(("cell_", "tdi_", "stage_", "channel_"))
+                                             or r["id"].endswith(("_sch", "_mc"))) and r.get("op") is not None
+            and r["kind"] != "binding" and r["unit"] not in ("caught", "cells")
+            and (r["kind"] != "stretch" or r["id"].endswith(("_pex", "_mc")))
             and r["id"] not in BRIEF_ROWS} - OWN_LIMITS == set(SPINE_OF)
     for name in kits.names():
         for cell_row, brief_row in SPINE_OF.items():

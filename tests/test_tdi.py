@@ -112,11 +112,11 @@ def test_amp_rows_take_the_worst_corner(kit, tdi_params, amp_bench):
     assert vals["tdi_amp_supply"][0] == pytest.approx(
         max(max(f["supply_a"], f["stage"]["amp_supply_a"]) for f in figs.values()) * 1e6)
     assert vals["tdi_settling"][0] == pytest.approx(max(f["stage"]["transfer"]["settle_s"] for f in figs.values()) * 1e9)
-    assert vals["tdi_nonlinearity_sch"][0] == pytest.approx(max(f["stage"]["nonlinearity_v"] for f in figs.values()) * 1e3)
+    assert vals["stage_nonlinearity_sch"][0] == pytest.approx(max(f["stage"]["nonlinearity_v"] for f in figs.values()) * 1e3)
     ge = [g for f in figs.values() for g in f["stage"]["gain_error"].values()]
-    assert abs(vals["tdi_gain_error_sch"][0]) == pytest.approx(max(abs(g) for g in ge) * 100)
-    for row in ("tdi_amp_supply", "tdi_amp_offset", "tdi_amp_noise_agreement", "tdi_settling", "tdi_gain_error_sch",
-                "tdi_nonlinearity_sch", "tdi_cp_term"):
+    assert abs(vals["stage_gain_error_sch"][0]) == pytest.approx(max(abs(g) for g in ge) * 100)
+    for row in ("tdi_amp_supply", "tdi_amp_offset", "tdi_amp_noise_agreement", "tdi_settling", "stage_gain_error_sch",
+                "stage_nonlinearity_sch", "tdi_cp_term"):
         assert spec.check(row, vals[row][0], kit["name"]), (row, vals[row])
     for row in ("tdi_amp_gain", "tdi_amp_pm"):        # stretch rows, measured: print the verdict
         print(kit["name"], row, vals[row][0], spec.check(row, vals[row][0], kit["name"]))

@@ -2,6 +2,7 @@
 import argparse
 import json
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -30,7 +31,7 @@ def parser():
     b0 = spec.bench()             # defaults: the table's bench section
 
     s = sub.add_parser("size", parents=[common], help="size a block by gm/ID and Pelgrom")
-    s.add_argument("block", choices=[*blocks.NAMES, "channel"])
+    s.add_argument("block", choices=blocks.NAMES)
     s.add_argument("--kit", default="sky130")
     s.add_argument("--iin", default=eng([min(b0["inputs"]), max(b0["inputs"])]), help="detector current range, A (default %(default)s)")
     s.add_argument("--tint", default=eng([b0["tint"]]), help="integration time, s (default %(default)s)")
@@ -39,15 +40,19 @@ def parser():
     s.add_argument("--out", help="folder for the parameter view (default views/<kit>)")
 
     b = sub.add_parser("bench", parents=[common], help="batch ngspice over corners")
-    b.add_argument("block", choices=[*blocks.NAMES, "channel"])
-    b.add_argument("--kit", default="sky130")
+    b.add_argument("block", choices=blocks.NAMES)
+    b.add_argument("--kit", help="default sky130; for the channel: every kit with a channel view")
     b.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
-    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs: the cell's matching against the prediction (cell)")
+    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs: the cell's matching, or the channel's "
+                                                          "offset, against the prediction")
     b.add_argument("--seed", type=int, help="Monte Carlo seed (default fixed)")
     b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
+    b.add_argument("--report", action="store_true", help="channel: also run the planted faults and write "
+                                                          "reports/<kit>/channel.md (and, with --mc, the runs' CSV "
+                                                          "as tests/cases/channel_mc_<kit>.csv)")
 
     la = sub.add_parser("layout", parents=[common], help="layout, DRC, LVS, extraction and re-simulation")
-    la.add_argument("block", choices=[*blocks.NAMES, "channel"])
+    la.add_argument("block", choices=blocks.NAMES)
     la.add_argument("--kit", default="sky130")
     la.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
 
@@ -124,26 +129,85 @@ def main(argv=None):
         return 2
 
 
+def channel_kits(a):
+    """The kits `bench channel` runs: --kit, else every kit with a channel view (views/<kit>/channel_params.yaml)."""
+    if a.kit:
+        return [kits.load(a.kit)]
+    names = [n for n in kits.names() if (flow.ROOT / "views" / n / blocks.get("channel").PARAMS).is_file()]
+    if not names:
+        raise VamatchError("no channel view: run `vamatch size channel --kit K` first")
+    return [kits.load(n) for n in names]
+
+
+def bench_channel(a):
+    """`vamatch bench channel [--corners tt,ff,ss] [--mc 40]`: the corner benches and, with --mc, the
+    Monte Carlo, on every kit with a channel view (or --kit)."""
+    if a.mc and a.mc < 2:
+        raise VamatchError(f"--mc needs at least 2 runs, got {a.mc}")
+    if a.seed is not None and a.seed < 0:
+        raise VamatchError(f"--seed must not be negative, got {a.seed}")
+    ok = True
+    for kit in channel_kits(a):
+        params = flow.load_params(kit, "channel")
+        figs, run = flow.bench_block(kit, corners(kit, a.corners), "channel", a.runs, params=params,
+                                     netlist=a.netlist, kind="extracted" if a.netlist else "schematic")
+        if not a.netlist:
+            flow.record_bench(kit, figs, "", a.runs, "channel", params)
+        vals = blocks.get("channel").bench_values(figs, "", params)
+        out = {"kit": kit["name"], "rows": {r: v for r, (v, _) in vals.items()}, "run folder": str(run)}
+        ok &= all(spec.check(r, v, kit["name"]) is not False for r, (v, _) in vals.items())
+        if a.mc:
+            res = flow.mc_channel(kit, a.runs, n=a.mc, short=min(a.mc, flow.MC_SHORT), seed=a.seed, params=params)
+            o = res["mc"]["offset_short"]
+            out["monte_carlo"] = {"runs": o["n"], "offset_mean_mV": o["mean_v"] * 1e3, "offset_sigma_uV": o["sigma_v"] * 1e6,
+                                  "offset_mean_3sigma_mV": o["mean_3sigma_v"] * 1e3,
+                                  "predicted_sigma_uV": res["predicted"]["sigma_v"] * 1e6,
+                                  "agreement_pct": res["agreement_short_pct"],
+                                  "band_pct": [(x - 1) * 100 for x in res["band_short"]],
+                                  "fault_avt_x3_caught": res["fault_avt_x3_caught"], "run folder": str(res["run"])}
+            ok &= bool(spec.check("offset_3sigma_sch", o["mean_3sigma_v"] * 1e3, kit["name"]))
+        if a.report:
+            summary = {"schematic": figs}
+            if a.mc:
+                summary["mc"] = res
+                csv = flow.ROOT / "tests" / "cases" / f"channel_mc_{kit['name']}.csv"
+                shutil.copyfile(res["mc"]["csv"], csv)
+                out["csv"] = str(csv)
+            summary["faults"] = flow.channel_faults(kit, a.runs, params,
+                                                    sigma=res["mc"]["offset_short"]["sigma_v"] if a.mc else None)
+            out["report"] = str(flow.write_report(kit, params, summary, corners(kit, a.corners), "channel"))
+        print(json.dumps(out, indent=1, default=float))
+    return 0 if ok else 1
+
+
 def dispatch(a):
     if a.cmd == "spec":
         print(spec.report(a.runs))
         return 1 if a.strict and spec.unmet(a.runs) else 0
-    kit = kits.load(a.kit)
+    kit = kits.load(a.kit or "sky130")
     if a.cmd in ("layout", "run"):
         kits.layout(kit)          # refused up front, before any sizing or bench runs
     if a.cmd == "pelgrom":
         doc, _, _ = pelgrom.run(kit, a.dev, a.out, a.runs, a.seed)
         print(pelgrom.summary(doc))
         return 0
-    if getattr(a, "block", "cell") == "channel":
-        not_yet(f"`{a.cmd} channel`")
     block = getattr(a, "block", "cell")
+    if block == "channel" and a.cmd == "layout":
+        not_yet("`layout channel`")
+    if block == "channel" and a.cmd == "bench":
+        return bench_channel(a)
     if a.cmd == "size":
         iin, tint, cint = units.values(a.iin), units.value(a.tint), units.values(a.cint)
         if not iin or any(i <= 0 for i in iin):
             raise VamatchError(f"detector currents must be positive: {a.iin}")
-        params = flow.size(kit, block, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint)
-        print(json.dumps(params["predicted"], indent=1))
+        kw = {"offset": units.value(a.offset)} if block == "channel" else {}
+        params = flow.size(kit, block, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint, **kw)
+        print(json.dumps(params["predicted"], indent=1, default=float))
+        if block == "channel":
+            o = params["predicted"]["offset"]
+            print(f"offset: predicted sigma {o['sigma_v'] * 1e6:.1f} uV, 3 sigma {o['mean_3sigma_v'] * 1e3:.3f} mV "
+                  f"(the replica cancels the systematic part) against the target |mean| + 3 sigma <= "
+                  f"{kw['offset'] * 1e3:g} mV: {'met' if o['mean_3sigma_v'] <= kw['offset'] else 'MISS'}")
         print(f"views written: {Path(a.out).resolve() if a.out else flow.view_dir(kit)}")
         return 0
     if a.cmd == "bench" and a.mc:

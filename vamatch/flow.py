@@ -83,11 +83,11 @@ MC_RUNS = 200          # draws of the agreement figure (issue 6); CI's short for
 
 def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
     """The cell's matching: a fixed-seed Monte Carlo (benches/cell_mc.py) against the Pelgrom
-    prediction from the committed fits (sizing/matching.py), and the planted fault `fault_avt_x3`:
+    prediction from the committed fits (sizing/matching.py), and the planted fault `cell_fault_avt_x3`:
     the same Monte Carlo against a prediction whose fitted AVT is scaled by 3, on a copy.
 
     Records cell_mc_agreement (the worst signed error of measured against predicted sigma, V(det)
-    and current gain, at 1.2/12.3/55 nA), cell_det_bias_3sigma (stretch) and fault_avt_x3."""
+    and current gain, at 1.2/12.3/55 nA), cell_det_bias_3sigma (stretch) and cell_fault_avt_x3."""
     from vamatch.benches import cell_mc
     from vamatch.sizing import matching
 
@@ -122,7 +122,7 @@ def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
         spec.record(kit["name"], "cell_det_bias_3sigma", three[c3] * 1e3,
                     {"at": c3, "dark_3sigma_nA": mc["figures"][c3]["dark_3sigma_a"] * 1e9,
                      "per_current_mV": {c: v * 1e3 for c, v in three.items()}}, runs)
-        spec.record_fault(kit["name"], "fault_avt_x3", caught,
+        spec.record_fault(kit["name"], "cell_fault_avt_x3", caught,
                           {"check": "cell_mc_agreement", "agreement_pct_avt_x3": round(err3, 2), **detail3}, runs)
     (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
     return out
@@ -293,3 +293,156 @@ def write_report(kit, params, summary, corners, block="cell"):
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(b.report(kit, params, summary, corners))
     return p
+
+
+MC_CHANNEL = 200       # draws of the channel's agreement figure (issue 12); the first 40 are the brief's short form
+MC_SHORT = 40
+
+
+def mc_band(n, target=25.0):
+    """The band of measured / predicted sigma that n runs allow around the agreement target: the
+    target's own +-25 % widened by the 95 % interval of a sample sigma, 1 +- 1.96 / sqrt(2 n)."""
+    e = 1.96 / (2 * n) ** 0.5
+    return (1 - target / 100) * (1 - e), (1 + target / 100) * (1 + e)
+
+
+def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=None, record=True):
+    """The channel's matching: a fixed-seed Monte Carlo of the whole channel (benches/channel.mc) against
+    the offset sigma predicted by hand (sizing/channel_offset.py), and the planted fault fault_avt_x3 (the
+    same Monte Carlo against a prediction whose fitted AVT is scaled by 3).
+
+    Records offset_3sigma_sch (|mean| + 3 sigma of the first `short` runs, the brief's 40), mc_offset_agreement
+    (all n runs), mc_offset_agreement_short (the first `short`, with the band they allow), the stretch rows
+    tdi_gain_error_mc, nonlinearity_mc and starved_cells (the first `short` runs), and fault_avt_x3."""
+    from vamatch.benches import channel as bench_chan
+    from vamatch.sizing import channel_offset
+    from vamatch.sizing.cell import avt_pairs
+
+    b = blocks.get("channel")
+    params = params or load_params(kit, "channel")
+    run_dir = new_run(runs, f"{kit['name']}-channel-mc")
+    res = bench_chan.mc(kit, params, b.netlist(kit, params), run_dir, runs=n,
+                        seed=bench_chan.SEED if seed is None else seed, gain_runs=min(short, n))
+    avt = avt_pairs(kit)
+    sens = params["predicted"]["offset"]["sensitivity"]       # the sizing's, in the committed view
+    pred = channel_offset.predict(kit, params, avt=avt, sens=sens)
+    pred3 = channel_offset.predict(kit, params, avt={t: 3 * a for t, a in avt.items()}, sens=sens)
+    s_all, s_short = res["offset"]["sigma_v"], res["offset_short"]["sigma_v"]
+    err = (s_all / pred["sigma_v"] - 1) * 100
+    err3 = (s_all / pred3["sigma_v"] - 1) * 100
+    err_short = (s_short / pred["sigma_v"] - 1) * 100
+    lo, hi = mc_band(res["offset_short"]["n"])
+    caught = bool(not spec.check("mc_offset_agreement", err3, kit["name"]))
+    out = {"mc": res, "predicted": pred, "agreement_pct": err, "agreement_x3_pct": err3,
+           "agreement_short_pct": err_short, "band_short": [lo, hi], "run": run_dir,
+           "fault_avt_x3_caught": caught}
+    g = res.get("gain_error")
+    if g:
+        # The stage sums the cells' charges: the gain error is sum(g_k) / (4 g_1) - 1, to first order
+        # (e2 + e3 + e4 - 3 e1) / 4, sigma s sqrt(3) / 2 for cells of relative gain sigma s. A cell's gain here
+        # is its copy (the cell's predicted gain sigma, sizing/matching.py) and the share of the photocurrent
+        # its detector bias sends into the 1 MOhm shunt: the mismatch holds V(det) (sigma_vdet) whatever the
+        # light, and where it is negative at zero light the loop carries nothing there, so the zero reference
+        # does not take it back: s^2 = gain_sigma^2 + (sigma_vdet / (I Rdet))^2. A starved cell (V(det) below
+        # -I Rdet) gives no charge at all: expected at a fraction Phi(-0.9 I Rdet / sigma_vdet) of the cells.
+        from scipy.stats import norm
+        mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
+        amps = {c: i for c, i in ((bench_chan.label(i), i) for i in bench_chan.GAIN_AT)}
+        out["gain_error_predicted_sigma"] = {
+            c: 3 ** 0.5 / 2 * (mp[c]["gain_sigma"] ** 2 + (mp[c]["vdet_sigma_v"] / (amps[c] * rdet)) ** 2) ** 0.5
+            for c in g}
+        i0 = min(bench_chan.INPUTS)
+        st = res["starved"]
+        out["starved_predicted"] = float(st["of"] * norm.cdf(-0.9 * i0 * rdet / mp[bench_chan.label(i0)]["vdet_sigma_v"]))
+    if record:
+        o = res["offset_short"]
+        spec.record(kit["name"], "offset_3sigma_sch", o["mean_3sigma_v"] * 1e3,
+                    {"mean_mV": o["mean_v"] * 1e3, "sigma_mV": o["sigma_v"] * 1e3, "runs": o["n"],
+                     "seed": res["seed"], "predicted_sigma_mV": pred["sigma_v"] * 1e3}, runs)
+        if n >= MC_CHANNEL:        # the agreement row is the 200-run figure
+            spec.record(kit["name"], "mc_offset_agreement", err,
+                        {"runs": res["offset"]["n"], "measured_sigma_uV": s_all * 1e6,
+                         "predicted_sigma_uV": pred["sigma_v"] * 1e6, "share": pred["share"], "seed": res["seed"]}, runs)
+        spec.record(kit["name"], "mc_offset_agreement_short", err_short,
+                    {"runs": res["offset_short"]["n"], "measured_sigma_uV": s_short * 1e6,
+                     "predicted_sigma_uV": pred["sigma_v"] * 1e6,
+                     "band_pct": [round((lo - 1) * 100, 1), round((hi - 1) * 100, 1)],
+                     "in_band": bool(lo <= s_short / pred["sigma_v"] <= hi)}, runs)
+        if g:
+            c = max(g, key=lambda c: g[c]["mean_3sigma"])
+            spec.record(kit["name"], "tdi_gain_error_mc", g[c]["mean_3sigma"] * 100,
+                        {"at": c, "runs": g[c]["n"], **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100,
+                                                             "predicted_sigma_pct": out["gain_error_predicted_sigma"][k] * 100}
+                                                         for k, x in g.items()}}, runs)
+            nl = res["nonlinearity"]
+            spec.record(kit["name"], "nonlinearity_mc", nl["mean_3sigma_v"] * 1e3,
+                        {"mean_mV": nl["mean_v"] * 1e3, "sigma_mV": nl["sigma_v"] * 1e3, "runs": nl["n"]}, runs)
+            st = res["starved"]
+            spec.record(kit["name"], "starved_cells", st["cells"], st | {"predicted": round(out["starved_predicted"], 1)},
+                        runs)
+        spec.record_fault(kit["name"], "fault_avt_x3", caught,
+                          {"check": "mc_offset_agreement", "agreement_pct_avt_x3": round(err3, 2),
+                           "predicted_sigma_uV_avt_x3": pred3["sigma_v"] * 1e6}, runs)
+    (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
+    return out
+
+
+REPLICA_DUMMIES = ("MD1_1", "MD1_2", "MD1_3", "MD1_4", "MD2A_1", "MD2A_2", "MD2A_3", "MD2A_4", "MISD", "MAZD")
+
+
+def channel_faults(kit, runs=None, params=None, sigma=None, record=True):
+    """The channel's planted faults at schematic level, at tt (the layout adds its own):
+    fault_replica_dummy_removed: the replica stage's dummy switches left out (REPLICA_DUMMIES); caught when
+      the offset row fails: |offset| + 3 sigma (sigma: the Monte Carlo's, else the prediction's) > 10 mV;
+    fault_half_width_mirror: one unit cell's mirror output device (signal cell 1's MP3) at half width;
+      caught when the channel's TDI gain-error row fails."""
+    from vamatch.benches import channel as bench_chan
+    b = blocks.get("channel")
+    params = params or load_params(kit, "channel")
+    sigma = sigma if sigma is not None else params["predicted"]["offset"]["sigma_v"]
+    run_dir = new_run(runs, f"{kit['name']}-channel-faults")
+    out = {}
+    f1 = bench_chan.run(kit, params, b.netlist(kit, params, drop_rep=REPLICA_DUMMIES), ["tt"], run_dir / "replica_dummy",
+                        case_list=bench_chan.cases(keys=["zero_open"]))["tt"]
+    v1 = (abs(f1["offset_v"]) + 3 * sigma) * 1e3
+    out["fault_replica_dummy_removed"] = (spec.check("offset_3sigma", v1, kit["name"]) is False,
+                                          {"check": "offset_3sigma", "offset_mean_3sigma_mV": round(v1, 3),
+                                           "offset_mV": round(f1["offset_v"] * 1e3, 3),
+                                           "sigma_mV": round(sigma * 1e3, 4), "removed": list(REPLICA_DUMMIES)})
+    keys = ["zero"] + [f"{w}_{bench_chan.label(i)}" for i in bench_chan.GAIN_AT for w in ("one", "four")]
+    f2 = bench_chan.run(kit, params, b.netlist(kit, params, cell1=("MP3", 0.5)), ["tt"], run_dir / "half_mirror",
+                        case_list=bench_chan.cases(keys=keys))["tt"]
+    ge = max(f2["gain_error"].values(), key=abs) * 100
+    out["fault_half_width_mirror"] = (spec.check("tdi_gain_error", ge, kit["name"]) is False,
+                                      {"check": "tdi_gain_error", "gain_error_pct": round(ge, 3),
+                                       "device": "signal cell 1 MP3 at half width (schematic)"})
+    if record:
+        for row, (caught, detail) in out.items():
+            spec.record_fault(kit["name"], row, caught, detail, runs)
+    (run_dir / "faults.json").write_text(json.dumps(out, indent=1, default=str))
+    return out
+
+
+def mc_agreement(kit, reference, live, runs=None, record=True):
+    """mc_offset_agreement from a committed Monte Carlo of MC_CHANNEL runs (`reference`: its CSV, written by
+    `vamatch bench channel --mc 200`), held to this run: the live short form (`live`, mc_channel's result,
+    the same seed) must reproduce its first runs' offsets to 1 nV, so the reference is this channel's. The
+    prediction is the live one. Returns (signed % error, detail)."""
+    import numpy as np
+    import pandas as pd
+    ref, got = pd.read_csv(reference), pd.read_csv(live["mc"]["csv"])
+    n = len(got)
+    if len(ref) < n or list(ref.seed[:n]) != list(got.seed) or \
+            not np.allclose(ref.offset_v[:n], got.offset_v, rtol=0, atol=1e-9):
+        raise VamatchError(f"the Monte Carlo in {reference} does not reproduce its first {n} runs here: it is "
+                           f"not this channel's; run `vamatch bench channel --kit {kit['name']} --mc {MC_CHANNEL}`")
+    sigma = float(ref.offset_v.std(ddof=1))
+    pred = live["predicted"]["sigma_v"]
+    err = (sigma / pred - 1) * 100
+    detail = {"runs": int(len(ref)), "measured_sigma_uV": sigma * 1e6, "predicted_sigma_uV": pred * 1e6,
+              "reference": Path(reference).name, "verified_runs": n, "seed": int(ref.seed[0]),
+              "mean_3sigma_mV": (abs(float(ref.offset_v.mean())) + 3 * sigma) * 1e3,
+              "share": live["predicted"]["share"]}
+    if record:
+        spec.record(kit["name"], "mc_offset_agreement", err, detail, runs)
+    return err, detail

@@ -19,7 +19,7 @@ import importlib
 
 from vamatch import VamatchError
 
-NAMES = ("cell", "tdi")
+NAMES = ("cell", "tdi", "channel")
 
 
 def get(name):

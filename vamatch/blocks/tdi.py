@@ -42,6 +42,12 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, **kw):
         cell["inputs"]["tint"] = tint
     if cint:
         cell["inputs"]["cint"] = cint[0] if isinstance(cint, (list, tuple)) else cint
+    return size_from_cell(kit, cell, **kw)
+
+
+def size_from_cell(kit, cell, **kw):
+    """Size the stage for a sized cell (its C_int, tint and inputs): the amplifier, C_TDI, the switches,
+    and the amplifier's predicted noise (one ngspice .noise a device)."""
     params = sizing.size(kit, cell=cell, **kw)
     nz = sizing.predict_noise(kit, params, run_dir=_scratch(kit))
     params["predicted"]["noise_in_vrms"] = float(f"{nz['vrms']:.5g}")
@@ -121,10 +127,10 @@ def bench_values(figs, suffix="", params=None):
     if not suffix and st and all("gain_error" in s for s in st.values()):
         ge = {(c, i): g for c, s in st.items() for i, g in s["gain_error"].items()}
         k = max(ge, key=lambda k: abs(ge[k]))
-        out["tdi_gain_error_sch"] = (ge[k] * 100, {c: s["gain_error"] for c, s in st.items()} | {"worst": " ".join(k)})
+        out["stage_gain_error_sch"] = (ge[k] * 100, {c: s["gain_error"] for c, s in st.items()} | {"worst": " ".join(k)})
         nl = {c: {"v": s["nonlinearity_v"]} for c, s in st.items()}
         v, vc = spec.worst(nl, "v")
-        out["tdi_nonlinearity_sch"] = (v * 1e3, {c: s["nonlinearity_v"] for c, s in st.items()} | {"worst": vc})
+        out["stage_nonlinearity_sch"] = (v * 1e3, {c: s["nonlinearity_v"] for c, s in st.items()} | {"worst": vc})
         cpe = {c: {"e": (s["cp_term"]["ratio"] - 1) * 100} for c, s in st.items()}
         e, ec = spec.worst(cpe, "e")
         out["tdi_cp_term"] = (e, {c: {k: s["cp_term"][k] for k in ("measured", "hand", "cp_measured_f", "cp_hand_f")}

@@ -38,12 +38,15 @@ def netgen(layout_spice, schematic_spice, top, kit, run_dir):
 
 
 def parse(text, top):
-    """Verdict of the top cell's section of a netgen report (subcells are compared first)."""
+    """Verdict of the top cell's section of a netgen report (subcells are compared first); property
+    errors anywhere in the hierarchy count."""
     heads = [m.start() for m in re.finditer(r"^Subcircuit summary:", text, re.M)]
     sec = text[heads[-1]:] if heads else text
     final = re.findall(r"^Final result:\s*(.*)$", text, re.M)
     match = "Circuits match uniquely." in sec and (not final or "Circuits match uniquely." in final[-1])
-    prop = "Property errors were found." in sec
+    # a subcell's property errors show only in its own section and in netgen's closing list ("The
+    # following cells had property errors: ..."): the top's section may still read a clean match
+    prop = "Property errors were found." in sec or "had property errors" in text
     # the top cell's pin table: every row must pair the same pin, no "**Mismatch**"
     pins = re.findall(r"^Subcircuit pins:\n(.*?)^-{20,}\s*$", sec, re.M | re.S)
     table = pins[-1] if pins else ""

@@ -15,7 +15,7 @@ from vamatch import kits, units
 TABLE = Path(__file__).parent / "table.yaml"
 GATING = ("binding", "agreement", "fault")
 OPS = ("<=", "<", ">=", "==")
-INTEGER_UNITS = ("errors", "match", "found", "caught")     # count-valued rows
+INTEGER_UNITS = ("errors", "match", "found", "caught", "cells")     # count-valued rows
 Q, K = 1.602176634e-19, 1.380649e-23
 
 

@@ -56,7 +56,7 @@ rows:
   - {id: fault_replica_dummy_removed, kind: fault, kits: each, op: "==", limit: 1, unit: caught,
      brief: "must fail", what: "replica's dummy switch removed -> offset row fails"}
   - {id: fault_avt_x3, kind: fault, kits: each, op: "==", limit: 1, unit: caught,
-     brief: "must fail", what: "fitted AVT scaled by 3 -> MC agreement row fails"}
+     brief: "must fail", what: "fitted AVT scaled by 3 -> the channel's MC agreement row (mc_offset_agreement) fails"}
   - {id: fault_missized, kind: fault, kits: each, op: "==", limit: 1, unit: caught,
      brief: "CI: must fail", what: "key device mis-sized in layout -> LVS property error and spec check fail"}
   - {id: fault_net, kind: fault, kits: each, op: "==", limit: 1, unit: caught,
@@ -117,6 +117,8 @@ rows:
   - {id: cell_mc_agreement, kind: agreement, kits: each, op: "<=", limit: 25, abs: true, unit: "%",
      brief: "within 25 % (the brief's Monte Carlo agreement, on the cell)",
      what: "cell Monte Carlo sigma of V(det) and of the current gain (PMOS copy) against the Pelgrom prediction, worst of 1.2/12.3/55 nA, tt, 200 runs, signed"}
+  - {id: cell_fault_avt_x3, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
+     brief: "(spine) must fail", what: "fitted AVT scaled by 3 -> the cell's MC agreement row (cell_mc_agreement) fails"}
   - {id: cell_area, kind: spine, kits: each, unit: um2, brief: "(spine) reported", what: "unit-cell layout area"}
   - {id: cell_fault_missized, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
      brief: "(spine) must fail", what: "unit cell: MP3 at half width in layout -> LVS property error (every tool) AND gain-error check fail"}
@@ -142,9 +144,9 @@ rows:
   - {id: tdi_settling_pex, kind: spine, kits: each, op: "<=", limit: 500, unit: ns,
      brief: "(issue 7) 0.05 % within the transfer window (at most 1 us; 500 ns chosen)",
      what: "the same with the extracted amplifier, worst of tt/ff/ss"}
-  - {id: tdi_gain_error_sch, kind: spine, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
+  - {id: stage_gain_error_sch, kind: spine, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
      brief: "(spine) <= 1 %", what: "TDI gain error of the stage (four equal inputs against four times one), worst of 1.2/12.3/55 nA and tt/ff/ss, schematic, signed"}
-  - {id: tdi_nonlinearity_sch, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
+  - {id: stage_nonlinearity_sch, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
      brief: "(spine) <= 10 mV", what: "nonlinearity of the stage's summed output over 1.2-55 nA, worst of tt/ff/ss, schematic"}
   - {id: tdi_cp_term, kind: spine, kits: each, op: "<=", limit: 20, abs: true, unit: "%",
      brief: "(issue 7) eq. 3.4's bottom-plate term against its hand value, within 20 %",
@@ -169,3 +171,25 @@ rows:
   - {id: tdi_amp_area, kind: spine, kits: each, unit: um2, brief: "(spine) reported", what: "TDI amplifier layout area"}
   - {id: tdi_amp_fault_missized, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
      brief: "(spine) must fail", what: "TDI amplifier: MP1 (input pair) at half width in layout -> LVS property error (every tool) AND the extracted offset check fails"}
+  # --- spine: the channel at schematic level (issue 12), every kit --------------------
+  # schematic twins of the binding rows (the binding rows stay "after extraction": the channel's layout)
+  - {id: offset_3sigma_sch, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
+     brief: "(issue 12) <= 10 mV, schematic", what: "channel output offset after replica subtraction, |mean| + 3 sigma over 40 MC runs at tt, inputs open (0 A sources), schematic"}
+  - {id: channel_offset_sch, kind: spine, kits: each, op: "<=", limit: 10, abs: true, unit: mV,
+     brief: "(issue 12) <= 10 mV, schematic", what: "channel output offset, systematic, inputs open, worst of tt/ff/ss, schematic, signed"}
+  - {id: tdi_gain_error_sch, kind: spine, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
+     brief: "(issue 12) <= 1 %, schematic", what: "channel TDI gain error, four equal inputs against four times one, at the subtraction's output, worst of 1.2/12.3/55 nA and tt/ff/ss, 460 fF, schematic, signed"}
+  - {id: nonlinearity_sch, kind: spine, kits: each, op: "<=", limit: 10, unit: mV,
+     brief: "(issue 12) <= 10 mV, schematic", what: "channel nonlinearity over 1.2-55 nA at 460 fF (920 fF beside it), worst of tt/ff/ss, schematic"}
+  - {id: supply_current_sch, kind: spine, kits: each, op: "<=", limit: 250, unit: uA,
+     brief: "(issue 12) <= 250 uA, schematic", what: "channel supply current with its reference current, worst of tt/ff/ss, schematic (split by block in the detail)"}
+  - {id: channel_gain_ratio_920, kind: spine, kits: each, unit: ratio,
+     brief: "(issue 12) measured (thesis Table 3.2: 0.50)", what: "gain of the 920 fF setting over the 460 fF one (ratio of the two lines' slopes), worst of tt/ff/ss, schematic"}
+  - {id: mc_offset_agreement_short, kind: spine, kits: each, unit: "%",
+     brief: "(issue 12) within the band 40 runs allow", what: "the 40-run short form of mc_offset_agreement: measured against predicted offset sigma, signed; the band beside it"}
+  - {id: tdi_gain_error_mc, kind: stretch, kits: each, op: "<=", limit: 1, abs: true, unit: "%",
+     brief: "(issue 12) <= 1 %, over mismatch", what: "channel TDI gain error at 12.3 nA, |mean| + 3 sigma over 40 MC runs at tt, schematic; predicted from the cells' gain sigma beside it"}
+  - {id: nonlinearity_mc, kind: stretch, kits: each, op: "<=", limit: 10, unit: mV,
+     brief: "(issue 12) <= 10 mV, over mismatch", what: "channel nonlinearity at 460 fF, |mean| + 3 sigma over 40 MC runs at tt, schematic"}
+  - {id: starved_cells, kind: stretch, kits: each, op: "<=", limit: 0, unit: cells,
+     brief: "(issue 12) none", what: "signal cells whose input device starves at 1.2 nA (V(det) below -0.9 I Rdet: no current reaches the mirror), of 160 (40 MC runs x 4)"}

@@ -1,0 +1,247 @@
+"""The readout channel at schematic level (issue 12), on each kit: its views, the corner benches at the
+table's corners, the Monte Carlo's short form against the hand prediction, and the planted faults.
+
+Every figure the benches report through ngspice `meas` is rebuilt here from the waveforms they wrote
+(spicelib RawRead, numpy interpolation at the read time of cases.json) and from hand formulas: the
+integrated charge I tint / C_TDI (a factor of 2 or a swapped sign fails), the 920 fF setting's C_TDI
+doubling, the supply from the waveforms' currents. The 200-run agreement figure comes from the committed
+Monte Carlo (tests/cases/channel_mc_<kit>.csv, written by `vamatch bench channel --mc 200`), which the
+live 40-run short form must reproduce run for run."""
+import json
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+import yaml
+from spicelib import RawRead
+
+from vamatch import VamatchError, cli, flow, spec
+from vamatch.benches import channel as bc
+from vamatch.benches.cell import label
+from vamatch.sizing import channel_offset
+from vamatch.sizing.cell import cap_value
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def chan(kit):
+    return flow.load_params(kit, "channel")
+
+
+@pytest.fixture(scope="module")
+def bench(kit, chan):
+    """The corner benches, as `vamatch bench channel` runs them; their rows recorded."""
+    figs, run = flow.bench_block(kit, flow.corners(kit), "channel", params=chan)
+    flow.record_bench(kit, figs, "", None, "channel", chan)
+    return figs, run
+
+
+@pytest.fixture(scope="module")
+def mc(kit, chan):
+    """The brief's short form: 40 runs at tt (offset; gain error and nonlinearity on the same draws)."""
+    return flow.mc_channel(kit, n=flow.MC_SHORT, short=flow.MC_SHORT, params=chan)
+
+
+def ctdi(kit, chan):
+    return chan["ctdi"]["m"] * cap_value(kit["cap"], chan["ctdi"]["w"], chan["ctdi"]["l"])
+
+
+def test_views_are_the_sizing(kit, chan, tmp_path):
+    """`vamatch size channel` with the brief's inputs gives the committed views, the cell and the stage
+    inside them equal to their own committed views (the offset sensitivities, one transient a switch,
+    are taken from the view here; test_offset_sensitivities re-measures the largest)."""
+    p = flow.size(kit, "channel", out=tmp_path, iin=(1.2e-9, 55e-9), tint=10e-6, cint=[460e-15, 920e-15],
+                  offset=10e-3, sens=chan["predicted"]["offset"]["sensitivity"])
+    assert p == chan
+    vd = flow.view_dir(kit)
+    assert chan["cell"] == yaml.safe_load((vd / "cell_params.yaml").read_text())
+    assert chan["tdi"] == yaml.safe_load((vd / "tdi_params.yaml").read_text())
+    for f in tmp_path.iterdir():
+        if f.suffix in (".sp", ".sch", ".sym"):
+            assert f.read_text() == (vd / f.name).read_text(), f.name
+    assert p["inputs"]["offset"] == 10e-3 and p["inputs"]["cint"] == [460e-15, 920e-15]
+
+
+def test_size_refuses_bad_inputs(kit, tmp_path):
+    with pytest.raises(VamatchError):
+        flow.size(kit, "channel", out=tmp_path, cint=[920e-15, 460e-15])
+    with pytest.raises(VamatchError):
+        flow.size(kit, "channel", out=tmp_path, offset=-1e-3)
+
+
+def test_netlist_is_built_of_the_blocks(kit, chan):
+    """One cmi_cell and one tdi_amp definition (the blocks' own), eight cells and three amplifiers used."""
+    net = flow.blocks.get("channel").netlist(kit, chan)
+    assert net.count(".subckt cmi_cell ") == 1 and net.count(".subckt tdi_amp ") == 1
+    stage = net[net.index(".subckt tdi_az "):net.index(".ends tdi_az")]
+    assert stage.count(" cmi_cell\n") == 4 and stage.count(" tdi_amp\n") == 1
+    top = net[net.index(".subckt channel "):]
+    assert top.count(" tdi_az\n") == 2 and " chan_sub\n" in top and " chan_bias\n" in top
+    # no ideal element inside the channel: only the kits' devices and subckt calls
+    body = [l for l in net.splitlines() if l and l[0] not in "*.+"]
+    assert all(l[0] in "X" for l in body), [l for l in body if l[0] != "X"][:3]
+    # the planted variants differ from it only where planted
+    f1 = flow.blocks.get("channel").netlist(kit, chan, drop_rep=flow.REPLICA_DUMMIES)
+    gone = re.findall(r"^\* (M\S+) left out \(planted fault\)$", f1, re.M)
+    assert ".subckt tdi_az_rep " in f1 and sorted(gone) == sorted(flow.REPLICA_DUMMIES)
+    f2 = flow.blocks.get("channel").netlist(kit, chan, cell1=("MP3", 0.5))
+    assert ".subckt cmi_cell_fault " in f2
+
+
+def read(run_dir, corner):
+    """{case key: {name: wave}} and the timing of a corner's two decks, from their raws and cases.json."""
+    waves, timing = {}, None
+    for sub in ("open", "lit"):
+        d = Path(run_dir) / f"chan_schematic_{corner}" / sub
+        info = json.loads((d / "cases.json").read_text())
+        timing = info["sub"]
+        for k, c in enumerate(info["cases"]):
+            r = RawRead(str(d / info["raw"].format(k=k)))
+            waves[c["key"]] = {n: np.asarray(r.get_trace(n).get_wave(), float)
+                               for n in ("time", "v(out)", "i(vdd)", "i(vdda)", "i(vdds)", "i(vddb)")}
+            waves[c["key"]]["t0"] = info["timing"]["ws0"]
+    return waves, timing
+
+
+def test_rows_and_recompute(kit, chan, bench):
+    """The rows, then each figure again from the raws (another read) and by hand (another method): the
+    charge I tint on C_TDI within 6 % (the cell's own gain error, up to 2.7 % at 1.2 nA, and the detector
+    bias's change of dark current between the lit and the zero case), the supply within 15 % of the sizing's."""
+    figs, run = bench
+    vals = flow.blocks.get("channel").bench_values(figs, "", chan)
+    for row in ("channel_offset_sch", "tdi_gain_error_sch", "nonlinearity_sch", "supply_current_sch"):
+        assert spec.check(row, vals[row][0], kit["name"]), (row, vals[row])
+    ct, tint = ctdi(kit, chan), chan["inputs"]["tint"]
+    for c, f in figs.items():
+        w, sub = read(run, c)
+        tr = sub["tread"]
+        v = {k: float(np.interp(tr, x["time"], x["v(out)"])) for k, x in w.items()}
+        for k in v:                        # the meas reading, another read of the same waveform
+            assert v[k] == pytest.approx(f["v_out_v"][k], abs=20e-6), (c, k)
+        assert v["zero_open"] - chan["inputs"]["vro"] == pytest.approx(f["offset_v"], abs=20e-6)
+        for i in bc.GAIN_AT:
+            d1, d4 = v[f"one_{label(i)}"] - v["zero"], v[f"four_{label(i)}"] - v["zero"]
+            assert d4 / (4 * d1) - 1 == pytest.approx(f["gain_error"][label(i)], abs=2e-4)
+            # the charge I tint on C_TDI at the output (eq. 3.4's signal term), within 3 %
+            assert d1 == pytest.approx(i * tint / ct, rel=0.06), (c, i)
+        ins = bc.INPUTS
+        y = np.array([v[f"four_{label(i)}"] - v["zero"] for i in ins])
+        fit = np.polyfit(ins, y, 1)
+        assert np.max(np.abs(y - np.polyval(fit, ins))) == pytest.approx(f["nonlinearity_v"], abs=50e-6)
+        y9 = np.array([v[f"four_{label(i)}_920"] - v["zero_920"] for i in ins])
+        # 920 fF: a second C_TDI of the same units, so the output holds half a volt per volt
+        assert np.polyfit(ins, y9, 1)[0] / fit[0] == pytest.approx(0.5, rel=0.03)
+        assert f["gain_ratio_920"] == pytest.approx(np.polyfit(ins, y9, 1)[0] / fit[0], rel=1e-3)
+        # supply: the waveforms' currents averaged over the frame, against the hand sum of the blocks
+        x = w["zero"]
+        m = (x["time"] >= x["t0"]) & (x["time"] <= tr)
+        tot = sum(-np.trapezoid(x[n][m], x["time"][m]) / (x["time"][m][-1] - x["time"][m][0])
+                  for n in ("i(vdd)", "i(vdda)", "i(vdds)", "i(vddb)"))
+        assert tot == pytest.approx(f["supply_total_a"], rel=0.02)
+        assert f["supply_total_a"] == pytest.approx(chan["predicted"]["supply_a"]["total"], rel=0.15)
+        # output swing: the largest sum stays below vdd less the PMOS source's headroom
+        assert f["vtdi_max_v"] < kit["vdd"] - 0.3 and f["vmax_v"] < kit["vdd"] - 0.3
+        # the island's and the subtraction's virtual ground never forward-bias a junction
+        assert f["visl_min_v"] > -0.3 and f["vsg_min_v"] > -0.4
+
+
+def test_offset_prediction(kit, chan):
+    """The prediction from its parts: sigma_VT of each switch from the fitted AVT and its W L m, the
+    sensitivities of the view, the sum over the switches with their counts; AVT x 3 (the fault's lever)
+    triples the threshold terms and leaves the kit's width and length terms."""
+    pr = chan["predicted"]["offset"]
+    sens = pr["sensitivity"]
+    assert set(sens) == {d for d, _, _ in channel_offset.PROBES}
+    count = {d: c * (1 if w == "sub" else 2) for d, w, c in channel_offset.PROBES}
+    avt, geo = pr["avt_v_um"], pr["geometry_sigma_m"]
+    dw = {t: g[0] for t, g in geo.items()}
+    dl = {t: g[1] for t, g in geo.items()}
+    # the sum by hand, term by term
+    total = 0.0
+    for d, s in sens.items():
+        svt = avt[s["type"]] / math.sqrt(2 * s["w"] * s["l"] * s["m"])
+        total += count[d] * ((s["vt"] * svt) ** 2 + (s["dw"] * dw[s["type"]]) ** 2 + (s["dl"] * dl[s["type"]]) ** 2)
+    assert math.sqrt(total) == pytest.approx(pr["sigma_v"], rel=1e-3)
+    p3 = channel_offset.predict(kit, chan, avt={t: 3 * a for t, a in avt.items()}, sens=sens)
+    assert 1.0 < p3["sigma_v"] / pr["sigma_v"] <= 3.0 + 1e-9
+    if not any(g[0] or g[1] for g in geo.values()):         # threshold terms alone: exactly 3
+        assert p3["sigma_v"] / pr["sigma_v"] == pytest.approx(3, rel=1e-4)
+    assert sum(pr["share"].values()) == pytest.approx(1, abs=2e-3)
+
+
+def test_offset_sensitivities(kit, chan, tmp_path):
+    """The two largest sensitivities re-measured here (another run of the probes) against the view's."""
+    pr = chan["predicted"]["offset"]
+    top = list(pr["share"])[:2]
+    got = channel_offset.sensitivities(kit, chan, tmp_path, workers=2, only=top)
+    for d in top:
+        assert got[d]["vt"] == pytest.approx(pr["sensitivity"][d]["vt"], rel=0.05, abs=2e-5), d
+
+
+def test_monte_carlo_short_form(kit, chan, mc):
+    """40 runs at tt: the offset row, the band 40 runs allow around the prediction, the stretch rows,
+    fault_avt_x3; sigma recomputed from the CSV; the committed 200-run figure reproduced and recorded."""
+    res = mc["mc"]
+    df = pd.read_csv(res["csv"])
+    assert len(df) == flow.MC_SHORT and list(df.seed) == [bc.SEED + j for j in range(flow.MC_SHORT)]
+    x = df.offset_v.to_numpy()
+    s = math.sqrt(((x - x.mean()) ** 2).sum() / (len(x) - 1))
+    assert s == pytest.approx(res["offset_short"]["sigma_v"], rel=1e-9)
+    assert abs(x.mean()) + 3 * s == pytest.approx(res["offset_short"]["mean_3sigma_v"], rel=1e-9)
+    assert spec.check("offset_3sigma_sch", (abs(x.mean()) + 3 * s) * 1e3, kit["name"])
+    lo, hi = mc["band_short"]
+    assert lo <= s / mc["predicted"]["sigma_v"] <= hi, (s, mc["predicted"]["sigma_v"], lo, hi)
+    assert mc["fault_avt_x3_caught"] and mc["agreement_x3_pct"] < -25
+    # every draw differs (the seed moves): a constant column would mean one draw repeated
+    assert len(set(np.round(x, 9))) == len(x)
+    g = res["gain_error"]
+    assert set(g) == {label(i) for i in bc.GAIN_AT} and res["starved"]["of"] == 4 * flow.MC_SHORT
+    assert all(x["n"] == flow.MC_SHORT for x in g.values())
+    # the gain error again from the CSV, and its sigma against the one the cells' gain sigma predicts
+    for k, x in g.items():
+        col = df[f"gain_error_{k}"].to_numpy()
+        assert abs(col.mean()) + 3 * col.std(ddof=1) == pytest.approx(x["mean_3sigma"], rel=1e-9)
+    assert g["12.3n"]["sigma"] == pytest.approx(mc["gain_error_predicted_sigma"]["12.3n"], rel=0.6)
+    # the committed 200 runs: reproduced here run for run, then the agreement row
+    err, detail = flow.mc_agreement(kit, CASES / f"channel_mc_{kit['name']}.csv", mc)
+    assert detail["runs"] >= flow.MC_CHANNEL and detail["verified_runs"] == flow.MC_SHORT
+    assert spec.check("mc_offset_agreement", err, kit["name"]), detail
+    ref = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv")
+    assert err == pytest.approx((ref.offset_v.std(ddof=1) / mc["predicted"]["sigma_v"] - 1) * 100, rel=1e-9)
+
+
+def test_mc_agreement_refuses_another_channel(kit, mc, tmp_path):
+    ref = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv")
+    ref.loc[3, "offset_v"] += 1e-6
+    p = tmp_path / "other.csv"
+    ref.to_csv(p, index=False)
+    with pytest.raises(VamatchError):
+        flow.mc_agreement(kit, p, mc, record=False)
+
+
+def test_planted_faults(kit, chan, mc):
+    """The replica's dummies removed -> the offset row fails; one cell's mirror output at half width -> the
+    TDI gain-error row fails (by hand: (3 + 1/2) / (4 x 1/2) - 1 = +75 %)."""
+    res = flow.channel_faults(kit, params=chan, sigma=mc["mc"]["offset_short"]["sigma_v"])
+    caught, d = res["fault_replica_dummy_removed"]
+    assert caught and d["offset_mean_3sigma_mV"] > 10
+    caught, d = res["fault_half_width_mirror"]
+    assert caught and d["gain_error_pct"] == pytest.approx(75, abs=10)
+    m = spec.measured()
+    for row in res:
+        assert m[(kit["name"], row)]["value"] == 1
+
+
+def test_cli(kit, chan, capsys):
+    assert cli.main(["layout", "channel", "--kit", kit["name"]]) == 2
+    assert "not built yet" in capsys.readouterr().err
+    a = cli.parser().parse_args(["bench", "channel", "--corners", "tt,ff,ss", "--mc", "40"])
+    assert a.kit is None and a.mc == 40 and a.block == "channel"
+    assert {k["name"] for k in cli.channel_kits(a)} == {"sky130", "ihp-sg13g2"}
+    assert cli.main(["bench", "channel", "--kit", kit["name"], "--mc", "1"]) == 2

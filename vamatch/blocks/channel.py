@@ -1,0 +1,160 @@
+"""The readout channel as a block of the one chain (thesis 3.3.2-3.3.3, Fig. 3.8 and 3.12, eq. 3.4,
+3.7, 3.8): a signal TDI stage, its zero-current replica, the subtraction and the bias, built of the
+unit cell and the TDI amplifier (their own subckts). Schematic level in this release: sizing, views,
+the corner benches and the Monte Carlo; the layout is not built yet (it stands in the unmet list)."""
+import copy
+import re
+
+from vamatch import VamatchError, spec, templates
+from vamatch.benches import channel as bench_mod
+from vamatch.benches import tdi_stage
+
+NAME = "channel"
+TOP = "channel"
+PREFIX = "channel"
+PARAMS = "channel_params.yaml"
+REPORT = "channel.md"
+RC = False
+
+
+def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, **kw):
+    """Size the cell and the stage from the inputs (their own sizing rules), then the channel around them;
+    the view holds all three (`cell`, `tdi`, the channel's own keys). `sens`: the offset sensitivities to
+    take instead of measuring them (sizing/channel_offset.py: one transient a switch)."""
+    from vamatch.blocks import cell as cell_block
+    from vamatch.blocks import tdi as tdi_block
+    from vamatch.sizing import channel as sizing
+    from vamatch.sizing import channel_offset
+    for name, v in (("integration time", tint), *(("integration capacitor", c) for c in (cint or []))):
+        if v is not None and v <= 0:
+            raise VamatchError(f"{name} must be positive, got {v:g}")
+    cint = list(cint) if cint else None
+    cell = cell_block.size(kit, view_dir, iin=iin, tint=tint, cint=cint[0] if cint else None)
+    tdi = tdi_block.size_from_cell(kit, cell)
+    p = sizing.size(kit, cell, tdi, cint=cint, offset=offset if offset is not None else 10e-3)
+    p["cell"], p["tdi"] = cell, tdi
+    p["predicted"]["offset"] = channel_offset.predict(kit, p, sens=sens)
+    return p
+
+
+def cell_variant(kit, cell, device, scale, name):
+    """The cell subckt with one device's width scaled (a planted fault), renamed."""
+    c = copy.deepcopy(cell)
+    c["devices"][device]["w"] = float(f"{c['devices'][device]['w'] * scale:.4g}")
+    return re.sub(r"\bcmi_cell\b", name, templates.cell_netlist(kit, c))
+
+
+def netlist(kit, params, drop_rep=(), cell1=None):
+    """The channel's SPICE: the cell and the amplifier subckts, then the channel's own. `drop_rep`: devices
+    the replica leaves out; `cell1`: (device, scale) of the signal stage's cell 1 (planted faults)."""
+    sw = kit["devices"][kit["switch_n"]]["model"]
+    parts = [templates.cell_netlist(kit, params["cell"]),
+             templates.render("tdi_amp.sp.j2", kit=kit, devs=params["tdi"]["devices"], cap=params["tdi"]["cap"])]
+    c1 = "cmi_cell"
+    if cell1:
+        c1 = "cmi_cell_fault"
+        parts.append(cell_variant(kit, params["cell"], cell1[0], cell1[1], c1))
+    parts.append(templates.render("channel.sp.j2", kit=kit, p=params, ext=tdi_stage.SCHEMATIC_EXT.get(sw),
+                                  drop_rep=list(drop_rep), cell1=c1))
+    return "\n".join(parts)
+
+
+def views(kit, params):
+    out = {"channel.sp": netlist(kit, params)}
+    try:
+        from vamatch.templates import xschem
+        out |= xschem.channel_schematic(kit, params["cell"], params["tdi"], params)
+    except AttributeError:            # the xschem view of the channel is rendered where it is built
+        pass
+    return out
+
+
+def bench(kit, params, netlist_path, corners, run_dir, kind="schematic"):
+    text = netlist_path.read_text() if hasattr(netlist_path, "read_text") else str(netlist_path)
+    return bench_mod.run(kit, params, text, corners, run_dir, kind)
+
+
+def bench_values(figs, suffix="", params=None):
+    """Schematic twins of the binding rows (offset systematic worst corner: channel_offset_sch; the
+    gain error, nonlinearity and supply) and the 920 fF gain ratio."""
+    out = {}
+    o, oc = spec.worst(figs, "offset_v")
+    out["channel_offset_sch"] = (o * 1e3, {c: figs[c]["offset_v"] for c in figs} | {"worst": oc})
+    ge = {(c, i): g for c in figs for i, g in figs[c]["gain_error"].items()}
+    k = max(ge, key=lambda k: abs(ge[k]))
+    out["tdi_gain_error_sch"] = (ge[k] * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": " ".join(k)})
+    n, nc = spec.worst(figs, "nonlinearity_v")
+    out["nonlinearity_sch"] = (n * 1e3, {c: {"460f": figs[c]["nonlinearity_v"], "920f": figs[c].get("nonlinearity_920_v")}
+                                         for c in figs} | {"worst": nc})
+    s, sc = spec.worst({c: {"i": figs[c]["supply_total_a"]} for c in figs}, "i")
+    out["supply_current_sch"] = (s * 1e6, {c: figs[c]["supply_a"] for c in figs} | {"worst": sc})
+    r = {c: {"e": (figs[c]["gain_ratio_920"] / 0.5 - 1) * 100} for c in figs if figs[c].get("gain_ratio_920")}
+    if r:
+        e, ec = spec.worst(r, "e")
+        out["channel_gain_ratio_920"] = (e, {c: figs[c]["gain_ratio_920"] for c in r} | {"worst": ec})
+    return out
+
+
+def report(kit, params, summary, corners):
+    """The short committed report of the channel at schematic level: the corner benches (summary
+    "schematic"), the Monte Carlo (summary "mc": mc_channel's result, "agreement": mc_agreement's) and the
+    planted faults (summary "faults": channel_faults')."""
+    s, pr = summary, params["predicted"]
+    o = pr["offset"]
+    lines = [f"# Readout channel on {kit['name']}: measured at schematic level", "",
+             "Written by `vamatch bench channel --report`; every figure below was measured by ngspice in that run",
+             "(the channel's layout is not built yet: the binding rows stay unmet until it is).", "",
+             f"- C_TDI {pr['ctdi_f'] * 1e15:.0f} fF (x2 at 920 fF), C_OS {pr['cos_f'] * 1e15:.0f} fF, "
+             f"C_S = C_F {pr['cs_f'] * 1e15:.0f} fF, C_int {pr['cint_f'][0] * 1e15:.0f} / {pr['cint_f'][1] * 1e15:.0f} fF",
+             f"- Bias: one reference current {params['bias']['iref_a'] * 1e6:.2f} uA; cascode diodes for "
+             f"vbn {pr['vbn_v']} V, vbp {pr['vbp_v']} V (the cell's sized values)",
+             f"- Offset predicted: sigma {o['sigma_v'] * 1e6:.1f} uV (shares: "
+             + ", ".join(f"{k} {v * 100:.0f} %" for k, v in o["share"].items()) + ")", ""]
+    lines += ["| corner | offset (mV) | gain error 1.2n / 12.3n / 55n (%) | nonlinearity 460 / 920 fF (mV) "
+              "| gain ratio 920/460 | supply (uA): cells / TDI amps / subtraction / bias (with iref) = total | max V_TDI (V) |",
+              "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        f = s["schematic"].get(c)
+        if not f:
+            continue
+        sup = f["supply_a"]
+        lines.append(f"| {c} | {f['offset_v'] * 1e3:+.3f} | "
+                     + " / ".join(f"{f['gain_error'][k] * 100:+.3f}" for k in f["gain_error"])
+                     + f" | {f['nonlinearity_v'] * 1e3:.3f} / {f['nonlinearity_920_v'] * 1e3:.3f} | {f['gain_ratio_920']:.4f} | "
+                     + " / ".join(f"{sup[k] * 1e6:.2f}" for k in ("cells", "tdi_amplifiers", "subtraction", "bias"))
+                     + f" = {f['supply_total_a'] * 1e6:.1f} | {f['vtdi_max_v']:.3f} |")
+    m = s.get("mc")
+    if m:
+        r = m["mc"]
+        lines += ["", f"Monte Carlo at tt, seed {r['seed']} + run (kits' local-mismatch sections: devices and MIM):"]
+        lines.append(f"- {r['offset_short']['n']} runs (the brief's short form): offset mean "
+                     f"{r['offset_short']['mean_v'] * 1e3:+.3f} mV, sigma {r['offset_short']['sigma_v'] * 1e6:.1f} uV, "
+                     f"|mean| + 3 sigma {r['offset_short']['mean_3sigma_v'] * 1e3:.3f} mV; sigma against the prediction "
+                     f"{m['agreement_short_pct']:+.1f} % (the band 40 runs allow: {(m['band_short'][0] - 1) * 100:+.0f} .. "
+                     f"{(m['band_short'][1] - 1) * 100:+.0f} %)")
+        if r["offset"]["n"] > r["offset_short"]["n"]:
+            lines.append(f"- {r['offset']['n']} runs: offset mean {r['offset']['mean_v'] * 1e3:+.3f} mV, sigma "
+                         f"{r['offset']['sigma_v'] * 1e6:.1f} uV, |mean| + 3 sigma {r['offset']['mean_3sigma_v'] * 1e3:.3f} mV; "
+                         f"against the prediction {m['agreement_pct']:+.1f} % (row mc_offset_agreement, 25 %)")
+        lines.append(f"- fitted AVT x 3 (fault_avt_x3): {m['agreement_x3_pct']:+.1f} %: "
+                     f"{'caught' if m['fault_avt_x3_caught'] else 'NOT caught'}")
+        if r.get("gain_error"):
+            nl, st = r["nonlinearity"], r["starved"]
+            for k, g in r["gain_error"].items():
+                lines.append(f"- TDI gain error at {k}A over {g['n']} runs (each cell's own step on C_TDI): mean "
+                             f"{g['mean'] * 100:+.2f} %, sigma {g['sigma'] * 100:.2f} % (predicted from the cells' "
+                             f"gain and detector-bias sigma {m['gain_error_predicted_sigma'][k] * 100:.2f} %), |mean| + 3 sigma "
+                             f"{g['mean_3sigma'] * 100:.2f} %")
+            lines.append(f"- nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean {nl['mean_v'] * 1e3:.3f} mV, |mean| + 3 sigma "
+                         f"{nl['mean_3sigma_v'] * 1e3:.3f} mV; starved inputs at {st['at_a'] * 1e9:g} nA: {st['cells']} of {st['of']} cells "
+                         f"(predicted {m['starved_predicted']:.0f})")
+    fl = s.get("faults")
+    if fl:
+        lines += ["", "Planted faults (schematic, tt):"]
+        for row, (caught, d) in fl.items():
+            lines.append(f"- {row}: {'caught' if caught else 'NOT caught'} ({', '.join(f'{k} {v}' for k, v in d.items() if k != 'removed')})")
+    lines += ["", "Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero",
+              "input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.",
+              "Nonlinearity: the largest deviation of dV(four at I) over 1.2/12.3/25/55 nA from its least-squares line.",
+              "Supply: each supply's mean current over the frame, plus the reference current."]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,178 @@
+"""The channel's offset sigma predicted from the fitted AVT and the circuit's sensitivities.
+
+With each TDI amplifier's offset stored on C_OS and the subtraction's on C_F (templates/channel.sp.j2),
+an amplifier's Vos (2.9 mV sigma) leaves the output: what is left is the charge the switches leave on the
+nodes whose charge is the signal (the island, the cells' and C_TDI's plates, the offset-storage node ina,
+the subtraction's virtual ground), which the replica reproduces up to the switches' mismatch.
+
+First try, by hand (every dummy's whole channel charge Cgc dVT on its node, every main switch's taken as
+leaving through its driven side): 56 uV on SKY130 against 67 uV measured over 200 runs, 109 uV on IHP
+against 151 uV. The perturbation runs below showed why a charge count cannot do it: S1's dummy, on the
+floating bottom plate, moves the output by 1/10 of what its charge predicts (its VT-dependent charge
+stays on the plate through the transfer), the reset dummy by 1/5 (its reset switch still conducts as it
+turns on), while MCR, on C_TDI's plate, moves it as much as MAZD (it opens together with MIS, which still
+conducts the kick onto the island). So the prediction propagates the mismatch through the circuit's own
+sensitivities, as a designer's mismatch analysis does:
+
+    sigma^2 = sum over switches of n_i [ (dV/dVT_i sigma_VT,i)^2 + (dV/dW_i sigma_W)^2 + (dV/dL_i sigma_L)^2 ]
+
+- dV/dVT_i: one transient of the offset case with a DC source of DV in series with the device's gate
+  (a gate shift is a threshold shift of the opposite sign; signs do not matter in the sum of squares);
+  dV/dW_i, dV/dL_i: one each with W or L moved by GEO x the kit's per-instance sigma (IHP: 3 nm each;
+  SKY130 draws none). Probed on the replica (the signal stage is its twin: same magnitude), on cell 1's
+  switches (n_i = 4 cells x 2 stages) and on the subtraction (n_i = 1).
+- sigma_VT,i = AVT / sqrt(2 W L m), AVT the pair AVT of the device's type from the committed Pelgrom fit
+  (views/<kit>/pelgrom_<dev>.yaml): the one input scaled by the fault fault_avt_x3.
+- Left out: the static gain switches (g2/g2b: their charge never moves), the amplifiers and the cells'
+  mirrors (their offset is stored; a probe of the amplifier's input device moved the output by < 1 uV a
+  10 mV), the MIM mismatch (C_TDI's 0.03 % on the stages' few-mV zero level: uV).
+The Monte Carlo (benches/channel.mc) then checks the linear sum and that nothing left out matters.
+"""
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+from vamatch import VamatchError, units
+from vamatch.benches import cell_mc, ngspice
+
+DV = 0.1             # V, the gate shift of a probe: 10 mV moved the output by a few uV, the size of
+                     # the transient's own numerical scatter (+-3e-4 V/V between two tolerance settings)
+GEO = 10.0           # a width or length probe moves it by this many of the kit's sigma
+# (device, where, count a stage): the switches whose charge can reach the signal, the replica's copy probed
+PROBES = [("MIS", "stage", 1), ("MISD", "stage", 1), ("MAZ", "stage", 1), ("MAZD", "stage", 1),
+          ("MCR", "stage", 1), ("MCO", "stage", 1), ("MCOP", "stage", 1),
+          ("MS1_1", "stage", 4), ("MD1_1", "stage", 4), ("MS2A_1", "stage", 4), ("MD2A_1", "stage", 4),
+          ("MS2B_1", "stage", 4), ("MR", "cell", 4), ("MRD", "cell", 4),
+          ("MAZ3", "sub", 1), ("MAZ3D", "sub", 1), ("MI1", "sub", 1), ("MI1P", "sub", 1), ("MI2", "sub", 1),
+          ("MI2P", "sub", 1), ("MFR", "sub", 1), ("MFO", "sub", 1), ("MFOP", "sub", 1)]
+SECTIONS = {"stage": "tdi_az_rep", "cell": "cmi_cell_rep1", "sub": "chan_sub"}
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.M)
+SIZE = re.compile(r"\b([WwLl])=([0-9.eE+-]+[a-zA-Z]*)")
+
+
+def geometry_sigma(kit):
+    """Absolute per-instance width and length sigma (m) of the kit's NMOS and PMOS in its mismatch section:
+    {type: (dW, dL)}, zero where the kit draws none."""
+    _, mm = cell_mc.switches(kit)
+    vals = {k: float(v) for k, v in mm}
+    out = {}
+    for t in ("n", "p"):
+        out[t] = tuple(next((v for k, v in vals.items() if k.endswith(f"_{x}_mm") and f"_{t}mos_" in k), 0.0)
+                       for x in ("dw", "dl"))
+    return out
+
+
+def probed_netlist(kit, params):
+    """The channel netlist with the replica stage in a subckt of its own (tdi_az_rep), its cell 1 in another
+    (cmi_cell_rep1), and every probed device's gate behind a source of value {dv_<dev>} and its W and L the
+    parameters {w_<dev>}, {l_<dev>}. Returns (text, {dev: (type, W um, L um, m, nominal w text, l text)})."""
+    from vamatch.blocks import channel as block
+    net = block.netlist(kit, params, drop_rep=["NONE"])
+    net += "\n" + block.cell_variant(kit, params["cell"], "MR", 1.0, "cmi_cell_rep1")
+    a, b = net.index(".subckt tdi_az_rep "), net.index(".ends tdi_az_rep")
+    net = net[:a] + re.sub(r" cb1 cmi_cell\n", " cb1 cmi_cell_rep1\n", net[a:b], count=1) + net[b:]
+    types = {d["model"]: d["type"] for d in kit["devices"].values()}
+    info = {}
+    for dev, where, _ in PROBES:
+        sec = SECTIONS[where]
+        a, b = net.index(f".subckt {sec} "), net.index(f".ends {sec}")
+        body = net[a:b]
+        m = next((m for m in DEVICE.finditer(body) if m.group(1) == dev), None)
+        if m is None:
+            raise VamatchError(f"offset probe: device X{dev} not found in {sec}")
+        d, g, s, bulk, model, rest = m.group(2, 3, 4, 5, 6, 7)
+        sizes = dict((k.lower(), v) for k, v in SIZE.findall(rest))
+        mult = re.search(r"\bm=(\d+)", rest)
+        rest2 = SIZE.sub(lambda x: f"{x.group(1)}={{{x.group(1).lower()}_{dev}}}", rest)
+        line = f"X{dev} {d} gsh_{dev} {s} {bulk} {model} {rest2}\nVsh_{dev} gsh_{dev} {g} {{dv_{dev}}}"
+        body = body[:m.start()] + line + body[m.end():]
+        net = net[:a] + body + net[b:]
+        info[dev] = (types[model], units.um(sizes["w"]), units.um(sizes["l"]), int(mult.group(1)) if mult else 1,
+                     sizes["w"], sizes["l"])
+    return net, info
+
+
+def scaled(text, by):
+    """A W or L as the netlist writes it (0.84, 0.6u), moved by `by` metres."""
+    v = units.value(text) if text[-1:].isalpha() else float(text)
+    if text[-1:].isalpha():
+        return f"{v + by:.6g}"
+    return f"{v + by * 1e6:.6g}"                 # bare um (SKY130's SCALE)
+
+
+def sensitivities(kit, params, run_dir, workers=None, only=None):
+    """{dev: {"vt": dV/dVT (V/V), "dw": dV/dW (V/m), "dl": dV/dL (V/m), and the device's type, w, l (um), m}}
+    of the channel's offset, by one
+    transient a probe (the offset case: inputs open), in `workers` ngspice processes; `only`: those devices."""
+    from vamatch.benches import channel as bc
+    from vamatch.benches.cell import workers as share
+    net, info = probed_netlist(kit, params)
+    geo = geometry_sigma(kit)
+    probes = []                                  # (dev, kind, param, nominal text, perturbed text, step)
+    for dev, (t, w, l, m, wt, lt) in info.items():
+        if only is not None and dev not in only:
+            continue
+        probes.append((dev, "vt", f"dv_{dev}", "0", f"{DV:g}", DV))
+        dw, dl = geo[t]
+        if dw:
+            probes.append((dev, "dw", f"w_{dev}", wt, scaled(wt, GEO * dw), GEO * dw))
+        if dl:
+            probes.append((dev, "dl", f"l_{dev}", lt, scaled(lt, GEO * dl), GEO * dl))
+    nominal = [f"dv_{d}=0" for d in info] + [f"w_{d}={i[4]}" for d, i in info.items()] + \
+              [f"l_{d}={i[5]}" for d, i in info.items()]
+    base = bc.cases(keys=["zero_open"])[0]
+    n = share(min(workers or 99, len(probes)))
+    chunks = [probes[k::n] for k in range(n)]
+
+    def one(k):
+        d = run_dir / f"probe_{k}"
+        path = bc.netlist_file(d, net)
+        cl, prev = [dict(base, key="nominal", params={})], None
+        for dev, kind, par, nom, val, _ in chunks[k]:
+            ps = {prev[0]: prev[1]} if prev else {}
+            ps[par] = val
+            cl.append(dict(base, key=f"{dev}:{kind}", params=ps))
+            prev = (par, nom)
+        st = bc.start_points(kit, params, "tt", path, [0.0], d / "start")
+        res = bc._check(ngspice.run(kit, bc.deck(kit, params, "tt", path, cl, start=st, probe=nominal), d, "probe"),
+                        d, "offset probes")
+        v0 = res["v_0"]
+        return {c["key"]: res[f"v_{j}"] - v0 for j, c in enumerate(cl) if j}
+
+    with ThreadPoolExecutor(n) as ex:
+        dv = {k: v for r in ex.map(one, range(n)) for k, v in r.items()}
+    out = {}
+    for dev, kind, _, _, _, step in probes:
+        out.setdefault(dev, {"vt": 0.0, "dw": 0.0, "dl": 0.0})[kind] = float(f"{dv[f'{dev}:{kind}'] / step:.5g}")
+    for dev, (t, w, l, m, _, _) in info.items():
+        if dev in out:
+            out[dev] |= {"type": t, "w": w, "l": l, "m": m}
+    return out
+
+
+def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
+    """sigma of the channel offset (V) and each switch's share. avt: {type: pair AVT in V um} (default: the
+    committed Pelgrom fits); sens: the sensitivities (default: measured by `sensitivities`)."""
+    from vamatch import flow
+    from vamatch.sizing.cell import avt_pairs
+    avt = avt if avt is not None else avt_pairs(kit)
+    if sens is None:
+        sens = sensitivities(kit, p, run_dir or flow.new_run(None, f"{kit['name']}-channel-offset-model"), workers)
+    geo = geometry_sigma(kit)
+    count = {dev: c * (1 if where == "sub" else 2) for dev, where, c in PROBES}
+    terms = {}
+    for dev, s in sens.items():
+        t = s["type"]
+        svt = avt[t] / math.sqrt(2 * s["w"] * s["l"] * s["m"])      # V (AVT in V um, W and L in um)
+        dw, dl = geo[t]
+        terms[dev] = count[dev] * ((s["vt"] * svt) ** 2 + (s["dw"] * dw) ** 2 + (s["dl"] * dl) ** 2)
+    var = sum(terms.values())
+    sigma = math.sqrt(var)
+    return {
+        "sigma_v": float(f"{sigma:.5g}"),
+        "mean_3sigma_v": float(f"{3 * sigma:.5g}"),
+        "share": {d: round(v / var, 4) for d, v in sorted(terms.items(), key=lambda x: -x[1])},
+        "avt_v_um": {t: float(f"{v:.6g}") for t, v in avt.items()},
+        "geometry_sigma_m": {t: list(v) for t, v in geo.items()},
+        "sensitivity": sens,
+    }

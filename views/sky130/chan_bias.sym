@@ -1,0 +1,41 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+lvs_format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -20 {}
+T {@symname} -60 -44 0 0 0.3 0.3 {}
+T {@name} -60 126 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vddb dir=inout}
+L 4 -80 0 -60 0 {}
+T {vddb} -56 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
+L 4 -80 20 -60 20 {}
+T {vss} -56 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=iref dir=inout}
+L 4 -80 40 -60 40 {}
+T {iref} -56 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vbn dir=out}
+L 4 80 0 60 0 {}
+T {vbn} 56 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=vbp dir=out}
+L 4 80 20 60 20 {}
+T {vbp} 56 14 0 1 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=ia1 dir=inout}
+L 4 -80 60 -60 60 {}
+T {ia1} -56 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=ia2 dir=inout}
+L 4 -80 80 -60 80 {}
+T {ia2} -56 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ia3 dir=inout}
+L 4 -80 100 -60 100 {}
+T {ia3} -56 94 0 0 0.15 0.15 {}

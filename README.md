@@ -16,7 +16,9 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
 ## Commands
 
     vamatch size cell|tdi --kit sky130|ihp-sg13g2 [--iin 1.2n,55n --tint 10u --cint 460f,920f]  # writes views/<kit>/
+    vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset 10m   # cells, stages, subtraction
     vamatch bench cell|tdi --kit K [--corners tt,ff,ss] [--netlist extracted.spice]
+    vamatch bench channel [--kit K] --corners tt,ff,ss --mc 40 [--report]   # every kit with a channel view
     vamatch layout cell|tdi --kit K [--corners tt,ff,ss]   # layout, checks, DRC, LVS, PEX, re-bench, report
     vamatch run --kit K                                # all of the above, then the spec
     vamatch spec [--runs runs/pytest] [--strict]       # the table, the bench inputs and the unmet list
@@ -26,7 +28,9 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
 
 Defaults (currents, time, capacitors, corners of each kit) come from the `bench:` section of the
 specification table (vamatch/spec/table.yaml), which a test holds against the brief's figures.
-Not built yet (they stand in the unmet list): `size/bench/layout channel`.
+Not built yet (it stands in the unmet list): `layout channel` (the binding rows are after extraction).
+`bench channel` without `--kit` benches every kit that has a channel view (`views/<kit>/channel_params.yaml`,
+written by `size channel`): both kits as committed; `--kit` picks one.
 `pelgrom` takes `--runs` as the customer writes it, draws a geometry (its run folder goes under
 `$VAMATCH_RUNS`, default `./runs`); without `--out` it writes the view the sizing reads,
 `views/<kit>/pelgrom_<dev>.yaml`. The four fits are committed there and, with their per-draw CSV,
@@ -188,6 +192,93 @@ extracted netlist. Report: `reports/<kit>/tdi_amp.md`.
 - Planted fault: MP1 at half width in the layout -> LVS property error on every tool of the kit
   and the extracted offset row (|Vos| <= 2 mV, out - V+ with out on inn) fails.
 
+## The channel at schematic level (issue 12)
+
+Thesis 3.3.2-3.3.3, Fig. 3.8 and 3.12, eq. 3.4, 3.7, 3.8. `vamatch size channel` sizes the cell and
+the stage from the customer's inputs (their own rules, above) and the channel around them, and writes
+`views/<kit>/channel_params.yaml` (the cell's and the stage's parameters inside it), `channel.sp` and
+the xschem view (`channel.sch`, `tdi_az.sch`, `chan_sub.sch`, `chan_bias.sch` and their symbols; a
+test netlists it with batch xschem and matches it against `channel.sp` with netgen, every subcell
+without property errors). `vamatch bench channel` runs the corner benches and, with `--mc N`, the
+Monte Carlo; `--report` adds the planted faults and writes `reports/<kit>/channel.md` (and, with `--mc`,
+the runs' CSV as `tests/cases/channel_mc_<kit>.csv`). The layout is the next issue: the binding rows
+(after extraction) stay in the unmet list; their schematic twins are the `*_sch` rows.
+
+What it is (`vamatch/templates/channel.sp.j2`), built of the blocks' own subckts (`cmi_cell`, `tdi_amp`):
+- `tdi_az`, a TDI stage: the four cells with their S1/S2 and dummies as in issue 7, C_TDI, the
+  amplifier, and the 920 fF setting: per cell a second MIM C2 joined to the bottom plate by a static
+  switch (g2; shorted across by g2b otherwise, so no plate floats), and a second C_TDI of the same
+  units joined to the output side (g2): the output holds twice the charge, gain ratio 0.5 (measured
+  0.506, SKY130 tt). The signal stage has the detectors; the replica is the same subckt with its four
+  inputs open (zero current), on the same phase pins.
+- `chan_sub`, the subtraction: one C_S = C_F (5 C_TDI units, about the 0.5 pF the amplifier was sized
+  to drive) round a third `tdi_amp`. It samples V_TDI (p1), then puts C_S on V_replica (p2):
+  V_out = V_ro + (C_S/C_F)(V_TDI - V_replica), eq. 3.8 with V_ro the output reference pin. Switched
+  capacitors rather than the thesis's poly resistors: a resistive difference amplifier loads both TDI
+  outputs with a DC current and multiplies its own offset by 2 (3 sigma 17 mV at 2.9 mV a pair), while
+  the switched one stores its offset on C_F and takes charge only while it samples (C_S: 0.55 pF on
+  each TDI output for one window). Its kT/C noise (C_S sampled twice, C_F once) is issue 13's.
+- `chan_bias`: ONE pin `iref` (a current drawn out of it) into a PMOS diode (the amplifier's MPB unit);
+  NMOS copies sink each amplifier's reference current out of its own iref pin; the cells' cascode
+  gates come from diodes at the same current with the cascodes' own lengths (L = 8 um), their widths
+  from the tt tables at the cell's sized vbn and vdd - vbp, so their VGS follows the cascodes'
+  threshold over the corners (measured 1.148 / 1.819 V against 1.131 / 1.845 sized, SKY130 tt).
+- Phases are pins, driven in the benches with 5 ns edges and 5 ns non-overlap gaps: rst/rstb, s1/s1b,
+  s2/s2b per cell (issue 7's timing), az/azb/azp (offset storage), az3/az3b, p1/p1b, p2/p2b, g2/g2b.
+  Nodes that swing to the output's top (C_TDI's plate, the sampled outputs, C_F's plate) switch
+  through transmission gates: an NMOS alone stops conducting near 2.2 V (body effect), and the first
+  build lost the fourth transfer at 55 nA that way (the output railed).
+
+Offset cancellation, and why. Issue 7's stage multiplies its amplifier's offset by 1 + 4 (C_int +
+C_p)/C_TDI = 2.7 (the island sits at V+ + Vos, so every transfer moves (C_int + C_p) Vos, on top of the
+reset's Vos), and the signal and replica amplifiers are independent: 3 sigma of the difference about
+33 mV against 10 mV; a 2000 um2 pair would be needed to size it away (issue 12). Correlated double
+sampling of the output alone removes the 1 x Vos and leaves the 1.7 x. So each TDI amplifier stores
+its offset at its input (input offset storage, Enz and Temes, Proc. IEEE 1996): C_OS (C_TDI's units)
+sits between the island and the amplifier's inverting input ina; during az the amplifier is in unity
+feedback (MAZ: ina to out), the island and C_TDI's output-side plate ct are held on V+ (MIS, MCR): C_OS
+holds Vos and C_TDI is empty. When az opens and MCO joins ct to out, the loop holds ina at V+ + Vos,
+hence the island at V+ exactly: each transfer moves C_int V_int + C_p V+ and nothing of Vos, and the
+output starts from V+. The subtraction stores its own amplifier's offset on C_F (its output plate on
+V_ro while the amplifier is in unity feedback). What remains is the switches' charge, systematic
+(the replica makes the same and the subtraction removes it) up to their mismatch. Half-size dummies
+(complementary phase) guard ina (MAZD), the island (MISD, MD2A_k), the bottom plates (MD1_k), the cells'
+tops (MRD) and the subtraction's virtual ground (MAZ3D), in the signal and the replica path alike. The
+feedback factor of a transfer drops from 0.62 to about 0.5 (C_OS in series with the pair's gate).
+
+The offset prediction (`vamatch/sizing/channel_offset.py`). A first hand count (each dummy's whole
+channel charge Cgc dVT on its node) gave 56 uV (SKY130) and 109 uV (IHP) against 67 and 151 uV over
+200 runs; probing each switch showed why: the dummy on the floating bottom plate moves the output by a
+tenth of its charge (it keeps it through the transfer), the reset dummy by a fifth (the reset switch
+still conducts as it turns on), while MCR on C_TDI's plate moves it as much as MAZD (it opens with MIS,
+which passes the kick to the island). So the sizing propagates the fitted AVT through the circuit's
+own sensitivities: one transient of the offset case a switch with a 0.1 V source in series with its
+gate (a threshold shift), and on IHP one each with W and L moved by 10 x the kit's 3 nm; sigma^2 = sum
+n_i [(dV/dVT sigma_VT)^2 + (dV/dW sigma_W)^2 + (dV/dL sigma_L)^2], sigma_VT = AVT / sqrt(2 W L m) from the
+committed Pelgrom fit of the device's type, n_i its count (cells x stages). 23 switches are probed;
+10 mV probes were lost in the transient's own scatter (a few uV). The Monte Carlo (the kits'
+local-mismatch sections: every device and MIM) checks that the sum is linear and that nothing left out
+(amplifiers, mirrors, static switches, MIM) matters.
+
+Benches (`vamatch/benches/channel.py`, one ngspice a corner and deck, one thread): the offset with every
+input open (0 A sources, as the replica's; no shunt), and with the detectors' 1 MOhm shunts: zero input
+(the reference of every dV), cell 1 alone at 1.2/12.3/55 nA, all four at 1.2/12.3/25/55 nA at 460 fF
+and at 920 fF. The Monte Carlo runs at tt with `setseed SEED + run` before each case's reset (ngspice's
+reset re-draws from the seed: the cases of one run share one draw): the offset of every run; on the
+first 40 the gain cases too, where each cell's own step on C_TDI gives four-against-one in one transient.
+Start-up: every cell's loop nodes are held at their operating point while ngspice solves it (.ic),
+found first on one cell alone (lit, zero light with the shunt, or open); without it the channel's
+operating point failed on IHP (gmin and source stepping) and its pseudo-transient start left the lit
+cells starved. Tolerances: reltol 1e-4, abstol 1e-12, chgtol 1e-16, 20 ns steps (50 ns in the Monte
+Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as long on IHP and moved the
+offset by 2-7 uV.
+
+Planted faults (schematic; the layout issue adds its own): fault_replica_dummy_removed leaves out the
+replica stage's dummies (MD1_k, MD2A_k, MISD, MAZD: one dummy alone moves the output by at most 2.8 mV,
+MAZD, so a single one cannot break 10 mV; together they do), fault_half_width_mirror puts signal cell
+1's MP3 (its output copy) at half width (+75 % by hand), fault_avt_x3 scales the fitted AVT by 3 in the
+channel's prediction (the cell's own is now cell_fault_avt_x3).
+
 ## Libraries
 
 numpy, scipy, pandas, jinja2, pyyaml, klayout, spicelib and pytest come from PyPI (pyproject.toml).
@@ -203,6 +294,19 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
 
 ## Kit recipes learned here (beyond shared KITNOTES)
 
+- ngspice `reset` re-draws the kits' mismatch (agauss in the model cards) from the last `setseed`: the
+  same seed before each reset gives the same draw to the last digit, another seed another. So the cases
+  of one Monte Carlo run (alterparam + reset) share one draw when each is preceded by the run's setseed.
+- A zero-current CMI cell (the replica's open input) leaves ngspice's operating point unsolved on IHP
+  (gmin and source stepping fail; the pseudo-transient fallback ignores the .ic of the other cells and
+  lands the lit ones starved). Holding every cell's loop nodes (.ic) at values found on one cell alone
+  (its open state solves there) makes it converge at once, on both kits.
+- An NMOS switch with its gate at 3.3 V stops conducting near 2.2 V (body effect, SKY130 HV): switches
+  on nodes that follow the output to the top of its swing must be transmission gates.
+- In a switched-capacitor transient, a 10 mV threshold probe moves the offset by a few uV, the size of
+  the run's numerical scatter (the offset moved 7 uV between two tolerance settings): probe with 0.1 V.
+  reltol 1e-3 moved it by 45 uV; abstol 1e-12 / chgtol 1e-16 against 1e-14 / 1e-17 moved it by 2-7 uV
+  and ran four times faster on IHP (PSP).
 - ngspice GMIN (1e-12 S by default) across every junction is pA at volts: in a loop carrying
   0.1 nA it was 4 pA of false leakage. Benches of nA circuits set `.option gmin=1e-15`.
 - SKY130 `m=N` multiplies the current but not the mismatch: the `_mm` delvto divides by
