@@ -9,7 +9,6 @@ Monte Carlo (tests/cases/channel_mc_<kit>.csv, written by `vamatch bench channel
 live 40-run short form must reproduce run for run."""
 import json
 import math
-import os
 import re
 from pathlib import Path
 
@@ -202,12 +201,19 @@ def test_monte_carlo_short_form(kit, chan, mc):
     assert len(set(np.round(x, 9))) == len(x)
     g = res["gain_error"]
     assert set(g) == {label(i) for i in bc.GAIN_AT} and res["starved"]["of"] == 4 * flow.MC_SHORT
-    assert all(x["n"] == flow.MC_SHORT for x in g.values())
-    # the gain error again from the CSV, and its sigma against the one the cells' gain sigma predicts
+    assert all(x["n"] + x["starved_runs"] == flow.MC_SHORT for x in g.values())
+    # the gain error again from the CSV (the runs whose cell 1 is live), its sigma against the one the cells'
+    # gain and detector-bias sigma predict at 55 nA, where the bias is well inside I Rdet
     for k, x in g.items():
-        col = df[f"gain_error_{k}"].to_numpy()
+        step = df[f"step1_{k}"]
+        col = df[f"gain_error_{k}"][step > 0.1 * step.median()].to_numpy()
+        assert len(col) == x["n"]
         assert abs(col.mean()) + 3 * col.std(ddof=1) == pytest.approx(x["mean_3sigma"], rel=1e-9)
-    assert g["12.3n"]["sigma"] == pytest.approx(mc["gain_error_predicted_sigma"]["12.3n"], rel=0.6)
+    assert g["55n"]["sigma"] == pytest.approx(mc["gain_error_predicted_sigma"]["55n"], rel=0.5)
+    # starved inputs at 1.2 nA: V(det) below -0.9 I Rdet, counted from the CSV, near the normal law's count
+    vd = df[[f"vdet{k}_v" for k in range(1, 5)]].to_numpy()
+    assert res["starved"]["cells"] == int((vd < -0.9 * 1.2e-9 * bc.RDET).sum())
+    assert res["starved"]["cells"] == pytest.approx(mc["starved_predicted"], abs=4 * math.sqrt(mc["starved_predicted"]) + 3)
     # the committed 200 runs: reproduced here run for run, then the agreement row
     err, detail = flow.mc_agreement(kit, CASES / f"channel_mc_{kit['name']}.csv", mc)
     assert detail["runs"] >= flow.MC_CHANNEL and detail["verified_runs"] == flow.MC_SHORT
@@ -225,14 +231,30 @@ def test_mc_agreement_refuses_another_channel(kit, mc, tmp_path):
         flow.mc_agreement(kit, p, mc, record=False)
 
 
-def test_planted_faults(kit, chan, mc):
-    """The replica's dummies removed -> the offset row fails; one cell's mirror output at half width -> the
-    TDI gain-error row fails (by hand: (3 + 1/2) / (4 x 1/2) - 1 = +75 %)."""
+def test_planted_faults(kit, chan, mc, tmp_path):
+    """The replica's dummies removed -> the offset row fails (their charge, a few mV each, no longer taken
+    back: the output moves by more than 10 mV); one cell's mirror output at half width -> the TDI gain-error
+    row fails (by hand (3 + 1/2) / (4 x 1/2) - 1 = +75 % for a copy that halves with W; the half-width
+    unit's narrower channel lowers its threshold: its copy is 0.92 / 0.77 / 0.66 at 1.2 / 12.3 / 55 nA on SKY130,
+    +38 % at 55 nA; checked here against the faulty cell's own operating points)."""
     res = flow.channel_faults(kit, params=chan, sigma=mc["mc"]["offset_short"]["sigma_v"])
     caught, d = res["fault_replica_dummy_removed"]
     assert caught and d["offset_mean_3sigma_mV"] > 10
     caught, d = res["fault_half_width_mirror"]
-    assert caught and d["gain_error_pct"] == pytest.approx(75, abs=10)
+    assert caught and 25 < d["gain_error_pct"] < 110, d
+    # by hand from the faulty cell alone: its DC copy ratio r at each current (operating points, another
+    # bench), four against one = (3 + r) / (4 r) - 1
+    import copy
+    from vamatch import templates
+    from vamatch.benches import cell_mc
+    cell = copy.deepcopy(chan["cell"])
+    cell["devices"]["MP3"]["w"] = float(f"{cell['devices']['MP3']['w'] * 0.5:.4g}")
+    net = tmp_path / "half.sp"
+    net.write_text(templates.cell_netlist(kit, cell))
+    copy_ratio = cell_mc.nominal(kit, cell, net, tmp_path)
+    for c, ge in d["per_current_pct"].items():
+        r = copy_ratio[c][1]
+        assert ge == pytest.approx(((3 + r) / (4 * r) - 1) * 100, rel=0.1, abs=1.0), (c, ge, r)
     m = spec.measured()
     for row in res:
         assert m[(kit["name"], row)]["value"] == 1

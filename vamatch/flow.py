@@ -348,9 +348,10 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
         from scipy.stats import norm
         mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
         amps = {c: i for c, i in ((bench_chan.label(i), i) for i in bench_chan.GAIN_AT)}
+        # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 3.5 x I Rdet, no prediction)
         out["gain_error_predicted_sigma"] = {
             c: 3 ** 0.5 / 2 * (mp[c]["gain_sigma"] ** 2 + (mp[c]["vdet_sigma_v"] / (amps[c] * rdet)) ** 2) ** 0.5
-            for c in g}
+            for c in g if mp[c]["vdet_sigma_v"] < amps[c] * rdet / 2}
         i0 = min(bench_chan.INPUTS)
         st = res["starved"]
         out["starved_predicted"] = float(st["of"] * norm.cdf(-0.9 * i0 * rdet / mp[bench_chan.label(i0)]["vdet_sigma_v"]))
@@ -369,11 +370,13 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
                      "band_pct": [round((lo - 1) * 100, 1), round((hi - 1) * 100, 1)],
                      "in_band": bool(lo <= s_short / pred["sigma_v"] <= hi)}, runs)
         if g:
-            c = max(g, key=lambda c: g[c]["mean_3sigma"])
+            c = "12.3n"            # the row's current (the cell's gain-error rows are at 12.3 nA too)
+            pr = out["gain_error_predicted_sigma"]
             spec.record(kit["name"], "tdi_gain_error_mc", g[c]["mean_3sigma"] * 100,
-                        {"at": c, "runs": g[c]["n"], **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100,
-                                                             "predicted_sigma_pct": out["gain_error_predicted_sigma"][k] * 100}
-                                                         for k, x in g.items()}}, runs)
+                        {"at": c, **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100, "runs": x["n"],
+                                         "starved_runs": x["starved_runs"],
+                                         "predicted_sigma_pct": pr[k] * 100 if k in pr else None}
+                                     for k, x in g.items()}}, runs)
             nl = res["nonlinearity"]
             spec.record(kit["name"], "nonlinearity_mc", nl["mean_3sigma_v"] * 1e3,
                         {"mean_mV": nl["mean_v"] * 1e3, "sigma_mV": nl["sigma_v"] * 1e3, "runs": nl["n"]}, runs)
@@ -415,6 +418,7 @@ def channel_faults(kit, runs=None, params=None, sigma=None, record=True):
     ge = max(f2["gain_error"].values(), key=abs) * 100
     out["fault_half_width_mirror"] = (spec.check("tdi_gain_error", ge, kit["name"]) is False,
                                       {"check": "tdi_gain_error", "gain_error_pct": round(ge, 3),
+                                       "per_current_pct": {c: round(x * 100, 3) for c, x in f2["gain_error"].items()},
                                        "device": "signal cell 1 MP3 at half width (schematic)"})
     if record:
         for row, (caught, detail) in out.items():

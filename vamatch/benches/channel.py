@@ -15,11 +15,10 @@ Figures of a corner:
 - nonlinearity: the largest deviation of dV(all four at I) over the bench inputs from its least-squares
   line, at 460 fF (the row) and 920 fF (reported); the gain ratio of the 920 fF setting: the ratio of
   the two lines' slopes;
-- supply: the mean current of each supply over the frame (cells, TDI amplifiers, subtraction, bias)
-  plus the reference current.
+- supply: the mean current of each supply over the frame (cells, TDI amplifiers, subtraction, bias:
+  the reference current flows from the bias block's supply into the iref pin, so it is in there).
 """
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,22 +33,29 @@ INPUTS = list(_BENCH["inputs"])            # 1.2, 12.3, 25, 55 nA
 GAIN_AT = [1.2e-9, 12.3e-9, 55e-9]         # the gain error's inputs
 RDET = _BENCH["rdet"]
 OPEN = 1e15                                # a "shunt" that is an open input: 1 fA at a volt
+STARVED = 0.1                              # a cell carrying less than this share of its charge is starved
 RAW = "chan_{k}.raw"
 SUPPLIES = ["dd", "dda", "dds", "ddb"]     # cells, TDI amplifiers, subtraction, bias
 BLOCKS = {"dd": "cells", "dda": "tdi_amplifiers", "dds": "subtraction", "ddb": "bias"}
+# p2 moves C_S's input plate from V_TDI down to V_replica, up to 2 V at 4 x 55 nA, and the subtraction's
+# virtual ground takes about half of it until the amplifier answers: with a 5 ns edge it fell to -0.56 V on
+# IHP tt (a junction conducts: gain error -1.2 % at 55 nA, nonlinearity 6.6 mV, 15 mV at ff); over 200 ns
+# the amplifier follows it (-0.33 V, +0.01 %, 0.14 mV). The output is read two windows after p2 starts.
+P2_EDGE = 200e-9
+P2_READ = 2.0
 TSTEP = 10e-9
 TMAX = 20e-9                               # largest step of the corner benches
 TMAX_MC = 50e-9                            # the Monte Carlo's
 # ngspice tolerances. The stage bench's (tdi_stage.OPTIONS: abstol 1e-14, chgtol 1e-17) cost 4x the time
 # on IHP here; these moved the offset by 2 uV (IHP) and 7 uV (SKY130) and dV(four at 12.3 nA) by 1 uV
 # (tt, 50 ns steps against 10 ns at the tight tolerances), against an offset sigma of 60-110 uV;
-# reltol 1e-3 moved the offset by 45 uV (SKY130): too coarse.
+# reltol 1e-3 moved the offset by 45 uV (SKY130) and, with 100 ns steps, a Monte Carlo run's gain error at
+# 12.3 nA by 11 % (IHP): too coarse for either, though twice as fast.
 OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
 SEED = 20261216                            # fixed Monte Carlo seed: run j draws with setseed SEED + j
 MC_RUNS = 40                               # the brief's short form; the agreement figure takes 200
-MC_AGREE = 200
 MC_CHUNK = 40                              # offset runs a process (the agreement's 200 in five processes)
-LIT_CHUNK = 20                             # gain runs a process (four transients a run: two processes for 40)
+LIT_CHUNK = 10                             # gain runs a process (four transients a run: four processes for 40)
 WAVES = ["v(out)", "v(xc.vtdi)", "v(xc.vrep)", "v(xc.xs.isl)", "v(xc.xr.isl)", "v(xc.xs.ina)", "v(xc.xd.sg)",
          "i(vdd)", "i(vdda)", "i(vdds)", "i(vddb)"]
 
@@ -63,8 +69,8 @@ def timing(tdi_params):
     tp1 = r(t["tend"] + tw)
     sub = {"tazb": r(t["trt_e"] + tg), "tazb_e": r(t["trt_e"] + tg + te),
            "taz3": r(tp1 - tg - te), "taz3_e": r(tp1 - tg), "taz3b": r(tp1), "taz3b_e": r(tp1 + te),
-           "tp1": tp1, "tp1_e": r(tp1 + te), "tp2": r(tp1 + te + tg), "tp2_e": r(tp1 + 2 * te + tg)}
-    sub["tread"] = r(sub["tp2"] + tw)
+           "tp1": tp1, "tp1_e": r(tp1 + te), "tp2": r(tp1 + te + tg), "tp2_e": r(tp1 + te + tg + P2_EDGE)}
+    sub["tread"] = r(sub["tp2"] + P2_READ * tw)
     return t, sub
 
 
@@ -319,7 +325,8 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
                 z = steps("zero")
                 for i in GAIN_AT:
                     d = steps(f"four_{label(i)}") - z
-                    row[f"gain_error_{label(i)}"] = float(d.sum() / (4 * d[0]) - 1)
+                    row[f"step1_{label(i)}"] = float(d[0])
+                    row[f"gain_error_{label(i)}"] = float(d.sum() / (4 * d[0]) - 1) if d[0] else float("nan")
                 row["nonlinearity_v"] = f["nonlinearity_v"]
                 k4 = n[f"four_{label(min(INPUTS))}"]
                 row |= {f"vdet{k}_v": float(res[f"vd{k}_{jl}_{k4}"]) for k in range(1, 5)}
@@ -355,14 +362,19 @@ def stats(df, gain_runs=MC_RUNS):
     out["offset_short"] = {"mean_v": m, "sigma_v": s, "mean_3sigma_v": t, "n": int(len(short))}
     cols = [f"gain_error_{label(i)}" for i in GAIN_AT]
     if all(c in df for c in cols) and df[cols[0]].notna().sum() > 1:
-        g = df[df[cols[0]].notna()]
+        g = df[df[f"step1_{label(GAIN_AT[0])}"].notna()]
         out["gain_error"] = {}
         for i, col in zip(GAIN_AT, cols):
-            m, s, t = ms(g[col])
-            out["gain_error"][label(i)] = {"mean": m, "sigma": s, "mean_3sigma": t, "n": int(len(g))}
+            # a run whose cell 1 gives less than a tenth of the median charge is starved there: its
+            # four-against-one is a ratio over nothing (the dead zone, counted), not a gain error
+            step = g[f"step1_{label(i)}"]
+            live = g[step > STARVED * float(np.median(step))]
+            m, s, t = ms(live[col]) if len(live) > 1 else (float("nan"),) * 3
+            out["gain_error"][label(i)] = {"mean": m, "sigma": s, "mean_3sigma": t, "n": int(len(live)),
+                                           "starved_runs": int(len(g) - len(live))}
         m, s, t = ms(g.nonlinearity_v)
         out["nonlinearity"] = {"mean_v": m, "sigma_v": s, "mean_3sigma_v": t, "n": int(len(g))}
         i = min(INPUTS)
         vd = g[[f"vdet{k}_v" for k in range(1, 5)]].values
-        out["starved"] = {"cells": int((vd < -0.9 * i * RDET).sum()), "of": int(vd.size), "at_a": i}
+        out["starved"] = {"cells": int((vd < -(1 - STARVED) * i * RDET).sum()), "of": int(vd.size), "at_a": i}
     return out

@@ -141,10 +141,13 @@ def report(kit, params, summary, corners):
         if r.get("gain_error"):
             nl, st = r["nonlinearity"], r["starved"]
             for k, g in r["gain_error"].items():
-                lines.append(f"- TDI gain error at {k}A over {g['n']} runs (each cell's own step on C_TDI): mean "
-                             f"{g['mean'] * 100:+.2f} %, sigma {g['sigma'] * 100:.2f} % (predicted from the cells' "
-                             f"gain and detector-bias sigma {m['gain_error_predicted_sigma'][k] * 100:.2f} %), |mean| + 3 sigma "
-                             f"{g['mean_3sigma'] * 100:.2f} %")
+                pred = m["gain_error_predicted_sigma"].get(k)
+                lines.append(f"- TDI gain error at {k}A over the {g['n']} runs whose cell 1 is not starved there "
+                             f"({g['starved_runs']} are; each cell's own step on C_TDI): mean {g['mean'] * 100:+.2f} %, "
+                             f"sigma {g['sigma'] * 100:.2f} %"
+                             + (f" (predicted from the cells' gain and detector-bias sigma {pred * 100:.2f} %)" if pred else
+                                " (the detector bias's sigma exceeds I Rdet here: no linear prediction)")
+                             + f", |mean| + 3 sigma {g['mean_3sigma'] * 100:.2f} %")
             lines.append(f"- nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean {nl['mean_v'] * 1e3:.3f} mV, |mean| + 3 sigma "
                          f"{nl['mean_3sigma_v'] * 1e3:.3f} mV; starved inputs at {st['at_a'] * 1e9:g} nA: {st['cells']} of {st['of']} cells "
                          f"(predicted {m['starved_predicted']:.0f})")
@@ -156,5 +159,6 @@ def report(kit, params, summary, corners):
     lines += ["", "Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero",
               "input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.",
               "Nonlinearity: the largest deviation of dV(four at I) over 1.2/12.3/25/55 nA from its least-squares line.",
-              "Supply: each supply's mean current over the frame, plus the reference current."]
+              "Supply: each supply's mean current over the frame (the reference current is drawn from the bias",
+              "block's supply into the iref pin)."]
     return "\n".join(lines) + "\n"

@@ -19,9 +19,8 @@ amplifier (sizing/tdi.py). What is sized here:
   amplifier's iref; vbn and vbp from diodes at the same current with the cascodes' lengths, their
   widths from the tt tables at the cells' sized vbn and vdd - vbp.
 
-The offset prediction (predict_offset) is in vamatch/sizing/channel_offset.py.
+The offset prediction (predict) is in vamatch/sizing/channel_offset.py.
 """
-import math
 
 from vamatch import VamatchError, kits
 from vamatch.models import gmid

@@ -65,7 +65,7 @@ Vg2b g2b 0 {{ '{' }}{{ vdd }} - g2v{{ '}' }}
 * while ngspice solves the operating point, found beforehand by DC runs of one cell alone in reset with its
 * shunt (a sweep down to 0 A for no light: it follows the biased branch);
 * an open input (no shunt, 0 A) at the off state of a cell alone with its input open; the replica's cells
-* always so.
+* always so, and always held (.ic).
 .param{% for k in range(1, 5) %}{% for n in seed.nodes %} ns_{{ n }}_{{ k }}=0{% endfor %}{% endfor %}
 
 {% for k in range(1, 5) %}
@@ -73,7 +73,7 @@ Vg2b g2b 0 {{ '{' }}{{ vdd }} - g2v{{ '}' }}
 
 {% endfor %}
 {% for k in range(1, 5) %}
-.{{ hold }}{% for n in seed.nodes %} v({{ 'xc.rdet%d' % k if n == 'det' else 'xc.xr.x%d.%s' % (k, n) }})={{ seed.at.open[n] }}{% endfor %}
+.ic{% for n in seed.nodes %} v({{ 'xc.rdet%d' % k if n == 'det' else 'xc.xr.x%d.%s' % (k, n) }})={{ seed.at.open[n] }}{% endfor %}
 
 {% endfor %}
 .control

@@ -225,6 +225,11 @@ What it is (`vamatch/templates/channel.sp.j2`), built of the blocks' own subckts
   threshold over the corners (measured 1.148 / 1.819 V against 1.131 / 1.845 sized, SKY130 tt).
 - Phases are pins, driven in the benches with 5 ns edges and 5 ns non-overlap gaps: rst/rstb, s1/s1b,
   s2/s2b per cell (issue 7's timing), az/azb/azp (offset storage), az3/az3b, p1/p1b, p2/p2b, g2/g2b.
+  p2 rises over 200 ns: it moves C_S's input plate from V_TDI down to V_replica (2 V at 4 x 55 nA) and the
+  subtraction's virtual ground takes half of that until its amplifier answers; with a 5 ns edge that
+  node fell to -0.56 V on IHP, a junction conducted, and the gain error at 55 nA read -1.2 % (-2.7 % at
+  ff, nonlinearity 15 mV); over 200 ns the amplifier follows (-0.33 V, +0.01 %). The output is read two
+  windows after p2 starts.
   Nodes that swing to the output's top (C_TDI's plate, the sampled outputs, C_F's plate) switch
   through transmission gates: an NMOS alone stops conducting near 2.2 V (body effect), and the first
   build lost the fourth transfer at 55 nA that way (the output railed).
