@@ -168,7 +168,7 @@ def test_offset_prediction(kit, chan):
         total += count[d] * ((s["vt"] * svt) ** 2 + (s["dw"] * dw[s["type"]]) ** 2 + (s["dl"] * dl[s["type"]]) ** 2)
     assert math.sqrt(total) == pytest.approx(pr["sigma_v"], rel=1e-3)
     p3 = channel_offset.predict(kit, chan, avt={t: 3 * a for t, a in avt.items()}, sens=sens)
-    assert 1.0 < p3["sigma_v"] / pr["sigma_v"] <= 3.0 + 1e-9
+    assert 1.0 < p3["sigma_v"] / pr["sigma_v"] <= 3.0 * (1 + 1e-4)          # sigma kept to 5 digits
     if not any(g[0] or g[1] for g in geo.values()):         # threshold terms alone: exactly 3
         assert p3["sigma_v"] / pr["sigma_v"] == pytest.approx(3, rel=1e-4)
     assert sum(pr["share"].values()) == pytest.approx(1, abs=2e-3)
@@ -197,8 +197,9 @@ def test_monte_carlo_short_form(kit, chan, mc):
     lo, hi = mc["band_short"]
     assert lo <= s / mc["predicted"]["sigma_v"] <= hi, (s, mc["predicted"]["sigma_v"], lo, hi)
     assert mc["fault_avt_x3_caught"] and mc["agreement_x3_pct"] < -25
-    # every draw differs (the seed moves): a constant column would mean one draw repeated
-    assert len(set(np.round(x, 9))) == len(x)
+    # the draws differ (the seed moves): one draw repeated would give one value (readings come in 0.1 uV
+    # steps, 7 digits of 0.6 V, so two runs of 40 may share one)
+    assert len(set(np.round(x, 9))) >= 0.9 * len(x)
     g = res["gain_error"]
     assert set(g) == {label(i) for i in bc.GAIN_AT} and res["starved"]["of"] == 4 * flow.MC_SHORT
     assert all(x["n"] + x["starved_runs"] == flow.MC_SHORT for x in g.values())

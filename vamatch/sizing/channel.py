@@ -25,7 +25,7 @@ The offset prediction (predict) is in vamatch/sizing/channel_offset.py.
 from vamatch import VamatchError, kits
 from vamatch.models import gmid
 from vamatch.sizing.cell import cap_side, cap_value, snap
-from vamatch.sizing.tdi import units_of
+from vamatch.sizing.tdi import gds_per_id, units_of
 
 DEFAULTS = dict(
     gain_w=4.0,          # static switches (g2) and MCO: this many times the switch width
@@ -89,7 +89,14 @@ def size(kit, cell, tdi, cint=None, offset=10e-3, tables=None, **kw):
     devs |= {name: dict(dev=n, w=wn, l=lb, m=mn) for name in ("MBN0", "MBN1", "MBN2", "MBN3", "MBN4")}
     devs["MCN"] = dict(dev=n, w=wcn, l=lcn, m=mcn)
     devs["MCP"] = dict(dev=pd, w=wcp, l=lcp, m=mcp)
-    amp = tdi["predicted"]["supply_a"]       # one amplifier with its reference current
+    # the copies' channel-length modulation: the PMOS copies (the amplifier's unit) sit at vdd - VGS(MBN0)
+    # against their diode's VSG, the NMOS sinks at the amplifiers' iref pins (vdd - VSG of their diode)
+    # against MBN0's VGS; each amplifier's currents follow its reference by both
+    vsg = gmid.at_current(tp, mpb["l"], mpb["w"], ib)["vgs"]
+    vgn = gmid.at_current(tn, lb, wn * mn, ib)["vgs"]
+    r_p = 1 + gds_per_id(tp, mpb["l"], gmid.at_current(tp, mpb["l"], mpb["w"], ib)["gmid"]) * (kit["vdd"] - vgn - vsg)
+    r_n = 1 + gds_per_id(tn, lb, p["gmid_bias"]) * (kit["vdd"] - vsg - vgn)
+    amp = tdi["predicted"]["supply_a"] * r_p * r_n      # one amplifier with its reference current
     pred = {
         "cint_f": [cell["predicted"]["cint_total_f"],
                    cell["predicted"]["cint_total_f"] + m2 * cap_value(cap, side2, side2)],
@@ -100,7 +107,8 @@ def size(kit, cell, tdi, cint=None, offset=10e-3, tables=None, **kw):
         "iref_a": ib,
         # supply: three amplifiers (each with its reference current, drawn here by the bias
         # block's sinks), the bias block's own four branches (MBP0 into the pin, MBN0, MCN, MCP), eight cells
-        "supply_a": {"amplifiers": 3 * amp, "bias": 4 * ib,
+        "bias_copy_ratio": float(f"{r_p * r_n:.5g}"),
+        "supply_a": {"amplifiers": 3 * amp, "bias": ib * (1 + 3 * r_p),
                      "cells": 8 * cell["predicted"].get("supply_a", 0.0)},
         "vbn_v": vbn, "vbp_v": vbp,
     }

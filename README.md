@@ -137,7 +137,7 @@ out). `vamatch bench cell --mc 200` (one ngspice process, fixed seed, `out` held
 largest swing) measures both at 1.2, 12.3 and 55 nA; the worst error against the prediction is
 -6.9 % on SKY130 and -10.5 % on IHP (row cell_mc_agreement, 25 %). CI also runs the 40-run short
 form, whose 95 % band is 0.75 (1 - 1.96/sqrt(2n)) .. 1.25 (1 + 1.96/sqrt(2n)) = 0.59 .. 1.52.
-With the fitted AVT x 3 (fault_avt_x3) the error reads about -70 %: caught on both kits.
+With the fitted AVT x 3 (cell_fault_avt_x3) the error reads about -70 %: caught on both kits.
 A run whose V(det) would lie below -I_det Rdet has no operating point with current in MN1 (the
 shunt takes the photocurrent): at 1.2 nA 81 of 200 SKY130 draws (sigma(V(det)) 4.3 mV
 against 1.2 mV) and 47 of 200 IHP draws starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
@@ -278,11 +278,43 @@ cells starved. Tolerances: reltol 1e-4, abstol 1e-12, chgtol 1e-16, 20 ns steps 
 Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as long on IHP and moved the
 offset by 2-7 uV.
 
+Measured (schematic; `reports/<kit>/channel.md`, per corner in the table there):
+
+| | SKY130 | IHP SG13G2 |
+|---|---|---|
+| offset, systematic tt / ff / ss (mV) | -0.50 / -0.54 / -0.46 | -0.42 / -0.46 / -0.39 |
+| offset sigma: predicted / 200 runs / 40 runs (uV) | 64.5 / 64.5 (+0.1 %) / 72.8 (+12.9 %) | 154.8 / 152.2 (-1.6 %) / 138.4 (-10.6 %) |
+| |mean| + 3 sigma, 40 runs (mV; row 10, aim 2) | 0.72 | 0.80 |
+| TDI gain error, worst of 1.2/12.3/55 nA and tt/ff/ss | +0.028 % | +0.015 % |
+| nonlinearity 460 / 920 fF, worst corner (mV) | 0.61 / 0.23 | 0.17 / 0.01 |
+| gain ratio 920 / 460 fF | 0.506 | 0.505 |
+| supply, worst corner (uA): cells / two TDI amps / subtraction / bias incl. iref | 158.5: 0.7 / 96.8 / 48.4 / 12.6 | 152.2: 0.7 / 91.3 / 45.7 / 14.6 |
+| fault_avt_x3 (agreement with AVT x 3) | -66.6 %: caught | -42.3 %: caught (the kit's 3 nm width and length terms do not scale) |
+| fault_replica_dummy_removed (offset, tt) | -14.7 mV: caught | -12.9 mV: caught |
+| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt) | +7.4 / +22.4 / +38.4 %: caught | +25.3 / +36.1 / +46.4 %: caught |
+| starved inputs at 1.2 nA (of 160; predicted) | 62 (64) | 55 (45) |
+
+The supply (aim 100 uA) goes to the three amplifiers (about 48 uA each with its reference, most of it
+the second stage's 33 uA that keeps 60 deg with the stage's load); each gets 7 % (SKY130) and 4 % (IHP)
+more than its 2.99 uA reference because the bias block's PMOS copies (the amplifier's 1 um unit) sit at
+2.5 V against their diode's 0.9 V: the sizing predicts it from the tables' gds/ID (bias_copy_ratio in the
+view) and the supply within 8 % (147 against 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, 40 runs): with the detectors' shunts each
+cell's detector bias, held by its pair's mismatch (sigma 4.3 mV SKY130, 1.9 mV IHP at 1.2 nA), sends
+V(det)/Rdet of the photocurrent into the shunt where the zero-light reference carries none, so the
+TDI gain error's sigma is sqrt(3)/2 sqrt(s_copy^2 + (sigma_vdet / I Rdet)^2): 28.7 / 7.9 % predicted,
+27.9 / 7.0 % measured at 12.3 / 55 nA on SKY130, 12.5 / 3.2 % predicted and 12.9 / 2.8 % measured on IHP
+(the runs whose cell 1 is not starved; the stretch row is at 12.3 nA: |mean| + 3 sigma 88 % and 39 %);
+at 1.2 nA a third of the inputs starve (V(det) below -I Rdet: no current
+reaches the mirror), a dead zone no calibration repairs (see the note of issue 12 for what removes it).
+
 Planted faults (schematic; the layout issue adds its own): fault_replica_dummy_removed leaves out the
-replica stage's dummies (MD1_k, MD2A_k, MISD, MAZD: one dummy alone moves the output by at most 2.8 mV,
-MAZD, so a single one cannot break 10 mV; together they do), fault_half_width_mirror puts signal cell
-1's MP3 (its output copy) at half width (+75 % by hand), fault_avt_x3 scales the fitted AVT by 3 in the
-channel's prediction (the cell's own is now cell_fault_avt_x3).
+replica stage's ten dummies (MD1_k, MD2A_k, MISD, MAZD): together they move the output by -14.7 mV
+(SKY130) and -12.9 mV (IHP), about 1.5 mV a dummy, so one alone cannot break 10 mV; the set does.
+fault_half_width_mirror puts signal cell 1's MP3 (its output copy) at half width: not the copy of 0.5 a
+square law gives (+75 %), because the narrower channel lowers its threshold: the faulty cell alone copies
+0.92 / 0.77 / 0.66 (SKY130) and 0.75 / 0.68 / 0.62 (IHP) at 1.2 / 12.3 / 55 nA, and the test holds the
+channel's four-against-one to (3 + r) / (4 r) - 1 of those. fault_avt_x3 scales the fitted AVT by 3 in
+the channel's prediction (the cell's own is now cell_fault_avt_x3).
 
 ## Libraries
 

@@ -17,9 +17,9 @@ Monte Carlo at tt, seed 20261216 + run (kits' local-mismatch sections: devices a
 - 40 runs (the brief's short form): offset mean -0.383 mV, sigma 138.4 uV, |mean| + 3 sigma 0.798 mV; sigma against the prediction -10.6 % (the band 40 runs allow: -41 .. +52 %)
 - 200 runs: offset mean -0.406 mV, sigma 152.2 uV, |mean| + 3 sigma 0.863 mV; against the prediction -1.6 % (row mc_offset_agreement, 25 %)
 - fitted AVT x 3 (fault_avt_x3): -42.3 %: caught
-- TDI gain error at 1.2nA over 40 runs (each cell's own step on C_TDI): mean -inf %, sigma nan % (predicted from the cells' gain and detector-bias sigma 134.56 %), |mean| + 3 sigma nan %
-- TDI gain error at 12.3nA over 40 runs (each cell's own step on C_TDI): mean +0.68 %, sigma 12.88 % (predicted from the cells' gain and detector-bias sigma 12.45 %), |mean| + 3 sigma 39.31 %
-- TDI gain error at 55nA over 40 runs (each cell's own step on C_TDI): mean -0.32 %, sigma 2.75 % (predicted from the cells' gain and detector-bias sigma 3.15 %), |mean| + 3 sigma 8.58 %
+- TDI gain error at 1.2nA over the 25 runs whose cell 1 is not starved there (15 are; each cell's own step on C_TDI): mean +4.10 %, sigma 67.34 % (the detector bias's sigma exceeds I Rdet here: no linear prediction), |mean| + 3 sigma 206.13 %
+- TDI gain error at 12.3nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean +0.68 %, sigma 12.88 % (predicted from the cells' gain and detector-bias sigma 12.45 %), |mean| + 3 sigma 39.31 %
+- TDI gain error at 55nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean -0.32 %, sigma 2.75 % (predicted from the cells' gain and detector-bias sigma 3.15 %), |mean| + 3 sigma 8.58 %
 - nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean 5.553 mV, |mean| + 3 sigma 25.951 mV; starved inputs at 1.2 nA: 55 of 160 cells (predicted 45)
 
 Planted faults (schematic, tt):
@@ -29,4 +29,5 @@ Planted faults (schematic, tt):
 Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero
 input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.
 Nonlinearity: the largest deviation of dV(four at I) over 1.2/12.3/25/55 nA from its least-squares line.
-Supply: each supply's mean current over the frame, plus the reference current.
+Supply: each supply's mean current over the frame (the reference current is drawn from the bias
+block's supply into the iref pin).

@@ -17,9 +17,9 @@ Monte Carlo at tt, seed 20261216 + run (kits' local-mismatch sections: devices a
 - 40 runs (the brief's short form): offset mean -0.505 mV, sigma 72.8 uV, |mean| + 3 sigma 0.724 mV; sigma against the prediction +12.9 % (the band 40 runs allow: -41 .. +52 %)
 - 200 runs: offset mean -0.488 mV, sigma 64.5 uV, |mean| + 3 sigma 0.681 mV; against the prediction +0.1 % (row mc_offset_agreement, 25 %)
 - fitted AVT x 3 (fault_avt_x3): -66.6 %: caught
-- TDI gain error at 1.2nA over 40 runs (each cell's own step on C_TDI): mean +4492.99 %, sigma 117384.87 % (predicted from the cells' gain and detector-bias sigma 308.34 %), |mean| + 3 sigma 356647.61 %
-- TDI gain error at 12.3nA over 40 runs (each cell's own step on C_TDI): mean +214.78 %, sigma 1330.76 % (predicted from the cells' gain and detector-bias sigma 28.69 %), |mean| + 3 sigma 4207.08 %
-- TDI gain error at 55nA over 40 runs (each cell's own step on C_TDI): mean +1.42 %, sigma 7.03 % (predicted from the cells' gain and detector-bias sigma 7.91 %), |mean| + 3 sigma 22.51 %
+- TDI gain error at 1.2nA over the 23 runs whose cell 1 is not starved there (17 are; each cell's own step on C_TDI): mean -4.20 %, sigma 85.30 % (the detector bias's sigma exceeds I Rdet here: no linear prediction), |mean| + 3 sigma 260.09 %
+- TDI gain error at 12.3nA over the 39 runs whose cell 1 is not starved there (1 are; each cell's own step on C_TDI): mean +4.42 %, sigma 27.92 % (predicted from the cells' gain and detector-bias sigma 28.69 %), |mean| + 3 sigma 88.17 %
+- TDI gain error at 55nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean +1.42 %, sigma 7.03 % (predicted from the cells' gain and detector-bias sigma 7.91 %), |mean| + 3 sigma 22.51 %
 - nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean 19.116 mV, |mean| + 3 sigma 66.182 mV; starved inputs at 1.2 nA: 62 of 160 cells (predicted 64)
 
 Planted faults (schematic, tt):
@@ -29,4 +29,5 @@ Planted faults (schematic, tt):
 Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero
 input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.
 Nonlinearity: the largest deviation of dV(four at I) over 1.2/12.3/25/55 nA from its least-squares line.
-Supply: each supply's mean current over the frame, plus the reference current.
+Supply: each supply's mean current over the frame (the reference current is drawn from the bias
+block's supply into the iref pin).
