@@ -54,8 +54,9 @@ TMAX_MC = 50e-9                            # the Monte Carlo's
 OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
 SEED = 20261216                            # fixed Monte Carlo seed: run j draws with setseed SEED + j
 MC_RUNS = 40                               # the brief's short form; the agreement figure takes 200
-MC_CHUNK = 40                              # offset runs a process (the agreement's 200 in five processes)
-LIT_CHUNK = 10                             # gain runs a process (four transients a run: four processes for 40)
+MC_CHUNK = 20                              # offset runs a process
+LIT_CHUNK = 5                              # gain runs a process (four transients a run): chunks of about
+                                           # one cost, so two cores finish together (40 + 40 runs: 10 chunks)
 WAVES = ["v(out)", "v(xc.vtdi)", "v(xc.vrep)", "v(xc.xs.isl)", "v(xc.xr.isl)", "v(xc.xs.ina)", "v(xc.xd.sg)",
          "i(vdd)", "i(vdda)", "i(vdds)", "i(vddb)"]
 
