@@ -45,16 +45,17 @@ folder under `runs/`, kept on failure.
 |---|---|
 | `vamatch/kits/` | one YAML file a kit: models, corners, devices, mismatch, the layout recipe (layers, rule values, rings, wells, cap plates and via stacks), sign-off decks, xschem symbols |
 | `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
-| `vamatch/blocks/` | one module a block (`cell`, `tdi`): its templates, sizing, benches, spec rows and report, for the ONE chain of `vamatch/flow.py` (size -> views -> benches -> layout -> checks -> DRC -> LVS -> extraction -> re-bench -> report) |
-| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis |
+| `vamatch/blocks/` | one module a block (`cell`, `tdi`, `channel`): its templates, sizing, benches, spec rows and report, for the ONE chain of `vamatch/flow.py` (size -> views -> benches -> layout -> checks -> DRC -> LVS -> extraction -> re-bench -> report) |
+| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
-| `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo |
+| `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo; `channel.py`, the channel's corner benches and Monte Carlo |
 | `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks; planted faults |
 | `vamatch/signoff/` | DRC (Magic, KLayout sky130A_mr.drc, the IHP kit's run_drc.py), LVS (Netgen; the IHP kit's run_lvs.py), extraction (Magic) |
 | `vamatch/spec/` | the specification table (`table.yaml`: rows, bench inputs), checker, unmet list |
-| `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic, out-node parasitic, Pelgrom fits |
+| `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic (the channel's with its symbols), out-node parasitic, Pelgrom fits |
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
-| `reports/<kit>/` | short committed reports of measured figures |
+| `reports/<kit>/` | short committed reports of measured figures (`channel.md`: `vamatch bench channel --mc 200 --report`) |
+| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run) |
 
 ## The unit cell (issues 2 and 5)
 
