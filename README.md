@@ -254,7 +254,7 @@ feedback factor of a transfer drops from 0.62 to about 0.5 (C_OS in series with 
 
 The offset prediction (`vamatch/sizing/channel_offset.py`). A first hand count (each dummy's whole
 channel charge Cgc dVT on its node) gave 56 uV (SKY130) and 109 uV (IHP) against 67 and 151 uV over
-200 runs; probing each switch showed why: the dummy on the floating bottom plate moves the output by a
+200 runs (then; 64.5 and 152 uV since the bias mirror's length went to 4 um); probing each switch showed why: the dummy on the floating bottom plate moves the output by a
 tenth of its charge (it keeps it through the transfer), the reset dummy by a fifth (the reset switch
 still conducts as it turns on), while MCR on C_TDI's plate moves it as much as MAZD (it opens with MIS,
 which passes the kick to the island). So the sizing propagates the fitted AVT through the circuit's
@@ -272,12 +272,14 @@ input open (0 A sources, as the replica's; no shunt), and with the detectors' 1 
 and at 920 fF. The Monte Carlo runs at tt with `setseed SEED + run` before each case's reset (ngspice's
 reset re-draws from the seed: the cases of one run share one draw): the offset of every run; on the
 first 40 the gain cases too, where each cell's own step on C_TDI gives four-against-one in one transient.
-Start-up: every cell's loop nodes are held at their operating point while ngspice solves it (.ic),
-found first on one cell alone (lit, zero light with the shunt, or open); without it the channel's
-operating point failed on IHP (gmin and source stepping) and its pseudo-transient start left the lit
-cells starved. Tolerances: reltol 1e-4, abstol 1e-12, chgtol 1e-16, 20 ns steps (50 ns in the Monte
-Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as long on IHP and moved the
-offset by 2-7 uV.
+Start-up: each cell's loop nodes are guided to their operating point while ngspice solves it, from
+values found first on one cell alone (lit, zero light with the shunt, or open): the lit cells by
+`.nodeset` (a guess, released: with mismatch each finds its own point; held by `.ic` at the nominal
+one, the loop, a kHz at 1.2 nA, drifted under mismatch for the whole run), the open ones (the replica's
+always) by `.ic` (only a hold made IHP's operating point converge there; with the replica only guessed,
+every lit cell landed in its zero-current state). Tolerances: reltol 1e-4, abstol 1e-12, chgtol 1e-16,
+20 ns steps (50 ns in the Monte Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as
+long on IHP and moved the offset by 2-7 uV.
 
 Measured (schematic; `reports/<kit>/channel.md`, per corner in the table there):
 
