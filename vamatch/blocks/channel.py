@@ -88,10 +88,12 @@ def bench_values(figs, suffix="", params=None):
                                          for c in figs} | {"worst": nc})
     s, sc = spec.worst({c: {"i": figs[c]["supply_total_a"]} for c in figs}, "i")
     out["supply_current_sch"] = (s * 1e6, {c: figs[c]["supply_a"] for c in figs} | {"worst": sc})
-    r = {c: {"e": (figs[c]["gain_ratio_920"] / 0.5 - 1) * 100} for c in figs if figs[c].get("gain_ratio_920")}
+    # the ratio itself (thesis Table 3.2: 0.50), the corner farthest from 0.5
+    r = {c: {"e": figs[c]["gain_ratio_920"] - 0.5} for c in figs if figs[c].get("gain_ratio_920")}
     if r:
-        e, ec = spec.worst(r, "e")
-        out["channel_gain_ratio_920"] = (e, {c: figs[c]["gain_ratio_920"] for c in r} | {"worst": ec})
+        _, ec = spec.worst(r, "e")
+        out["channel_gain_ratio_920"] = (figs[ec]["gain_ratio_920"],
+                                         {c: figs[c]["gain_ratio_920"] for c in r} | {"worst": ec})
     return out
 
 
