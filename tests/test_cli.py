@@ -15,7 +15,7 @@ def vamatch(*args, env=None):
 
 
 @pytest.mark.parametrize("args,msg", [
-    (["size", "cell", "--kit", "tsmc28"], "unknown kit"),
+    (["size", "cell", "--kit", "nokit"], "unknown kit"),
     (["size", "cell", "--iin=-1n,55n"], "must be positive"),
     (["size", "cell", "--iin=0,55n"], "must be positive"),
     (["size", "cell", "--tint=ten"], "not a number"),

@@ -63,7 +63,7 @@ def test_gate_cases_cover_every_op_and_kit():
 
 def test_check_by_kit_refuses_a_row_the_kit_lacks():
     with pytest.raises(KeyError):
-        spec.check("cell_gain_error", 0.5, kit="tsmc28")
+        spec.check("cell_gain_error", 0.5, kit="nokit")
     with pytest.raises(KeyError):
         spec.check("no_such_row", 0.5)
 
@@ -141,7 +141,7 @@ def test_record_fault_refuses_a_constant_or_an_empty_detail(tmp_path):
     with pytest.raises(ValueError):
         spec.record_fault("sky130", "cell_lvs", True, {"lvs": 1}, runs=tmp_path)       # not a fault row
     with pytest.raises(KeyError):
-        spec.record_fault("tsmc28", "cell_fault_short", True, {"lvs": 1}, runs=tmp_path)
+        spec.record_fault("nokit", "cell_fault_short", True, {"lvs": 1}, runs=tmp_path)
     assert spec.measured(tmp_path) == {}
 
 
