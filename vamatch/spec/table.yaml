@@ -35,8 +35,16 @@ rows:
      brief: "<= 1 %", what: "TDI gain error, four equal inputs against four times one input"}
   - {id: nonlinearity, kind: binding, kits: each, op: "<=", limit: 10, unit: mV,
      brief: "<= 10 mV", what: "channel nonlinearity 1.2-55 nA at 460 fF"}
+  # Noise (issue 13): rms of the channel output over frames, referred to the input as the charge of ONE detector
+  # when all four detectors carry it (so TDI's square-root-of-N shows): e = sigma(V_out) / (dV_out/dQ_det) / q,
+  # dQ_det = I tint of each detector, at 460 fF and 10 us, at zero input and at 1.2 nA (the row takes the larger).
+  # Every noise source of the circuit counts (the eight cells' devices, the amplifiers, the subtraction, the kT/C
+  # of every switch, the offset-storage capacitors); the detector is its 1 MOhm shunt made noiseless, and its own
+  # noise (the photocurrent's shot noise, the shunt's thermal noise) is reported beside it, not counted. Flicker
+  # below the frame rate counts: integrated from 1 Hz (a one-second acquisition). The per-cell figure (referred
+  # through one cell's gain, dV_out/dQ of cell 1 alone) is printed beside it.
   - {id: noise_e, kind: binding, kits: each, op: "<=", limit: 1000, unit: e- rms,
-     brief: "<= 1000 e- rms", what: "channel input-referred noise at 460 fF, 10 us"}
+     brief: "<= 1000 e- rms", what: "channel input-referred noise at 460 fF, 10 us: rms over frames per detector with all four lit, from 1 Hz, worst of zero input and 1.2 nA (definition above)"}
   - {id: supply_current, kind: binding, kits: each, op: "<=", limit: 250, unit: uA,
      brief: "<= 250 uA", what: "supply current per channel"}
   - {id: channel_drc, kind: binding, kits: each, op: "<=", limit: 0, unit: errors,
@@ -47,7 +55,7 @@ rows:
   - {id: mc_offset_agreement, kind: agreement, kits: each, op: "<=", limit: 25, abs: true, unit: "%",
      brief: "within 25 %", what: "Monte Carlo offset sigma against the predicted sigma"}
   - {id: noise_agreement, kind: agreement, kits: each, op: "<=", limit: 20, abs: true, unit: "%",
-     brief: "within 20 %", what: ".noise against the predicted noise"}
+     brief: "within 20 %", what: ".noise against the predicted noise: the .noise part and the transient (trnoise) total, each against the hand prediction over the same band, tt, the worse of the two, signed"}
   # --- planted faults (each must make its check fail) -------------------------------
   - {id: fault_half_width_mirror, kind: fault, kits: each, op: "==", limit: 1, unit: caught,
      brief: "must fail", what: "one unit-cell mirror device at half width -> gain-error row fails"}
@@ -193,3 +201,8 @@ rows:
      brief: "(issue 12) <= 10 mV, over mismatch", what: "channel nonlinearity at 460 fF, |mean| + 3 sigma over 40 MC runs at tt, schematic"}
   - {id: starved_cells, kind: stretch, kits: each, op: "<=", limit: 0, unit: cells,
      brief: "(issue 12) none", what: "signal cells whose input device starves at 1.2 nA (V(det) below -0.9 I Rdet: no current reaches the mirror), of 160 (40 MC runs x 4)"}
+  # --- spine: the channel's noise at schematic level (issue 13), every kit --------------------
+  - {id: noise_e_sch, kind: spine, kits: each, op: "<=", limit: 1000, unit: e- rms,
+     brief: "(issue 13) <= 1000 e- rms, schematic", what: "noise_e at schematic level: the transient's frames (trnoise sources sized from .noise) with the .noise flicker below the transient's span added, worst of zero input and 1.2 nA and of tt/ff/ss"}
+  - {id: lag, kind: stretch, kits: each, unit: "%",
+     brief: "(issue 13) measured", what: "share of a photocurrent step (1.2 -> 12.3 nA, back, 0 -> 1.2 nA) missing from the first frame after it, the largest of the steps and of tt/ff/ss (the input loop's bandwidth at each current beside it)"}
