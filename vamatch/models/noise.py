@@ -181,3 +181,23 @@ def decade_slopes(f, s):
     """[(f_a, dB/decade from f_a to 10 f_a)] wherever the sweep holds 10 f_a (log-log interpolation)."""
     lf, ls = np.log10(np.asarray(f)), 10 * np.log10(np.asarray(s))
     return [(float(10 ** a), float(np.interp(a + 1, lf, ls) - b)) for a, b in zip(lf, ls) if a + 1 <= lf[-1] + 1e-9]
+
+
+def box(f, tint):
+    """|H(f)|^2 of an integration over tint (charge per ampere, C^2/A^2): tint^2 sinc^2(f tint). A current
+    noise density S_i [A^2/Hz] through it integrates to the window's charge variance [C^2]."""
+    return (tint * np.sinc(np.asarray(f) * tint)) ** 2
+
+
+def integral(f, s, fmin=None, fmax=None):
+    """Integral of a density s over f on a log-spaced sweep (trapezoids in ln f: s f dln f), between fmin and
+    fmax (the sweep's ends by default; a limit inside the sweep interpolates the point in log-log)."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    lo = f[0] if fmin is None else fmin
+    hi = f[-1] if fmax is None else fmax
+    if not (f[0] * (1 - 1e-9) <= lo < hi <= f[-1] * (1 + 1e-9)):
+        raise VamatchError(f"integral from {lo:g} to {hi:g} Hz outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
+    lf, ls = np.log(f), np.log(np.maximum(s, 1e-300))
+    x = np.concatenate(([np.log(lo)], lf[(lf > np.log(lo)) & (lf < np.log(hi))], [np.log(hi)]))
+    y = np.exp(np.interp(x, lf, ls)) * np.exp(x)
+    return float(np.trapezoid(y, x))
