@@ -3,13 +3,14 @@ switch's kT/C (sizing/channel_noise.py), on each kit at tt: one ngspice process 
 devices' noise of the prediction.
 
 Measured here (schematic views as committed, tt, e- of the common currency; prediction beside):
-  sky130  TDI signal 1016 (912)  replica 953 (863)  subtraction 775 (688); kT/C: reset 184, S1 59, S2 165,
-          az 245, az3 226 -> these terms together 1648 e- (prediction 1501)
+  sky130  TDI signal 1016 (912)  replica 952 (863)  subtraction 774 (688); kT/C: reset 184, S1 59, S2 165,
+          az 245, az3 226 -> these terms together 1647 e- (prediction 1492)
   IHP     TDI signal 926 (831)   replica 870 (777)  subtraction 710 (641); kT/C: reset 184, S1 58, S2 163,
-          az 221, az3 213 -> 1509 e- (1365)
+          az 221, az3 213 -> 1508 e- (1365)
 The amplifiers' terms are mostly broadband (the sample taken at az carries the loop's noise up to ~30 MHz,
 weighted NG + 4 c (1 + a) = 3.0 through the read and the four transfers); the offset storage's correlated
-double sampling takes out the flicker (1-2 % of the term from 1 Hz)."""
+double sampling takes out the flicker (1-2 % of the term from 1 Hz). The bench's ideal switches leave
+the az sample 7 % high: a noiseless 3.3 kOhm (MAZ's on-resistance, SKY130 tt) in series took it from 182 to 170 uV."""
 import math
 
 import numpy as np
