@@ -80,6 +80,8 @@ SPINE_OF = {"cell_gain_error": "tdi_gain_error", "cell_gain_error_pex": "tdi_gai
             "tdi_gain_error_sch": "tdi_gain_error", "nonlinearity_sch": "nonlinearity",
             "supply_current_sch": "supply_current", "tdi_gain_error_mc": "tdi_gain_error",
             "nonlinearity_mc": "nonlinearity",
+            # the channel's noise at schematic level (issue 13)
+            "noise_e_sch": "noise_e",
             "tdi_amp_drc_magic": "channel_drc", "tdi_amp_drc_klayout": "channel_drc", "tdi_amp_lvs": "channel_lvs",
             "tdi_amp_noise_agreement": "noise_agreement",
             "tdi_amp_gain_pex": "tdi_amp_gain", "tdi_amp_pm_pex": "tdi_amp_pm"}
