@@ -13,11 +13,12 @@ RESULT = re.compile(r"^RES\s+(\S+)\s+(\S+)\s*$", re.M)
 MEAS = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)     # meas's own print: `name = 1.234567e-02 ...`
 
 
-def run(kit, deck, run_dir, name="deck"):
+def run(kit, deck, run_dir, name="deck", prefix=()):
     """Write `deck` into run_dir and run it; returns ngspice's stdout.
 
     The kit's .spiceinit goes beside the deck (one thread a run). A failure keeps
-    the folder and names it in the one-line error.
+    the folder and names it in the one-line error. `prefix`: a command line ngspice runs under
+    (benches/trnoise.py: a fresh PID namespace).
     """
     exe = kits.tool("ngspice")
     run_dir = Path(run_dir)
@@ -32,7 +33,7 @@ def run(kit, deck, run_dir, name="deck"):
     env = dict(os.environ)
     env.update(kit.get("env", {}))
     with open(log, "w") as fh:
-        p = subprocess.run([exe, "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
+        p = subprocess.run([*prefix, exe, "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True, env=env)
         fh.write(p.stdout)
     if p.returncode != 0 or "fatal error" in p.stdout.lower():

@@ -1,0 +1,180 @@
+"""The channel's transient noise (benches/trnoise.py, spec noise_e): the flattened netlist and its sources,
+the frame schedule, ngspice's trnoise conventions measured from a waveform's PSD, kT/C through a kit switch,
+bit-for-bit draws in a fresh PID namespace, and the frames bench's short form (both kits).
+
+The short form runs MIN_FRAMES frames at SHORT_NT (5 ns: 2.5 x cheaper than NT_SWITCH) and checks the machinery:
+V_out at the read instants again from the raw (spicelib RawRead + numpy), sigma and e recomputed by hand with
+C_TDI from the kit's MIM model, the frames' mean against 0.6 V + 4 I tint / C_TDI. Its sigma rests on 2 frames
+(band 0.13 .. 2.9); the figures of the report come from the long form (vamatch.benches.trnoise.run, 21 frames)."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vamatch import VamatchError, flow
+from vamatch.benches import trnoise as tn
+from vamatch.sizing.cell import cap_value
+
+SHORT_NT = 5e-9
+KTC_CYCLES = 200
+
+
+@pytest.fixture(scope="module")
+def chan(kit):
+    return flow.load_params(kit, "channel")
+
+
+@pytest.fixture(scope="module")
+def flat(kit, chan):
+    return tn.flatten(kit, flow.blocks.get("channel").netlist(kit, chan))
+
+
+def run_dir(kit, name):
+    d = flow.new_run(None, f"{kit['name']}-trnoise-{name}")
+    return d
+
+
+def test_flatten(kit, chan, flat):
+    """Every kit device of the hierarchy once per instance, nets named by path, the classes of the brief."""
+    ports, els = flat
+    net = flow.blocks.get("channel").netlist(kit, chan)
+    subs = tn.parse(net)
+    cell = len(subs["cmi_cell"][1])
+    amp = len(subs["tdi_amp"][1])
+    az = len(subs["tdi_az"][1]) - 4 - 1          # its four cells and its amplifier are calls
+    sub = len(subs["chan_sub"][1]) - 1
+    bias = len(subs["chan_bias"][1])
+    assert len(els) == 2 * (4 * cell + az + amp) + sub + amp + bias
+    by = {e["path"]: e for e in els}
+    assert len(by) == len(els)
+    mr = by["xs.x1.xmr"]
+    assert mr["nets"][:3] == ["xs.out1", "rst1", "vss"]          # a port: the stage's net
+    assert by["xr.x4.xmn1"]["nets"][2] == "rdet4"              # the replica's open input
+    cls = {p: tn.classify(kit, ports, e) for p, e in by.items()}
+    assert cls["xs.x1.xmr"] == "switch" and cls["xs.xmco"] == "switch" and cls["xd.xmi1p"] == "switch"
+    assert cls["xs.xa.xmnz"] == "switch"                       # the triode nulling device: gate on vdda
+    assert cls["xs.x1.xmn1"] == "active" and cls["xb.xmbp0"] == "active" and cls["xd.xa.xmp1"] == "active"
+    assert cls["xs.x1.xmrd"] is None and cls["xs.x1.xmdn"] is None and cls["xs.xa.xmdp"] is None
+    assert cls["xs.x1.xc1"] is None                            # a MIM
+    with pytest.raises(VamatchError):
+        tn.flatten(kit, net.replace(f" {kit['cap']['model']} ", " nosuchcap ", 1))
+    with pytest.raises(VamatchError):
+        tn.flatten(kit, net, top="nosuch")
+
+
+def test_schedule(kit, chan, flat):
+    """Each frame is the first shifted by TF; where a gate ends a frame at another level than it starts, the
+    opening edges come first, the closing ones TEDGE + TGAP later."""
+    _, els = flat
+    pwl, reads, tf = tn.schedule(kit, chan, els, 3)
+    assert tf == tn.frame_period(chan) and tf > reads[0]
+    assert reads == pytest.approx([reads[0] + j * tf for j in range(3)], abs=1e-15)
+    one = dict(tn.frame_sources(chan))
+
+    def pts(net):
+        v = [float(x) for x in pwl[net][4:-1].split()]
+        return list(zip(v[::2], v[1::2]))
+    for net, p0 in one.items():
+        p = pts(net)
+        f2 = [(t - 2 * tf, v) for t, v in p if t > 2 * tf + 2 * (5e-9 + 5e-9) - 1e-15]
+        assert np.allclose(f2, p0[1:], rtol=0, atol=1e-12), net
+    # az (NMOS, closes) after azb (NMOS, opens) and azp (PMOS, opens) at the boundary
+    t_az = [t for t, v in pts("az") if tf <= t < tf + 1e-7]
+    t_azb = [t for t, v in pts("azb") if tf <= t < tf + 1e-7]
+    assert min(t_az) > max(t_azb)
+
+
+def test_bad_input(kit, chan, tmp_path, monkeypatch):
+    with pytest.raises(VamatchError, match="frame count"):
+        tn.run(kit, chan, "tt", "zero", tn.MIN_FRAMES - 1, tmp_path)
+    with pytest.raises(VamatchError, match="frame count"):
+        tn.run(kit, chan, "tt", "zero", 3.5, tmp_path)
+    with pytest.raises(VamatchError, match="noise case"):
+        tn.run(kit, chan, "tt", "four_55n", tn.MIN_FRAMES, tmp_path)
+    with pytest.raises(VamatchError, match="corner"):
+        tn.run(kit, chan, "xx", "zero", tn.MIN_FRAMES, tmp_path)
+    with pytest.raises(VamatchError, match="cycles"):
+        tn.ktc(kit, flow.load_params(kit, "cell"), "tt", tn.NT_SWITCH, 2, tmp_path)
+    monkeypatch.setattr(tn.shutil, "which", lambda name: None)
+    with pytest.raises(VamatchError, match="unshare"):
+        tn.isolated(kit, "* nothing\n.end\n", tmp_path)
+
+
+def test_band():
+    lo, hi = tn.band(21)
+    assert lo == pytest.approx(1 - 1.96 / math.sqrt(40)) and hi == pytest.approx(1 + 1.96 / math.sqrt(40))
+    assert tn.within(1.0, (lo, hi)) and tn.within(lo + 1e-9, (lo, hi)) and not tn.within(lo - 1e-9, (lo, hi))
+    assert not tn.within(hi + 1e-9, (lo, hi))
+
+
+def test_calibration(sky130):
+    """ngspice's conventions from one run's waveforms (Welch PSD): white 2 NA^2 NT one-sided, 1/f
+    2 NAMP^2 NT (2 pi f NT)^-alpha with the asked slope. Measured 1.97 and 1.88 (alpha 1), slope -1.017.
+    A convention off by 2 (NA^2 NT, or 4 NA^2 NT) fails."""
+    c = tn.calibrate(sky130, run_dir(sky130, "cal"))
+    assert c["white"] == pytest.approx(tn.CAL_WHITE, rel=0.10)
+    assert c["flicker"] == pytest.approx(tn.CAL_FLICKER, rel=0.15)
+    assert c["slope"] == pytest.approx(-c["alpha"], abs=0.05)
+    for wrong in (tn.CAL_WHITE / 2, tn.CAL_WHITE * 2):
+        assert c["white"] != pytest.approx(wrong, rel=0.10)
+
+
+@pytest.fixture(scope="module")
+def ktc(kit):
+    """The cell's MR on its MIM: at 4 k T Ron (stream 0, twice: bit for bit), the gain from it, and the
+    gained source on other draws (stream 1)."""
+    cell = flow.load_params(kit, "cell")
+    a = tn.ktc(kit, cell, "tt", tn.NT_SWITCH, KTC_CYCLES, run_dir(kit, "ktc-a"))
+    b = tn.ktc(kit, cell, "tt", tn.NT_SWITCH, KTC_CYCLES, run_dir(kit, "ktc-b"))
+    g = 1 / a["ratio"]
+    c = tn.ktc(kit, cell, "tt", tn.NT_SWITCH, KTC_CYCLES, run_dir(kit, "ktc-c"), stream=1, gain=g)
+    return a, b, c
+
+
+def test_ktc(kit, ktc):
+    """sqrt(kT/C) by hand (C of the kit's MIM model), the held voltage's sigma against it: at 4 k T Ron the
+    series source leaves 0.64 .. 0.71 (both kits, NT 0.25 .. 2 ns: the opening edge, see KTC in the module),
+    outside the band; gained by 1 / that ratio (from stream 0), other draws (stream 1) land inside it."""
+    a, _, c = ktc
+    cell = flow.load_params(kit, "cell")
+    cap = cell["cap"]["m"] * cap_value(kit["cap"], cell["cap"]["w"], cell["cap"]["l"])
+    assert a["ktc_v"] == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / cap), rel=1e-6)
+    h = np.array(a["held_v"])
+    assert a["sigma_v"] == pytest.approx(h.std(ddof=1), rel=1e-9)
+    assert 2e3 < a["ron_ohm"] < 5e3 and 0.5e-9 < a["rc_s"] < 2e-9
+    assert not tn.within(a["ratio"], a["band"]) and 0.55 < a["ratio"] < 0.8
+    assert tn.within(c["ratio"], c["band"]), c["ratio"]
+
+
+def test_reproducible(kit, ktc):
+    """The same deck in a fresh PID namespace draws the same to the last bit (held values and raw bytes);
+    stream 1 (another PID) draws others."""
+    a, b, c = ktc
+    assert a["held_v"] == b["held_v"]
+    assert (Path(a["run_dir"]) / "ktc.raw").read_bytes() == (Path(b["run_dir"]) / "ktc.raw").read_bytes()
+    assert a["held_v"] != c["held_v"]
+
+
+@pytest.fixture(scope="module")
+def short(kit, chan):
+    return tn.run(kit, chan, "tt", "four_1.2n", tn.MIN_FRAMES, run_dir(kit, "frames"), nt=SHORT_NT)
+
+
+def test_frames(kit, chan, short):
+    """V_out of every frame again from the raw, sigma and e by hand, the frames' level by hand."""
+    r = short
+    assert r["frames"] == tn.MIN_FRAMES and len(r["v_out_v"]) == tn.MIN_FRAMES and r["n_stats"] == tn.MIN_STATS
+    raw = tn.raw_frames(r["raw"], r["reads_s"])
+    assert raw == pytest.approx(r["v_out_v"], abs=2e-6)       # meas prints 7 digits
+    x = raw[tn.SETTLE:]
+    s = float(np.sqrt(np.sum((x - x.mean()) ** 2) / (len(x) - 1)))
+    assert r["sigma_v"] == pytest.approx(s, rel=1e-3, abs=3e-6)
+    ct = chan["ctdi"]["m"] * cap_value(kit["cap"], chan["ctdi"]["w"], chan["ctdi"]["l"])
+    assert r["e"] == pytest.approx(r["sigma_v"] * ct / (4 * 1.602176634e-19), rel=0.01)
+    assert r["e_cell"] == pytest.approx(4 * r["e"], rel=1e-9)
+    # the level: V+ (0.6 V) plus four cells' I tint on C_TDI (44 mV at 1.2 nA): a factor of 2 is 22 mV off
+    level = chan["inputs"]["vro"] + 4 * 1.2e-9 * chan["inputs"]["tint"] / ct
+    assert np.mean(raw) == pytest.approx(level, abs=3e-3)
+    assert r["span_s"] == pytest.approx(r["frames"] * r["tf_s"]) and r["tf_s"] > r["reads_s"][0]
+    assert r["seconds_per_frame"] > 0 and r["sources"] > 100
