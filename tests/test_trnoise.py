@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from spicelib import RawRead
 
 from vamatch import VamatchError, flow
 from vamatch.benches import trnoise as tn
@@ -152,7 +153,10 @@ def test_reproducible(kit, ktc):
     stream 1 (another PID) draws others."""
     a, b, c = ktc
     assert a["held_v"] == b["held_v"]
-    assert (Path(a["run_dir"]) / "ktc.raw").read_bytes() == (Path(b["run_dir"]) / "ktc.raw").read_bytes()
+    wa, wb = (RawRead(str(Path(x["run_dir"]) / "ktc.raw"), verbose=False) for x in (a, b))
+    for n in ("time", "v(top)"):        # the raws differ in their Date line only
+        x, y = (np.asarray(w.get_wave(n)) for w in (wa, wb))
+        assert x.shape == y.shape and np.array_equal(x, y), n
     assert a["held_v"] != c["held_v"]
 
 
