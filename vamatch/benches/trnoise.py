@@ -33,15 +33,16 @@ Cost: ngspice breaks the step at every trnoise point (about five steps an NT), s
 SKY130 69 s a frame at NT 2 ns (1.6 ms a step, 267 devices and ~250 sources). Every NT is moved off the
 switch edges' 5 ns grid and off the other sources' (off_grid): coinciding breakpoints stall ngspice.
 
-Measured (tt, NT 2 ns, 20 frames after one settling: sigma within 0.68 .. 1.32 at 95 %; IHP zero: 8 frames,
-0.51 .. 1.49; T = frames x 15.01 us; kT/C gain 1.54 SKY130, 1.56 IHP):
+Measured (tt, NT 2 ns, 20 frames after one settling: sigma within 0.68 .. 1.32 at 95 %, T = 315 us; IHP zero:
+8 frames, 0.51 .. 1.49, T = 135 us; kT/C gain 1.54 SKY130, 1.56 IHP):
                         sigma(V_out)  e (one detector, four lit)  per-cell e   s a frame
   SKY130 zero input       1.49 mV        2513                     10053        77
   SKY130 four at 1.2 nA   1.22 mV        2053                      8212        75
+  IHP    zero input       0.68 mV        1129                      4517       123
   IHP    four at 1.2 nA   1.00 mV        1667                      6668       133
-The cells' loops dominate: the detector node carries the loop pair's gate-referred noise (svg ~ 5e-13 V^2/Hz
-at 1.2 nA), and the 1 MOhm shunt turns it into input current (v / Rdet), far above the devices' own current
-noise; the zero input (the loop at ~0.1 nA) is the larger.
+Not traced term by term here; by hand the cells' loops lead: the detector node carries the loop pair's
+gate-referred noise (svg ~ 5e-13 V^2/Hz at 1.2 nA on SKY130), which the 1 MOhm shunt turns into input current
+(v / Rdet), far above the devices' own current noise.
 
 Frames: the channel's single-frame schedule (benches/channel.timing) repeated with period TF (cells in reset
 between frames); V_out read once a frame at the read instant; the first SETTLE frames dropped. A switch
