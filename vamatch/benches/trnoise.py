@@ -34,7 +34,7 @@ SKY130 69 s a frame at NT 2 ns (1.6 ms a step, 267 devices and ~250 sources). Ev
 switch edges' 5 ns grid and off the other sources' (off_grid): coinciding breakpoints stall ngspice.
 
 Measured (tt, NT 2 ns, 20 frames after one settling: sigma within 0.68 .. 1.32 at 95 %, T = 315 us; IHP zero:
-8 frames, 0.51 .. 1.49, T = 135 us; kT/C gain 1.54 SKY130, 1.56 IHP):
+8 frames, 0.48 .. 1.52, T = 135 us; kT/C gain 1.54 SKY130, 1.56 IHP):
                         sigma(V_out)  e (one detector, four lit)  per-cell e   s a frame
   SKY130 zero input       1.49 mV        2513                     10053        77
   SKY130 four at 1.2 nA   1.22 mV        2053                      8212        75
