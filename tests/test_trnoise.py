@@ -5,7 +5,7 @@ bit-for-bit draws in a fresh PID namespace, and the frames bench's short form (b
 The short form runs MIN_FRAMES frames at SHORT_NT (5 ns: 2.5 x cheaper than NT_SWITCH) and checks the machinery:
 V_out at the read instants again from the raw (spicelib RawRead + numpy), sigma and e recomputed by hand with
 C_TDI from the kit's MIM model, the frames' mean against 0.6 V + 4 I tint / C_TDI. Its sigma rests on 2 frames
-(band 0.13 .. 2.9); the figures of the report come from the long form (vamatch.benches.trnoise.run, 21 frames)."""
+(1 -+ 1.39 at 95 %: no bound); the figures of the report come from the long form (vamatch.benches.trnoise.run, 21 frames)."""
 import math
 from pathlib import Path
 
