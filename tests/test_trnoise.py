@@ -1,11 +1,8 @@
 """The channel's transient noise (benches/trnoise.py, spec noise_e): the flattened netlist and its sources,
 the frame schedule, ngspice's trnoise conventions measured from a waveform's PSD, kT/C through a kit switch,
-bit-for-bit draws in a fresh PID namespace, and the frames bench's short form (both kits).
-
-The short form runs MIN_FRAMES frames at SHORT_NT (5 ns: 2.5 x cheaper than NT_SWITCH) and checks the machinery:
-V_out at the read instants again from the raw (spicelib RawRead + numpy), sigma and e recomputed by hand with
-C_TDI from the kit's MIM model, the frames' mean against 0.6 V + 4 I tint / C_TDI. Its sigma rests on 2 frames
-(1 -+ 1.39 at 95 %: no bound); the figures of the report come from the long form (vamatch.benches.trnoise.run, 21 frames)."""
+bit-for-bit draws in a fresh PID namespace (both kits). The frames bench itself runs in
+tests/test_channel_noise.py: the committed long form (tests/cases/trnoise_<kit>.csv, 21 frames) reproduced in
+its first frame, bit for bit, before its sigma is taken; that frame again from the raw and its level by hand."""
 import math
 from pathlib import Path
 
@@ -17,7 +14,6 @@ from vamatch import VamatchError, flow
 from vamatch.benches import trnoise as tn
 from vamatch.sizing.cell import cap_value
 
-SHORT_NT = 5e-9
 KTC_CYCLES = 200
 
 
@@ -160,25 +156,5 @@ def test_reproducible(kit, ktc):
     assert a["held_v"] != c["held_v"]
 
 
-@pytest.fixture(scope="module")
-def short(kit, chan):
-    return tn.run(kit, chan, "tt", "four_1.2n", tn.MIN_FRAMES, run_dir(kit, "frames"), nt=SHORT_NT)
-
-
-def test_frames(kit, chan, short):
-    """V_out of every frame again from the raw, sigma and e by hand, the frames' level by hand."""
-    r = short
-    assert r["frames"] == tn.MIN_FRAMES and len(r["v_out_v"]) == tn.MIN_FRAMES and r["n_stats"] == tn.MIN_STATS
-    raw = tn.raw_frames(r["raw"], r["reads_s"])
-    assert raw == pytest.approx(r["v_out_v"], abs=2e-6)       # meas prints 7 digits
-    x = raw[tn.SETTLE:]
-    s = float(np.sqrt(np.sum((x - x.mean()) ** 2) / (len(x) - 1)))
-    assert r["sigma_v"] == pytest.approx(s, rel=1e-3, abs=3e-6)
-    ct = chan["ctdi"]["m"] * cap_value(kit["cap"], chan["ctdi"]["w"], chan["ctdi"]["l"])
-    assert r["e"] == pytest.approx(r["sigma_v"] * ct / (4 * 1.602176634e-19), rel=0.01)
-    assert r["e_cell"] == pytest.approx(4 * r["e"], rel=1e-9)
-    # the level: V+ (0.6 V) plus four cells' I tint on C_TDI (44 mV at 1.2 nA): a factor of 2 is 22 mV off
-    level = chan["inputs"]["vro"] + 4 * 1.2e-9 * chan["inputs"]["tint"] / ct
-    assert np.mean(raw) == pytest.approx(level, abs=3e-3)
-    assert r["span_s"] == pytest.approx(r["frames"] * r["tf_s"]) and r["tf_s"] > r["reads_s"][0]
-    assert r["seconds_per_frame"] > 0 and r["sources"] > 100
+# The frames themselves (meas against the raw, the level by hand) are checked on the runs that reproduce the
+# committed long form: tests/test_channel_noise.py, test_verified_frames.

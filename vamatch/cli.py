@@ -47,6 +47,10 @@ def parser():
                                                           "offset, against the prediction")
     b.add_argument("--seed", type=int, help="Monte Carlo seed (default fixed)")
     b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
+    b.add_argument("--noise", action="store_true", help="channel: the noise benches (issue 13: .noise of the input "
+                                                         "loops and amplifiers, the transient with trnoise sources, the "
+                                                         "lag); with --report, reports/<kit>/noise.md")
+    b.add_argument("--frames", type=int, help="channel --noise: frames of the transient (default the short form)")
     b.add_argument("--report", action="store_true", help="channel: also run the planted faults and write "
                                                           "reports/<kit>/channel.md (and, with --mc, the runs' CSV "
                                                           "as tests/cases/channel_mc_<kit>.csv)")
@@ -146,9 +150,14 @@ def bench_channel(a):
         raise VamatchError(f"--mc needs at least 2 runs, got {a.mc}")
     if a.seed is not None and a.seed < 0:
         raise VamatchError(f"--seed must not be negative, got {a.seed}")
+    if a.frames is not None and a.frames < 2:
+        raise VamatchError(f"--frames needs at least 2 frames, got {a.frames}")
     ok = True
     for kit in channel_kits(a):
         params = flow.load_params(kit, "channel")
+        if a.noise:
+            ok &= noise_channel(a, kit, params)
+            continue
         figs, run = flow.bench_block(kit, corners(kit, a.corners), "channel", a.runs, params=params,
                                      netlist=a.netlist, kind="extracted" if a.netlist else "schematic")
         if not a.netlist:
@@ -178,6 +187,23 @@ def bench_channel(a):
             out["report"] = str(flow.write_report(kit, params, summary, corners(kit, a.corners), "channel"))
         print(json.dumps(out, indent=1, default=float))
     return 0 if ok else 1
+
+
+def noise_channel(a, kit, params):
+    """`bench channel --noise`: the channel's noise (flow.noise_channel) and the input loop's lag; prints the
+    rows, writes reports/<kit>/noise.md with --report. True when the gating rows are met."""
+    cs = corners(kit, a.corners)
+    res = flow.noise_channel(kit, a.runs, params, cs, transient=flow.transient_noise(a.frames))
+    lag = flow.lag_cell(kit, a.runs, params["cell"], cs)
+    out = {"kit": kit["name"], "rows": {"noise_e_sch": res["noise_e_sch"], "noise_agreement": res["agreement_pct"],
+                                        "lag": lag["worst_pct"]},
+           "worst": res["worst"], "run folder": res["run"]}
+    if a.report:
+        out["report"] = str(flow.write_noise_report(kit, params, res, lag, cs))
+        if a.frames:           # the long form becomes the committed reference CI reproduces
+            out["csv"] = str(flow.write_noise_cases(kit, res))
+    print(json.dumps(out, indent=1, default=float))
+    return all(spec.check(r, v, kit["name"]) is not False for r, v in out["rows"].items())
 
 
 def dispatch(a):

@@ -450,3 +450,187 @@ def mc_agreement(kit, reference, live, runs=None, record=True):
     if record:
         spec.record(kit["name"], "mc_offset_agreement", err, detail, runs)
     return err, detail
+
+
+NOISE_LIT = 1.2e-9     # the row's lit input (issue 13): the row takes the larger of zero input and this
+
+
+def noise_channel(kit, runs=None, params=None, corners=None, transient=None, record=True):
+    """The channel's input-referred noise (issue 13; the definition is noise_e's text in the spec table):
+    e = sigma(V_out) C_TDI / (4 q) with all four detectors lit, at zero input and 1.2 nA, per corner.
+
+    - The .noise part: the input loops (benches/cell_noise.py: a cell with its detector's shunt made noiseless,
+      through the integration window from 1 Hz; four signal cells, e = Q_cell / 2) and the amplifiers sampled
+      in the loops they close with every switch's kT/C (benches/amp_noise.py).
+    - The transient part (`transient`: a callable (kit, params, corner, run_dir) -> {iin: {e, span_s, ...}},
+      benches/trnoise.py): every device's noise as a trnoise source sized from its .noise, many frames in one
+      transient; it cannot hold flicker below 1/T (T its span), so the row adds the cells' .noise between 1 Hz
+      and 1/T in power: noise_e_sch = sqrt(e_tr^2 + e_cells(1 Hz)^2 - e_cells(1/T)^2).
+    - The prediction by hand (sizing/cell_noise.py, sizing/channel_noise.py) at tt, from 1 Hz and from 1/T.
+    Records noise_e_sch (worst of the cases and corners) and noise_agreement (the .noise part and the transient
+    total, each against the prediction over the same band; the worse, signed)."""
+    from vamatch.benches import amp_noise, cell_noise
+    from vamatch.sizing import cell_noise as cell_pred
+    from vamatch.sizing import channel_noise as chan_pred
+
+    params = params or load_params(kit, "channel")
+    corners = corners or flow_corners(kit)
+    run_dir = new_run(runs, f"{kit['name']}-channel-noise")
+    cell, q = params["cell"], spec.Q
+    lit = cell_noise.label(NOISE_LIT)
+    cases = {"0": 0.0, lit: NOISE_LIT}
+    out = {"run": str(run_dir), "corners": {}, "ctdi_f": params["predicted"]["ctdi_f"]}
+    tr_spans = {}
+    for c in corners:
+        tr = transient(kit, params, c, run_dir / f"trnoise_{c}") if transient else None
+        span = max((t["span_s"] for t in tr.values()), default=None) if tr else None
+        tr_spans[c] = span
+        if tr:
+            out.setdefault("transient", {})[c] = tr
+        fmins = (1.0,) + ((1 / span,) if span else ())
+        cb = cell_noise.run(kit, cell, corner=c, run_root=run_dir / f"cell_{c}", fmins=fmins)
+        ab = amp_noise.run(kit, params, corner=c, run_dir=run_dir / f"amp_{c}", fmin=1.0)
+        fig = {}
+        for key, i in cases.items():
+            cf = cb["figs"][key]
+            cells = {fm: cf["q_e"][fm] / 2 for fm in cf["q_e"]}          # four independent signal cells
+            terms = {t["name"]: t["e"] for t in ab["terms"][i]}
+            nz = (cells["1"] ** 2 + sum(e * e for e in terms.values())) ** 0.5
+            f = {"cells_e": cells["1"], "terms_e": terms, "noise_e": nz,
+                 "per_cell_e": 4 * nz,                                     # through one cell's gain: 1 / C_TDI
+                 "detector_own_e": cf["det_e"] / 2, "detector_own_hand_e": cf["det_hand_e"] / 2,
+                 "loop_bw_hz": cf["bw_hz"], "q_cell_e": cf["q_e"]}
+            f["row_e"] = nz
+            if tr:
+                t = tr[key]
+                below = max(cells["1"] ** 2 - cells[f"{1 / span:g}"] ** 2, 0.0) ** 0.5
+                f |= {"transient_e": t["e"], "frames": t["frames"], "band": t.get("band"),
+                      "cells_below_span_e": below, "transient_row_e": (t["e"] ** 2 + below ** 2) ** 0.5}
+                # the row takes the larger of the two measurements of one figure
+                f["row_e"] = max(nz, f["transient_row_e"])
+            fig[key] = f
+        out["corners"][c] = fig
+    # the prediction at tt: the .noise part's band (1 Hz) and, with a transient, the transient's (1/T)
+    c0 = "tt" if "tt" in corners else corners[0]
+    cb = cell_noise.run(kit, cell, corner=c0, run_root=run_dir / "pred_cell_bench",
+                        fmins=(1.0,) + ((1 / tr_spans[c0],) if tr_spans[c0] else ()))
+    cp = cell_pred.predict(kit, cell, cb, corner=c0, run_dir=run_dir / "pred_cell",
+                           fmins=(1.0,) + ((1 / tr_spans[c0],) if tr_spans[c0] else ()))
+    pred = {}
+    for band, fmin in [("1", 1.0)] + ([(f"{1 / tr_spans[c0]:g}", 1 / tr_spans[c0])] if tr_spans[c0] else []):
+        ap = chan_pred.predict(kit, params, corner=c0, fmin=fmin, run_dir=run_dir / f"pred_amp_{band}")
+        pred[band] = {}
+        for key, i in cases.items():
+            cells = cp[key]["q_e"][band] / 2
+            terms = {t["name"]: t["e"] for t in ap[i]["terms"]}
+            pred[band][key] = {"cells_e": cells, "terms_e": terms,
+                               "noise_e": (cells ** 2 + sum(e * e for e in terms.values())) ** 0.5}
+    out["predicted"] = pred
+    agree = {}
+    for key in cases:
+        m = out["corners"][c0][key]
+        agree[f"noise {key}"] = (pred["1"][key]["noise_e"] / m["noise_e"] - 1) * 100
+        if "transient_e" in m:
+            agree[f"transient {key}"] = (pred[f"{1 / tr_spans[c0]:g}"][key]["noise_e"] / m["transient_e"] - 1) * 100
+    out["agreement"] = agree
+    k = max(agree, key=lambda k: abs(agree[k]))
+    out["agreement_pct"], out["agreement_worst"] = agree[k], k
+    row = "row_e"
+    worst = max(((c, key) for c in out["corners"] for key in cases), key=lambda ck: out["corners"][ck[0]][ck[1]][row])
+    out["noise_e_sch"], out["worst"] = out["corners"][worst[0]][worst[1]][row], worst
+    if record:
+        spec.record(kit["name"], "noise_e_sch", out["noise_e_sch"],
+                    {"worst": " ".join(worst), "figure": row,
+                     **{c: {key: {"e": round(f[row], 1), "noise_e": round(f["noise_e"], 1),
+                                  "per_cell_e": round(4 * f[row], 1), "cells_e": round(f["cells_e"], 1),
+                                  "detector_own_e": round(f["detector_own_e"], 1),
+                                  **({"transient_e": round(f["transient_e"], 1)} if "transient_e" in f else {})}
+                                for key, f in fig.items()} for c, fig in out["corners"].items()}}, runs)
+        spec.record(kit["name"], "noise_agreement", out["agreement_pct"],
+                    {"worst": k, **{n: round(v, 2) for n, v in agree.items()}, "corner": c0}, runs)
+    (run_dir / "noise.json").write_text(json.dumps(out, indent=1, default=float))
+    return out
+
+
+def flow_corners(kit):
+    return corners(kit)
+
+
+def lag_cell(kit, runs=None, cell=None, corners=None, record=True):
+    """The input loop's lag (benches/lag.py, stretch row `lag`): the share of a photocurrent step missing from
+    the first frame after it, with the loop's bandwidth at each current."""
+    from vamatch.benches import lag
+    cell = cell or load_params(kit)
+    corners = corners or flow_corners(kit)
+    run_dir = new_run(runs, f"{kit['name']}-lag")
+    figs = lag.run(kit, cell, corners, run_dir)
+    row, v, detail = lag.values(figs)
+    if record:
+        spec.record(kit["name"], row, v, detail, runs)
+    (run_dir / "lag.json").write_text(json.dumps(figs, indent=1, default=float))
+    return {"figs": figs, "worst_pct": v, "detail": detail, "run": str(run_dir)}
+
+
+def write_noise_report(kit, params, res, lag, corners):
+    p = ROOT / "reports" / kit["name"] / "noise.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(blocks.get("channel").noise_report(kit, params, res, lag, corners))
+    return p
+
+
+def noise_reference(kit):
+    """The committed long form of the channel's transient noise (tests/cases/trnoise_<kit>.csv, written by
+    `vamatch bench channel --noise --frames N --report`): {case: [V_out of each frame]}, or None."""
+    import pandas as pd
+    p = ROOT / "tests" / "cases" / f"trnoise_{kit['name']}.csv"
+    if not p.exists():
+        return None
+    t = pd.read_csv(p)
+    return {c: list(g.sort_values("frame").v_out_v) for c, g in t.groupby("case")}
+
+
+def transient_noise(frames=None, corners=("tt",)):
+    """The transient part of noise_channel: a callable (kit, params, corner, run_dir) -> {case key: result}
+    of benches/trnoise.py (zero input and all four at 1.2 nA), at `corners` only (about a minute a frame
+    and case on one core: elsewhere the .noise part stands alone).
+    With `frames`: the long form, run here. Without: the committed long form (noise_reference), which this
+    circuit must reproduce bit for bit in its first frame (trnoise.reproduce); its frames give the figures."""
+    from vamatch.benches import cell_noise, trnoise
+    keys = {"0": "zero", cell_noise.label(NOISE_LIT): f"four_{cell_noise.label(NOISE_LIT)}"}
+
+    def one(r, v, tf):
+        st = trnoise.stats(v, params_of[0])
+        return {"e": st["e"], "sigma_v": st["sigma_v"], "frames": st["n_stats"], "band": list(st["band"]),
+                "span_s": len(v) * tf, "v_out_v": list(v), "seconds_per_frame": r["seconds_per_frame"]}
+
+    params_of = [None]
+
+    def run(kit, params, corner, run_dir):
+        if corner not in corners:
+            return None
+        params_of[0] = params
+        if frames:
+            res = trnoise.bench(kit, params, params["cell"], run_dir, corners=[corner], frames=frames)[corner]
+            return {k: one(res[c], res[c]["v_out_v"], res[c]["tf_s"]) | {"reference": False} for k, c in keys.items()}
+        ref = noise_reference(kit)
+        if ref is None or any(c not in ref for c in keys.values()):
+            raise VamatchError(f"no committed transient noise for {kit['name']} (tests/cases/trnoise_{kit['name']}.csv): "
+                               f"run `vamatch bench channel --kit {kit['name']} --noise --frames 21 --report`")
+        live = trnoise.reproduce(kit, params, corner, list(keys.values()), ref, run_dir)
+        return {k: one(live[c], ref[c], live[c]["tf_s"]) | {
+                    "reference": True, "verified_frames": live[c]["frames"], "live": {
+                        n: live[c][n] for n in ("v_out_v", "raw", "reads_s", "tf_s", "span_s", "sources", "frames")}}
+                for k, c in keys.items()}
+    return run
+
+
+def write_noise_cases(kit, res):
+    """The long form's frames as the committed reference (tests/cases/trnoise_<kit>.csv)."""
+    import pandas as pd
+    from vamatch.benches import cell_noise
+    keys = {"0": "zero", cell_noise.label(NOISE_LIT): f"four_{cell_noise.label(NOISE_LIT)}"}
+    rows = [{"case": keys[k], "frame": j, "v_out_v": v}
+            for c, fig in res["transient"].items() for k, t in fig.items() for j, v in enumerate(t["v_out_v"])]
+    p = ROOT / "tests" / "cases" / f"trnoise_{kit['name']}.csv"
+    pd.DataFrame(rows).to_csv(p, index=False)
+    return p

@@ -584,15 +584,15 @@ def band(n):
 
 # ---------------------------------------------------------------------------------------------- frames run
 
-def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_gain=1.0):
+def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_gain=1.0, minimum=MIN_FRAMES):
     """One case ('zero' or 'four_1.2n') at one corner: `frames` frames in ONE noisy transient. Returns the
     frames' V_out (meas/echo), the statistics after SETTLE frames (sigma, e = sigma C_TDI / (4 q), the per-cell
     e = sigma C_TDI / q, the chi-square band), the span T, seconds a frame and the sources' table."""
     kits.corner(kit, corner)
     if case not in CASES:
         raise VamatchError(f"unknown noise case '{case}' (one of {', '.join(CASES)})")
-    if int(frames) != frames or frames < MIN_FRAMES:
-        raise VamatchError(f"trnoise bench needs an integer frame count >= {MIN_FRAMES} ({SETTLE} settling + "
+    if int(frames) != frames or frames < minimum or frames < 1:
+        raise VamatchError(f"trnoise bench needs an integer frame count >= {minimum} ({SETTLE} settling + "
                            f"{MIN_STATS} for a sigma), got {frames}")
     if not ktc_gain > 0:
         raise VamatchError(f"kT/C gain must be positive, got {ktc_gain}")
@@ -617,7 +617,8 @@ def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_ga
                ktc_gain=ktc_gain, reads_s=reads, tf_s=tf, span_s=tdi_stage._r(frames * tf), v_out_v=v,
                seconds=secs, seconds_per_frame=secs / frames, sources=len(src), run_dir=str(d),
                raw=str(d / "frames" / RAW))
-    out |= stats(v, chan)
+    if frames >= MIN_FRAMES:           # fewer frames reproduce a reference run's first ones (reproduce())
+        out |= stats(v, chan)
     (d / "result.json").write_text(json.dumps(out | {"table": table}, indent=1, default=str))
     return out
 
@@ -727,3 +728,25 @@ def bench(kit, chan, cell, run_root, corners=("tt",), cases=tuple(CASES), frames
         out[c][k] = r
     (root / "trnoise.json").write_text(json.dumps(out, indent=1, default=str))
     return out
+
+
+VERIFY_FRAMES = 1         # frames CI runs to show a committed long run is this circuit's (bit for bit)
+
+
+def reproduce(kit, chan, corner, cases, reference, run_root, frames=VERIFY_FRAMES, nt=NT_SWITCH):
+    """The committed long form (`reference`: {case: [V_out of each frame]}, written by `vamatch bench channel
+    --noise --report`) held to this circuit: the kT/C gain measured again, then `frames` frames of each case
+    in a fresh PID namespace (cases in parallel), which must equal the reference's first ones to 1 nV (the
+    draws are the same only when the deck is). Returns {case: the live run}; a mismatch is a VamatchError."""
+    root = Path(run_root)
+    gain = ktc_gain(kit, chan["cell"], corner, root / "ktc", nt)[0]
+    with ThreadPoolExecutor(workers(len(cases))) as ex:
+        live = dict(zip(cases, ex.map(lambda c: run(kit, chan, corner, c, frames, root / c, nt, ktc_gain=gain,
+                                                    minimum=1), cases)))
+    for c, r in live.items():
+        ref = reference[c][:frames]
+        if len(ref) < frames or not np.allclose(ref, r["v_out_v"], rtol=0, atol=1e-9):
+            raise VamatchError(f"the committed transient frames of {kit['name']} {corner} {c} do not reproduce here "
+                               f"({r['v_out_v']} against {ref}): not this circuit's; run `vamatch bench channel "
+                               f"--kit {kit['name']} --noise --report`; run folder kept: {root}")
+    return live

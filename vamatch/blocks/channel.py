@@ -164,3 +164,53 @@ def report(kit, params, summary, corners):
               "Supply: each supply's mean current over the frame (the reference current is drawn from the bias",
               "block's supply into the iref pin)."]
     return "\n".join(lines) + "\n"
+
+
+def noise_report(kit, params, res, lag, corners):
+    """The short committed report of the channel's noise (flow.noise_channel's result) and the input loop's
+    lag (flow.lag_cell's), as `vamatch bench channel --noise --report` measured them."""
+    lines = [f"# Readout channel on {kit['name']}: input-referred noise and lag at schematic level", "",
+             "Written by `vamatch bench channel --noise --report`; every figure below was measured by ngspice in that",
+             "run (the hand prediction beside it). e = sigma(V_out) C_TDI / (4 q): rms over frames, referred to the charge",
+             "of ONE detector with all four lit (spec row noise_e); the per-cell figure through one cell's gain is 4 e.",
+             f"C_TDI {res['ctdi_f'] * 1e15:.0f} fF. The detectors' 1 MOhm shunts are noiseless; their own noise is beside.", ""]
+    names = None
+    for c in corners:
+        fig = res["corners"].get(c)
+        if not fig:
+            continue
+        if names is None:
+            names = list(next(iter(fig.values()))["terms_e"])
+            lines += ["| corner | input | e (row) | .noise part | transient | per cell | cells' loops | "
+                      + " | ".join(names) + " | detector's own |",
+                      "|---|---|---|---|---|---|---|" + "---|" * len(names) + "---|"]
+        for key, f in fig.items():
+            row = f.get("row_e", f["noise_e"])
+            lines.append(f"| {c} | {key}A | {row:.0f} | {f['noise_e']:.0f} | "
+                         + (f"{f['transient_e']:.0f} ({f['frames']} frames, band {f['band'][0]:.2f}..{f['band'][1]:.2f})"
+                            if "transient_e" in f else "-")
+                         + f" | {4 * row:.0f} | {f['cells_e']:.0f} | "
+                         + " | ".join(f"{f['terms_e'][n]:.0f}" for n in names) + f" | {f['detector_own_e']:.0f} |")
+    pr = res["predicted"]
+    lines += ["", "Prediction by hand (sizing/cell_noise.py, sizing/channel_noise.py) at tt, against the measurement over the "
+              "same band:", ""]
+    for band, p in pr.items():
+        for key, x in p.items():
+            lines.append(f"- from {float(band):.3g} Hz, {key}A: predicted {x['noise_e']:.0f} e- (cells {x['cells_e']:.0f}; "
+                         + ", ".join(f"{n} {e:.0f}" for n, e in x["terms_e"].items() if e) + ")")
+    lines.append("- agreement (predicted against measured, %): "
+                 + ", ".join(f"{k} {v:+.1f}" for k, v in res["agreement"].items())
+                 + f"; row noise_agreement {res['agreement_pct']:+.1f} % ({res['agreement_worst']})")
+    tt = res["corners"].get("tt") or next(iter(res["corners"].values()))
+    lit = [k for k in tt if k != "0"][0]
+    q = tt[lit]["q_cell_e"]
+    lines += ["", f"The input loop's charge noise a cell at {lit}A (tt) by the lower limit of the integral (flicker below the "
+              "frame rate counts): " + ", ".join(f"from {float(fm):.3g} Hz {v:.0f} e-" for fm, v in q.items()), ""]
+    lines += ["Lag: the share of a photocurrent step missing from the first frame after it (benches/lag.py), and the input",
+              "loop's -3 dB bandwidth:", "",
+              "| corner | " + " | ".join(next(iter(lag["figs"].values()))["lag_pct"]) + " | bandwidth (Hz) at "
+              + " / ".join(next(iter(lag["figs"].values()))["bandwidth_hz"]) + " A |", "|---|---|---|---|---|"]
+    for c, f in lag["figs"].items():
+        lines.append(f"| {c} | " + " | ".join(f"{v:.1f} %" for v in f["lag_pct"].values()) + " | "
+                     + " / ".join(f"{v:.3g}" for v in f["bandwidth_hz"].values()) + " |")
+    return "\n".join(lines) + "\n"
