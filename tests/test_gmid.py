@@ -50,7 +50,7 @@ def test_tables_physical(kit, tabs):
 def test_corners_ordered(kit, tabs):
     t = tabs[0]
     for dev in kit["devices"]:
-        for l in gmid.lengths(kit, dev):
+        for l in gmid.lengths(kit, dev, long=True):
             i = {c: current(t[(dev, c)], l) for c in kit["corners"]}
             assert i["ff"] > i["tt"] > i["ss"], (dev, l, i)
 
@@ -61,7 +61,7 @@ def test_skewed_corners(kit, tabs):
     for c, (n, p, where) in SKEW[kit["name"]].items():
         for pol, speed in (("n", n), ("p", p)):
             dev = typ[pol]
-            for l in gmid.lengths(kit, dev):
+            for l in gmid.lengths(kit, dev, long=True):
                 i = {k: current(t[(dev, k)], l) for k in ("tt", "ff", "ss", c)}
                 edge = i["ff"] if speed == "fast" else i["ss"]
                 assert (i[c] > i["tt"]) == (speed == "fast"), (c, dev, l, i)

@@ -70,3 +70,28 @@ def test_missing_tool_names_run_folder(kit, gds, tmp_path, monkeypatch):
 def test_faults_refuse_the_original(kit, gds):
     with pytest.raises(VamatchError):
         faults.spacing_cut(gds, gds, TOP, kit)
+
+
+def _far_diffusion(kit, gds_path):
+    """Device diffusion farther than the kit's latch-up distance from every tap ring (um2 of it),
+    read from the GDS by klayout.db: the rings are the tap polygons with a hole."""
+    import klayout.db as db
+    tech = placer.Tech(kit)
+    ly = db.Layout()
+    ly.read(str(gds_path))
+    top = ly.top_cell()
+    diff = db.Region(top.begin_shapes_rec(ly.layer(*tech.L("diff")))).merged()
+    tap = db.Region(top.begin_shapes_rec(ly.layer(*tech.L("tap")))).merged()
+    rings = db.Region([p for p in tap.each() if p.holes() > 0])
+    reach = rings.sized(tech.r["latchup"])
+    far = (diff - rings) - reach
+    return far.area() * ly.dbu ** 2
+
+
+def test_diffusion_within_latchup_reach(kit, sch, gds, tmp_path):
+    """Every diffusion of the signed-off cell lies within the kit's latch-up distance of a ring; the
+    same cell built without folding its long-L rows (latchup rule removed) does not."""
+    assert _far_diffusion(kit, gds) == 0
+    lay = dict(kit["layout"], rules={k: v for k, v in kit["layout"]["rules"].items() if k != "latchup"})
+    unfolded = placer.build(dict(kit, layout=lay), sch, tmp_path)
+    assert _far_diffusion(kit, unfolded) > 1.0

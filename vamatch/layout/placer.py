@@ -415,8 +415,25 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
         if k not in devs:
             devs[k] = Dev(ly, tech, gds[k], k)
     wmax = max(_width(row, devs, GAP) for q in regs.values() for row in q["rows"])
+    rows0 = {t: rg["rows"] for t, rg in regs.items()}
     for rg in regs.values():
         rg["rows"] = _lines(rg["rows"], devs, pack, wmax, GAP, GROUP)
+    # latch-up (the kit's largest diffusion-to-tap distance, r['latchup']): a region both taller and wider
+    # than twice it leaves diffusion in its middle too far from the ring (long-L rows are tall), so its
+    # rows are folded into lines narrow enough that every unit lies within reach of a side of the ring;
+    # the rings of both regions share their sides, so then every region is folded to that width.
+    lu = r.get("latchup")
+    if lu:
+        nets = {d[t] for d in net["devs"] for t in ("d", "g", "s", "b")} | set(net["ports"])
+        side = len(nets) * P + 2 * MR + U          # spines left of the rows, both ring margins, 1 um
+
+        def too_far(rows):
+            height = sum(max(devs[_key(u)].box.height() for u in line) + 2 * M + 2 * P for line in rows)
+            return height > 2 * lu and max(_width(line, devs, GAP) for line in rows) + side > 2 * lu
+
+        if any(too_far(rg["rows"]) for rg in regs.values()):
+            for t, rg in regs.items():
+                rg["rows"] = _lines(_fold(rows0[t], devs, 2 * lu - side, GAP), devs, pack, 2 * lu - side, GAP, GROUP)
 
     # ---- vertical stack: channels and rows, both regions
     placed = []            # (region, line index, [dict(u=unit, d=Dev, ox, oy)])
@@ -589,6 +606,21 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
 
 def _width(row, devs, gap):
     return sum((devs[_key(u)].box.width() + gap) * (1 + u.get("skip", 0)) for u in row) - gap
+
+
+def _fold(rows, devs, wlim, gap):
+    """Each row on lines of at most wlim, in order (a symmetric common-centroid sequence cut in
+    halves keeps the centroids of its devices on one vertical: the second half mirrors the first)."""
+    lines = []
+    for row in rows:
+        cur = []
+        for u in row:
+            if cur and _width(cur + [u], devs, gap) > wlim:
+                lines.append(cur)
+                cur = []
+            cur.append(dict(u))
+        lines.append(cur)
+    return lines
 
 
 def _lines(rows, devs, pack, wmax, gap, group):

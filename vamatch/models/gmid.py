@@ -28,9 +28,15 @@ def cache_dir(cache=None):
     return Path(cache or os.environ.get("VAMATCH_CACHE", Path.home() / ".cache" / "vamatch"))
 
 
-def lengths(kit, dev):
+# long channels, swept for the cell's mirrors only (issue 13): their gate area is set by flicker noise, and
+# at that area a small W/L keeps VGS up at the zero-light current (the detector bias); 20 um is the
+# longest SKY130 HV bin. Other blocks choose among the short list.
+LONG = [16.0, 20.0]
+
+
+def lengths(kit, dev, long=False):
     lmin = kits.device(kit, dev)["lmin"]
-    return [lmin, 1.0, 2.0, 4.0, 8.0] if lmin < 1.0 else [lmin, 2.0, 4.0, 8.0]
+    return ([lmin, 1.0, 2.0, 4.0, 8.0] if lmin < 1.0 else [lmin, 2.0, 4.0, 8.0]) + (LONG if long else [])
 
 
 RAW = "gmid.raw"   # the sweep's waveforms, beside the deck
@@ -48,13 +54,13 @@ def deck(kit, corner, vsb=0.0):
     devs = []
     for k, (name, d) in enumerate(kit["devices"].items(), start=1):
         pmos = d["type"] == "p"
-        ops = [deck_ops(kit, name, k, i) for i in range(1, len(lengths(kit, name)) + 1)]
+        ops = [deck_ops(kit, name, k, i) for i in range(1, len(lengths(kit, name, long=True)) + 1)]
         # PMOS: source and bulk at VDD, gate below the source; values are stored as magnitudes
         devs.append(dict(key=name, inst=d["inst"], pmos=pmos, ops=ops, vs=vdd if pmos else 0.0,
                          vb=vdd + vsb if pmos else -vsb, vd=vdd / 2))
     return templates.render(
         "gmid_sweep.sp.j2", corner=corner, models=ngspice.models(kit, corner), devs=devs, w=W,
-        lengths={n: lengths(kit, n) for n in kit["devices"]}, vdd=vdd, vds=vdd / 2, vsb=vsb, step=STEP, raw=RAW)
+        lengths={n: lengths(kit, n, long=True) for n in kit["devices"]}, vdd=vdd, vds=vdd / 2, vsb=vsb, step=STEP, raw=RAW)
 
 
 def table(kit, dev, corner="tt", run_root=None, vsb=0.0, cache=None):
@@ -123,7 +129,7 @@ def _sweep(kit, corner, vsb, text, paths, run_root, cache):
     vg = np.abs(wave["v-sweep"])
     for k, dev in enumerate(kit["devices"], start=1):
         frames = []
-        for i, l in enumerate(lengths(kit, dev), start=1):
+        for i, l in enumerate(lengths(kit, dev, long=True), start=1):
             ops = deck_ops(kit, dev, k, i)
             df = pd.DataFrame({"l": l, "vgs": vg, **{p: np.abs(wave[op.lower()]) for p, op in zip(PARAMS, ops)}})
             df["jd"] = df["id"] / W                  # A/um
