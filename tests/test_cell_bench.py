@@ -22,8 +22,16 @@ def test_gmid_table_physical(kitname, request):
 
 def test_sizing_meets_its_own_rules(kit, cell_params):
     p = cell_params
-    tau_max = p["inputs"]["tint"] / p["inputs"]["ntau"]
-    assert p["predicted"]["tau_n_s"] <= tau_max * 1.02 and p["predicted"]["tau_p_s"] <= tau_max * 1.02
+    pr, tint, nt0 = p["predicted"], p["inputs"]["tint"], p["inputs"]["ntau"]
+    for t in ("n", "p"):
+        nt = pr[f"ntau_{t}"]
+        # noise: the gate area as large as tau = tint / ntau allows (within a width step), ntau relaxed
+        # from the requested one by whole steps of 1.25 only
+        assert tint / nt * 0.9 <= pr[f"tau_{t}_s"] <= tint / nt * 1.02, (t, nt, pr[f"tau_{t}_s"])
+        k = math.log(nt / nt0, 1.25)
+        assert k > -1e-6 and abs(k - round(k)) < 1e-3, (t, nt, nt0)
+    # the cascode trim reached the detector-bias target it was sized to
+    assert pr["det_bias_op_v"] <= pr["det_bias_target_v"] == pytest.approx(0.9e-4)
     # MIM plus the back-annotated out-node parasitic make the integration capacitor
     assert p["predicted"]["cint_total_f"] == pytest.approx(460e-15, rel=0.005)
     assert p["predicted"]["cint_drawn_f"] < 460e-15 or p["predicted"]["cout_parasitic_f"] == 0
@@ -32,6 +40,22 @@ def test_sizing_meets_its_own_rules(kit, cell_params):
     assert d["MRD"]["w"] == pytest.approx(d["MR"]["w"] / 2, abs=0.011)       # dummy switch is half of MR
     for m in ("MN1", "MN2", "MP1", "MP2", "MP3"):
         assert d[m]["m"] >= 2                                               # units for common centroid
+
+
+def test_det_bias_target_relaxes_the_area(kit, cell_params):
+    """The detector-bias gate of the sizing: a target just above the trimmed worst keeps the area, one
+    just below it relaxes both mirrors by a step (smaller gates), and the relaxed cell meets it."""
+    from vamatch.sizing import cell as sizing
+    pr = cell_params["predicted"]
+    cpar = pr["cout_parasitic_f"]
+    lim = sizing.det_bias_limit()
+    keep = sizing.size(kit, cpar=cpar, det_target=pr["det_bias_op_v"] / lim * 1.01)
+    assert (keep["devices"], keep["bias"]) == (cell_params["devices"], cell_params["bias"])
+    tight = sizing.size(kit, cpar=cpar, det_target=pr["det_bias_op_v"] / lim * 0.99)
+    tp = tight["predicted"]
+    assert tp["ntau_n"] >= pr["ntau_n"] * 1.249 and tp["ntau_p"] >= pr["ntau_p"] * 1.249
+    assert tight["devices"]["MN1"]["w"] * tight["devices"]["MN1"]["l"] < cell_params["devices"]["MN1"]["w"] * cell_params["devices"]["MN1"]["l"]
+    assert tp["det_bias_op_v"] <= tp["det_bias_target_v"]
 
 
 def test_cap_model_is_the_kits(kit, cell_params):
@@ -71,4 +95,8 @@ def test_schematic_bench_corners(kit, cell_params):
         assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3, kit["name"]), (c, f["nonlinearity_v"])
         assert spec.check("cell_supply", f["supply_a"] * 1e6, kit["name"])
         assert all(spec.check("cell_det_bias", v * 1e6, kit["name"]) for v in f["det_bias_v"].values()), (c, f["det_bias_v"])
+        # the sizing's operating points (trim) and the transient's end-of-reset reading agree
+        op = cell_params["predicted"]["det_bias_op_at"][c]
+        tr = [abs(f["det_bias_v"][k]) for k in ("0", "1.2n", "12.3n", "25n", "55n")]
+        assert all(abs(a - b) <= 0.05 * a + 2e-6 for a, b in zip(op, tr)), (c, op, tr)
         assert math.isfinite(f["v0_v"])

@@ -165,9 +165,9 @@ def predict(kit, params, fits, tables=None, currents=None, draws="kit", netlist=
     devs = params["devices"]
     mn, mp = devs["MN1"], devs["MP1"]
     for name, d in (("MN1", mn), ("MP1", mp)):
-        if d["l"] not in gmid.lengths(kit, d["dev"]):
+        if d["l"] not in gmid.lengths(kit, d["dev"], long=True):
             raise VamatchError(f"{name}: L = {d['l']} um is not a length of the gm/ID table "
-                               f"{gmid.lengths(kit, d['dev'])}")
+                               f"{gmid.lengths(kit, d['dev'], long=True)}")
     for a, b in (("MN1", "MN2"), ("MP1", "MP2"), ("MP1", "MP3")):
         if {k: devs[a][k] for k in ("dev", "w", "l", "m")} != {k: devs[b][k] for k in ("dev", "w", "l", "m")}:
             raise VamatchError(f"{a} and {b} differ: the analysis is of matched pairs")

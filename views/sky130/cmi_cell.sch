@@ -15,8 +15,8 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=rst}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=rstb}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=cb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MP1
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -31,8 +31,8 @@ C {lab_pin.sym} 20 -350 0 1 {name=l_a_20_m350 lab=a}
 C {lab_pin.sym} -40 -400 0 0 {name=l_vm_m40_m400 lab=vm}
 C {lab_pin.sym} 40 -400 0 1 {name=l_vdd_40_m400 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -400 0 0 {name=MP2
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -47,8 +47,8 @@ C {lab_pin.sym} 320 -350 0 1 {name=l_b_320_m350 lab=b}
 C {lab_pin.sym} 260 -400 0 0 {name=l_vm_260_m400 lab=vm}
 C {lab_pin.sym} 340 -400 0 1 {name=l_vdd_340_m400 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=MP3
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -63,8 +63,8 @@ C {lab_pin.sym} 620 -350 0 1 {name=l_c_620_m350 lab=c}
 C {lab_pin.sym} 560 -400 0 0 {name=l_vm_560_m400 lab=vm}
 C {lab_pin.sym} 640 -400 0 1 {name=l_vdd_640_m400 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=MDP
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=2
 model=pfet_g5v0d10v5
@@ -79,8 +79,8 @@ C {lab_pin.sym} 920 -350 0 1 {name=l_vdd_920_m350 lab=vdd}
 C {lab_pin.sym} 860 -400 0 0 {name=l_vdd_860_m400 lab=vdd}
 C {lab_pin.sym} 940 -400 0 1 {name=l_vdd_940_m400 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -250 0 0 {name=MP1C
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -95,8 +95,8 @@ C {lab_pin.sym} 20 -200 0 1 {name=l_vm_20_m200 lab=vm}
 C {lab_pin.sym} -40 -250 0 0 {name=l_vbp_m40_m250 lab=vbp}
 C {lab_pin.sym} 40 -250 0 1 {name=l_vdd_40_m250 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -250 0 0 {name=MP2C
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -111,8 +111,8 @@ C {lab_pin.sym} 320 -200 0 1 {name=l_g_320_m200 lab=g}
 C {lab_pin.sym} 260 -250 0 0 {name=l_vbp_260_m250 lab=vbp}
 C {lab_pin.sym} 340 -250 0 1 {name=l_vdd_340_m250 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -250 0 0 {name=MP3C
-L=8.0
-W=0.86
+L=20.0
+W=2.83
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -127,8 +127,8 @@ C {lab_pin.sym} 620 -200 0 1 {name=l_out_620_m200 lab=out}
 C {lab_pin.sym} 560 -250 0 0 {name=l_vbp_560_m250 lab=vbp}
 C {lab_pin.sym} 640 -250 0 1 {name=l_vdd_640_m250 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MN1C
-L=8.0
-W=0.67
+L=20.0
+W=2.23
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -143,8 +143,8 @@ C {lab_pin.sym} 20 -50 0 1 {name=l_p_20_m50 lab=p}
 C {lab_pin.sym} -40 -100 0 0 {name=l_vbn_m40_m100 lab=vbn}
 C {lab_pin.sym} 40 -100 0 1 {name=l_vss_40_m100 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=MN2C
-L=8.0
-W=0.67
+L=20.0
+W=2.23
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -159,8 +159,8 @@ C {lab_pin.sym} 320 -50 0 1 {name=l_q_320_m50 lab=q}
 C {lab_pin.sym} 260 -100 0 0 {name=l_vbn_260_m100 lab=vbn}
 C {lab_pin.sym} 340 -100 0 1 {name=l_vss_340_m100 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 50 0 0 {name=MN1
-L=8.0
-W=0.67
+L=20.0
+W=2.23
 nf=1
 mult=2
 model=nfet_g5v0d10v5
@@ -175,8 +175,8 @@ C {lab_pin.sym} 20 100 0 1 {name=l_det_20_100 lab=det}
 C {lab_pin.sym} -40 50 0 0 {name=l_g_m40_50 lab=g}
 C {lab_pin.sym} 40 50 0 1 {name=l_vss_40_50 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=MN2
-L=8.0
-W=0.67
+L=20.0
+W=2.23
 nf=1
 mult=2
 model=nfet_g5v0d10v5
@@ -223,8 +223,8 @@ C {lab_pin.sym} 920 100 0 1 {name=l_out_920_100 lab=out}
 C {lab_pin.sym} 860 50 0 0 {name=l_rstb_860_50 lab=rstb}
 C {lab_pin.sym} 940 50 0 1 {name=l_vss_940_50 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 50 0 0 {name=MDN
-L=8.0
-W=0.67
+L=20.0
+W=2.23
 nf=1
 mult=2
 model=nfet_g5v0d10v5
@@ -240,8 +240,8 @@ C {lab_pin.sym} 1160 50 0 0 {name=l_vss_1160_50 lab=vss}
 C {lab_pin.sym} 1240 50 0 1 {name=l_vss_1240_50 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=C1
 model=cap_mim_m3_1
-W=7.26
-L=7.26
+W=7.23
+L=7.23
 MF=4
 spiceprefix=X
 }

@@ -3,11 +3,11 @@
 Written by `vamatch layout cell` (or `vamatch run`); every figure below was measured by
 ngspice, Magic, Netgen and KLayout in that run.
 
-- Inputs: 1.2e-09..5.5e-08 A, tint 1e-05 s, Cint 4.6e-13 F (MIM drawn 4.3997e-13 F in 4 units of 8.51 x 8.51 um, plus the out-node parasitic 1.992e-14 F of the last extraction)
-- Out-node parasitic measured in this run: 1.989e-14 F (extracted against schematic integrated voltage at 55 nA, tt)
-- Extracted capacitance on `out`: 440.0 fF of cap_cmim (4 devices, by the kit's model) + 16.8 fF parasitic C = 456.8 fF, against 459.9 fF sized (-0.7 %)
-- Bias: vbn 0.83 V, vbp 2.178 V (bench supplies)
-- Layout area: 1913.8 um2 (0.00191 mm2)
+- Inputs: 1.2e-09..5.5e-08 A, tint 1e-05 s, Cint 4.6e-13 F (MIM drawn 4.3382e-13 F in 4 units of 8.45 x 8.45 um, plus the out-node parasitic 2.609e-14 F of the last extraction)
+- Out-node parasitic measured in this run: 2.614e-14 F (extracted against schematic integrated voltage at 55 nA, tt)
+- Extracted capacitance on `out`: 433.8 fF of cap_cmim (4 devices, by the kit's model) + 22.4 fF parasitic C = 456.2 fF, against 459.9 fF sized (-0.8 %)
+- Bias: vbn 0.975 V, vbp 1.979 V (bench supplies)
+- Layout area: 4622.4 um2 (0.00462 mm2)
 - DRC, KLayout run_drc.py, the kit's own deck: 0 errors; options: --no_density --mp=1 --density_thr=1
 - LVS (netgen): match True, property errors False, pins matched True
 - LVS (klayout): match True, property errors False, pins matched True
@@ -15,12 +15,12 @@ ngspice, Magic, Netgen and KLayout in that run.
 
 | corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) | detector bias at 0 / 1.2n / 55n (uV) | same, end of window (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | +2.542 % | +0.012 % | -0.127 % | -0.203 % | 0.009 | 165.2 | 60 / 33 / 34 | 60 / 33 / 34 |
-| tt | extracted | +2.478 % | +0.123 % | -0.084 % | -0.197 % | 0.171 | 164.9 | 60 / 33 / 34 | 60 / 37 / 96 |
-| ff | schematic | +2.845 % | +0.022 % | -0.121 % | -0.201 % | 0.021 | 165.2 | 97 / 37 / 33 | 97 / 37 / 33 |
-| ff | extracted | +2.842 % | +0.192 % | -0.021 % | -0.142 % | 0.160 | 164.9 | 97 / 37 / 33 | 97 / 41 / 95 |
-| ss | schematic | +2.437 % | -0.000 % | -0.133 % | -0.183 % | 0.070 | 165.2 | 45 / 32 / 44 | 45 / 32 / 44 |
-| ss | extracted | +2.309 % | +0.051 % | -0.147 % | -0.229 % | 0.132 | 164.9 | 45 / 32 / 44 | 45 / 36 / 107 |
+| tt | schematic | +1.275 % | -0.268 % | -0.339 % | -0.380 % | 0.023 | 165.1 | 53 / 20 / 14 | 53 / 20 / 14 |
+| tt | extracted | +1.074 % | -0.347 % | -0.376 % | -0.390 % | 0.106 | 164.7 | 53 / 20 / 14 | 53 / 22 / 102 |
+| ff | schematic | +2.233 % | -0.252 % | -0.332 % | -0.374 % | 0.120 | 165.1 | 87 / 31 / 15 | 87 / 31 / 15 |
+| ff | extracted | +2.110 % | -0.258 % | -0.295 % | -0.314 % | 0.196 | 164.7 | 88 / 31 / 15 | 88 / 32 / 102 |
+| ss | schematic | +1.032 % | -0.278 % | -0.348 % | -0.387 % | 0.005 | 165.0 | 43 / 17 / 13 | 43 / 17 / 13 |
+| ss | extracted | +0.750 % | -0.435 % | -0.459 % | -0.467 % | 0.096 | 164.7 | 43 / 17 / 13 | 43 / 19 / 102 |
 
 Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after
 reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four
