@@ -93,7 +93,7 @@ def unit_width(tab, l, tau, gates, units, imin, wmin):
     return wu if wu >= wmin else None
 
 
-def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, vds_min, vds_pair, casc, wcasc=None):
+def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, vds_min, vds_pair, casc):
     """Size one mirror: returns dict(w total, l, unit w, cascode l) and its predicted figures.
 
     `key` is the figure the mirror is chosen by: "sigma_i" (current copy error) for the
@@ -120,7 +120,7 @@ def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, v
         # the cascode is one unit wide: its drain junction leaks at the loop's high-voltage nodes
         # (vm, g), and the imbalance dI of those leaks holds the detector at about
         # sqrt(n kT/q dI Rdet) with no light (0.4 pA -> 120 uV measured on IHP at ff)
-        cand["wc"] = wc = wcasc or wu
+        cand["wc"] = wc = wu
         _, cand["vb_margin"] = cascode_bias(casc, l, wc, imin, imax, cand["vgs_min"], vds_min)
         vgs0 = gmid.at_current(tab, l, w, i0)["vgs"]
         cand["vb"], cand["vb_margin_i0"] = cascode_bias(casc, l, wc, i0, imax, vgs0, vds_min, vds_pair)
@@ -268,11 +268,11 @@ def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):
     def relaxed(dev, gates, t, key, casc, start):
         """The mirror at the largest area (tau = tint/ntau) that still holds its cascode window:
         ntau grows by `relax` a step, by count, until a length does. Returns (mirror, ntau)."""
-        nt = p.get(f"ntau_{t}", start)
+        nt = start
         for k in range(p["relax_steps"] + 1):
             try:
                 return mirror(kit, dev, imin, imax, p["i0"], gates, p["tint"] / nt, p["units"], p["avt_pair"][t],
-                              tables, key, p["vds_min"], p["vds_pair"], casc, p.get(f"wc_{t}")), nt
+                              tables, key, p["vds_min"], p["vds_pair"], casc), nt
             except VamatchError:
                 if k == p["relax_steps"]:
                     raise
@@ -280,6 +280,7 @@ def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):
 
     if p["ntau"] <= 0:
         raise VamatchError(f"ntau must be positive, got {p['ntau']:g}")
+
     def build(nt):
         """The cell with both mirrors sized from ntau = nt (each relaxed further where its window asks)."""
         (mn, ntau_n), (mp, ntau_p) = relaxed(n, 2, "n", "window", cn, nt), relaxed(pdev, 3, "p", "sigma_i", cp, nt)
