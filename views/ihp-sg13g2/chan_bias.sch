@@ -63,10 +63,10 @@ C {lab_pin.sym} 620 -250 0 1 {name=l_vbn_620_m250 lab=vbn}
 C {lab_pin.sym} 560 -300 0 0 {name=l_iref_560_m300 lab=iref}
 C {lab_pin.sym} 640 -300 0 1 {name=l_vddb_640_m300 lab=vddb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MCP
-l=8.0u
-w=9.8u
+l=20.0u
+w=6.19u
 ng=1
-m=1
+m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -159,8 +159,8 @@ C {lab_pin.sym} 1220 50 0 1 {name=l_vss_1220_50 lab=vss}
 C {lab_pin.sym} 1160 0 0 0 {name=l_bn_1160_0 lab=bn}
 C {lab_pin.sym} 1240 0 0 1 {name=l_vss_1240_0 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MCN
-l=8.0u
-w=9.34u
+l=20.0u
+w=9.78u
 ng=1
 m=1
 model=sg13_hv_nmos

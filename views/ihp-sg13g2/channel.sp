@@ -12,21 +12,21 @@
 * S1 holds it at vss while the cell integrates and S2 puts it on the amplifier's input (thesis Fig. 3.8)
 * layout: loud out rst rstb
 .subckt cmi_cell vdd vss det out vbp vbn rst rstb cb
-XMN1 p g det vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
-XMN1C vm vbn p vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=1
-XMN2 q g vss vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
-XMN2C g vbn q vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=1
-XMP1 a vm vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XMP1C vm vbp a vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=1
-XMP2 b vm vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XMP2C g vbp b vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=1
-XMP3 c vm vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XMP3C out vbp c vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=1
+XMN1 p g det vss sg13_hv_nmos w=4.65u l=20.0u ng=1 m=2
+XMN1C vm vbn p vss sg13_hv_nmos w=4.65u l=20.0u ng=1 m=1
+XMN2 q g vss vss sg13_hv_nmos w=4.65u l=20.0u ng=1 m=2
+XMN2C g vbn q vss sg13_hv_nmos w=4.65u l=20.0u ng=1 m=1
+XMP1 a vm vdd vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=2
+XMP1C vm vbp a vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=1
+XMP2 b vm vdd vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=2
+XMP2C g vbp b vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=1
+XMP3 c vm vdd vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=2
+XMP3C out vbp c vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=1
 XMR out rst vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XMRD out rstb out vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-XMDN vss vss vss vss sg13_hv_nmos w=1.83u l=8.0u ng=1 m=2
-XMDP vdd vdd vdd vdd sg13_hv_pmos w=0.71u l=8.0u ng=1 m=2
-XC1 out cb cap_cmim w=8.51u l=8.51u m=4
+XMDN vss vss vss vss sg13_hv_nmos w=4.65u l=20.0u ng=1 m=2
+XMDP vdd vdd vdd vdd sg13_hv_pmos w=1.82u l=20.0u ng=1 m=2
+XC1 out cb cap_cmim w=8.45u l=8.45u m=4
 .ends cmi_cell
 
 * ihp-sg13g2 TDI amplifier (thesis 3.3.2, Fig. 3.9), rendered by vamatch
@@ -187,8 +187,8 @@ XMBN1 ia1 bn vss vss sg13_hv_nmos w=6.19u l=4.0u ng=1 m=1
 XMBN2 ia2 bn vss vss sg13_hv_nmos w=6.19u l=4.0u ng=1 m=1
 XMBN3 ia3 bn vss vss sg13_hv_nmos w=6.19u l=4.0u ng=1 m=1
 XMBN4 vbp bn vss vss sg13_hv_nmos w=6.19u l=4.0u ng=1 m=1
-XMCN vbn vbn vss vss sg13_hv_nmos w=9.34u l=8.0u ng=1 m=1
-XMCP vbp vbp vddb vddb sg13_hv_pmos w=9.8u l=8.0u ng=1 m=1
+XMCN vbn vbn vss vss sg13_hv_nmos w=9.78u l=20.0u ng=1 m=1
+XMCP vbp vbp vddb vddb sg13_hv_pmos w=6.19u l=20.0u ng=1 m=2
 .ends chan_bias
 
 .subckt channel vdd vdda vdds vddb vss vref vro iref det1 det2 det3 det4

@@ -63,10 +63,10 @@ C {lab_pin.sym} 620 -250 0 1 {name=l_vbn_620_m250 lab=vbn}
 C {lab_pin.sym} 560 -300 0 0 {name=l_iref_560_m300 lab=iref}
 C {lab_pin.sym} 640 -300 0 1 {name=l_vddb_640_m300 lab=vddb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=MCP
-L=8.0
-W=7.22
+L=20.0
+W=8.18
 nf=1
-mult=1
+mult=2
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -159,10 +159,10 @@ C {lab_pin.sym} 1220 50 0 1 {name=l_vss_1220_50 lab=vss}
 C {lab_pin.sym} 1160 0 0 0 {name=l_bn_1160_0 lab=bn}
 C {lab_pin.sym} 1240 0 0 1 {name=l_vss_1240_0 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=MCN
-L=8.0
-W=4.12
+L=20.0
+W=7.89
 nf=1
-mult=1
+mult=2
 model=nfet_g5v0d10v5
 spiceprefix=X
 }

@@ -12,21 +12,21 @@
 * S1 holds it at vss while the cell integrates and S2 puts it on the amplifier's input (thesis Fig. 3.8)
 * layout: loud out rst rstb
 .subckt cmi_cell vdd vss det out vbp vbn rst rstb cb
-XMN1 p g det vss sky130_fd_pr__nfet_g5v0d10v5 W=0.67 L=8.0 nf=1 m=2 mult=2
-XMN1C vm vbn p vss sky130_fd_pr__nfet_g5v0d10v5 W=0.67 L=8.0 nf=1 m=1 mult=1
-XMN2 q g vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.67 L=8.0 nf=1 m=2 mult=2
-XMN2C g vbn q vss sky130_fd_pr__nfet_g5v0d10v5 W=0.67 L=8.0 nf=1 m=1 mult=1
-XMP1 a vm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=2 mult=2
-XMP1C vm vbp a vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=1 mult=1
-XMP2 b vm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=2 mult=2
-XMP2C g vbp b vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=1 mult=1
-XMP3 c vm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=2 mult=2
-XMP3C out vbp c vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=1 mult=1
+XMN1 p g det vss sky130_fd_pr__nfet_g5v0d10v5 W=2.23 L=20.0 nf=1 m=2 mult=2
+XMN1C vm vbn p vss sky130_fd_pr__nfet_g5v0d10v5 W=2.23 L=20.0 nf=1 m=1 mult=1
+XMN2 q g vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.23 L=20.0 nf=1 m=2 mult=2
+XMN2C g vbn q vss sky130_fd_pr__nfet_g5v0d10v5 W=2.23 L=20.0 nf=1 m=1 mult=1
+XMP1 a vm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=2 mult=2
+XMP1C vm vbp a vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=1 mult=1
+XMP2 b vm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=2 mult=2
+XMP2C g vbp b vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=1 mult=1
+XMP3 c vm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=2 mult=2
+XMP3C out vbp c vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=1 mult=1
 XMR out rst vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1 m=1 mult=1
 XMRD out rstb out vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 m=1 mult=1
-XMDN vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.67 L=8.0 nf=1 m=2 mult=2
-XMDP vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.86 L=8.0 nf=1 m=2 mult=2
-XC1 out cb sky130_fd_pr__cap_mim_m3_1 W=7.26 L=7.26 m=4
+XMDN vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.23 L=20.0 nf=1 m=2 mult=2
+XMDP vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2.83 L=20.0 nf=1 m=2 mult=2
+XC1 out cb sky130_fd_pr__cap_mim_m3_1 W=7.23 L=7.23 m=4
 .ends cmi_cell
 
 * sky130 TDI amplifier (thesis 3.3.2, Fig. 3.9), rendered by vamatch
@@ -187,8 +187,8 @@ XMBN1 ia1 bn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.26 L=4.0 nf=1 m=1 mult=1
 XMBN2 ia2 bn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.26 L=4.0 nf=1 m=1 mult=1
 XMBN3 ia3 bn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.26 L=4.0 nf=1 m=1 mult=1
 XMBN4 vbp bn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.26 L=4.0 nf=1 m=1 mult=1
-XMCN vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.12 L=8.0 nf=1 m=1 mult=1
-XMCP vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=7.22 L=8.0 nf=1 m=1 mult=1
+XMCN vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=7.89 L=20.0 nf=1 m=2 mult=2
+XMCP vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8.18 L=20.0 nf=1 m=2 mult=2
 .ends chan_bias
 
 .subckt channel vdd vdda vdds vddb vss vref vro iref det1 det2 det3 det4

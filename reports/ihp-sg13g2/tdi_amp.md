@@ -34,12 +34,12 @@ and the amplifier's slew in the step's direction; the amplifier's mean current o
 
 | corner | amplifier | gain error 1.2n / 12.3n / 55n (%) | nonlinearity (mV) | C_p term meas / hand | settling (ns) | slew (V/us) | amp current (uA) | max v(out) (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | schematic | -0.001 / +0.007 / +0.006 | 0.020 | 0.00913 / 0.00856 | 178.8 | 27.6 | 43.5 | 2.656 |
-| tt | extracted | - | - | - | 166.9 | 24.6 | 43.3 | 1.113 |
-| ff | schematic | +0.008 / +0.007 / +0.006 | 0.056 | 0.00918 / 0.00859 | 174.4 | 28.1 | 43.5 | 2.655 |
-| ff | extracted | - | - | - | 161.2 | 25.0 | 43.3 | 1.113 |
-| ss | schematic | +0.012 / +0.007 / +0.006 | 0.154 | 0.00909 / 0.00854 | 184.2 | 27.3 | 43.4 | 2.657 |
-| ss | extracted | - | - | - | 172.3 | 24.2 | 43.2 | 1.114 |
+| tt | schematic | +0.021 / +0.008 / +0.006 | 0.068 | 0.00913 / 0.00856 | 178.2 | 27.8 | 43.5 | 2.652 |
+| tt | extracted | - | - | - | 165.5 | 24.7 | 43.3 | 1.112 |
+| ff | schematic | +0.001 / +0.007 / +0.006 | 0.248 | 0.00915 / 0.00859 | 173.5 | 28.2 | 43.5 | 2.652 |
+| ff | extracted | - | - | - | 160.2 | 25.2 | 43.3 | 1.112 |
+| ss | schematic | +0.022 / +0.006 / +0.007 | 0.032 | 0.00907 / 0.00854 | 183.4 | 27.4 | 43.4 | 2.652 |
+| ss | extracted | - | - | - | 171.4 | 24.3 | 43.2 | 1.113 |
 
 Open loop with the stage's real load, broken at the inverting input (DC closed through
 a 1e9 H choke, AC injected through 1 F). Transfer loop: C_TDI from out to the island,

@@ -34,12 +34,12 @@ and the amplifier's slew in the step's direction; the amplifier's mean current o
 
 | corner | amplifier | gain error 1.2n / 12.3n / 55n (%) | nonlinearity (mV) | C_p term meas / hand | settling (ns) | slew (V/us) | amp current (uA) | max v(out) (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | schematic | +0.055 / +0.012 / +0.010 | 0.421 | 0.01009 / 0.01008 | 197.0 | 26.3 | 44.7 | 2.624 |
-| tt | extracted | - | - | - | 172.1 | 19.8 | 43.9 | 1.105 |
-| ff | schematic | +0.002 / +0.015 / +0.010 | 0.406 | 0.00959 / 0.00959 | 192.5 | 26.8 | 44.9 | 2.623 |
-| ff | extracted | - | - | - | 165.6 | 20.1 | 44.1 | 1.105 |
-| ss | schematic | +0.019 / +0.012 / +0.009 | 0.518 | 0.01064 / 0.01052 | 202.2 | 26.0 | 44.5 | 2.626 |
-| ss | extracted | - | - | - | 179.8 | 19.5 | 43.7 | 1.105 |
+| tt | schematic | -0.004 / +0.013 / +0.009 | 0.296 | 0.01015 / 0.01008 | 195.9 | 26.3 | 44.7 | 2.621 |
+| tt | extracted | - | - | - | 171.6 | 19.9 | 43.9 | 1.104 |
+| ff | schematic | +0.027 / +0.015 / +0.009 | 0.311 | 0.00969 / 0.00959 | 192.5 | 26.9 | 44.9 | 2.620 |
+| ff | extracted | - | - | - | 165.2 | 20.1 | 44.1 | 1.104 |
+| ss | schematic | +0.014 / +0.015 / +0.009 | 0.341 | 0.01060 / 0.01053 | 201.8 | 26.0 | 44.5 | 2.622 |
+| ss | extracted | - | - | - | 179.1 | 19.6 | 43.7 | 1.104 |
 
 Open loop with the stage's real load, broken at the inverting input (DC closed through
 a 1e9 H choke, AC injected through 1 F). Transfer loop: C_TDI from out to the island,
