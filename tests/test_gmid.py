@@ -41,7 +41,11 @@ def test_tables_physical(kit, tabs):
     assert len(runs) <= len(kit["corners"])       # every device of a corner from one process
     for (dev, c), tab in t.items():
         # weak inversion bounds gm/ID by 1/(n kT/q) with n >= 1: below 38.7 /V at 300 K
-        assert 15 < tab.gmid.max() < 38.7, (dev, c)
+        # where the channel carries the drain current: near VGS = 0 a long device's drain current is at
+        # its junction-leakage floor (IHP HV PMOS, ff, L = 20 um: 0.9 fA/um at VGS = 0, gm/ID reading
+        # 51 then 1 /V over 40 mV), so the bound holds from ten times that floor, 10 fA/um
+        live = tab[tab.jd >= 1e-14]
+        assert 15 < live.gmid.max() < 38.7, (dev, c)
         for l, g in tab.groupby("l"):
             assert (g.sort_values("vgs").id.diff().dropna() >= -1e-15).all(), f"{dev} {c} L={l}: ID not monotonic"
             assert len(g) == round(kit["vdd"] / gmid.STEP) + 1
