@@ -41,7 +41,11 @@ def test_tables_physical(kit, tabs):
     assert len(runs) <= len(kit["corners"])       # every device of a corner from one process
     for (dev, c), tab in t.items():
         # weak inversion bounds gm/ID by 1/(n kT/q) with n >= 1: below 38.7 /V at 300 K
-        assert 15 < tab.gmid.max() < 38.7, (dev, c)
+        # where the channel carries the drain current: near VGS = 0 a long device's drain current is at
+        # its junction-leakage floor (IHP HV PMOS, ff, L = 20 um: 0.9 fA/um at VGS = 0, gm/ID reading
+        # 51 then 1 /V over 40 mV), so the bound holds from ten times that floor, 10 fA/um
+        live = tab[tab.jd >= 1e-14]
+        assert 15 < live.gmid.max() < 38.7, (dev, c)
         for l, g in tab.groupby("l"):
             assert (g.sort_values("vgs").id.diff().dropna() >= -1e-15).all(), f"{dev} {c} L={l}: ID not monotonic"
             assert len(g) == round(kit["vdd"] / gmid.STEP) + 1
@@ -50,7 +54,7 @@ def test_tables_physical(kit, tabs):
 def test_corners_ordered(kit, tabs):
     t = tabs[0]
     for dev in kit["devices"]:
-        for l in gmid.lengths(kit, dev):
+        for l in gmid.lengths(kit, dev, long=True):
             i = {c: current(t[(dev, c)], l) for c in kit["corners"]}
             assert i["ff"] > i["tt"] > i["ss"], (dev, l, i)
 
@@ -61,7 +65,7 @@ def test_skewed_corners(kit, tabs):
     for c, (n, p, where) in SKEW[kit["name"]].items():
         for pol, speed in (("n", n), ("p", p)):
             dev = typ[pol]
-            for l in gmid.lengths(kit, dev):
+            for l in gmid.lengths(kit, dev, long=True):
                 i = {k: current(t[(dev, k)], l) for k in ("tt", "ff", "ss", c)}
                 edge = i["ff"] if speed == "fast" else i["ss"]
                 assert (i[c] > i["tt"]) == (speed == "fast"), (c, dev, l, i)
