@@ -89,7 +89,10 @@ def test_white_by_hand(kit, measured):
     r, i = res["raw"][k], res["currents"][k]
     gms_r = (r["op"]["MN1"]["gm"] + r["op"]["MN1"]["gmb"]) * bench.RDET
     kn, kp = SHOT[kit["name"]]
-    hand = 2 * Q * i * ((2 * kn + 2 * kp) / gms_r ** 2 + kp * (1 + (1 + 1 / gms_r) ** 2))
+    # the loop passes its devices' noise as it passes the detector's current: |i_out / i_det|^2 of the ac run
+    # at 20 kHz (the noise-sized loop's pole lies near there at 12.3 nA)
+    h2 = np.interp(math.log(2e4), np.log(r["fa"]), np.abs(r["h"]) ** 2)
+    hand = 2 * Q * i * ((2 * kn + 2 * kp) / gms_r ** 2 + kp * (1 + (1 + 1 / gms_r) ** 2)) * h2
     s = math.exp(np.interp(math.log(2e4), np.log(r["f"]), np.log(r["s_out"])))
     assert 0.6 <= s / hand <= 1.3, s / hand
 
@@ -116,10 +119,16 @@ def test_detector_own_noise(measured):
         fg = res["figs"][bench.label(i)]
         assert fg["det_shunt_ratio"] == pytest.approx(1.0, abs=1e-3), i
         assert fg["det_hand_e"] == pytest.approx(math.sqrt((2 * Q * i + 4 * KT / bench.RDET) * tint / 2) / Q, rel=1e-9)
-    fg = res["figs"]["55n"]
-    assert fg["det_e"] == pytest.approx(fg["det_hand_e"], rel=0.05)
+    # at 55 nA the hand density through the loop's transfer as ac measures it (the noise-sized loop's pole,
+    # near the window's band there, takes ~10 %): within 5 %, the density doubled or halved fails
+    k = res["currents"].index(55e-9)
+    r, fg = res["raw"][k], res["figs"]["55n"]
+    dens = (2 * Q * 55e-9 + 4 * KT / bench.RDET) * np.abs(r["h"]) ** 2
+    hand = bench.electrons(bench.window_q2(r["fa"], dens, tint, 1.0))
+    assert fg["det_e"] == pytest.approx(hand, rel=0.05)
     for x in (2, 0.5):
-        assert not fg["det_e"] == pytest.approx(fg["det_hand_e"] * math.sqrt(x), rel=0.05)
+        assert not fg["det_e"] == pytest.approx(hand * math.sqrt(x), rel=0.05)
+    assert fg["det_e"] <= fg["det_hand_e"] * 1.01          # a loop passes no more than all of it
     assert res["figs"]["0"]["det_e"] < 0.05 * res["figs"]["0"]["det_hand_e"]
 
 

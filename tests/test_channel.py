@@ -127,8 +127,12 @@ def test_rows_and_recompute(kit, chan, bench):
         for i in bc.GAIN_AT:
             d1, d4 = v[f"one_{label(i)}"] - v["zero"], v[f"four_{label(i)}"] - v["zero"]
             assert d4 / (4 * d1) - 1 == pytest.approx(f["gain_error"][label(i)], abs=2e-4)
-            # the charge I tint on C_TDI at the output (eq. 3.4's signal term), within 3 %
-            assert d1 == pytest.approx(i * tint / ct, rel=0.06), (c, i)
+            # the charge I tint on C_TDI at the output (eq. 3.4's signal term), within 3 % plus the zero-light
+            # reference's own loop current: with no light the loop carries V(det)/Rdet (up to the detector-bias
+            # row's 100 uV / 1 MOhm = 0.1 nA: 87 uV measured at IHP ff), which the lit case does not, so dV(one)
+            # falls short by up to that current (-6.4 % at 1.2 nA there)
+            lim = next(r["limit"] for r in spec.rows() if r["id"] == "cell_det_bias" and r["kit"] == kit["name"])
+            assert d1 == pytest.approx(i * tint / ct, rel=0.03 + lim * 1e-6 / bc.RDET / i), (c, i)
         ins = bc.INPUTS
         y = np.array([v[f"four_{label(i)}"] - v["zero"] for i in ins])
         fit = np.polyfit(ins, y, 1)

@@ -47,10 +47,12 @@ def read(path, names):
     return out
 
 
-def lag_of(v, first, last, frame=0):
-    """1 - (V_first - V_before) / (V_settled - V_before), %; frame=1 reads the second frame instead (wrong)."""
+def lag_of(v, first, last, frame=0, settled=None):
+    """1 - (V_first - V_before) / (V_settled - V_before), %; frame=1 reads the second frame instead (wrong).
+    V_settled: the level's DC-started frame where a case starts at it, else the segment's last frame."""
     before = v[first - 1]
-    return 100 * (1 - (v[first + frame] - before) / (v[last] - before))
+    end = v[last] if settled is None else settled
+    return 100 * (1 - (v[first + frame] - before) / (end - before))
 
 
 def test_lag_recomputed_from_the_raw(kit, bench):
@@ -59,6 +61,7 @@ def test_lag_recomputed_from_the_raw(kit, bench):
     figs, d = bench["figs"], bench["dir"]
     for c in bench["corners"]:
         meta = json.loads((d / c / "cases.json").read_text())
+        steady = {}
         for k, case in enumerate(meta["cases"]):
             w = read(d / c / lag.TRAN_RAW.format(k=k), ["v(out)", "v(rst)"])
             ends = frame_ends(w)
@@ -66,13 +69,18 @@ def test_lag_recomputed_from_the_raw(kit, bench):
             # the frame is reset + tint, as the deck was asked
             assert np.diff(ends) == pytest.approx(meta["frame"], rel=1e-6)
             v = np.interp(ends, w["time"], np.real(w["v(out)"]))
+            steady.setdefault(case["ia"], v[lag.PRE - 1])
             for key, first, last, a, b in case["steps"]:
-                got, rep = lag_of(v, first, last), figs[c]["lag_pct"][key]
+                end = steady.get(b)
+                got, rep = lag_of(v, first, last, settled=end), figs[c]["lag_pct"][key]
                 print(f"{kit['name']} {c} {key}: lag {rep:.3f} % (raw {got:.3f} %)")
-                assert got == pytest.approx(rep, abs=0.01)
+                # meas (7 digits) and the raw's interpolation differ by a few uV: 5 uV of the step, plus 0.01 point
+                dv = abs(figs[c]["dv_v"][key])
+                assert got == pytest.approx(rep, abs=0.01 + 100 * 5e-6 / dv)
                 # a wrong read does not agree: the second frame, or the step's sign lost
-                assert abs(lag_of(v, first, last, frame=1) - rep) > 0.5 or abs(rep - 100) < 0.5
-                assert abs(100 * (1 + (v[first] - v[first - 1]) / (v[last] - v[first - 1])) - rep) > 1 or abs(rep - 100) < 0.5
+                assert abs(lag_of(v, first, last, frame=1, settled=end) - rep) > 0.5 or abs(rep - 100) < 0.5
+                e = v[last] if end is None else end
+                assert abs(100 * (1 + (v[first] - v[first - 1]) / (e - v[first - 1])) - rep) > 1 or abs(rep - 100) < 0.5
         for j, i in enumerate(lag.LEVELS):
             a = read(d / c / lag.AC_RAW.format(k=j), ["i(vhold)"])
             f, m = a["frequency"], np.abs(a["i(vhold)"])
@@ -103,7 +111,8 @@ def test_settled_step_by_hand(kit, bench):
             assert dv == pytest.approx(hand_bias, rel=0.01)
             assert not dv == pytest.approx(2 * hand, rel=0.06) and not dv == pytest.approx(hand / 2, rel=0.06)
             assert not dv == pytest.approx(-hand, rel=0.06)
-            if f["residual_pct"][key] is not None:        # the last frame at the level's DC-started frame
+            done = f["frames_to"][key][99] is not None
+            if f["residual_pct"][key] is not None and done:     # the last frame at the level's DC-started frame
                 assert abs(f["residual_pct"][key]) < 1.0
         for case in lag.cases(p):
             v = f["v_frames_v"][case["key"]]
@@ -111,7 +120,8 @@ def test_settled_step_by_hand(kit, bench):
             # the transient's own scatter is a few uV a frame (IHP: 2.7 uV over the first frames, 0.01 % of 25 mV)
             assert np.ptp(v[:lag.PRE]) < 1e-3 * step
             for key, first, last, a, b in case["steps"]:
-                assert abs(v[last] - v[last - 1]) < 1e-3 * abs(f["dv_v"][key])
+                if f["frames_to"][key][99] is not None:   # a step that settled within its segment is flat
+                    assert abs(v[last] - v[last - 1]) < 1e-3 * abs(f["dv_v"][key])
 
 
 def test_lag_against_the_single_pole(kit, bench):

@@ -43,9 +43,11 @@ LO, HI = 1.2e-9, 12.3e-9                   # the steps: LO -> HI, back, 0 -> LO 
 TRESET = tdi_stage.T0                      # reset at a frame's start: the channel's cells reset until T0
 TEDGE = cell.TEDGE                         # reset and photocurrent edges
 PRE = 3                                    # frames before the first step (settled from the DC start)
-UP = 20                                    # frames after LO -> HI (it settles in 2-3 at tt)
-DOWN = 100                                 # frames after HI -> LO: the tail goes with LO's pole (~1 kHz,
-ZERO = 350                                 # ~12 frames a time constant); 0 -> LO wakes up in ~250 (SKY130 tt)
+UP = 60                                    # frames after LO -> HI (the noise-sized loop: 99 % in ~20 at tt)
+DOWN = 300                                 # frames after HI -> LO: the tail goes with LO's pole (99 % in ~80)
+ZERO = 350                                 # 0 -> LO: the dark loop wakes up over thousands of frames with issue
+                                           # 13's cell (half the step after 2000 on SKY130 tt): the settled level
+                                           # is the DC-started one, and frames_to reads None past the segment
 TMAX = 1e-6                                # largest time step (against 100 ns: lags within 0.03 points, 30 % faster)
 OPTIONS = channel.OPTIONS                  # the channel's tolerances
 FMIN, FMAX, PPD = 0.01, 1e9, 20            # ac sweep, Hz (the loop at zero light is a few Hz)
@@ -93,7 +95,7 @@ def resets(frames, tf, vdd):
             rstb += [(t, vdd), (t + TEDGE, 0.0)]
         rst += [(t + TRESET - TEDGE, vdd), (t + TRESET, 0.0)]
         rstb += [(t + TRESET - TEDGE, 0.0), (t + TRESET, vdd)]
-    return [" ".join(f"{r(t):g} {v:g}" for t, v in w) for w in (rst, rstb)]
+    return [" ".join(f"{r(t):.12g} {v:g}" for t, v in w) for w in (rst, rstb)]     # ms: 6 digits lose the 5 ns edges
 
 
 def mid_swing(params):
@@ -140,7 +142,10 @@ def figures(res, params):
         out["v_frames_v"][c["key"]] = v
         steady.setdefault(c["ia"], v[PRE - 1])      # a DC-started level, settled
         for key, first, last, a, b in c["steps"]:
-            before, dv = v[first - 1], v[last] - v[first - 1]
+            # the settled level: the same level started from its DC operating point where a case starts there
+            # (a dark loop wakes up over more frames than a case can afford), else the segment's last frame
+            before = v[first - 1]
+            dv = (steady[b] if b in steady else v[last]) - before
             out["lag_pct"][key] = float(100 * (1 - (v[first] - before) / dv))
             out["dv_v"][key] = float(dv)
             out["dv_hand_v"][key] = float((b - a) * tint / cint)

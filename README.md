@@ -19,6 +19,7 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
     vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset 10m   # cells, stages, subtraction
     vamatch bench cell|tdi --kit K [--corners tt,ff,ss] [--netlist extracted.spice]
     vamatch bench channel [--kit K] --corners tt,ff,ss --mc 40 [--report]   # every kit with a channel view
+    vamatch bench channel [--kit K] --noise [--frames 21] [--report]  # noise (.noise, trnoise transient), lag
     vamatch layout cell|tdi --kit K [--corners tt,ff,ss]   # layout, checks, DRC, LVS, PEX, re-bench, report
     vamatch run --kit K                                # all of the above, then the spec
     vamatch spec [--runs runs/pytest] [--strict]       # the table, the bench inputs and the unmet list
@@ -46,16 +47,16 @@ folder under `runs/`, kept on failure.
 | `vamatch/kits/` | one YAML file a kit: models, corners, devices, mismatch, the layout recipe (layers, rule values, rings, wells, cap plates and via stacks), sign-off decks, xschem symbols |
 | `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
 | `vamatch/blocks/` | one module a block (`cell`, `tdi`, `channel`): its templates, sizing, benches, spec rows and report, for the ONE chain of `vamatch/flow.py` (size -> views -> benches -> layout -> checks -> DRC -> LVS -> extraction -> re-bench -> report) |
-| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities |
+| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities; `cell_noise.py`, `channel_noise.py` the noise predicted by hand |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
-| `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo; `channel.py`, the channel's corner benches and Monte Carlo |
+| `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo; `channel.py`, the channel's corner benches and Monte Carlo; `cell_noise.py` the input loop's `.noise`, `amp_noise.py` the amplifiers' in their loops with kT/C, `trnoise.py` the transient with trnoise sources, `lag.py` the loop's lag |
 | `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks; planted faults |
 | `vamatch/signoff/` | DRC (Magic, KLayout sky130A_mr.drc, the IHP kit's run_drc.py), LVS (Netgen; the IHP kit's run_lvs.py), extraction (Magic) |
 | `vamatch/spec/` | the specification table (`table.yaml`: rows, bench inputs), checker, unmet list |
 | `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic (the channel's with its symbols), out-node parasitic, Pelgrom fits |
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
-| `reports/<kit>/` | short committed reports of measured figures (`channel.md`: `vamatch bench channel --mc 200 --report`) |
-| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run) |
+| `reports/<kit>/` | short committed reports of measured figures (`channel.md`: `vamatch bench channel --mc 200 --report`; `noise.md`: `vamatch bench channel --noise --frames 21 --report`) |
+| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 
 ## The unit cell (issues 2 and 5)
 
@@ -67,8 +68,14 @@ drain-voltage difference of the matched pair (DIBL) moves the detector node by ~
 which on a 1 MOhm detector is a 1.7 nA error (146 % gain error measured in ngspice). The cascode
 gates vbn/vbp are bench supplies for this cell; the channel will bias them on chip.
 
-Sizing rules (vamatch/sizing/cell.py): the mirror gate area is capped by settling, tau = C_gate /
-gm(Imin) <= tint / 5; among the lengths that allow it, the PMOS takes the lowest current-copy
+Sizing rules (vamatch/sizing/cell.py): the mirror gate area is set by noise (issue 13, below): the
+gate area is as large as tau = C_gate / gm(Imin) = tint / ntau allows with ntau = 0.625 (until issue 13
+it was capped by settling, ntau = 5), relaxed by x1.25 steps where a mirror's cascode window does not
+hold or the trimmed zero-light detector bias exceeds 0.9 of its 100 uV row; the cascode gate biases are
+then trimmed on ngspice operating points (a 7 x 7 grid around the table's bias, tt/ff/ss, zero light and
+every bench current: the smallest worst |V(det)|). Among the lengths (now up to 20 um: a wider pair at
+L = 8 um broke 100 uV at ff through MP2C's drain leakage and MN1C's avalanche on IHP, and DIBL on
+SKY130) the PMOS takes the lowest current-copy
 mismatch and the NMOS the widest cascode window at the zero-light current (then the lowest
 offset); the cascode gate bias is the centre of the window in which both the matched device and
 the cascode saturate (4 kT/q) from the zero-light current to Imax, but the matched device keeps at
@@ -143,7 +150,7 @@ A run whose V(det) would lie below -I_det Rdet has no operating point with curre
 shunt takes the photocurrent): at 1.2 nA 81 of 200 SKY130 draws (sigma(V(det)) 4.3 mV
 against 1.2 mV) and 47 of 200 IHP draws starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
 The 3 sigma of V(det) is 12 mV (SKY130) and 5 mV (IHP) against the thesis's 2.5 mV (stretch row):
-the mirror area is capped by settling at 1.2 nA (tau = C_gate/gm <= tint/5).
+the mirror area was capped by settling at 1.2 nA (tau = C_gate/gm <= tint/5; issue 13 sizes it by noise).
 
 Benchmarks (`benchmarks/speed.py`, ratios): cached gm/ID read / fresh sweep 0.001 (SKY130) and
 0.011 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw processes 0.028 (SKY130,
@@ -319,6 +326,86 @@ square law gives (+75 %), because the narrower channel lowers its threshold: the
 channel's four-against-one to (3 + r) / (4 r) - 1 of those. fault_avt_x3 scales the fitted AVT by 3 in
 the channel's prediction (the cell's own is now cell_fault_avt_x3).
 
+## The channel's noise and the input loop's lag (issue 13)
+
+The definition (spec table, noise_e's text): rms of the channel output over frames, referred to the input as
+the charge of ONE detector when all four detectors carry it, e = sigma(V_out) / (dV_out/dQ_det) / q with
+dQ_det = I tint; dV_out/dQ_det = 4 / C_TDI (a cell's charge moves onto C_TDI, eq. 3.4; C_S = C_F), so
+e = sigma(V_out) C_TDI / (4 q), at 460 fF and 10 us, at zero input and at 1.2 nA (the row takes the larger),
+integrated from 1 Hz (a one-second acquisition: flicker below the frame rate counts). Every noise source
+counts: the eight cells, the two TDI amplifiers, the subtraction's, the kT/C of every switch and the offset
+storage; the detectors' 1 MOhm shunts are noiseless (`noisy=0`) and their own noise (2qI, 4kT/R) is printed
+beside. The per-cell figure (through one cell's gain, 1 / C_TDI) is 4 e. `vamatch bench channel --noise
+[--frames N] [--report]` measures it (with `--report`: `reports/<kit>/noise.md`, and with `--frames` the
+long form's frames as `tests/cases/trnoise_<kit>.csv`); CI runs the short form.
+
+Three measurements of one figure, each against a prediction by hand:
+- `.noise` of the continuous-time parts (benches/cell_noise.py, benches/amp_noise.py): a cell in its
+  integration state with its shunt noiseless, its output current's density through the window's
+  |H|^2 = tint^2 sinc^2(f tint) from 1 Hz (four independent signal cells: e = Q_cell / 2); each amplifier
+  in the loop it closes when its noise is frozen (the TDI stage: the az sample on C_OS, which counts 1.17 at
+  the read plus 0.46 at each of the four transfers, as an offset would; the hold loop read at az3; the
+  subtraction's az3 sample and its read), composed through the offset storage's double sampling
+  (|1 - exp(-j 2 pi f dt)|^2, dt the interval between the two samples); every switch's kT/C by hand (the
+  cells' reset on C_int, S1 and S2 opening, az, az3; MCO, MI1/MFR after az3, MI2/MFO and the static 920 fF
+  switches leave none). Their sum in power is the `.noise part`.
+- A transient with trnoise sources (benches/trnoise.py): the channel flattened to the kit's devices, each
+  with its own source sized from its own `.noise` at its own operating point (models/noise.device_noise):
+  an active device a gate source (white floor and a fitted 1/f), a switch a drain source of 4 k T Ron. Many
+  frames (15.01 us each: the single-frame schedule repeated) in ONE transient, in a fresh PID namespace
+  (`unshare -pf`: trnoise's pool follows the process id), sigma across frames after one settling frame.
+  A 4 k T Ron source leaves only 0.65 (SKY130) / 0.64 (IHP) of sqrt(kT/C) on the cell's C_int when its
+  reset switch opens, whatever the source's NT (0.25 to 2 ns): the switch's resistance rises over its 5 ns
+  gate edge and the capacitor freezes at a few Ron, which a fixed source does not follow. So each switch's
+  source is raised by the measured shortfall (`ktc_gain`, the kT/C bench on the cell's MR, measured again in
+  every run). NT 2 ns (a cost of ~75 s a frame on SKY130, ~130 s on IHP, one core). It cannot hold flicker
+  below 1/T (T its span: 21 frames, 315 us, 3.2 kHz), so the row adds the cells' `.noise` between 1 Hz and 1/T
+  in power. The long form (21 frames: the sigma within 0.68 .. 1.32 at 95 %) is committed; CI's short form
+  runs its first frame again and must reproduce it to 1 nV (the draws are the deck's), then takes the
+  committed frames.
+- The prediction (sizing/cell_noise.py, sizing/channel_noise.py): the loop devices' measured noise through
+  the cell's small-signal graph (nodal solve with every device's gm, gmb, gds and capacitances) into the shunt
+  and the copy; the amplifier's input-referred density (pair, mirror, second stage) through the hand loops;
+  kT/C formulas.
+
+noise_e_sch takes, per corner and input, the larger of the `.noise` part and the transient's figure (tt),
+and the worst of them; noise_agreement the worse of the `.noise` part and the transient, each against the
+prediction over its own band (tt).
+
+NOISE_TABLE
+
+Why the row is not met, and what it takes (measured, SKY130 tt unless said; e- in the row's currency):
+- The input loop (the cell, issue 13's first suspect): the loop holds `det` at its devices' gate noise,
+  which drives v/Rdet into the shunt: gm R << 1 (0.03-0.05 at 1.2 nA) multiplies every loop device's noise
+  into the input. Before: 2790 e- a cell at 1.2 nA (1395 in the row), mostly the NMOS pair's flicker
+  (73 %; IHP half PMOS mirror), under a loop of 1.2 kHz. Gate area x4 gave 1415 / 1502 e- a cell, x8
+  1023 / 1084 (SKY130 / IHP). Built: ntau 0.625 (about 8x the area), L = 20 um: 902 e- a cell on SKY130
+  (451 in the row), 1169 on IHP (IHP's ntau relaxed to 0.78 by the detector bias at ff); the cell grew
+  from 1700 to 4141 um2 (SKY130) and 1914 to 4622 um2 (IHP); the detector bias's sigma halved (starved
+  inputs at 1.2 nA 62 -> 30 of 160 on SKY130, 55 -> 14 on IHP); the loop is slower (lag, below).
+  A buffered CMI (a PMOS-input amplifier holding det against ground, driving MN1's gate) was prototyped:
+  about 950 e- a cell at 1.2 nA at 2 uA a cell, the lag gone, but a five-transistor amplifier's gain
+  (~300, the HV PMOS's gm/gds) leaves 0.6-1.6 mV of systematic detector bias against the 100 uV row;
+  cascoding its PMOS pair needs its gate below ground. Not built.
+- The amplifiers (the finding of this issue): their sampled noise alone is 1647 e- (SKY130) / 1508 (IHP):
+  TDI signal stage 1016, replica 952, subtraction 774, kT/C 184 (reset) 59 (S1) 165 (S2) 245 (az) 226 (az3).
+  The az sample counts three times (1.17 + 4 x 0.46) like the offset it stores, and 68 % of its power lies
+  above 10 MHz (the two-stage Miller amplifier's second stage in unity feedback). Measured options (SKY130 tt,
+  with the 451-512 e- cells): a resistor in series with MAZ does not band-limit it (it sits inside the az
+  loop: 924 -> 654 e- at best); more current barely helps (second stage x2: -1 %); a larger C_TDI makes it
+  worse in electrons. What works: the amplifier's bandwidth lowered during az/az3 only (a second Miller
+  capacitor of 3 x CC switched in through a transmission gate, with 100 k in series with MAZ/MAZ3): the az
+  sample 924 -> 407 e-; with MI1 at 40 k (it band-limits the hold sample on C_S), the subtraction's CC x2 and
+  C_OS, C_S = C_F x2 the total comes to 975 e- (SKY130) / 941 (IHP), 901 / 861 with an RC-limited output
+  read, for 0 uA and about 5.6 pF more MIM: under the row but without margin, and the aim of 450 e- is out
+  of reach while the cells alone give 451-585. This is the next step (the amplifier is a signed-off block).
+
+Lag (stretch row `lag`, benches/lag.py: one cell over periodic frames of 1 us reset + 10 us integration, a
+step at a frame's start): LAG_TABLE
+A CMI loop with a 1 MOhm shunt carries only the photocurrent: its bandwidth rises with the current to the
+power 1.65-1.8 (weak inversion, gm Rdet << 1), so a step up from dark takes hundreds of frames; the buffered
+cell above would remove it.
+
 ## Libraries
 
 numpy, scipy, pandas, jinja2, pyyaml, klayout, spicelib and pytest come from PyPI (pyproject.toml).
@@ -403,3 +490,19 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
   (rule_decks/rfmos_model_mapping.lvs: purge_devices), so tied-off dummies in the schematic never
   match: the CDL written for it leaves them out (netgen still checks them). It wants M/C device
   lines; netgen with the IHP setup wants X lines and no parasitic C lines.
+- ngspice trnoise, measured from a waveform's PSD (Welch): white, one-sided density 2 NA^2 NT (1.97 measured
+  against 2.0); 1/f, 2 NAMP^2 NT (2 pi f NT)^-alpha (1.89 at alpha = 1, slope -1.02). Every trnoise point is a
+  time-step breakpoint: cost goes as 1/NT, and points landing on a switch's 5 ns edge or on each other's stall
+  ngspice ("timestep too small"): the sources' NT are moved off those grids. Run in a fresh PID namespace
+  (`unshare -pf --mount-proc`, root), the draws are bit for bit the same from run to run (raws differ only in
+  their Date line); ngspice as the namespace's PID 1 ignores a plain kill (kill -9).
+- A switch's 4 k T Ron source (Ron at its on-state operating point) leaves 0.64-0.71 of sqrt(kT/C) on the
+  capacitor it opens on (the cell's MR on C_int, both kits, NT 0.25-2 ns alike): over the 5 ns gate edge the
+  resistance rises and the charge freezes at a few Ron. The trnoise bench raises the switches' sources by the
+  measured shortfall (kT/C bench, 400 cycles, sigma within 1 -+ 0.07).
+- A gate noise source on a weak-inversion device with a short NT shifts its mean current (23 mV rms at 0.5 ns
+  on a 1.2 nA cell device: +24 %): the cells' sources take NT 100 ns (their loops are far slower).
+- spicelib's RawRead of a whole 2289-trace transient raw (IHP, flattened channel) took 11 GB: read only the
+  traces needed.
+- `.noise` of a cell with its detector: `R... noisy=0` makes the shunt noiseless; `alter r noisy=1` in the
+  control block turns it back on for the detector's own noise.
