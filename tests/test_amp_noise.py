@@ -12,6 +12,7 @@ weighted NG + 4 c (1 + a) = 3.0 through the read and the four transfers); the of
 double sampling takes out the flicker (1-2 % of the term from 1 Hz). The bench's ideal switches leave
 the az sample 7 % high: a noiseless 3.3 kOhm (MAZ's on-resistance, SKY130 tt) in series took it from 182 to 170 uV."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -50,8 +51,13 @@ def term(terms, name):
     return next(t for t in terms if t["name"] == name)
 
 
+def noise_runs(runs):
+    """The runs of the step itself: a fresh gm/ID cache (CI's) adds its table sweeps (gmid_<kit>_...)."""
+    return [r for r in runs if not Path(str(r)).name.startswith("gmid_")]
+
+
 def test_one_process_each(measured, predicted):
-    assert len(measured[1]) == 1 and len(predicted[1]) == 1
+    assert len(noise_runs(measured[1])) == 1 and len(noise_runs(predicted[1])) == 1
 
 
 def test_loop_gains_from_capacitors(chan, measured):

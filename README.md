@@ -372,7 +372,29 @@ noise_e_sch takes, per corner and input, the larger of the `.noise` part and the
 and the worst of them; noise_agreement the worse of the `.noise` part and the transient, each against the
 prediction over its own band (tt).
 
-NOISE_TABLE
+Measured (`reports/<kit>/noise.md`, `vamatch bench channel --noise --frames 21 --report`; e- in the row's
+currency; the transient's 20 frames hold its sigma within 0.68 .. 1.32 at 95 %):
+
+| | SKY130 zero / 1.2 nA | IHP SG13G2 zero / 1.2 nA |
+|---|---|---|
+| `.noise` part, tt / ff / ss | 1642 / 1703, 1657 / 1717, 1625 / 1686 | 1501 / 1610, 1497 / 1582, 1506 / 1620 |
+| of which the cells' loops (tt, from 1 Hz) | 36 / 451 | 62 / 584 |
+| TDI signal stage / replica / subtraction amplifiers (tt) | 1012 / 948 / 774 | 919 / 863 / 710 |
+| kT/C: reset / S1 / S2 / az / az3 | 183 / 61 / 164 / 245 / 226 | 182 / 62 / 162 / 221 / 212 |
+| transient (tt, 21 frames, T = 315 us) | 2400 / 2536 | 1946 / 1370 |
+| row figure (larger of the two), tt | 2400 / 2573 | 1947 / 1610 |
+| noise_e_sch (worst) | 2573: MISS | 1947: MISS |
+| per-cell figure (4 x), tt | 9599 / 10292 | 7787 / 6438 |
+| the detector's own noise beside (shot 2qI + shunt 4kT/R through the loop, not counted) | 1 / 63 | 1 / 81 |
+| prediction from 1 Hz against `.noise` (tt) | 1488 / 1555: -9.4 / -8.7 % | 1359 / 1485: -9.5 / -7.8 % |
+| prediction from 1/T against the transient (tt) | 1488 / 1491: -38.0 / -41.2 % | 1358 / 1372: -30.2 / +0.2 % |
+| noise_agreement (worst) | -41.2 %: MISS | -30.2 %: MISS |
+| a cell's loop at 1.2 nA from 1 Hz / 1/T (the flicker below the frame rate) | 901 / 220 e- | 1169 / 390 e- |
+
+The transient sits 1.4-1.6 x above `.noise` at zero input on both kits and at 1.2 nA on SKY130 (IHP's 1.2 nA
+agrees); its 20 frames allow 0.68 .. 1.32, so the excess is real on SKY130 and not yet traced (see the issue's
+note: the transient's sources grouped one by one is the next measurement). The `.noise` part, deterministic,
+agrees with the prediction within 10 % everywhere (the tests hold it to 20 %).
 
 Why the row is not met, and what it takes (measured, SKY130 tt unless said; e- in the row's currency):
 - The input loop (the cell, issue 13's first suspect): the loop holds `det` at its devices' gate noise,
@@ -401,7 +423,17 @@ Why the row is not met, and what it takes (measured, SKY130 tt unless said; e- i
   of reach while the cells alone give 451-585. This is the next step (the amplifier is a signed-off block).
 
 Lag (stretch row `lag`, benches/lag.py: one cell over periodic frames of 1 us reset + 10 us integration, a
-step at a frame's start): LAG_TABLE
+step at a frame's start):
+
+| | SKY130 tt / ff / ss | IHP SG13G2 tt / ff / ss |
+|---|---|---|
+| 1.2 -> 12.3 nA | 99.9 / 99.9 / 99.9 % (99 % after 19 frames) | 98.4 / 98.6 / 98.4 % (13-15 frames) |
+| 12.3 -> 1.2 nA | 79.0 / 78.8 / 79.3 % (99 % after ~157) | 72.9 / 73.1 / 72.9 % (91-118) |
+| 0 -> 1.2 nA | 100.0 % at every corner (not half way after 350 frames; 2000 frames, 22 ms, took half) | 100.0 % (the same) |
+| loop bandwidth at 0 / 1.2 / 12.3 / 55 nA (tt) | 0.42 Hz / 153 Hz / 10.2 kHz / 80 kHz | 0.47 Hz / 253 Hz / 12.4 kHz / 75 kHz |
+
+Before the noise sizing (the issue's first cell) the same steps read 92.6 / 36.1 / 100 % on SKY130 tt, at
+1.2 kHz of loop bandwidth at 1.2 nA: the gate area bought 3x less loop noise with 8x less bandwidth.
 A CMI loop with a 1 MOhm shunt carries only the photocurrent: its bandwidth rises with the current to the
 power 1.65-1.8 (weak inversion, gm Rdet << 1), so a step up from dark takes hundreds of frames; the buffered
 cell above would remove it.
