@@ -386,10 +386,10 @@ currency; the transient's 20 frames hold its sigma within 0.68 .. 1.32 at 95 %):
 | noise_e_sch (worst) | 2573: MISS | 1947: MISS |
 | per-cell figure (4 x), tt | 9599 / 10292 | 7787 / 6438 |
 | the detector's own noise beside (shot 2qI + shunt 4kT/R through the loop, not counted) | 1 / 63 | 1 / 81 |
-| prediction from 1 Hz against `.noise` (tt) | 1488 / 1555: -9.4 / -8.7 % | 1359 / 1485: -9.5 / -7.8 % |
-| prediction from 1/T against the transient (tt) | 1488 / 1491: -38.0 / -41.2 % | 1358 / 1372: -30.2 / +0.2 % |
+| prediction from 1 Hz against `.noise` (tt) | 1488 / 1555: -9.4 / -8.7 % | 1359 / 1485: -9.4 / -7.7 % |
+| prediction from 1/T against the transient (tt) | 1488 / 1491: -38.0 / -41.2 % | 1358 / 1372: -30.2 / +0.1 % |
 | noise_agreement (worst) | -41.2 %: MISS | -30.2 %: MISS |
-| a cell's loop at 1.2 nA from 1 Hz / 1/T (the flicker below the frame rate) | 901 / 220 e- | 1169 / 390 e- |
+| a cell's loop at 1.2 nA from 1 Hz / 1/T (the flicker below the frame rate) | 901 / 220 e- | 1168 / 377 e- |
 
 The transient sits 1.4-1.6 x above `.noise` at zero input on both kits and at 1.2 nA on SKY130 (IHP's 1.2 nA
 agrees); its 20 frames allow 0.68 .. 1.32, so the excess is real on SKY130 and not yet traced (see the issue's
