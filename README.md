@@ -288,21 +288,21 @@ every lit cell landed in its zero-current state). Tolerances: reltol 1e-4, absto
 20 ns steps (50 ns in the Monte Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as
 long on IHP and moved the offset by 2-7 uV.
 
-Measured (schematic; `reports/<kit>/channel.md`, per corner in the table there):
+Measured (schematic, on issue 13's noise-sized cell; `reports/<kit>/channel.md`, per corner in the table there):
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
 | offset, systematic tt / ff / ss (mV) | -0.50 / -0.54 / -0.46 | -0.42 / -0.46 / -0.39 |
-| offset sigma: predicted / 200 runs / 40 runs (uV) | 64.5 / 64.5 (+0.1 %) / 72.8 (+12.9 %) | 154.8 / 152.2 (-1.6 %) / 138.4 (-10.6 %) |
-| |mean| + 3 sigma, 40 runs (mV; row 10, aim 2) | 0.72 | 0.80 |
-| TDI gain error, worst of 1.2/12.3/55 nA and tt/ff/ss | +0.028 % | +0.015 % |
-| nonlinearity 460 / 920 fF, worst corner (mV) | 0.61 / 0.23 | 0.17 / 0.01 |
+| offset sigma: predicted / 200 runs / 40 runs (uV) | 64.0 / 65.1 (+1.8 %) / 71.0 (+11.1 %) | 153.4 / 151.1 (-1.5 %) / 137.3 (-10.5 %) |
+| |mean| + 3 sigma, 40 runs (mV; row 10, aim 2) | 0.72 | 0.79 |
+| TDI gain error, worst of 1.2/12.3/55 nA and tt/ff/ss | +0.025 % | +0.016 % |
+| nonlinearity 460 / 920 fF, worst corner (mV) | 0.49 / 0.18 | 0.21 / 0.07 |
 | gain ratio 920 / 460 fF | 0.506 | 0.505 |
 | supply, worst corner (uA): cells / two TDI amps / subtraction / bias incl. iref | 158.5: 0.7 / 96.8 / 48.4 / 12.6 | 152.2: 0.7 / 91.3 / 45.7 / 14.6 |
-| fault_avt_x3 (agreement with AVT x 3) | -66.6 %: caught | -42.3 %: caught (the kit's 3 nm width and length terms do not scale) |
+| fault_avt_x3 (agreement with AVT x 3) | -66.1 %: caught | -42.0 %: caught (the kit's 3 nm width and length terms do not scale) |
 | fault_replica_dummy_removed (offset, tt) | -14.7 mV: caught | -12.9 mV: caught |
-| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt) | +7.4 / +22.4 / +38.4 %: caught | +25.3 / +36.1 / +46.4 %: caught |
-| starved inputs at 1.2 nA (of 160; predicted) | 62 (64) | 55 (45) |
+| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt) | +10.1 / +14.8 / +27.3 %: caught | +59.3 / +62.8 / +65.6 %: caught |
+| starved inputs at 1.2 nA (of 160; predicted) | 30 (37); 62 (64) before issue 13 | 14 (11); 55 (45) before |
 
 The supply (aim 100 uA) goes to the three amplifiers (about 48 uA each with its reference, most of it
 the second stage's 33 uA that keeps 60 deg with the stage's load); each gets 7 % (SKY130) and 4 % (IHP)
