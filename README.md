@@ -309,11 +309,11 @@ the second stage's 33 uA that keeps 60 deg with the stage's load); each gets 7 %
 more than its 2.99 uA reference because the bias block's PMOS copies (the amplifier's 1 um unit) sit at
 2.5 V against their diode's 0.9 V: the sizing predicts it from the tables' gds/ID (bias_copy_ratio in the
 view) and the supply within 8 % (147 against 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, 40 runs): with the detectors' shunts each
-cell's detector bias, held by its pair's mismatch (sigma 4.3 mV SKY130, 1.9 mV IHP at 1.2 nA), sends
+cell's detector bias, held by its pair's mismatch (sigma 1.27 mV SKY130, 0.69 mV IHP at 1.2 nA on issue 13's cell; 4.3 and 1.9 mV before), sends
 V(det)/Rdet of the photocurrent into the shunt where the zero-light reference carries none, so the
-TDI gain error's sigma is sqrt(3)/2 sqrt(s_copy^2 + (sigma_vdet / I Rdet)^2): 28.7 / 7.9 % predicted,
-27.9 / 7.0 % measured at 12.3 / 55 nA on SKY130, 12.5 / 3.2 % predicted and 12.9 / 2.8 % measured on IHP
-(the runs whose cell 1 is not starved; the stretch row is at 12.3 nA: |mean| + 3 sigma 88 % and 39 %);
+TDI gain error's sigma is sqrt(3)/2 sqrt(s_copy^2 + (sigma_vdet / I Rdet)^2): 10.1 / 2.9 % predicted,
+8.9 / 2.5 % measured at 12.3 / 55 nA on SKY130, 4.9 / 1.3 % predicted and 4.2 / 1.0 % measured on IHP
+(the runs whose cell 1 is not starved; the stretch row is at 12.3 nA: |mean| + 3 sigma 27.9 % and 12.8 %);
 at 1.2 nA a third of the inputs starve (V(det) below -I Rdet: no current
 reaches the mirror), a dead zone no calibration repairs (see the note of issue 12 for what removes it).
 
