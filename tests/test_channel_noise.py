@@ -10,7 +10,7 @@ import math
 
 import pytest
 
-from vamatch import VamatchError, cli, flow, spec
+from vamatch import cli, flow, spec
 from vamatch.benches import cell_noise
 
 

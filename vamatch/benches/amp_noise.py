@@ -92,16 +92,7 @@ def loops(raw):
 
 
 def run_dir_for(kit, corner):
-    base = spec.runs_dir().resolve()
-    base.mkdir(parents=True, exist_ok=True)
-    n = 1
-    while True:
-        d = base / f"amp_noise_{kit['name']}_{corner}-{n:03d}"
-        try:
-            d.mkdir()
-            return d
-        except FileExistsError:
-            n += 1
+    return spec.fresh_run(f"amp_noise_{kit['name']}_{corner}")
 
 
 def run(kit, chan, corner="tt", run_dir=None, fmin=FMIN, fmax=FMAX, net=None):

@@ -158,16 +158,7 @@ def figures(r, i, tint=TINT, fmins=FMINS):
 
 def run_dir(corner, run_root=None):
     """A fresh numbered folder under run_root (default $VAMATCH_RUNS)."""
-    base = Path(run_root or spec.runs_dir()).resolve()
-    base.mkdir(parents=True, exist_ok=True)
-    n = 1
-    while True:
-        d = base / f"cell_noise_{corner}-{n:03d}"
-        try:
-            d.mkdir()
-            return d
-        except FileExistsError:
-            n += 1
+    return spec.fresh_run(f"cell_noise_{corner}", run_root)
 
 
 def run(kit, params, corner="tt", run_root=None, currents=INPUTS, tint=None, fmins=FMINS, ppd=PPD):

@@ -86,16 +86,7 @@ def _scalar(wave, name):
 
 def _run_dir(kit, corner):
     """A fresh numbered folder under $VAMATCH_RUNS (default ./runs), as flow.new_run makes them."""
-    base = spec.runs_dir().resolve()
-    base.mkdir(parents=True, exist_ok=True)
-    n = 1
-    while True:
-        d = base / f"noise_{kit['name']}_{corner}-{n:03d}"
-        try:
-            d.mkdir()
-            return d
-        except FileExistsError:
-            n += 1
+    return spec.fresh_run(f"noise_{kit['name']}_{corner}")
 
 
 def device_noise(kit, points, corner="tt", run_dir=None, fmin=1e3, fmax=1e9, ppd=20, ops=()):

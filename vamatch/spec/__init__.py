@@ -23,6 +23,21 @@ def runs_dir(path=None):
     return Path(path or os.environ.get("VAMATCH_RUNS", "runs"))
 
 
+def fresh_run(name, base=None):
+    """A fresh numbered folder <base>/<name>-NNN (base: $VAMATCH_RUNS, default ./runs), made atomically (mkdir),
+    so two workers never share one."""
+    base = Path(base or runs_dir()).resolve()
+    base.mkdir(parents=True, exist_ok=True)
+    n = 1
+    while True:
+        d = base / f"{name}-{n:03d}"
+        try:
+            d.mkdir()
+            return d
+        except FileExistsError:
+            n += 1
+
+
 def table():
     return yaml.safe_load(TABLE.read_text())
 
