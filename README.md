@@ -391,10 +391,17 @@ currency; the transient's 20 frames hold its sigma within 0.68 .. 1.32 at 95 %):
 | noise_agreement (worst) | -41.2 %: MISS | -30.2 %: MISS |
 | a cell's loop at 1.2 nA from 1 Hz / 1/T (the flicker below the frame rate) | 901 / 220 e- | 1168 / 377 e- |
 
-The transient sits 1.4-1.6 x above `.noise` at zero input on both kits and at 1.2 nA on SKY130 (IHP's 1.2 nA
-agrees); its 20 frames allow 0.68 .. 1.32, so the excess is real on SKY130 and not yet traced (see the issue's
-note: the transient's sources grouped one by one is the next measurement). The `.noise` part, deterministic,
-agrees with the prediction within 10 % everywhere (the tests hold it to 20 %).
+The transient sits 1.3-1.6 x above `.noise` at zero input on both kits and at 1.2 nA on SKY130 (IHP's 1.2 nA
+agrees); its 20 frames allow 0.68 .. 1.32. Traced (SKY130 tt, zero input, the transient run again with one
+group of sources at a time, 10-20 frames): cells' devices 113 e- (`.noise` 36), the three amplifiers 1646 (1588),
+the switches 556 (kT/C by hand 419; 361 without the kT/C gain), and the bias block 950, which the `.noise`
+part and the prediction do not count: benches/amp_noise.py feeds each amplifier's iref from an ideal source.
+Almost all of it is the NMOS feeds MBN1..3 (1138 e- alone): the amplifier's second-stage source MP7 (m = 11)
+copies its diode MPB (m = 1), so the feed's current noise reaches `out` x 11 (121 in power), 8 x the second
+stage's own. In power the groups make 1983 e-, within the 20-frame band of the 2400 measured. So the `.noise`
+part, deterministic and within 10 % of the prediction (the tests hold 20 %), lacks the bias term, and the
+transient is right. Next: the amp_noise bench fed from chan_bias (and its term in the prediction), and the
+x 11 ratio taken out of the amplifier's bias (a larger MPB at a larger feed current, or a decoupled iref node).
 
 Why the row is not met, and what it takes (measured, SKY130 tt unless said; e- in the row's currency):
 - The input loop (the cell, issue 13's first suspect): the loop holds `det` at its devices' gate noise,
