@@ -336,11 +336,18 @@ def isolated(kit, deck, run_dir, name="deck", stream=0):
 # ---------------------------------------------------------------------------------------------- decks
 
 def deck(kit, chan, corner, netlist, currents, frames, start, nsrc=0, noisy=True, saves=None, nt=NT_SWITCH,
-         tf=None, els=None, what=""):
+         tf=None, els=None, what="", first=None):
     """The frames deck: `currents` the four detectors' (A) with their shunts, `start` channel.start_points'
     operating points (the signal cells guided by .nodeset, as the channel bench's lit and zero cases; the
-    replica's open cells held by .ic). Returns (text, read instants, frame period)."""
+    replica's open cells held by .ic). `first`: read only that many frames of a `frames`-long run and halt
+    there (ngspice `stop when`): the draws are those of the whole run. Returns (text, read instants, frame
+    period)."""
     pwl, reads, tf = schedule(kit, chan, els, frames, tf)
+    stop = None
+    if first is not None and first < frames:
+        stop = tdi_stage._r(reads[first - 1] + 5 * channel.TSTEP)
+        tstop_all = tdi_stage._r(reads[-1] + 5 * channel.TSTEP)       # the long form's own stop time
+        reads = reads[:first]
     tstep = channel.TSTEP
     tmax = min(TMAX, nt) if noisy else TMAX
     return templates.render(
@@ -349,8 +356,8 @@ def deck(kit, chan, corner, netlist, currents, frames, start, nsrc=0, noisy=True
         vdd=kit["vdd"], vref=chan["inputs"]["vref"], vro=chan["inputs"]["vro"],
         iref=f"{chan['bias']['iref_a']:g}", cload=f"{chan['tdi']['inputs']['cload']:g}",
         i=[float(x) for x in currents], rdet=f"{channel.RDET:g}", pwl=pwl, hold="nodeset",
-        seed={"nodes": tdi_stage.SEED_NODES, "at": start}, saves=saves, waves=WAVES, raw=RAW,
-        tstep=tstep, tstop=tdi_stage._r(reads[-1] + 5 * tstep), tmax=tmax), reads, tf
+        seed={"nodes": tdi_stage.SEED_NODES, "at": start}, saves=saves, waves=WAVES, raw=RAW, stop=stop,
+        tstep=tstep, tstop=tstop_all if stop else tdi_stage._r(reads[-1] + 5 * tstep), tmax=tmax), reads, tf
 
 
 # ---------------------------------------------------------------------------------------------- sizing
@@ -584,7 +591,8 @@ def band(n):
 
 # ---------------------------------------------------------------------------------------------- frames run
 
-def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_gain=1.0, minimum=MIN_FRAMES):
+def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_gain=1.0, minimum=MIN_FRAMES,
+        first=None):
     """One case ('zero' or 'four_1.2n') at one corner: `frames` frames in ONE noisy transient. Returns the
     frames' V_out (meas/echo), the statistics after SETTLE frames (sigma, e = sigma C_TDI / (4 q), the per-cell
     e = sigma C_TDI / q, the chi-square band), the span T, seconds a frame and the sources' table."""
@@ -605,7 +613,9 @@ def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_ga
     noisy = d / "noisy.sp"
     noisy.write_text(noisy_netlist(kit, ports, els, src))
     text, reads, tf = deck(kit, chan, corner, noisy.resolve(), cur, frames, st, len(src), els=els, nt=nt,
-                           what=f"{case}, {frames} frames")
+                           what=f"{case}, {frames} frames" + (f", the first {first} read" if first else ""),
+                           first=first)
+    frames = len(reads)              # the frames read (all of them, or the first ones of a long form)
     t0 = time.perf_counter()
     res = _check(isolated(kit, text, d / "frames", "frames", stream), d / "frames")
     secs = time.perf_counter() - t0
@@ -735,14 +745,15 @@ VERIFY_FRAMES = 1         # frames CI runs to show a committed long run is this 
 
 def reproduce(kit, chan, corner, cases, reference, run_root, frames=VERIFY_FRAMES, nt=NT_SWITCH):
     """The committed long form (`reference`: {case: [V_out of each frame]}, written by `vamatch bench channel
-    --noise --report`) held to this circuit: the kT/C gain measured again, then `frames` frames of each case
-    in a fresh PID namespace (cases in parallel), which must equal the reference's first ones to 1 nV (the
-    draws are the same only when the deck is). Returns {case: the live run}; a mismatch is a VamatchError."""
+    --noise --report`) held to this circuit: the kT/C gain measured again, then each case's transient as long
+    as the reference's (trnoise draws every source's sequence for the whole run) halted after `frames` frames,
+    in a fresh PID namespace (cases in parallel); they must equal the reference's first ones to 1 nV (the draws
+    are the same only when the deck is). Returns {case: the live run}; a mismatch is a VamatchError."""
     root = Path(run_root)
     gain = ktc_gain(kit, chan["cell"], corner, root / "ktc", nt)[0]
     with ThreadPoolExecutor(workers(len(cases))) as ex:
-        live = dict(zip(cases, ex.map(lambda c: run(kit, chan, corner, c, frames, root / c, nt, ktc_gain=gain,
-                                                    minimum=1), cases)))
+        live = dict(zip(cases, ex.map(lambda c: run(kit, chan, corner, c, len(reference[c]), root / c, nt,
+                                                    ktc_gain=gain, minimum=1, first=frames), cases)))
     for c, r in live.items():
         ref = reference[c][:frames]
         if len(ref) < frames or not np.allclose(ref, r["v_out_v"], rtol=0, atol=1e-9):

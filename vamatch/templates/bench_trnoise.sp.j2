@@ -47,6 +47,11 @@ save {{ saves | join(' ') }}
 {% else %}
 save {{ waves | join(' ') }}
 {% endif %}
+{% if stop %}
+* trnoise draws each source's whole sequence for the run's length: the transient keeps the long form's stop
+* time, so its first frames are the long form's, and halts after {{ reads | length }} of them
+stop when time > {{ stop }}
+{% endif %}
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
 write {{ raw }}{% if not saves %} {{ waves | join(' ') }}{% endif %}
 
