@@ -361,8 +361,9 @@ Three measurements of one figure, each against a prediction by hand:
   every run). NT 2 ns (a cost of ~75 s a frame on SKY130, ~130 s on IHP, one core). It cannot hold flicker
   below 1/T (T its span: 21 frames, 315 us, 3.2 kHz), so the row adds the cells' `.noise` between 1 Hz and 1/T
   in power. The long form (21 frames: the sigma within 0.68 .. 1.32 at 95 %) is committed; CI's short form
-  runs its first frame again and must reproduce it to 1 nV (the draws are the deck's), then takes the
-  committed frames.
+  runs its first frame again and must reproduce it to 1 nV, then takes the committed frames. The draws are
+  the deck's and the run's length's: the short form keeps the long form's stop time and halts after the first
+  frame (`stop when time > t`); a run of one frame alone draws other values.
 - The prediction (sizing/cell_noise.py, sizing/channel_noise.py): the loop devices' measured noise through
   the cell's small-signal graph (nodal solve with every device's gm, gmb, gds and capacitances) into the shunt
   and the copy; the amplifier's input-referred density (pair, mirror, second stage) through the hand loops;
@@ -535,6 +536,9 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
   ngspice ("timestep too small"): the sources' NT are moved off those grids. Run in a fresh PID namespace
   (`unshare -pf --mount-proc`, root), the draws are bit for bit the same from run to run (raws differ only in
   their Date line); ngspice as the namespace's PID 1 ignores a plain kill (kill -9).
+- trnoise draws each source's whole sequence for the transient's stop time: a shorter run gives other values
+  from its first point on. To reproduce a long run's first frames, keep its `tran` stop time and halt early
+  with `stop when time > t` before `tran` (measured: the first frame to the last digit, 87 s against 26 min).
 - A switch's 4 k T Ron source (Ron at its on-state operating point) leaves 0.64-0.71 of sqrt(kT/C) on the
   capacitor it opens on (the cell's MR on C_int, both kits, NT 0.25-2 ns alike): over the 5 ns gate edge the
   resistance rises and the charge freezes at a few Ron. The trnoise bench raises the switches' sources by the
