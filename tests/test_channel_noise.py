@@ -68,16 +68,18 @@ def test_transient_reference_is_this_circuit(kit, noise):
     """The committed long form's frames were reproduced here bit for bit (benches/trnoise.reproduce) before
     its sigma was taken; the sigma and e recomputed from the committed frames by hand."""
     import numpy as np
+    from vamatch.benches import trnoise as tn
     ref = flow.noise_reference(kit)
     tr = noise["transient"]["tt"]
     c_tdi = noise["ctdi_f"]
     for key, t in tr.items():
         assert t["reference"] and t["verified_frames"] >= 1
-        v = np.asarray(t["v_out_v"][1:])
+        # every stream's frames after its settling frame, pooled about one mean
+        v = np.concatenate([np.asarray(s[1:]) for s in t["streams_v"]])
         e = v.std(ddof=1) * c_tdi / (4 * spec.Q)
         assert t["e"] == pytest.approx(e, rel=1e-9)
-        assert t["frames"] == len(v) >= 20
-        assert t["v_out_v"] in ref.values()
+        assert t["frames"] == len(v) >= 20 and t["band"] == list(tn.band(len(v)))
+        assert t["streams_v"] in ref.values() and t["v_out_v"] == t["streams_v"][0]
 
 
 def test_rows_recorded_as_measured(kit, noise):
@@ -118,6 +120,12 @@ def test_frames_below_two_is_one_line(capsys):
     rc = cli.main(["bench", "channel", "--kit", "sky130", "--noise", "--frames", "1"])
     err = capsys.readouterr().err.strip().splitlines()
     assert rc == 2 and len(err) == 1 and "--frames" in err[0]
+
+
+def test_streams_below_one_is_one_line(capsys):
+    rc = cli.main(["bench", "channel", "--kit", "sky130", "--noise", "--frames", "21", "--streams", "0"])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "--streams" in err[0]
 
 
 def test_verified_frames(kit, chan, noise):

@@ -98,6 +98,24 @@ def test_bad_input(kit, chan, tmp_path, monkeypatch):
         tn.isolated(kit, "* nothing\n.end\n", tmp_path)
 
 
+def test_pooled_stats(kit, chan):
+    """Streams pooled by hand: each stream's settling frames dropped, one mean, ddof 1; one stream is stats();
+    a stream's settling frames do not count (a huge first frame changes nothing)."""
+    rng = np.random.default_rng(13)
+    s = [list(rng.normal(0.6, 1e-3, 21)) for _ in range(3)]
+    s[1][0] = 5.0
+    got = tn.pooled_stats(s, chan)
+    x = np.concatenate([np.asarray(v[tn.SETTLE:]) for v in s])
+    assert got["n_stats"] == len(x) == 3 * (21 - tn.SETTLE) and got["streams"] == 3
+    assert got["sigma_v"] == pytest.approx(x.std(ddof=1), rel=1e-12)
+    assert got["e"] == pytest.approx(got["sigma_v"] * tn.ctdi(chan) / (4 * tn.Q), rel=1e-12)
+    assert got["band"] == tn.band(len(x))
+    one = tn.pooled_stats(s[:1], chan)
+    assert one["sigma_v"] == pytest.approx(tn.stats(s[0], chan)["sigma_v"], rel=1e-12)
+    with pytest.raises(VamatchError):
+        tn.pooled_stats([s[0][:tn.SETTLE + 1]], chan)
+
+
 def test_band():
     lo, hi = tn.band(21)
     assert lo == pytest.approx(1 - 1.96 / math.sqrt(40)) and hi == pytest.approx(1 + 1.96 / math.sqrt(40))

@@ -51,6 +51,8 @@ def parser():
                                                          "loops and amplifiers, the transient with trnoise sources, the "
                                                          "lag); with --report, reports/<kit>/noise.md")
     b.add_argument("--frames", type=int, help="channel --noise: frames of the transient (default the short form)")
+    b.add_argument("--streams", type=int, default=1, help="channel --noise --frames: independent draws of that many "
+                                                          "frames each, run in parallel and pooled (default 1)")
     b.add_argument("--report", action="store_true", help="channel: also run the planted faults and write "
                                                           "reports/<kit>/channel.md (and, with --mc, the runs' CSV "
                                                           "as tests/cases/channel_mc_<kit>.csv)")
@@ -152,6 +154,8 @@ def bench_channel(a):
         raise VamatchError(f"--seed must not be negative, got {a.seed}")
     if a.frames is not None and a.frames < 2:
         raise VamatchError(f"--frames needs at least 2 frames, got {a.frames}")
+    if a.streams < 1:
+        raise VamatchError(f"--streams needs at least 1 stream, got {a.streams}")
     ok = True
     for kit in channel_kits(a):
         params = flow.load_params(kit, "channel")
@@ -193,7 +197,7 @@ def noise_channel(a, kit, params):
     """`bench channel --noise`: the channel's noise (flow.noise_channel) and the input loop's lag; prints the
     rows, writes reports/<kit>/noise.md with --report. True when the gating rows are met."""
     cs = corners(kit, a.corners)
-    res = flow.noise_channel(kit, a.runs, params, cs, transient=flow.transient_noise(a.frames))
+    res = flow.noise_channel(kit, a.runs, params, cs, transient=flow.transient_noise(a.frames, streams=a.streams))
     lag = flow.lag_cell(kit, a.runs, params["cell"], cs)
     out = {"kit": kit["name"], "rows": {"noise_e_sch": res["noise_e_sch"], "noise_agreement": res["agreement_pct"],
                                         "lag": lag["worst_pct"]},

@@ -17,6 +17,9 @@ def corners(kit):
     return list(spec.bench()["corners"][kit["name"]])
 
 
+bench_corners = corners      # the same, for the functions whose `corners` parameter hides the name
+
+
 def view_dir(kit):
     return ROOT / "views" / kit["name"]
 
@@ -474,13 +477,13 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
     from vamatch.sizing import channel_noise as chan_pred
 
     params = params or load_params(kit, "channel")
-    corners = corners or flow_corners(kit)
+    corners = corners or bench_corners(kit)
     run_dir = new_run(runs, f"{kit['name']}-channel-noise")
     cell, q = params["cell"], spec.Q
     lit = cell_noise.label(NOISE_LIT)
     cases = {"0": 0.0, lit: NOISE_LIT}
     out = {"run": str(run_dir), "corners": {}, "ctdi_f": params["predicted"]["ctdi_f"]}
-    tr_spans = {}
+    tr_spans, cell_benches = {}, {}
     for c in corners:
         tr = transient(kit, params, c, run_dir / f"trnoise_{c}") if transient else None
         span = max((t["span_s"] for t in tr.values()), default=None) if tr else None
@@ -489,6 +492,7 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
             out.setdefault("transient", {})[c] = tr
         fmins = (1.0,) + ((1 / span,) if span else ())
         cb = cell_noise.run(kit, cell, corner=c, run_root=run_dir / f"cell_{c}", fmins=fmins)
+        cell_benches[c] = cb
         ab = amp_noise.run(kit, params, corner=c, run_dir=run_dir / f"amp_{c}", fmin=1.0)
         fig = {}
         for key, i in cases.items():
@@ -512,8 +516,7 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
         out["corners"][c] = fig
     # the prediction at tt: the .noise part's band (1 Hz) and, with a transient, the transient's (1/T)
     c0 = "tt" if "tt" in corners else corners[0]
-    cb = cell_noise.run(kit, cell, corner=c0, run_root=run_dir / "pred_cell_bench",
-                        fmins=(1.0,) + ((1 / tr_spans[c0],) if tr_spans[c0] else ()))
+    cb = cell_benches[c0]          # the loop's run at c0 already holds both bands
     cp = cell_pred.predict(kit, cell, cb, corner=c0, run_dir=run_dir / "pred_cell",
                            fmins=(1.0,) + ((1 / tr_spans[c0],) if tr_spans[c0] else ()))
     pred = {}
@@ -552,16 +555,12 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
     return out
 
 
-def flow_corners(kit):
-    return corners(kit)
-
-
 def lag_cell(kit, runs=None, cell=None, corners=None, record=True):
     """The input loop's lag (benches/lag.py, stretch row `lag`): the share of a photocurrent step missing from
     the first frame after it, with the loop's bandwidth at each current."""
     from vamatch.benches import lag
     cell = cell or load_params(kit)
-    corners = corners or flow_corners(kit)
+    corners = corners or bench_corners(kit)
     run_dir = new_run(runs, f"{kit['name']}-lag")
     figs = lag.run(kit, cell, corners, run_dir)
     row, v, detail = lag.values(figs)
@@ -580,28 +579,33 @@ def write_noise_report(kit, params, res, lag, corners):
 
 def noise_reference(kit):
     """The committed long form of the channel's transient noise (tests/cases/trnoise_<kit>.csv, written by
-    `vamatch bench channel --noise --frames N --report`): {case: [V_out of each frame]}, or None."""
+    `vamatch bench channel --noise --frames N [--streams S] --report`): {case: [[V_out of each frame] of each
+    stream]}, or None."""
     import pandas as pd
     p = ROOT / "tests" / "cases" / f"trnoise_{kit['name']}.csv"
     if not p.exists():
         return None
     t = pd.read_csv(p)
-    return {c: list(g.sort_values("frame").v_out_v) for c, g in t.groupby("case")}
+    if "stream" not in t:
+        t["stream"] = 0
+    return {c: [list(gs.sort_values("frame").v_out_v) for _, gs in g.groupby("stream")] for c, g in t.groupby("case")}
 
 
-def transient_noise(frames=None, corners=("tt",)):
+def transient_noise(frames=None, corners=("tt",), streams=1):
     """The transient part of noise_channel: a callable (kit, params, corner, run_dir) -> {case key: result}
     of benches/trnoise.py (zero input and all four at 1.2 nA), at `corners` only (about a minute a frame
     and case on one core: elsewhere the .noise part stands alone).
-    With `frames`: the long form, run here. Without: the committed long form (noise_reference), which this
-    circuit must reproduce bit for bit in its first frame (trnoise.reproduce); its frames give the figures."""
+    With `frames`: the long form, run here (`streams` independent draws of `frames` frames each, pooled).
+    Without: the committed long form (noise_reference), whose stream 0 this circuit must reproduce bit for bit
+    in its first frame (trnoise.reproduce); all its frames give the figures."""
     from vamatch.benches import cell_noise, trnoise
     keys = {"0": "zero", cell_noise.label(NOISE_LIT): f"four_{cell_noise.label(NOISE_LIT)}"}
 
-    def one(r, v, tf):
-        st = trnoise.stats(v, params_of[0])
+    def one(r, vs, tf):
+        st = trnoise.pooled_stats(vs, params_of[0])
         return {"e": st["e"], "sigma_v": st["sigma_v"], "frames": st["n_stats"], "band": list(st["band"]),
-                "span_s": len(v) * tf, "v_out_v": list(v), "seconds_per_frame": r["seconds_per_frame"]}
+                "streams": len(vs), "span_s": len(vs[0]) * tf, "v_out_v": list(vs[0]),
+                "streams_v": [list(v) for v in vs], "seconds_per_frame": r["seconds_per_frame"]}
 
     params_of = [None]
 
@@ -610,13 +614,14 @@ def transient_noise(frames=None, corners=("tt",)):
             return None
         params_of[0] = params
         if frames:
-            res = trnoise.bench(kit, params, params["cell"], run_dir, corners=[corner], frames=frames)[corner]
-            return {k: one(res[c], res[c]["v_out_v"], res[c]["tf_s"]) | {"reference": False} for k, c in keys.items()}
+            res = trnoise.bench(kit, params, params["cell"], run_dir, corners=[corner], frames=frames,
+                                streams=streams)[corner]
+            return {k: one(res[c], res[c]["streams_v"], res[c]["tf_s"]) | {"reference": False} for k, c in keys.items()}
         ref = noise_reference(kit)
         if ref is None or any(c not in ref for c in keys.values()):
             raise VamatchError(f"no committed transient noise for {kit['name']} (tests/cases/trnoise_{kit['name']}.csv): "
                                f"run `vamatch bench channel --kit {kit['name']} --noise --frames 21 --report`")
-        live = trnoise.reproduce(kit, params, corner, list(keys.values()), ref, run_dir)
+        live = trnoise.reproduce(kit, params, corner, list(keys.values()), {c: v[0] for c, v in ref.items()}, run_dir)
         return {k: one(live[c], ref[c], live[c]["tf_s"]) | {
                     "reference": True, "verified_frames": live[c]["frames"], "live": {
                         n: live[c][n] for n in ("v_out_v", "raw", "reads_s", "tf_s", "span_s", "sources", "frames")}}
@@ -629,8 +634,9 @@ def write_noise_cases(kit, res):
     import pandas as pd
     from vamatch.benches import cell_noise
     keys = {"0": "zero", cell_noise.label(NOISE_LIT): f"four_{cell_noise.label(NOISE_LIT)}"}
-    rows = [{"case": keys[k], "frame": j, "v_out_v": v}
-            for c, fig in res["transient"].items() for k, t in fig.items() for j, v in enumerate(t["v_out_v"])]
+    rows = [{"case": keys[k], "stream": s, "frame": j, "v_out_v": v}
+            for c, fig in res["transient"].items() for k, t in fig.items()
+            for s, vs in enumerate(t["streams_v"]) for j, v in enumerate(vs)]
     p = ROOT / "tests" / "cases" / f"trnoise_{kit['name']}.csv"
     pd.DataFrame(rows).to_csv(p, index=False)
     return p

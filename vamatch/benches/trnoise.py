@@ -652,6 +652,19 @@ def stats(v, chan, settle=SETTLE):
                 band=band(len(x)))
 
 
+def pooled_stats(streams, chan, settle=SETTLE):
+    """stats() over several independent runs of one case (streams: [[V_out of each frame]]): each run's first
+    `settle` frames dropped, the rest pooled about their common mean (every run is the same circuit: its
+    deterministic level is the same), the band of the pooled count."""
+    x = np.concatenate([np.asarray(v[settle:], float) for v in streams])
+    if len(x) < MIN_STATS:
+        raise VamatchError(f"trnoise: {len(x)} frames after settling, a sigma needs {MIN_STATS}")
+    s = float(x.std(ddof=1))
+    c = ctdi(chan)
+    return dict(n_stats=len(x), mean_v=float(x.mean()), sigma_v=s, e=s * c / (4 * Q), e_cell=s * c / Q,
+                band=band(len(x)), streams=len(streams))
+
+
 def raw_frames(raw, reads):
     """V_out at the read instants from the frames' raw, spicelib RawRead + numpy interpolation (the check of
     the meas/echo path)."""
@@ -717,10 +730,12 @@ def within(ratio, b):
 LONG_FRAMES = 21          # the report's form: 20 frames in the statistics, sigma within 1 -+ 0.31 (95 %)
 
 
-def bench(kit, chan, cell, run_root, corners=("tt",), cases=tuple(CASES), frames=LONG_FRAMES, nt=NT_SWITCH):
-    """noise_e's transient figures: per corner the kT/C gain (ktc_gain, the cell's MR), then per case one
-    frames run (run) with the switches' sources gained by it; jobs in parallel, never more than the cores.
-    Returns {corner: {"ktc": ktc's result, case: run's result}}."""
+def bench(kit, chan, cell, run_root, corners=("tt",), cases=tuple(CASES), frames=LONG_FRAMES, nt=NT_SWITCH,
+          streams=1):
+    """noise_e's transient figures: per corner the kT/C gain (ktc_gain, the cell's MR), then per case `streams`
+    frames runs (run) with the switches' sources gained by it, each its own draw (stream s: ngspice as PID
+    1 + s of its namespace); jobs in parallel, never more than the cores. Returns {corner: {"ktc": ktc's result,
+    case: stream 0's run result with "streams_v" (every stream's frames) and the pooled statistics}}."""
     for c in corners:
         kits.corner(kit, c)
     for c in cases:
@@ -729,13 +744,22 @@ def bench(kit, chan, cell, run_root, corners=("tt",), cases=tuple(CASES), frames
     root = Path(run_root)
     with ThreadPoolExecutor(workers(len(corners))) as ex:
         gains = dict(zip(corners, ex.map(lambda c: ktc_gain(kit, cell, c, root / c / "ktc", nt), corners)))
-    jobs = [(c, k) for c in corners for k in cases]
+    if int(streams) != streams or streams < 1:
+        raise VamatchError(f"trnoise: streams must be a positive integer, got {streams}")
+    jobs = [(c, k, s) for c in corners for k in cases for s in range(int(streams))]
     with ThreadPoolExecutor(workers(len(jobs))) as ex:
-        done = list(ex.map(lambda j: run(kit, chan, j[0], j[1], frames, root / j[0] / j[1], nt,
-                                         ktc_gain=gains[j[0]][0]), jobs))
+        done = list(ex.map(lambda j: run(kit, chan, j[0], j[1], frames,
+                                         root / j[0] / (j[1] + (f"_s{j[2]}" if j[2] else "")), nt,
+                                         stream=j[2], ktc_gain=gains[j[0]][0]), jobs))
     out = {c: {"ktc": {k: v for k, v in gains[c][1].items() if k != "held_v"}} for c in corners}
-    for (c, k), r in zip(jobs, done):
-        out[c][k] = r
+    for (c, k, s), r in zip(jobs, done):
+        if s == 0:
+            out[c][k] = r
+    for (c, k, s), r in zip(jobs, done):
+        out[c][k].setdefault("streams_v", []).append(r["v_out_v"])
+    for c in corners:
+        for k in cases:
+            out[c][k] |= pooled_stats(out[c][k]["streams_v"], chan)
     (root / "trnoise.json").write_text(json.dumps(out, indent=1, default=str))
     return out
 

@@ -19,7 +19,7 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
     vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset 10m   # cells, stages, subtraction
     vamatch bench cell|tdi --kit K [--corners tt,ff,ss] [--netlist extracted.spice]
     vamatch bench channel [--kit K] --corners tt,ff,ss --mc 40 [--report]   # every kit with a channel view
-    vamatch bench channel [--kit K] --noise [--frames 21] [--report]  # noise (.noise, trnoise transient), lag
+    vamatch bench channel [--kit K] --noise [--frames F [--streams S]] [--report]  # noise (.noise, trnoise), lag
     vamatch layout cell|tdi --kit K [--corners tt,ff,ss]   # layout, checks, DRC, LVS, PEX, re-bench, report
     vamatch run --kit K                                # all of the above, then the spec
     vamatch spec [--runs runs/pytest] [--strict]       # the table, the bench inputs and the unmet list
@@ -360,8 +360,10 @@ Three measurements of one figure, each against a prediction by hand:
   source is raised by the measured shortfall (`ktc_gain`, the kT/C bench on the cell's MR, measured again in
   every run). NT 2 ns (a cost of ~75 s a frame on SKY130, ~130 s on IHP, one core). It cannot hold flicker
   below 1/T (T its span: 21 frames, 315 us, 3.2 kHz), so the row adds the cells' `.noise` between 1 Hz and 1/T
-  in power. The long form (21 frames: the sigma within 0.68 .. 1.32 at 95 %) is committed; CI's short form
-  runs its first frame again and must reproduce it to 1 nV, then takes the committed frames. The draws are
+  in power. The long form (21 frames: the sigma within 0.68 .. 1.32 at 95 %) is committed; `--streams S`
+  runs S independent draws of F frames each (stream s: ngspice as PID 1 + s of its namespace) in parallel,
+  pooled about one mean after each stream's settling frame (the CSV's `stream` column). CI's short form runs
+  stream 0's first frame again and must reproduce it to 1 nV, then takes all committed frames. The draws are
   the deck's and the run's length's: the short form keeps the long form's stop time and halts after the first
   frame (`stop when time > t`); a run of one frame alone draws other values.
 - The prediction (sizing/cell_noise.py, sizing/channel_noise.py): the loop devices' measured noise through
