@@ -644,12 +644,9 @@ def ctdi(chan):
 
 def stats(v, chan, settle=SETTLE):
     """sigma of the frames after `settle`, e = sigma C_TDI / (4 q) (one detector's charge, all four lit), the
-    per-cell e = sigma C_TDI / q (cell 1's gain alone) and the 95 % band of the sigma."""
-    x = np.asarray(v[settle:], float)
-    s = float(x.std(ddof=1))
-    c = ctdi(chan)
-    return dict(n_stats=len(x), mean_v=float(x.mean()), sigma_v=s, e=s * c / (4 * Q), e_cell=s * c / Q,
-                band=band(len(x)))
+    per-cell e = sigma C_TDI / q (cell 1's gain alone) and the 95 % band of the sigma: one stream of
+    pooled_stats."""
+    return pooled_stats([v], chan, settle)
 
 
 def pooled_stats(streams, chan, settle=SETTLE):
