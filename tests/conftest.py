@@ -16,6 +16,22 @@ def pytest_sessionstart(session):
     shutil.rmtree(RUNS / "measured", ignore_errors=True)
 
 
+SECONDS = {}          # test file -> seconds of its tests' setup, call and teardown (fixtures count where first used)
+
+
+def pytest_runtest_logreport(report):
+    f = report.nodeid.split("::")[0]
+    SECONDS[f] = SECONDS.get(f, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    """CI's time per test file."""
+    terminalreporter.write_line("")
+    terminalreporter.write_line("TIME PER TEST FILE (s)")
+    for f, t in sorted(SECONDS.items(), key=lambda x: -x[1]):
+        terminalreporter.write_line(f"  {t:8.1f}  {f}")
+
+
 def kit_or_nokit(name):
     from vamatch import kits
     kit = kits.load(name)
@@ -56,7 +72,7 @@ def cell_flow(kit, cell_params):
     from vamatch import flow
     cs = flow.corners(kit)
     res = flow.layout(kit, cs, "cell", params=cell_params)
-    flow.write_report(kit, cell_params, res["summary"], cs)
+    flow.write_report(kit, cell_params, res["summary"], cs, folder=res["run"])     # CI writes in run folders
     return res
 
 
@@ -73,5 +89,5 @@ def tdi_flow(kit, tdi_params):
     from vamatch import flow
     cs = flow.corners(kit)
     res = flow.layout(kit, cs, "tdi", params=tdi_params)
-    flow.write_report(kit, tdi_params, res["summary"], cs, "tdi")
+    flow.write_report(kit, tdi_params, res["summary"], cs, "tdi", folder=res["run"])
     return res

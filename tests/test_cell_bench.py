@@ -92,7 +92,7 @@ def test_schematic_bench_corners(kit, cell_params):
         ideal = [i * (cell_params["inputs"]["tint"] - 50e-9) / 460e-15 for i in (1.2e-9, 12.3e-9, 25e-9, 55e-9)]
         # the measured voltages are real integrations, not a copy of the ideal
         assert all(0.5 * a < v < 1.5 * a for v, a in zip(f["vint_v"], ideal)), (c, f["vint_v"])
-        assert spec.check("cell_gain_error", f["gain_error_12n3"] * 100, kit["name"]), (c, f["gain_error"])
+        assert spec.check("cell_gain_error", f["gain_error_mid"] * 100, kit["name"]), (c, f["gain_error"])
         assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3, kit["name"]), (c, f["nonlinearity_v"])
         assert spec.check("cell_supply", f["supply_a"] * 1e6, kit["name"])
         assert all(spec.check("cell_det_bias", v * 1e6, kit["name"]) for v in f["det_bias_v"].values()), (c, f["det_bias_v"])

@@ -77,7 +77,7 @@ def test_bench_limits_every_corner(kit, cell_flow, kind):
         return
     assert set(figs) == ({"tt"} if kind == "extracted_rc" else set(flow.corners(kit)))
     for c, f in figs.items():
-        assert spec.check("cell_gain_error", f["gain_error_12n3"] * 100, kit["name"]), (kind, c, f["gain_error"])
+        assert spec.check("cell_gain_error", f["gain_error_mid"] * 100, kit["name"]), (kind, c, f["gain_error"])
         assert spec.check("cell_nonlinearity", f["nonlinearity_v"] * 1e3, kit["name"]), (kind, c, f["nonlinearity_v"])
         # the detector-node bias at zero light and at every input (issue 6)
         assert set(f["det_bias_v"]) == {"0", "1.2n", "12.3n", "25n", "55n"}
@@ -120,7 +120,7 @@ def test_fault_half_width_mirror(kit, cell_params):
     """MP3 (the output copy) at half width in layout: LVS property error (every LVS tool of the
     kit) AND the extracted gain-error check fails."""
     caught, got = flow.missized(kit, "cell", cell_params, "MP3", "cell_gain_error_pex",
-                                lambda f: f["gain_error_12n3"] * 100)
+                                lambda f: f["gain_error_mid"] * 100)
     assert all(n == 0 for n in got["drc"].values()), got          # the fault is the size alone
     spec.record_fault(kit["name"], "cell_fault_missized", caught, got)
     assert caught, got
@@ -164,7 +164,7 @@ def test_fault_net(kit, cell_flow, tmp_path, fault):
 
 
 def test_report_written(kit, cell_flow):
-    text = (flow.ROOT / "reports" / kit["name"] / "unit_cell.md").read_text()
+    text = (cell_flow["run"] / "unit_cell.md").read_text()          # the run's own report (conftest)
     s = cell_flow["summary"]
     assert f"{s['area_um2']:.1f} um2" in text
     assert len(re.findall(r"^\| (tt|ff|ss) \|", text, re.M)) >= 2 * len(flow.corners(kit))

@@ -26,6 +26,9 @@ from vamatch.sizing.cell import cap_value
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+# the committed views are sized for the table's range: benched at its inputs, the gain error at 1.2, 12.3, 55 nA
+INS = spec.bench()["inputs"]
+GAIN = [1.2e-9, 12.3e-9, 55e-9]
 
 
 @pytest.fixture(scope="module")
@@ -124,7 +127,7 @@ def test_rows_and_recompute(kit, chan, bench):
         for k in v:                        # the meas reading, another read of the same waveform
             assert v[k] == pytest.approx(f["v_out_v"][k], abs=20e-6), (c, k)
         assert v["zero_open"] - chan["inputs"]["vro"] == pytest.approx(f["offset_v"], abs=20e-6)
-        for i in bc.GAIN_AT:
+        for i in GAIN:
             d1, d4 = v[f"one_{label(i)}"] - v["zero"], v[f"four_{label(i)}"] - v["zero"]
             assert d4 / (4 * d1) - 1 == pytest.approx(f["gain_error"][label(i)], abs=2e-4)
             # the charge I tint on C_TDI at the output (eq. 3.4's signal term), within 3 % plus the zero-light
@@ -133,7 +136,7 @@ def test_rows_and_recompute(kit, chan, bench):
             # falls short by up to that current (-6.4 % at 1.2 nA there)
             lim = next(r["limit"] for r in spec.rows() if r["id"] == "cell_det_bias" and r["kit"] == kit["name"])
             assert d1 == pytest.approx(i * tint / ct, rel=0.03 + lim * 1e-6 / bc.RDET / i), (c, i)
-        ins = bc.INPUTS
+        ins = INS
         y = np.array([v[f"four_{label(i)}"] - v["zero"] for i in ins])
         fit = np.polyfit(ins, y, 1)
         assert np.max(np.abs(y - np.polyval(fit, ins))) == pytest.approx(f["nonlinearity_v"], abs=50e-6)
@@ -205,7 +208,7 @@ def test_monte_carlo_short_form(kit, chan, mc):
     # steps, 7 digits of 0.6 V, so two runs of 40 may share one)
     assert len(set(np.round(x, 9))) >= 0.9 * len(x)
     g = res["gain_error"]
-    assert set(g) == {label(i) for i in bc.GAIN_AT} and res["starved"]["of"] == 4 * flow.MC_SHORT
+    assert set(g) == {label(i) for i in GAIN} and res["starved"]["of"] == 4 * flow.MC_SHORT
     assert all(x["n"] + x["starved_runs"] == flow.MC_SHORT for x in g.values())
     # the gain error again from the CSV (the runs whose cell 1 is live), its sigma against the one the cells'
     # gain and detector-bias sigma predict at 55 nA, where the bias is well inside I Rdet

@@ -27,6 +27,11 @@ def vamatch(*args, env=None):
     (["size", "tdi", "--tint=0"], "must be positive"),
     (["bench", "tdi", "--mc", "40"], "built for the cell"),
     (["bench", "tdi", "--corners", "tt,zz"], "unknown corner"),
+    (["size", "cell", "--offset", "1m"], "channel's target"),
+    (["size", "tdi", "--offset", "1m"], "channel's target"),
+    (["size", "cell", "--iin", "5n"], "two currents"),
+    (["size", "channel", "--offset=-1m"], "must be positive"),
+    (["size", "channel", "--offset", "0"], "must be positive"),
 ])
 def test_bad_input_one_line(args, msg):
     p = vamatch(*args)

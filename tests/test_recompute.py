@@ -71,7 +71,7 @@ def agrees(rec, rep):
     return {
         "vint_v": bool(np.allclose(rec["vint_v"], rep["vint_v"], rtol=REL, atol=0)),
         "gain_error": bool(np.allclose(rec["gain_error"], ge, rtol=REL, atol=GAIN_ABS)),
-        "gain_error_12n3": rec["gain_error"][1] == pytest.approx(rep["gain_error_12n3"], rel=REL, abs=GAIN_ABS),
+        "gain_error_mid": rec["gain_error"][1] == pytest.approx(rep["gain_error_mid"], rel=REL, abs=GAIN_ABS),
         "nonlinearity_v": rec["nonlinearity_v"] == pytest.approx(rep["nonlinearity_v"], rel=REL),
         "supply_a": rec["supply_a"] == pytest.approx(rep["supply_a"], rel=REL),
         # a few uV: the 2 % agreement, or 0.5 uV (meas's 7 digits on the reading, the waveform's step)
@@ -100,7 +100,7 @@ def test_reported_figures_recomputed_from_raw(kit, cell_params, cell_flow, kind)
 
     rec = recompute(waves, currents, t0, tedge, tint, cint)
     print(f"\n{kit['name']} tt recomputed: gain error 12.3n {rec['gain_error'][1]:.6e} "
-          f"(reported {rep['gain_error_12n3']:.6e}), nonlinearity {rec['nonlinearity_v']:.6e} V "
+          f"(reported {rep['gain_error_mid']:.6e}), nonlinearity {rec['nonlinearity_v']:.6e} V "
           f"(reported {rep['nonlinearity_v']:.6e}), supply {rec['supply_a']:.6e} A (reported {rep['supply_a']:.6e}); "
           f"gain errors {np.round(rec['gain_error'], 7).tolist()} (reported {list(rep['gain_error'].values())})")
     ok = agrees(rec, rep)
@@ -108,9 +108,9 @@ def test_reported_figures_recomputed_from_raw(kit, cell_params, cell_flow, kind)
 
     # deliberately wrong reads must not agree, so the agreement above is no accident
     wrong_c = agrees(recompute(waves, currents, t0, tedge, tint, 2 * cint), rep)
-    assert not wrong_c["gain_error_12n3"] and not wrong_c["gain_error"]
+    assert not wrong_c["gain_error_mid"] and not wrong_c["gain_error"]
     wrong_edge = agrees(recompute(waves, currents, t0, tedge, tint, cint, t_end=t0 + tint / 2), rep)
-    assert not wrong_edge["vint_v"] and not wrong_edge["gain_error_12n3"] and not wrong_edge["nonlinearity_v"]
+    assert not wrong_edge["vint_v"] and not wrong_edge["gain_error_mid"] and not wrong_edge["nonlinearity_v"]
     wrong_sign = agrees(recompute(waves, currents, t0, tedge, tint, cint, signed_supply=True), rep)
     assert not wrong_sign["supply_a"]
     # the detector bias with its sign swapped does not agree (every reading is tens of uV)

@@ -110,7 +110,9 @@ def test_bench_section_is_the_brief():
 
 def test_code_reads_the_bench_section():
     b = spec.bench()
-    assert bench_cell.INPUTS == b["inputs"] and bench_cell.RDET == b["rdet"]
+    assert bench_cell.RDET == b["rdet"]
+    # a view sized for the table's range is benched at the table's inputs (tests/test_resize.py: another range)
+    assert spec.bench_inputs([min(b["inputs"]), max(b["inputs"])]) == b["inputs"]
     d = sizing.DEFAULTS
     assert list(d["iin"]) == [min(b["inputs"]), max(b["inputs"])] and d["tint"] == b["tint"]
     assert list(d["cint"]) == b["cint"]
@@ -139,7 +141,8 @@ def test_bench_deck_carries_the_table(monkeypatch):
     """The rendered deck drives the table's currents into the table's detector at the kit's vdd."""
     monkeypatch.setattr(ngspice, "models", lambda kit, corner: f"* models {corner}")
     b = spec.bench()
-    params = {"inputs": {"tint": b["tint"], "cint": b["cint"][0]}, "bias": {"vbp": 2.0, "vbn": 1.0},
+    params = {"inputs": {"iin": [min(b["inputs"]), max(b["inputs"])], "tint": b["tint"], "cint": b["cint"][0]},
+              "bias": {"vbp": 2.0, "vbn": 1.0},
               "predicted": {"cout_parasitic_f": 0.0}}
     for name in kits.names():
         deck = bench_cell.deck(kits.load(name), params, "cell.sp", "tt")

@@ -115,7 +115,7 @@ def test_gain_error_recomputed(stage):
     for c, f in stage["figs"].items():
         meta, w = waves(f["run_dir"])
         v = v_tdi(meta, w)
-        for i in ts.GAIN_AT:
+        for i in [x for x in spec.bench()["inputs"] if x != 25e-9]:     # the committed range: the table's
             g = (v[f"four_{lbl(i)}"] - v["zero"]) / (4 * (v[f"one_{lbl(i)}"] - v["zero"])) - 1
             assert g == pytest.approx(f["gain_error"][lbl(i)], abs=GAIN_ABS), (c, lbl(i))
 
@@ -125,8 +125,8 @@ def test_nonlinearity_recomputed(stage):
     for c, f in stage["figs"].items():
         meta, w = waves(f["run_dir"])
         v = v_tdi(meta, w)
-        i = np.array(ts.INPUTS)
-        y = np.array([v[f"four_{lbl(x)}"] - v["zero"] for x in ts.INPUTS])
+        i = np.array(spec.bench()["inputs"])                   # the committed range: the table's
+        y = np.array([v[f"four_{lbl(x)}"] - v["zero"] for x in i])
         a = np.column_stack([i, np.ones_like(i)])
         inl = float(np.max(np.abs(y - a @ np.linalg.lstsq(a, y, rcond=None)[0])))
         assert inl == pytest.approx(f["nonlinearity_v"], abs=INL_ABS), c

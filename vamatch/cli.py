@@ -36,7 +36,8 @@ def parser():
     s.add_argument("--iin", default=eng([min(b0["inputs"]), max(b0["inputs"])]), help="detector current range, A (default %(default)s)")
     s.add_argument("--tint", default=eng([b0["tint"]]), help="integration time, s (default %(default)s)")
     s.add_argument("--cint", default=eng(b0["cint"]), help="integration capacitors, F (default %(default)s)")
-    s.add_argument("--offset", default="10m", help="offset target, V (channel)")
+    s.add_argument("--offset", help="channel: offset target on |mean| + 3 sigma, V (default 10m); C_OS grows "
+                                    "to meet it, or the sizing refuses")
     s.add_argument("--out", help="folder for the parameter view (default views/<kit>)")
 
     b = sub.add_parser("bench", parents=[common], help="batch ngspice over corners")
@@ -230,14 +231,18 @@ def dispatch(a):
         iin, tint, cint = units.values(a.iin), units.value(a.tint), units.values(a.cint)
         if not iin or any(i <= 0 for i in iin):
             raise VamatchError(f"detector currents must be positive: {a.iin}")
-        kw = {"offset": units.value(a.offset)} if block == "channel" else {}
+        if min(iin) == max(iin):
+            raise VamatchError(f"--iin takes the detector current range lo,hi (two currents): {a.iin}")
+        if a.offset is not None and block != "channel":
+            raise VamatchError(f"--offset is the channel's target; `size {block}` takes none")
+        kw = {"offset": units.value(a.offset or "10m"), "runs": a.runs} if block == "channel" else {}
         params = flow.size(kit, block, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint, **kw)
         print(json.dumps(params["predicted"], indent=1, default=float))
-        if block == "channel":
+        if block == "channel":          # sizing refuses a target it cannot meet: here it is met
             o = params["predicted"]["offset"]
-            print(f"offset: predicted sigma {o['sigma_v'] * 1e6:.1f} uV, 3 sigma {o['mean_3sigma_v'] * 1e3:.3f} mV "
-                  f"(the replica cancels the systematic part) against the target |mean| + 3 sigma <= "
-                  f"{kw['offset'] * 1e3:g} mV: {'met' if o['mean_3sigma_v'] <= kw['offset'] else 'MISS'}")
+            print(f"offset: predicted sigma {o['sigma_v'] * 1e6:.1f} uV, |mean| + 3 sigma {o['mean_3sigma_v'] * 1e3:.3f} mV "
+                  f"(the replica cancels the systematic part) <= the target {kw['offset'] * 1e3:g} mV; C_OS "
+                  + " -> ".join(f"{s['cos_units']} units ({s['mean_3sigma_v'] * 1e3:.3g} mV)" for s in o["fit"]["steps"]))
         print(f"views written: {Path(a.out).resolve() if a.out else flow.view_dir(kit)}")
         return 0
     if a.cmd == "bench" and a.mc:

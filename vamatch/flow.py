@@ -290,9 +290,10 @@ def signoff_lines(s):
     return lines
 
 
-def write_report(kit, params, summary, corners, block="cell"):
+def write_report(kit, params, summary, corners, block="cell", folder=None):
+    """The block's short report, into reports/<kit>/ (the committed one) or `folder`."""
     b = blocks.get(block)
-    p = ROOT / "reports" / kit["name"] / b.REPORT
+    p = (Path(folder) if folder else ROOT / "reports" / kit["name"]) / b.REPORT
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(b.report(kit, params, summary, corners))
     return p
@@ -350,12 +351,13 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
         # -I Rdet) gives no charge at all: expected at a fraction Phi(-0.9 I Rdet / sigma_vdet) of the cells.
         from scipy.stats import norm
         mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
-        amps = {c: i for c, i in ((bench_chan.label(i), i) for i in bench_chan.GAIN_AT)}
+        ins, gain_at = bench_chan.inputs_of(params)
+        amps = {c: i for c, i in ((bench_chan.label(i), i) for i in gain_at)}
         # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 3.5 x I Rdet, no prediction)
         out["gain_error_predicted_sigma"] = {
             c: 3 ** 0.5 / 2 * (mp[c]["gain_sigma"] ** 2 + (mp[c]["vdet_sigma_v"] / (amps[c] * rdet)) ** 2) ** 0.5
             for c in g if mp[c]["vdet_sigma_v"] < amps[c] * rdet / 2}
-        i0 = min(bench_chan.INPUTS)
+        i0 = min(ins)
         st = res["starved"]
         out["starved_predicted"] = float(st["of"] * norm.cdf(-0.9 * i0 * rdet / mp[bench_chan.label(i0)]["vdet_sigma_v"]))
     if record:
@@ -373,7 +375,9 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
                      "band_pct": [round((lo - 1) * 100, 1), round((hi - 1) * 100, 1)],
                      "in_band": bool(lo <= s_short / pred["sigma_v"] <= hi)}, runs)
         if g:
-            c = "12.3n"            # the row's current (the cell's gain-error rows are at 12.3 nA too)
+            # the row's current: the middle gain input (12.3 nA on the table's range; the cell's gain-error
+            # rows take the same)
+            c = bench_chan.label(bench_chan.inputs_of(params)[1][1])
             pr = out["gain_error_predicted_sigma"]
             spec.record(kit["name"], "tdi_gain_error_mc", g[c]["mean_3sigma"] * 100,
                         {"at": c, **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100, "runs": x["n"],
@@ -409,15 +413,15 @@ def channel_faults(kit, runs=None, params=None, sigma=None, record=True):
     run_dir = new_run(runs, f"{kit['name']}-channel-faults")
     out = {}
     f1 = bench_chan.run(kit, params, b.netlist(kit, params, drop_rep=REPLICA_DUMMIES), ["tt"], run_dir / "replica_dummy",
-                        case_list=bench_chan.cases(keys=["zero_open"]))["tt"]
+                        case_list=bench_chan.cases(params, keys=["zero_open"]))["tt"]
     v1 = (abs(f1["offset_v"]) + 3 * sigma) * 1e3
     out["fault_replica_dummy_removed"] = (spec.check("offset_3sigma", v1, kit["name"]) is False,
                                           {"check": "offset_3sigma", "offset_mean_3sigma_mV": round(v1, 3),
                                            "offset_mV": round(f1["offset_v"] * 1e3, 3),
                                            "sigma_mV": round(sigma * 1e3, 4), "removed": list(REPLICA_DUMMIES)})
-    keys = ["zero"] + [f"{w}_{bench_chan.label(i)}" for i in bench_chan.GAIN_AT for w in ("one", "four")]
+    keys = ["zero"] + [f"{w}_{bench_chan.label(i)}" for i in bench_chan.inputs_of(params)[1] for w in ("one", "four")]
     f2 = bench_chan.run(kit, params, b.netlist(kit, params, cell1=("MP3", 0.5)), ["tt"], run_dir / "half_mirror",
-                        case_list=bench_chan.cases(keys=keys))["tt"]
+                        case_list=bench_chan.cases(params, keys=keys))["tt"]
     ge = max(f2["gain_error"].values(), key=abs) * 100
     out["fault_half_width_mirror"] = (spec.check("tdi_gain_error", ge, kit["name"]) is False,
                                       {"check": "tdi_gain_error", "gain_error_pct": round(ge, 3),

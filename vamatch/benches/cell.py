@@ -9,7 +9,6 @@ from vamatch import VamatchError, kits, spec, templates
 from vamatch.benches import ngspice
 
 _BENCH = spec.bench()                         # the table's bench section (spec/table.yaml)
-INPUTS = list(_BENCH["inputs"])               # the brief's bench inputs, A
 RDET = _BENCH["rdet"]                         # detector shunt resistance, Ohm
 SETTLE = 5                                    # start reading 5 edge times after reset opens
 TEDGE = 10e-9                                 # reset edge time
@@ -34,8 +33,14 @@ def window(params, tedge=TEDGE):
     return params["inputs"]["tint"] - SETTLE * tedge
 
 
-def deck(kit, params, netlist, corner, kind="schematic", inputs=INPUTS, t0=1e-6, tedge=TEDGE):
+def inputs_of(params):
+    """The bench currents of a sized cell: its own range (the view's `inputs.iin`, spec.bench_inputs)."""
+    return spec.bench_inputs(params["inputs"]["iin"])
+
+
+def deck(kit, params, netlist, corner, kind="schematic", inputs=None, t0=1e-6, tedge=TEDGE):
     tint = params["inputs"]["tint"]
+    inputs = inputs_of(params) if inputs is None else inputs
     return templates.render(
         "bench_cell.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
         netlist=str(netlist), vdd=kit["vdd"], bias=params["bias"], rdet=f"{RDET:g}",
@@ -49,10 +54,16 @@ def label(i):
     return f"{i * 1e9:g}n" if i else "0"
 
 
-def figures(res, params, inputs=INPUTS, tedge=TEDGE):
+def figures(res, params, inputs=None, tedge=TEDGE):
     """Figures from the raw readings. The integrated voltage is v(out) at the end of the
     window minus v(out) just after reset opens (so the switch's charge step is not signal),
-    held against I * window / C. The zero-current run gives the cell's own output offset."""
+    held against I * window / C. The zero-current run gives the cell's own output offset.
+    The gain-error row's figure (`gain_error_mid`) is at the middle one of spec.gain_inputs of the
+    cell's range (12.3 nA for the table's), `gain_error_mid_at` names it."""
+    inputs = inputs_of(params) if inputs is None else inputs
+    mid = spec.gain_inputs(params["inputs"]["iin"])[1]
+    if mid not in inputs:
+        raise VamatchError(f"cell bench: the gain error's input {label(mid)}A is not among the bench inputs")
     cint = params["inputs"]["cint"]
     win = window(params, tedge)
     v0 = res["v_0"]
@@ -68,7 +79,8 @@ def figures(res, params, inputs=INPUTS, tedge=TEDGE):
         "vint_v": [float(x) for x in v],
         "inject_v": float(res["vs_0"]),
         "gain_error": {label(x): float(g) for x, g in zip(inputs, gain_err)},
-        "gain_error_12n3": float(gain_err[list(inputs).index(12.3e-9)]) if 12.3e-9 in inputs else None,
+        "gain_error_mid": float(gain_err[list(inputs).index(mid)]),
+        "gain_error_mid_at": label(mid),
         "nonlinearity_v": float(inl),
         "supply_a": float(isup),
         # V(det) at zero light and at each input: the detector's bias. At the end of reset it is the

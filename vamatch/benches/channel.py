@@ -29,8 +29,8 @@ from vamatch.benches import cell_mc, ngspice, tdi_stage
 from vamatch.benches.cell import label, workers
 
 _BENCH = spec.bench()
-INPUTS = list(_BENCH["inputs"])            # 1.2, 12.3, 25, 55 nA
-GAIN_AT = [1.2e-9, 12.3e-9, 55e-9]         # the gain error's inputs
+# the bench currents of a channel: its view's range (inputs.iin) through spec.bench_inputs / gain_inputs
+# (the table's range: 1.2, 12.3, 25, 55 nA, the gain error at 1.2, 12.3, 55 nA)
 RDET = _BENCH["rdet"]
 OPEN = 1e15                                # a "shunt" that is an open input: 1 fA at a volt
 STARVED = 0.1                              # a cell carrying less than this share of its charge is starved
@@ -75,14 +75,22 @@ def timing(tdi_params):
     return t, sub
 
 
-def cases(inputs=INPUTS, gain_at=GAIN_AT, keys=None, mc=False):
+def inputs_of(chan):
+    """(bench inputs, gain inputs) of a sized channel: its own detector range (the view's inputs.iin)."""
+    iin = chan["inputs"]["iin"]
+    return spec.bench_inputs(iin), spec.gain_inputs(iin)
+
+
+def cases(chan, keys=None, mc=False):
     """The runs of a corner: zero input open (the offset) and with the shunts (the reference of every
     dV), cell 1 alone at the gain inputs, all four at every bench input, at 460 fF and (all four, and
     the zero reference) at 920 fF. mc=True: the Monte Carlo's: the offset, the zero reference and all four
     at the gain inputs, each lit case reading V_TDI before and after every transfer (`steps`): each cell's
     own charge is its step, so one run gives the sum of four AND cell 1 alone (step_k(I) - step_k(0): the
     brief's four-against-one without a run of cell 1 alone, whose other cells add only their zero-light
-    steps, the same as in the zero case). `keys` keeps those named."""
+    steps, the same as in the zero case). `keys` keeps those named. The currents are the channel's own
+    (inputs_of: its range's ends and points between)."""
+    inputs, gain_at = inputs_of(chan)
     out = [dict(key="zero_open", what="zero input, inputs open (0 A sources): the offset", i=[0.0] * 4, rsh=OPEN, g2=0),
            dict(key="zero", what="zero input with the detectors' shunts", i=[0.0] * 4, rsh=RDET, g2=0)]
     for i in ([] if mc else gain_at):
@@ -184,9 +192,10 @@ def line(x, y):
     return float(c[0]), float(np.max(np.abs(y - np.polyval(c, x))))
 
 
-def figures(get, case_list, chan, inputs=INPUTS):
+def figures(get, case_list, chan):
     """Figures of one corner (or one Monte Carlo run) from get(name) -> the reading of a case, name
-    'v' (the output), 'vt', 'vr' ... and the case's key."""
+    'v' (the output), 'vt', 'vr' ... and the case's key; at the channel's own inputs (inputs_of)."""
+    inputs, gain_at = inputs_of(chan)
     keys = [c["key"] for c in case_list]
     v = {k: get("v", k) for k in keys}
     out = {"v_out_v": v, "v_tdi_v": {k: get("vt", k) for k in keys}, "v_rep_v": {k: get("vr", k) for k in keys}}
@@ -200,7 +209,7 @@ def figures(get, case_list, chan, inputs=INPUTS):
         dv |= {k: x - v["zero_920"] for k, x in v.items() if k.endswith("_920") and k != "zero_920"}
     out["dv_v"] = dv
     out["gain_error"] = {label(i): float(dv[f"four_{label(i)}"] / (4 * dv[f"one_{label(i)}"]) - 1.0)
-                         for i in GAIN_AT if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
+                         for i in gain_at if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
     ins = [i for i in inputs if f"four_{label(i)}" in dv]
     if len(ins) > 2:
         s, nl = line(ins, [dv[f"four_{label(i)}"] for i in ins])
@@ -249,7 +258,7 @@ def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=
     workers than cores). Returns {corner: figures}."""
     for c in corners:
         kits.corner(kit, c)
-    cl = case_list or cases()
+    cl = case_list or cases(chan)
 
     # two decks a corner: the open-input cases (no start-up hold) and the lit ones (held), in parallel
     groups = [g for g in ([c for c in cl if c["rsh"] == OPEN], [c for c in cl if c["rsh"] != OPEN]) if g]
@@ -293,7 +302,8 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
     the statistics; the per-run CSV in the run folder."""
     if int(runs) != runs or runs < 2:
         raise VamatchError(f"Monte Carlo runs must be an integer >= 2, got {runs}")
-    full = cases(mc=True)
+    full = cases(chan, mc=True)
+    inputs, gain_at = inputs_of(chan)
     off = [c for c in full if c["rsh"] == OPEN]
     lit = [c for c in full if c["rsh"] != OPEN]
     # the offset of every run (open inputs, no start-up hold) in processes of MC_CHUNK runs; the gain
@@ -324,12 +334,12 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
                     w = [float(res[f"vw{k}_{jl}_{n[key]}"]) for k in range(5)]
                     return np.diff(w)
                 z = steps("zero")
-                for i in GAIN_AT:
+                for i in gain_at:
                     d = steps(f"four_{label(i)}") - z
                     row[f"step1_{label(i)}"] = float(d[0])
                     row[f"gain_error_{label(i)}"] = float(d.sum() / (4 * d[0]) - 1) if d[0] else float("nan")
                 row["nonlinearity_v"] = f["nonlinearity_v"]
-                k4 = n[f"four_{label(min(INPUTS))}"]
+                k4 = n[f"four_{label(min(inputs))}"]
                 row |= {f"vdet{k}_v": float(res[f"vd{k}_{jl}_{k4}"]) for k in range(1, 5)}
             rows.append(row)
         return rows
@@ -345,13 +355,15 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
     csv = Path(run_root) / "channel_mc.csv"
     df.to_csv(csv, index=False, float_format="%.10g")
     return {"kit": kit["name"], "seed": seed, "runs": runs, "gain_runs": gain_runs, "corner": corner,
-            "csv": str(csv), **stats(df, gain_runs)}
+            "csv": str(csv), **stats(df, gain_runs, chan)}
 
 
-def stats(df, gain_runs=MC_RUNS):
+def stats(df, gain_runs, chan):
     """The Monte Carlo's figures from its per-run frame: offset mean, sigma, |mean| + 3 sigma over all runs
     and over the first gain_runs (the brief's short form); gain error and nonlinearity |mean| + 3 sigma;
-    starved inputs at the smallest current (V(det) below -0.9 x I Rdet: the mirror carries < 10 %)."""
+    starved inputs at the smallest current (V(det) below -0.9 x I Rdet: the mirror carries < 10 %); the
+    currents are the channel's own (inputs_of)."""
+    inputs, gain_at = inputs_of(chan)
     def ms(x):
         x = np.asarray(x, float)
         return float(x.mean()), float(x.std(ddof=1)), float(abs(x.mean()) + 3 * x.std(ddof=1))
@@ -361,11 +373,11 @@ def stats(df, gain_runs=MC_RUNS):
     short = df[df.run < gain_runs]
     m, s, t = ms(short.offset_v)
     out["offset_short"] = {"mean_v": m, "sigma_v": s, "mean_3sigma_v": t, "n": int(len(short))}
-    cols = [f"gain_error_{label(i)}" for i in GAIN_AT]
+    cols = [f"gain_error_{label(i)}" for i in gain_at]
     if all(c in df for c in cols) and df[cols[0]].notna().sum() > 1:
-        g = df[df[f"step1_{label(GAIN_AT[0])}"].notna()]
+        g = df[df[f"step1_{label(gain_at[0])}"].notna()]
         out["gain_error"] = {}
-        for i, col in zip(GAIN_AT, cols):
+        for i, col in zip(gain_at, cols):
             # a run whose cell 1 gives less than a tenth of the median charge is starved there: its
             # four-against-one is a ratio over nothing (the dead zone, counted), not a gain error
             step = g[f"step1_{label(i)}"]
@@ -375,7 +387,7 @@ def stats(df, gain_runs=MC_RUNS):
                                            "starved_runs": int(len(g) - len(live))}
         m, s, t = ms(g.nonlinearity_v)
         out["nonlinearity"] = {"mean_v": m, "sigma_v": s, "mean_3sigma_v": t, "n": int(len(g))}
-        i = min(INPUTS)
+        i = min(inputs)
         vd = g[[f"vdet{k}_v" for k in range(1, 5)]].values
         out["starved"] = {"cells": int((vd < -(1 - STARVED) * i * RDET).sum()), "of": int(vd.size), "at_a": i}
     return out

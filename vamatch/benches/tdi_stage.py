@@ -39,8 +39,8 @@ from vamatch.benches.cell import label, workers      # one core-sharing rule for
 from vamatch.sizing.cell import cap_value
 
 _BENCH = spec.bench()
-INPUTS = list(_BENCH["inputs"])       # 1.2, 12.3, 25, 55 nA
-GAIN_AT = [1.2e-9, 12.3e-9, 55e-9]    # the gain error's inputs
+# the bench currents of a stage: its view's range (inputs.iin), spec.bench_inputs / spec.gain_inputs
+# (the table's range: 1.2, 12.3, 25, 55 nA; the gain error at 1.2, 12.3, 55 nA)
 RDET = _BENCH["rdet"]
 RAW = "tdi_{k}.raw"
 T0 = 1e-6                             # cells in reset until T0 (cell k until T0 + k Tw)
@@ -141,10 +141,19 @@ def timing(params, tedge=TEDGE, tgap=TGAP, dummy_phase="after"):
             "dummy_phase_text": DUMMY_PHASES[dummy_phase]}
 
 
-def cases(params, inputs=INPUTS, gain_at=GAIN_AT, dvp=DVP, tlong=TLONG, dummy_phase="after", keys=None):
+def inputs_of(params):
+    """(bench inputs, gain inputs) of a sized stage: its own range (the view's inputs.iin)."""
+    iin = params["inputs"]["iin"]
+    return spec.bench_inputs(iin), spec.gain_inputs(iin)
+
+
+def cases(params, inputs=None, gain_at=None, dvp=DVP, tlong=TLONG, dummy_phase="after", keys=None):
     """The runs of one corner: zero input at V+ and V+ + dvp, cell 1 alone at the gain inputs, all four
-    at every bench input, and the one-transfer case (cell 1 at the largest input, window tlong).
+    at every bench input, and the one-transfer case (cell 1 at the largest input, window tlong). The
+    inputs default to the stage's own range (inputs_of).
     `keys` keeps only the cases named (the planted checks run a few)."""
+    inputs = inputs_of(params)[0] if inputs is None else inputs
+    gain_at = inputs_of(params)[1] if gain_at is None else gain_at
     t = timing(params, dummy_phase=dummy_phase)
     vp, tw = params["inputs"]["vref"], t["tw"]
     ws0, tread = t["ws0"], t["tread"]
@@ -294,17 +303,18 @@ def figures(res, kit, params, case_list, s2a_dummy="isl", ctdi=None):
     out["offset_v"] = float(zero - cs[idx["zero"]]["vp"])
     dv = {k: x - zero for k, x in v.items() if k not in ("zero", "zero_vp", "settle")}
     out["dv_v"] = {k: float(x) for k, x in dv.items()}
+    inputs, gain_at = inputs_of(params)
     out["gain_error"] = {label(i): float(dv[f"four_{label(i)}"] / (4 * dv[f"one_{label(i)}"]) - 1.0)
-                         for i in GAIN_AT if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
+                         for i in gain_at if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
     ve = out["v_end_v"]        # the same at the end of the last window (S2 opened TGAP before)
     out["gain_error_end"] = {label(i): float((ve[f"four_{label(i)}"] - ve["zero"])
                                              / (4 * (ve[f"one_{label(i)}"] - ve["zero"])) - 1.0)
-                             for i in GAIN_AT if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
-    ins = [i for i in INPUTS if f"four_{label(i)}" in dv]
+                             for i in gain_at if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
+    ins = [i for i in inputs if f"four_{label(i)}" in dv]
     if len(ins) > 2:
         y = np.array([dv[f"four_{label(i)}"] for i in ins])
         out["nonlinearity_v"] = float(np.max(np.abs(y - np.polyval(np.polyfit(ins, y, 1), ins))))
-    imax = max(INPUTS)
+    imax = max(inputs)
     if f"four_{label(imax)}" in v:
         out["swing"] = {"v_tdi_max_v": float(v[f"four_{label(imax)}"]), "limit_v": vdd - HEADROOM,
                         "ok": bool(v[f"four_{label(imax)}"] < vdd - HEADROOM)}

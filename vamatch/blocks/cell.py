@@ -39,7 +39,7 @@ def bench(kit, params, netlist, corners, run_dir, kind="schematic"):
 
 def bench_values(figs, suffix="", params=None):
     """Spine-row values (row units) of one bench: worst corner of each figure, gain error signed."""
-    g, gc = spec.worst(figs, "gain_error_12n3")
+    g, gc = spec.worst(figs, "gain_error_mid")
     n, nc = spec.worst(figs, "nonlinearity_v")
     out = {f"cell_gain_error{suffix}": (g * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": gc}),
            f"cell_nonlinearity{suffix}": (n * 1e3, {c: figs[c]["nonlinearity_v"] for c in figs} | {"worst": nc})}
@@ -121,9 +121,11 @@ def report(kit, params, summary, corners):
              f"({out_cap_error(s):+.1f} %)",
              f"- Bias: vbn {params['bias']['vbn']} V, vbp {params['bias']['vbp']} V (bench supplies)",
              *flow.signoff_lines(s)]
-    lines += ["", "| corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) "
-              "| detector bias at 0 / 1.2n / 55n (uV) | same, end of window (uV) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+    lab = [bench_mod.label(i) for i in bench_mod.inputs_of(params)]
+    ends = ("0", lab[0], lab[-1])
+    lines += ["", f"| corner | netlist | gain error {' | '.join(lab)} | nonlinearity (mV) | supply (nA) "
+              f"| detector bias at {' / '.join(ends)} (uV) | same, end of window (uV) |",
+              "|---|---|" + "---|" * len(lab) + "---|---|---|---|"]
     for c in corners:
         for kind in ("schematic", "extracted", "extracted_rc"):
             if c not in s.get(kind, {}):
@@ -132,8 +134,8 @@ def report(kit, params, summary, corners):
             db, de = f["det_bias_v"], f["det_bias_end_v"]
             ge = " | ".join(f"{v * 100:+.3f} %" for v in f["gain_error"].values())
             lines.append(f"| {c} | {kind} | {ge} | {f['nonlinearity_v'] * 1e3:.3f} | {f['supply_a'] * 1e9:.1f} "
-                         f"| {' / '.join(f'{db[k] * 1e6:.0f}' for k in ('0', '1.2n', '55n'))} "
-                         f"| {' / '.join(f'{de[k] * 1e6:.0f}' for k in ('0', '1.2n', '55n'))} |")
+                         f"| {' / '.join(f'{db[k] * 1e6:.0f}' for k in ends)} "
+                         f"| {' / '.join(f'{de[k] * 1e6:.0f}' for k in ends)} |")
     lines += ["", "Gain error: integrated voltage (v(out) at the end of the window minus v(out) 50 ns after",
               "reset opens) against I x window / 460 fF. Nonlinearity: largest deviation of the four",
               "integrated voltages from their best straight line. At 1.2 nA the gain error is dominated by",

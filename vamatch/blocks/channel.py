@@ -17,10 +17,14 @@ REPORT = "channel.md"
 RC = False
 
 
-def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, **kw):
+def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, measure=None, runs=None, **kw):
     """Size the cell and the stage from the inputs (their own sizing rules), then the channel around them;
-    the view holds all three (`cell`, `tdi`, the channel's own keys). `sens`: the offset sensitivities to
-    take instead of measuring them (sizing/channel_offset.py: one transient a switch)."""
+    the view holds all three (`cell`, `tdi`, the channel's own keys). The offset target sizes C_OS
+    (sizing/channel_offset.py `fit`): the command refuses where the predicted |mean| + 3 sigma cannot meet it.
+    `sens`: the offset sensitivities of the first sizing, taken instead of measuring them (one transient a
+    switch); `measure(params)`: how a resized channel's are measured (default: channel_offset.sensitivities in a
+    run folder under `runs`)."""
+    from vamatch import flow
     from vamatch.blocks import cell as cell_block
     from vamatch.blocks import tdi as tdi_block
     from vamatch.sizing import channel as sizing
@@ -28,13 +32,33 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, 
     for name, v in (("integration time", tint), *(("integration capacitor", c) for c in (cint or []))):
         if v is not None and v <= 0:
             raise VamatchError(f"{name} must be positive, got {v:g}")
+    offset = offset if offset is not None else 10e-3
+    if not offset > 0:
+        raise VamatchError(f"--offset must be positive, got {offset:g}")
     cint = list(cint) if cint else None
     cell = cell_block.size(kit, view_dir, iin=iin, tint=tint, cint=cint[0] if cint else None)
     tdi = tdi_block.size_from_cell(kit, cell)
-    p = sizing.size(kit, cell, tdi, cint=cint, offset=offset if offset is not None else 10e-3)
-    p["cell"], p["tdi"] = cell, tdi
-    p["predicted"]["offset"] = channel_offset.predict(kit, p, sens=sens)
-    return p
+
+    def resize(p, cos_units=None):
+        q = sizing.size(kit, cell, tdi, cint=cint, offset=offset, cos_units=cos_units)
+        q["cell"], q["tdi"] = cell, tdi
+        return q
+
+    folders = []
+
+    def sensitivities(p):
+        folders.append(flow.new_run(runs, f"{kit['name']}-channel-offset-model"))
+        return channel_offset.sensitivities(kit, p, folders[-1])
+
+    measure = measure or sensitivities
+    p = resize(None)
+    try:
+        p["predicted"]["offset"] = channel_offset.predict(kit, p, sens=sens if sens is not None else measure(p))
+        return channel_offset.fit(kit, p, offset, resize, measure)
+    except VamatchError as e:           # a refused target: no view is written; the probes' folders are kept
+        if not folders:
+            raise
+        raise VamatchError(f"{e} (offset probes kept in {folders[-1]})") from None
 
 
 def cell_variant(kit, cell, device, scale, name):
@@ -103,6 +127,8 @@ def report(kit, params, summary, corners):
     planted faults (summary "faults": channel_faults')."""
     s, pr = summary, params["predicted"]
     o = pr["offset"]
+    ins, gain_at = bench_mod.inputs_of(params)
+    lab = [bench_mod.label(i) for i in gain_at]
     lines = [f"# Readout channel on {kit['name']}: measured at schematic level", "",
              "Written by `vamatch bench channel --report`; every figure below was measured by ngspice in that run",
              "(the channel's layout is not built yet: the binding rows stay unmet until it is).", "",
@@ -112,7 +138,7 @@ def report(kit, params, summary, corners):
              f"vbn {pr['vbn_v']} V, vbp {pr['vbp_v']} V (the cell's sized values)",
              f"- Offset predicted: sigma {o['sigma_v'] * 1e6:.1f} uV (shares: "
              + ", ".join(f"{k} {v * 100:.0f} %" for k, v in o["share"].items()) + ")", ""]
-    lines += ["| corner | offset (mV) | gain error 1.2n / 12.3n / 55n (%) | nonlinearity 460 / 920 fF (mV) "
+    lines += [f"| corner | offset (mV) | gain error {' / '.join(lab)} (%) | nonlinearity 460 / 920 fF (mV) "
               "| gain ratio 920/460 | supply (uA): cells / TDI amps / subtraction / bias (with iref) = total | max V_TDI (V) |",
               "|---|---|---|---|---|---|---|"]
     for c in corners:
@@ -121,7 +147,7 @@ def report(kit, params, summary, corners):
             continue
         sup = f["supply_a"]
         lines.append(f"| {c} | {f['offset_v'] * 1e3:+.3f} | "
-                     + " / ".join(f"{f['gain_error'][k] * 100:+.3f}" for k in f["gain_error"])
+                     + " / ".join(f"{f['gain_error'][k] * 100:+.3f}" for k in lab)
                      + f" | {f['nonlinearity_v'] * 1e3:.3f} / {f['nonlinearity_920_v'] * 1e3:.3f} | {f['gain_ratio_920']:.4f} | "
                      + " / ".join(f"{sup[k] * 1e6:.2f}" for k in ("cells", "tdi_amplifiers", "subtraction", "bias"))
                      + f" = {f['supply_total_a'] * 1e6:.1f} | {f['vtdi_max_v']:.3f} |")
@@ -150,7 +176,7 @@ def report(kit, params, summary, corners):
                              + (f" (predicted from the cells' gain and detector-bias sigma {pred * 100:.2f} %)" if pred else
                                 " (the detector bias's sigma exceeds I Rdet here: no linear prediction)")
                              + f", |mean| + 3 sigma {g['mean_3sigma'] * 100:.2f} %")
-            lines.append(f"- nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean {nl['mean_v'] * 1e3:.3f} mV, |mean| + 3 sigma "
+            lines.append(f"- nonlinearity at 460 fF ({', '.join(f'{i * 1e9:g}' for i in gain_at)} nA): mean {nl['mean_v'] * 1e3:.3f} mV, |mean| + 3 sigma "
                          f"{nl['mean_3sigma_v'] * 1e3:.3f} mV; starved inputs at {st['at_a'] * 1e9:g} nA: {st['cells']} of {st['of']} cells "
                          f"(predicted {m['starved_predicted']:.0f})")
     fl = s.get("faults")
@@ -160,7 +186,8 @@ def report(kit, params, summary, corners):
             lines.append(f"- {row}: {'caught' if caught else 'NOT caught'} ({', '.join(f'{k} {v}' for k, v in d.items() if k != 'removed')})")
     lines += ["", "Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero",
               "input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.",
-              "Nonlinearity: the largest deviation of dV(four at I) over 1.2/12.3/25/55 nA from its least-squares line.",
+              "Nonlinearity: the largest deviation of dV(four at I) over " + "/".join(f"{i * 1e9:g}" for i in ins)
+              + " nA from its least-squares line.",
               "Supply: each supply's mean current over the frame (the reference current is drawn from the bias",
               "block's supply into the iref pin)."]
     return "\n".join(lines) + "\n"

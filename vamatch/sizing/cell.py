@@ -222,7 +222,8 @@ def trim_bias(kit, params, target):
     from vamatch.benches.cell import workers
     b0 = params["bias"]
     grid = tuple((round(b0["vbn"] + a, 3), round(b0["vbp"] + b, 3)) for a in TRIM_N for b in TRIM_P)
-    currents = (0.0,) + tuple(spec.bench()["inputs"])
+    # zero light and the cell's own bench currents (its range's ends and points between)
+    currents = (0.0,) + tuple(spec.bench_inputs(params["inputs"]["iin"]))
     corners = spec.bench()["corners"][kit["name"]]
     net = templates.cell_netlist(kit, params)
     with ThreadPoolExecutor(workers(len(corners))) as ex:

@@ -6,7 +6,8 @@ amplifier (sizing/tdi.py). What is sized here:
 - Offset storage C_OS (autozero of each TDI amplifier): in series between the island and the
   amplifier's inverting input, so the transfer loop's feedback factor gains a factor
   C_OS / (C_OS + C_in); C_OS takes C_TDI's units (beta factor 0.85 on SKY130's 0.18 pF pair gate)
-  and its sampled kT/C, sqrt(kT/C_OS) = 62 uV, stays well under the offset target.
+  and its sampled kT/C, sqrt(kT/C_OS) = 62 uV, stays well under the offset target. Where the offset
+  target asks for less than the switches give, C_OS grows (sizing/channel_offset.py `fit`).
 - The 920 fF setting: a second MIM C2 per cell (cint[1] - cint[0], the cell's unit count) joined to
   the bottom plate by a static switch, and a second C_TDI joined to ct: the output holds twice the
   charge, so the channel's gain ratio is C_TDI / (2 C_TDI) = 0.5.
@@ -31,6 +32,7 @@ DEFAULTS = dict(
     gain_w=4.0,          # static switches (g2) and MCO: this many times the switch width
     pn_ratio=2.0,        # PMOS over NMOS width of a transmission gate
     sub_units=5,         # C_S = C_F, in C_TDI units
+    cos_units=None,      # C_OS in C_TDI units (None: C_TDI's count); the offset target grows it (channel_offset.fit)
     gmid_bias=8.0,       # NMOS bias mirror
     # NMOS bias mirror length, um: its sinks sit at the amplifiers' iref pins, 2.4 V against the diode's
     # VGS; at the amplifier's 1 um their channel-length modulation gave each amplifier 12 % more current
@@ -72,7 +74,7 @@ def size(kit, cell, tdi, cint=None, offset=10e-3, tables=None, **kw):
     side2 = cap_side(cap, c2 / m2)
     cell_cap = dict(w=side2, l=side2, m=m2)
     ct = tdi["ctdi"]
-    cos = dict(ct)
+    cos = dict(ct, m=int(p["cos_units"] or ct["m"]))
     cs = dict(w=ct["w"], l=ct["l"], m=p["sub_units"])
     # bias: the amplifier's reference current and its PMOS diode unit
     ib = tdi["predicted"]["iref_a"]

@@ -120,7 +120,7 @@ def sensitivities(kit, params, run_dir, workers=None, only=None):
             probes.append((dev, "dl", f"l_{dev}", lt, scaled(lt, GEO * dl), GEO * dl))
     nominal = [f"dv_{d}=0" for d in info] + [f"w_{d}={i[4]}" for d, i in info.items()] + \
               [f"l_{d}={i[5]}" for d, i in info.items()]
-    base = bc.cases(keys=["zero_open"])[0]
+    base = bc.cases(params, keys=["zero_open"])[0]
     n = share(min(workers or 99, len(probes)))
     chunks = [probes[k::n] for k in range(n)]
 
@@ -176,3 +176,69 @@ def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
         "geometry_sigma_m": {t: list(v) for t, v in geo.items()},
         "sensitivity": sens,
     }
+
+
+# The offset target (`vamatch size channel --offset`) sizes what the prediction names. Every term is a
+# switch's channel charge landing on a node: by Pelgrom, sigma(dQ) = C_ox W L sigma_VT = C_ox AVT sqrt(W L / 2)
+# (a threshold mismatch moves the whole channel charge), so a larger switch gives MORE offset, never less; the
+# switches keep the stage's sizes (the dummies are at the kit's minimum width already). What lowers a term is
+# the capacitance its charge lands on, and of those only C_OS is free: ina (MAZ, MAZD) sits between C_OS and
+# the amplifier's gate. Measured (SKY130 tt, `sensitivities` on views/sky130 with cos.m x 2 and x 4): MAZD's
+# term in the variance went as C_OS^-1.3 and ^-1.15 (sigma 64.0 -> 56.3 -> 53.2 uV), MCR's fell too, MIS's
+# rose (0.2 -> 2 % of it); so a step takes the variance of MAZ and MAZD as 1 / C_OS, the slower law, and
+# every step is re-measured. C_TDI is set by the swing (sizing/tdi.py: growing it scales the signal down
+# with the offset), and C_S = C_F is the load the amplifiers were sized for; the switches on the island, the
+# cells' plates, C_TDI's plate and the subtraction's nodes are the floor.
+KNOB = ("MAZ", "MAZD")     # the terms C_OS divides
+GROW_MAX = 8.0             # C_OS grows at most this many times its first size (area: 8 x C_TDI's units)
+ATTEMPTS = 3               # resized and re-measured at most this many times
+AIM = 0.9                  # a step aims this far from the floor to the target (the re-measure then decides)
+
+
+def floor_v(pred):
+    """|mean| + 3 sigma of the terms C_OS does not divide (the prediction's mean is zero: the replica cancels
+    the systematic part), V, and its largest term's device."""
+    var = pred["sigma_v"] ** 2
+    rest = {d: s * var for d, s in pred["share"].items() if d not in KNOB}
+    return 3 * math.sqrt(sum(rest.values())), max(rest, key=rest.get)
+
+
+def fit(kit, p, target, resize, measure, attempts=ATTEMPTS):
+    """Size C_OS for the offset target: while the predicted |mean| + 3 sigma exceeds `target` (V), grow C_OS by
+    the law above (the KNOB terms as 1 / C_OS in the variance), resize (`resize(p, units)` -> the channel's
+    parameters with C_OS of that many units) and re-measure (`measure(p)` -> sensitivities); at most `attempts`
+    times. Returns the parameters whose prediction meets the target, with the steps taken under
+    predicted.offset.fit. Refuses (VamatchError, one line) where the floor alone misses the target, where C_OS
+    would pass GROW_MAX, or where the attempts run out."""
+    if not target > 0:
+        raise VamatchError(f"--offset must be positive, got {target:g}")
+    steps, m0 = [], p["cos"]["m"]
+    for k in range(attempts + 1):
+        pred = p["predicted"]["offset"]
+        got = pred["mean_3sigma_v"]
+        steps.append({"cos_units": p["cos"]["m"], "mean_3sigma_v": got})
+        if got <= target:
+            pred["fit"] = {"target_v": target, "steps": steps}
+            return p
+        fl, dev = floor_v(pred)
+        if fl >= target:
+            raise VamatchError(
+                f"offset target {target * 1e3:g} mV not reachable: the switches whose charge C_OS does not take "
+                f"give |mean| + 3 sigma {fl * 1e3:.3g} mV alone ({fl / target:.2f} x the target; largest {dev}, "
+                f"{pred['share'][dev] * 100:.0f} % of the variance), and a larger switch only adds charge")
+        if k == attempts:
+            break
+        var = pred["sigma_v"] ** 2
+        knob = sum(s * var for d, s in pred["share"].items() if d in KNOB)
+        aim = fl + AIM * (target - fl)          # between the floor and the target: room below the target
+        x = knob / ((aim / 3) ** 2 - (fl / 3) ** 2)
+        units = math.ceil(p["cos"]["m"] * min(max(x, 1.0 + 1e-9), 2 * GROW_MAX))
+        if units > GROW_MAX * m0:
+            raise VamatchError(
+                f"offset target {target * 1e3:g} mV not reachable: C_OS would take {units} units, over {GROW_MAX:g} x "
+                f"its {m0} (MAZD and MAZ, {sum(pred['share'].get(d, 0) for d in KNOB) * 100:.0f} % of the variance; "
+                f"predicted {got * 1e3:.3g} mV)")
+        p = resize(p, units)
+        p["predicted"]["offset"] = predict(kit, p, sens=measure(p))
+    raise VamatchError(f"offset target {target * 1e3:g} mV missed after {attempts} resizings of C_OS: predicted "
+                       f"{p['predicted']['offset']['mean_3sigma_v'] * 1e3:.3g} mV with {p['cos']['m']} units")

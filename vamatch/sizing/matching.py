@@ -160,7 +160,7 @@ def predict(kit, params, fits, tables=None, currents=None, draws="kit", netlist=
     "silicon" (m units average)."""
     from vamatch.benches import cell_mc
     tables = tables or _tables(kit)
-    currents = list(currents or cell_mc.CURRENTS)
+    currents = list(currents or cell_mc.currents_of(params))
     rdet = rdet or cell_mc.RDET
     devs = params["devices"]
     mn, mp = devs["MN1"], devs["MP1"]

@@ -121,7 +121,8 @@ def size(kit, cell=None, tables=None, **kw):
     b = spec.bench()
     cint = (cell or {}).get("inputs", {}).get("cint", b["cint"][0])
     tint = (cell or {}).get("inputs", {}).get("tint", b["tint"])
-    imax = max((cell or {}).get("inputs", {}).get("iin", b["inputs"]))
+    iin = (cell or {}).get("inputs", {}).get("iin", b["inputs"])
+    imax = max(iin)
     if not 0 < p["window"] <= 1e-6:
         raise VamatchError(f"transfer window must be in (0, 1 us], got {p['window']:g} s")
     vdd = kit["vdd"]
@@ -314,7 +315,7 @@ def size(kit, cell=None, tables=None, **kw):
         pred["corners"][c] = {k: float(f"{lc[k]:.5g}") for k in ("gain_db", "ugb_hz", "pm_transfer_deg", "pm_reset_deg", "rz_ohm")}
     return {
         "kit": kit["name"],
-        "inputs": {"cint": cint, "tint": tint, "imax": imax, "n_tdi": p["n_tdi"], "vref": p["vref"],
+        "inputs": {"cint": cint, "tint": tint, "imax": imax, "iin": [min(iin), imax], "n_tdi": p["n_tdi"], "vref": p["vref"],
                    "window": p["window"], "settle": p["settle"], "cload": p["cload"], "vdd": vdd},
         "devices": devs,
         "cap": {"w": side_c, "l": side_c, "m": m_c},

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from vamatch import kits, units
+from vamatch import VamatchError, kits, units
 
 TABLE = Path(__file__).parent / "table.yaml"
 GATING = ("binding", "agreement", "fault")
@@ -81,6 +81,31 @@ def bench(brief=False):
     out = {k: si(v["value"]) for k, v in sec.items() if k != "corners"}
     out["corners"] = {k: list(v) for k, v in sec["corners"]["value"].items()}
     return out
+
+
+def bench_inputs(iin=None):
+    """The bench currents of a design sized for the detector range iin = (lo, hi), A (its view's `inputs`):
+    both ends and every table input strictly between them; where fewer than two lie between, points evenly
+    spaced in log between the ends instead, four in all. A resized design is benched over its own range
+    (where its swing and its starving input are); the table's own range gives the table's inputs."""
+    tab = bench()["inputs"]
+    if iin is None:
+        return list(tab)
+    lo, hi = min(iin), max(iin)
+    if not 0 < lo < hi:
+        raise VamatchError(f"a bench range needs two currents 0 < lo < hi, got {list(iin)}")
+    inner = [i for i in tab if lo * (1 + 1e-9) < i < hi * (1 - 1e-9)]
+    if len(inner) < 2:
+        inner = [float(f"{x:.3g}") for x in np.geomspace(lo, hi, 4)[1:-1]]
+    return [float(lo)] + inner + [float(hi)]
+
+
+def gain_inputs(iin=None):
+    """The gain error's currents: both ends of bench_inputs(iin) and the one between them nearest (in log)
+    their geometric mean (the table's range: 1.2, 12.3, 55 nA)."""
+    ins = bench_inputs(iin)
+    mid = min(ins[1:-1], key=lambda i: abs(math.log(i / math.sqrt(ins[0] * ins[-1]))))
+    return [ins[0], mid, ins[-1]]
 
 
 def record(kit, row_id, value, detail=None, runs=None):

@@ -1,0 +1,336 @@
+"""A resized design: the offset target sizes C_OS or `size channel` refuses, and every block is benched at
+its own range (the view's inputs), not the table's.
+
+The sizing loop (sizing/channel_offset.py `fit`) is held here on the committed views with a stand-in for the
+re-measure (a power law on C_OS); the law the loop's step takes is held against ngspice on each kit by
+re-measuring MAZ and MAZD on a copy with C_OS doubled."""
+import copy
+import math
+import re
+
+import pytest
+import yaml
+
+from vamatch import VamatchError, blocks, cli, flow, spec
+from vamatch.benches import cell as bench_cell
+from vamatch.benches import channel as bc
+from vamatch.benches import ngspice
+from vamatch.benches import tdi_stage as ts
+from vamatch.benches.cell import label
+from vamatch.sizing import channel as sizing
+from vamatch.sizing import channel_offset as co
+
+TABLE = [1.2e-9, 12.3e-9, 25e-9, 55e-9]          # the brief's bench inputs (test_spec holds the table to them)
+WIDE = (0.5e-9, 80e-9)                           # the issue's resized range
+
+
+# ---- the bench currents of a range -------------------------------------------------------------------------
+
+def test_bench_inputs_of_a_range():
+    assert spec.bench_inputs() == TABLE
+    assert spec.bench_inputs((1.2e-9, 55e-9)) == TABLE
+    assert spec.gain_inputs((1.2e-9, 55e-9)) == [1.2e-9, 12.3e-9, 55e-9]
+    # a wider range: its ends and the table's inputs between them
+    assert spec.bench_inputs(WIDE) == [0.5e-9] + TABLE + [80e-9]
+    assert spec.gain_inputs(WIDE) == [0.5e-9, 12.3e-9, 80e-9]
+    # a narrow one: log-spaced points between its ends, four in all
+    ins = spec.bench_inputs((2e-9, 10e-9))
+    assert ins[0] == 2e-9 and ins[-1] == 10e-9 and len(ins) == 4
+    assert ins[1] == pytest.approx(2e-9 * 5 ** (1 / 3), rel=1e-2) and ins[2] == pytest.approx(2e-9 * 5 ** (2 / 3), rel=1e-2)
+    # one table input inside: still two points between the ends
+    assert len(spec.bench_inputs((1.2e-9, 20e-9))) == 4
+    for bad in [(0.0, 5e-9), (5e-9, 5e-9), (-1e-9, 5e-9)]:
+        with pytest.raises(VamatchError):
+            spec.bench_inputs(bad)
+
+
+def test_bench_inputs_ends_in_both_orders():
+    """The smallest end first and the largest last whichever order the range is written in (min/max swapped
+    would start at the top)."""
+    for r in [WIDE, WIDE[::-1], (55e-9, 1.2e-9)]:
+        ins = spec.bench_inputs(r)
+        assert ins[0] == min(r) and ins[-1] == max(r) and ins == sorted(ins)
+        g = spec.gain_inputs(r)
+        assert g[0] == min(r) and g[-1] == max(r) and g[0] < g[1] < g[-1]
+
+
+def resized(chan, iin=WIDE, tint=20e-6):
+    """A copy of the committed channel view with another detector range and integration time (the cell and
+    stage inside it too), as `size channel` writes them."""
+    c = copy.deepcopy(chan)
+    for v in (c, c["cell"]):
+        v["inputs"]["iin"] = list(iin)
+        v["inputs"]["tint"] = tint
+    c["tdi"]["inputs"]["iin"] = list(iin)
+    c["tdi"]["inputs"]["imax"] = max(iin)
+    c["tdi"]["inputs"]["tint"] = tint
+    return c
+
+
+def test_channel_cases_follow_the_view(kit):
+    """The channel's corner cases, Monte Carlo cases and the faults' gain cases are at the view's range: both
+    ends and the points between; the committed view's are the table's."""
+    chan = flow.load_params(kit, "channel")
+    keys = [c["key"] for c in bc.cases(chan)]
+    assert [k for k in keys if k.startswith("four_") and not k.endswith("_920")] == [f"four_{label(i)}" for i in TABLE]
+    assert [k for k in keys if k.startswith("one_")] == ["one_1.2n", "one_12.3n", "one_55n"]
+    r = resized(chan)
+    cl = bc.cases(r)
+    lit = [c for c in cl if c["key"].startswith("four_") and not c["key"].endswith("_920")]
+    assert [c["i"][0] for c in lit] == [0.5e-9] + TABLE + [80e-9]
+    assert [c["i"] for c in cl if c["key"].startswith("four_") and c["key"].endswith("_920")] == \
+        [[i] * 4 for i in [0.5e-9] + TABLE + [80e-9]]
+    assert [c["i"][0] for c in cl if c["key"].startswith("one_")] == [0.5e-9, 12.3e-9, 80e-9]
+    mc = bc.cases(r, mc=True)
+    assert [c["i"][0] for c in mc if c["key"].startswith("four_")] == [0.5e-9, 12.3e-9, 80e-9]
+    assert [c["key"] for c in mc if c["det"]] == ["four_0.5n"]         # the starving input: the smallest
+    # the deck drives those currents and takes the view's integration time
+    at = {i: {nd: 0.0 for nd in ts.SEED_NODES} for i in [0.0, "open", 0.5e-9] + TABLE + [80e-9]}
+    d = bc.deck(kit, r, "tt", "chan.sp", lit, start=at)
+    t, _ = bc.timing(r["tdi"])
+    assert t["tint"] == 20e-6
+    for i in (0.5e-9, 80e-9):
+        assert re.search(rf"\b{i:g}\b", d), i
+
+
+def test_figures_at_the_view_range(kit):
+    """The channel's figures of a resized view: the gain error at its ends and middle, the nonlinearity over
+    its own inputs (a planted reading at its top end moves it; the table's range never sees 80 nA)."""
+    r = resized(flow.load_params(kit, "channel"))
+    cl = bc.cases(r)
+    ins = spec.bench_inputs(WIDE)
+    slope = 1e6 * 5e4                          # V/A: 50 mV a nA
+
+    def get(name, key, bend=0.0):
+        c = next(c for c in cl if c["key"] == key)
+        q = sum(c["i"])                        # the four cells' current: a linear channel
+        return 0.6 + slope * q + (bend if key == "four_80n" else 0.0)
+
+    f = bc.figures(lambda n, k: get(n, k), cl, r)
+    assert set(f["gain_error"]) == {"0.5n", "12.3n", "80n"}
+    assert all(abs(g) < 1e-9 for g in f["gain_error"].values()) and f["nonlinearity_v"] < 1e-9
+    f2 = bc.figures(lambda n, k: get(n, k, bend=-20e-3), cl, r)
+    assert f2["nonlinearity_v"] > 5e-3                       # the top end's bend is seen
+    assert ins[-1] == 80e-9
+
+
+def test_cell_and_stage_benches_follow_the_view(kit, monkeypatch):
+    """The cell's deck and figures, the stage's cases and the cell's Monte Carlo currents are the view's."""
+    monkeypatch.setattr(ngspice, "models", lambda kit, corner: f"* models {corner}")
+    chan = resized(flow.load_params(kit, "channel"))
+    cell = chan["cell"]
+    deck = bench_cell.deck(kit, cell, "cell.sp", "tt")
+    idet = [float(x) for x in re.findall(r"^alterparam idet=(\S+)$", deck, re.M)]
+    assert idet == [0.0, 0.5e-9] + TABLE + [80e-9]
+    res = {f"v_{k}": 0.1 * k for k in range(len(idet))} | {f"vs_{k}": 0.0 for k in range(len(idet))} | \
+        {f"isup_{k}": 1e-6 for k in range(len(idet))} | {f"vdet_{k}": 0.0 for k in range(len(idet))} | \
+        {f"vdete_{k}": 0.0 for k in range(len(idet))}
+    f = bench_cell.figures(res, cell)
+    assert f["gain_error_mid_at"] == "12.3n" and f["gain_error_mid"] == f["gain_error"]["12.3n"]
+    assert set(f["det_bias_v"]) == {"0", "0.5n", "1.2n", "12.3n", "25n", "55n", "80n"}
+    _, cs = ts.cases(chan["tdi"])
+    assert [c["i"][0] for c in cs if c["key"].startswith("four_")] == [0.5e-9] + TABLE + [80e-9]
+    assert [c["i"][0] for c in cs if c["key"].startswith("one_")] == [0.5e-9, 12.3e-9, 80e-9]
+    assert next(c for c in cs if c["key"] == "settle")["i"][0] == 80e-9        # one transfer at the top end
+    from vamatch.benches import cell_mc
+    assert cell_mc.currents_of(cell) == [0.5e-9, 12.3e-9, 80e-9]
+    # the committed views: the table's
+    assert cell_mc.currents_of(flow.load_params(kit, "cell")) == [1.2e-9, 12.3e-9, 55e-9]
+    _, cs0 = ts.cases(flow.load_params(kit, "tdi"))
+    assert [c["i"][0] for c in cs0 if c["key"].startswith("four_")] == TABLE
+
+
+# ---- the offset target ------------------------------------------------------------------------------------
+
+def knob_law(base, m0, power=1.3):
+    """A stand-in re-measure: MAZ's and MAZD's sensitivities as C_OS^(-power / 2) (their variance as C_OS^-power,
+    the measured 1.15 .. 1.3 on SKY130), the rest as measured on the committed view."""
+    def measure(p):
+        x = p["cos"]["m"] / m0
+        out = copy.deepcopy(base)
+        for d in co.KNOB:
+            for k in ("vt", "dw", "dl"):           # threshold, width and length alike: one charge, one node
+                out[d][k] = base[d][k] * x ** (-power / 2)
+        measure.calls.append(p["cos"]["m"])
+        return out
+    measure.calls = []
+    return measure
+
+
+def forbidden(*a):
+    raise AssertionError("no resize or re-measure was needed")
+
+
+def channel_resize(kit, chan):
+    def resize(p, units):
+        q = sizing.size(kit, chan["cell"], chan["tdi"], cint=chan["inputs"]["cint"], offset=chan["inputs"]["offset"],
+                        cos_units=units)
+        q["cell"], q["tdi"] = chan["cell"], chan["tdi"]
+        return q
+    return resize
+
+
+def committed(kit):
+    chan = flow.load_params(kit, "channel")
+    chan["predicted"]["offset"].pop("fit", None)
+    return chan
+
+
+def test_target_at_the_prediction_is_met_as_sized(kit):
+    """A target at the predicted |mean| + 3 sigma is met without a resize; one just under it resizes."""
+    chan = committed(kit)
+    got = chan["predicted"]["offset"]["mean_3sigma_v"]
+    p = co.fit(kit, copy.deepcopy(chan), got, forbidden, forbidden)
+    assert p["cos"] == chan["cos"] and p["predicted"]["offset"]["fit"]["steps"] == [
+        {"cos_units": chan["cos"]["m"], "mean_3sigma_v": got}]
+    m = knob_law(chan["predicted"]["offset"]["sensitivity"], chan["cos"]["m"])
+    p = co.fit(kit, copy.deepcopy(chan), got * 0.999, channel_resize(kit, chan), m)
+    assert m.calls and p["cos"]["m"] > chan["cos"]["m"]
+    assert p["predicted"]["offset"]["mean_3sigma_v"] <= got * 0.999
+
+
+def test_target_below_the_floor_is_refused(kit):
+    """Under the floor (the terms C_OS does not divide) the sizing refuses in one line naming the largest such
+    switch and the factor; just above the floor it is refused for C_OS's bound instead (the law's C_OS
+    would pass GROW_MAX), before any re-measure."""
+    chan = committed(kit)
+    fl, dev = co.floor_v(chan["predicted"]["offset"])
+    assert dev not in co.KNOB and chan["predicted"]["offset"]["share"][dev] == max(
+        s for d, s in chan["predicted"]["offset"]["share"].items() if d not in co.KNOB)
+    with pytest.raises(VamatchError) as e:
+        co.fit(kit, copy.deepcopy(chan), fl * 0.999, forbidden, forbidden)
+    msg = str(e.value)
+    assert "\n" not in msg and dev in msg and "not reachable" in msg
+    assert f"{fl / (fl * 0.999):.2f} x the target" in msg
+    with pytest.raises(VamatchError) as e:
+        co.fit(kit, copy.deepcopy(chan), fl * 1.001, forbidden, forbidden)
+    assert "C_OS would take" in str(e.value) and "not reachable: the switches" not in str(e.value)
+
+
+def test_target_grows_cos(kit, tmp_path):
+    """Between the floor and the prediction: C_OS grows until the re-measured prediction meets the target; the
+    view holds the grown C_OS (netlist COS with its units, predicted cos_f) and the steps; the prediction
+    recomputed by hand from the stored sensitivities."""
+    chan = committed(kit)
+    pr = chan["predicted"]["offset"]
+    fl, _ = co.floor_v(pr)
+    target = (fl + pr["mean_3sigma_v"]) / 2
+    m = knob_law(pr["sensitivity"], chan["cos"]["m"])
+    p = co.fit(kit, copy.deepcopy(chan), target, channel_resize(kit, chan), m)
+    o = p["predicted"]["offset"]
+    assert o["mean_3sigma_v"] <= target < pr["mean_3sigma_v"]
+    assert p["cos"]["m"] == m.calls[-1] > chan["cos"]["m"] and p["cos"]["m"] <= co.GROW_MAX * chan["cos"]["m"]
+    assert [s["cos_units"] for s in o["fit"]["steps"]] == [chan["cos"]["m"]] + m.calls
+    assert o["fit"]["target_v"] == target
+    # by hand: the sum over the switches of count x [(dV/dVT sigma_VT)^2 + (dV/dW sigma_W)^2 + (dV/dL sigma_L)^2]
+    # with the stored sensitivities
+    count = {d: c * (1 if w == "sub" else 2) for d, w, c in co.PROBES}
+    geo = o["geometry_sigma_m"]
+    var = sum(count[d] * ((s["vt"] * o["avt_v_um"][s["type"]] / math.sqrt(2 * s["w"] * s["l"] * s["m"])) ** 2
+                          + (s["dw"] * geo[s["type"]][0]) ** 2 + (s["dl"] * geo[s["type"]][1]) ** 2)
+              for d, s in o["sensitivity"].items())
+    assert 3 * math.sqrt(var) == pytest.approx(o["mean_3sigma_v"], rel=1e-3)
+    # only C_OS moved; its capacitance follows its units
+    assert {k: v for k, v in p.items() if k not in ("cos", "predicted")} == \
+        {k: v for k, v in chan.items() if k not in ("cos", "predicted")}
+    assert p["predicted"]["cos_f"] == pytest.approx(chan["predicted"]["cos_f"] * p["cos"]["m"] / chan["cos"]["m"])
+    net = blocks.get("channel").netlist(kit, p)
+    line = next(l for l in net.splitlines() if l.startswith("XCOS "))
+    assert re.search(rf"\bm={p['cos']['m']}\b", line), line
+
+
+def test_target_missed_after_the_attempts(kit):
+    """A C_OS that does not answer (the re-measure unchanged): refused after the attempts or at C_OS's bound,
+    never returned."""
+    chan = committed(kit)
+    pr = chan["predicted"]["offset"]
+    fl, _ = co.floor_v(pr)
+    m = knob_law(pr["sensitivity"], chan["cos"]["m"], power=0.0)
+    with pytest.raises(VamatchError) as e:
+        co.fit(kit, copy.deepcopy(chan), (fl + pr["mean_3sigma_v"]) / 2, channel_resize(kit, chan), m)
+    assert "\n" not in str(e.value) and ("missed after" in str(e.value) or "C_OS would take" in str(e.value))
+    assert 1 <= len(m.calls) <= co.ATTEMPTS
+
+
+def test_knob_law_measured(kit, tmp_path):
+    """The law the step takes, against ngspice: with C_OS doubled (the product's resize), MAZ's and MAZD's
+    variance falls at least as 1 / C_OS (re-measured here, one transient a probe)."""
+    chan = committed(kit)
+    q = channel_resize(kit, chan)(chan, 2 * chan["cos"]["m"])
+    got = co.sensitivities(kit, q, tmp_path, workers=2, only=list(co.KNOB))
+    base = chan["predicted"]["offset"]["sensitivity"]
+    before = sum(base[d]["vt"] ** 2 for d in co.KNOB)
+    after = sum(got[d]["vt"] ** 2 for d in co.KNOB)
+    print(f"\n{kit['name']}: MAZ+MAZD variance x {after / before:.3f} with C_OS x 2")
+    assert after / before <= 0.5 * 1.05, (after / before, {d: (base[d]["vt"], got[d]["vt"]) for d in co.KNOB})
+
+
+def test_size_channel_refuses_a_target_it_cannot_meet(sky130, tmp_path, monkeypatch, capsys):
+    """`size channel --offset 0.05m --out DIR` exits 2 with one line naming the switch and the factor, and writes
+    no view (the first sizing's sensitivities taken from the committed view here). SKY130: the command's path is
+    the kits' one; fit's refusal on each kit is held above."""
+    kit = sky130
+    sens = flow.load_params(kit, "channel")["predicted"]["offset"]["sensitivity"]
+    monkeypatch.setattr(co, "sensitivities", lambda *a, **k: copy.deepcopy(sens))
+    out = tmp_path / "view"
+    rc = cli.main(["size", "channel", "--kit", kit["name"], "--iin", "1.2n,55n", "--tint", "10u", "--cint",
+                   "460f,920f", "--offset", "0.05m", "--out", str(out), "--runs", str(tmp_path / "runs")])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "offset target 0.05 mV not reachable" in err[0], err
+    assert re.search(r"\d+\.\d\d x the target; largest M\S+", err[0]), err
+    assert not out.exists() or not any(out.iterdir())
+    # the committed views are untouched by it
+    assert yaml.safe_load((flow.view_dir(kit) / "channel_params.yaml").read_text())["inputs"]["offset"] == 10e-3
+
+
+# ---- a resized channel benched at its own range (SKY130; tests/cases/channel_resized_sky130.yaml) -----------
+
+RESIZED = flow.ROOT / "tests" / "cases" / "channel_resized_sky130.yaml"
+
+
+@pytest.fixture(scope="module")
+def resized_case(sky130):
+    return yaml.safe_load(RESIZED.read_text())
+
+
+def test_resized_case_is_the_sizing(sky130, resized_case, tmp_path):
+    """The committed resized view is what `size channel` writes for its inputs today (the offset sensitivities,
+    one transient a switch, taken from the case)."""
+    c = resized_case
+    p = flow.size(sky130, "channel", out=tmp_path, iin=tuple(c["inputs"]["iin"]), tint=c["inputs"]["tint"],
+                  cint=c["inputs"]["cint"], offset=c["inputs"]["offset"], sens=c["predicted"]["offset"]["sensitivity"],
+                  measure=forbidden)
+    assert p == c
+    assert c["inputs"]["iin"] == [0.5e-9, 80e-9] and c["inputs"]["tint"] == 20e-6 and c["cell"]["inputs"]["tint"] == 20e-6
+
+
+def test_resized_channel_benched_at_its_ends(sky130, resized_case, tmp_path):
+    """The resized channel benched at tt at both ends of its own range (0.5 and 80 nA, 20 us, 1 pF): the gain
+    error at each end held against its row's limit; each reading rebuilt from the raws, and the charge I tint on
+    C_TDI at 80 nA by hand (a factor of 2, a swapped edge or the table's 55 nA would miss it)."""
+    from spicelib import RawRead
+    import numpy as np
+    from vamatch.sizing.cell import cap_value
+    c = resized_case
+    keys = ["zero", "one_0.5n", "four_0.5n", "one_80n", "four_80n"]
+    cl = bc.cases(c, keys=keys)
+    assert sorted(x["key"] for x in cl) == sorted(keys)
+    figs = bc.run(sky130, c, blocks.get("channel").netlist(sky130, c), ["tt"], tmp_path, case_list=cl)["tt"]
+    assert set(figs["gain_error"]) == {"0.5n", "80n"}
+    for k, g in figs["gain_error"].items():
+        assert spec.check("tdi_gain_error", g * 100, "sky130"), (k, g)
+    d = tmp_path / "chan_schematic_tt" / "lit"
+    info = yaml.safe_load((d / "cases.json").read_text())
+    tread = info["sub"]["tread"]
+    v = {}
+    for j, case in enumerate(info["cases"]):
+        r = RawRead(str(d / info["raw"].format(k=j)))
+        t = np.asarray(r.get_trace("time").get_wave(), float)
+        v[case["key"]] = float(np.interp(tread, t, np.asarray(r.get_trace("v(out)").get_wave(), float)))
+        assert v[case["key"]] == pytest.approx(figs["v_out_v"][case["key"]], abs=20e-6), case["key"]
+    for i in ("0.5n", "80n"):
+        d1, d4 = v[f"one_{i}"] - v["zero"], v[f"four_{i}"] - v["zero"]
+        assert d4 / (4 * d1) - 1 == pytest.approx(figs["gain_error"][i], abs=2e-4), i
+    ct = c["ctdi"]["m"] * cap_value(sky130["cap"], c["ctdi"]["w"], c["ctdi"]["l"])
+    assert v["one_80n"] - v["zero"] == pytest.approx(80e-9 * 20e-6 / ct, rel=0.03)
+    assert v["four_80n"] - v["zero"] < sky130["vdd"] - 0.3 - c["inputs"]["vref"]      # the swing holds the top end

@@ -16,7 +16,7 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
 ## Commands
 
     vamatch size cell|tdi --kit sky130|ihp-sg13g2 [--iin 1.2n,55n --tint 10u --cint 460f,920f]  # writes views/<kit>/
-    vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset 10m   # cells, stages, subtraction
+    vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset 10m   # cells, stages, subtraction; C_OS to the offset target, or refused
     vamatch bench cell|tdi --kit K [--corners tt,ff,ss] [--netlist extracted.spice]
     vamatch bench channel [--kit K] --corners tt,ff,ss --mc 40 [--report]   # every kit with a channel view
     vamatch bench channel [--kit K] --noise [--frames F [--streams S]] [--report]  # noise (.noise, trnoise), lag
@@ -28,7 +28,8 @@ switched-capacitor summing amplifier and a zero-current replica channel, on SKY1
     python3 benchmarks/speed.py --kit K                # ratios: cached gm/ID read / sweep, MC loop / processes
 
 Defaults (currents, time, capacitors, corners of each kit) come from the `bench:` section of the
-specification table (vamatch/spec/table.yaml), which a test holds against the brief's figures.
+specification table (vamatch/spec/table.yaml), which a test holds against the brief's figures. A sized
+design is benched at its own inputs, read from its view (the section "Resizing" below says which).
 Not built yet (it stands in the unmet list): `layout channel` (the binding rows are after extraction).
 `bench channel` without `--kit` benches every kit that has a channel view (`views/<kit>/channel_params.yaml`,
 written by `size channel`): both kits as committed; `--kit` picks one.
@@ -276,7 +277,7 @@ local-mismatch sections: every device and MIM) checks that the sum is linear and
 Benches (`vamatch/benches/channel.py`, one ngspice a corner and deck, one thread): the offset with every
 input open (0 A sources, as the replica's; no shunt), and with the detectors' 1 MOhm shunts: zero input
 (the reference of every dV), cell 1 alone at 1.2/12.3/55 nA, all four at 1.2/12.3/25/55 nA at 460 fF
-and at 920 fF. The Monte Carlo runs at tt with `setseed SEED + run` before each case's reset (ngspice's
+and at 920 fF (the committed views' range; a resized view's own inputs, section "Resizing"). The Monte Carlo runs at tt with `setseed SEED + run` before each case's reset (ngspice's
 reset re-draws from the seed: the cases of one run share one draw): the offset of every run; on the
 first 40 the gain cases too, where each cell's own step on C_TDI gives four-against-one in one transient.
 Start-up: each cell's loop nodes are guided to their operating point while ngspice solves it, from
@@ -325,6 +326,56 @@ square law gives (+75 %), because the narrower channel lowers its threshold: the
 0.92 / 0.77 / 0.66 (SKY130) and 0.75 / 0.68 / 0.62 (IHP) at 1.2 / 12.3 / 55 nA, and the test holds the
 channel's four-against-one to (3 + r) / (4 r) - 1 of those. fault_avt_x3 scales the fitted AVT by 3 in
 the channel's prediction (the cell's own is now cell_fault_avt_x3).
+
+## Resizing: the offset target and a design's own bench inputs
+
+`vamatch size channel ... --offset T` takes T as a limit on the channel offset's |mean| + 3 sigma as the
+sizing predicts it (sigma from the fitted AVT through each switch's measured sensitivity, above; the mean
+zero, as the replica cancels the systematic part, which the corner benches measure as
+channel_offset_sch). Every term of that sigma is a switch's channel charge landing on a node, and by
+Pelgrom sigma(dQ) = C_ox AVT sqrt(W L / 2): a larger switch adds offset, never removes it, and the
+dummies already sit at the kits' minimum width. So the sizing grows the capacitance the charge lands on,
+where it is free: C_OS, which takes MAZ's and MAZD's charge. C_TDI is set by the swing (growing it scales
+the signal down with the offset) and C_S = C_F is the load the amplifiers were sized for, so the switches
+on the island, the cells' plates, C_TDI's plate and the subtraction's nodes set a floor. In
+`sizing/channel_offset.py` (`fit`): a first sizing that meets T is written as it is; above T, C_OS grows
+by a step (MAZ's and MAZD's variance taken as 1 / C_OS) and every probe is re-measured, at most three
+times and to at most 8 x its first count; a T the floor or those bounds cannot meet is refused in one line
+on stderr naming the floor's largest switch and the factor, exit 2, and no view is written. The steps
+taken are kept in the view (`predicted.offset.fit`). Measured (`channel_offset.sensitivities`, every probe,
+on copies of views/sky130/channel_params.yaml with cos.m x 2 and x 4, from a script not kept): MAZD's variance went as C_OS^-1.3 and ^-1.15, MCR's fell too and MIS's rose, sigma 64.0
+-> 56.3 -> 53.2 uV; so C_OS is a weak lever, and the floor is most of the offset:
+
+| `vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset T --out DIR` | SKY130 | IHP SG13G2 |
+|---|---|---|
+| T = 10m (the committed views): the predicted offset (mean + 3 sigma), C_OS | 0.192 mV, 10 units | 0.460 mV, 10 units |
+| the floor (the terms C_OS does not divide), its largest switch | 0.150 mV, MS2A_1 (25 % of the variance) | 0.308 mV, MD2A_1 (10 %) |
+| T = 0.05m | refused: 3.00 x the target, exit 2, no view | refused: 6.15 x, exit 2, no view |
+| T = 0.17m (SKY130), 0.4m (IHP) | C_OS 10 -> 26 units: 0.164 mV | C_OS 10 -> 21 units: 0.369 mV |
+
+CI holds the loop on the committed views of both kits with a stand-in re-measure (tests/test_resize.py),
+re-measures MAZ and MAZD with C_OS doubled against the step's law on both kits, and runs the refused command
+on SKY130 (its first sensitivities taken from the committed view); the table's grown rows are not re-run in CI
+(each re-measures every probe: minutes a step).
+
+A design is benched at the inputs in its view. The corner benches of the cell, the TDI stage and the
+channel, the channel's Monte Carlo and its planted faults, the cell's Monte Carlo and the cascode trim of
+the cell's sizing take the detector range `inputs.iin` (the stage's view holds its own)
+through `spec.bench_inputs`: both ends and the table's inputs strictly between them (where fewer than two
+lie between, log-spaced points instead, four in all); the gain error is read at both ends and at the point
+nearest their geometric mean (`spec.gain_inputs`; 1.2 / 12.3 / 55 nA on the table's range, where the
+cell's gain-error row reads 12.3 nA), the nonlinearity over them all, the starving input at the smallest.
+The integration time is the view's `inputs.tint` (the stage's timing and the cell's window), and every
+capacitor (C_int and its 920 fF partner, C_TDI, C_OS, C_S, C_F) and device is the view's netlist. From the
+table, not the view: the detector's 1 MOhm shunt, the supply (the kit's 3.3 V) and the corners. The noise
+benches keep the noise row's own inputs (zero and 1.2 nA) and the lag bench its steps (1.2 <-> 12.3 nA,
+0 -> 1.2 nA): those rows are defined there. The committed views are sized for the table's range, so their
+benches, reports and Monte Carlo CSVs are the same as before. A resized channel (SKY130, `vamatch size
+channel --kit sky130 --iin 0.5n,80n --tint 20u --cint 1p,2p --offset 5m`: C_TDI and C_OS 27 units,
+predicted |mean| + 3 sigma 0.081 mV) benched at tt over 0.5, 1.2, 12.3, 25, 55 and 80 nA
+(`flow.bench_block`, as `vamatch bench channel --corners tt` runs it): offset -0.275 mV, gain error +0.16 /
++0.017 / +0.013 % at 0.5 / 12.3 / 80 nA, nonlinearity 0.35 mV, supply 181.8 uA, V_TDI at most 2.68 V; its
+view is committed as tests/cases/channel_resized_sky130.yaml, and CI re-sizes it and benches its two ends.
 
 ## The channel's noise and the input loop's lag (issue 13)
 
