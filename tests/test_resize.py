@@ -334,3 +334,26 @@ def test_resized_channel_benched_at_its_ends(sky130, resized_case, tmp_path):
     ct = c["ctdi"]["m"] * cap_value(sky130["cap"], c["ctdi"]["w"], c["ctdi"]["l"])
     assert v["one_80n"] - v["zero"] == pytest.approx(80e-9 * 20e-6 / ct, rel=0.03)
     assert v["four_80n"] - v["zero"] < sky130["vdd"] - 0.3 - c["inputs"]["vref"]      # the swing holds the top end
+
+
+def test_cos_bound_bites(kit):
+    """C_OS's bound: a target whose first step takes C_OS to GROW_MAX x its count is resized; one whose step
+    would take one unit more is refused (in one line, naming C_OS's units), before any re-measure."""
+    chan = committed(kit)
+    pr = chan["predicted"]["offset"]
+    fl, _ = co.floor_v(pr)
+    m0 = chan["cos"]["m"]
+    knob = sum(s for d, s in pr["share"].items() if d in co.KNOB) * pr["sigma_v"] ** 2
+
+    def target_for(x):             # the target whose step grows C_OS x times (the law in fit, inverted)
+        aim = 3 * math.sqrt(knob / x + (fl / 3) ** 2)
+        return fl + (aim - fl) / co.AIM
+
+    inside, past = target_for(co.GROW_MAX * (1 - 1e-6)), target_for(co.GROW_MAX * (1 + 1e-3))
+    assert fl < past < inside < pr["mean_3sigma_v"]
+    m = knob_law(pr["sensitivity"], m0)
+    p = co.fit(kit, copy.deepcopy(chan), inside, channel_resize(kit, chan), m)
+    assert m.calls[0] == co.GROW_MAX * m0 and p["predicted"]["offset"]["mean_3sigma_v"] <= inside
+    with pytest.raises(VamatchError) as e:
+        co.fit(kit, copy.deepcopy(chan), past, forbidden, forbidden)
+    assert f"C_OS would take {int(co.GROW_MAX * m0) + 1} units" in str(e.value) and "\n" not in str(e.value)

@@ -48,7 +48,7 @@ folder under `runs/`, kept on failure.
 | `vamatch/kits/` | one YAML file a kit: models, corners, devices, mismatch, the layout recipe (layers, rule values, rings, wells, cap plates and via stacks), sign-off decks, xschem symbols |
 | `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
 | `vamatch/blocks/` | one module a block (`cell`, `tdi`, `channel`): its templates, sizing, benches, spec rows and report, for the ONE chain of `vamatch/flow.py` (size -> views -> benches -> layout -> checks -> DRC -> LVS -> extraction -> re-bench -> report) |
-| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities; `cell_noise.py`, `channel_noise.py` the noise predicted by hand |
+| `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities, and C_OS sized to the offset target (`fit`); `cell_noise.py`, `channel_noise.py` the noise predicted by hand |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
 | `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo; `channel.py`, the channel's corner benches and Monte Carlo; `cell_noise.py` the input loop's `.noise`, `amp_noise.py` the amplifiers' in their loops with kT/C, `trnoise.py` the transient with trnoise sources, `lag.py` the loop's lag |
 | `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks; planted faults |
