@@ -133,9 +133,12 @@ def test_cell_and_stage_benches_follow_the_view(kit, monkeypatch):
     assert [c["i"][0] for c in cs if c["key"].startswith("one_")] == [0.5e-9, 12.3e-9, 80e-9]
     assert next(c for c in cs if c["key"] == "settle")["i"][0] == 80e-9        # one transfer at the top end
     from vamatch.benches import cell_mc
-    assert cell_mc.currents_of(cell) == [0.5e-9, 12.3e-9, 80e-9]
+    def mc_currents(params):          # the currents the cell's Monte Carlo deck drives
+        d = cell_mc.deck(kit, params, "cell.sp", mismatch=False)
+        return [float(x) for x in re.findall(r"^alter idet dc = (\S+)$", d, re.M)]
+    assert mc_currents(cell) == [0.5e-9, 12.3e-9, 80e-9]
     # the committed views: the table's
-    assert cell_mc.currents_of(flow.load_params(kit, "cell")) == [1.2e-9, 12.3e-9, 55e-9]
+    assert mc_currents(flow.load_params(kit, "cell")) == [1.2e-9, 12.3e-9, 55e-9]
     _, cs0 = ts.cases(flow.load_params(kit, "tdi"))
     assert [c["i"][0] for c in cs0 if c["key"].startswith("four_")] == TABLE
 
@@ -155,6 +158,16 @@ def knob_law(base, m0, power=1.3):
         return out
     measure.calls = []
     return measure
+
+
+def hand_var(o, skip=()):
+    """The offset variance by hand from a prediction's stored sensitivities: the sum over the switches (but
+    `skip`) of count x [(dV/dVT sigma_VT)^2 + (dV/dW sigma_W)^2 + (dV/dL sigma_L)^2]."""
+    count = {d: c * (1 if w == "sub" else 2) for d, w, c in co.PROBES}
+    geo = o["geometry_sigma_m"]
+    return sum(count[d] * ((s["vt"] * o["avt_v_um"][s["type"]] / math.sqrt(2 * s["w"] * s["l"] * s["m"])) ** 2
+                           + (s["dw"] * geo[s["type"]][0]) ** 2 + (s["dl"] * geo[s["type"]][1]) ** 2)
+               for d, s in o["sensitivity"].items() if d not in skip)
 
 
 def forbidden(*a):
@@ -195,6 +208,8 @@ def test_target_below_the_floor_is_refused(kit):
     would pass GROW_MAX), before any re-measure."""
     chan = committed(kit)
     fl, dev = co.floor_v(chan["predicted"]["offset"])
+    # the floor by hand from the stored sensitivities: the terms of every switch but MAZ and MAZD
+    assert fl == pytest.approx(3 * math.sqrt(hand_var(chan["predicted"]["offset"], ("MAZ", "MAZD"))), rel=2e-3)
     assert dev not in co.KNOB and chan["predicted"]["offset"]["share"][dev] == max(
         s for d, s in chan["predicted"]["offset"]["share"].items() if d not in co.KNOB)
     with pytest.raises(VamatchError) as e:
@@ -222,14 +237,7 @@ def test_target_grows_cos(kit, tmp_path):
     assert p["cos"]["m"] == m.calls[-1] > chan["cos"]["m"] and p["cos"]["m"] <= co.GROW_MAX * chan["cos"]["m"]
     assert [s["cos_units"] for s in o["fit"]["steps"]] == [chan["cos"]["m"]] + m.calls
     assert o["fit"]["target_v"] == target
-    # by hand: the sum over the switches of count x [(dV/dVT sigma_VT)^2 + (dV/dW sigma_W)^2 + (dV/dL sigma_L)^2]
-    # with the stored sensitivities
-    count = {d: c * (1 if w == "sub" else 2) for d, w, c in co.PROBES}
-    geo = o["geometry_sigma_m"]
-    var = sum(count[d] * ((s["vt"] * o["avt_v_um"][s["type"]] / math.sqrt(2 * s["w"] * s["l"] * s["m"])) ** 2
-                          + (s["dw"] * geo[s["type"]][0]) ** 2 + (s["dl"] * geo[s["type"]][1]) ** 2)
-              for d, s in o["sensitivity"].items())
-    assert 3 * math.sqrt(var) == pytest.approx(o["mean_3sigma_v"], rel=1e-3)
+    assert 3 * math.sqrt(hand_var(o)) == pytest.approx(o["mean_3sigma_v"], rel=1e-3)
     # only C_OS moved; its capacitance follows its units
     assert {k: v for k, v in p.items() if k not in ("cos", "predicted")} == \
         {k: v for k, v in chan.items() if k not in ("cos", "predicted")}

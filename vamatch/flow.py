@@ -351,7 +351,7 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
         # -I Rdet) gives no charge at all: expected at a fraction Phi(-0.9 I Rdet / sigma_vdet) of the cells.
         from scipy.stats import norm
         mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
-        ins, gain_at = bench_chan.inputs_of(params)
+        ins, gain_at = spec.view_inputs(params)
         amps = {c: i for c, i in ((bench_chan.label(i), i) for i in gain_at)}
         # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 3.5 x I Rdet, no prediction)
         out["gain_error_predicted_sigma"] = {
@@ -377,7 +377,7 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
         if g:
             # the row's current: the middle gain input (12.3 nA on the table's range; the cell's gain-error
             # rows take the same)
-            c = bench_chan.label(bench_chan.inputs_of(params)[1][1])
+            c = bench_chan.label(spec.view_inputs(params)[1][1])
             pr = out["gain_error_predicted_sigma"]
             spec.record(kit["name"], "tdi_gain_error_mc", g[c]["mean_3sigma"] * 100,
                         {"at": c, **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100, "runs": x["n"],
@@ -419,7 +419,7 @@ def channel_faults(kit, runs=None, params=None, sigma=None, record=True):
                                           {"check": "offset_3sigma", "offset_mean_3sigma_mV": round(v1, 3),
                                            "offset_mV": round(f1["offset_v"] * 1e3, 3),
                                            "sigma_mV": round(sigma * 1e3, 4), "removed": list(REPLICA_DUMMIES)})
-    keys = ["zero"] + [f"{w}_{bench_chan.label(i)}" for i in bench_chan.inputs_of(params)[1] for w in ("one", "four")]
+    keys = ["zero"] + [f"{w}_{bench_chan.label(i)}" for i in spec.view_inputs(params)[1] for w in ("one", "four")]
     f2 = bench_chan.run(kit, params, b.netlist(kit, params, cell1=("MP3", 0.5)), ["tt"], run_dir / "half_mirror",
                         case_list=bench_chan.cases(params, keys=keys))["tt"]
     ge = max(f2["gain_error"].values(), key=abs) * 100

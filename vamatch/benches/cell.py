@@ -33,14 +33,9 @@ def window(params, tedge=TEDGE):
     return params["inputs"]["tint"] - SETTLE * tedge
 
 
-def inputs_of(params):
-    """The bench currents of a sized cell: its own range (the view's `inputs.iin`, spec.bench_inputs)."""
-    return spec.bench_inputs(params["inputs"]["iin"])
-
-
 def deck(kit, params, netlist, corner, kind="schematic", inputs=None, t0=1e-6, tedge=TEDGE):
     tint = params["inputs"]["tint"]
-    inputs = inputs_of(params) if inputs is None else inputs
+    inputs = spec.view_inputs(params)[0] if inputs is None else inputs
     return templates.render(
         "bench_cell.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
         netlist=str(netlist), vdd=kit["vdd"], bias=params["bias"], rdet=f"{RDET:g}",
@@ -60,8 +55,8 @@ def figures(res, params, inputs=None, tedge=TEDGE):
     held against I * window / C. The zero-current run gives the cell's own output offset.
     The gain-error row's figure (`gain_error_mid`) is at the middle one of spec.gain_inputs of the
     cell's range (12.3 nA for the table's), `gain_error_mid_at` names it."""
-    inputs = inputs_of(params) if inputs is None else inputs
-    mid = spec.gain_inputs(params["inputs"]["iin"])[1]
+    ins, gain_at = spec.view_inputs(params)
+    inputs, mid = ins if inputs is None else inputs, gain_at[1]
     if mid not in inputs:
         raise VamatchError(f"cell bench: the gain error's input {label(mid)}A is not among the bench inputs")
     cint = params["inputs"]["cint"]

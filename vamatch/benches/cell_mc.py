@@ -29,12 +29,8 @@ STARVED = 0.1                # a run is starved when the mirror carries < 10 % o
 DATA = "cell_mc.txt"         # the deck's MC lines (appended: removed before each run)
 LINE = re.compile(r"^MC\s+(ref|run)\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
 LIB = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
-
-
-def currents_of(params):
-    """The cell's gain inputs (spec.gain_inputs of its range, the view's inputs.iin): the smallest, the
-    reference and the largest bench input (1.2n, 12.3n, 55n on the table's range; the others add runs, no news)."""
-    return spec.gain_inputs(params["inputs"]["iin"])
+# the currents: the cell's gain inputs (spec.view_inputs: its range's smallest, middle and largest bench input,
+# 1.2n, 12.3n, 55n on the table's range; the others add runs, no news)
 
 
 def suffix(kit):
@@ -104,7 +100,7 @@ def switches(kit, corner="tt"):
 
 def deck(kit, params, netlist, runs=RUNS, seed=SEED, currents=None, vout=None, corner="tt", mismatch=True):
     """The Monte Carlo deck; mismatch=False: the kit's nominal sections and the reference alone."""
-    currents = list(currents or currents_of(params))
+    currents = list(currents or spec.view_inputs(params)[1])
     if mismatch:
         nom, mm = switches(kit, corner)
         secs, text = [t for _, _, t in sections(kit, corner)], models(kit, corner)
@@ -214,7 +210,7 @@ def _simulate(kit, params, netlist, run_dir, runs, seed, currents, vout, mismatc
 def run(kit, params, netlist, run_dir, runs=RUNS, seed=SEED, currents=None, vout=None):
     """Monte Carlo of the cell (`netlist`: the cmi_cell subckt, schematic or extracted) in ONE
     ngspice process; the per-run data go to <run_dir>/cell_mc.csv. Returns a dict of figures."""
-    currents = list(currents or currents_of(params))
+    currents = list(currents or spec.view_inputs(params)[1])
     df = _simulate(kit, params, netlist, run_dir, runs, seed, currents, vout)
     df.to_csv(Path(run_dir) / CSV, index=False, float_format="%.10g")
     return {
@@ -228,6 +224,6 @@ def run(kit, params, netlist, run_dir, runs=RUNS, seed=SEED, currents=None, vout
 def nominal(kit, params, netlist, run_dir, currents=None, vout=None):
     """The same operating points on the kit's NOMINAL sections: {label: (vdet, gain)}. The Monte
     Carlo's mismatch-free reference (its switches turned off) must equal it."""
-    currents = list(currents or currents_of(params))
+    currents = list(currents or spec.view_inputs(params)[1])
     df = _simulate(kit, params, netlist, run_dir, 0, SEED, currents, vout, mismatch=False)
     return {label(i): (float(r.vdet), float(r.gain)) for i, (_, r) in zip(currents, df.iterrows())}

@@ -75,12 +75,6 @@ def timing(tdi_params):
     return t, sub
 
 
-def inputs_of(chan):
-    """(bench inputs, gain inputs) of a sized channel: its own detector range (the view's inputs.iin)."""
-    iin = chan["inputs"]["iin"]
-    return spec.bench_inputs(iin), spec.gain_inputs(iin)
-
-
 def cases(chan, keys=None, mc=False):
     """The runs of a corner: zero input open (the offset) and with the shunts (the reference of every
     dV), cell 1 alone at the gain inputs, all four at every bench input, at 460 fF and (all four, and
@@ -89,8 +83,8 @@ def cases(chan, keys=None, mc=False):
     own charge is its step, so one run gives the sum of four AND cell 1 alone (step_k(I) - step_k(0): the
     brief's four-against-one without a run of cell 1 alone, whose other cells add only their zero-light
     steps, the same as in the zero case). `keys` keeps those named. The currents are the channel's own
-    (inputs_of: its range's ends and points between)."""
-    inputs, gain_at = inputs_of(chan)
+    (spec.view_inputs: its range's ends and points between)."""
+    inputs, gain_at = spec.view_inputs(chan)
     out = [dict(key="zero_open", what="zero input, inputs open (0 A sources): the offset", i=[0.0] * 4, rsh=OPEN, g2=0),
            dict(key="zero", what="zero input with the detectors' shunts", i=[0.0] * 4, rsh=RDET, g2=0)]
     for i in ([] if mc else gain_at):
@@ -194,8 +188,8 @@ def line(x, y):
 
 def figures(get, case_list, chan):
     """Figures of one corner (or one Monte Carlo run) from get(name) -> the reading of a case, name
-    'v' (the output), 'vt', 'vr' ... and the case's key; at the channel's own inputs (inputs_of)."""
-    inputs, gain_at = inputs_of(chan)
+    'v' (the output), 'vt', 'vr' ... and the case's key; at the channel's own inputs (spec.view_inputs)."""
+    inputs, gain_at = spec.view_inputs(chan)
     keys = [c["key"] for c in case_list]
     v = {k: get("v", k) for k in keys}
     out = {"v_out_v": v, "v_tdi_v": {k: get("vt", k) for k in keys}, "v_rep_v": {k: get("vr", k) for k in keys}}
@@ -303,7 +297,7 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
     if int(runs) != runs or runs < 2:
         raise VamatchError(f"Monte Carlo runs must be an integer >= 2, got {runs}")
     full = cases(chan, mc=True)
-    inputs, gain_at = inputs_of(chan)
+    inputs, gain_at = spec.view_inputs(chan)
     off = [c for c in full if c["rsh"] == OPEN]
     lit = [c for c in full if c["rsh"] != OPEN]
     # the offset of every run (open inputs, no start-up hold) in processes of MC_CHUNK runs; the gain
@@ -362,8 +356,8 @@ def stats(df, gain_runs, chan):
     """The Monte Carlo's figures from its per-run frame: offset mean, sigma, |mean| + 3 sigma over all runs
     and over the first gain_runs (the brief's short form); gain error and nonlinearity |mean| + 3 sigma;
     starved inputs at the smallest current (V(det) below -0.9 x I Rdet: the mirror carries < 10 %); the
-    currents are the channel's own (inputs_of)."""
-    inputs, gain_at = inputs_of(chan)
+    currents are the channel's own (spec.view_inputs)."""
+    inputs, gain_at = spec.view_inputs(chan)
     def ms(x):
         x = np.asarray(x, float)
         return float(x.mean()), float(x.std(ddof=1)), float(abs(x.mean()) + 3 * x.std(ddof=1))

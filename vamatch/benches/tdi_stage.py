@@ -141,19 +141,14 @@ def timing(params, tedge=TEDGE, tgap=TGAP, dummy_phase="after"):
             "dummy_phase_text": DUMMY_PHASES[dummy_phase]}
 
 
-def inputs_of(params):
-    """(bench inputs, gain inputs) of a sized stage: its own range (the view's inputs.iin)."""
-    iin = params["inputs"]["iin"]
-    return spec.bench_inputs(iin), spec.gain_inputs(iin)
-
-
 def cases(params, inputs=None, gain_at=None, dvp=DVP, tlong=TLONG, dummy_phase="after", keys=None):
     """The runs of one corner: zero input at V+ and V+ + dvp, cell 1 alone at the gain inputs, all four
     at every bench input, and the one-transfer case (cell 1 at the largest input, window tlong). The
-    inputs default to the stage's own range (inputs_of).
+    inputs default to the stage's own range (spec.view_inputs).
     `keys` keeps only the cases named (the planted checks run a few)."""
-    inputs = inputs_of(params)[0] if inputs is None else inputs
-    gain_at = inputs_of(params)[1] if gain_at is None else gain_at
+    own, own_gain = spec.view_inputs(params)
+    inputs = own if inputs is None else inputs
+    gain_at = own_gain if gain_at is None else gain_at
     t = timing(params, dummy_phase=dummy_phase)
     vp, tw = params["inputs"]["vref"], t["tw"]
     ws0, tread = t["ws0"], t["tread"]
@@ -303,7 +298,7 @@ def figures(res, kit, params, case_list, s2a_dummy="isl", ctdi=None):
     out["offset_v"] = float(zero - cs[idx["zero"]]["vp"])
     dv = {k: x - zero for k, x in v.items() if k not in ("zero", "zero_vp", "settle")}
     out["dv_v"] = {k: float(x) for k, x in dv.items()}
-    inputs, gain_at = inputs_of(params)
+    inputs, gain_at = spec.view_inputs(params)
     out["gain_error"] = {label(i): float(dv[f"four_{label(i)}"] / (4 * dv[f"one_{label(i)}"]) - 1.0)
                          for i in gain_at if f"one_{label(i)}" in dv and f"four_{label(i)}" in dv}
     ve = out["v_end_v"]        # the same at the end of the last window (S2 opened TGAP before)

@@ -121,7 +121,7 @@ def report(kit, params, summary, corners):
              f"({out_cap_error(s):+.1f} %)",
              f"- Bias: vbn {params['bias']['vbn']} V, vbp {params['bias']['vbp']} V (bench supplies)",
              *flow.signoff_lines(s)]
-    lab = [bench_mod.label(i) for i in bench_mod.inputs_of(params)]
+    lab = [bench_mod.label(i) for i in spec.view_inputs(params)[0]]
     ends = ("0", lab[0], lab[-1])
     lines += ["", f"| corner | netlist | gain error {' | '.join(lab)} | nonlinearity (mV) | supply (nA) "
               f"| detector bias at {' / '.join(ends)} (uV) | same, end of window (uV) |",

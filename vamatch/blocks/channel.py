@@ -39,7 +39,7 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, 
     cell = cell_block.size(kit, view_dir, iin=iin, tint=tint, cint=cint[0] if cint else None)
     tdi = tdi_block.size_from_cell(kit, cell)
 
-    def resize(p, cos_units=None):
+    def resize(_, cos_units=None):       # fit's call: (the parameters it had, C_OS's new units)
         q = sizing.size(kit, cell, tdi, cint=cint, offset=offset, cos_units=cos_units)
         q["cell"], q["tdi"] = cell, tdi
         return q
@@ -51,7 +51,7 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, 
         return channel_offset.sensitivities(kit, p, folders[-1])
 
     measure = measure or sensitivities
-    p = resize(None)
+    p = resize(None, None)
     try:
         p["predicted"]["offset"] = channel_offset.predict(kit, p, sens=sens if sens is not None else measure(p))
         return channel_offset.fit(kit, p, offset, resize, measure)
@@ -127,7 +127,7 @@ def report(kit, params, summary, corners):
     planted faults (summary "faults": channel_faults')."""
     s, pr = summary, params["predicted"]
     o = pr["offset"]
-    ins, gain_at = bench_mod.inputs_of(params)
+    ins, gain_at = spec.view_inputs(params)
     lab = [bench_mod.label(i) for i in gain_at]
     lines = [f"# Readout channel on {kit['name']}: measured at schematic level", "",
              "Written by `vamatch bench channel --report`; every figure below was measured by ngspice in that run",

@@ -151,7 +151,6 @@ def layout_values(summary):
 def report(kit, params, summary, corners):
     """The short committed report of the amplifier and its stage: figures before and after extraction."""
     from vamatch import flow
-    from vamatch.benches import tdi_stage
     from vamatch.benches.cell import label
     s, pr = summary, params["predicted"]
     lines = [f"# TDI amplifier on {kit['name']}: measured", "",
@@ -190,7 +189,7 @@ def report(kit, params, summary, corners):
               "1.2-55 nA of dV(four); the C_p term of eq. 3.4 (slope of V_TDI against V+ at zero input, less",
               "1) measured and by hand; one transfer at 55 nA: settling to 0.05 % of its step from S2 closing,",
               "and the amplifier's slew in the step's direction; the amplifier's mean current over the sum.", "",
-              f"| corner | amplifier | gain error {' / '.join(label(i) for i in tdi_stage.inputs_of(params)[1])} (%) "
+              f"| corner | amplifier | gain error {' / '.join(label(i) for i in spec.view_inputs(params)[1])} (%) "
               "| nonlinearity (mV) | C_p term meas / hand "
               "| settling (ns) | slew (V/us) | amp current (uA) | max v(out) (V) |", "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:

@@ -58,7 +58,7 @@ import math
 import re
 from pathlib import Path
 
-from vamatch import VamatchError, kits
+from vamatch import VamatchError, kits, spec
 from vamatch.models import gmid
 
 VSB = 2 * (4 * 0.02585)      # V: the sizing's cascode back bias (2 vds_min), a table swept anyway
@@ -160,7 +160,7 @@ def predict(kit, params, fits, tables=None, currents=None, draws="kit", netlist=
     "silicon" (m units average)."""
     from vamatch.benches import cell_mc
     tables = tables or _tables(kit)
-    currents = list(currents or cell_mc.currents_of(params))
+    currents = list(currents or spec.view_inputs(params)[1])
     rdet = rdet or cell_mc.RDET
     devs = params["devices"]
     mn, mp = devs["MN1"], devs["MP1"]

@@ -108,6 +108,13 @@ def gain_inputs(iin=None):
     return [ins[0], mid, ins[-1]]
 
 
+def view_inputs(view):
+    """(bench_inputs, gain_inputs) of a sized design: its own detector range, the view's `inputs.iin` (the one
+    reading of a view's range every bench takes)."""
+    iin = view["inputs"]["iin"]
+    return bench_inputs(iin), gain_inputs(iin)
+
+
 def record(kit, row_id, value, detail=None, runs=None):
     """Store one measured figure (value in the row's unit)."""
     ids = {r["id"] for r in rows()}
