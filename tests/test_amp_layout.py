@@ -19,6 +19,8 @@ from vamatch.benches import ngspice
 from vamatch.layout import check, placer
 from vamatch.signoff import lvs, pex
 
+from faults import netlist as fnet
+
 TOP = "tdi_amp"
 CASES = Path(__file__).resolve().parent / "cases"
 GRID = 0.005          # um, the manufacturing grid of both kits
@@ -182,10 +184,15 @@ def test_extracted_netlist_runs_in_ngspice(kit, amp):
 
 
 def test_half_width_input_device_caught_by_every_lvs_tool(kit, amp):
-    """Planted fault: MP1 at half its width in the layout only (placer overrides)."""
+    """Planted fault: MP1 at half its width in the layout only (a damaged copy of the schematic laid out,
+    tests/faults/netlist.py), against the intact schematic."""
     run = new_dir(kit, "fault_mp1_half")
+    bad = run / "damaged" / f"{TOP}.sp"
+    bad.parent.mkdir()
+    bad.write_text(fnet.scaled(amp["sch"].read_text(), "MP1", 0.5))
+    gds = placer.build(kit, bad, run / "layout")
     w = next(d["w"] for d in amp["net"]["devs"] if d["name"] == "MP1")
-    gds = placer.build(kit, amp["sch"], run / "layout", overrides={"MP1": w / 2})
+    assert next(d["w"] for d in placer.parse(bad, kit)["devs"] if d["name"] == "MP1") == pytest.approx(w / 2)
     for t in kit["signoff"]["lvs"]:
         if t == "netgen":
             r = lvs.netgen(pex.extract(gds, TOP, kit, run / "lvs", "lvs"), amp["sch"], TOP, kit, run / "lvs")

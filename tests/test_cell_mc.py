@@ -9,6 +9,8 @@ from vamatch import flow
 from vamatch.benches import cell_mc
 from vamatch.sizing import matching
 
+from faults import pelgrom as fpel
+
 RUNS = 40
 
 
@@ -124,10 +126,11 @@ def test_censored_sigma_on_real_draws(kit, mc):
     assert np.std(v[v >= c], ddof=1) < 0.85 * np.std(v, ddof=1)
 
 
-def test_flow_records_the_agreement_rows(kit):
+def test_flow_records_the_agreement_rows(kit, tmp_path):
     """`vamatch bench cell --mc 200` (flow.mc_cell): the agreement figure with the committed Pelgrom
     fits, 200 runs (the brief's 25 %, no widening), the stretch 3 sigma of V(det), and the planted
-    fault cell_fault_avt_x3, each recorded with what its check returned."""
+    fault cell_fault_avt_x3 (a damaged copy of the Pelgrom views, tests/faults/pelgrom.py), each recorded with
+    what its check returned."""
     from vamatch import spec
     res = flow.mc_cell(kit, n=flow.MC_RUNS)
     assert res["mc"]["runs"] == 200
@@ -139,7 +142,17 @@ def test_flow_records_the_agreement_rows(kit):
     # the predictions the fits make are the committed fits' (not the kit file's model constants)
     fits = matching.pelgrom_fits(kit)
     assert res["predicted"]["fits"] == fits
-    assert res["fault_avt_x3_caught"] and not spec.check("cell_mc_agreement", res["agreement_x3_pct"], kit["name"])
+    # the planted fault: the prediction from a copy of the Pelgrom views with the fitted AVT x 3
+    # (tests/faults/pelgrom.py) against the same 200 runs fails the agreement row
+    bad = fpel.avt_scaled(kit, tmp_path / "views")
+    fits3 = matching.pelgrom_fits(kit, bad)
+    assert all(fits3[t]["avt"] == pytest.approx(3 * fits[t]["avt"], rel=1e-5) for t in fits), (fits, fits3)
+    pred3 = matching.predict(kit, flow.load_params(kit), fits3, netlist=res["netlist"])
+    err3, detail3 = flow.cell_agreement(res["mc"], pred3)
+    caught = spec.check("cell_mc_agreement", err3, kit["name"]) is False
+    spec.record_fault(kit["name"], "cell_fault_avt_x3", caught,
+                      {"check": "cell_mc_agreement", "agreement_pct_avt_x3": round(err3, 2), **detail3})
+    assert caught, detail3
     m = spec.measured()
     assert m[(kit["name"], "cell_fault_avt_x3")]["value"] == 1
     assert m[(kit["name"], "cell_det_bias_3sigma")]["value"] == pytest.approx(res["det_3sigma_v"] * 1e3)

@@ -8,8 +8,10 @@ import pytest
 
 from vamatch import flow, spec
 from vamatch.blocks import cell as cell_block
-from vamatch.layout import faults
 from vamatch.signoff import lvs, pex
+
+from faults import layout as faults
+from faults import netlist as fnet
 
 TOP = "cmi_cell"
 
@@ -116,11 +118,13 @@ def test_out_cap_is_the_mim_plus_wiring(kit, cell_flow):
     assert spec.check("cell_out_cap", cell_block.out_cap_error(doubled), kit["name"]) is False
 
 
-def test_fault_half_width_mirror(kit, cell_params):
-    """MP3 (the output copy) at half width in layout: LVS property error (every LVS tool of the
-    kit) AND the extracted gain-error check fails."""
-    caught, got = flow.missized(kit, "cell", cell_params, "MP3", "cell_gain_error_pex",
-                                lambda f: f["gain_error_mid"] * 100)
+def test_fault_half_width_mirror(kit, cell_params, tmp_path):
+    """MP3 (the output copy) at half width in layout (a damaged copy of the schematic laid out,
+    tests/faults/netlist.py): LVS against the intact schematic reports a property error (every LVS tool
+    of the kit) AND the extracted gain-error check fails."""
+    res = fnet.missized(kit, "cell", cell_params, "MP3", tmp_path / "missized")
+    row = "cell_gain_error_pex"
+    caught, got = fnet.missized_caught(kit, res, row, res["summary"]["extracted"]["tt"]["gain_error_mid"] * 100)
     assert all(n == 0 for n in got["drc"].values()), got          # the fault is the size alone
     spec.record_fault(kit["name"], "cell_fault_missized", caught, got)
     assert caught, got

@@ -22,7 +22,10 @@ from vamatch import VamatchError, cli, flow, spec
 from vamatch.benches import channel as bc
 from vamatch.benches.cell import label
 from vamatch.sizing import channel_offset
-from vamatch.sizing.cell import cap_value
+from vamatch.sizing.cell import avt_pairs, cap_value
+
+from faults import channel as fchan
+from faults import pelgrom as fpel
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -88,12 +91,15 @@ def test_netlist_is_built_of_the_blocks(kit, chan):
     # no ideal element inside the channel: only the kits' devices and subckt calls
     body = [l for l in net.splitlines() if l and l[0] not in "*.+"]
     assert all(l[0] in "X" for l in body), [l for l in body if l[0] != "X"][:3]
-    # the planted variants differ from it only where planted
-    f1 = flow.blocks.get("channel").netlist(kit, chan, drop_rep=flow.REPLICA_DUMMIES)
-    gone = re.findall(r"^\* (M\S+) left out \(planted fault\)$", f1, re.M)
-    assert ".subckt tdi_az_rep " in f1 and sorted(gone) == sorted(flow.REPLICA_DUMMIES)
-    f2 = flow.blocks.get("channel").netlist(kit, chan, cell1=("MP3", 0.5))
-    assert ".subckt cmi_cell_fault " in f2
+    # the damaged copies (tests/faults/channel.py) differ from it only where planted
+    f1 = fchan.replica_without_dummies(net)
+    rep = f1[f1.index(".subckt tdi_az_rep "):f1.index(".ends tdi_az_rep")]
+    devs = lambda t: {l.split()[0][1:] for l in t.splitlines() if l[:1] == "X"}
+    assert devs(stage) - devs(rep) == set(fchan.REPLICA_DUMMIES)
+    assert re.search(r"^XR .* tdi_az_rep$", f1, re.M) and re.search(r"^XS .* tdi_az$", f1, re.M)
+    f2 = fchan.half_width_cell1(net)
+    assert f2.count(".subckt cmi_cell_fault ") == 1 and len(re.findall(r"^X\S* .* cmi_cell_fault$", f2, re.M)) == 1
+    assert net == flow.blocks.get("channel").netlist(kit, chan)          # the copies left it alone
 
 
 def read(run_dir, corner):
@@ -203,7 +209,6 @@ def test_monte_carlo_short_form(kit, chan, mc):
     assert spec.check("offset_3sigma_sch", (abs(x.mean()) + 3 * s) * 1e3, kit["name"])
     lo, hi = mc["band_short"]
     assert lo <= s / mc["predicted"]["sigma_v"] <= hi, (s, mc["predicted"]["sigma_v"], lo, hi)
-    assert mc["fault_avt_x3_caught"] and mc["agreement_x3_pct"] < -25
     # the draws differ (the seed moves): one draw repeated would give one value (readings come in 0.1 uV
     # steps, 7 digits of 0.6 V, so two runs of 40 may share one)
     assert len(set(np.round(x, 9))) >= 0.9 * len(x)
@@ -230,6 +235,23 @@ def test_monte_carlo_short_form(kit, chan, mc):
     assert err == pytest.approx((ref.offset_v.std(ddof=1) / mc["predicted"]["sigma_v"] - 1) * 100, rel=1e-9)
 
 
+def test_fault_avt_x3(kit, chan, mc, tmp_path):
+    """Planted: the prediction made from a copy of the Pelgrom views with the fitted AVT x 3
+    (tests/faults/pelgrom.py) against this Monte Carlo: the agreement row (mc_offset_agreement) fails."""
+    bad = fpel.avt_scaled(kit, tmp_path / "views")
+    avt, avt3 = avt_pairs(kit), avt_pairs(kit, bad)
+    assert all(avt3[t] == pytest.approx(3 * avt[t], rel=1e-5) for t in avt), (avt, avt3)
+    sens = chan["predicted"]["offset"]["sensitivity"]
+    pred3 = channel_offset.predict(kit, chan, avt=avt3, sens=sens)
+    s = mc["mc"]["offset"]["sigma_v"]
+    err3 = (s / pred3["sigma_v"] - 1) * 100
+    caught = spec.check("mc_offset_agreement", err3, kit["name"]) is False
+    spec.record_fault(kit["name"], "fault_avt_x3", caught,
+                      {"check": "mc_offset_agreement", "agreement_pct_avt_x3": round(err3, 2), "runs": mc["mc"]["offset"]["n"],
+                       "predicted_sigma_uV_avt_x3": pred3["sigma_v"] * 1e6})
+    assert caught and err3 < -25, err3
+
+
 def test_mc_agreement_refuses_another_channel(kit, mc, tmp_path):
     ref = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv")
     ref.loc[3, "offset_v"] += 1e-6
@@ -245,7 +267,7 @@ def test_planted_faults(kit, chan, mc, tmp_path):
     row fails (by hand (3 + 1/2) / (4 x 1/2) - 1 = +75 % for a copy that halves with W; the half-width
     unit's narrower channel lowers its threshold: its copy is 0.92 / 0.77 / 0.66 at 1.2 / 12.3 / 55 nA on SKY130,
     +38 % at 55 nA; checked here against the faulty cell's own operating points)."""
-    res = flow.channel_faults(kit, params=chan, sigma=mc["mc"]["offset_short"]["sigma_v"])
+    res = channel_faults(kit, chan, mc["mc"]["offset_short"]["sigma_v"], tmp_path)
     caught, d = res["fault_replica_dummy_removed"]
     assert caught and d["offset_mean_3sigma_mV"] > 10
     caught, d = res["fault_half_width_mirror"]
@@ -263,9 +285,36 @@ def test_planted_faults(kit, chan, mc, tmp_path):
     for c, ge in d["per_current_pct"].items():
         r = copy_ratio[c][1]
         assert ge == pytest.approx(((3 + r) / (4 * r) - 1) * 100, rel=0.1, abs=1.0), (c, ge, r)
+    for row, (caught, detail) in res.items():
+        spec.record_fault(kit["name"], row, caught, detail)
     m = spec.measured()
     for row in res:
         assert m[(kit["name"], row)]["value"] == 1
+
+
+def channel_faults(kit, chan, sigma, run_dir):
+    """The channel's planted faults at schematic level, at tt (tests/faults/channel.py damages copies of its
+    netlist): fault_replica_dummy_removed, caught when the offset row fails: |offset| + 3 sigma (sigma: the
+    Monte Carlo's) > 10 mV; fault_half_width_mirror, caught when the TDI gain-error row fails.
+    Returns {row: (caught, detail)}."""
+    net = flow.blocks.get("channel").netlist(kit, chan)
+    out = {}
+    f1 = bc.run(kit, chan, fchan.replica_without_dummies(net), ["tt"], run_dir / "replica_dummy",
+                case_list=bc.cases(chan, keys=["zero_open"]))["tt"]
+    v1 = (abs(f1["offset_v"]) + 3 * sigma) * 1e3
+    out["fault_replica_dummy_removed"] = (spec.check("offset_3sigma", v1, kit["name"]) is False,
+                                          {"check": "offset_3sigma", "offset_mean_3sigma_mV": round(v1, 3),
+                                           "offset_mV": round(f1["offset_v"] * 1e3, 3), "sigma_mV": round(sigma * 1e3, 4),
+                                           "removed": list(fchan.REPLICA_DUMMIES)})
+    keys = ["zero"] + [f"{w}_{label(i)}" for i in spec.view_inputs(chan)[1] for w in ("one", "four")]
+    f2 = bc.run(kit, chan, fchan.half_width_cell1(net), ["tt"], run_dir / "half_mirror",
+                case_list=bc.cases(chan, keys=keys))["tt"]
+    ge = max(f2["gain_error"].values(), key=abs) * 100
+    out["fault_half_width_mirror"] = (spec.check("tdi_gain_error", ge, kit["name"]) is False,
+                                      {"check": "tdi_gain_error", "gain_error_pct": round(ge, 3),
+                                       "per_current_pct": {c: round(x * 100, 3) for c, x in f2["gain_error"].items()},
+                                       "device": "signal cell 1 MP3 at half width (schematic)"})
+    return out
 
 
 def test_cli(kit, chan, capsys):

@@ -1,5 +1,5 @@
 """The unit-cell layout on each kit: built by the one placer from the rendered schematic, checked
-for guard rings and dummies, and the checks shown to fail on layouts built without them.
+for guard rings and dummies, and the checks shown to fail on damaged copies without them (tests/faults/).
 Sign-off figures and planted faults are in test_cell_signoff.py.
 
 Kit missing -> `nokit` skip (conftest's `kit` fixture); a missing tool is a failure."""
@@ -7,7 +7,10 @@ import pytest
 
 from vamatch import VamatchError
 from vamatch.flow import area_um2, drc_decks
-from vamatch.layout import check, faults, placer
+from vamatch.layout import check, placer
+
+from faults import layout as faults
+from faults import netlist as fnet
 
 TOP = "cmi_cell"
 
@@ -39,7 +42,8 @@ def test_guard_rings_found_and_absent(kit, sch, gds, cell_params, tmp_path):
     nn, np_ = _units(cell_params, "n", kit), _units(cell_params, "p", kit)
     assert rings[0]["encloses"] == {"nfet": nn, "pfet": 0} and not rings[0]["in_nwell"]
     assert rings[1]["encloses"] == {"nfet": 0, "pfet": np_} and rings[1]["in_nwell"]
-    bare = placer.build(kit, sch, tmp_path, no_guard=True)
+    bare = tmp_path / "bare.gds"
+    faults.without_rings(gds, bare, TOP, kit)
     assert check.guard_rings(bare, TOP, kit) == []
 
 
@@ -47,7 +51,12 @@ def test_dummies_found_and_absent(kit, sch, gds, cell_params, tmp_path):
     found = check.dummies(gds, TOP, kit, tmp_path / "with")
     want = cell_params["devices"]["MDN"]["m"] + cell_params["devices"]["MDP"]["m"]
     assert len(found) == want and {d["net"] for d in found} == {"vss", "vdd"}, found
-    bare = placer.build(kit, sch, tmp_path / "nodum", no_dummies=True)
+    dums = [d["name"] for d in placer.parse(sch, kit)["devs"] if d["d"] == d["g"] == d["s"]]
+    assert sorted(dums) == ["MDN", "MDP"], dums
+    nodum = tmp_path / "nodum" / f"{TOP}.sp"
+    nodum.parent.mkdir()
+    nodum.write_text(fnet.without(sch.read_text(), dums))
+    bare = placer.build(kit, nodum, tmp_path / "nodum")
     assert check.dummies(bare, TOP, kit, tmp_path / "without") == []
 
 

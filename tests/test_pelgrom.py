@@ -19,6 +19,8 @@ import yaml
 from vamatch import VamatchError, cli
 from vamatch.models import pelgrom
 
+from faults import pelgrom as fpel
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DEVICES = [("sky130", "sky130", "nfet_g5v0d10v5"), ("sky130", "sky130", "pfet_g5v0d10v5"),
@@ -177,8 +179,9 @@ def test_planted_pair_mismatch_is_recovered(fix, kitname, dev, request, tmp_path
     """Mismatch off (the nominal corner); A's gate offset raises its |VT| by 5 mV and its W is 2 %
     wider: the extraction gives +5 mV and ln(1.02), so a swapped sign or a factor of 2 shows."""
     kit = request.getfixturevalue(fix)
-    df = pelgrom.run_mc(kit, dev, [(10.0, 4.0), (20.0, 8.0)], 1, 1, tmp_path, corner="tt",
-                        plant={"dvt": 0.005, "wscale": 1.02})
+    geo = [(10.0, 4.0), (20.0, 8.0)]
+    rows = fpel.mismatched_pair(kit, dev, pelgrom.pairs(kit, dev, geo), 0.005, 1.02)     # tests/faults/pelgrom.py
+    df = pelgrom.run_mc(kit, dev, geo, 1, 1, tmp_path, corner="tt", rows=rows)
     libs = [l for l in (tmp_path / "pelgrom.sp").read_text().splitlines() if l.startswith(".lib")]
     assert libs and not any("_mm" in l or "mismatch" in l for l in libs), libs
     assert np.allclose(df.dvt, 0.005, rtol=0.02), df.dvt.tolist()

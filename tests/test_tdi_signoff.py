@@ -7,6 +7,8 @@ import pytest
 from vamatch import flow, spec
 from vamatch.benches import tdi_amp
 
+from faults import netlist as fnet
+
 
 def test_signoff_rows_met(kit, tdi_flow):
     v, s = tdi_flow["verdict"], tdi_flow["summary"]
@@ -43,10 +45,12 @@ def test_extracted_holds_the_figures(kit, tdi_flow, tdi_params):
         print(kit["name"], row, v[row])
 
 
-def test_fault_half_width_input_device(kit, tdi_params):
-    """MP1 (one device of the input pair) at half width in the layout: LVS property error on every
-    tool of the kit AND the extracted offset check fails."""
-    caught, got = flow.missized(kit, "tdi", tdi_params, "MP1", "tdi_amp_offset_pex", lambda f: f["offset_v"] * 1e3)
+def test_fault_half_width_input_device(kit, tdi_params, tmp_path):
+    """MP1 (one device of the input pair) at half width in the layout (a damaged copy of the schematic laid
+    out, tests/faults/netlist.py): LVS property error on every tool of the kit AND the extracted offset
+    check fails."""
+    res = fnet.missized(kit, "tdi", tdi_params, "MP1", tmp_path / "missized")
+    caught, got = fnet.missized_caught(kit, res, "tdi_amp_offset_pex", res["summary"]["extracted"]["tt"]["offset_v"] * 1e3)
     assert all(n == 0 for n in got["drc"].values()), got          # the fault is the size alone
     spec.record_fault(kit["name"], "tdi_amp_fault_missized", caught, got)
     assert caught, got

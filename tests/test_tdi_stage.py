@@ -23,6 +23,8 @@ from vamatch.benches import tdi_stage as ts
 from vamatch.benches.cell import workers
 from vamatch.sizing import tdi
 
+from faults import netlist as fnet
+
 ROOT = Path(__file__).resolve().parent.parent
 # C_p term, measured (V+ slope) against hand (op-point capacitances). Measured 1.00-1.04 (SKY130) and
 # 1.07-1.10 (IHP) over tt/ff/ss and two amplifier sizings. The hand value leaves out what moves with V+
@@ -50,15 +52,18 @@ def stage(kit, tdi_params, tdi_flow):
     shutil.rmtree(root, ignore_errors=True)
     figs = {c: f["stage"] for c, f in tdi_flow["summary"]["schematic"].items()}
     assert set(figs) == set(spec.bench()["corners"][kit["name"]])
+    # planted (tests/faults/): the stage netlist without the S2a dummies; a copy of the view with C_TDI at
+    # half its units
     half = dict(params["ctdi"], m=params["ctdi"]["m"] // 2)
+    nodum = fnet.without(ts.stage_netlist(kit, params, cell_params), [f"MD2A_{k}" for k in range(1, 5)])
     planted = {
-        "no_s2a_dummy": dict(s2a_dummy=None, case_list=ts.cases(params, keys=["zero"])),
-        "half_ctdi": dict(ctdi=half, case_list=ts.cases(params, keys=["zero", "one_55n"])),
+        "no_s2a_dummy": dict(params=params, netlist=nodum, case_list=ts.cases(params, keys=["zero"])),
+        "half_ctdi": dict(params=dict(params, ctdi=half), case_list=ts.cases(params, keys=["zero", "one_55n"])),
     }
 
     def one(item):
         name, kw = item
-        return name, ts.run(kit, params, cell_params, ["tt"], root, name=name, **kw)["tt"]
+        return name, ts.run(kit, kw.pop("params"), cell_params, ["tt"], root, name=name, **kw)["tt"]
 
     with ThreadPoolExecutor(workers(len(planted))) as ex:
         plant = dict(ex.map(one, planted.items()))
@@ -186,6 +191,6 @@ def test_half_ctdi_doubles_dv(stage):
     kit, params = stage["kit"], stage["params"]
     full = stage["figs"]["tt"]["dv_v"]["one_55n"]
     half = stage["plant"]["half_ctdi"]["dv_v"]["one_55n"]
-    ratio = ts.ctdi_value(kit, params) / ts.ctdi_value(kit, params, stage["half"])
+    ratio = ts.ctdi_value(kit, params) / ts.ctdi_value(kit, dict(params, ctdi=stage["half"]))
     assert ratio == pytest.approx(2.0, rel=0.1)          # half the units (an odd count rounds down)
     assert half / full == pytest.approx(ratio, rel=0.01), (full, half)

@@ -54,7 +54,7 @@ def parser():
     b.add_argument("--frames", type=int, help="channel --noise: frames of the transient (default the short form)")
     b.add_argument("--streams", type=int, default=1, help="channel --noise --frames: independent draws of that many "
                                                           "frames each, run in parallel and pooled (default 1)")
-    b.add_argument("--report", action="store_true", help="channel: also run the planted faults and write "
+    b.add_argument("--report", action="store_true", help="channel: also write "
                                                           "reports/<kit>/channel.md (and, with --mc, the runs' CSV "
                                                           "as tests/cases/channel_mc_<kit>.csv)")
 
@@ -178,7 +178,7 @@ def bench_channel(a):
                                   "predicted_sigma_uV": res["predicted"]["sigma_v"] * 1e6,
                                   "agreement_pct": res["agreement_short_pct"],
                                   "band_pct": [(x - 1) * 100 for x in res["band_short"]],
-                                  "fault_avt_x3_caught": res["fault_avt_x3_caught"], "run folder": str(res["run"])}
+                                  "run folder": str(res["run"])}
             ok &= bool(spec.check("offset_3sigma_sch", o["mean_3sigma_v"] * 1e3, kit["name"]))
         if a.report:
             summary = {"schematic": figs}
@@ -187,8 +187,6 @@ def bench_channel(a):
                 csv = flow.ROOT / "tests" / "cases" / f"channel_mc_{kit['name']}.csv"
                 shutil.copyfile(res["mc"]["csv"], csv)
                 out["csv"] = str(csv)
-            summary["faults"] = flow.channel_faults(kit, a.runs, params,
-                                                    sigma=res["mc"]["offset_short"]["sigma_v"] if a.mc else None)
             out["report"] = str(flow.write_report(kit, params, summary, corners(kit, a.corners), "channel"))
         print(json.dumps(out, indent=1, default=float))
     return 0 if ok else 1
@@ -253,8 +251,8 @@ def dispatch(a):
         if a.seed is not None and a.seed < 0:
             raise VamatchError(f"--seed must not be negative, got {a.seed}")
         res = flow.mc_cell(kit, a.runs, a.mc, a.seed)
-        print(json.dumps({k: res[k] for k in ("agreement_pct", "agreement", "agreement_x3_pct", "det_3sigma_v",
-                                              "det_3sigma_at", "dark_3sigma_a", "fault_avt_x3_caught")}, indent=1))
+        print(json.dumps({k: res[k] for k in ("agreement_pct", "agreement", "det_3sigma_v",
+                                              "det_3sigma_at", "dark_3sigma_a")}, indent=1))
         print(f"run folder: {res['run']}")
         return 0 if spec.check("cell_mc_agreement", res["agreement_pct"], kit["name"]) else 1
     if a.cmd == "bench":

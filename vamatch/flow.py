@@ -86,11 +86,11 @@ MC_RUNS = 200          # draws of the agreement figure (issue 6); CI's short for
 
 def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
     """The cell's matching: a fixed-seed Monte Carlo (benches/cell_mc.py) against the Pelgrom
-    prediction from the committed fits (sizing/matching.py), and the planted fault `cell_fault_avt_x3`:
-    the same Monte Carlo against a prediction whose fitted AVT is scaled by 3, on a copy.
+    prediction from the committed fits (sizing/matching.py).
 
     Records cell_mc_agreement (the worst signed error of measured against predicted sigma, V(det)
-    and current gain, at 1.2/12.3/55 nA), cell_det_bias_3sigma (stretch) and cell_fault_avt_x3."""
+    and current gain, at 1.2/12.3/55 nA) and cell_det_bias_3sigma (stretch). The planted fault
+    cell_fault_avt_x3 is the tests' (a damaged copy of the Pelgrom view, tests/faults/)."""
     from vamatch.benches import cell_mc
     from vamatch.sizing import matching
 
@@ -101,34 +101,29 @@ def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
     mc = cell_mc.run(kit, params, netlist, run_dir, runs=n, seed=cell_mc.SEED if seed is None else seed)
     fits = matching.pelgrom_fits(kit)
     pred = matching.predict(kit, params, fits, netlist=netlist)
-    x3 = {t: dict(f, avt=3 * f["avt"]) for t, f in fits.items()}
-    pred3 = matching.predict(kit, params, x3, netlist=netlist)
-
-    def worst(p):
-        """The signed error of largest magnitude over the currents and both figures (matching.compare's)."""
-        cmp = matching.compare(mc, p)["currents"]
-        errs = {(c, k): cmp[c][k]["error_pct"] for c in cmp for k in ("vdet_sigma_v", "gain_sigma")}
-        key = max(errs, key=lambda k: abs(errs[k]))
-        return errs[key], {f"{c} {k}": round(v, 2) for (c, k), v in errs.items()} | {"worst": " ".join(key)}
-
-    err, detail = worst(pred)
-    err3, detail3 = worst(pred3)
+    err, detail = cell_agreement(mc, pred)
     three = {c: f["vdet_3sigma_v"] for c, f in mc["figures"].items()}
     c3 = max(three, key=three.get)
-    out = {"mc": mc, "predicted": pred, "agreement_pct": err, "agreement": detail,
-           "agreement_x3_pct": err3, "run": run_dir,
+    out = {"mc": mc, "predicted": pred, "agreement_pct": err, "agreement": detail, "run": run_dir,
+           "netlist": str(netlist),
            "det_3sigma_v": three[c3], "det_3sigma_at": c3, "dark_3sigma_a": mc["figures"][c3]["dark_3sigma_a"]}
-    caught = not spec.check("cell_mc_agreement", err3, kit["name"])
-    out["fault_avt_x3_caught"] = caught
     if record:
         spec.record(kit["name"], "cell_mc_agreement", err, detail | {"runs": n, "seed": mc["seed"]}, runs)
         spec.record(kit["name"], "cell_det_bias_3sigma", three[c3] * 1e3,
                     {"at": c3, "dark_3sigma_nA": mc["figures"][c3]["dark_3sigma_a"] * 1e9,
                      "per_current_mV": {c: v * 1e3 for c, v in three.items()}}, runs)
-        spec.record_fault(kit["name"], "cell_fault_avt_x3", caught,
-                          {"check": "cell_mc_agreement", "agreement_pct_avt_x3": round(err3, 2), **detail3}, runs)
     (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
     return out
+
+
+def cell_agreement(mc, pred):
+    """The cell's agreement figure: the signed error (%) of largest magnitude over the currents and both
+    figures (matching.compare's), and every error beside it."""
+    from vamatch.sizing import matching
+    cmp = matching.compare(mc, pred)["currents"]
+    errs = {(c, k): cmp[c][k]["error_pct"] for c in cmp for k in ("vdet_sigma_v", "gain_sigma")}
+    key = max(errs, key=lambda k: abs(errs[k]))
+    return errs[key], {f"{c} {k}": round(v, 2) for (c, k), v in errs.items()} | {"worst": " ".join(key)}
 
 
 def area_um2(gds, top):
@@ -188,9 +183,10 @@ def signoff(kit, gds, top, schematic, run_dir):
     return out
 
 
-def layout(kit, corners, block="cell", runs=None, params=None, overrides=None, record_rows=True):
-    """Lay out a block's TOP, check it, sign it off, extract and re-bench it at each corner."""
-    from vamatch.layout import check, placer
+def layout(kit, corners, block="cell", runs=None, params=None):
+    """Lay out a block's TOP from its schematic, then check_layout(): check it, sign it off, extract and
+    re-bench it at each corner."""
+    from vamatch.layout import placer
 
     kits.require(kit)
     b = blocks.get(block)
@@ -198,7 +194,17 @@ def layout(kit, corners, block="cell", runs=None, params=None, overrides=None, r
     run = new_run(runs, f"{kit['name']}-{block}-layout")
     sch = run / f"{b.TOP}.sp"
     sch.write_text(b.netlist(kit, params))
-    gds = placer.build(kit, sch, run / "layout", overrides=overrides)
+    gds = placer.build(kit, sch, run / "layout")
+    return check_layout(kit, corners, block, params, gds, sch, run, runs)
+
+
+def check_layout(kit, corners, block, params, gds, sch, run, runs=None, record_rows=True):
+    """A block's layout `gds` against its schematic `sch` (both in run folder `run`): the layout checks,
+    DRC, LVS and extraction, the schematic and extracted benches at each corner. Records the block's
+    rows (to `runs`) when record_rows. Returns dict(run, gds, summary, verdict, ok, signoff)."""
+    from vamatch.layout import check
+
+    b = blocks.get(block)
     top = b.TOP
     tt = "tt" if "tt" in corners else corners[0]
     rings = check.guard_rings(gds, top, kit)
@@ -235,22 +241,6 @@ def layout(kit, corners, block="cell", runs=None, params=None, overrides=None, r
     verdict = {row: spec.check(row, v, kit["name"]) for row, (v, _) in vals.items()}
     return {"run": run, "gds": gds, "summary": summary, "verdict": verdict,
             "ok": all(x is not False for x in verdict.values()), "signoff": so}
-
-
-def missized(kit, block, params, device, row, read):
-    """The planted fault of a mis-sized device: `device` at half width in the layout only, the chain
-    run at tt. Caught when every LVS tool of the kit reports a property error (or a mismatch), the
-    block's LVS row fails, AND `row` fails on read(extracted figures at tt) (its value in row units).
-    Returns (caught, what the checks returned); records nothing."""
-    b = blocks.get(block)
-    w = params["devices"][device]["w"]
-    res = layout(kit, ["tt"], block, params=params, overrides={device: w / 2}, record_rows=False)
-    s = res["summary"]
-    prop = {t: bool(r["match"] and r.get("property_errors")) or not r["match"] for t, r in s["lvs"].items()}
-    v = read(s["extracted"]["tt"])
-    caught = bool(all(prop.values()) and res["verdict"][f"{b.PREFIX}_lvs"] is False
-                  and spec.check(row, v, kit["name"]) is False)
-    return caught, {"lvs": s["lvs"], row: v, "drc": {d: r["count"] for d, r in s["drc"].items()}}
 
 
 def lvs_ok(r):
@@ -312,12 +302,12 @@ def mc_band(n, target=25.0):
 
 def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=None, record=True):
     """The channel's matching: a fixed-seed Monte Carlo of the whole channel (benches/channel.mc) against
-    the offset sigma predicted by hand (sizing/channel_offset.py), and the planted fault fault_avt_x3 (the
-    same Monte Carlo against a prediction whose fitted AVT is scaled by 3).
+    the offset sigma predicted by hand (sizing/channel_offset.py). The planted fault fault_avt_x3 is the
+    tests' (this Monte Carlo against a prediction from a damaged copy of the Pelgrom view, tests/faults/).
 
     Records offset_3sigma_sch (|mean| + 3 sigma of the first `short` runs, the brief's 40), mc_offset_agreement
     (all n runs), mc_offset_agreement_short (the first `short`, with the band they allow), the stretch rows
-    tdi_gain_error_mc, nonlinearity_mc and starved_cells (the first `short` runs), and fault_avt_x3."""
+    tdi_gain_error_mc, nonlinearity_mc and starved_cells (the first `short` runs)."""
     from vamatch.benches import channel as bench_chan
     from vamatch.sizing import channel_offset
     from vamatch.sizing.cell import avt_pairs
@@ -330,16 +320,12 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
     avt = avt_pairs(kit)
     sens = params["predicted"]["offset"]["sensitivity"]       # the sizing's, in the committed view
     pred = channel_offset.predict(kit, params, avt=avt, sens=sens)
-    pred3 = channel_offset.predict(kit, params, avt={t: 3 * a for t, a in avt.items()}, sens=sens)
     s_all, s_short = res["offset"]["sigma_v"], res["offset_short"]["sigma_v"]
     err = (s_all / pred["sigma_v"] - 1) * 100
-    err3 = (s_all / pred3["sigma_v"] - 1) * 100
     err_short = (s_short / pred["sigma_v"] - 1) * 100
     lo, hi = mc_band(res["offset_short"]["n"])
-    caught = bool(not spec.check("mc_offset_agreement", err3, kit["name"]))
-    out = {"mc": res, "predicted": pred, "agreement_pct": err, "agreement_x3_pct": err3,
-           "agreement_short_pct": err_short, "band_short": [lo, hi], "run": run_dir,
-           "fault_avt_x3_caught": caught}
+    out = {"mc": res, "predicted": pred, "agreement_pct": err,
+           "agreement_short_pct": err_short, "band_short": [lo, hi], "run": run_dir}
     g = res.get("gain_error")
     if g:
         # The stage sums the cells' charges: the gain error is sum(g_k) / (4 g_1) - 1, to first order
@@ -390,47 +376,7 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
             st = res["starved"]
             spec.record(kit["name"], "starved_cells", st["cells"], st | {"predicted": round(out["starved_predicted"], 1)},
                         runs)
-        spec.record_fault(kit["name"], "fault_avt_x3", caught,
-                          {"check": "mc_offset_agreement", "agreement_pct_avt_x3": round(err3, 2),
-                           "predicted_sigma_uV_avt_x3": pred3["sigma_v"] * 1e6}, runs)
     (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
-    return out
-
-
-REPLICA_DUMMIES = ("MD1_1", "MD1_2", "MD1_3", "MD1_4", "MD2A_1", "MD2A_2", "MD2A_3", "MD2A_4", "MISD", "MAZD")
-
-
-def channel_faults(kit, runs=None, params=None, sigma=None, record=True):
-    """The channel's planted faults at schematic level, at tt (the layout adds its own):
-    fault_replica_dummy_removed: the replica stage's dummy switches left out (REPLICA_DUMMIES); caught when
-      the offset row fails: |offset| + 3 sigma (sigma: the Monte Carlo's, else the prediction's) > 10 mV;
-    fault_half_width_mirror: one unit cell's mirror output device (signal cell 1's MP3) at half width;
-      caught when the channel's TDI gain-error row fails."""
-    from vamatch.benches import channel as bench_chan
-    b = blocks.get("channel")
-    params = params or load_params(kit, "channel")
-    sigma = sigma if sigma is not None else params["predicted"]["offset"]["sigma_v"]
-    run_dir = new_run(runs, f"{kit['name']}-channel-faults")
-    out = {}
-    f1 = bench_chan.run(kit, params, b.netlist(kit, params, drop_rep=REPLICA_DUMMIES), ["tt"], run_dir / "replica_dummy",
-                        case_list=bench_chan.cases(params, keys=["zero_open"]))["tt"]
-    v1 = (abs(f1["offset_v"]) + 3 * sigma) * 1e3
-    out["fault_replica_dummy_removed"] = (spec.check("offset_3sigma", v1, kit["name"]) is False,
-                                          {"check": "offset_3sigma", "offset_mean_3sigma_mV": round(v1, 3),
-                                           "offset_mV": round(f1["offset_v"] * 1e3, 3),
-                                           "sigma_mV": round(sigma * 1e3, 4), "removed": list(REPLICA_DUMMIES)})
-    keys = ["zero"] + [f"{w}_{bench_chan.label(i)}" for i in spec.view_inputs(params)[1] for w in ("one", "four")]
-    f2 = bench_chan.run(kit, params, b.netlist(kit, params, cell1=("MP3", 0.5)), ["tt"], run_dir / "half_mirror",
-                        case_list=bench_chan.cases(params, keys=keys))["tt"]
-    ge = max(f2["gain_error"].values(), key=abs) * 100
-    out["fault_half_width_mirror"] = (spec.check("tdi_gain_error", ge, kit["name"]) is False,
-                                      {"check": "tdi_gain_error", "gain_error_pct": round(ge, 3),
-                                       "per_current_pct": {c: round(x * 100, 3) for c, x in f2["gain_error"].items()},
-                                       "device": "signal cell 1 MP3 at half width (schematic)"})
-    if record:
-        for row, (caught, detail) in out.items():
-            spec.record_fault(kit["name"], row, caught, detail, runs)
-    (run_dir / "faults.json").write_text(json.dumps(out, indent=1, default=str))
     return out
 
 

@@ -173,7 +173,7 @@ def cases(params, inputs=None, gain_at=None, dvp=DVP, tlong=TLONG, dummy_phase="
     return t, out
 
 
-def stage_netlist(kit, params, cell_params, s2a_dummy="isl", ctdi=None, amp_netlist=None):
+def stage_netlist(kit, params, cell_params, amp_netlist=None):
     """The cell, the amplifier and the stage as subckts (the bench includes them). `amp_netlist`: a
     tdi_amp subckt file to use instead of the schematic one (the extracted amplifier)."""
     sw = kit["devices"][kit["switch_n"]]["model"]
@@ -182,29 +182,27 @@ def stage_netlist(kit, params, cell_params, s2a_dummy="isl", ctdi=None, amp_netl
     return "\n".join([
         templates.cell_netlist(kit, cell_params),
         amp,
-        templates.render("tdi_stage.sp.j2", kit=kit, switches=params["switches"], ctdi=ctdi or params["ctdi"],
-                         s2a_dummy=s2a_dummy, ext=SCHEMATIC_EXT.get(sw))])
+        templates.render("tdi_stage.sp.j2", kit=kit, switches=params["switches"], ctdi=params["ctdi"],
+                         ext=SCHEMATIC_EXT.get(sw))])
 
 
-def opcap_vectors(kit, s2a_dummy="isl"):
+def opcap_vectors(kit):
     """(name, op vector) of the capacitances on cell 1's bottom plate."""
     dev = kit["devices"][kit["switch_n"]]
     names = OPCAP.get(dev["model"])
     if names is None:
         raise VamatchError(f"no op-point capacitance names for {dev['model']}")
     out = []
-    devs = ["MS1_1", "MD1_1", "MS2A_1"] + (["MD2A_1"] if s2a_dummy == "cb" else [])
-    for d in devs:
+    for d in ("MS1_1", "MD1_1", "MS2A_1"):
         for key, p in names.items():
             out.append((f"{d.lower()}_{key}", dev["op"].format(name=f"stage.x{d.lower()}", param=p)))
     return out
 
 
-def deck(kit, params, cell_params, corner, netlist, kind="schematic", s2a_dummy="isl", options=OPTIONS,
-         case_list=None):
+def deck(kit, params, cell_params, corner, netlist, kind="schematic", options=OPTIONS, case_list=None):
     """The bench deck of one corner (every case of case_list, default cases(params))."""
     t, cs = cases(params) if case_list is None else case_list
-    oc = opcap_vectors(kit, s2a_dummy)
+    oc = opcap_vectors(kit)
     return templates.render(
         "bench_tdi_stage.sp.j2", corner=corner, netlist_kind=kind, models=ngspice.models(kit, corner),
         netlist=str(netlist), vdd=kit["vdd"], bias=cell_params["bias"], rdet=f"{RDET:g}",
@@ -229,7 +227,7 @@ def seed(case_list):
             "zero_steps": SEED_STEPS}
 
 
-def hand_cp(res, n, s2a_dummy="isl"):
+def hand_cp(res, n):
     """C_p of one bottom plate from the op-point capacitances, F. The plate moves from 0 (a: S2 about to
     close) to V+ (b: end of the window); a capacitance read at both ends is averaged (trapezoid of the
     charge integral). S1 (off, gate 0): its drain overlap and junction. S1's dummy (on, gate vdd, both
@@ -250,23 +248,21 @@ def hand_cp(res, n, s2a_dummy="isl"):
         + avg("md1_1", "cjs"),
         "s2a": at_b("ms2a_1", "covd") + at_b("ms2a_1", "cjd") + 0.5 * at_b("ms2a_1", "cg"),
     }
-    if s2a_dummy == "cb":    # off during the move: overlaps and junctions
-        parts["s2a_dummy"] = sum(avg("md2a_1", k) for k in ("covd", "covs", "cjd", "cjs"))
     return sum(parts.values()), parts
 
 
-def ctdi_value(kit, params, ctdi=None):
-    c = ctdi or params["ctdi"]
+def ctdi_value(kit, params):
+    c = params["ctdi"]
     return c["m"] * cap_value(kit["cap"], c["w"], c["l"])
 
 
-def figures(res, kit, params, case_list, s2a_dummy="isl", ctdi=None):
+def figures(res, kit, params, case_list):
     """Figures from the RES readings of one corner (the cases present: a planted run has a few)."""
     t, cs = case_list
     idx = {c["key"]: n for n, c in enumerate(cs)}
     v = {c["key"]: res[f"v_{n}"] for n, c in enumerate(cs)}
     n_tdi, vdd = params["inputs"]["n_tdi"], params["inputs"]["vdd"]
-    ct = ctdi_value(kit, params, ctdi)
+    ct = ctdi_value(kit, params)
     out = {
         "v_tdi_v": {k: float(x) for k, x in v.items()},
         "v_end_v": {c["key"]: float(res[f"vend_{n}"]) for n, c in enumerate(cs)},
@@ -322,7 +318,7 @@ def figures(res, kit, params, case_list, s2a_dummy="isl", ctdi=None):
                           # the rest of the zero-input offset: switching, the amplifier's offset
                           "offset_rest_v": float(zero - slope * cs[idx["zero"]]["vp"])}
         if cs[idx["zero"]].get("opcap"):
-            cp, parts = hand_cp(res, idx["zero"], s2a_dummy)
+            cp, parts = hand_cp(res, idx["zero"])
             hand = n_tdi * cp / ct
             out["cp_term"].update({"hand": float(hand), "ratio": float(term / hand), "cp_hand_f": float(cp),
                                    "parts_f": {k: float(x) for k, x in parts.items()}})
@@ -373,11 +369,12 @@ def transfer_from_raw(path, case, band):
             "tstep_s": float(np.max(np.diff(t[k[0]:k[-1] + 1])))}
 
 
-def run(kit, params, cell_params, corners, run_root, kind="schematic", s2a_dummy="isl", ctdi=None,
-        options=OPTIONS, case_list=None, name="tdi", amp_netlist=None):
+def run(kit, params, cell_params, corners, run_root, kind="schematic", options=OPTIONS, case_list=None, name="tdi",
+        amp_netlist=None, netlist=None):
     """Run the bench at each corner: one run folder and one ngspice a corner, corners in parallel (never
-    more workers than cores). Returns {corner: figures}; each folder keeps the deck, the stage netlist,
-    cases.json and one raw a case."""
+    more workers than cores). `netlist`: the stage netlist's text to bench in place of the one rendered from
+    the views. Returns {corner: figures}; each folder keeps the deck, the stage netlist, cases.json and one
+    raw a case."""
     for c in corners:
         kits.corner(kit, c)
     cl = case_list or cases(params)
@@ -386,11 +383,10 @@ def run(kit, params, cell_params, corners, run_root, kind="schematic", s2a_dummy
         d = Path(run_root) / f"{name}_{kind}_{c}"
         d.mkdir(parents=True, exist_ok=True)
         net = d / "tdi_stage.sp"
-        net.write_text(stage_netlist(kit, params, cell_params, s2a_dummy, ctdi, amp_netlist))
+        net.write_text(netlist or stage_netlist(kit, params, cell_params, amp_netlist))
         (d / "cases.json").write_text(json.dumps({"timing": cl[0], "cases": cl[1], "raw": RAW,
-                                                  "ctdi_f": ctdi_value(kit, params, ctdi), "params": params,
-                                                  "s2a_dummy": s2a_dummy}, indent=1))
-        out = ngspice.run(kit, deck(kit, params, cell_params, c, net.resolve(), kind, s2a_dummy, options, cl),
+                                                  "ctdi_f": ctdi_value(kit, params), "params": params}, indent=1))
+        out = ngspice.run(kit, deck(kit, params, cell_params, c, net.resolve(), kind, options, cl),
                           d, "bench")
         bad = control_errors(out)
         if bad:
@@ -399,7 +395,7 @@ def run(kit, params, cell_params, corners, run_root, kind="schematic", s2a_dummy
         need = [f"v_{n}" for n in range(len(cl[1]))]
         if any(k not in res or np.isnan(res[k]) for k in need):
             raise VamatchError(f"TDI bench at {c} gave no readings; run folder kept: {d}")
-        f = figures(res, kit, params, cl, s2a_dummy, ctdi)
+        f = figures(res, kit, params, cl)
         f["run_dir"] = str(d)
         for n, case in enumerate(cl[1]):
             if case["settle"]:           # the one transfer again, from its raw (an independent read)

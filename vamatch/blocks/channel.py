@@ -2,8 +2,6 @@
 3.7, 3.8): a signal TDI stage, its zero-current replica, the subtraction and the bias, built of the
 unit cell and the TDI amplifier (their own subckts). Schematic level in this release: sizing, views,
 the corner benches and the Monte Carlo; the layout is not built yet (it stands in the unmet list)."""
-import copy
-import re
 
 from vamatch import VamatchError, spec, templates
 from vamatch.benches import channel as bench_mod
@@ -61,26 +59,12 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, 
         raise VamatchError(f"{e} (offset probes kept in {folders[-1]})") from None
 
 
-def cell_variant(kit, cell, device, scale, name):
-    """The cell subckt with one device's width scaled (a planted fault), renamed."""
-    c = copy.deepcopy(cell)
-    c["devices"][device]["w"] = float(f"{c['devices'][device]['w'] * scale:.4g}")
-    return re.sub(r"\bcmi_cell\b", name, templates.cell_netlist(kit, c))
-
-
-def netlist(kit, params, drop_rep=(), cell1=None):
-    """The channel's SPICE: the cell and the amplifier subckts, then the channel's own. `drop_rep`: devices
-    the replica leaves out; `cell1`: (device, scale) of the signal stage's cell 1 (planted faults)."""
+def netlist(kit, params):
+    """The channel's SPICE: the cell and the amplifier subckts, then the channel's own."""
     sw = kit["devices"][kit["switch_n"]]["model"]
-    parts = [templates.cell_netlist(kit, params["cell"]),
-             templates.render("tdi_amp.sp.j2", kit=kit, devs=params["tdi"]["devices"], cap=params["tdi"]["cap"])]
-    c1 = "cmi_cell"
-    if cell1:
-        c1 = "cmi_cell_fault"
-        parts.append(cell_variant(kit, params["cell"], cell1[0], cell1[1], c1))
-    parts.append(templates.render("channel.sp.j2", kit=kit, p=params, ext=tdi_stage.SCHEMATIC_EXT.get(sw),
-                                  drop_rep=list(drop_rep), cell1=c1))
-    return "\n".join(parts)
+    return "\n".join([templates.cell_netlist(kit, params["cell"]),
+                      templates.render("tdi_amp.sp.j2", kit=kit, devs=params["tdi"]["devices"], cap=params["tdi"]["cap"]),
+                      templates.render("channel.sp.j2", kit=kit, p=params, ext=tdi_stage.SCHEMATIC_EXT.get(sw))])
 
 
 def views(kit, params):
@@ -123,8 +107,8 @@ def bench_values(figs, suffix="", params=None):
 
 def report(kit, params, summary, corners):
     """The short committed report of the channel at schematic level: the corner benches (summary
-    "schematic"), the Monte Carlo (summary "mc": mc_channel's result, "agreement": mc_agreement's) and the
-    planted faults (summary "faults": channel_faults')."""
+    "schematic") and the Monte Carlo (summary "mc": mc_channel's result). The planted faults are the
+    tests' (tests/faults/ damages copies): the report names their rows."""
     s, pr = summary, params["predicted"]
     o = pr["offset"]
     ins, gain_at = spec.view_inputs(params)
@@ -164,8 +148,6 @@ def report(kit, params, summary, corners):
             lines.append(f"- {r['offset']['n']} runs: offset mean {r['offset']['mean_v'] * 1e3:+.3f} mV, sigma "
                          f"{r['offset']['sigma_v'] * 1e6:.1f} uV, |mean| + 3 sigma {r['offset']['mean_3sigma_v'] * 1e3:.3f} mV; "
                          f"against the prediction {m['agreement_pct']:+.1f} % (row mc_offset_agreement, 25 %)")
-        lines.append(f"- fitted AVT x 3 (fault_avt_x3): {m['agreement_x3_pct']:+.1f} %: "
-                     f"{'caught' if m['fault_avt_x3_caught'] else 'NOT caught'}")
         if r.get("gain_error"):
             nl, st = r["nonlinearity"], r["starved"]
             for k, g in r["gain_error"].items():
@@ -179,11 +161,9 @@ def report(kit, params, summary, corners):
             lines.append(f"- nonlinearity at 460 fF ({', '.join(f'{i * 1e9:g}' for i in gain_at)} nA): mean {nl['mean_v'] * 1e3:.3f} mV, |mean| + 3 sigma "
                          f"{nl['mean_3sigma_v'] * 1e3:.3f} mV; starved inputs at {st['at_a'] * 1e9:g} nA: {st['cells']} of {st['of']} cells "
                          f"(predicted {m['starved_predicted']:.0f})")
-    fl = s.get("faults")
-    if fl:
-        lines += ["", "Planted faults (schematic, tt):"]
-        for row, (caught, d) in fl.items():
-            lines.append(f"- {row}: {'caught' if caught else 'NOT caught'} ({', '.join(f'{k} {v}' for k, v in d.items() if k != 'removed')})")
+    lines += ["", "Planted faults (fault_replica_dummy_removed, fault_half_width_mirror, fault_avt_x3): not run by this",
+              "command. The tests apply them to copies (tests/faults/, tests/test_channel.py) and record their rows;",
+              "`vamatch spec` prints them."]
     lines += ["", "Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero",
               "input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.",
               "Nonlinearity: the largest deviation of dV(four at I) over " + "/".join(f"{i * 1e9:g}" for i in ins)

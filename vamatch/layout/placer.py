@@ -165,7 +165,7 @@ def pairs(devs, bulk):
     return [g for g in like.values() if len(g) == 2 and g[0]["g"] != g[1]["g"]]
 
 
-def floorplan(net, overrides=None, no_dummies=False):
+def floorplan(net):
     """Rows of units per region from the netlist alone (no device names are assumed).
 
     dummy: all terminals on one net; pair: a differential pair (pairs()), one common-centroid row;
@@ -175,11 +175,6 @@ def floorplan(net, overrides=None, no_dummies=False):
     The region's dummies go to the ends of its first pair row, else of its first mirror row.
     Each region: dict(rows, bulk, pairs=[[name, name]], mirrors=[[name, ...]]).
     """
-    ov = {k.upper(): float(v) for k, v in (overrides or {}).items()}
-    names = {d["name"].upper() for d in net["devs"]}
-    bad = sorted(set(ov) - names)
-    if bad:
-        raise VamatchError(f"layout: override for unknown device(s) {', '.join(bad)}")
     regions = {}
     for typ in ("n", "p"):
         ds = [d for d in net["devs"] if d["typ"] == typ]
@@ -206,7 +201,7 @@ def floorplan(net, overrides=None, no_dummies=False):
         sw = [d for g in by_gate.values() if len(g) == 1 for d in g]
 
         def unit(d):
-            return dict(dev=d["name"], model=d["model"], typ=typ, w=ov.get(d["name"].upper(), d["w"]),
+            return dict(dev=d["name"], model=d["model"], typ=typ, w=d["w"],
                         l=d["l"], d=d["d"], g=d["g"], s=d["s"])
 
         def flat(group):
@@ -225,12 +220,12 @@ def floorplan(net, overrides=None, no_dummies=False):
                 if n is not None:
                     # `skip`: empty unit slots left before this unit (the odd pair's centre)
                     row.append(dict(unit(byn[n]), skip=1) if j and seq[j - 1] is None else unit(byn[n]))
-            if i == 0 and not no_dummies:
+            if i == 0:
                 du = flat(dum)
                 k = len(du) // 2
                 row = du[:k] + row + du[k:]
             mrows.append(row)
-        if not mrows and dum and not no_dummies:
+        if not mrows and dum:
             mrows.append(flat(dum))
         rows = [r for r in ([flat(sw)] if sw else []) + mrows + ([flat(casc)] if casc else [])]
         if typ == "p":
@@ -382,11 +377,9 @@ def ring(pen, inner, kind):
 
 # ---------------------------------------------------------------- build
 
-def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=False, pack=True):
+def build(kit, netlist, run_dir, pack=True):
     """Write run_dir/<subckt>.gds (top cell named after the subckt) and return its path.
 
-    overrides: {device: W} changes a device's unit width in the layout only (fault planting).
-    no_guard / no_dummies: leave out the tap rings / matching dummies (to prove the checks can fail).
     pack: rows of a region share a line, side by side with a `group` gap, while the line stays within
     the widest row of the cell (each group keeps its own row segment; the mirror row keeps its
     dummies at both ends). pack=False stacks every row on its own line.
@@ -401,7 +394,7 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
     net = parse(netlist, tech)
     if len(net["caps"]) > 1:
         raise VamatchError("layout: more than one cap instance is not supported")
-    regs = floorplan(net, overrides, no_dummies)
+    regs = floorplan(net)
     units = [u for rg in regs.values() for row in rg["rows"] for u in row]
     gds = generate(tech, run_dir, units, net["caps"])
 
@@ -539,14 +532,13 @@ def build(kit, netlist, run_dir, overrides=None, no_guard=False, no_dummies=Fals
     left, right = xmin_sp - W1 // 2 - MR, xmax + MR
     rbox = {t: db.Box(left, reg_boxes[t][0], right, reg_boxes[t][1]) for t in order}
     outer = {t: rbox[t].enlarged(RW, RW) for t in order}
-    if not no_guard:
-        for t in order:
-            ring(pen, rbox[t], "p" if t == "n" else "n")
-            # bulk spine lands on the ring side away from the other region
-            b = regs[t]["bulk"]
-            ry = outer[t].bottom + RW // 2 if t == "n" else outer[t].top - RW // 2
-            pen.via1(sx[b], ry)
-            sy[b].append(ry)
+    for t in order:
+        ring(pen, rbox[t], "p" if t == "n" else "n")
+        # bulk spine lands on the ring side away from the other region
+        b = regs[t]["bulk"]
+        ry = outer[t].bottom + RW // 2 if t == "n" else outer[t].top - RW // 2
+        pen.via1(sx[b], ry)
+        sy[b].append(ry)
     wl = tech.wells
     hv = []
     if "p" in rbox:

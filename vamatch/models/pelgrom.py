@@ -150,30 +150,26 @@ def sizes(geometry):
     return [tuple(map(float, g))] if g and not isinstance(g[0], (tuple, list)) else [tuple(map(float, x)) for x in g]
 
 
-def pairs(kit, dev, geometry, plant=None, run_root=None):
-    """One row a geometry: W, L, A's W, |VGS| weak/strong, the gate voltages and A's gate offset.
-
-    plant: {"dvt": V, "wscale": x} raises A's |VT| by dvt (a gate offset shifts the threshold by
-    exactly that much) and multiplies its W by x (a known dbeta/beta = ln x)."""
+def pairs(kit, dev, geometry, run_root=None):
+    """One row a geometry: W, L, A's W (wa: W), |VGS| weak/strong, the gate voltages and A's gate source
+    (goff: 0 V; A and B alike)."""
     d = kits.device(kit, dev)
     gs = sizes(geometry)
     pmos = d["type"] == "p"
     rail = kit["vdd"] if pmos else 0.0
     sign = 1.0 if pmos else -1.0              # gate = rail - |VGS| (PMOS), rail + |VGS| (NMOS)
-    plant = plant or {}
     bias = biases(kit, dev, sorted({l for _, l in gs}), run_root)
-    return [dict(w=w, l=l, wa=round(w * plant.get("wscale", 1.0), 6), vw=bias[l][0], vs=bias[l][1],
-                 gw=round(rail - sign * bias[l][0], 6), gs=round(rail - sign * bias[l][1], 6),
-                 goff=round(sign * plant.get("dvt", 0.0), 9)) for w, l in gs]
+    return [dict(w=w, l=l, wa=w, vw=bias[l][0], vs=bias[l][1],
+                 gw=round(rail - sign * bias[l][0], 6), gs=round(rail - sign * bias[l][1], 6), goff=0.0) for w, l in gs]
 
 
-def mc_loop_deck(kit, dev, geometry, runs, seed, corner=None, plant=None, run_root=None, rows=None):
+def mc_loop_deck(kit, dev, geometry, runs, seed, corner=None, run_root=None, rows=None):
     """The Monte Carlo deck: every geometry's pair, `runs` draws, one ngspice process.
 
     geometry: (W, L) in um or a list of them. corner: a model section (default the kit's `tt`
-    mismatch twin; a plain corner such as `tt` has no mismatch). plant: see pairs()."""
+    mismatch twin; a plain corner such as `tt` has no mismatch). rows: the deck's rows (default pairs())."""
     d = kits.device(kit, dev)
-    rows = rows or pairs(kit, dev, geometry, plant, run_root)
+    rows = rows or pairs(kit, dev, geometry, run_root)
     rail = kit["vdd"] if d["type"] == "p" else 0.0
     corner = corner or mm_corner(kit)
     return templates.render("pelgrom_pair.sp.j2", dev=d, models=ngspice.models(kit, corner), models_note=corner,
@@ -191,9 +187,10 @@ def extract(df):
     return out
 
 
-def run_mc(kit, dev, geometry, runs, seed, run_dir, corner=None, plant=None):
-    """Run the deck in run_dir (kept on failure); one row a draw and geometry: currents, gm, dVT, dbeta."""
-    rows = pairs(kit, dev, geometry, plant)
+def run_mc(kit, dev, geometry, runs, seed, run_dir, corner=None, rows=None):
+    """Run the deck in run_dir (kept on failure); one row a draw and geometry: currents, gm, dVT, dbeta.
+    rows: the deck's rows (default pairs())."""
+    rows = rows or pairs(kit, dev, geometry)
     deck = mc_loop_deck(kit, dev, geometry, runs, seed, corner, rows=rows)
     run_dir = Path(run_dir)
     (run_dir / DATA).unlink(missing_ok=True)   # wrdata appends
@@ -441,12 +438,13 @@ def run(kit, dev, out=None, runs=RUNS, seed=SEED, runs_root=None):
     return doc, publish(target, files), run_dir
 
 
-def load(kit, dev):
-    """The committed fit of views/<kit>/pelgrom_<dev>.yaml, plus for the sizing the pair's `avt`
-    (V*um) and `abeta` (1*um, the fitted total: see fit() on SKY130's)."""
+def load(kit, dev, folder=None):
+    """The committed fit of views/<kit>/pelgrom_<dev>.yaml (or of the view folder `folder`), plus for the
+    sizing the pair's `avt` (V*um) and `abeta` (1*um, the fitted total: see fit() on SKY130's)."""
     kit = kits.load(kit) if isinstance(kit, str) else kit
     kits.device(kit, dev)
     p = names(kit, dev)[2]
+    p = Path(folder) / p.name if folder else p
     if not p.exists():
         raise VamatchError(f"no Pelgrom fit for {dev} on {kit['name']}: {p} missing "
                            f"(run `vamatch pelgrom --kit {kit['name']} --dev {dev}`)")

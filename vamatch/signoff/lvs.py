@@ -1,19 +1,63 @@
 """LVS: Netgen against the rendered schematic (sky130A, IHP SG13G2), and on IHP SG13G2 the kit's KLayout
-runner run_lvs.py. The verdicts are read from the reports: neither tool's exit code tells."""
+runner run_lvs.py. The verdicts are read from the reports: neither tool's exit code tells.
+
+Both tools pair the top cell's pins by NAME: two ports swapped in the schematic's `.subckt <top>` line
+match the layout all the same (netgen: "Circuits match uniquely." and "Cell pin lists are equivalent.";
+run_lvs.py: "Congratulations! Netlists match."), while every netlist that instantiates the block does so
+by POSITION and would wire the two nets crosswise. So both verdicts here also compare the port ORDER of
+the schematic's `.subckt <top>` line with the layout's (port_order_check) and fold it into `pins_ok`:
+netgen the two netlists it is given (the layout's is Magic's, its subckt line rewritten by pex.extract to
+the order of the `<gds>.ports` sidecar the placer writes), KLayout the schematic against that sidecar
+(pex.port_order). Sizes are each tool's own compare: netgen the tolerances of the kit's setup file
+(`property ... tolerance`), run_lvs.py KLayout's default for MOS (the deck sets none).
+"""
 import re
 from pathlib import Path
 
 from vamatch import VamatchError, kits
 from vamatch.layout import tool
+from vamatch.signoff import pex
 from vamatch.signoff.drc import fresh_dir, kit_python, kit_runner
 
 
+# ---- port order ---------------------------------------------------------------------------------------
+
+def subckt_ports(text, top):
+    """The ports of the first `.subckt <top>` line of SPICE text (`+` continuations joined, the name
+    matched without case), up to its parameters (`params:` or a `k=v` word); None when there is no
+    such line."""
+    for line in _logical_lines(text):
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == top.lower():
+            ports = []
+            for w in t[2:]:
+                if "=" in w or w.lower() == "params:":
+                    break
+                ports.append(w)
+            return ports
+    return None
+
+
+def port_order_check(schematic, layout):
+    """The two port lists (schematic, layout; None where unread) and whether they are the same ports in
+    the same order (SPICE names without case). A missing, extra or moved port fails; so does a list
+    that could not be read."""
+    same = schematic is not None and layout is not None and \
+        [p.lower() for p in schematic] == [p.lower() for p in layout]
+    return dict(schematic=schematic, layout=layout, same=bool(same))
+
+
 def netgen(layout_spice, schematic_spice, top, kit, run_dir):
-    """Netgen LVS; returns dict(match, property_errors, pins_ok, report).
+    """Netgen LVS; returns dict(match, property_errors, pins_ok, port_order, report).
 
     match: the top cell printed `Circuits match uniquely.` (netgen's exit code does not tell);
-    property_errors: `Property errors were found.` (W/L/m off by more than netgen's tolerance);
-    pins_ok: the top cell's pins were matched (no pin mismatch, and the pin table reached).
+    property_errors: `Property errors were found.` (W/L/m off by more than the tolerance of the kit's
+    setup file: netgen flags a value pair when 2|a - b| / (a + b) exceeds it, measured);
+    pins_ok: the top cell's pins were matched by name (no pin mismatch, and the pin table reached) AND
+    the `.subckt <top>` lines of the two netlists list them in the same order (netgen pairs pins by
+    name only; a block is instantiated by position);
+    port_order: port_order_check(schematic's ports, layout's ports), kept for diagnosis.
+    The two netlists may both be schematics (tests compare xschem's netlist with the SPICE view so).
 
     On a kit whose setup needs it (kit['netgen'] keys `x_devices`, `strip_parasitic_c`: IHP SG13G2)
     the netlists are first rewritten into run_dir: device lines X-prefixed (M/C lines of the kit's
@@ -34,12 +78,16 @@ def netgen(layout_spice, schematic_spice, top, kit, run_dir):
         sch.write_text(device_form(Path(schematic_spice).read_text(), kit, "X"))
     tool.run("netgen", ["-batch", "lvs", f"{lay} {top}", f"{sch} {top}", setup, rep.name], run_dir, "lvs.log")
     tool.need(rep, "netgen lvs", run_dir, "lvs.log")
-    return parse(rep.read_text(), top) | dict(report=str(rep))
+    v = parse(rep.read_text(), top)
+    order = port_order_check(subckt_ports(Path(schematic_spice).read_text(), top),
+                             subckt_ports(Path(layout_spice).read_text(), top))
+    return v | dict(pins_ok=v["pins_ok"] and order["same"], port_order=order, report=str(rep))
 
 
 def parse(text, top):
     """Verdict of the top cell's section of a netgen report (subcells are compared first); property
-    errors anywhere in the hierarchy count."""
+    errors anywhere in the hierarchy count. pins_ok here is netgen's own (pins paired by name): netgen()
+    adds the port order."""
     heads = [m.start() for m in re.finditer(r"^Subcircuit summary:", text, re.M)]
     sec = text[heads[-1]:] if heads else text
     final = re.findall(r"^Final result:\s*(.*)$", text, re.M)
@@ -142,13 +190,21 @@ def klayout_lvs(gds, netlist, top, kit, run_dir):
     l=..u ng=1 m=..`, `CC1 p n cap_cmim w=..u l=..u m=..`) into a fresh folder DIR under run_dir; m= is
     honoured and parallel layout units merge; tied-off dummies are left out as the deck purges them
     from the layout (purge_shorted). Returns dict(match, property_errors,
-    pins_ok, report=<lvsdb>, log, schematic, options, run_dir=DIR), the shape netgen() returns:
+    pins_ok, port_order, report=<lvsdb>, log, schematic, options, run_dir=DIR), the shape netgen() returns:
     match: the log printed `Congratulations! Netlists match.` (the exit code is 0 either way);
     property_errors: the deck found no match, but the netlists in its lvsdb match once device parameters
-    are ignored, i.e. only W/L (or cap w/l, m) differ. The deck itself pairs nothing then;
-    pins_ok: the top cell has the schematic's pins, paired by the deck's (or that parameter-blind) compare.
+    are ignored, i.e. only W/L (or cap w/l, m) differ. The deck itself pairs nothing then. The deck sets
+    no compare of its own for MOS: KLayout's default applies, W and L equal to a relative 1e-6 (measured);
+    pins_ok: the top cell has the schematic's pins, paired by the deck's (or that parameter-blind) compare,
+    AND the schematic's `.subckt <top>` line lists them in the layout's order: that of the `<gds>.ports`
+    sidecar the placer writes (pex.port_order; the deck pairs pins by name only);
+    port_order: port_order_check(schematic's ports, the sidecar's), kept for diagnosis.
+    A GDS without its `.ports` sidecar raises VamatchError before the deck runs: no order, no verdict.
     """
     what = "run_lvs.py"
+    # the layout's port order first: without it there is no verdict to give (raises)
+    lay_ports = pex.port_order(gds)
+    order = port_order_check(subckt_ports(Path(netlist).read_text(), top), lay_ports)
     py = kit_python(run_dir, what)
     deck = kit_runner(kit, "tech/lvs/run_lvs.py", what, run_dir)
     rd = fresh_dir(run_dir, "run_lvs_").resolve()
@@ -169,12 +225,13 @@ def klayout_lvs(gds, netlist, top, kit, run_dir):
         raise VamatchError(f"{what}: no verdict in {log.name} in {rd} (log run_lvs.log)")
     tool.need(lvsdb, what, rd, "run_lvs.log")
     prop, pins_ok = _lvsdb_verdict(lvsdb, top, match)
-    return dict(match=match, property_errors=prop, pins_ok=pins_ok, report=str(lvsdb), log=str(log),
-                schematic=str(sch), options=opts, run_dir=str(rd))
+    return dict(match=match, property_errors=prop, pins_ok=pins_ok and order["same"], port_order=order,
+                report=str(lvsdb), log=str(log), schematic=str(sch), options=opts, run_dir=str(rd))
 
 
 def _lvsdb_verdict(lvsdb, top, match):
-    """(property_errors, pins_ok) from the netlists and cross-reference the deck stored."""
+    """(property_errors, pins_ok) from the netlists and cross-reference the deck stored; pins_ok here
+    pairs pins by name (klayout_lvs adds the order)."""
     import klayout.db as kdb
 
     lvs = kdb.LayoutVsSchematic()

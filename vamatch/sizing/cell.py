@@ -240,11 +240,11 @@ def trim_bias(kit, params, target):
     return worst[best] <= target
 
 
-def avt_pairs(kit):
+def avt_pairs(kit, folder=None):
     """Pair AVT (V um) of the matched devices, from the kit's committed Pelgrom fits
-    (views/<kit>/pelgrom_<dev>.yaml, written by `vamatch pelgrom`)."""
+    (views/<kit>/pelgrom_<dev>.yaml, written by `vamatch pelgrom`; or those of the view folder `folder`)."""
     from vamatch.models import pelgrom
-    return {t: pelgrom.load(kit, kit[f"mirror_{t}"])["avt"] for t in ("n", "p")}
+    return {t: pelgrom.load(kit, kit[f"mirror_{t}"], folder)["avt"] for t in ("n", "p")}
 
 
 def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):

@@ -67,8 +67,17 @@ def probed_netlist(kit, params):
     (cmi_cell_rep1), and every probed device's gate behind a source of value {dv_<dev>} and its W and L the
     parameters {w_<dev>}, {l_<dev>}. Returns (text, {dev: (type, W um, L um, m, nominal w text, l text)})."""
     from vamatch.blocks import channel as block
-    net = block.netlist(kit, params, drop_rep=["NONE"])
-    net += "\n" + block.cell_variant(kit, params["cell"], "MR", 1.0, "cmi_cell_rep1")
+    net = block.netlist(kit, params)
+    # the replica's copies, so a probe moves one side only: the stage as tdi_az_rep (XR calls it), its cell 1
+    # as cmi_cell_rep1
+    stage = subckt(net, "tdi_az")
+    at = net.index(stage) + len(stage)
+    net = net[:at] + "\n\n" + renamed(stage, "tdi_az", "tdi_az_rep") + net[at:]
+    net += "\n" + renamed(subckt(net, "cmi_cell"), "cmi_cell", "cmi_cell_rep1")
+    xr = re.search(r"^XR .* tdi_az$", net, re.M)
+    if xr is None:
+        raise VamatchError("offset probe: no replica call `XR ... tdi_az` in the channel netlist")
+    net = net[:xr.end() - len("tdi_az")] + "tdi_az_rep" + net[xr.end():]
     a, b = net.index(".subckt tdi_az_rep "), net.index(".ends tdi_az_rep")
     net = net[:a] + re.sub(r" cb1 cmi_cell\n", " cb1 cmi_cell_rep1\n", net[a:b], count=1) + net[b:]
     types = {d["model"]: d["type"] for d in kit["devices"].values()}
@@ -90,6 +99,19 @@ def probed_netlist(kit, params):
         info[dev] = (types[model], units.um(sizes["w"]), units.um(sizes["l"]), int(mult.group(1)) if mult else 1,
                      sizes["w"], sizes["l"])
     return net, info
+
+
+def subckt(net, name):
+    """The text of `.subckt name ...` through `.ends name` (continuation lines and all)."""
+    m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends {re.escape(name)}$", net, re.M | re.S)
+    if m is None:
+        raise VamatchError(f"offset probe: no subckt {name} in the channel netlist")
+    return m.group(0)
+
+
+def renamed(text, old, new):
+    """A subckt's text under another name (its .subckt and .ends lines)."""
+    return re.sub(rf"^(\.subckt|\.ends) {re.escape(old)}\b", rf"\1 {new}", text, flags=re.M)
 
 
 def scaled(text, by):

@@ -137,11 +137,12 @@ def kit_fits(kit):
     return out
 
 
-def pelgrom_fits(kit):
-    """Pair constants of the committed Pelgrom fits (views/<kit>/pelgrom_<dev>.yaml)."""
+def pelgrom_fits(kit, folder=None):
+    """Pair constants of the committed Pelgrom fits (views/<kit>/pelgrom_<dev>.yaml, or those of the view
+    folder `folder`)."""
     from vamatch.models import pelgrom
     return {t: {"avt": f["avt"], "abeta": f["abeta"]}
-            for t, f in (("n", pelgrom.load(kit, kit["mirror_n"])), ("p", pelgrom.load(kit, kit["mirror_p"])))}
+            for t, f in (("n", pelgrom.load(kit, kit["mirror_n"], folder)), ("p", pelgrom.load(kit, kit["mirror_p"], folder)))}
 
 
 def body(kit, tables, dev, l, w, i):

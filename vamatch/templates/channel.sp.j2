@@ -1,7 +1,5 @@
 {#- rendered by vamatch/blocks/channel.py netlist(): kit, p (the channel's parameter view: switches,
-    ctdi, cos, cs, cell_cap, bias devices), ext (schematic diffusion length of the switches, um, or none),
-    drop_rep (device names the replica stage leaves out: a planted fault; the replica then gets a subckt of
-    its own, tdi_az_rep), cell1 (the subckt of the signal stage's cell 1: cmi_cell, or a planted variant) -#}
+    ctdi, cos, cs, cell_cap, bias devices), ext (schematic diffusion length of the switches, um, or none) -#}
 * {{ kit.name }} readout channel (thesis 3.3.2-3.3.3, Fig. 3.8 and 3.12, eq. 3.4, 3.7, 3.8), rendered by vamatch
 * Built of the blocks' own subckts: cmi_cell (the unit cell), tdi_amp (the TDI amplifier, also the
 * subtraction's). Three subckts of its own:
@@ -30,23 +28,15 @@
 * above vdd - VT (with body effect about 2.2 V on SKY130), where the output still has to go.
 * g2/g2b are static (the gain setting): no dummy.
 * layout: loud out vtdi vrep sa sf{% for k in range(1, 5) %} out{{ k }} s1_{{ k }} s1b_{{ k }} s2_{{ k }} s2b_{{ k }} rst{{ k }} rstb{{ k }}{% endfor %} az azb azp az3 az3b p1 p1b p2 p2b
-{% macro sw(name, d, g, s, w, drop=()) -%}
-{%- if name not in drop -%}
+{% macro sw(name, d, g, s, w) -%}
 {%- set dv = kit.devices[kit.switch_n] -%}
 {{ dv.inst.format(name=name, d=d, g=g, s=s, b='vss', w=w, l=p.switches.l, m=1) }}
 {%- if ext %} AD={{ '%.4g' % (w * ext) }} AS={{ '%.4g' % (w * ext) }} PD={{ '%.4g' % (2 * (w + ext)) }} PS={{ '%.4g' % (2 * (w + ext)) }}{% endif %}
-{%- else -%}
-* {{ name }} left out (planted fault)
-{%- endif -%}
 {%- endmacro %}
-{% macro tg(name, a, gn, gp, b, wn, wp, bp, drop=()) -%}
-{%- if name not in drop -%}
+{% macro tg(name, a, gn, gp, b, wn, wp, bp) -%}
 {{ sw(name, a, gn, b, wn) }}
 {{ kit.devices[kit.switch_p].inst.format(name=name + 'P', d=a, g=gp, s=b, b=bp, w=wp, l=p.switches.l, m=1) }}
 {%- if ext %} AD={{ '%.4g' % (wp * ext) }} AS={{ '%.4g' % (wp * ext) }} PD={{ '%.4g' % (2 * (wp + ext)) }} PS={{ '%.4g' % (2 * (wp + ext)) }}{% endif %}
-{%- else -%}
-* {{ name }} left out (planted fault)
-{%- endif -%}
 {%- endmacro %}
 {% macro dev(name, d, g, s, b) -%}
 {%- set q = p.bias.devices[name] -%}
@@ -56,7 +46,7 @@
 {{ kit.cap.inst.format(name=name, p=a, n=b, w=c.w, l=c.l, m=c.m) }}
 {%- endmacro %}
 
-{% macro stage(name, drop=(), cell1='cmi_cell') %}
+{% macro stage(name) %}
 .subckt {{ name }} vdd vdda vss vref iref vbp vbn{% for k in range(1, 5) %} det{{ k }}{% endfor %}
 
 +{% for k in range(1, 5) %} rst{{ k }}{% endfor %}{% for k in range(1, 5) %} rstb{{ k }}{% endfor %}
@@ -69,39 +59,35 @@
 {% for k in range(1, 5) %}
 * cell {{ k }}: C1 (in the cell) out{{ k }} -> cb{{ k }}; C2 out{{ k }} -> cg{{ k }}, joined to cb{{ k }} by MG_{{ k }} at 920 fF (g2 high),
 * shorted by MGB_{{ k }} at 460 fF (g2b high: no floating plate)
-X{{ k }} vdd vss det{{ k }} out{{ k }} vbp vbn rst{{ k }} rstb{{ k }} cb{{ k }} {{ cell1 if k == 1 else 'cmi_cell' }}
+X{{ k }} vdd vss det{{ k }} out{{ k }} vbp vbn rst{{ k }} rstb{{ k }} cb{{ k }} cmi_cell
 {{ cap('C2_%d' % k, 'out%d' % k, 'cg%d' % k, p.cell_cap) }}
-{{ sw('MG_%d' % k, 'cg%d' % k, 'g2', 'cb%d' % k, p.switches.w_gain, drop=drop) }}
-{{ sw('MGB_%d' % k, 'cg%d' % k, 'g2b', 'out%d' % k, p.switches.w, drop=drop) }}
-{{ sw('MS1_%d' % k, 'cb%d' % k, 's1_%d' % k, 'vss', p.switches.w, drop=drop) }}
-{{ sw('MD1_%d' % k, 'cb%d' % k, 's1b_%d' % k, 'cb%d' % k, p.switches.dummy_w, drop=drop) }}
-{{ sw('MS2A_%d' % k, 'cb%d' % k, 's2_%d' % k, 'isl', p.switches.w, drop=drop) }}
-{{ sw('MD2A_%d' % k, 'isl', 's2b_%d' % k, 'isl', p.switches.dummy_w, drop=drop) }}
-{{ sw('MS2B_%d' % k, 'out%d' % k, 's2_%d' % k, 'vref', p.switches.w, drop=drop) }}
+{{ sw('MG_%d' % k, 'cg%d' % k, 'g2', 'cb%d' % k, p.switches.w_gain) }}
+{{ sw('MGB_%d' % k, 'cg%d' % k, 'g2b', 'out%d' % k, p.switches.w) }}
+{{ sw('MS1_%d' % k, 'cb%d' % k, 's1_%d' % k, 'vss', p.switches.w) }}
+{{ sw('MD1_%d' % k, 'cb%d' % k, 's1b_%d' % k, 'cb%d' % k, p.switches.dummy_w) }}
+{{ sw('MS2A_%d' % k, 'cb%d' % k, 's2_%d' % k, 'isl', p.switches.w) }}
+{{ sw('MD2A_%d' % k, 'isl', 's2b_%d' % k, 'isl', p.switches.dummy_w) }}
+{{ sw('MS2B_%d' % k, 'out%d' % k, 's2_%d' % k, 'vref', p.switches.w) }}
 {% endfor %}
 * the integrator: C_TDI from the island to ct (on out through MCO, on V+ during az); the second C_TDI
 * (CT2, joined by MGT at 920 fF, so the output holds twice the charge: gain ratio 0.5; shorted to the island by
 * MGTB at 460 fF)
 {{ cap('CT', 'isl', 'ct', p.ctdi) }}
 {{ cap('CT2', 'isl', 'ct2', p.ctdi) }}
-{{ tg('MGT', 'ct2', 'g2', 'g2b', 'ct', p.switches.w_gain, p.switches.wp_gain, 'vdda', drop=drop) }}
-{{ sw('MGTB', 'ct2', 'g2b', 'isl', p.switches.w, drop=drop) }}
+{{ tg('MGT', 'ct2', 'g2', 'g2b', 'ct', p.switches.w_gain, p.switches.wp_gain, 'vdda') }}
+{{ sw('MGTB', 'ct2', 'g2b', 'isl', p.switches.w) }}
 * offset storage: C_OS between the island and the amplifier's inverting input ina
 {{ cap('COS', 'isl', 'ina', p.cos) }}
-{{ sw('MAZ', 'ina', 'az', 'out', p.switches.w, drop=drop) }}
-{{ sw('MAZD', 'ina', 'azb', 'ina', p.switches.dummy_w, drop=drop) }}
-{{ sw('MIS', 'isl', 'az', 'vref', p.switches.w, drop=drop) }}
-{{ sw('MISD', 'isl', 'azb', 'isl', p.switches.dummy_w, drop=drop) }}
-{{ sw('MCR', 'ct', 'az', 'vref', p.switches.w, drop=drop) }}
-{{ tg('MCO', 'ct', 'azb', 'azp', 'out', p.switches.w_gain, p.switches.wp_gain, 'vdda', drop=drop) }}
+{{ sw('MAZ', 'ina', 'az', 'out', p.switches.w) }}
+{{ sw('MAZD', 'ina', 'azb', 'ina', p.switches.dummy_w) }}
+{{ sw('MIS', 'isl', 'az', 'vref', p.switches.w) }}
+{{ sw('MISD', 'isl', 'azb', 'isl', p.switches.dummy_w) }}
+{{ sw('MCR', 'ct', 'az', 'vref', p.switches.w) }}
+{{ tg('MCO', 'ct', 'azb', 'azp', 'out', p.switches.w_gain, p.switches.wp_gain, 'vdda') }}
 XA vdda vss vref ina out iref tdi_amp
 .ends {{ name }}
 {% endmacro %}
-{{ stage('tdi_az', cell1=cell1) }}
-{% if drop_rep %}
-* the replica's own copy of the stage, with {{ drop_rep | join(', ') }} left out (planted fault)
-{{ stage('tdi_az_rep', drop=drop_rep) }}
-{% endif %}
+{{ stage('tdi_az') }}
 
 * the subtraction: during az3 the amplifier is in unity feedback (MAZ3: sg to out) and C_F's plate sf
 * sits on V_ro, so C_F stores the amplifier's offset; during p1 C_S samples V_TDI onto sg. Then az3
@@ -147,7 +133,7 @@ XA vdds vss vro sg out iref tdi_amp
 + az azb azp az3 az3b p1 p1b p2 p2b g2 g2b out
 XS vdd vdda vss vref ia1 vbp vbn{% for k in range(1, 5) %} det{{ k }}{% endfor %}{% for k in range(1, 5) %} rst{{ k }}{% endfor %}{% for k in range(1, 5) %} rstb{{ k }}{% endfor %}{% for k in range(1, 5) %} s1_{{ k }}{% endfor %}{% for k in range(1, 5) %} s1b_{{ k }}{% endfor %}{% for k in range(1, 5) %} s2_{{ k }}{% endfor %}{% for k in range(1, 5) %} s2b_{{ k }}{% endfor %} az azb azp g2 g2b vtdi tdi_az
 * the replica: its detector inputs rdet1..4 are open (zero current)
-XR vdd vdda vss vref ia2 vbp vbn{% for k in range(1, 5) %} rdet{{ k }}{% endfor %}{% for k in range(1, 5) %} rst{{ k }}{% endfor %}{% for k in range(1, 5) %} rstb{{ k }}{% endfor %}{% for k in range(1, 5) %} s1_{{ k }}{% endfor %}{% for k in range(1, 5) %} s1b_{{ k }}{% endfor %}{% for k in range(1, 5) %} s2_{{ k }}{% endfor %}{% for k in range(1, 5) %} s2b_{{ k }}{% endfor %} az azb azp g2 g2b vrep {{ 'tdi_az_rep' if drop_rep else 'tdi_az' }}
+XR vdd vdda vss vref ia2 vbp vbn{% for k in range(1, 5) %} rdet{{ k }}{% endfor %}{% for k in range(1, 5) %} rst{{ k }}{% endfor %}{% for k in range(1, 5) %} rstb{{ k }}{% endfor %}{% for k in range(1, 5) %} s1_{{ k }}{% endfor %}{% for k in range(1, 5) %} s1b_{{ k }}{% endfor %}{% for k in range(1, 5) %} s2_{{ k }}{% endfor %}{% for k in range(1, 5) %} s2b_{{ k }}{% endfor %} az azb azp g2 g2b vrep tdi_az
 XD vdds vss vro vtdi vrep az3 az3b p1 p1b p2 p2b ia3 out chan_sub
 XB vddb vss iref vbn vbp ia1 ia2 ia3 chan_bias
 .ends channel

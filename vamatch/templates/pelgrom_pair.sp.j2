@@ -11,7 +11,7 @@
 {{ dev.inst.format(name='b%d' % i, d='d', g='g%d' % i, s='s', b='b', w=g.w, l=g.l, m=1) }}
 Vw{{ i }} w{{ i }} 0 {{ g.gw }}
 E{{ i }} g{{ i }} w{{ i }} sel 0 {{ g.gs - g.gw }}
-{# a planted offset on A's gate shifts its threshold by exactly that much (zero when not planted) #}
+{# A's gate source: 0 V (goff of the rows); an offset there shifts A's threshold by exactly that much #}
 Vp{{ i }} ga{{ i }} g{{ i }} {{ g.goff }}
 {% endfor %}
 Vd d 0 {{ vd }}

@@ -1,5 +1,5 @@
 {#- rendered by vamatch/benches/tdi_stage.py stage_netlist(): kit, switches (sizing/tdi.py: w, l, dummy_w),
-    ctdi (MIM w, l, m), s2a_dummy ("isl"; "cb" or none for planted variants), ext (schematic diffusion
+    ctdi (MIM w, l, m), ext (schematic diffusion
     length of the switches, um, or none where the kit's model computes AS/AD) #}
 * {{ kit.name }} TDI summing stage (thesis 3.3.2, Fig. 3.8, eq. 3.4), rendered by vamatch
 * Four CMI unit cells X1..X4 (cmi_cell: integration capacitor C1 from the cell's out_k to its bottom
@@ -15,16 +15,10 @@
 * opens) take back the channel charge a switch releases where it becomes output error:
 *   MD1_k  on cb_k, gate s1b_k (S1's release onto the floating bottom plate, which is transferred;
 *          on through the transfer, its channel is part of C_p)
-{% if s2a_dummy == "isl" %}
 *   MD2A_k on isl, gate s2b_k (S2a's release onto the island). s2b_k must not turn the dummy OFF
 *          while the island holds the sum: a dummy on the complementary phase of S2 gives its channel
 *          to the island as S2 closes and takes it back as S2 opens, net nothing. The bench drives it
 *          off until S2_k opens and on until C_TDI's next reset (MRT shorts the island then).
-{% elif s2a_dummy == "cb" %}
-*   MD2A_k on cb_k, gate s2b_k (S2a's dummy on the bottom-plate side; planted variant)
-{% else %}
-*   no S2a dummies (planted variant)
-{% endif %}
 *   MRTD   on isl, gate rtb (the C_TDI reset switch MRT's release onto the island)
 * MRT (gate rt) shorts C_TDI (isl to out) before the sum: the amplifier then sits in unity feedback.
 * vref is V+, a PIN: the chip's shared bias generator drives it (a bench source here); it takes the
@@ -57,11 +51,7 @@ X{{ k }} vdd vss det{{ k }} out{{ k }} vbp vbn rst{{ k }} rstb{{ k }} cb{{ k }} 
 {{ sw('MS1_%d' % k, 'cb%d' % k, 's1_%d' % k, 'vss', switches.w) }}
 {{ sw('MD1_%d' % k, 'cb%d' % k, 's1b_%d' % k, 'cb%d' % k, switches.dummy_w) }}
 {{ sw('MS2A_%d' % k, 'cb%d' % k, 's2_%d' % k, 'isl', switches.w) }}
-{% if s2a_dummy == "isl" %}
 {{ sw('MD2A_%d' % k, 'isl', 's2b_%d' % k, 'isl', switches.dummy_w) }}
-{% elif s2a_dummy == "cb" %}
-{{ sw('MD2A_%d' % k, 'cb%d' % k, 's2b_%d' % k, 'cb%d' % k, switches.dummy_w) }}
-{% endif %}
 {{ sw('MS2B_%d' % k, 'out%d' % k, 's2_%d' % k, 'vref', switches.w) }}
 {% endfor %}
 * the integrator: C_TDI (top plate on the island, bottom plate on the driven out), its reset switch

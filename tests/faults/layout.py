@@ -1,12 +1,14 @@
-"""Planted layout faults for proving the sign-off catches them. Each reads gds_in and writes gds_out
-(a run-folder copy; gds_in is never written) and returns one line saying what was changed.
-Layers and the rule values used come from the kit's layout data (the placer's names)."""
+"""DELIBERATE TEST BUG: damaged copies of a laid-out block, for tests that must see a check fail.
+spacing_cut breaks DRC (an m1 patch half the m1 spacing off a wire), open_net and short_nets break LVS
+(a net's m1 track cut; two nets' spines strapped on m3), without_rings breaks the layout check (the tap
+rings taken out). Each reads gds_in and writes gds_out (a run-folder copy; gds_in is never written) and
+returns one line saying what was changed. Layers and rule values come from the kit's layout data (the
+placer's names)."""
 from pathlib import Path
 
 import klayout.db as db
 
 from vamatch import VamatchError
-
 
 
 class _K:
@@ -163,3 +165,24 @@ def short_nets(gds_in, gds_out, top, kit, a, b):
 def _snap(v):
     """5 nm grid, so a planted fault adds no off-grid errors of its own."""
     return int(round(v / 5.0)) * 5
+
+
+def without_rings(gds_in, gds_out, top, kit):
+    """Take out the tap rings: every polygon on the ring's band layers that encloses a hole (a ring is one
+    such polygon a layer, placer.ring; GDS stores it cut open, so the hole shows once merged) in the top cell."""
+    from vamatch.layout.placer import Tech
+    t = Tech(kit)
+    ly, c = _open(gds_in, gds_out, top)
+    n = 0
+    for lay in t.ring["band"]:
+        li = ly.find_layer(*t.L(lay))
+        if li is None:
+            continue
+        for s in list(c.shapes(li).each()):
+            if s.is_polygon() and any(q.holes() for q in db.Region(s.polygon).merged().each()):
+                c.shapes(li).erase(s)
+                n += 1
+    if not n:
+        raise VamatchError(f"faults: no ring polygon in {top} of {gds_in}")
+    _save(ly, gds_out)
+    return f"{n} ring polygon(s) on {', '.join(t.ring['band'])} removed"

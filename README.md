@@ -51,12 +51,13 @@ folder under `runs/`, kept on failure.
 | `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities, and C_OS sized to the offset target (`fit`); `cell_noise.py`, `channel_noise.py` the noise predicted by hand |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
 | `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo; `channel.py`, the channel's corner benches and Monte Carlo; `cell_noise.py` the input loop's `.noise`, `amp_noise.py` the amplifiers' in their loops with kT/C, `trnoise.py` the transient with trnoise sources, `lag.py` the loop's lag |
-| `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks; planted faults |
+| `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks |
 | `vamatch/signoff/` | DRC (Magic, KLayout sky130A_mr.drc, the IHP kit's run_drc.py), LVS (Netgen; the IHP kit's run_lvs.py), extraction (Magic) |
 | `vamatch/spec/` | the specification table (`table.yaml`: rows, bench inputs), checker, unmet list |
 | `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic (the channel's with its symbols), out-node parasitic, Pelgrom fits |
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
 | `reports/<kit>/` | short committed reports of measured figures (`channel.md`: `vamatch bench channel --mc 200 --report`; `noise.md`: `vamatch bench channel --noise --frames 21 --report`) |
+| `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
 | `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 
 ## The unit cell (issues 2 and 5)
@@ -146,7 +147,8 @@ out). `vamatch bench cell --mc 200` (one ngspice process, fixed seed, `out` held
 largest swing) measures both at 1.2, 12.3 and 55 nA; the worst error against the prediction is
 -6.9 % on SKY130 and -10.5 % on IHP (row cell_mc_agreement, 25 %). CI also runs the 40-run short
 form, whose 95 % band is 0.75 (1 - 1.96/sqrt(2n)) .. 1.25 (1 + 1.96/sqrt(2n)) = 0.59 .. 1.52.
-With the fitted AVT x 3 (cell_fault_avt_x3) the error reads about -70 %: caught on both kits.
+Against a prediction from a copy of the Pelgrom views with the fitted AVT x 3 (tests/faults/pelgrom.py; row
+cell_fault_avt_x3, `pytest tests/test_cell_mc.py`) the error reads about -70 %: caught on both kits.
 A run whose V(det) would lie below -I_det Rdet has no operating point with current in MN1 (the
 shunt takes the photocurrent): at 1.2 nA 81 of 200 SKY130 draws (sigma(V(det)) 4.3 mV
 against 1.2 mV) and 47 of 200 IHP draws starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
@@ -198,8 +200,9 @@ extracted netlist. Report: `reports/<kit>/tdi_amp.md`.
   region's dummies at its ends; and a group on a gate port with a diode-connected device (the iref
   mirror) is a mirror row in common centroid. `check.common_centroid` reads the pair's centroids
   back from Magic's extraction of the GDS. The Miller cap's bottom sheet is `out` (the driven node).
-- Planted fault: MP1 at half width in the layout -> LVS property error on every tool of the kit
-  and the extracted offset row (|Vos| <= 2 mV, out - V+ with out on inn) fails.
+- Planted fault (tdi_amp_fault_missized, tests/test_tdi_signoff.py): a copy of the schematic with MP1 at
+  half width, laid out and signed off against the intact schematic -> LVS property error on every tool
+  of the kit and the extracted offset row (|Vos| <= 2 mV, out - V+ with out on inn) fails.
 
 ## The channel at schematic level (issue 12)
 
@@ -209,7 +212,7 @@ the stage from the customer's inputs (their own rules, above) and the channel ar
 the xschem view (`channel.sch`, `tdi_az.sch`, `chan_sub.sch`, `chan_bias.sch` and their symbols; a
 test netlists it with batch xschem and matches it against `channel.sp` with netgen, every subcell
 without property errors). `vamatch bench channel` runs the corner benches and, with `--mc N`, the
-Monte Carlo; `--report` adds the planted faults and writes `reports/<kit>/channel.md` (and, with `--mc`,
+Monte Carlo; `--report` writes `reports/<kit>/channel.md` (and, with `--mc`,
 the runs' CSV as `tests/cases/channel_mc_<kit>.csv`). The layout is the next issue: the binding rows
 (after extraction) stay in the unmet list; their schematic twins are the `*_sch` rows.
 
@@ -289,7 +292,8 @@ every lit cell landed in its zero-current state). Tolerances: reltol 1e-4, absto
 20 ns steps (50 ns in the Monte Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as
 long on IHP and moved the offset by 2-7 uV.
 
-Measured (schematic, on issue 13's noise-sized cell; `reports/<kit>/channel.md`, per corner in the table there):
+Measured (schematic, on issue 13's noise-sized cell; `reports/<kit>/channel.md`, per corner in the table there;
+the planted faults' rows by the tests, as named):
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
@@ -300,9 +304,9 @@ Measured (schematic, on issue 13's noise-sized cell; `reports/<kit>/channel.md`,
 | nonlinearity 460 / 920 fF, worst corner (mV) | 0.49 / 0.18 | 0.21 / 0.07 |
 | gain ratio 920 / 460 fF | 0.506 | 0.505 |
 | supply, worst corner (uA): cells / two TDI amps / subtraction / bias incl. iref | 158.5: 0.7 / 96.8 / 48.4 / 12.6 | 152.2: 0.7 / 91.3 / 45.7 / 14.6 |
-| fault_avt_x3 (agreement with AVT x 3) | -66.1 %: caught | -42.0 %: caught (the kit's 3 nm width and length terms do not scale) |
-| fault_replica_dummy_removed (offset, tt) | -14.7 mV: caught | -12.9 mV: caught |
-| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt) | +10.1 / +14.8 / +27.3 %: caught | +59.3 / +62.8 / +65.6 %: caught |
+| fault_avt_x3 (agreement with AVT x 3, the 40 runs; `pytest tests/test_channel.py`) | -63.0 %: caught | -47.3 %: caught (the kit's 3 nm width and length terms do not scale) |
+| fault_replica_dummy_removed (offset, tt; `pytest tests/test_channel.py`) | -14.7 mV: caught | -12.9 mV: caught |
+| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt; `pytest tests/test_channel.py`) | +10.1 / +14.8 / +27.3 %: caught | +59.3 / +62.8 / +65.6 %: caught |
 | starved inputs at 1.2 nA (of 160; predicted) | 30 (37); 62 (64) before issue 13 | 14 (11); 55 (45) before |
 
 The supply (aim 100 uA) goes to the three amplifiers (about 48 uA each with its reference, most of it
@@ -318,14 +322,16 @@ TDI gain error's sigma is sqrt(3)/2 sqrt(s_copy^2 + (sigma_vdet / I Rdet)^2): 10
 at 1.2 nA a third of the inputs starve (V(det) below -I Rdet: no current
 reaches the mirror), a dead zone no calibration repairs (see the note of issue 12 for what removes it).
 
-Planted faults (schematic; the layout issue adds its own): fault_replica_dummy_removed leaves out the
-replica stage's ten dummies (MD1_k, MD2A_k, MISD, MAZD): together they move the output by -14.7 mV
+Planted faults (schematic; tests/faults/channel.py damages a copy of `channel.sp`, tests/test_channel.py
+benches it at tt; the layout issue adds its own): fault_replica_dummy_removed gives the replica a copy of
+the stage without its ten dummies (MD1_k, MD2A_k, MISD, MAZD): together they move the output by -14.7 mV
 (SKY130) and -12.9 mV (IHP), about 1.5 mV a dummy, so one alone cannot break 10 mV; the set does.
 fault_half_width_mirror puts signal cell 1's MP3 (its output copy) at half width: not the copy of 0.5 a
 square law gives (+75 %), because the narrower channel lowers its threshold: the faulty cell alone copies
 0.92 / 0.77 / 0.66 (SKY130) and 0.75 / 0.68 / 0.62 (IHP) at 1.2 / 12.3 / 55 nA, and the test holds the
-channel's four-against-one to (3 + r) / (4 r) - 1 of those. fault_avt_x3 scales the fitted AVT by 3 in
-the channel's prediction (the cell's own is now cell_fault_avt_x3).
+channel's four-against-one to (3 + r) / (4 r) - 1 of those. fault_avt_x3 predicts the offset sigma from a
+copy of the Pelgrom views with the fitted AVT x 3 (tests/faults/pelgrom.py; the cell's own is
+cell_fault_avt_x3).
 
 ## Resizing: the offset target and a design's own bench inputs
 
@@ -359,7 +365,7 @@ on SKY130 (its first sensitivities taken from the committed view); the table's g
 (each re-measures every probe: minutes a step).
 
 A design is benched at the inputs in its view. The corner benches of the cell, the TDI stage and the
-channel, the channel's Monte Carlo and its planted faults, the cell's Monte Carlo and the cascode trim of
+channel, the channel's Monte Carlo and the tests' planted faults of it, the cell's Monte Carlo and the cascode trim of
 the cell's sizing take the detector range `inputs.iin` (the stage's view holds its own)
 through `spec.bench_inputs`: both ends and the table's inputs strictly between them (where fewer than two
 lie between, log-spaced points instead, four in all); the gain error is read at both ends and at the point
@@ -498,6 +504,41 @@ Before the noise sizing (the issue's first cell) the same steps read 92.6 / 36.1
 A CMI loop with a 1 MOhm shunt carries only the photocurrent: its bandwidth rises with the current to the
 power 1.65-1.8 (weak inversion, gm Rdet << 1), so a step up from dark takes hundreds of frames; the buffered
 cell above would remove it.
+
+## Planted faults and damaged LVS copies
+
+Every planted fault is a DELIBERATE TEST BUG under `tests/faults/` (each file's first lines say so and what
+it breaks) that a test applies to a COPY of the view it damages; no function, option, parameter or
+template branch under `vamatch/` builds a faulty design, and the committed views are never written:
+
+| fault | copy damaged (tests/faults/) | the test, and the check that must fail |
+|---|---|---|
+| cell_fault_missized, tdi_amp_fault_missized | the block's schematic with MP3 (cell) / MP1 (amplifier) at half width, laid out by the placer (`netlist.py`) | test_cell_signoff.py, test_tdi_signoff.py: LVS against the intact schematic (property error, every tool of the kit) AND the extracted gain-error / offset row |
+| cell_fault_spacing, cell_fault_open, cell_fault_short | the cell's GDS: an m1 patch at half the m1 spacing; a cut m1 track of `out`; an m3 strap between `vm` and `g` (`layout.py`) | test_cell_signoff.py: every DRC deck; every LVS tool |
+| layout check: rings, dummies | the GDS without its tap rings (`layout.py`); the schematic without its dummies, laid out (`netlist.py`) | test_layout.py: guard_rings and dummies find none |
+| fault_replica_dummy_removed, fault_half_width_mirror | `channel.sp`: the replica's stage without its ten dummies; cell 1 of the stage on a unit cell with MP3 at half width (`channel.py`) | test_channel.py: the offset row; the TDI gain-error row |
+| fault_avt_x3, cell_fault_avt_x3 | the Pelgrom views with the fitted AVT x 3 (`pelgrom.py`) | test_channel.py, test_cell_mc.py: the Monte Carlo agreement rows |
+| the stage's S2a dummies; C_TDI at half its units | the stage netlist without MD2A_k (`netlist.py`); a copy of the stage's view | test_tdi_stage.py: the offset grows; dV doubles |
+| a known pair mismatch | the Pelgrom bench's rows with A's threshold and width moved (`pelgrom.py`) | test_pelgrom.py: the extraction reads them back |
+| LVS: W or L past / inside the tolerance; two ports swapped | the block's schematic (`lvs_damage.py`) | test_lvs_damage.py, below |
+
+LVS alone must fail two more damaged copies of each laid-out block (the unit cell and the TDI amplifier),
+on each kit and each LVS tool (tests/test_lvs_damage.py, against the layout the flow signed off):
+- One device's W, and one's L, just past the tolerance the tool applies gives a property error; just inside
+  it, a clean match. The device is picked by a rule: not tied off, no parallel twin, largest W (or L).
+  Netgen applies the kit setup's `property ... tolerance` (read from the setup file: 1 % on W and L for the
+  MOS used here, both kits). It flags a pair when 2|a - b| / (a + b) exceeds it; measured at a = 1, 1.01004
+  matches and 1.01006 does not. The IHP KLayout deck (run_lvs.py) sets no compare for MOS, so KLayout's
+  default applies: W and L must agree to a relative 1e-6, in practice exactly (measured with the deck on the
+  cell's XMN1: +-0.99e-6 matches, +-1.01e-6 does not).
+- Two ports swapped in the `.subckt` line fail LVS. Both tools pair a block's top-level pins by NAME, so such
+  a copy still matches them ("Circuits match uniquely.", "Cell pin lists are equivalent."; "Congratulations!
+  Netlists match."), while every netlist that uses the block instantiates it by POSITION. So vamatch compares
+  the port order rather than running LVS one level up: the schematic's `.subckt <top>` port list must equal
+  the layout's, or `pins_ok` (and the block's LVS row) fails. For netgen the layout's list is Magic's netlist,
+  whose subckt line `pex.extract` writes in the order of the `.ports` file the placer puts beside the GDS; for
+  KLayout it is that `.ports` file. A GDS without it is an error, never a pass.
+- Not covered: the MIM's size tolerances (SKY130 w/l 1 %, IHP area/perimeter 1 %) are not damaged by a test.
 
 ## Libraries
 

@@ -16,15 +16,14 @@ Written by `vamatch bench channel --report`; every figure below was measured by 
 Monte Carlo at tt, seed 20261216 + run (kits' local-mismatch sections: devices and MIM):
 - 40 runs (the brief's short form): offset mean -0.381 mV, sigma 137.3 uV, |mean| + 3 sigma 0.792 mV; sigma against the prediction -10.5 % (the band 40 runs allow: -41 .. +52 %)
 - 200 runs: offset mean -0.403 mV, sigma 151.1 uV, |mean| + 3 sigma 0.857 mV; against the prediction -1.5 % (row mc_offset_agreement, 25 %)
-- fitted AVT x 3 (fault_avt_x3): -42.0 %: caught
 - TDI gain error at 1.2nA over the 38 runs whose cell 1 is not starved there (2 are; each cell's own step on C_TDI): mean +36.46 %, sigma 123.18 % (the detector bias's sigma exceeds I Rdet here: no linear prediction), |mean| + 3 sigma 406.00 %
 - TDI gain error at 12.3nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean -0.08 %, sigma 4.22 % (predicted from the cells' gain and detector-bias sigma 4.94 %), |mean| + 3 sigma 12.75 %
 - TDI gain error at 55nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean -0.14 %, sigma 1.00 % (predicted from the cells' gain and detector-bias sigma 1.25 %), |mean| + 3 sigma 3.14 %
 - nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean 0.945 mV, |mean| + 3 sigma 4.471 mV; starved inputs at 1.2 nA: 14 of 160 cells (predicted 11)
 
-Planted faults (schematic, tt):
-- fault_replica_dummy_removed: caught (check offset_3sigma, offset_mean_3sigma_mV 13.291, offset_mV -12.879, sigma_mV 0.1373)
-- fault_half_width_mirror: caught (check tdi_gain_error, gain_error_pct 65.641, per_current_pct {'1.2n': 59.318, '12.3n': 62.761, '55n': 65.641}, device signal cell 1 MP3 at half width (schematic))
+Planted faults (fault_replica_dummy_removed, fault_half_width_mirror, fault_avt_x3): not run by this
+command. The tests apply them to copies (tests/faults/, tests/test_channel.py) and record their rows;
+`vamatch spec` prints them.
 
 Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero
 input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.

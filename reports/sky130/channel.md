@@ -16,15 +16,14 @@ Written by `vamatch bench channel --report`; every figure below was measured by 
 Monte Carlo at tt, seed 20261216 + run (kits' local-mismatch sections: devices and MIM):
 - 40 runs (the brief's short form): offset mean -0.505 mV, sigma 71.0 uV, |mean| + 3 sigma 0.718 mV; sigma against the prediction +11.1 % (the band 40 runs allow: -41 .. +52 %)
 - 200 runs: offset mean -0.486 mV, sigma 65.1 uV, |mean| + 3 sigma 0.681 mV; against the prediction +1.8 % (row mc_offset_agreement, 25 %)
-- fitted AVT x 3 (fault_avt_x3): -66.1 %: caught
 - TDI gain error at 1.2nA over the 33 runs whose cell 1 is not starved there (7 are; each cell's own step on C_TDI): mean +8.86 %, sigma 78.14 % (the detector bias's sigma exceeds I Rdet here: no linear prediction), |mean| + 3 sigma 243.29 %
 - TDI gain error at 12.3nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean +1.35 %, sigma 8.85 % (predicted from the cells' gain and detector-bias sigma 10.05 %), |mean| + 3 sigma 27.89 %
 - TDI gain error at 55nA over the 40 runs whose cell 1 is not starved there (0 are; each cell's own step on C_TDI): mean +0.43 %, sigma 2.50 % (predicted from the cells' gain and detector-bias sigma 2.85 %), |mean| + 3 sigma 7.94 %
 - nonlinearity at 460 fF (1.2, 12.3, 55 nA): mean 3.165 mV, |mean| + 3 sigma 13.103 mV; starved inputs at 1.2 nA: 30 of 160 cells (predicted 37)
 
-Planted faults (schematic, tt):
-- fault_replica_dummy_removed: caught (check offset_3sigma, offset_mean_3sigma_mV 14.864, offset_mV -14.651, sigma_mV 0.071)
-- fault_half_width_mirror: caught (check tdi_gain_error, gain_error_pct 27.331, per_current_pct {'1.2n': 10.091, '12.3n': 14.842, '55n': 27.331}, device signal cell 1 MP3 at half width (schematic))
+Planted faults (fault_replica_dummy_removed, fault_half_width_mirror, fault_avt_x3): not run by this
+command. The tests apply them to copies (tests/faults/, tests/test_channel.py) and record their rows;
+`vamatch spec` prints them.
 
 Offset: V_out - V_ro with every input open (0 A sources, as the replica's). dV: V_out less V_out at zero
 input with the detectors' 1 MOhm shunts. Gain error: dV(four at I) / (4 dV(cell 1 alone at I)) - 1.
