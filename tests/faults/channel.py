@@ -9,27 +9,19 @@ import re
 
 from vamatch import VamatchError
 
+from vamatch.sizing.channel_offset import renamed, subckt
+
 from faults.netlist import scaled, without
 
 # every dummy switch of the stage: S1's and S2a's of each cell, the island's and the offset storage's
 REPLICA_DUMMIES = ("MD1_1", "MD1_2", "MD1_3", "MD1_4", "MD2A_1", "MD2A_2", "MD2A_3", "MD2A_4", "MISD", "MAZD")
 
 
-def _subckt(net, name):
-    m = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", net, re.M | re.S)
-    if m is None:
-        raise VamatchError(f"faults: no subckt {name}")
-    return m
-
-
-def _renamed(text, old, new):
-    return re.sub(rf"^(\.subckt|\.ends) {old}\b", rf"\1 {new}", text, flags=re.M)
-
-
 def replica_without_dummies(net, devices=REPLICA_DUMMIES):
-    stage = _subckt(net, "tdi_az")
-    rep = _renamed(without(stage.group(0), devices), "tdi_az", "tdi_az_rep")
-    net = net[:stage.end()] + "\n\n* DELIBERATE TEST BUG: the replica's stage without its dummies\n" + rep + net[stage.end():]
+    stage = subckt(net, "tdi_az")
+    end = net.index(stage) + len(stage)
+    rep = renamed(without(stage, devices), "tdi_az", "tdi_az_rep")
+    net = net[:end] + "\n\n* DELIBERATE TEST BUG: the replica's stage without its dummies\n" + rep + net[end:]
     net, n = re.subn(r"^(XR .*) tdi_az$", r"\1 tdi_az_rep", net, flags=re.M)
     if n != 1:
         raise VamatchError(f"faults: {n} replica calls `XR ... tdi_az` (want 1)")
@@ -37,11 +29,11 @@ def replica_without_dummies(net, devices=REPLICA_DUMMIES):
 
 
 def half_width_cell1(net, device="MP3", factor=0.5):
-    cell = _subckt(net, "cmi_cell").group(0)
-    bad = _renamed(scaled(cell, device, factor), "cmi_cell", "cmi_cell_fault")
-    stage = _subckt(net, "tdi_az")
-    body, n = re.subn(r"^(X1 .*) cmi_cell$", r"\1 cmi_cell_fault", stage.group(0), flags=re.M)
+    bad = renamed(scaled(subckt(net, "cmi_cell"), device, factor), "cmi_cell", "cmi_cell_fault")
+    stage = subckt(net, "tdi_az")
+    start = net.index(stage)
+    body, n = re.subn(r"^(X1 .*) cmi_cell$", r"\1 cmi_cell_fault", stage, flags=re.M)
     if n != 1:
         raise VamatchError(f"faults: {n} calls `X1 ... cmi_cell` in tdi_az (want 1)")
-    return (net[:stage.start()] + body + net[stage.end():]
+    return (net[:start] + body + net[start + len(stage):]
             + f"\n* DELIBERATE TEST BUG: the unit cell with {device} at {factor} x its width\n" + bad + "\n")
