@@ -1,4 +1,5 @@
-"""Shared fixtures. Kit tests report `nokit` when the kit is absent, never a silent pass.
+"""Shared fixtures. A test that needs a kit or tool that is absent FAILS with one line naming what is
+missing; no test is ever skipped: a run that reports a skip (or an xfail) ends non-zero.
 
 Measured figures go to runs/pytest/measured (cleared at the start of a session), which
 `vamatch spec --runs runs/pytest` prints after the tests."""
@@ -16,12 +17,21 @@ def pytest_sessionstart(session):
     shutil.rmtree(RUNS / "measured", ignore_errors=True)
 
 
+SKIPPED = []          # node ids reported skipped (or xfailed): each one fails the run
 SECONDS = {}          # test file -> seconds of its tests' setup, call and teardown (fixtures count where first used)
 
 
 def pytest_runtest_logreport(report):
     f = report.nodeid.split("::")[0]
     SECONDS[f] = SECONDS.get(f, 0.0) + report.duration
+    if report.skipped:
+        SKIPPED.append(report.nodeid)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A check that cannot run fails: a skip anywhere turns a green run red."""
+    if SKIPPED and exitstatus == 0:
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -30,33 +40,38 @@ def pytest_terminal_summary(terminalreporter):
     terminalreporter.write_line("TIME PER TEST FILE (s)")
     for f, t in sorted(SECONDS.items(), key=lambda x: -x[1]):
         terminalreporter.write_line(f"  {t:8.1f}  {f}")
+    if SKIPPED:
+        terminalreporter.write_line(f"FAILED RUN: {len(SKIPPED)} test(s) skipped or xfailed, never a pass: "
+                                    + ", ".join(SKIPPED[:5]) + (" ..." if len(SKIPPED) > 5 else ""))
 
 
-def kit_or_nokit(name):
+def need_kit(name):
+    """The kit's data, or a one-line FAILURE naming the kit or tool that is missing (never a skip)."""
     from vamatch import kits
     kit = kits.load(name)
     if not kits.installed(kit):
-        pytest.skip(f"nokit: {kit['pdk']} not found under $PDK_ROOT ('{os.environ.get('PDK_ROOT', '')}')")
+        pytest.fail(f"missing kit: {kit['name']} ({kit['pdk']}) not found under $PDK_ROOT "
+                    f"('{os.environ.get('PDK_ROOT', '')}')", pytrace=False)
     for tool in ("ngspice", "magic", "netgen", "klayout"):
         if not shutil.which(tool):
-            pytest.fail(f"kit {name} installed but tool '{tool}' missing from PATH")
+            pytest.fail(f"missing tool: '{tool}' not on PATH (kit {kit['name']})", pytrace=False)
     return kit
 
 
 @pytest.fixture(scope="session")
 def sky130():
-    return kit_or_nokit("sky130")
+    return need_kit("sky130")
 
 
 @pytest.fixture(scope="session")
 def ihp():
-    return kit_or_nokit("ihp-sg13g2")
+    return need_kit("ihp-sg13g2")
 
 
 @pytest.fixture(scope="session", params=["sky130", "ihp-sg13g2"])
 def kit(request):
-    """Each kit in turn (`nokit` where it is absent): the unit cell goes through one chain on both."""
-    return kit_or_nokit(request.param)
+    """Each kit in turn (a failure where it is absent): the unit cell goes through one chain on both."""
+    return need_kit(request.param)
 
 
 @pytest.fixture(scope="session")

@@ -5,7 +5,7 @@ row, an extracted netlist that ngspice runs, and one input-pair device at half w
 property errors on every LVS tool of the kit.
 
 The netlists are tests/cases/tdi_amp_<kit>.sp (copies of the rendered draft). One build and one
-sign-off a kit, shared by the module. Kit missing -> `nokit` skip (conftest); a missing tool fails."""
+sign-off a kit, shared by the module. A missing kit or tool fails (conftest)."""
 import os
 import re
 import shutil

@@ -11,7 +11,7 @@ from vamatch.models import gmid
 
 @pytest.mark.parametrize("kitname", ["sky130", "ihp"])
 def test_gmid_table_physical(kitname, request):
-    kit = request.getfixturevalue(kitname)     # nokit when that kit is absent
+    kit = request.getfixturevalue(kitname)     # fails when that kit is absent
     for dev in (kit["mirror_n"], kit["mirror_p"]):
         t = gmid.table(kit, dev, "tt")
         # weak inversion bounds gm/ID by 1/(n kT/q) with n >= 1: below 38.7 /V at 300 K

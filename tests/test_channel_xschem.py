@@ -23,7 +23,7 @@ from vamatch.sizing import channel as chan_sizing
 from vamatch.templates import xschem
 
 ROOT = Path(__file__).resolve().parent.parent
-KITS = ["sky130", "ihp"]        # fixtures of conftest.py: `nokit` when the kit is absent
+KITS = ["sky130", "ihp"]        # fixtures of conftest.py: a failure when the kit is absent
 SUBCKTS = ("cmi_cell", "tdi_amp", "tdi_az", "chan_sub", "chan_bias", "channel")
 FILES = {f"{c}.sch" for c in SUBCKTS} | {f"{c}.sym" for c in SUBCKTS if c != "channel"}
 

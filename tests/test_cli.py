@@ -55,13 +55,34 @@ def test_units():
     assert units.value("1meg") == pytest.approx(1e6)
 
 
-def test_nokit_reported_not_passed(tmp_path):
-    """With $PDK_ROOT empty the kit tests are skipped as `nokit`, none passes."""
+def test_missing_kit_fails_not_skipped(tmp_path):
+    """With $PDK_ROOT empty every kit test FAILS with one line naming the missing kit; none passes, none skips."""
     here = os.path.dirname(__file__)
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rs", os.path.join(here, "test_cell_bench.py"),
                         "-p", "no:cacheprovider"], capture_output=True, text=True,
                        env=dict(os.environ, PDK_ROOT="", VAMATCH_RUNS=str(tmp_path)))
-    assert "nokit" in p.stdout and " passed" not in p.stdout, p.stdout[-2000:]
+    last = p.stdout.strip().splitlines()[-1]
+    assert p.returncode != 0 and "skipped" not in last and " passed" not in p.stdout, p.stdout[-2000:]
+    assert "missing kit: sky130 (sky130A) not found under $PDK_ROOT" in p.stdout, p.stdout[-2000:]
+    assert "missing kit: ihp-sg13g2 (ihp-sg13g2) not found under $PDK_ROOT" in p.stdout, p.stdout[-2000:]
+
+
+@pytest.mark.parametrize("body", ["pytest.skip('absent')", "pytest.xfail('absent')",
+                                  "pytest.importorskip('no_such_module_vamatch')"])
+def test_a_skip_fails_the_run(tmp_path, body):
+    """One skipped (or xfailed) test among passing ones turns the run red (tests/conftest.py's hook); the same
+    folder without it is green, so the hook is what fails it."""
+    import shutil
+    here = os.path.dirname(__file__)
+    shutil.copy(os.path.join(here, "conftest.py"), tmp_path / "conftest.py")
+    (tmp_path / "test_ok.py").write_text("def test_a():\n    assert True\n")
+    env = dict(os.environ, VAMATCH_RUNS=str(tmp_path / "runs"))
+    args = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)]
+    green = subprocess.run(args, capture_output=True, text=True, env=env)
+    assert green.returncode == 0, green.stdout[-2000:]
+    (tmp_path / "test_gone.py").write_text(f"import pytest\n\ndef test_b():\n    {body}\n")
+    red = subprocess.run(args, capture_output=True, text=True, env=env)
+    assert red.returncode == 1 and "FAILED RUN: 1 test(s) skipped" in red.stdout, red.stdout[-2000:]
 
 
 @pytest.mark.parametrize("args", [["size", "cell", "--iin", "-1n,5n"], ["size", "cell", "--iin", "5n,-.1n"],
@@ -132,3 +153,23 @@ def test_layout_refused_without_layout_section(cmd, monkeypatch, capsys, tmp_pat
     monkeypatch.setattr(kits, "load", lambda name: load(name, True))     # with the section it goes on
     assert cli.main(argv) == 2 and called
     assert "stub flow reached" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, ok", [
+    ("5 passed in 1.20s", True),
+    ("=== 5 passed in 1.20s ===", True),
+    ("5 passed, 1 skipped in 1.20s", False),
+    ("1 skipped, 5 passed in 1.20s", False),
+    ("5 passed, 1 xfailed in 1.20s", False),
+    ("5 passed, 1 xpassed in 1.20s", False),
+    ("5 passed in 1.20s\nTraceback: garbled", False),
+    ("", False),
+    (None, False)])
+def test_ci_fails_on_a_skip(tmp_path, text, ok):
+    """.ci/no-skips (run by .ci/run on pytest's output): a skip, an xfail, a garbled or missing output fails."""
+    f = tmp_path / "pytest.out"
+    if text is not None:
+        f.write_text("...\n" + text + "\n")
+    p = subprocess.run(["bash", os.path.join(os.path.dirname(__file__), "..", ".ci", "no-skips"), str(f)],
+                       capture_output=True, text=True)
+    assert (p.returncode == 0) == ok, p.stdout

@@ -2,7 +2,7 @@
 for guard rings and dummies, and the checks shown to fail on damaged copies without them (tests/faults/).
 Sign-off figures and planted faults are in test_cell_signoff.py.
 
-Kit missing -> `nokit` skip (conftest's `kit` fixture); a missing tool is a failure."""
+A missing kit or tool fails (conftest's `kit` fixture)."""
 import pytest
 
 from vamatch import VamatchError

@@ -2,7 +2,7 @@
 
 Each reported figure is read twice: the meas lines of the deck and the written raw (spicelib), and
 the sizing's hand figures are held against what ngspice measures where the issue asks for it
-(noise within 20 %). Kit missing -> `nokit`."""
+(noise within 20 %). A missing kit fails (conftest)."""
 import math
 
 import numpy as np

@@ -1,7 +1,7 @@
 """The TDI amplifier through the one chain (issue 7): laid out alone by the kit-neutral placer,
 signed off (DRC on every deck of the kit, LVS with sizes on every tool, guard rings and dummies
 found), extracted and re-benched at the table's corners; and the planted fault (one input-pair
-device at half width) caught by LVS and by the extracted offset check. Kit missing -> `nokit`."""
+device at half width) caught by LVS and by the extracted offset check. A missing kit fails (conftest)."""
 import pytest
 
 from vamatch import flow, spec

@@ -14,7 +14,7 @@ from vamatch.signoff import lvs
 from vamatch.templates import xschem
 
 ROOT = Path(__file__).resolve().parent.parent
-KITS = ["sky130", "ihp"]        # fixtures of conftest.py: `nokit` when the kit is absent
+KITS = ["sky130", "ihp"]        # fixtures of conftest.py: a failure when the kit is absent
 
 
 def kit_params(kit, tmp_path):

@@ -16,7 +16,7 @@ def names():
 
 
 def pdk_root():
-    """$PDK_ROOT, or None when unset or empty (the kit tests then report `nokit`)."""
+    """$PDK_ROOT, or None when unset or empty (the kit tests then fail: missing kit)."""
     root = os.environ.get("PDK_ROOT", "").strip()
     return Path(root) if root else None
 

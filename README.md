@@ -8,7 +8,11 @@ the kits under `$PDK_ROOT`): the first installs the tool and runs the main job o
 default — the current-mirroring-integration (CMI) unit cell on SKY130, sized, benched at the
 table's corners (tt/ff/ss), laid out, signed off (DRC, LVS, extraction) and re-simulated — then
 prints the specification table and the unmet list. The second runs the tests (`.ci/run` calls
-it); they take the cell through the same chain on SKY130 and on IHP SG13G2.
+it); they take the cell through the same chain on SKY130 and on IHP SG13G2. A test that needs a kit
+absent from `$PDK_ROOT` (or a tool absent from PATH) fails with one line naming it ("missing kit:
+..."); no test is skipped: a run that reports a skip or an xfail ends non-zero (tests/conftest.py), and
+`.ci/run` also fails on a skip in pytest's summary line and runs the filed case `c-kit-skip` (copied
+into `tests/fixtures/`: the IHP tests with only SKY130 under `$PDK_ROOT` must fail, not skip).
 
 vamatch sizes the readout channel of scanning infrared line arrays: CMI unit cells, a TDI (N = 4)
 switched-capacitor summing amplifier and a zero-current replica channel, on SKY130 and IHP SG13G2.
@@ -59,6 +63,7 @@ folder under `runs/`, kept on failure.
 | `reports/<kit>/` | short committed reports of measured figures (`channel.md`: `vamatch bench channel --mc 200 --report`; `noise.md`: `vamatch bench channel --noise --frames 21 --report`) |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
 | `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
+| `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh, run by `.ci/run`) |
 
 ## The unit cell (issues 2 and 5)
 
