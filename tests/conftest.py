@@ -81,13 +81,24 @@ def cell_params(kit, tmp_path_factory):
     return flow.size(kit, out=tmp_path_factory.mktemp(f"views-{kit['name']}"))
 
 
+# The command that writes each committed report (its header names it, whole), and the header of the copy CI
+# writes in its run folder by the same steps; tests/test_reports.py holds the two equal line for line.
+REPORT_CMDS = {"cell": "vamatch layout cell --kit {kit}", "tdi": "vamatch layout tdi --kit {kit}",
+               "channel": "vamatch bench channel --kit {kit} --mc 200 --report",
+               "noise": "vamatch bench channel --kit {kit} --noise --report"}   # its transient: the committed long form
+CI_CMD = "pytest tests/ (the steps of {cmd})"
+CELL_CMD = CI_CMD.format(cmd=REPORT_CMDS["cell"])
+TDI_CMD = CI_CMD.format(cmd=REPORT_CMDS["tdi"])
+
+
 @pytest.fixture(scope="session")
 def cell_flow(kit, cell_params):
     """The whole spine once a kit: layout, checks, DRC, LVS, extraction, benches at the kit's corners."""
     from vamatch import flow
     cs = flow.corners(kit)
     res = flow.layout(kit, cs, "cell", params=cell_params)
-    flow.write_report(kit, cell_params, res["summary"], cs, folder=res["run"])     # CI writes in run folders
+    flow.write_report(kit, cell_params, res["summary"], cs, CELL_CMD.format(kit=kit["name"]),
+                      folder=res["run"])     # CI writes in run folders
     return res
 
 
@@ -104,5 +115,24 @@ def tdi_flow(kit, tdi_params):
     from vamatch import flow
     cs = flow.corners(kit)
     res = flow.layout(kit, cs, "tdi", params=tdi_params)
-    flow.write_report(kit, tdi_params, res["summary"], cs, "tdi", folder=res["run"])
+    flow.write_report(kit, tdi_params, res["summary"], cs, TDI_CMD.format(kit=kit["name"]), "tdi", folder=res["run"])
     return res
+
+
+@pytest.fixture(scope="session")
+def lag_bench(kit):
+    """The input loop's lag at the table's corners on the committed cell view, one ngspice process a corner
+    (tests/test_lag.py reads it again; tests/test_channel_noise.py renders the noise report's lag table)."""
+    import time
+    from vamatch import flow, spec
+    from vamatch.benches import lag, ngspice
+    params = flow.load_params(kit, "cell")
+    corners = spec.bench()["corners"][kit["name"]]
+    d = RUNS / "lag" / kit["name"]
+    t = time.perf_counter()
+    with ngspice.counting() as runs:
+        figs = lag.run(kit, params, corners, d)
+    print(f"\n{kit['name']} lag bench: {time.perf_counter() - t:.1f} s for {', '.join(corners)}")
+    assert len(runs) == len(corners)
+    spec.record(kit["name"], *lag.values(figs))
+    return dict(params=params, figs=figs, dir=d, corners=corners)

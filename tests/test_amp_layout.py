@@ -4,7 +4,8 @@ and tied-off dummies found, the input pair in common centroid with the dummies a
 row, an extracted netlist that ngspice runs, and one input-pair device at half width caught by LVS
 property errors on every LVS tool of the kit.
 
-The netlists are tests/cases/tdi_amp_<kit>.sp (copies of the rendered draft). One build and one
+The netlists are tests/cases/tdi_amp_<kit>.sp (fixed copies of an earlier rendering of the draft, not today's view:
+conftest's tdi_flow lays that one out and tests/test_reports.py holds its report). One build and one
 sign-off a kit, shared by the module. A missing kit or tool fails (conftest)."""
 import os
 import re

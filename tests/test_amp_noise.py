@@ -2,15 +2,18 @@
 switch's kT/C (sizing/channel_noise.py), on each kit at tt: one ngspice process for the bench, one for the
 devices' noise of the prediction.
 
-Measured here (schematic views as committed, tt, e- of the common currency; prediction beside):
-  sky130  TDI signal 1016 (912)  replica 952 (863)  subtraction 774 (688); kT/C: reset 184, S1 59, S2 165,
-          az 245, az3 226 -> these terms together 1647 e- (prediction 1492)
-  IHP     TDI signal 926 (831)   replica 870 (777)  subtraction 710 (641); kT/C: reset 184, S1 58, S2 163,
-          az 221, az3 213 -> 1508 e- (1365)
+Measured here (pytest tests/test_amp_noise.py; schematic views as committed, tt, e- of the common currency;
+prediction beside; the same figures as the tt rows of reports/<kit>/noise.md):
+  sky130  TDI signal 1012 (909)  replica 948 (859)  subtraction 774 (688); kT/C: reset 183, S1 61, S2 164,
+          az 245, az3 226 -> these terms together 1642 e- (prediction 1488)
+  IHP     TDI signal 919 (825)   replica 863 (771)  subtraction 710 (640); kT/C: reset 182, S1 62, S2 162,
+          az 221, az3 212 -> 1500 e- (1358)
 The amplifiers' terms are mostly broadband (the sample taken at az carries the loop's noise up to ~30 MHz,
-weighted NG + 4 c (1 + a) = 3.0 through the read and the four transfers); the offset storage's correlated
-double sampling takes out the flicker (1-2 % of the term from 1 Hz). The bench's ideal switches leave
-the az sample 7 % high: a noiseless 3.3 kOhm (MAZ's on-resistance, SKY130 tt) in series took it from 182 to 170 uV."""
+an earlier run's figure, not re-measured; weighted NG + 4 c (1 + a) = 3.0 (SKY130; 2.8 IHP) through the read
+and the four transfers); the offset storage's correlated double sampling takes out the flicker (below
+10 kHz: under 0.1 % of the term's power from 1 Hz). The bench's ideal switches leave the az sample high: in a
+one-off run on an earlier view (not re-measured), a noiseless 3.3 kOhm (MAZ's on-resistance, SKY130 tt) in
+series took it from 182 to 170 uV (7 %)."""
 import math
 from pathlib import Path
 

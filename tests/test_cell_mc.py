@@ -56,7 +56,8 @@ def test_mc_agrees_with_prediction(kit, mc, predicted):
 def test_fault_avt_x3(kit, mc):
     """The planted fault: the prediction with AVT x 3 disagrees with the same Monte Carlo (the check
     bites), on both figures at every current where no run starved (where some did, fewer live runs
-    widen the band: at 1.2 nA on SKY130 15 of 40 leave 0.48 .. 1.70, and x 3 reads about 0.45)."""
+    widen the band: at 1.2 nA on SKY130 27 of 40 live runs leave 0.55 .. 1.58, and x 3 reads 0.39 (V(det)) /
+    0.35 (gain); this test's 40 runs)."""
     fits = matching.kit_fits(kit)
     bad = {t: dict(f, avt=3 * f["avt"]) for t, f in fits.items()}
     cmp = matching.compare(mc, predict(kit, bad))
@@ -116,7 +117,8 @@ def test_recompute_from_the_raw_lines(kit, mc):
 
 def test_censored_sigma_on_real_draws(kit, mc):
     """The starved-run estimate on real draws: the 55 nA sample (no run starved) censored at its
-    30 % quantile gives back its sigma within 15 %, where the live runs alone say ~0.7 of it."""
+    30 % quantile gives back its sigma within 15 %, where the live runs alone say ~0.8 of it (0.81 SKY130,
+    0.79 IHP in this test's 40 runs)."""
     df = pd.read_csv(mc["csv"])
     k = mc["currents"].index(max(mc["currents"]))
     v = df[(df.k == k) & (df.run >= 0)].vdet.values

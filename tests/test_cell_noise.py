@@ -1,10 +1,11 @@
 """The input loop's noise (issue 13): the CMI cell's .noise bench (benches/cell_noise.py) and its hand
 prediction (sizing/cell_noise.py), on the committed cell view, tt, both kits.
 
-Measured here (committed views, tt; Q_cell from 1 Hz in e- rms at 0 / 1.2 / 12.3 / 25 / 55 nA):
-  sky130  532 / 2790 / 4474 / 3937 / 3522   prediction +7.8 / +2.8 / +0.8 / +0.2 / +0.1 %
-  IHP     611 / 2844 / 4101 / 3705 / 3588   prediction -11.1 / +4.9 / +0.7 / +0.0 / -0.1 %
-The bench takes one ngspice process a kit (about 2 s on SKY130, 1 s on IHP), the prediction one more."""
+Measured here (pytest tests/test_cell_noise.py; committed views, tt; Q_cell from 1 Hz in e- rms at
+0 / 1.2 / 12.3 / 25 / 55 nA):
+  sky130   71 /  901 / 2314 / 2705 / 2861   prediction -2.2 / +0.9 / +1.7 / +1.5 / +0.7 %
+  IHP     123 / 1168 / 2554 / 2815 / 2995   prediction +12.7 / +3.1 / +0.5 / -0.3 / -0.6 %
+The bench takes one ngspice process a kit, the prediction one more."""
 import math
 
 import numpy as np
@@ -82,7 +83,7 @@ def test_q_recomputed(measured):
 def test_white_by_hand(kit, measured):
     """At 12.3 nA and 20 kHz (above the devices' flicker, below the loop's pole) the density is the
     devices' shot noise 2qI (SHOT of it) through the loop: the pair and the mirror over (gms R)^2, MP3
-    and MP1 directly, gms = gm + gmb of MN1 from the op. Within [0.6, 1.3] (measured 1.10 SKY130, 0.68 IHP:
+    and MP1 directly, gms = gm + gmb of MN1 from the op. Within [0.6, 1.3] (measured 1.09 SKY130, 0.77 IHP:
     PSP's moderate inversion at gm/ID 25 gives less than shot noise): half or twice the density fails."""
     _, res, _, _ = measured
     k = res["currents"].index(12.3e-9)
@@ -111,7 +112,7 @@ def test_detector_own_noise(measured):
     """The detector's own noise (2qI + 4kT/R) over the window: at 55 nA, where the loop passes the
     window, the .noise figure (the noisy shunt's share plus 2qI through the same transfer) within 5 % of the
     hand formula sqrt((2qI + 4kT/R) tint / 2), and the hand formula's density doubled or halved fails;
-    at zero input the loop (a few Hz) passes little of it. The noisy run's share at the sweep's start is
+    at zero input the loop (under a Hz at tt) passes little of it. The noisy run's share at the sweep's start is
     4kT/R |i_out / i_det|^2 of the ac run."""
     _, res, _, _ = measured
     tint = res["tint"]
@@ -150,8 +151,8 @@ def test_fmin(measured):
 
 def test_bandwidth(measured):
     """The loop's -3 dB rises with the current; at 1.2 nA (gms R = 0.03-0.05) the hand pole gms R / (2 pi tau)
-    is within 25 % of the ac (measured +10 % SKY130, +20 % IHP), and the nodal model's DC transfer matches
-    the ac's within 3 % at every bench input (IHP 1.2 nA: 0.974 against 1.000)."""
+    is within 25 % of the ac (measured +5.9 % SKY130, +15.5 % IHP), and the nodal model's DC transfer matches
+    the ac's within 3 % at every bench input (IHP 1.2 nA: 0.983 against 0.997)."""
     _, res, pred, _ = measured
     bw = [res["figs"][bench.label(i)]["bw_hz"] for i in res["currents"]]
     assert all(b is not None for b in bw) and all(a < b for a, b in zip(bw, bw[1:])), bw

@@ -119,8 +119,9 @@ def read(run_dir, corner):
 
 def test_rows_and_recompute(kit, chan, bench):
     """The rows, then each figure again from the raws (another read) and by hand (another method): the
-    charge I tint on C_TDI within 6 % (the cell's own gain error, up to 2.7 % at 1.2 nA, and the detector
-    bias's change of dark current between the lit and the zero case), the supply within 15 % of the sizing's."""
+    charge I tint on C_TDI within 6 % (the cell's own gain error, up to 2.2 % at 1.2 nA
+    (reports/ihp-sg13g2/unit_cell.md, ff), and the detector bias's change of dark current between the lit and the
+    zero case), the supply within 15 % of the sizing's."""
     figs, run = bench
     vals = flow.blocks.get("channel").bench_values(figs, "", chan)
     for row in ("channel_offset_sch", "tdi_gain_error_sch", "nonlinearity_sch", "supply_current_sch"):
@@ -138,8 +139,9 @@ def test_rows_and_recompute(kit, chan, bench):
             assert d4 / (4 * d1) - 1 == pytest.approx(f["gain_error"][label(i)], abs=2e-4)
             # the charge I tint on C_TDI at the output (eq. 3.4's signal term), within 3 % plus the zero-light
             # reference's own loop current: with no light the loop carries V(det)/Rdet (up to the detector-bias
-            # row's 100 uV / 1 MOhm = 0.1 nA: 87 uV measured at IHP ff), which the lit case does not, so dV(one)
-            # falls short by up to that current (-6.4 % at 1.2 nA there)
+            # row's 100 uV / 1 MOhm = 0.1 nA: 87 uV at IHP ff, reports/ihp-sg13g2/unit_cell.md), which the lit
+            # case does not, so dV(one) falls short by up to that current (-6.4 % at 1.2 nA there: this test's
+            # bench, IHP ff)
             lim = next(r["limit"] for r in spec.rows() if r["id"] == "cell_det_bias" and r["kit"] == kit["name"])
             assert d1 == pytest.approx(i * tint / ct, rel=0.03 + lim * 1e-6 / bc.RDET / i), (c, i)
         ins = INS
@@ -262,11 +264,13 @@ def test_mc_agreement_refuses_another_channel(kit, mc, tmp_path):
 
 
 def test_planted_faults(kit, chan, mc, tmp_path):
-    """The replica's dummies removed -> the offset row fails (their charge, a few mV each, no longer taken
-    back: the output moves by more than 10 mV); one cell's mirror output at half width -> the TDI gain-error
-    row fails (by hand (3 + 1/2) / (4 x 1/2) - 1 = +75 % for a copy that halves with W; the half-width
-    unit's narrower channel lowers its threshold: its copy is 0.92 / 0.77 / 0.66 at 1.2 / 12.3 / 55 nA on SKY130,
-    +38 % at 55 nA; checked here against the faulty cell's own operating points)."""
+    """The replica's dummies removed -> the offset row fails (their charge, -14.7 mV (SKY130) / -12.9 mV (IHP)
+    for the ten at tt, no longer taken back: the output moves by more than 10 mV); one cell's mirror output at
+    half width -> the TDI gain-error row fails (by hand (3 + 1/2) / (4 x 1/2) - 1 = +75 % for a copy that halves
+    with W; the half-width unit's narrower channel lowers its threshold: its copy is 0.881 / 0.835 / 0.733 at
+    1.2 / 12.3 / 55 nA on SKY130 (0.559 / 0.545 / 0.534 on IHP), gain error +10.1 / +14.8 / +27.3 % (IHP +59.3 /
+    +62.8 / +65.6 %) (pytest tests/test_channel.py -k planted_faults, tt); checked here against the faulty
+    cell's own operating points)."""
     res = channel_faults(kit, chan, mc["mc"]["offset_short"]["sigma_v"], tmp_path)
     caught, d = res["fault_replica_dummy_removed"]
     assert caught and d["offset_mean_3sigma_mV"] > 10
@@ -285,6 +289,10 @@ def test_planted_faults(kit, chan, mc, tmp_path):
     for c, ge in d["per_current_pct"].items():
         r = copy_ratio[c][1]
         assert ge == pytest.approx(((3 + r) / (4 * r) - 1) * 100, rel=0.1, abs=1.0), (c, ge, r)
+    # README and this docstring quote the faulty cell's copy r: they must be this run's, to their 3 decimals
+    quote = " / ".join(f"{copy_ratio[c][1]:.3f}" for c in d["per_current_pct"])
+    for where, text in (("README.md", (ROOT / "README.md").read_text()), ("docstring", test_planted_faults.__doc__)):
+        assert quote in " ".join(text.split()), f"{where} does not quote this run's copy ratios {quote}"
     for row, (caught, detail) in res.items():
         spec.record_fault(kit["name"], row, caught, detail)
     m = spec.measured()
@@ -324,3 +332,26 @@ def test_cli(kit, chan, capsys):
     assert a.kit is None and a.mc == 40 and a.block == "channel"
     assert {k["name"] for k in cli.channel_kits(a)} == {"sky130", "ihp-sg13g2"}
     assert cli.main(["bench", "channel", "--kit", kit["name"], "--mc", "1"]) == 2
+
+
+def test_committed_report_is_reproduced(kit, chan, bench, mc):
+    """reports/<kit>/channel.md is what today's code writes: rendered here from this run's corner benches and
+    40-run Monte Carlo (which reproduces the committed 200 runs' first 40 run for run), every line equals the
+    committed one but the header's command (REPORT_CMDS) and the 200-run line, which CI cannot run: that one
+    is recomputed here from the committed CSV (numpy) against this run's prediction."""
+    from committed import report, stale_lines
+    from conftest import REPORT_CMDS
+    cmd = REPORT_CMDS["channel"].format(kit=kit["name"])
+    long = re.compile(rf"^- {flow.MC_CHANNEL} runs: ")
+    fresh = flow.blocks.get("channel").report(kit, chan, {"schematic": bench[0], "mc": mc}, flow.corners(kit), "CI")
+    d = stale_lines(report(kit, "channel.md"), fresh, cmd, skip=lambda x: bool(long.match(x)))
+    assert not d, f"reports/{kit['name']}/channel.md is stale (re-run `{cmd}`): " + "; ".join(map(str, d[:6]))
+    line = [x for x in report(kit, "channel.md").read_text().splitlines() if long.match(x)]
+    assert len(line) == 1, line
+    ref = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv")
+    x = ref.offset_v.to_numpy()
+    s = x.std(ddof=1)
+    want = (f"- {len(x)} runs: offset mean {x.mean() * 1e3:+.3f} mV, sigma {s * 1e6:.1f} uV, |mean| + 3 sigma "
+            f"{(abs(x.mean()) + 3 * s) * 1e3:.3f} mV; against the prediction "
+            f"{(s / mc['predicted']['sigma_v'] - 1) * 100:+.1f} %")
+    assert len(x) == flow.MC_CHANNEL and line[0].startswith(want), (line[0], want)

@@ -110,10 +110,24 @@ def test_agreement_against_the_prediction(kit, noise):
 
 def test_report(kit, chan, noise):
     lag = {"figs": {"tt": {"lag_pct": {"a": 1.0}, "bandwidth_hz": {"0": 1.0}}}}
-    text = __import__("vamatch.blocks.channel", fromlist=["x"]).noise_report(kit, chan, noise, lag, flow.corners(kit))
+    text = __import__("vamatch.blocks.channel", fromlist=["x"]).noise_report(kit, chan, noise, lag, flow.corners(kit), "CI")
     for c in flow.corners(kit):
         assert f"| {c} | 0A |" in text
     assert "noise_agreement" in text and "detector's own" in text
+
+
+def test_committed_report_is_reproduced(kit, chan, noise, lag_bench):
+    """reports/<kit>/noise.md is what today's code writes: rendered here from this run's .noise part, its
+    transient (the committed 21-frame long form, whose first frame this circuit reproduces bit for bit) and the
+    input loop's lag (conftest's lag_bench), every line equals the committed one but the header's command."""
+    from committed import report, stale_lines
+    from conftest import REPORT_CMDS
+    cmd = REPORT_CMDS["noise"].format(kit=kit["name"])
+    lag = {"figs": lag_bench["figs"]}
+    fresh = __import__("vamatch.blocks.channel", fromlist=["x"]).noise_report(kit, chan, noise, lag,
+                                                                              flow.corners(kit), "CI")
+    d = stale_lines(report(kit, "noise.md"), fresh, cmd)
+    assert not d, f"reports/{kit['name']}/noise.md is stale (re-run `{cmd}`): " + "; ".join(map(str, d[:6]))
 
 
 def test_frames_below_two_is_one_line(capsys):
@@ -131,7 +145,8 @@ def test_streams_below_one_is_one_line(capsys):
 def test_verified_frames(kit, chan, noise):
     """The live frame of each case again from its raw (spicelib RawRead + numpy at the read instant) against
     the meas path, and the frame's level by hand: V_ro plus four cells' I tint on C_TDI (44 mV at 1.2 nA on
-    SKY130: a factor of 2 is 22 mV off) with the noise's few mV around it."""
+    SKY130: 4 I tint / 1080 fF of views/sky130/channel_params.yaml; a factor of 2 is 22 mV off) with the noise's
+    few mV around it."""
     import numpy as np
     from vamatch.benches import trnoise as tn
     c_tdi = noise["ctdi_f"]

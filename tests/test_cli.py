@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from vamatch import units
+from vamatch import VamatchError, units
 
 
 def vamatch(*args, env=None):
@@ -173,3 +173,104 @@ def test_ci_fails_on_a_skip(tmp_path, text, ok):
     p = subprocess.run(["bash", os.path.join(os.path.dirname(__file__), "..", ".ci", "no-skips"), str(f)],
                        capture_output=True, text=True)
     assert (p.returncode == 0) == ok, p.stdout
+
+
+@pytest.mark.parametrize("change, ok", [(None, True), ("modify", False), ("new", False), ("delete", False),
+                                        ("ignored", True), ("nogit", False)])
+def test_ci_fails_on_a_dirty_tree(tmp_path, change, ok):
+    """.ci/clean-tree (run by .ci/run after the tests): a committed file changed or deleted, or a new file
+    left, fails; a file under an ignored folder (runs/) passes; a folder that is no checkout fails."""
+    repo = tmp_path / "r"
+    repo.mkdir()
+    if change != "nogit":
+        git = lambda *a: subprocess.run(["git", "-C", str(repo), *a], check=True, capture_output=True)
+        git("init", "-q")
+        (repo / ".gitignore").write_text("runs/\n")
+        (repo / "report.md").write_text("figure 1.0\n")
+        git("add", "-A")
+        git("-c", "user.email=ci@vamatch", "-c", "user.name=ci", "commit", "-qm", "x")
+    if change == "modify":
+        (repo / "report.md").write_text("figure 1.1\n")
+    elif change == "new":
+        (repo / "left.csv").write_text("x\n")
+    elif change == "delete":
+        (repo / "report.md").unlink()
+    elif change == "ignored":
+        (repo / "runs").mkdir()
+        (repo / "runs" / "out.md").write_text("x\n")
+    p = subprocess.run(["bash", os.path.join(os.path.dirname(__file__), "..", ".ci", "clean-tree"), str(repo)],
+                       capture_output=True, text=True, env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path)))
+    assert (p.returncode == 0) == ok, p.stdout + p.stderr
+
+
+# ---- every numeric option of every command: a mistyped or impossible number is refused before any work --------
+
+TEXT_OPTIONS = {"--kit", "--out", "--netlist", "--corners", "--dev"}       # names, folders, lists of names
+BAD = {  # option -> texts that must be refused: unknown letters, then values the option cannot mean here
+    "--iin": ["1.2x,55n", "1.2n,55q", "1.2,55n", "1.2n,55nF"], "--tint": ["10q", "10", "10uA"],
+    "--cint": ["460q,920f", "460,920f", "460f,920fA"], "--offset": ["10q", "5", "10mA"],
+    "--mc": ["12q", "1e3", "999999999", "1"], "--seed": ["7x", "-1", "1e3", "99999999999"],
+    "--frames": ["21q", "1", "999999999"], "--streams": ["2x", "0", "999"],
+    "--runs": ["40x", "1", "999999999"]}
+REQUIRED = {"size": ["cell"], "bench": ["cell"], "layout": ["cell"], "run": [], "pelgrom": ["--dev", "nfet_g5v0d10v5"],
+            "spec": []}
+
+
+def numeric_options():
+    """(command, option) for every option of every sub-command that takes a number (the common --runs, a
+    folder, is not one; pelgrom's --runs counts draws)."""
+    import argparse
+    from vamatch import cli
+    out = []
+    for a in cli.parser()._actions:
+        if isinstance(a, argparse._SubParsersAction):
+            for cmd, p in a.choices.items():
+                for o in p._actions:
+                    name = next((s for s in o.option_strings if s.startswith("--")), None)
+                    if name is None or o.nargs == 0 or name in TEXT_OPTIONS or name == "--help":
+                        continue
+                    if name == "--runs" and cmd != "pelgrom":
+                        continue
+                    out.append((cmd, name))
+    return out
+
+
+def test_every_numeric_option_is_walked():
+    got = numeric_options()
+    assert {o for _, o in got} == set(BAD), got
+    assert ("size", "--cint") in got and ("pelgrom", "--runs") in got and ("bench", "--mc") in got
+
+
+@pytest.mark.parametrize("cmd, opt", numeric_options())
+def test_mistyped_number_is_one_line(cmd, opt, tmp_path, capsys, monkeypatch):
+    """Each bad text: exit 2, one line on stderr naming the text, nothing written (views, runs)."""
+    from vamatch import cli
+    monkeypatch.setenv("VAMATCH_RUNS", str(tmp_path / "runs"))
+    out = tmp_path / "out"
+    for bad in BAD[opt]:
+        argv = [cmd] + REQUIRED[cmd] + [f"{opt}={bad}", "--runs" if cmd != "pelgrom" else "--out",
+                                         str(tmp_path / "runs") if cmd != "pelgrom" else str(out)]
+        if cmd == "size":
+            argv += ["--out", str(out)]
+        try:
+            rc = cli.main(argv)
+        except SystemExit as e:                      # argparse's refusals (the tool's Parser: one line, exit 2)
+            rc = e.code
+        err = capsys.readouterr().err.strip().splitlines()
+        assert rc == 2 and len(err) == 1, (argv, rc, err)
+        assert bad.split(",")[0] in err[0] or any(b in err[0] for b in bad.split(",")), (argv, err)
+        assert not out.exists() or not any(out.iterdir()), (argv, list(out.iterdir()))
+        assert not (tmp_path / "runs").exists() or not any((tmp_path / "runs").rglob("*.sp")), argv
+
+
+@pytest.mark.parametrize("text, unit, want", [("460f", "F", 460e-15), ("460fF", "F", 460e-15), ("1.2nA", "A", 1.2e-9),
+                                              ("10us", "s", 1e-5), ("1meg", None, 1e6), ("3.3", None, 3.3)])
+def test_units_with_their_unit(text, unit, want):
+    assert units.value(text, unit) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("text, unit", [("460q", "F"), ("460q", None), ("1.2x", "A"), ("10uA", "s"), ("1.2nF", "A"),
+                                        ("460fF", None), ("", None), ("n", None), ("1.2.3n", None)])
+def test_units_refuse_unknown_letters(text, unit):
+    with pytest.raises(VamatchError, match="not a number"):
+        units.value(text, unit)

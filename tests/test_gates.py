@@ -96,9 +96,9 @@ def test_worst_keeps_sign_and_takes_the_largest_magnitude():
     # largest magnitude positive: min of signed values gives the wrong answer
     pos = {"tt": {"g": -0.001}, "ff": {"g": 0.009}, "ss": {"g": -0.004}}
     assert spec.worst(pos, "g") == (0.009, "ff")
-    # a corner without the figure is passed over; none at all gives (None, None)
-    assert spec.worst({"tt": {"g": None}, "ss": {"g": -3e-3}}, "g") == (-3e-3, "ss")
-    assert spec.worst({"tt": {"g": None}}, "g") == (None, None)
+    # a corner without the figure is never passed over: NaN there, which every limit fails (tests/test_worst.py)
+    v, c = spec.worst({"tt": {"g": None}, "ss": {"g": -3e-3}}, "g")
+    assert v != v and c == "tt"
 
 
 def fill_met(runs):

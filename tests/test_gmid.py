@@ -12,7 +12,8 @@ from vamatch.models import gmid
 
 VGS = 1.5          # |VGS| of the corner checks: strong inversion on all four HV devices (|VDS| = 1.65 V)
 
-# What the skewed corners measure (ID/W at |VGS| = 1.5 V, L = 1 um, uA/um; tt, ff, ss, sf, fs):
+# What the skewed corners measure (the cached gm/ID tables, gmid.tables; ID/W at |VGS| = 1.5 V, L = 1 um,
+# uA/um; tt, ff, ss, sf, fs):
 #   sky130 nfet 25.9 28.6 23.3 31.0 21.1, pfet 5.57 6.66 4.59 3.87 7.56: `sf` is fast-N / slow-P and
 #     `fs` slow-N / fast-P, both BEYOND ff and ss (the extreme nfet or pfet current is a skewed corner);
 #   IHP nmos 43.0 50.9 36.4 39.6 46.8, pmos 10.8 12.7 9.08 11.7 9.90: the letters run the other way,

@@ -2,33 +2,19 @@
 table's corners. Every figure is read again from the waveforms (spicelib RawRead + numpy), the settled step held
 against I tint / C_int by hand, and the lag against the single-pole estimate of the loop's measured bandwidth."""
 import json
-import os
-import time
-from pathlib import Path
 
 import numpy as np
 import pytest
 from spicelib import RawRead
 
 from vamatch import VamatchError, flow, kits, spec
-from vamatch.benches import lag, ngspice
-
-RUNS = Path(os.environ.get("VAMATCH_RUNS", "runs"))
+from vamatch.benches import lag
 
 
 @pytest.fixture(scope="module")
-def bench(kit):
-    """The bench at the table's corners on the committed cell view: one ngspice process a corner."""
-    params = flow.load_params(kit, "cell")
-    corners = spec.bench()["corners"][kit["name"]]
-    d = RUNS / "lag" / kit["name"]
-    t = time.perf_counter()
-    with ngspice.counting() as runs:
-        figs = lag.run(kit, params, corners, d)
-    print(f"\n{kit['name']} lag bench: {time.perf_counter() - t:.1f} s for {', '.join(corners)}")
-    assert len(runs) == len(corners)
-    spec.record(kit["name"], *lag.values(figs))
-    return dict(params=params, figs=figs, dir=d, corners=corners)
+def bench(lag_bench):
+    """The bench at the table's corners on the committed cell view (conftest's lag_bench)."""
+    return lag_bench
 
 
 def frame_ends(w):
@@ -91,9 +77,10 @@ def test_lag_recomputed_from_the_raw(kit, bench):
 
 
 def test_settled_step_by_hand(kit, bench):
-    """The settled frame's dV against dI tint / C_int (within 6 %: the zero-light detector bias, up to 135 uV at
-    ff, is 0.14 nA of a 1.2 nA step; a factor of 2 fails), and within 1 % once the detector bias's share is taken
-    off (the loop carries I + V(det)/Rdet: V(det) from the bench's DC points);
+    """The settled frame's dV against dI tint / C_int (within 6 %: the zero-light detector bias, 87 uV at IHP ff
+    against 31 uV lit in this bench's DC points, is 0.06 nA of a 1.2 nA step; a factor of 2 fails), and within
+    1 % once the detector bias's share is taken off (the loop carries I + V(det)/Rdet: V(det) from the bench's
+    DC points);
     each step's sign; the frames before a step settled from the DC start; the segment's last frame settled."""
     p, figs = bench["params"], bench["figs"]
     tint, cint = p["inputs"]["tint"], p["inputs"]["cint"]
@@ -117,7 +104,8 @@ def test_settled_step_by_hand(kit, bench):
         for case in lag.cases(p):
             v = f["v_frames_v"][case["key"]]
             step = max(abs(f["dv_v"][s[0]]) for s in case["steps"])
-            # the transient's own scatter is a few uV a frame (IHP: 2.7 uV over the first frames, 0.01 % of 25 mV)
+            # the transient's own scatter is a few uV a frame (IHP tt: 2.3 uV over the first frames of the
+            # 240 mV step, 0.5 uV of the 25 mV one)
             assert np.ptp(v[:lag.PRE]) < 1e-3 * step
             for key, first, last, a, b in case["steps"]:
                 if f["frames_to"][key][99] is not None:   # a step that settled within its segment is flat
@@ -128,7 +116,7 @@ def test_lag_against_the_single_pole(kit, bench):
     """The single-pole estimate at the step's slower end (its lower current's bandwidth) within a factor of 3 of
     the measured lag, and the measured lag between the estimates at the two ends' poles (2 points of margin):
     the loop's pole follows its current. The rising steps start slow and sit within 20 % of the slow-end
-    estimate; 12.3 -> 1.2 nA moves most of its way while the loop is fast (2.5-3 x below it)."""
+    estimate; 12.3 -> 1.2 nA moves most of its way while the loop is fast (1.4 x below it on IHP, tt and ff)."""
     figs = bench["figs"]
     for c in bench["corners"]:
         f = figs[c]
@@ -143,8 +131,9 @@ def test_lag_against_the_single_pole(kit, bench):
 
 
 def test_bandwidth_rises_with_current(kit, bench):
-    """0 < 1.2 < 12.3 < 55 nA; from 1.2 to 12.3 nA the bandwidth goes with the current to a power near 2 (the
-    loop's gm and its gain gm Rdet both follow the current in weak inversion); its DC transfer near 1 when lit."""
+    """0 < 1.2 < 12.3 < 55 nA; from 1.2 to 12.3 nA the bandwidth goes with the current to a power of 1.65-1.8
+    (reports/<kit>/noise.md; the loop's gm and its gain gm Rdet both follow the current in weak inversion); its DC
+    transfer near 1 when lit."""
     for c in bench["corners"]:
         f = bench["figs"][c]
         bw = [f["bandwidth_hz"][lag.label(i)] for i in lag.LEVELS]

@@ -37,12 +37,12 @@ from vamatch import VamatchError, flow, kits
 from vamatch.benches import cell as bench
 from vamatch.signoff import lvs, pex
 
-# KLayout's default compare of device parameters (no equal_parameters/tolerance set on the class): W and
-# L of a MOS4 equal within this relative tolerance. Measured by hand with the kit's run_lvs.py (deep,
-# KLayout 0.30.8) on the IHP cell, XMN1's w and l in the schematic times (1 + e): e = +-0.5e-6 and
-# +-0.99e-6 match, e = +-1.01e-6 and +-1.5e-6 are property errors (both keys; tdi_amp's XMN6 w the same
-# at +-0.99e-6 / +-1.01e-6); klayout.db.NetlistComparer (module 0.30.12) on a one-device MOS4 pair the
-# same at W and L of 1, 4.65 and 20 (test_klayout_default_compare_is_relative_1e6).
+# KLayout's default compare of device parameters (no equal_parameters/tolerance set on the class): W and L
+# of a MOS4 equal within this relative tolerance. Measured once by hand (not re-run by a test) with the
+# kit's run_lvs.py (deep, KLayout 0.30.8) on the IHP cell, XMN1's w and l in the schematic times (1 + e):
+# e = +-0.5e-6 and +-0.99e-6 match, e = +-1.01e-6 and +-1.5e-6 are property errors (both keys; tdi_amp's
+# XMN6 w the same at +-0.99e-6 / +-1.01e-6); klayout.db.NetlistComparer (module 0.30.12) on a one-device
+# MOS4 pair the same at W and L of 1, 4.65 and 20 (test_klayout_default_compare_is_relative_1e6).
 KLAYOUT_DEFAULT_REL = 1e-6
 KLAYOUT_DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs"     # relative to $PDK_ROOT; the deck run_lvs.py runs
 

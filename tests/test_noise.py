@@ -94,7 +94,8 @@ def test_flicker_slope(measured):
 
 def test_gate_referred(measured):
     """svg is sid / gm^2 at every frequency; ngspice's own inoise is sid over the ac transfer squared,
-    the same below the Cgd feed-through (within the op gm's 0.3 % from the terminal gm on SKY130)."""
+    the same below the Cgd feed-through (the op gm lies 0.06 % (nfet) / 0.15 % (pfet) above the terminal gm on
+    SKY130 at this point)."""
     pts, res, _, _, _ = measured
     for p, r in zip(pts, res):
         np.testing.assert_allclose(r["svg"], r["sid"] / r["gm"] ** 2, rtol=1e-6)

@@ -26,3 +26,30 @@ def test_rc_refused_where_the_kit_has_none(kit, tmp_path):
     with pytest.raises(VamatchError) as e:
         pex.extract(tmp_path / "x.gds", "x", kit, tmp_path, "rc", ports=["a"])
     assert "\n" not in str(e.value) and "signoff.rc" in str(e.value)
+
+
+def test_parasitics_in_one_order(tmp_path):
+    """Magic writes one layout's parasitic C/R lines shuffled and renumbered from run to run; pex.canonical
+    sorts and renumbers them, so two shuffles give one netlist (and ngspice one set of figures), while a
+    changed value or node still differs. Device lines (more than four fields) and the rest stay in place."""
+    import random
+    from vamatch.signoff import pex
+    head = [".subckt cmi_cell out vdd vss", "X0 out g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1"]
+    par = ["C a g 1.62455f", "C vbp g 0.06761f", "C vdd out 19.1392f", "R g g.n1 12.5", "C out z 0"]
+    tail = ["C9 out cb cap_cmim w=7 l=7", ".ends"]
+    texts = []
+    for seed in (1, 2):
+        p = list(par)
+        random.Random(seed).shuffle(p)
+        # each element renumbered, every other one with its two nodes the other way round
+        lines = head + [f"{k}{n} {a if n % 2 else b} {b if n % 2 else a} {v}"
+                        for n, (k, a, b, v) in enumerate(x.split() for x in p)] + tail
+        f = tmp_path / f"s{seed}.spice"
+        f.write_text("\n".join(lines) + "\n")
+        texts.append(pex.canonical(f).read_text())
+    assert texts[0] == texts[1]
+    assert texts[0].splitlines()[:2] == head and texts[0].splitlines()[-2:] == tail
+    assert sum(1 for x in texts[0].splitlines() if x.startswith("C")) == 5
+    bad = tmp_path / "bad.spice"
+    bad.write_text(texts[0].replace("19.1392f", "19.1393f"))
+    assert pex.canonical(bad).read_text() != texts[0]

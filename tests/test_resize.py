@@ -147,7 +147,8 @@ def test_cell_and_stage_benches_follow_the_view(kit, monkeypatch):
 
 def knob_law(base, m0, power=1.3):
     """A stand-in re-measure: MAZ's and MAZD's sensitivities as C_OS^(-power / 2) (their variance as C_OS^-power,
-    the measured 1.15 .. 1.3 on SKY130), the rest as measured on the committed view."""
+    the 1.15 .. 1.3 measured once on SKY130, sizing/channel_offset.py, not re-measured), the rest as measured
+    on the committed view."""
     def measure(p):
         x = p["cos"]["m"] / m0
         out = copy.deepcopy(base)

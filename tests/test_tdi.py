@@ -95,7 +95,8 @@ def test_amp_ac_read_twice(kit, tdi_params, amp_bench):
         assert f["ugb_hz"] == pytest.approx(tdi_params["predicted"]["ugb_hz"], rel=0.2), c
         # the offset read twice: out - V+ of the reset copy (out on inn) and of the transfer copy, whose
         # out reaches inn at DC through Rdc and Lb (the fault's check reads the first); the input's
-        # leakage through Rdc's 1 TOhm moves the second by ~10 uV on IHP, 1 % of the row's 2 mV
+        # leakage through Rdc's 1 TOhm moves the second by ~10 uV on IHP (an earlier run, not re-measured);
+        # 20 uV, 1 % of the row's 2 mV, is allowed
         vref = tdi_params["inputs"]["vref"]
         assert f["vout_op_v"] - vref == pytest.approx(f["offset_v"], abs=2e-5), c
         # the supply against the sizing's currents (the mirrors copy the reference), within 15 %

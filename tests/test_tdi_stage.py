@@ -4,8 +4,8 @@ dummies, C_TDI and the two-stage amplifier, benched at the kit's corners (the ta
 The bench reports through ngspice `meas` (RES lines); here the figures are rebuilt from the raws it
 wrote (spicelib RawRead, numpy) with the timing of its cases.json, and held against the reported ones.
 Planted: the island-side S2a dummies removed (a larger zero-input offset: the dummies act) and C_TDI
-at half its units (dV doubles). Cost, measured on 2 cores (taskset -c 5,6), the three corners and the
-planted runs: SKY130 about 50 s, IHP SG13G2 about 90 s.
+at half its units (dV doubles). Cost: pytest's TIME PER TEST FILE line (an earlier run on 2 cores, taskset
+-c 5,6, the three corners and the planted runs: SKY130 about 50 s, IHP SG13G2 about 90 s).
 """
 import json
 import os
@@ -26,16 +26,17 @@ from vamatch.sizing import tdi
 from faults import netlist as fnet
 
 ROOT = Path(__file__).resolve().parent.parent
-# C_p term, measured (V+ slope) against hand (op-point capacitances). Measured 1.00-1.04 (SKY130) and
-# 1.07-1.10 (IHP) over tt/ff/ss and two amplifier sizings. The hand value leaves out what moves with V+
-# besides capacitance: S2a's channel charge Cg (vdd - V+ - VT(V+)) has the body effect's slope
+# C_p term, measured (V+ slope) against hand (op-point capacitances). Measured 1.007-1.010 (SKY130) and
+# 1.062-1.067 (IHP) over tt/ff/ss (reports/<kit>/tdi_amp.md, C_p term meas / hand). The hand value leaves
+# out what moves with V+ besides capacitance: S2a's channel charge Cg (vdd - V+ - VT(V+)) has the body effect's slope
 # (1 + dVT/dVSB), its split between the plate and the island is taken as one half, the island dummies
 # take back a charge of the same form, and the junctions are a two-point trapezoid. Each is a 5-10 % term: 20 % holds them and still fails a C_p
-# counted twice or missing its largest part (S1's dummy, 40 % of it).
+# counted twice or missing its largest part (S1's dummy, about 40 % of it in an earlier run, not re-measured).
 CP_TOL = next(r["limit"] for r in spec.rows() if r["id"] == "tdi_cp_term") / 100     # the row's 20 %
 GAIN_ABS = 1e-5       # gain error from 7-digit readings: 0.1 uV on dV of 11 mV at 1.2 nA is 1e-5
 INL_ABS = 2e-6        # V
-SPREAD_MAX = 20e-6    # a zero-input cell's integrated voltage across the cases, V (measured <= 4 uV)
+SPREAD_MAX = 20e-6    # a zero-input cell's integrated voltage across the cases, V (<= 4 uV in an earlier
+                      # run, not re-measured)
 
 
 def _runs():

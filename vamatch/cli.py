@@ -2,6 +2,7 @@
 import argparse
 import json
 import re
+import shlex
 import shutil
 import sys
 from pathlib import Path
@@ -10,6 +11,44 @@ from vamatch import VamatchError, blocks, flow, kits, spec, units
 from vamatch.models import pelgrom
 
 NEGATIVE = re.compile(r"^-(\d|\.\d)")     # "-1n,5n": a value, not an option
+
+# What each sizing option can mean for this channel (its unit, and the range outside which a value is a typo
+# or another quantity: a detector current of amperes, a MIM capacitor of farads), checked before any work.
+RANGES = {"iin": ("--iin (detector current range)", "A", 1e-13, 1e-6),
+          "tint": ("--tint (integration time)", "s", 1e-7, 1e-2),
+          "cint": ("--cint (integration capacitors)", "F", 1e-15, 1e-10),
+          "offset": ("--offset (offset target, |mean| + 3 sigma)", "V", 1e-6, 1.0)}
+# whole-number options: (least, greatest) they can mean
+COUNTS = {"mc": ("--mc (Monte Carlo runs)", 2, 100000, "needs at least 2 runs"),
+          "seed": ("--seed", 0, 2 ** 31 - 1, "must not be negative"),
+          "frames": ("--frames", 2, 10000, "needs at least 2 frames"),
+          "streams": ("--streams", 1, 64, "needs at least 1 stream")}
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with its errors as the tool's: one line on stderr, exit 2 (no usage block)."""
+
+    def error(self, message):
+        print(f"vamatch: error: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def count(name):
+    """An argparse type for a whole-number option within COUNTS[name]."""
+    what, lo, hi, low = COUNTS[name]
+
+    def read(text):
+        try:
+            v = int(str(text).strip())
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what}: '{text}' is not a whole number") from None
+        if v < lo:
+            raise argparse.ArgumentTypeError(f"{what} {low}, got '{text}'")
+        if v > hi:
+            raise argparse.ArgumentTypeError(f"{what}: '{text}' is more than {hi}")
+        return v
+    read.__name__ = name
+    return read
 
 
 def eng(xs):
@@ -24,8 +63,8 @@ def eng(xs):
 
 
 def parser():
-    ap = argparse.ArgumentParser(prog="vamatch", description="Size, bench and sign off an IR readout channel.")
-    common = argparse.ArgumentParser(add_help=False)
+    ap = Parser(prog="vamatch", description="Size, bench and sign off an IR readout channel.")
+    common = Parser(add_help=False)
     common.add_argument("--runs", help="folder for run folders and measured figures (default ./runs)")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b0 = spec.bench()             # defaults: the table's bench section
@@ -44,15 +83,15 @@ def parser():
     b.add_argument("block", choices=blocks.NAMES)
     b.add_argument("--kit", help="default sky130; for the channel: every kit with a channel view")
     b.add_argument("--corners", help="default: the kit's corners in the spec table's bench section")
-    b.add_argument("--mc", type=int, default=0, help="Monte Carlo runs: the cell's matching, or the channel's "
+    b.add_argument("--mc", type=count("mc"), default=0, help="Monte Carlo runs: the cell's matching, or the channel's "
                                                           "offset, against the prediction")
-    b.add_argument("--seed", type=int, help="Monte Carlo seed (default fixed)")
+    b.add_argument("--seed", type=count("seed"), help="Monte Carlo seed (default fixed)")
     b.add_argument("--netlist", help="bench this netlist (e.g. an extracted one) instead of the schematic")
     b.add_argument("--noise", action="store_true", help="channel: the noise benches (issue 13: .noise of the input "
                                                          "loops and amplifiers, the transient with trnoise sources, the "
                                                          "lag); with --report, reports/<kit>/noise.md")
-    b.add_argument("--frames", type=int, help="channel --noise: frames of the transient (default the short form)")
-    b.add_argument("--streams", type=int, default=1, help="channel --noise --frames: independent draws of that many "
+    b.add_argument("--frames", type=count("frames"), help="channel --noise: frames of the transient (default the short form)")
+    b.add_argument("--streams", type=count("streams"), default=1, help="channel --noise --frames: independent draws of that many "
                                                           "frames each, run in parallel and pooled (default 1)")
     b.add_argument("--report", action="store_true", help="channel: also write "
                                                           "reports/<kit>/channel.md (and, with --mc, the runs' CSV "
@@ -128,7 +167,11 @@ def join_negative(argv, opts):
 def main(argv=None):
     ap = parser()
     argv = list(sys.argv[1:] if argv is None else argv)
-    args = ap.parse_args(join_negative(argv, value_options(ap)))
+    try:
+        args = ap.parse_args(join_negative(argv, value_options(ap)))
+    except SystemExit as e:          # Parser.error has printed its one line (or --help its text)
+        return e.code
+    args.command = shlex.join(["vamatch"] + argv)       # the whole command, for the reports' headers
     try:
         return dispatch(args)
     except VamatchError as e:
@@ -169,7 +212,7 @@ def bench_channel(a):
             flow.record_bench(kit, figs, "", a.runs, "channel", params)
         vals = blocks.get("channel").bench_values(figs, "", params)
         out = {"kit": kit["name"], "rows": {r: v for r, (v, _) in vals.items()}, "run folder": str(run)}
-        ok &= all(spec.check(r, v, kit["name"]) is not False for r, (v, _) in vals.items())
+        ok &= spec.all_met({r: v for r, (v, _) in vals.items()}, kit["name"])
         if a.mc:
             res = flow.mc_channel(kit, a.runs, n=a.mc, short=min(a.mc, flow.MC_SHORT), seed=a.seed, params=params)
             o = res["mc"]["offset_short"]
@@ -187,7 +230,7 @@ def bench_channel(a):
                 csv = flow.ROOT / "tests" / "cases" / f"channel_mc_{kit['name']}.csv"
                 shutil.copyfile(res["mc"]["csv"], csv)
                 out["csv"] = str(csv)
-            out["report"] = str(flow.write_report(kit, params, summary, corners(kit, a.corners), "channel"))
+            out["report"] = str(flow.write_report(kit, params, summary, corners(kit, a.corners), a.command, "channel"))
         print(json.dumps(out, indent=1, default=float))
     return 0 if ok else 1
 
@@ -202,11 +245,11 @@ def noise_channel(a, kit, params):
                                         "lag": lag["worst_pct"]},
            "worst": res["worst"], "run folder": res["run"]}
     if a.report:
-        out["report"] = str(flow.write_noise_report(kit, params, res, lag, cs))
+        out["report"] = str(flow.write_noise_report(kit, params, res, lag, cs, a.command))
         if a.frames:           # the long form becomes the committed reference CI reproduces
             out["csv"] = str(flow.write_noise_cases(kit, res))
     print(json.dumps(out, indent=1, default=float))
-    return all(spec.check(r, v, kit["name"]) is not False for r, v in out["rows"].items())
+    return spec.all_met(out["rows"], kit["name"])
 
 
 def dispatch(a):
@@ -226,14 +269,17 @@ def dispatch(a):
     if block == "channel" and a.cmd == "bench":
         return bench_channel(a)
     if a.cmd == "size":
-        iin, tint, cint = units.values(a.iin), units.value(a.tint), units.values(a.cint)
+        iin = units.values(a.iin, "A")
         if not iin or any(i <= 0 for i in iin):
             raise VamatchError(f"detector currents must be positive: {a.iin}")
+        iin = units.within(a.iin, *RANGES["iin"], many=True)
+        tint, cint = units.within(a.tint, *RANGES["tint"]), units.within(a.cint, *RANGES["cint"], many=True)
+        offset = units.within(a.offset, *RANGES["offset"]) if a.offset is not None else None
         if min(iin) == max(iin):
             raise VamatchError(f"--iin takes the detector current range lo,hi (two currents): {a.iin}")
         if a.offset is not None and block != "channel":
             raise VamatchError(f"--offset is the channel's target; `size {block}` takes none")
-        kw = {"offset": units.value(a.offset or "10m"), "runs": a.runs} if block == "channel" else {}
+        kw = {"offset": 10e-3 if offset is None else offset, "runs": a.runs} if block == "channel" else {}
         params = flow.size(kit, block, out=a.out, iin=(min(iin), max(iin)), tint=tint, cint=cint, **kw)
         print(json.dumps(params["predicted"], indent=1, default=float))
         if block == "channel":          # sizing refuses a target it cannot meet: here it is met
@@ -269,7 +315,7 @@ def dispatch(a):
         res = flow.layout(kit, cs, block, a.runs)
         params = flow.load_params(kit, block)
         print(json.dumps(res["summary"], indent=1, default=str))
-        print(f"report: {flow.write_report(kit, params, res['summary'], cs, block)}")
+        print(f"report: {flow.write_report(kit, params, res['summary'], cs, a.command, block)}")
         b = blocks.get(block)
         if hasattr(b, "annotate"):
             print(f"annotated: {b.annotate(kit, res['summary'], flow.view_dir(kit))} "
@@ -282,7 +328,7 @@ def dispatch(a):
         figs, _ = flow.bench_block(kit, cs, "cell", a.runs, params=params)
         flow.record_bench(kit, figs, "", a.runs, "cell", params)
         res = flow.layout(kit, cs, "cell", a.runs, params=params)
-        flow.write_report(kit, params, res["summary"], cs)
+        flow.write_report(kit, params, res["summary"], cs, a.command)
         print(spec.report(a.runs))
         print(f"run folder: {res['run']}")
         return 0 if res["ok"] else 1

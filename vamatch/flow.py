@@ -103,7 +103,7 @@ def mc_cell(kit, runs=None, n=MC_RUNS, seed=None, params=None, record=True):
     pred = matching.predict(kit, params, fits, netlist=netlist)
     err, detail = cell_agreement(mc, pred)
     three = {c: f["vdet_3sigma_v"] for c, f in mc["figures"].items()}
-    c3 = max(three, key=three.get)
+    _, c3 = spec.pick(three, "max")
     out = {"mc": mc, "predicted": pred, "agreement_pct": err, "agreement": detail, "run": run_dir,
            "netlist": str(netlist),
            "det_3sigma_v": three[c3], "det_3sigma_at": c3, "dark_3sigma_a": mc["figures"][c3]["dark_3sigma_a"]}
@@ -122,8 +122,8 @@ def cell_agreement(mc, pred):
     from vamatch.sizing import matching
     cmp = matching.compare(mc, pred)["currents"]
     errs = {(c, k): cmp[c][k]["error_pct"] for c in cmp for k in ("vdet_sigma_v", "gain_sigma")}
-    key = max(errs, key=lambda k: abs(errs[k]))
-    return errs[key], {f"{c} {k}": round(v, 2) for (c, k), v in errs.items()} | {"worst": " ".join(key)}
+    e, key = spec.pick({f"{c} {k}": v for (c, k), v in errs.items()})     # NaN anywhere: NaN, every limit fails
+    return e, {f"{c} {k}": round(v, 2) for (c, k), v in errs.items()} | {"worst": key}
 
 
 def area_um2(gds, top):
@@ -240,7 +240,8 @@ def check_layout(kit, corners, block, params, gds, sch, run, runs=None, record_r
     (run / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
     verdict = {row: spec.check(row, v, kit["name"]) for row, (v, _) in vals.items()}
     return {"run": run, "gds": gds, "summary": summary, "verdict": verdict,
-            "ok": all(x is not False for x in verdict.values()), "signoff": so}
+            # ok only when every row was read (a None or NaN figure is never a pass) and none fails its limit
+            "ok": spec.all_met({row: v for row, (v, _) in vals.items()}, kit["name"]), "signoff": so}
 
 
 def lvs_ok(r):
@@ -280,12 +281,13 @@ def signoff_lines(s):
     return lines
 
 
-def write_report(kit, params, summary, corners, block="cell", folder=None):
-    """The block's short report, into reports/<kit>/ (the committed one) or `folder`."""
+def write_report(kit, params, summary, corners, cmd, block="cell", folder=None):
+    """The block's short report, into reports/<kit>/ (the committed one) or `folder`; its header gives `cmd`,
+    the whole command that wrote it."""
     b = blocks.get(block)
     p = (Path(folder) if folder else ROOT / "reports" / kit["name"]) / b.REPORT
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(b.report(kit, params, summary, corners))
+    p.write_text(b.report(kit, params, summary, corners, cmd))
     return p
 
 
@@ -339,7 +341,8 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
         mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
         ins, gain_at = spec.view_inputs(params)
         amps = {c: i for c, i in ((bench_chan.label(i), i) for i in gain_at)}
-        # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 3.5 x I Rdet, no prediction)
+        # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 1.2 x (SKY130) / 0.6 x (IHP)
+        # I Rdet in views/<kit>/channel_params.yaml, no prediction)
         out["gain_error_predicted_sigma"] = {
             c: 3 ** 0.5 / 2 * (mp[c]["gain_sigma"] ** 2 + (mp[c]["vdet_sigma_v"] / (amps[c] * rdet)) ** 2) ** 0.5
             for c in g if mp[c]["vdet_sigma_v"] < amps[c] * rdet / 2}
@@ -461,7 +464,7 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
                 f |= {"transient_e": t["e"], "frames": t["frames"], "band": t.get("band"),
                       "cells_below_span_e": below, "transient_row_e": (t["e"] ** 2 + below ** 2) ** 0.5}
                 # the row takes the larger of the two measurements of one figure
-                f["row_e"] = max(nz, f["transient_row_e"])
+                f["row_e"] = spec.pick({"noise": nz, "transient": f["transient_row_e"]}, "max")[0]
             fig[key] = f
         out["corners"][c] = fig
     # the prediction at tt: the .noise part's band (1 Hz) and, with a transient, the transient's (1/T)
@@ -486,11 +489,13 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
         if "transient_e" in m:
             agree[f"transient {key}"] = (pred[f"{1 / tr_spans[c0]:g}"][key]["noise_e"] / m["transient_e"] - 1) * 100
     out["agreement"] = agree
-    k = max(agree, key=lambda k: abs(agree[k]))
-    out["agreement_pct"], out["agreement_worst"] = agree[k], k
+    out["agreement_pct"], k = spec.pick(agree)
+    out["agreement_worst"] = k
     row = "row_e"
-    worst = max(((c, key) for c in out["corners"] for key in cases), key=lambda ck: out["corners"][ck[0]][ck[1]][row])
-    out["noise_e_sch"], out["worst"] = out["corners"][worst[0]][worst[1]][row], worst
+    # the worst (greatest) of the cases and corners; a case not read at a corner gives NaN there
+    e, w = spec.pick({(c, key): out["corners"][c].get(key, {}).get(row) for c in out["corners"] for key in cases}, "max")
+    worst = w if w is not None else ("-", "-")
+    out["noise_e_sch"], out["worst"] = e, worst
     if record:
         spec.record(kit["name"], "noise_e_sch", out["noise_e_sch"],
                     {"worst": " ".join(worst), "figure": row,
@@ -520,10 +525,10 @@ def lag_cell(kit, runs=None, cell=None, corners=None, record=True):
     return {"figs": figs, "worst_pct": v, "detail": detail, "run": str(run_dir)}
 
 
-def write_noise_report(kit, params, res, lag, corners):
+def write_noise_report(kit, params, res, lag, corners, cmd):
     p = ROOT / "reports" / kit["name"] / "noise.md"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(blocks.get("channel").noise_report(kit, params, res, lag, corners))
+    p.write_text(blocks.get("channel").noise_report(kit, params, res, lag, corners, cmd))
     return p
 
 
@@ -544,7 +549,7 @@ def noise_reference(kit):
 def transient_noise(frames=None, corners=("tt",), streams=1):
     """The transient part of noise_channel: a callable (kit, params, corner, run_dir) -> {case key: result}
     of benches/trnoise.py (zero input and all four at 1.2 nA), at `corners` only (about a minute a frame
-    and case on one core: elsewhere the .noise part stands alone).
+    and case on one core in an earlier run: elsewhere the .noise part stands alone).
     With `frames`: the long form, run here (`streams` independent draws of `frames` frames each, pooled).
     Without: the committed long form (noise_reference), whose stream 0 this circuit must reproduce bit for bit
     in its first frame (trnoise.reproduce); all its frames give the figures."""

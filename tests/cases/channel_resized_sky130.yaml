@@ -137,7 +137,7 @@ predicted:
       MFO: 0.0
     avt_v_um:
       n: 0.0115709
-      p: 0.0168887
+      p: 0.0168884
     geometry_sigma_m:
       n:
       - 0.0
@@ -476,10 +476,10 @@ cell:
     matching:
       0.5n:
         vdet_sigma_v: 0.0015197
-        gain_sigma: 0.033607
+        gain_sigma: 0.033606
       12.3n:
         vdet_sigma_v: 0.0014576
-        gain_sigma: 0.029806
+        gain_sigma: 0.029805
       80n:
         vdet_sigma_v: 0.0013484
         gain_sigma: 0.021344

@@ -7,23 +7,23 @@ command: vamatch pelgrom --kit ihp-sg13g2 --dev sg13_hv_nmos --runs 200 --seed 1
 convention: pair A, B of one area WL each; dVT = |VT_A| - |VT_B|, dbeta = ln(beta_A
   / beta_B); sigma = A / sqrt(WL); 95 % intervals
 avt_mV_um:
-  value: 10.0629
+  value: 10.0621
   ci95:
-  - 9.47108
-  - 10.6547
-  chi2_red: 1.79166
+  - 9.47022
+  - 10.654
+  chi2_red: 1.79246
 abeta_pct_um:
-  value: 0.959949
+  value: 0.979007
   ci95:
-  - 0.908294
-  - 1.0116
-  chi2_red: 1.49995
+  - 0.935993
+  - 1.02202
+  chi2_red: 0.452863
 abeta_indep_pct_um:
-  value: 0.953349
+  value: 0.971542
   ci95:
-  - 0.897628
-  - 1.00907
-  chi2_red: 1.76961
+  - 0.928856
+  - 1.01423
+  chi2_red: 0.587299
 model:
   file: ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mod_mismatch.lib
   avt_device_mV_um: 7.0
@@ -64,26 +64,26 @@ geometries:
   sigma_dvt_mV: 2.48358
   sigma_dbeta_pct: 0.238114
   rho: -0.06104
-- w: 3.66
-  l: 8.0
-  area_um2: 29.28
-  n: 200
-  vgs_weak: 0.4994
-  vgs_strong: 0.978
-  gmid_weak: 25.4353
-  gmid_strong: 5.00192
-  sigma_dvt_mV: 1.75049
-  sigma_dbeta_pct: 0.17445
-  rho: -0.133
 - w: 12.5
   l: 8.0
   area_um2: 100.0
   n: 200
   vgs_weak: 0.4994
   vgs_strong: 0.978
-  gmid_weak: 25.3216
-  gmid_strong: 4.99905
-  sigma_dvt_mV: 1.10355
-  sigma_dbeta_pct: 0.0873276
-  rho: 0.1865
+  gmid_weak: 25.3217
+  gmid_strong: 4.99906
+  sigma_dvt_mV: 0.946952
+  sigma_dbeta_pct: 0.0959966
+  rho: -0.1201
+- w: 9.3
+  l: 20.0
+  area_um2: 186.0
+  n: 200
+  vgs_weak: 0.4922
+  vgs_strong: 0.9739
+  gmid_weak: 25.2847
+  gmid_strong: 4.99988
+  sigma_dvt_mV: 0.80907
+  sigma_dbeta_pct: 0.0698456
+  rho: 0.2093
 csv: pelgrom_ihp-sg13g2_sg13_hv_nmos.csv

@@ -9,21 +9,21 @@ convention: pair A, B of one area WL each; dVT = |VT_A| - |VT_B|, dbeta = ln(bet
 avt_mV_um:
   value: 11.5709
   ci95:
-  - 10.9782
-  - 12.1635
-  chi2_red: 1.35897
+  - 10.9784
+  - 12.1634
+  chi2_red: 1.35822
 abeta_pct_um:
-  value: 0.081687
+  value: 0.085896
   ci95:
-  - 0.0592011
-  - 0.104173
-  chi2_red: 39.2528
+  - 0.0601938
+  - 0.111598
+  chi2_red: 46.3821
 abeta_indep_pct_um:
-  value: 0.00229312
+  value: 0.00211564
   ci95:
-  - -0.000351152
-  - 0.0049374
-  chi2_red: 688.835
+  - -0.000635099
+  - 0.00486638
+  chi2_red: 875.733
 model:
   file: sky130A/libs.tech/combined/continuous/models_fet.spice
   avt_device_mV_um: 8.2
@@ -53,27 +53,27 @@ geometries:
   sigma_dvt_mV: 5.18662
   sigma_dbeta_pct: 0.033304
   rho: -0.9994
-- w: 1.34
-  l: 8.0
-  area_um2: 10.72
-  n: 200
-  vgs_weak: 0.822
-  vgs_strong: 1.166
-  gmid_weak: 16.2206
-  gmid_strong: 5.09431
-  sigma_dvt_mV: 3.62299
-  sigma_dbeta_pct: 0.0280561
-  rho: -1.0
 - w: 4.0
   l: 4.0
   area_um2: 16.0
   n: 200
   vgs_weak: 0.8285
   vgs_strong: 1.1696
-  gmid_weak: 16.5739
-  gmid_strong: 5.0327
-  sigma_dvt_mV: 3.00404
-  sigma_dbeta_pct: 0.0258221
+  gmid_weak: 16.5744
+  gmid_strong: 5.03287
+  sigma_dvt_mV: 2.96658
+  sigma_dbeta_pct: 0.0255381
+  rho: -1.0
+- w: 4.46
+  l: 20.0
+  area_um2: 89.2
+  n: 200
+  vgs_weak: 0.8202
+  vgs_strong: 1.1667
+  gmid_weak: 16.5404
+  gmid_strong: 5.06147
+  sigma_dvt_mV: 1.27187
+  sigma_dbeta_pct: 0.0120748
   rho: -1.0
 - w: 12.5
   l: 8.0

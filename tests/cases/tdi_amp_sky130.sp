@@ -1,4 +1,4 @@
-* tests/test_amp_layout.py input: a copy of the rendered TDI amplifier draft (vamatch/templates/tdi_amp.sp.j2)
+* tests/test_amp_layout.py input, fixed: a copy of an EARLIER rendering of the TDI amplifier draft (vamatch/templates/tdi_amp.sp.j2; its sizes are not today's views/<kit>/tdi_amp.sp, which tdi_flow lays out). No command regenerates it: it is the fixed netlist these tests lay out and damage
 * sky130 TDI amplifier (thesis 3.3.2, Fig. 3.9), rendered by vamatch
 * Two stages: a PMOS differential pair MP1/MP2 (tail MP5) into an NMOS mirror MN3/MN4, then an NMOS
 * common source MN6 against the PMOS source MP7. PMOS input so that V+ may sit low (the integrator's

@@ -165,9 +165,10 @@ def figures(df, currents):
 
     Starved runs: where mismatch asks for V(det) below -I_det Rdet, no operating point has
     I1 = I_det + V(det)/Rdet > 0; the shunt takes the photocurrent and V(det) sits at -I_det Rdet
-    (at 1.2 nA on 1 MOhm, -1.2 mV: about a sigma). A run counts as starved when I1 < STARVED I_det.
-    V(det)'s mean and sigma are then those of a normal sample censored there (the starved runs
-    tell only that V(det) would lie below); `vdet_sigma_raw_v` is the plain sigma over every run.
+    (at 1.2 nA on 1 MOhm, -1.2 mV: 0.7 sigma on SKY130, 1.9 on IHP in test_cell_mc's 40 runs). A run counts
+    as starved when I1 < STARVED I_det. V(det)'s mean and sigma are then those of a normal sample censored
+    there (the starved runs tell only that V(det) would lie below); `vdet_sigma_raw_v` is the plain sigma
+    over every run.
     The gain is the copy of a live mirror: its figures skip the starved runs."""
     out = {}
     for k, i in enumerate(currents):

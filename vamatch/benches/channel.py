@@ -38,9 +38,10 @@ RAW = "chan_{k}.raw"
 SUPPLIES = ["dd", "dda", "dds", "ddb"]     # cells, TDI amplifiers, subtraction, bias
 BLOCKS = {"dd": "cells", "dda": "tdi_amplifiers", "dds": "subtraction", "ddb": "bias"}
 # p2 moves C_S's input plate from V_TDI down to V_replica, up to 2 V at 4 x 55 nA, and the subtraction's
-# virtual ground takes about half of it until the amplifier answers: with a 5 ns edge it fell to -0.56 V on
-# IHP tt (a junction conducts: gain error -1.2 % at 55 nA, nonlinearity 6.6 mV, 15 mV at ff); over 200 ns
-# the amplifier follows it (-0.33 V, +0.01 %, 0.14 mV). The output is read two windows after p2 starts.
+# virtual ground takes about half of it until the amplifier answers: in earlier runs (not re-measured) with a
+# 5 ns edge it fell to -0.56 V on IHP tt (a junction conducts: gain error -1.2 % at 55 nA, nonlinearity
+# 6.6 mV, 15 mV at ff); over 200 ns the amplifier follows it (-0.33 V, +0.01 %, 0.14 mV). The output is read
+# two windows after p2 starts.
 P2_EDGE = 200e-9
 P2_READ = 2.0
 TSTEP = 10e-9
@@ -48,9 +49,10 @@ TMAX = 20e-9                               # largest step of the corner benches
 TMAX_MC = 50e-9                            # the Monte Carlo's
 # ngspice tolerances. The stage bench's (tdi_stage.OPTIONS: abstol 1e-14, chgtol 1e-17) cost 4x the time
 # on IHP here; these moved the offset by 2 uV (IHP) and 7 uV (SKY130) and dV(four at 12.3 nA) by 1 uV
-# (tt, 50 ns steps against 10 ns at the tight tolerances), against an offset sigma of 60-110 uV;
-# reltol 1e-3 moved the offset by 45 uV (SKY130) and, with 100 ns steps, a Monte Carlo run's gain error at
-# 12.3 nA by 11 % (IHP): too coarse for either, though twice as fast.
+# (tt, 50 ns steps against 10 ns at the tight tolerances; earlier runs, not re-measured), against an offset
+# sigma of 65-151 uV (reports/<kit>/channel.md); reltol 1e-3 moved the offset by 45 uV (SKY130) and, with
+# 100 ns steps, a Monte Carlo run's gain error at 12.3 nA by 11 % (IHP): too coarse for either, though twice
+# as fast.
 OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
 SEED = 20261216                            # fixed Monte Carlo seed: run j draws with setseed SEED + j
 MC_RUNS = 40                               # the brief's short form; the agreement figure takes 200
@@ -159,9 +161,9 @@ def deck(kit, chan, corner, netlist, case_list, kind="schematic", seeds=None, se
          start=None, probe=None, hold=None):
     """The bench deck; `start` ({current: {node: V}}, start_points) holds the cells while ngspice solves the
     operating point: as .nodeset where a case has lit inputs (a guess, released before the operating point
-    is final: with mismatch each cell finds its own; .ic held them at the nominal cell's, and the loop, a
-    kHz at 1.2 nA, drifted from there for the whole run), as .ic where every input is open (the open state
-    is the nominal one, and only .ic made IHP's operating point converge there)."""
+    is final: with mismatch each cell finds its own; .ic held them at the nominal cell's, and the loop, 150-270
+    Hz at 1.2 nA (reports/<kit>/noise.md), drifted from there for the whole run), as .ic where every input is
+    open (the open state is the nominal one, and only .ic made IHP's operating point converge there)."""
     tdi = chan["tdi"]
     t, sub = timing(tdi)
     # each signal cell held at the operating point of its input: its current with the shunt, or open
@@ -219,15 +221,19 @@ def figures(get, case_list, chan):
 def corner_figures(res, case_list, chan):
     n = {c["key"]: i for i, c in enumerate(case_list)}
     f = figures(lambda m, k: float(res[f"{m}_{n[k]}"]), case_list, chan)
-    sup = {BLOCKS[s]: float(max(abs(res[f"i{s}_{i}"]) for i in range(len(case_list)))) for s in SUPPLIES}
+    cases = range(len(case_list))
+
+    def ext(m, how):                   # over the cases, by spec.pick: a reading not parsed (NaN) gives NaN
+        return float(spec.pick({i: res.get(f"{m}_{i}") for i in cases}, how)[0])
+    sup = {BLOCKS[s]: abs(ext(f"i{s}", "abs")) for s in SUPPLIES}
     f["supply_a"] = sup
     # the reference current is drawn from vddb through the bias block's PMOS diode into the iref pin: it is
     # in the bias block's supply already
     f["supply_total_a"] = float(sum(sup.values()))
-    f["vmax_v"] = float(max(res[f"vmax_{i}"] for i in range(len(case_list))))
-    f["vtdi_max_v"] = float(max(res[f"vtmax_{i}"] for i in range(len(case_list))))
-    f["visl_min_v"] = float(min(res[f"vislmin_{i}"] for i in range(len(case_list))))
-    f["vsg_min_v"] = float(min(res[f"vsgmin_{i}"] for i in range(len(case_list))))
+    f["vmax_v"] = ext("vmax", "max")
+    f["vtdi_max_v"] = ext("vtmax", "max")
+    f["visl_min_v"] = ext("vislmin", "min")
+    f["vsg_min_v"] = ext("vsgmin", "min")
     f["v_start_v"] = {"tdi": float(res[f"vt0_{n['zero_open']}"]), "replica": float(res[f"vr0_{n['zero_open']}"])} \
         if "zero_open" in n else {}
     return f

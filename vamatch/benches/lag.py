@@ -2,9 +2,9 @@
 the first frame after it.
 
 With the detector's 1 MOhm shunt the CMI cell's loop (MN1/MN2 and the PMOS mirror) carries the photocurrent
-itself: at 1.2 nA its bandwidth is about a kHz (rising with about the current squared in weak inversion: the
-loop's gm and its gain gm Rdet both follow the current), so a scanning array smears what its input cannot
-follow in one frame.
+itself: at 1.2 nA its bandwidth is 150-270 Hz (reports/<kit>/noise.md; rising with the current to a power of
+1.65-1.8 in weak inversion: the loop's gm and its gain gm Rdet both follow the current), so a scanning array
+smears what its input cannot follow in one frame.
 
 One deck a corner (templates/bench_lag.sp.j2, one ngspice process, one thread):
 - ac at 0, 1.2, 12.3 and 55 nA (reset open, out held at mid swing): i_out / i_det and its -3 dB frequency,
@@ -23,8 +23,9 @@ Hand check (single pole): a pole f leaves exp(-2 pi f t) of the step missing t a
 (tau / tint) exp(-TRESET / tau) (1 - exp(-tint / tau)), tau = 1 / (2 pi f). The pole taken is the loop's
 bandwidth at the step's smaller current (the slower end). It holds the rising steps, which start slow; a falling
 step moves most of its way while the loop is still fast, so it misses less than that estimate and more than the
-one at the faster end's pole (`hand_fast_pct`). From zero light the loop carries only V(det)/Rdet (~60 pA, a few
-Hz): 0 -> 1.2 nA misses the whole first frame and wakes up over a few hundred frames (`frames_to`).
+one at the faster end's pole (`hand_fast_pct`). From zero light the loop carries only V(det)/Rdet (33-87 pA,
+reports/<kit>/unit_cell.md; under 1.4 Hz, reports/<kit>/noise.md): 0 -> 1.2 nA misses the whole first frame and
+wakes up over more than the 350 frames it is run (`frames_to` None).
 """
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -43,14 +44,18 @@ LO, HI = 1.2e-9, 12.3e-9                   # the steps: LO -> HI, back, 0 -> LO 
 TRESET = tdi_stage.T0                      # reset at a frame's start: the channel's cells reset until T0
 TEDGE = cell.TEDGE                         # reset and photocurrent edges
 PRE = 3                                    # frames before the first step (settled from the DC start)
-UP = 60                                    # frames after LO -> HI (the noise-sized loop: 99 % in ~20 at tt)
-DOWN = 300                                 # frames after HI -> LO: the tail goes with LO's pole (99 % in ~80)
+UP = 60                                    # frames after LO -> HI (the noise-sized loop, this bench at tt:
+                                           # 99 % in 19 frames on SKY130, 13 on IHP)
+DOWN = 300                                 # frames after HI -> LO: the tail goes with LO's pole (this bench
+                                           # at tt: 99 % in 157 frames on SKY130, 95 on IHP)
 ZERO = 350                                 # 0 -> LO: the dark loop wakes up over thousands of frames with issue
-                                           # 13's cell (half the step after 2000 on SKY130 tt): the settled level
-                                           # is the DC-started one, and frames_to reads None past the segment
-TMAX = 1e-6                                # largest time step (against 100 ns: lags within 0.03 points, 30 % faster)
+                                           # 13's cell (half the step after 2000 on SKY130 tt in an earlier long
+                                           # run, not re-measured): the settled level is the DC-started one, and
+                                           # frames_to reads None past the segment
+TMAX = 1e-6                                # largest time step (against 100 ns, an earlier run: lags within
+                                           # 0.03 points, 30 % faster)
 OPTIONS = channel.OPTIONS                  # the channel's tolerances
-FMIN, FMAX, PPD = 0.01, 1e9, 20            # ac sweep, Hz (the loop at zero light is a few Hz)
+FMIN, FMAX, PPD = 0.01, 1e9, 20            # ac sweep, Hz (the loop at zero light: 0.3-1.4 Hz, reports/<kit>/noise.md)
 RCLOSE = 1.0                               # Rhold in the ac: out held at mid swing (the cascode: GOhm)
 ROPEN = channel.OPEN                       # Rhold in the transient: out free (1 fA at a volt)
 AC_RAW = "ac_{k}.raw"
@@ -162,8 +167,8 @@ def figures(res, params):
             # the segment's last frame against the same level started from its DC operating point (the
             # levels that start a case; HI starts none)
             out["residual_pct"][key] = float(100 * (v[last] - steady[b]) / dv) if b in steady else None
-    w = max(out["lag_pct"], key=out["lag_pct"].get)
-    out["worst"] = {"step": w, "lag_pct": out["lag_pct"][w]}
+    v, w = spec.pick(out["lag_pct"], "max")          # a step not read: NaN, every limit fails
+    out["worst"] = {"step": w, "lag_pct": v}
     return out
 
 
@@ -199,7 +204,7 @@ def run(kit, params, corners, run_dir):
 
 def values(figs):
     """("lag", the largest lag of the steps and corners in %, detail) for spec.record."""
-    c = max(figs, key=lambda k: figs[k]["worst"]["lag_pct"])
+    _, c = spec.pick({k: f["worst"]["lag_pct"] for k, f in figs.items()}, "max")
     detail = {"worst": dict(figs[c]["worst"], corner=c),
               "lag_pct": {k: f["lag_pct"] for k, f in figs.items()},
               "bandwidth_hz": {k: f["bandwidth_hz"] for k, f in figs.items()},

@@ -19,8 +19,8 @@ figures can be recomputed from the raws (tests/test_tdi_stage.py does). Figures:
   direction), by the meas lines and again from the raw (transfer.raw, transfer.agree).
 The island-side dummies of S2a are driven on as S2 opens and stay on until C_TDI's next reset (`dummy_phase`
 "after"); on S2's complementary phase ("complement") they give back at S2 closing what they take at S2
-opening, and measured nothing (zero-input offset 4.92 mV with them, 4.70 mV without, -1.82 mV with them on
-"after"; SKY130 tt).
+opening, and measured nothing (an earlier run, not re-measured: zero-input offset 4.92 mV with them, 4.70 mV
+without, -1.82 mV with them on "after"; SKY130 tt).
 Every cell starts at its own operating point: a DC sweep of cell 1's current down to 0 A gives the loop's node
 voltages, which each case holds (.ic) while ngspice solves the operating point (see the deck): without it
 the all-zero case on IHP ss started its zero-light cells in the loop's zero-current state (a .nodeset did
@@ -49,9 +49,10 @@ TGAP = 5e-9                           # non-overlap gap between S1 and S2 (and S
 TRT = 200e-9                          # C_TDI's reset opens this long before the first window
 THOLD = 1.0                           # V_TDI is read this many windows after the last one ends (hold):
                                       # at the window's end S2 opened only TGAP before, the amplifier is
-                                      # still taking up S2's release (0.5 mV on SKY130 tt, 1.9 mV
-                                      # without the island dummies)
-TLONG = 2e-6                          # cell 1's window in the one-transfer case (final value 13 uV from 5 us)
+                                      # still taking up S2's release (earlier run: 0.5 mV on SKY130 tt,
+                                      # 1.9 mV without the island dummies)
+TLONG = 2e-6                          # cell 1's window in the one-transfer case (final value 13 uV from 5 us,
+                                      # an earlier run)
 SEED_ZERO = 1e-9                      # start-up: cell 1's zero-light operating point by a DC sweep from here
 SEED_STEPS = 20                       # ... down to 0 A in this many steps
 SEED_NODES = ["det", "p", "g", "q", "vm", "a", "b"]   # the cell's loop: held at t = 0 in every case
@@ -60,8 +61,9 @@ HEADROOM = 0.3                        # V_TDI at four x Imax stays this far belo
 AMP_MAX = 100e-6                      # the amplifier's supply current, A (the brief)
 TSTEP = 10e-9                         # output step of the sum cases
 TSTEP_SETTLE = 2e-9                   # largest step of the one-transfer case (settling within 0.1 ns of 1 ns steps)
-# ngspice: tight charge bookkeeping. The default abstol (1 pA) moved the V+ slope by 1e-2 (0.6 mV of
-# V_TDI); with these, reltol 1e-5 and gear agree within 3 uV. abstol 1e-15 aborts (timestep too small).
+# ngspice: tight charge bookkeeping. In earlier runs the default abstol (1 pA) moved the V+ slope by 1e-2
+# (0.6 mV of V_TDI); with these, reltol 1e-5 and gear agree within 3 uV. abstol 1e-15 aborts (timestep too
+# small).
 OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 # diffusion length of a contacted switch terminal where the kit's model leaves AD/AS at 0 in a
 # schematic: SKY130's extraction of the cell's reset switch MR (W 0.84) gives ad = 0.2436 = 0.84 x 0.29,

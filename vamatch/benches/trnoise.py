@@ -30,19 +30,20 @@ white: values NA x N(0, 1) every NT, linearly interpolated: one-sided density 2 
 1/f: Kasdin's filter driven by NAMP x N(0, 1): one-sided 2 NAMP^2 NT (2 pi f NT)^-alpha at f << 1/NT.
 
 Cost: ngspice breaks the step at every trnoise point (about five steps an NT), so a frame costs ~ 1 / NT:
-SKY130 69 s a frame at NT 2 ns (1.6 ms a step, 267 devices and ~250 sources). Every NT is moved off the
-switch edges' 5 ns grid and off the other sources' (off_grid): coinciding breakpoints stall ngspice.
+SKY130 69 s a frame at NT 2 ns in an earlier run (1.6 ms a step, 267 devices and ~250 sources). Every NT is
+moved off the switch edges' 5 ns grid and off the other sources' (off_grid): coinciding breakpoints stall ngspice.
 
-Measured (tt, NT 2 ns, 20 frames after one settling: sigma within 0.68 .. 1.32 at 95 %, T = 315 us; IHP zero:
-8 frames, 0.48 .. 1.52, T = 135 us; kT/C gain 1.54 SKY130, 1.56 IHP):
-                        sigma(V_out)  e (one detector, four lit)  per-cell e   s a frame
-  SKY130 zero input       1.49 mV        2513                     10053        77
-  SKY130 four at 1.2 nA   1.22 mV        2053                      8212        75
-  IHP    zero input       0.68 mV        1129                      4517       123
-  IHP    four at 1.2 nA   1.00 mV        1667                      6668       133
+Measured (tests/cases/trnoise_<kit>.csv, `vamatch bench channel --kit <kit> --noise --frames 21 --report`; tt,
+NT 2 ns, 20 frames after one settling: sigma within 0.68 .. 1.32 at 95 %, T = 315 us; kT/C gain 1.54 SKY130,
+1.57 IHP):
+                        sigma(V_out)  e (one detector, four lit)  per-cell e
+  SKY130 zero input       1.42 mV        2400                      9598
+  SKY130 four at 1.2 nA   1.50 mV        2536                     10142
+  IHP    zero input       1.17 mV        1946                      7784
+  IHP    four at 1.2 nA   0.83 mV        1370                      5482
 Not traced term by term here; by hand the cells' loops lead: the detector node carries the loop pair's
-gate-referred noise (svg ~ 5e-13 V^2/Hz at 1.2 nA on SKY130), which the 1 MOhm shunt turns into input current
-(v / Rdet), far above the devices' own current noise.
+gate-referred noise (svg ~ 5e-13 V^2/Hz at 1.2 nA on SKY130 in an earlier run, not re-measured), which the
+1 MOhm shunt turns into input current (v / Rdet), far above the devices' own current noise.
 
 Frames: the channel's single-frame schedule (benches/channel.timing) repeated with period TF (cells in reset
 between frames); V_out read once a frame at the read instant; the first SETTLE frames dropped. A switch
@@ -71,8 +72,8 @@ from vamatch.models import noise
 Q = 1.602176634e-19
 K_B = noise.K_B
 NT_SWITCH = 2e-9          # white sources' sample time: the kT/C bench holds the same sigma at 0.25 .. 2 ns
-                          # (the opening edge, not the source's band, sets it: see KTC); 69 s a frame on
-                          # SKY130 at 2 ns, cost ~ 1 / NT (ngspice breaks the step at every NT)
+                          # (the opening edge, not the source's band, sets it: see KTC); 69 s a frame (an
+                          # earlier run) on SKY130 at 2 ns, cost ~ 1 / NT (ngspice breaks the step at every NT)
 NT_FLICKER = 100e-9       # flicker sources' sample time: 1/f matters far below 5 MHz
 # an active device's white NT: long enough that its gate sees at most SIGMA_GATE rms (a weak-inversion gate
 # rectifies fast noise: the mean current rises by exp(sigma^2 / 2 (n kT/q)^2), 0.1 % at 1.7 mV; the cells'
@@ -381,7 +382,7 @@ def operating_points(kit, chan, ports, els, raw):
             need |= {op_vector(kit, el, "gds"), f"i({op_vector(kit, el, 'id')})"}
             need |= {f"v({b})" for b in (_bench_net(ports, n) for n in el["nets"][:3]) if b}
     # only the traces asked for: spicelib holding all of an IHP frame's (2289, the PSP internal nodes
-    # with them) took 11 GB
+    # with them) took 11 GB in an earlier run
     r = RawRead(str(raw), traces_to_read=sorted(need), verbose=False)
     names = set(r.get_trace_names())
     tt = np.asarray(r.get_wave("time"), float)
@@ -677,7 +678,7 @@ KTC_CYCLES = 400          # the kT/C calibration's samples: its sigma within 1 -
 
 def ktc_gain(kit, cell, corner, run_dir, nt=NT_SWITCH, cycles=KTC_CYCLES, stream=0):
     """The switches' white amplitude factor that makes the kT/C come out: 1 / (sigma / sqrt(kT/C)) of the
-    cell's MR on its MIM sized at 4 k T Ron (ktc). A series source at the on-state Ron leaves 0.65 .. 0.71 of
+    cell's MR on its MIM sized at 4 k T Ron (ktc). A series source at the on-state Ron leaves 0.64 .. 0.71 of
     sqrt(kT/C) on both kits at NT 0.25 .. 2 ns: as the gate falls (5 ns edge) the channel's R(t) rises
     above Ron and the capacitor freezes at a few Ron, where the real channel's noise is 4 k T R(t)."""
     r = ktc(kit, cell, corner, nt, cycles, run_dir, stream)

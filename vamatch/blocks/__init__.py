@@ -12,7 +12,7 @@ says what the one chain of vamatch/flow.py needs of it:
   bench_values(figs, suffix) -> {row: (value, detail)}  ('' schematic, '_pex' extracted, '_rc')
   layout_extra(kit, params, so, pre, post, tt) -> dict merged into the layout summary
   layout_values(summary) -> {row: (value, detail)} beyond the generic sign-off rows
-  report(kit, params, summary, corners) -> markdown text
+  report(kit, params, summary, corners, cmd) -> markdown text (cmd: the whole command that wrote it)
   RC          whether the R+C extraction is re-benched where the kit's extresist runs
 """
 import importlib

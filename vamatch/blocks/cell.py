@@ -45,7 +45,8 @@ def bench_values(figs, suffix="", params=None):
            f"cell_nonlinearity{suffix}": (n * 1e3, {c: figs[c]["nonlinearity_v"] for c in figs} | {"worst": nc})}
     if suffix in ("", "_pex"):
         # the detector-node bias: the largest |V(det)| over the inputs (zero light too) and corners
-        d = {c: {"v": max(figs[c]["det_bias_v"].values(), key=abs)} for c in figs}
+        g = spec.grid(figs, "det_bias_v")          # every input at every corner: a missing one gives NaN
+        d = {c: {"v": spec.pick({k: v for k, v in g.items() if k.split()[0] == c})[0]} for c in figs}
         dv, dc = spec.worst(d, "v")
         out[f"cell_det_bias{suffix}"] = (dv * 1e6, {c: figs[c]["det_bias_v"] for c in figs} | {"worst": dc})
     if not suffix:
@@ -100,14 +101,15 @@ def annotate(kit, summary, view_dir):
     return p
 
 
-def report(kit, params, summary, corners):
-    """The short committed report of the unit cell: figures before and after extraction."""
+def report(kit, params, summary, corners, cmd):
+    """The short committed report of the unit cell: figures before and after extraction; `cmd` is the whole
+    command that wrote it (its header line)."""
     from vamatch import flow
     s = summary
     oc = s["out_cap"]
     lines = [f"# CMI unit cell on {kit['name']}: measured", "",
-             "Written by `vamatch layout cell` (or `vamatch run`); every figure below was measured by",
-             "ngspice, Magic, Netgen and KLayout in that run.", "",
+             f"Written by `{cmd}`.",
+             "Every figure below was measured by ngspice, Magic, Netgen and KLayout in that run.", "",
              f"- Inputs: {params['inputs']['iin'][0]:g}..{params['inputs']['iin'][1]:g} A, "
              f"tint {params['inputs']['tint']:g} s, Cint {params['inputs']['cint']:g} F "
              f"(MIM drawn {params['predicted']['cint_drawn_f']:g} F in {params['cap']['m']} units of "

@@ -88,34 +88,35 @@ def bench_values(figs, suffix="", params=None):
     out = {}
     o, oc = spec.worst(figs, "offset_v")
     out["channel_offset_sch"] = (o * 1e3, {c: figs[c]["offset_v"] for c in figs} | {"worst": oc})
-    ge = {(c, i): g for c in figs for i, g in figs[c]["gain_error"].items()}
-    k = max(ge, key=lambda k: abs(ge[k]))
-    out["tdi_gain_error_sch"] = (ge[k] * 100, {c: figs[c]["gain_error"] for c in figs} | {"worst": " ".join(k)})
+    # the worst over corners AND inputs, by the one helper (a NaN or missing reading anywhere gives NaN)
+    g, gk = spec.pick(spec.grid(figs, "gain_error"))
+    out["tdi_gain_error_sch"] = (g * 100, {c: figs[c].get("gain_error") for c in figs} | {"worst": gk})
     n, nc = spec.worst(figs, "nonlinearity_v")
     out["nonlinearity_sch"] = (n * 1e3, {c: {"460f": figs[c]["nonlinearity_v"], "920f": figs[c].get("nonlinearity_920_v")}
                                          for c in figs} | {"worst": nc})
     s, sc = spec.worst({c: {"i": figs[c]["supply_total_a"]} for c in figs}, "i")
     out["supply_current_sch"] = (s * 1e6, {c: figs[c]["supply_a"] for c in figs} | {"worst": sc})
     # the ratio itself (thesis Table 3.2: 0.50), the corner farthest from 0.5
-    r = {c: {"e": figs[c]["gain_ratio_920"] - 0.5} for c in figs if figs[c].get("gain_ratio_920")}
-    if r:
-        _, ec = spec.worst(r, "e")
-        out["channel_gain_ratio_920"] = (figs[ec]["gain_ratio_920"],
-                                         {c: figs[c]["gain_ratio_920"] for c in r} | {"worst": ec})
+    # (benches that run no 920 fF case have it at no corner; one that has it at some has it at every corner)
+    if any("gain_ratio_920" in figs[c] for c in figs):
+        r = {c: {"e": None if spec.unread(figs[c].get("gain_ratio_920")) else figs[c]["gain_ratio_920"] - 0.5}
+             for c in figs}
+        e, ec = spec.worst(r, "e")
+        out["channel_gain_ratio_920"] = (e + 0.5, {c: figs[c].get("gain_ratio_920") for c in r} | {"worst": ec})
     return out
 
 
-def report(kit, params, summary, corners):
+def report(kit, params, summary, corners, cmd):
     """The short committed report of the channel at schematic level: the corner benches (summary
     "schematic") and the Monte Carlo (summary "mc": mc_channel's result). The planted faults are the
-    tests' (tests/faults/ damages copies): the report names their rows."""
+    tests' (tests/faults/ damages copies): the report names their rows. `cmd`: the whole command that wrote it."""
     s, pr = summary, params["predicted"]
     o = pr["offset"]
     ins, gain_at = spec.view_inputs(params)
     lab = [bench_mod.label(i) for i in gain_at]
     lines = [f"# Readout channel on {kit['name']}: measured at schematic level", "",
-             "Written by `vamatch bench channel --report`; every figure below was measured by ngspice in that run",
-             "(the channel's layout is not built yet: the binding rows stay unmet until it is).", "",
+             f"Written by `{cmd}`.",
+             "Every figure below was measured by ngspice in that run (the channel's layout is not built yet: the binding rows stay unmet until it is).", "",
              f"- C_TDI {pr['ctdi_f'] * 1e15:.0f} fF (x2 at 920 fF), C_OS {pr['cos_f'] * 1e15:.0f} fF, "
              f"C_S = C_F {pr['cs_f'] * 1e15:.0f} fF, C_int {pr['cint_f'][0] * 1e15:.0f} / {pr['cint_f'][1] * 1e15:.0f} fF",
              f"- Bias: one reference current {params['bias']['iref_a'] * 1e6:.2f} uA; cascode diodes for "
@@ -173,14 +174,28 @@ def report(kit, params, summary, corners):
     return "\n".join(lines) + "\n"
 
 
-def noise_report(kit, params, res, lag, corners):
+def noise_report(kit, params, res, lag, corners, cmd):
     """The short committed report of the channel's noise (flow.noise_channel's result) and the input loop's
-    lag (flow.lag_cell's), as `vamatch bench channel --noise --report` measured them."""
+    lag (flow.lag_cell's), as `cmd` (the whole command, `vamatch bench channel --noise ... --report`)
+    measured them."""
     lines = [f"# Readout channel on {kit['name']}: input-referred noise and lag at schematic level", "",
-             "Written by `vamatch bench channel --noise --report`; every figure below was measured by ngspice in that",
-             "run (the hand prediction beside it). e = sigma(V_out) C_TDI / (4 q): rms over frames, referred to the charge",
+             f"Written by `{cmd}`.",
+             "Every figure below was measured by ngspice in that run (the hand prediction beside it). e = sigma(V_out) C_TDI / (4 q): rms over frames, referred to the charge",
              "of ONE detector with all four lit (spec row noise_e); the per-cell figure through one cell's gain is 4 e.",
-             f"C_TDI {res['ctdi_f'] * 1e15:.0f} fF. The detectors' 1 MOhm shunts are noiseless; their own noise is beside.", ""]
+             f"C_TDI {res['ctdi_f'] * 1e15:.0f} fF. The detectors' 1 MOhm shunts are noiseless; their own noise is beside."]
+    # where the transient's frames come from: run here (--frames N), or the committed long form, whose first frame
+    # this run reproduced bit for bit (flow.transient_noise)
+    for c, tr in (res.get("transient") or {}).items():
+        for key, t in tr.items():
+            if t.get("reference"):
+                lines.append(f"Transient at {c}, {key}A: the committed long form (tests/cases/trnoise_{kit['name']}.csv, "
+                             f"{len(t['streams_v'][0])} frames, written by `vamatch bench channel --kit {kit['name']} "
+                             f"--noise --frames {len(t['streams_v'][0])} --report`), its first frame reproduced bit for bit "
+                             f"in this run ({t['verified_frames']} frame run).")
+            else:
+                lines.append(f"Transient at {c}, {key}A: {len(t['streams_v'])} stream(s) of {len(t['streams_v'][0])} "
+                             "frames run here.")
+    lines.append("")
     names = None
     for c in corners:
         fig = res["corners"].get(c)

@@ -85,13 +85,6 @@ def bench(kit, params, netlist, corners, run_dir, kind="schematic"):
     return figs
 
 
-def least(figs, key):
-    """Worst corner of a figure held by a lower limit: (smallest value, its corner)."""
-    have = [c for c in figs if figs[c].get(key) is not None]
-    c = min(have, key=lambda c: figs[c][key])
-    return figs[c][key], c
-
-
 def noise_error(params, figs):
     """.noise against the sizing's prediction, signed %, at tt."""
     meas = figs["tt"]["noise_in_vrms"]
@@ -103,37 +96,42 @@ def noise_error(params, figs):
 
 def bench_values(figs, suffix="", params=None):
     sfx = "_pex" if suffix else ""
-    g, gc = least(figs, "gain_db")
-    pm, pc = least(figs, "pm_deg")
+    g, gc = spec.least(figs, "gain_db")
+    pm, pc = spec.least(figs, "pm_deg")
     vos, vc = spec.worst(figs, "offset_v")
     detail = {c: {k: figs[c][k] for k in ("gain_db", "ugb_hz", "pm_transfer_deg", "pm_reset_deg")} for c in figs}
     out = {f"tdi_amp_gain{sfx}": (g, detail | {"worst": gc}),
            f"tdi_amp_pm{sfx}": (pm, detail | {"worst": pc}),
            f"tdi_amp_offset{sfx}": (vos * 1e3, {c: figs[c]["offset_v"] for c in figs} | {"worst": vc})}
-    st = {c: figs[c]["stage"] for c in figs if figs[c].get("stage")}
+    # the stage's figures: benches that run no stage have it at no corner; one that has it at some corner
+    # must have it at every corner (a corner without it gives NaN, spec.worst)
+    st = {c: figs[c].get("stage") or {} for c in figs} if any(figs[c].get("stage") for c in figs) else {}
     if st:
-        ts = {c: {"t": s["transfer"]["settle_s"]} for c, s in st.items()}
+        ts = {c: {"t": (s.get("transfer") or {}).get("settle_s")} for c, s in st.items()}
         t, tc = spec.worst(ts, "t")
-        out[f"tdi_settling{sfx}"] = (t * 1e9, {c: {k: s["transfer"][k] for k in ("settle_s", "step_v", "slew_step_v_per_s")}
+        out[f"tdi_settling{sfx}"] = (t * 1e9, {c: {k: (s.get("transfer") or {}).get(k)
+                                                   for k in ("settle_s", "step_v", "slew_step_v_per_s")}
                                                for c, s in st.items()} | {"worst": tc})
     if not suffix:
         # the amplifier's supply: its op point with the reference current, and its mean current over
         # the stage's sum (slewing included), the larger of the two at the worst corner
-        sup = {c: {"i": max(figs[c]["supply_a"], (figs[c].get("stage") or {}).get("amp_supply_a", 0.0))} for c in figs}
+        sup = {c: {"i": spec.pick({"op": figs[c].get("supply_a"),
+                                   "transient": (figs[c].get("stage") or {}).get("amp_supply_a", 0.0)}, "max")[0]}
+               for c in figs}
         s, sc = spec.worst(sup, "i")
         out["tdi_amp_supply"] = (s * 1e6, {c: {"op": figs[c]["supply_a"],
                                                 "transient": (figs[c].get("stage") or {}).get("amp_supply_a")}
                                            for c in figs} | {"worst": sc})
-    if not suffix and st and all("gain_error" in s for s in st.values()):
-        ge = {(c, i): g for c, s in st.items() for i, g in s["gain_error"].items()}
-        k = max(ge, key=lambda k: abs(ge[k]))
-        out["stage_gain_error_sch"] = (ge[k] * 100, {c: s["gain_error"] for c, s in st.items()} | {"worst": " ".join(k)})
-        nl = {c: {"v": s["nonlinearity_v"]} for c, s in st.items()}
+    if not suffix and st and any("gain_error" in s for s in st.values()):
+        g, gk = spec.pick(spec.grid(st, "gain_error"))
+        out["stage_gain_error_sch"] = (g * 100, {c: s.get("gain_error") for c, s in st.items()} | {"worst": gk})
+        nl = {c: {"v": s.get("nonlinearity_v")} for c, s in st.items()}
         v, vc = spec.worst(nl, "v")
-        out["stage_nonlinearity_sch"] = (v * 1e3, {c: s["nonlinearity_v"] for c, s in st.items()} | {"worst": vc})
-        cpe = {c: {"e": (s["cp_term"]["ratio"] - 1) * 100} for c, s in st.items()}
+        out["stage_nonlinearity_sch"] = (v * 1e3, {c: s.get("nonlinearity_v") for c, s in st.items()} | {"worst": vc})
+        cpe = {c: {"e": None if spec.unread((s.get("cp_term") or {}).get("ratio")) else (s["cp_term"]["ratio"] - 1) * 100}
+               for c, s in st.items()}
         e, ec = spec.worst(cpe, "e")
-        out["tdi_cp_term"] = (e, {c: {k: s["cp_term"][k] for k in ("measured", "hand", "cp_measured_f", "cp_hand_f")}
+        out["tdi_cp_term"] = (e, {c: {k: (s.get("cp_term") or {}).get(k) for k in ("measured", "hand", "cp_measured_f", "cp_hand_f")}
                                   for c, s in st.items()} | {"worst": ec})
         if params and figs.get("tt", {}).get("noise_in_vrms") is not None:
             out["tdi_amp_noise_agreement"] = noise_error(params, figs)
@@ -148,14 +146,15 @@ def layout_values(summary):
     return {}
 
 
-def report(kit, params, summary, corners):
-    """The short committed report of the amplifier and its stage: figures before and after extraction."""
+def report(kit, params, summary, corners, cmd):
+    """The short committed report of the amplifier and its stage: figures before and after extraction; `cmd`
+    is the whole command that wrote it (its header line)."""
     from vamatch import flow
     from vamatch.benches.cell import label
     s, pr = summary, params["predicted"]
     lines = [f"# TDI amplifier on {kit['name']}: measured", "",
-             "Written by `vamatch layout tdi`; every figure below was measured by ngspice, Magic, Netgen",
-             "and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS",
+             f"Written by `{cmd}`.",
+             "Every figure below was measured by ngspice, Magic, Netgen and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS",
              "pair, NMOS mirror, NMOS common source, Miller MIM with an NMOS in triode as the nulling",
              "element, biased from one reference-current pin.", "",
              f"- Load (the stage's): C_TDI {pr['ctdi_f'] * 1e15:.0f} fF, C_int {params['inputs']['cint'] * 1e15:.0f} fF, "

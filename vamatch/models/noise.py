@@ -11,10 +11,11 @@ circuit. A current-controlled voltage source (H, 1 V/A) turns the drain current 
 
 Gate referral. svg = sid / gm^2 with the op's gm (the gm/ID convention). ngspice's own inoise
 divides by |H(f)|^2, H the gate-to-drain transfer: the terminal gm at low frequency (SKY130's op gm
-lies up to 0.7 % above it, 0.06 % at 2 uA; IHP's equals it), gm - j w Cgd higher up, where the gate
-drive feeds through Cgd and inoise falls below sid / gm^2 (1 % off from ~100 MHz at 2 uA, from
-~1 MHz at 20 nA, W/L = 5/1). It is returned beside svg as `svg_in`, with `gain` = |H(f)| from an
-`ac` run of the same deck.
+lies up to 0.7 % above it in an earlier run, not re-measured, 0.06 % (nfet) / 0.15 % (pfet) at
+tests/test_noise.py's 2 uA point; IHP's equals it), gm - j w Cgd higher up, where the gate drive feeds
+through Cgd and inoise falls below sid / gm^2 (1 % off from 70-160 MHz at 2 uA, from 1.4-8 MHz at
+20 nA, W/L = 5/1: tests/test_noise.py's POINT and WEAK). It is returned beside svg as `svg_in`, with
+`gain` = |H(f)| from an `ac` run of the same deck.
 
 Results are read from binary raw files with spicelib's RawRead (bias.raw, plus.raw, minus.raw,
 ac.raw, noise<i>.raw in the run folder)."""
@@ -143,9 +144,10 @@ def fit(res):
     -10 for 1/f; None without a full decade of flicker in the sweep).
 
     white is the floor of the spectrum (its minimum): flicker falls into it from below, and the
-    density rises out of it again near 1 GHz on both kits (IHP +10 % from 100 MHz to 1 GHz at 2 uA;
-    the cause is not traced). The corner is where the flicker part equals it, sid = 2 white
-    (log-log interpolation below the floor); None when sid lies below 2 white already at fmin."""
+    density rises out of it again near 1 GHz on both kits (IHP +10 % (nmos) / +26 % (pmos) from 100 MHz
+    to 1 GHz at 2 uA, tests/test_noise.py's point; the cause is not traced). The corner is where the
+    flicker part equals it, sid = 2 white (log-log interpolation below the floor); None when sid lies
+    below 2 white already at fmin."""
     out = []
     for r in res:
         f, s = np.asarray(r["f"]), np.asarray(r["sid"])

@@ -54,6 +54,7 @@ SEED_MAX = 2 ** 31 - 1     # ngspice's setseed takes an int
 # W x L (um) of ONE device: 1 to 100 um2, plus the unit cell's matched device (cell_params)
 SIZES = [(1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (12.5, 8.0)]
 WEAK = 0.9                 # weak-inversion bias: gm/ID at this fraction of its subthreshold plateau
+DIP = 0.005                # knee(): a fall of gm/ID past the plateau (SKY130 HV nfet L=20 dips 1.9 %)
 STRONG = 5.0               # strong-inversion bias: gm/ID in 1/V (|VGS - VT| ~ 0.35 V)
 Z95 = 1.959963984540054
 TOL = 0.15                 # fitted pair AVT against sqrt(2) x the model file's per-device value
@@ -82,7 +83,10 @@ def cell_size(kit, dev):
 
 
 def geometries(kit, dev):
-    """The fitted sizes, smallest area first: SIZES plus the cell's device."""
+    """The fitted sizes, smallest area first: SIZES plus the cell's device. The cell's device is the
+    sizing's (views/<kit>/cell_params.yaml), so a resized cell moves a geometry of the fit: the
+    committed fits (views/<kit>/pelgrom_<dev>.yaml, tests/cases/pelgrom_*) must then be made again by
+    their own `command` (tests/test_pelgrom.py fails on a stale one) and the sizing re-run on them."""
     out = list(SIZES)
     cell = cell_size(kit, dev)
     if cell and cell not in out:
@@ -93,11 +97,13 @@ def geometries(kit, dev):
 def knee(t):
     """gm/ID of the weak-inversion plateau: the first maximum met walking down in VGS from strong
     inversion. Not the global maximum: SKY130's HV nfet (L >= 2) climbs again below ~0.4 V, away
-    from its 17-19 /V subthreshold plateau, to 27-34 /V at VGS = 0."""
+    from its 17-19 /V subthreshold plateau, to 27-34 /V at VGS = 0. The dip between the two is
+    shallow (1.9 % at L = 20: 18.25 -> 17.91 /V), so the walk stops at the first fall of DIP; the
+    tables are smooth (no fall of even 0.1 % before the plateau on either kit, any corner)."""
     g = t.gmid.values[::-1]                       # from the top of the sweep down
     top = 0.0
     for x in g:
-        if x < 0.98 * top:                        # 2 %: past the maximum, not a ripple
+        if x < (1 - DIP) * top:                   # past the maximum, not a ripple
             break
         top = max(top, x)
     return top
@@ -422,7 +428,7 @@ def run(kit, dev, out=None, runs=RUNS, seed=SEED, runs_root=None):
     before ngspice starts, and `out` gets its files only once all of them are ready."""
     from vamatch import flow      # here, not at the top: the sizing (imported by flow) reads load()
     kits.device(kit, dev)
-    runs = whole(runs, "--runs (draws a geometry)", 2)
+    runs = whole(runs, "--runs (draws a geometry)", 2, 100000)
     seed = whole(seed, "--seed", 0, SEED_MAX)
     csv, yml, view = names(kit, dev)
     target = Path(out) if out is not None else view.parent

@@ -62,12 +62,12 @@ def klayout(gds, top, kit, run_dir):
 
 # run_drc.py options beyond the layout, top cell and run folder. Every rule group it runs by default stays
 # on (main table: FEOL, BEOL, offgrid, angle, pin, forbidden, recommended; plus the extra rules deck
-# sg13g2_maximal); antenna is off by default and stays off. Measured on a 14x10 um block.
+# sg13g2_maximal); antenna is off by default and stays off. Measured on a 14x10 um block (an earlier run).
 RUN_DRC_OPTIONS = (
     "--no_density",     # density rules only mean something on a finished (filled) tile
     "--mp=1",           # one KLayout at a time: for a small block as fast as any split
     # run_drc.py hands --density_thr (default: every CPU) to the main and extra decks as their `threads`,
-    # not to density alone: 1 keeps the run on one core, and was as fast as 2 (10.5 s vs 10.1 s)
+    # not to density alone: 1 keeps the run on one core, and was as fast as 2 (10.5 s vs 10.1 s in an earlier run)
     "--density_thr=1",
 )
 

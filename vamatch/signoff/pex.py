@@ -19,7 +19,8 @@ from vamatch.layout import tool
 # to the substrate, spread over the resistor nodes (resis/ResReadExt.c: "Coupling capacitors are
 # added twice, moving the capacitance to the substrate"), while `ext2spice extresist on` also keeps
 # the coupling caps: every net's coupling capacitance came out a second time, to ground. Measured on
-# the SKY130 cell: each net's rnode caps sum to its coupling total; caps to vss 264 fF vs 131 fF.
+# the SKY130 cell in an earlier extraction (not re-measured): each net's rnode caps sum to its coupling
+# total; caps to vss 264 fF vs 131 fF.
 # So extresist is shown the .ext without its `cap` lines and ext2spice reads the full one: every net
 # keeps its ground and coupling caps once (on the net's main node); the R network and devices are
 # those extresist writes from the full .ext. A .res.ext is extresist's output (a first pass over the
@@ -60,7 +61,38 @@ def extract(gds, top, kit, run_dir, mode, ports=None):
     out = magic_extract(gds, top, kit, run_dir, mode)
     # a shorted layout loses a port name: LVS must still run (and fail), a bench can not use it
     fix_ports(out, top, order, strict=(mode != "lvs"))
+    if mode != "lvs":
+        canonical(out)
     return out
+
+
+PARASITIC = re.compile(r"^([CR])\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def canonical(path):
+    """Magic writes the parasitic C (and R) elements of one layout in an order, and under numbers, that change
+    from run to run (measured: the same caps, shuffled); ngspice's results then move in their last digits (an
+    extracted settling time of 165.15 ns read 165.1 or 165.2). Each run of such lines is sorted by its nodes
+    and value and renumbered, so one layout always gives one netlist and one set of figures."""
+    p = Path(path)
+    out, run = [], []
+
+    def flush():
+        n = {"C": 0, "R": 0}
+        for k, a, b, v in sorted((k, *sorted((a, b)), v) for k, a, b, v in run):
+            out.append(f"{k}{n[k]} {a} {b} {v}")
+            n[k] += 1
+        run.clear()
+    for line in p.read_text().splitlines():
+        m = PARASITIC.match(line)
+        if m:
+            run.append(m.groups())
+            continue
+        flush()
+        out.append(line)
+    flush()
+    p.write_text("\n".join(out) + "\n")
+    return p
 
 
 def script(gds, top, kit, mode, out_name):

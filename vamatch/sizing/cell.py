@@ -6,14 +6,16 @@ Hand analysis behind the rules (thesis 3.2, 3.3.1.1; the benches check every fig
   shunt, and at the frame's frequencies that is the loop's own flicker: with the shunt noiseless
   the cell's output current, integrated through the 10 us window's sinc^2 from 1 Hz, carried
   2792 e- rms at 1.2 nA (SKY130 tt; IHP 2847) when settling capped the area (tau <= tint/5),
-  mostly flicker of MN1, MN2, MP1, MP2 (7.6 pA/rtHz at 1 Hz). Flicker charge goes as 1/(W L): gate
-  area x4 gave 1415 / 1502 e-, x8 1023 / 1084 e-, where the channel needs about 1000-1200 e- a
-  cell. So the rule keeps the settling form, tau = C_gate/gm(Imin) = tint/ntau, but with
-  ntau = 0.625 (about 8x the area of ntau = 5): the gate area is as large as that tau allows.
+  mostly flicker of MN1, MN2, MP1, MP2 (7.6 pA/rtHz at 1 Hz; earlier sizings' runs, not re-measured).
+  Flicker charge goes as 1/(W L): gate area x4 gave 1415 / 1502 e-, x8 1023 / 1084 e- then, where
+  the channel needs about 1000-1200 e- a cell (the committed views give 901 / 1168 e- at tt,
+  reports/<kit>/noise.md). So the rule keeps the settling form, tau = C_gate/gm(Imin) = tint/ntau, but
+  with ntau = 0.625 (about 8x the area of ntau = 5): the gate area is as large as that tau allows.
 - What it costs: with the shunt the loop's bandwidth at Imin is set by gm Rdet << 1, not by tau
-  (about 1.5 kHz at 1.2 nA before; the bigger gates lower it further), so the loop lags a step of
-  light by more frames (the lag row); the cell grows (area), and the long mirror rows are folded
-  in the layout to keep every diffusion within the kit's latch-up distance of a tap.
+  (about 1.5 kHz at 1.2 nA before, an earlier run; 150-250 Hz at tt in the committed views,
+  reports/<kit>/noise.md), so the loop lags a step of light by more frames (the lag row); the cell
+  grows (area), and the long mirror rows are folded in the layout to keep every diffusion within the
+  kit's latch-up distance of a tap.
 - Where no length of a mirror holds its cascode bias window at that tau (a wider device has less
   VGS at Imin, and the window is VGS(Imin) minus the cascode's VGS span), its tau is relaxed in
   steps (ntau x 1.25, at most `relax_steps`) until one does; each mirror's ntau is recorded
@@ -32,27 +34,30 @@ Hand analysis behind the rules (thesis 3.2, 3.3.1.1; the benches check every fig
   partners' (p, b), and the pair's VDS difference becomes detector bias. So the bias is the centre
   of the window from I0 to Imax, and the NMOS length is the one whose window at I0 is widest (a
   longer L raises VGS(I0) while the cascode's VGS span, n kT/q ln(Imax/I0), stays). The cascode
-  takes the matched device's length: its DIBL turns the 2 V between vm and g into p - q (10 mV
-  at L = 1 um measured on SKY130, under 1 mV at 8 um; at 2 um the SKY130 ss corner lost the
-  window at 55 nA). The signal range [Imin, Imax] must still have vds_min on both sides.
+  takes the matched device's length: its DIBL turns the 2 V between vm and g into p - q (in an
+  earlier sizing's run, not re-measured: 10 mV at L = 1 um measured on SKY130, under 1 mV at 8 um;
+  at 2 um the SKY130 ss corner lost the window at 55 nA). The signal range [Imin, Imax] must still
+  have vds_min on both sides.
 - That window is short of 2 x 4 kT/q at I0 (n kT/q ln(Imax/I0) of cascode VGS against a pair VGS
   of about 0.45 V), and the two sides do not weigh alike: a cascode in triode at I0 moves p - q by
   tens of mV while the pair, far in saturation there (|VDS| ~ 0.4 V), turns that into little
   current; at Imax the pair's |VDS| is smallest and the detector-bias error goes as
   e^(-VDS/UT)/UT times p - q. So the matched device gets at least vds_pair = 6.5 kT/q at Imax
   (0.06 /V of that sensitivity) and the zero-light cascode what remains; measured on SKY130 at
-  ff/ss, this took the worst |V(det)| from 199 uV (the centre) to 73 uV.
+  ff/ss in an earlier sizing's run (not re-measured), this took the worst |V(det)| from 199 uV (the
+  centre) to 73 uV.
 - With no light the loop's imbalance dI holds V(det) = sqrt(n kT/q dI Rdet) (0.3 pA is 100 uV), and
   wider pairs make it larger: their VGS(I0) is lower, so vm (vdd - VSG of the PMOS diode) rises and
-  g falls. Measured (ngspice op, IHP ff, 8x the area at L = 8 um): MN1C's avalanche current at
-  VDS = vm - p = 2.6 V takes 0.28 pA out of vm, MP2C's gate-induced drain leakage puts 0.09 pA a
-  0.7 um into g, MP1C in triode leaves MP1/MP2 0.12 V apart in VDS (0.09 pA): 130 uV; on SKY130
-  p - q through the pairs' DIBL held 110 uV at ff. None of it is in the gm/ID tables, so the
-  cascode gates are trimmed by measurement: ngspice operating points of the cell in reset with the
-  shunt (the bench's reading), vbn x vbp on a grid around the tables' bias (TRIM_N x TRIM_P), at
-  every bench corner, zero light and every bench current; the pair with the smallest worst |V(det)|
-  is taken. Where that worst stays above det_target x the row's limit (0.9 x 100 uV, a margin for
-  the extracted cell), ntau is relaxed one step for both mirrors and the cell sized again.
+  g falls. Measured in an earlier sizing's run, not re-measured (ngspice op, IHP ff, 8x the area at
+  L = 8 um): MN1C's avalanche current at VDS = vm - p = 2.6 V takes 0.28 pA out of vm, MP2C's
+  gate-induced drain leakage puts 0.09 pA a 0.7 um into g, MP1C in triode leaves MP1/MP2 0.12 V apart
+  in VDS (0.09 pA): 130 uV; on SKY130 p - q through the pairs' DIBL held 110 uV at ff. None of it is
+  in the gm/ID tables, so the cascode gates are trimmed by measurement: ngspice operating points of
+  the cell in reset with the shunt (the bench's reading), vbn x vbp on a grid around the tables' bias
+  (TRIM_N x TRIM_P), at every bench corner, zero light and every bench current; the pair with the
+  smallest worst |V(det)| is taken. Where that worst stays above det_target x the row's limit (0.9 x
+  100 uV, a margin for the extracted cell), ntau is relaxed one step for both mirrors and the cell
+  sized again.
 """
 import math
 from pathlib import Path
@@ -119,7 +124,8 @@ def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, v
         # the signal range must hold vds_min on both sides; the bias serves the zero-light current too
         # the cascode is one unit wide: its drain junction leaks at the loop's high-voltage nodes
         # (vm, g), and the imbalance dI of those leaks holds the detector at about
-        # sqrt(n kT/q dI Rdet) with no light (0.4 pA -> 120 uV measured on IHP at ff)
+        # sqrt(n kT/q dI Rdet) with no light (0.4 pA -> 120 uV measured on IHP at ff in an earlier sizing's
+        # run, not re-measured)
         cand["wc"] = wc = wu
         _, cand["vb_margin"] = cascode_bias(casc, l, wc, imin, imax, cand["vgs_min"], vds_min)
         vgs0 = gmid.at_current(tab, l, w, i0)["vgs"]

@@ -22,16 +22,18 @@ the output carries it over gms R (<< 1 at nA: the loop amplifies its own noise b
 against MP1 adds the copy's own noise directly. The loop's pole: s (C_g / gn + C_m / gp) against gms R,
 f_loop = gms R / (2 pi tau), tau = C_g / gn + C_m / gp (bandwidth_formula); above it the loop's term
 rolls off as 1 / f, and the copy's term stays up to the mirror's pole gp / (2 pi C_m). In weak inversion
-gms R and 1 / tau both go as I, so f_loop goes as I^2 (a few Hz at zero input, a kHz at 1.2 nA).
+gms R and 1 / tau both go as I, so f_loop goes as I^2 (0.4-0.5 Hz at zero input, 150-250 Hz at 1.2 nA at tt,
+reports/<kit>/noise.md).
 A cascode's own noise reaches its drain divided by (gm + gmb)_casc / gds_main (its source sees the main
 device's output resistance): added to the main device's term.
 
-The three-node model assumes the loop's DC gain round the pair is exactly 1. At zero input gms R is 0.002,
+The three-node model assumes the loop's DC gain round the pair is exactly 1. At zero input gms R is 0.001-0.002,
 and the rest of the loop (the cascodes near triode at the zero-light current, README; the devices' gds)
-leaves a loop gain short of 1 by about as much: the ac's DC transfer is 0.62 (SKY130) / 0.72 (IHP), not 1,
-and the three-node model comes out 30-45 % high there. So the prediction (predict) solves the cell's
-whole small-signal graph (nodal: eight nodes, every device's own gm, gmb, gds and capacitances from the
-bench's op) for each device's transfer to the output; the three-node figures are reported beside it."""
+leaves a loop gain short of 1 by about as much: the ac's DC transfer is 0.66 (SKY130) / 0.76 (IHP), not 1,
+and the three-node model comes out up to 40 % high there (IHP; SKY130 +1 %; tests/test_cell_noise.py's
+bench at tt). So the prediction (predict) solves the cell's whole small-signal graph (nodal: eight nodes,
+every device's own gm, gmb, gds and capacitances from the bench's op) for each device's transfer to the
+output; the three-node figures are reported beside it."""
 import math
 
 import numpy as np
@@ -106,7 +108,7 @@ def nodal(f, op, rdet=bench.RDET):
     ground. Returns {'iph': ..., device: ...}: i_out (MP3C's current into out) per unit of the photocurrent
     and of each device's drain-current noise. The three-node model (transfers) assumes the pair's loop gain
     exactly 1 at DC; here it is what the devices give (cascodes near triode at zero light: README), which
-    is what the zero-input figure needs (its gms R is 0.002)."""
+    is what the zero-input figure needs (its gms R is 0.001-0.002)."""
     s = 2j * math.pi * np.asarray(f, float)
     ix = {n: k for k, n in enumerate(NODES)}
     y = np.zeros(s.shape + (len(NODES), len(NODES)), complex)

@@ -6,8 +6,9 @@ amplifier (sizing/tdi.py). What is sized here:
 - Offset storage C_OS (autozero of each TDI amplifier): in series between the island and the
   amplifier's inverting input, so the transfer loop's feedback factor gains a factor
   C_OS / (C_OS + C_in); C_OS takes C_TDI's units (beta factor 0.85 on SKY130's 0.18 pF pair gate)
-  and its sampled kT/C, sqrt(kT/C_OS) = 62 uV, stays well under the offset target. Where the offset
-  target asks for less than the switches give, C_OS grows (sizing/channel_offset.py `fit`).
+  and its sampled kT/C, sqrt(kT/C_OS) = 62 uV (both views/sky130/channel_params.yaml), stays well under
+  the offset target. Where the offset target asks for less than the switches give, C_OS grows
+  (sizing/channel_offset.py `fit`).
 - The 920 fF setting: a second MIM C2 per cell (cint[1] - cint[0], the cell's unit count) joined to
   the bottom plate by a static switch, and a second C_TDI joined to ct: the output holds twice the
   charge, so the channel's gain ratio is C_TDI / (2 C_TDI) = 0.5.
@@ -36,7 +37,7 @@ DEFAULTS = dict(
     gmid_bias=8.0,       # NMOS bias mirror
     # NMOS bias mirror length, um: its sinks sit at the amplifiers' iref pins, 2.4 V against the diode's
     # VGS; at the amplifier's 1 um their channel-length modulation gave each amplifier 12 % more current
-    # than its reference (50.2 against 44.7 uA, SKY130 tt)
+    # than its reference (50.2 against 44.7 uA, SKY130 tt, an earlier run at 1 um)
     bias_l=4.0,
     unit_w_max=10.0,     # um, widest unit a device splits into
 )

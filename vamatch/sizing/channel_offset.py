@@ -1,14 +1,16 @@
 """The channel's offset sigma predicted from the fitted AVT and the circuit's sensitivities.
 
 With each TDI amplifier's offset stored on C_OS and the subtraction's on C_F (templates/channel.sp.j2),
-an amplifier's Vos (2.9 mV sigma) leaves the output: what is left is the charge the switches leave on the
-nodes whose charge is the signal (the island, the cells' and C_TDI's plates, the offset-storage node ina,
-the subtraction's virtual ground), which the replica reproduces up to the switches' mismatch.
+an amplifier's Vos (2.8-3.0 mV sigma, reports/<kit>/tdi_amp.md) leaves the output: what is left is the charge
+the switches leave on the nodes whose charge is the signal (the island, the cells' and C_TDI's plates, the
+offset-storage node ina, the subtraction's virtual ground), which the replica reproduces up to the switches'
+mismatch.
 
 First try, by hand (every dummy's whole channel charge Cgc dVT on its node, every main switch's taken as
-leaving through its driven side): 56 uV on SKY130 against 67 uV measured over 200 runs, 109 uV on IHP
-against 151 uV. The perturbation runs below showed why a charge count cannot do it: S1's dummy, on the
-floating bottom plate, moves the output by 1/10 of what its charge predicts (its VT-dependent charge
+leaving through its driven side, an earlier count no longer in the code): 56 uV on SKY130 against 65 uV
+measured over the committed 200 runs, 109 uV on IHP against 151 uV (reports/<kit>/channel.md). The
+perturbation runs below (earlier runs, not re-measured) showed why a charge count cannot do it: S1's dummy,
+on the floating bottom plate, moves the output by 1/10 of what its charge predicts (its VT-dependent charge
 stays on the plate through the transfer), the reset dummy by 1/5 (its reset switch still conducts as it
 turns on), while MCR, on C_TDI's plate, moves it as much as MAZD (it opens together with MIS, which still
 conducts the kick onto the island). So the prediction propagates the mismatch through the circuit's own
@@ -25,7 +27,7 @@ sensitivities, as a designer's mismatch analysis does:
   (views/<kit>/pelgrom_<dev>.yaml): the one input scaled by the fault fault_avt_x3.
 - Left out: the static gain switches (g2/g2b: their charge never moves), the amplifiers and the cells'
   mirrors (their offset is stored; a probe of the amplifier's input device moved the output by < 1 uV a
-  10 mV), the MIM mismatch (C_TDI's 0.03 % on the stages' few-mV zero level: uV).
+  10 mV in an earlier run), the MIM mismatch (C_TDI's 0.03 % on the stages' few-mV zero level: uV).
 The Monte Carlo (benches/channel.mc) then checks the linear sum and that nothing left out matters.
 """
 import math
@@ -35,7 +37,7 @@ from concurrent.futures import ThreadPoolExecutor
 from vamatch import VamatchError, units
 from vamatch.benches import cell_mc, ngspice
 
-DV = 0.1             # V, the gate shift of a probe: 10 mV moved the output by a few uV, the size of
+DV = 0.1             # V, the gate shift of a probe: 10 mV moved the output by a few uV (earlier runs), the size of
                      # the transient's own numerical scatter (+-3e-4 V/V between two tolerance settings)
 GEO = 10.0           # a width or length probe moves it by this many of the kit's sigma
 # (device, where, count a stage): the switches whose charge can reach the signal, the replica's copy probed
@@ -205,10 +207,10 @@ def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
 # (a threshold mismatch moves the whole channel charge), so a larger switch gives MORE offset, never less; the
 # switches keep the stage's sizes (the dummies are at the kit's minimum width already). What lowers a term is
 # the capacitance its charge lands on, and of those only C_OS is free: ina (MAZ, MAZD) sits between C_OS and
-# the amplifier's gate. Measured (SKY130 tt, `sensitivities` on views/sky130 with cos.m x 2 and x 4): MAZD's
-# term in the variance went as C_OS^-1.3 and ^-1.15 (sigma 64.0 -> 56.3 -> 53.2 uV), MCR's fell too, MIS's
-# rose (0.2 -> 2 % of it); so a step takes the variance of MAZ and MAZD as 1 / C_OS, the slower law, and
-# every step is re-measured. C_TDI is set by the swing (sizing/tdi.py: growing it scales the signal down
+# the amplifier's gate. Measured (SKY130 tt, once, not re-run: `sensitivities` on views/sky130 with cos.m x 2
+# and x 4): MAZD's term in the variance went as C_OS^-1.3 and ^-1.15 (sigma 64.0 -> 56.3 -> 53.2 uV), MCR's
+# fell too, MIS's rose (0.2 -> 2 % of it); so a step takes the variance of MAZ and MAZD as 1 / C_OS, the slower
+# law, and every step is re-measured. C_TDI is set by the swing (sizing/tdi.py: growing it scales the signal down
 # with the offset), and C_S = C_F is the load the amplifiers were sized for; the switches on the island, the
 # cells' plates, C_TDI's plate and the subtraction's nodes are the floor.
 KNOB = ("MAZ", "MAZD")     # the terms C_OS divides

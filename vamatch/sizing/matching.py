@@ -24,16 +24,17 @@ independent, so the signs drop out of the variance:
                         + ((gm/ID)_p s_p,vt / (gm/ID)_n)^2 + (s_p,b / (gm/ID)_n)^2 ) / n^2
 
 i.e. the brief's form over n^2; MN's Abeta term does enter divided by (gm/ID)_n. Without 1/n the
-prediction is 1.3 to 1.5 times the Monte Carlo on these thick-oxide HV devices. n is read from the
-gm/ID tables as the gate-voltage shift at fixed current per volt of source-bulk bias,
+prediction is 1.25 (SKY130) to 1.5 (IHP) times the Monte Carlo on these thick-oxide HV devices
+(test_cell_mc's 40 runs). n is read from the gm/ID tables as the gate-voltage shift at fixed current
+per volt of source-bulk bias,
 n - 1 = (VGS(VSB) - VGS(0)) / VSB, VSB the sizing's cascode back bias (a table it sweeps anyway):
-a chord of the concave body-effect curve, so n comes out 1 to 3 % below the op point's
+a chord of the concave body-effect curve, so n comes out 1 to 3 % (measured once, not re-run) below the op point's
 1 + gmb/gm and sigma(V(det)) as much above. gm/ID of MN1/MN2 and MP1..MP3 at I1 = I_det from
 the tt tables, at W = w m of one matched device (the nominal V(det)/Rdet, tens of pA, is a few %
 of 1.2 nA, where gm/ID hardly moves with current).
 
 Cascodes: a cascode's dVT moves the drain of its matched device by as much, which moves the
-current by gds dVT_c, a gate-referred dVT_c / (gm ro). Measured gm ro of the matched devices in
+current by gds dVT_c, a gate-referred dVT_c / (gm ro). Measured once (not re-run): gm ro of the matched devices in
 the cell is 24 to 300 (SKY130, MN1 lowest at 55 nA) and 200 to 4000 (IHP): the cascode terms stay
 below 0.1 % of either variance. Left out.
 
@@ -41,7 +42,7 @@ What the kit draws (draws="kit", the default; "silicon" is the design intent). T
 are instances of m units. IHP's models divide delvto and factuo by sqrt(m l w): an m-unit instance
 draws as one device of area m W L, as m units average in silicon. SKY130's divide by
 sqrt(l w mult), and the instance's `m=` does not set `mult` (ngspice multiplies the subckt
-instead): ONE draw of one unit's area, copied m times, sqrt(m) above silicon. Measured on the
+instead): ONE draw of one unit's area, copied m times, sqrt(m) above silicon. Measured once (not re-run) on the
 nfet W 3.18 L 2 (300 runs, a device): m=2 3.24 mV, m=1 3.14, W 6.36 2.29, `m=2 mult=2` 2.43 mV.
 shared() reads which multiplier the kit's model divides by and whether the instance line sets it
 (the netlist's, or the kit's `inst`; the kit file now passes `mult={m}` too, and views rendered
@@ -51,8 +52,9 @@ as `dw`, `dl` (um, a device).
 
 Starvation. Where mismatch asks for V(det) < -I_det Rdet there is no operating point with I1 > 0:
 the detector's shunt takes the whole photocurrent and the mirror starves (V(det) sits at
--I_det Rdet). At 1.2 nA on 1 MOhm that is -1.2 mV, within a sigma on both kits: `starved` is the
-fraction a zero-mean normal V(det) of the predicted sigma puts there (benches.cell_mc counts them).
+-I_det Rdet). At 1.2 nA on 1 MOhm that is -1.2 mV, 0.8 sigma on SKY130 and 1.6 on IHP
+(views/<kit>/cell_params.yaml): `starved` is the fraction a zero-mean normal V(det) of the predicted
+sigma puts there (benches.cell_mc counts them).
 """
 import math
 import re

@@ -20,9 +20,9 @@ Hand analysis behind the rules (the benches check every figure):
   beta GBW = ln(1/eps) / (2 pi settle_frac T). Slew: one transfer's step, Imax tint / C_TDI, in
   `slew_frac` of the window: I_tail >= C_c step / (slew_frac T).
 - Miller: GBW = gm1 / (2 pi C_c); second pole gm6 / C_L, put at `p2_ratio` x the loop's
-  crossover beta GBW at reset, where beta = 1 (62 deg with the zero removed, before p3). The
-  nulling element is an NMOS in triode, gate at vdd: R_on = 1 / (uCox W/L Vov), which is the
-  saturated gm a micron of width has at the same VGS (square law), read from the table; R_z =
+  crossover beta GBW at reset, where beta = 1 (90 - atan(1 / p2_ratio) = 78 deg with the zero removed,
+  before p3). The nulling element is an NMOS in triode, gate at vdd: R_on = 1 / (uCox W/L Vov), which
+  is the saturated gm a micron of width has at the same VGS (square law), read from the table; R_z =
   (1 + C_L / C_c) / gm6 moves the zero onto p2.
 - Gain: A0 = (gm/ID)1 / ((gds/ID)1 + (gds/ID)3) x (gm/ID)6 / ((gds/ID)6 + (gds/ID)7), from the
   tables at VDS = vdd/2; the shortest length of `lengths` whose A0 clears `gain_min` with
@@ -60,7 +60,8 @@ DEFAULTS = dict(
     vout_headroom=0.4,     # out stays this far below vdd (MP7 saturation)
     gain_margin=0.10,      # cell gain and C spread kept inside the swing
     # second pole over crossover at beta = 1: 2.5 gave 67 deg (schematic) and 56 (extracted) at
-    # tt on SKY130, where the wide input pair's drain junctions sit on x and y (not in the tables)
+    # tt on SKY130 (an earlier sizing, not re-measured), where the wide input pair's drain junctions
+    # sit on x and y (not in the tables)
     p2_ratio=4.5,
     cc_ratio=0.5,          # C_c / C_L
     gmid_mirror=8.0,       # NMOS mirror and PMOS sources: low gm/ID, little noise and offset
@@ -73,7 +74,7 @@ DEFAULTS = dict(
     mirror_pole=6.0,       # the mirror's pole over the unity-gain frequency
     # wiring capacitance on each internal node of the laid-out amplifier (y, x, out): 45-72 fF on
     # x, y and tail in SKY130's extraction of the first layout, whose mirror pole it halved (PM
-    # 69 -> 56 deg at tt); taken into C_c, gm6 and the predicted poles
+    # 69 -> 56 deg at tt; first layout, not re-measured); taken into C_c, gm6 and the predicted poles
     cwire=50e-15,
     unit_w_max=10.0,       # um, widest unit a device splits into
     cap_unit=115e-15,      # MIM unit, F

@@ -144,14 +144,53 @@ def record_fault(kit, row_id, caught, returned, runs=None):
     return bool(caught)
 
 
-def worst(figs, key):
-    """Worst corner of one figure over {corner: {key: value}}: (the signed value of largest
-    magnitude, its corner). Corners without the figure (None) are passed over."""
-    have = [c for c in figs if figs[c].get(key) is not None]
-    if not have:
-        return None, None
-    c = max(have, key=lambda c: abs(figs[c][key]))
-    return figs[c][key], c
+def unread(v):
+    """True for a figure that is not a number: None (missing), NaN (an unparsed reading), or another type."""
+    return isinstance(v, bool) or not isinstance(v, (int, float, np.floating, np.integer)) or math.isnan(v)
+
+
+PICKS = {"abs": lambda x: abs(x), "max": lambda x: x, "min": lambda x: -x}
+
+
+def pick(values, how="abs"):
+    """(value, name) of the worst of {name: value}: `how` "abs" the signed value of largest magnitude, "max" the
+    greatest, "min" the least. A figure that was not read (None, NaN, not a number) makes the result
+    (nan, its name): a value every limit fails, naming where it is missing. No values at all: (nan, None)."""
+    if not values:
+        return float("nan"), None
+    for n, v in values.items():
+        if unread(v):
+            return float("nan"), n
+    n = max(values, key=lambda n: PICKS[how](values[n]))
+    return values[n], n
+
+
+def worst(figs, key, corners=None, how="abs"):
+    """Worst corner of one figure over {corner: {key: value}}: (the signed value of largest magnitude, its
+    corner), or with `how` "max" / "min" the greatest / least. Every corner of `corners` (default: those of
+    `figs`) must hold the figure: a corner absent, or whose figure is None or NaN, gives (nan, that corner),
+    which every limit fails (spec.met), never the worst of the rest."""
+    names = list(figs) if corners is None else list(corners)
+    return pick({c: (figs.get(c) or {}).get(key) for c in names}, how)
+
+
+def grid(figs, key):
+    """{"<corner> <input>": value} of a per-input figure ({corner: {key: {input: value}}}) over every corner and
+    every input any corner has: an input one corner lacks (or a corner without the figure) reads None there, so
+    pick() gives NaN rather than the worst of the rest."""
+    ins = list(dict.fromkeys(i for c in figs for i in (figs[c].get(key) or {})))
+    return {f"{c} {i}": (figs[c].get(key) or {}).get(i) for c in figs for i in (ins or [None])}
+
+
+def least(figs, key, corners=None):
+    """Worst corner of a figure held by a lower limit: (smallest value, its corner); as worst()."""
+    return worst(figs, key, corners, how="min")
+
+
+def all_met(values, kit):
+    """One verdict over rows {row: value}: True only when every value was read (no None, no NaN) and none
+    fails its row's limit; a row without a limit counts when its value was read."""
+    return all(not unread(v) and check(r, v, kit) is not False for r, v in values.items())
 
 
 def measured(runs=None):

@@ -40,10 +40,20 @@ written by `size channel`): both kits as committed; `--kit` picks one.
 `pelgrom` takes `--runs` as the customer writes it, draws a geometry (its run folder goes under
 `$VAMATCH_RUNS`, default `./runs`); without `--out` it writes the view the sizing reads,
 `views/<kit>/pelgrom_<dev>.yaml`. The four fits are committed there and, with their per-draw CSV,
-in `tests/cases/`.
+in `tests/cases/`, each YAML naming its whole command. One of the five geometries is the cell's own device
+(views/<kit>/cell_params.yaml), so a resized cell makes the fits stale: they are made again by their
+`command` and the sizing re-run on them. `pytest tests/test_pelgrom.py` re-runs each case's command with
+`--runs 40` (the draws of run i do not depend on the run count) and compares every column of its draws with
+the committed first 40 of each geometry, and refits the committed CSV to its YAML: a stale case fails.
 Bad input (unknown kit, device or corner, a non-positive current, a missing tool or kit, a kit
-without a layout recipe) gives one line on stderr and exit code 2; every run has its own numbered
-folder under `runs/`, kept on failure.
+without a layout recipe, a mistyped number) gives one line on stderr and exit code 2, before any work
+and without writing a view; every run has its own numbered folder under `runs/`, kept on failure.
+Numbers are read as the field writes them (1.2n, 10u, 460f, 1meg) with, where the option has one, its
+unit after the scale (460fF, 1.2nA, 10us); any other letter is refused (SPICE would drop it: 460q would
+read 460 F). The sizing options also refuse values they cannot mean for this channel (vamatch/cli.py
+RANGES): --iin 0.1 pA .. 1 uA, --tint 100 ns .. 10 ms, --cint 1 fF .. 100 pF, --offset 1 uV .. 1 V; the
+counts (--mc, --seed, --frames, --streams, pelgrom's --runs) take whole numbers in their ranges.
+`pytest tests/test_cli.py -k mistyped` walks every numeric option of every command with such inputs.
 
 ## Layout of the code
 
@@ -57,13 +67,13 @@ folder under `runs/`, kept on failure.
 | `vamatch/benches/` | batch ngspice runner and benches; `cell_mc.py`, the cell's fixed-seed Monte Carlo; `channel.py`, the channel's corner benches and Monte Carlo; `cell_noise.py` the input loop's `.noise`, `amp_noise.py` the amplifiers' in their loops with kT/C, `trnoise.py` the transient with trnoise sources, `lag.py` the loop's lag |
 | `vamatch/layout/` | `placer.py`, the ONE kit-neutral placer (rows, common-centroid sequences with dummies, rings, cap array, tracks, spines, pins); a device module a kit (`devices_sky130.py`: Magic generators; `devices_ihp.py`: SG13_dev PCells in KLayout with the gate strap they lack); layout checks |
 | `vamatch/signoff/` | DRC (Magic, KLayout sky130A_mr.drc, the IHP kit's run_drc.py), LVS (Netgen; the IHP kit's run_lvs.py), extraction (Magic) |
-| `vamatch/spec/` | the specification table (`table.yaml`: rows, bench inputs), checker, unmet list |
+| `vamatch/spec/` | the specification table (`table.yaml`: rows, bench inputs), checker, unmet list. Every worst, least or greatest over corners and inputs goes through `spec.pick` (`worst`, `least`, `grid`): a figure not read at one corner (NaN from an unparsed line, None, or absent) makes the row NaN there, which every limit fails, never the worst of the rest; a verdict over rows (`flow.layout`'s ok, the CLI's exit) needs every row read and met (`spec.all_met`) |
 | `views/<kit>/` | small committed views: sized parameters, schematic netlist, xschem schematic (the channel's with its symbols), out-node parasitic, Pelgrom fits |
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
-| `reports/<kit>/` | short committed reports of measured figures (`channel.md`: `vamatch bench channel --mc 200 --report`; `noise.md`: `vamatch bench channel --noise --frames 21 --report`) |
+| `reports/<kit>/` | short committed reports of measured figures, each naming in its header the whole command that wrote it (`unit_cell.md`: `vamatch layout cell --kit K`; `tdi_amp.md`: `vamatch layout tdi --kit K`; `channel.md`: `vamatch bench channel --kit K --mc 200 --report`; `noise.md`: `vamatch bench channel --kit K --noise --report`, whose transient column is the committed 21-frame long form tests/cases/trnoise_<kit>.csv, made by `vamatch bench channel --kit K --noise --frames 21 --report` (its zero-input case took 92 minutes on one shared core of this machine) and reproduced bit for bit in its first frame by every run). The tests render each again from the figures CI measures by the same steps and fail on any line that differs (tests/committed.py); `.ci/run` fails when the run leaves the work tree changed (`.ci/clean-tree`) |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
 | `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
-| `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh, run by `.ci/run`) |
+| `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh), `c-units/` (check.sh) and `c-worst-of/` (check.py), each run by `.ci/run`, which fails when one fails |
 
 ## The unit cell (issues 2 and 5)
 
@@ -72,7 +82,8 @@ MN2's source, so the detector sits at near-zero bias; a PMOS mirror MP1..MP3 reg
 photocurrent off-pixel into 460 fF of MIM capacitance (4 units); an NMOS reset switch MR with a
 half-size dummy switch MRD. NMOS and PMOS cascodes were added by analysis: without them the
 drain-voltage difference of the matched pair (DIBL) moves the detector node by ~1.7 mV at 1.2 nA,
-which on a 1 MOhm detector is a 1.7 nA error (146 % gain error measured in ngspice). The cascode
+which on a 1 MOhm detector is a 1.7 nA error (146 % gain error measured in ngspice on that first cell,
+without cascodes; not re-measured). The cascode
 gates vbn/vbp are bench supplies for this cell; the channel will bias them on chip.
 
 Sizing rules (vamatch/sizing/cell.py): the mirror gate area is set by noise (issue 13, below): the
@@ -88,23 +99,29 @@ offset); the cascode gate bias is the centre of the window in which both the mat
 the cascode saturate (4 kT/q) from the zero-light current to Imax, but the matched device keeps at
 least 6.5 kT/q at Imax (the detector-bias section below says why). The MIM unit is
 sized on the kit's own model: C = density (W + edge)(L + edge) + perimeter 2 (W + L) (SKY130
-2 fF/um2 on W + 0.15; IHP cap_cmim 1.5 fF/um2 plus 40 aF/um), which a test measures in ngspice.
+2 fF/um2 on W + 0.15; IHP cap_cmim 1.5 fF/um2 plus 40 aF/um), which a test measures in ngspice
+(tests/test_cell_bench.py, test_cap_model_is_the_kits: one unit within 1 %).
 
 The same templates, sizing, placer, checks and sign-off run on both kits; what differs is data in
-the kit file. Measured figures are in reports/<kit>/unit_cell.md. Sign-off on IHP SG13G2: the
+the kit file. Measured figures are in reports/<kit>/unit_cell.md (`vamatch layout cell --kit K`). Sign-off on IHP SG13G2: the
 kit's KLayout DRC deck `run_drc.py` (every rule group it runs by default; `--no_density` until a
 finished tile), LVS with BOTH the kit's `run_lvs.py` and netgen with the kit's setup file, Magic C
 extraction with the kit's magicrc, and the bench re-run on the extracted netlist at tt/ff/ss. A
 spine row (`cell_out_cap`) holds the extracted capacitance on `out` (MIM devices by the kit's
 model plus parasitic C) within 10 % of what the cell was sized to integrate on, so a MIM counted
-twice (IHP-Open-PDK issues 802/803) or lost fails it.
+twice (IHP-Open-PDK issues 802/803) or lost fails it. Magic writes a layout's parasitic C and R lines
+shuffled and renumbered from run to run (seen: the same caps in another order), and ngspice's results then
+move in their last digit (the amplifier's extracted settling at ff read 165.1 or 165.2 ns); the extracted
+netlists are therefore put in one order (signoff/pex.py `canonical`: sorted by nodes and value,
+renumbered), so one layout gives one set of figures and a committed report can be compared line for line.
 
 ## The detector bias (issue 6)
 
 The detector sits between `det` and ground with a 1 MOhm shunt, so every 100 uV on `det` is a
 0.1 nA dark current. Before this issue the cell held `det` 463 uV off ground with no light and
 199 uV at 1.2 nA (SKY130 tt; IHP 83 / 53 uV, 155 uV at ff), and the gain error at 1.2 nA was
-+16.7 % (IHP +4 %). Hand analysis and measurement, in that order:
++16.7 % (IHP +4 %). Hand analysis and measurement, in that order (on the cell of that time: the figures
+of 1-3 are that cell's, not re-measured):
 
 1. With no light the MN1/MN2 loop carries only I0 = V(det)/Rdet, and a current dI that enters one
    branch and not the other holds the detector at V(det) = sqrt(n kT/q dI Rdet): 0.3 pA is
@@ -127,12 +144,12 @@ The detector sits between `det` and ground with a 1 MOhm shunt, so every 100 uV 
    12.3 nA on SKY130). The cell template now names its loud nets (`* layout: loud out rst rstb`)
    and the placer puts them nearest the rows, behind the supply spines.
 
-After: SKY130 60 / 35 uV at 0 / 1.2 nA (tt; worst 79 uV, ff, zero light), IHP 60 / 33 uV (worst
-97 uV, ff, zero light), schematic and extracted alike; gain error at 1.2 nA +2.7 % (SKY130) and
-+2.5 % (IHP). The row `cell_det_bias` reads v(det) at the end of reset, the loop's operating
+After, on today's noise-sized cell (reports/<kit>/unit_cell.md, `vamatch layout cell --kit K`): SKY130
+39 / 27 uV at 0 / 1.2 nA (tt; worst 49 uV, ff, zero light), IHP 53 / 20 uV (worst 88 uV, ff, zero light),
+schematic and extracted alike; gain error at 1.2 nA +1.852 % (SKY130) and +1.275 % (IHP), tt schematic. The row `cell_det_bias` reads v(det) at the end of reset, the loop's operating
 point (out is not in the loop). At the end of the window the out ramp adds C_c dV(out)/dt through
-the extracted out-to-g and out-to-det coupling (~1 fF: up to 110 uV at 55 nA, reported beside
-it); that term is in proportion to the signal, and the gain-error rows hold it.
+the extracted out-to-g and out-to-det coupling (~1 fF: at 55 nA up to 167 uV on SKY130 and 102 uV on IHP, extracted,
+reported beside it); that term is in proportion to the signal, and the gain-error rows hold it.
 
 ## Matching: Pelgrom fits and the cell's Monte Carlo (issue 6)
 
@@ -141,28 +158,30 @@ them) and two biases (weak inversion at 0.9 of the subthreshold gm/ID plateau, s
 gm/ID = 5 /V), all draws in ONE ngspice process; per draw the log current ratio at the two biases
 and the pair's gm/ID give dVT and dbeta/beta; sigma = A/sqrt(WL) is fitted by weighted least
 squares (weights 2(n-1)/sigma^2) with 95 % intervals. Pair AVT fitted / the model file's
-(sqrt 2 x a device's): SKY130 nfet 11.57 / 11.60, pfet 16.89 / 16.97; IHP nmos 10.06 / 9.90,
+(sqrt 2 x a device's; `vamatch pelgrom --kit K --dev D --runs 200 --seed 130813`, tests/cases/pelgrom_<kit>_<dev>.yaml): SKY130 nfet 11.57 / 11.60, pfet 16.89 / 16.97; IHP nmos 10.06 / 9.90,
 pmos 6.51 / 6.36 mV um (a test holds each within 15 %). The sizing reads AVT from these fits.
 
 The cell's matching (sizing/matching.py): sigma(V(det))^2 = [sn_vt^2 + (sn_b/(gm/ID)n)^2 +
 ((gm/ID)p sp_vt/(gm/ID)n)^2 + (sp_b/(gm/ID)n)^2] / n^2, where n = 1 + gmb/gm because MN1's
-source is the detector node (without it the prediction is 30-50 % high); the copy MP1 -> MP3,
-sigma^2 = ((gm/ID)p sp_vt)^2 + sp_b^2; cascodes enter divided by their gm ro (24-4000: left
-out). `vamatch bench cell --mc 200` (one ngspice process, fixed seed, `out` held at half its
+source is the detector node (without it the prediction is 30-50 % high: n = 1.32-1.45 in the prediction of `vamatch bench cell --mc 200`); the copy MP1 -> MP3,
+sigma^2 = ((gm/ID)p sp_vt)^2 + sp_b^2; cascodes enter divided by their gm ro (24-4000, measured on the cell before the noise sizing, not
+re-measured: left out). `vamatch bench cell --mc 200` (one ngspice process, fixed seed, `out` held at half its
 largest swing) measures both at 1.2, 12.3 and 55 nA; the worst error against the prediction is
--6.9 % on SKY130 and -10.5 % on IHP (row cell_mc_agreement, 25 %). CI also runs the 40-run short
++5.9 % on SKY130 (the gain at 12.3 nA) and -8.6 % on IHP (V(det) at 1.2 nA) (row cell_mc_agreement, 25 %). CI also runs the 40-run short
 form, whose 95 % band is 0.75 (1 - 1.96/sqrt(2n)) .. 1.25 (1 + 1.96/sqrt(2n)) = 0.59 .. 1.52.
 Against a prediction from a copy of the Pelgrom views with the fitted AVT x 3 (tests/faults/pelgrom.py; row
-cell_fault_avt_x3, `pytest tests/test_cell_mc.py`) the error reads about -70 %: caught on both kits.
+cell_fault_avt_x3, `pytest tests/test_cell_mc.py -k flow_records`) the error reads -67.6 % (SKY130) and -69.5 % (IHP)
+on the same 200 runs: caught on both kits.
 A run whose V(det) would lie below -I_det Rdet has no operating point with current in MN1 (the
-shunt takes the photocurrent): at 1.2 nA 81 of 200 SKY130 draws (sigma(V(det)) 4.3 mV
-against 1.2 mV) and 47 of 200 IHP draws starve; their V(det) is treated as a censored sample (scipy), the gain skips them.
-The 3 sigma of V(det) is 12 mV (SKY130) and 5 mV (IHP) against the thesis's 2.5 mV (stretch row):
-the mirror area was capped by settling at 1.2 nA (tau = C_gate/gm <= tint/5; issue 13 sizes it by noise).
+shunt takes the photocurrent): at 1.2 nA 46 of 200 SKY130 draws (sigma(V(det)) 1.42 mV
+against 1.2 mV) and 9 of 200 IHP draws (0.67 mV) starve; their V(det) is treated as a censored sample (scipy), the gain
+skips them. The 3 sigma of V(det) is 4.2 mV (SKY130) and 2.0 mV (IHP) against the thesis's 2.5 mV (stretch row
+cell_det_bias_3sigma). Before the noise sizing, when settling capped the mirror area (tau = C_gate/gm <= tint/5),
+it was 12 and 5 mV, with 81 and 47 of 200 draws starving (that cell's figures, not re-measured).
 
-Benchmarks (`benchmarks/speed.py`, ratios): cached gm/ID read / fresh sweep 0.001 (SKY130) and
-0.011 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw processes 0.028 (SKY130,
-whose model load dominates) and 0.099 (IHP).
+Benchmarks (`python3 benchmarks/speed.py --kit K`, ratios of timings, so a run moves them by some 10 %): cached
+gm/ID read / fresh sweep 0.001 (SKY130) and 0.010 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw
+processes 0.025 (SKY130, whose model load dominates) and 0.092 (IHP).
 
 ## The TDI summing stage (issue 7)
 
@@ -180,8 +199,8 @@ extracted netlist. Report: `reports/<kit>/tdi_amp.md`.
 - Each cell integrates exactly tint: the four resets release one window apart, so the four
   transfers land one after another. V+ is a pin reference (the chip's shared bias generator; a
   bench source here), 0.6 V: the output rises from V+ and must hold 4 x 55 nA x 10 us.
-- C_TDI from the swing: Q = 4 Imax tint on C_TDI below vdd - 0.4 V with 10 % margin (about 1.07 pF,
-  10 MIM units). The window is 500 ns (row tdi_settling; at most 1 us): the frame of 10 us holds the
+- C_TDI from the swing: Q = 4 Imax tint on C_TDI below vdd - 0.4 V with 10 % margin (1.08 pF on
+  SKY130, 1.06 pF on IHP, 10 MIM units: reports/<kit>/tdi_amp.md). The window is 500 ns (row tdi_settling; at most 1 us): the frame of 10 us holds the
   C_TDI reset, four transfers and the read-out with half of it free, and 0.05 % (7.6 time constants)
   in 40 % of it asks for about 6 MHz of loop bandwidth, a few uA.
 - The amplifier: PMOS pair (V+ may sit low), NMOS mirror, NMOS common source, a MIM Miller
@@ -226,27 +245,29 @@ What it is (`vamatch/templates/channel.sp.j2`), built of the blocks' own subckts
   amplifier, and the 920 fF setting: per cell a second MIM C2 joined to the bottom plate by a static
   switch (g2; shorted across by g2b otherwise, so no plate floats), and a second C_TDI of the same
   units joined to the output side (g2): the output holds twice the charge, gain ratio 0.5 (measured
-  0.506, SKY130 tt). The signal stage has the detectors; the replica is the same subckt with its four
+  0.506, SKY130 tt: reports/sky130/channel.md). The signal stage has the detectors; the replica is the same subckt with its four
   inputs open (zero current), on the same phase pins.
 - `chan_sub`, the subtraction: one C_S = C_F (5 C_TDI units, about the 0.5 pF the amplifier was sized
   to drive) round a third `tdi_amp`. It samples V_TDI (p1), then puts C_S on V_replica (p2):
   V_out = V_ro + (C_S/C_F)(V_TDI - V_replica), eq. 3.8 with V_ro the output reference pin. Switched
   capacitors rather than the thesis's poly resistors: a resistive difference amplifier loads both TDI
-  outputs with a DC current and multiplies its own offset by 2 (3 sigma 17 mV at 2.9 mV a pair), while
-  the switched one stores its offset on C_F and takes charge only while it samples (C_S: 0.55 pF on
-  each TDI output for one window). Its kT/C noise (C_S sampled twice, C_F once) is issue 13's.
+  outputs with a DC current and multiplies its own offset by 2 (by hand: 3 sigma 17 mV at 2.9 mV a pair), while
+  the switched one stores its offset on C_F and takes charge only while it samples (C_S: 0.54 pF on
+  SKY130, 0.53 pF on IHP, reports/<kit>/channel.md, on each TDI output for one window). Its kT/C noise (C_S sampled twice, C_F once) is issue 13's.
 - `chan_bias`: ONE pin `iref` (a current drawn out of it) into a PMOS diode (the amplifier's MPB unit);
   NMOS copies sink each amplifier's reference current out of its own iref pin; the cells' cascode
-  gates come from diodes at the same current with the cascodes' own lengths (L = 8 um), their widths
+  gates come from diodes at the same current with the cascodes' own lengths (L = 20 um), their widths
   from the tt tables at the cell's sized vbn and vdd - vbp, so their VGS follows the cascodes'
-  threshold over the corners (measured 1.148 / 1.819 V against 1.131 / 1.845 sized, SKY130 tt).
+  threshold over the corners (tt: 1.073 / 1.801 V against 1.063 / 1.819 sized on SKY130, 0.978 / 1.968 V against
+  0.975 / 1.979 on IHP: an operating point of `chan_bias` alone at the view's iref, a script not kept; no test
+  re-runs it).
 - Phases are pins, driven in the benches with 5 ns edges and 5 ns non-overlap gaps: rst/rstb, s1/s1b,
   s2/s2b per cell (issue 7's timing), az/azb/azp (offset storage), az3/az3b, p1/p1b, p2/p2b, g2/g2b.
   p2 rises over 200 ns: it moves C_S's input plate from V_TDI down to V_replica (2 V at 4 x 55 nA) and the
   subtraction's virtual ground takes half of that until its amplifier answers; with a 5 ns edge that
   node fell to -0.56 V on IHP, a junction conducted, and the gain error at 55 nA read -1.2 % (-2.7 % at
-  ff, nonlinearity 15 mV); over 200 ns the amplifier follows (-0.33 V, +0.01 %). The output is read two
-  windows after p2 starts.
+  ff, nonlinearity 15 mV); over 200 ns the amplifier follows (-0.33 V, +0.01 %; these figures measured when the edge was chosen, on the
+  cell before the noise sizing, not re-measured). The output is read two windows after p2 starts.
   Nodes that swing to the output's top (C_TDI's plate, the sampled outputs, C_F's plate) switch
   through transmission gates: an NMOS alone stops conducting near 2.2 V (body effect), and the first
   build lost the fourth transfer at 55 nA that way (the output railed).
@@ -266,11 +287,13 @@ V_ro while the amplifier is in unity feedback). What remains is the switches' ch
 (the replica makes the same and the subtraction removes it) up to their mismatch. Half-size dummies
 (complementary phase) guard ina (MAZD), the island (MISD, MD2A_k), the bottom plates (MD1_k), the cells'
 tops (MRD) and the subtraction's virtual ground (MAZ3D), in the signal and the replica path alike. The
-feedback factor of a transfer drops from 0.62 to about 0.5 (C_OS in series with the pair's gate).
+feedback factor of a transfer drops from 0.62 (SKY130, reports/sky130/tdi_amp.md; 0.66 on IHP) to about 0.5 (C_OS
+in series with the pair's gate).
 
 The offset prediction (`vamatch/sizing/channel_offset.py`). A first hand count (each dummy's whole
 channel charge Cgc dVT on its node) gave 56 uV (SKY130) and 109 uV (IHP) against 67 and 151 uV over
-200 runs (then; 64.5 and 152 uV since the bias mirror's length went to 4 um); probing each switch showed why: the dummy on the floating bottom plate moves the output by a
+200 runs (then, on the cell before the noise sizing: not re-measured; today's 200 runs give 65.1 and 151.1 uV,
+reports/<kit>/channel.md); probing each switch showed why: the dummy on the floating bottom plate moves the output by a
 tenth of its charge (it keeps it through the transfer), the reset dummy by a fifth (the reset switch
 still conducts as it turns on), while MCR on C_TDI's plate moves it as much as MAZD (it opens with MIS,
 which passes the kick to the island). So the sizing propagates the fitted AVT through the circuit's
@@ -291,50 +314,55 @@ first 40 the gain cases too, where each cell's own step on C_TDI gives four-agai
 Start-up: each cell's loop nodes are guided to their operating point while ngspice solves it, from
 values found first on one cell alone (lit, zero light with the shunt, or open): the lit cells by
 `.nodeset` (a guess, released: with mismatch each finds its own point; held by `.ic` at the nominal
-one, the loop, a kHz at 1.2 nA, drifted under mismatch for the whole run), the open ones (the replica's
+one, the loop, a kHz at 1.2 nA on the cell of that time (153 / 253 Hz now, reports/<kit>/noise.md), drifted under mismatch for the whole run), the open ones (the replica's
 always) by `.ic` (only a hold made IHP's operating point converge there; with the replica only guessed,
 every lit cell landed in its zero-current state). Tolerances: reltol 1e-4, abstol 1e-12, chgtol 1e-16,
 20 ns steps (50 ns in the Monte Carlo); the stage bench's abstol 1e-14 / chgtol 1e-17 took four times as
-long on IHP and moved the offset by 2-7 uV.
+long on IHP and moved the offset by 2-7 uV (measured once, not re-run).
 
-Measured (schematic, on issue 13's noise-sized cell; `reports/<kit>/channel.md`, per corner in the table there;
-the planted faults' rows by the tests, as named):
+Measured (schematic, on issue 13's noise-sized cell; `reports/<kit>/channel.md`, written by `vamatch bench channel
+--kit K --mc 200 --report`, per corner in the table there; the planted faults' rows by the tests, as named):
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
-| offset, systematic tt / ff / ss (mV) | -0.50 / -0.54 / -0.46 | -0.42 / -0.46 / -0.39 |
+| offset, systematic tt / ff / ss (mV) | -0.494 / -0.542 / -0.457 | -0.419 / -0.455 / -0.385 |
 | offset sigma: predicted / 200 runs / 40 runs (uV) | 64.0 / 65.1 (+1.8 %) / 71.0 (+11.1 %) | 153.4 / 151.1 (-1.5 %) / 137.3 (-10.5 %) |
 | |mean| + 3 sigma, 40 runs (mV; row 10, aim 2) | 0.72 | 0.79 |
 | TDI gain error, worst of 1.2/12.3/55 nA and tt/ff/ss | +0.025 % | +0.016 % |
 | nonlinearity 460 / 920 fF, worst corner (mV) | 0.49 / 0.18 | 0.21 / 0.07 |
 | gain ratio 920 / 460 fF | 0.506 | 0.505 |
-| supply, worst corner (uA): cells / two TDI amps / subtraction / bias incl. iref | 158.5: 0.7 / 96.8 / 48.4 / 12.6 | 152.2: 0.7 / 91.3 / 45.7 / 14.6 |
-| fault_avt_x3 (agreement with AVT x 3, the 40 runs; `pytest tests/test_channel.py`) | -63.0 %: caught | -47.3 %: caught (the kit's 3 nm width and length terms do not scale) |
-| fault_replica_dummy_removed (offset, tt; `pytest tests/test_channel.py`) | -14.7 mV: caught | -12.9 mV: caught |
-| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt; `pytest tests/test_channel.py`) | +10.1 / +14.8 / +27.3 %: caught | +59.3 / +62.8 / +65.6 %: caught |
-| starved inputs at 1.2 nA (of 160; predicted) | 30 (37); 62 (64) before issue 13 | 14 (11); 55 (45) before |
+| supply, worst corner (uA): cells / two TDI amps / subtraction / bias incl. iref | 158.5: 0.66 / 96.83 / 48.41 / 12.61 | 152.2: 0.66 / 91.31 / 45.66 / 14.55 |
+| fault_avt_x3 (agreement with AVT x 3, the 40 runs; `pytest tests/test_channel.py -k fault_avt_x3`) | -63.0 %: caught | -47.3 %: caught (the kit's 3 nm width and length terms do not scale) |
+| fault_replica_dummy_removed (offset, tt; `pytest tests/test_channel.py -k planted_faults`) | -14.7 mV: caught | -12.9 mV: caught |
+| fault_half_width_mirror (gain error at 1.2 / 12.3 / 55 nA, tt; `pytest tests/test_channel.py -k planted_faults`) | +10.1 / +14.8 / +27.3 %: caught | +59.3 / +62.8 / +65.6 %: caught |
+| starved inputs at 1.2 nA (of 160; predicted) | 30 (37); 62 (64) before the noise sizing (not re-run) | 14 (11); 55 (45) before |
 
-The supply (aim 100 uA) goes to the three amplifiers (about 48 uA each with its reference, most of it
-the second stage's 33 uA that keeps 60 deg with the stage's load); each gets 7 % (SKY130) and 4 % (IHP)
-more than its 2.99 uA reference because the bias block's PMOS copies (the amplifier's 1 um unit) sit at
+The supply (aim 100 uA) goes to the three amplifiers (48.4 uA each on SKY130, 45.7 on IHP, with its reference, at
+the worst corner; most of it the second stage's 33 uA that keeps 60 deg with the stage's load: 32.9 / 32.1 uA as
+sized, views/<kit>/tdi_params.yaml); each gets 7 % (SKY130) and 4 % (IHP) more than its reference (2.99 uA on
+SKY130, 3.57 uA on IHP) because the bias block's PMOS copies (the amplifier's 1 um unit) sit at
 2.5 V against their diode's 0.9 V: the sizing predicts it from the tables' gds/ID (bias_copy_ratio in the
-view) and the supply within 8 % (147 against 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, 40 runs): with the detectors' shunts each
-cell's detector bias, held by its pair's mismatch (sigma 1.27 mV SKY130, 0.69 mV IHP at 1.2 nA on issue 13's cell; 4.3 and 1.9 mV before), sends
+view: 1.071 and 1.041) and the supply within 8 % (the view's 147 against the report's 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, 40 runs): with the detectors' shunts each
+cell's detector bias, held by its pair's mismatch (sigma 1.27 mV SKY130, 0.69 mV IHP at 1.2 nA on issue 13's cell: the 40 runs' four signal cells in
+tests/cases/channel_mc_<kit>.csv; 4.3 and 1.9 mV before, not re-measured), sends
 V(det)/Rdet of the photocurrent into the shunt where the zero-light reference carries none, so the
-TDI gain error's sigma is sqrt(3)/2 sqrt(s_copy^2 + (sigma_vdet / I Rdet)^2): 10.1 / 2.9 % predicted,
-8.9 / 2.5 % measured at 12.3 / 55 nA on SKY130, 4.9 / 1.3 % predicted and 4.2 / 1.0 % measured on IHP
-(the runs whose cell 1 is not starved; the stretch row is at 12.3 nA: |mean| + 3 sigma 27.9 % and 12.8 %);
-at 1.2 nA a third of the inputs starve (V(det) below -I Rdet: no current
+TDI gain error's sigma is sqrt(3)/2 sqrt(s_copy^2 + (sigma_vdet / I Rdet)^2): 10.05 / 2.85 % predicted,
+8.85 / 2.50 % measured at 12.3 / 55 nA on SKY130, 4.94 / 1.25 % predicted and 4.22 / 1.00 % measured on IHP
+(the runs whose cell 1 is not starved; the stretch row is at 12.3 nA: |mean| + 3 sigma 27.89 % and 12.75 %;
+reports/<kit>/channel.md); at 1.2 nA 30 (SKY130) and 14 (IHP) of the 160 inputs starve (V(det) below -I Rdet: no current
 reaches the mirror), a dead zone no calibration repairs (see the note of issue 12 for what removes it).
 
 Planted faults (schematic; tests/faults/channel.py damages a copy of `channel.sp`, tests/test_channel.py
-benches it at tt; the layout issue adds its own): fault_replica_dummy_removed gives the replica a copy of
+benches it at tt, `pytest tests/test_channel.py -k planted_faults`; the layout issue adds its own): fault_replica_dummy_removed gives the replica a copy of
 the stage without its ten dummies (MD1_k, MD2A_k, MISD, MAZD): together they move the output by -14.7 mV
 (SKY130) and -12.9 mV (IHP), about 1.5 mV a dummy, so one alone cannot break 10 mV; the set does.
-fault_half_width_mirror puts signal cell 1's MP3 (its output copy) at half width: not the copy of 0.5 a
-square law gives (+75 %), because the narrower channel lowers its threshold: the faulty cell alone copies
-0.92 / 0.77 / 0.66 (SKY130) and 0.75 / 0.68 / 0.62 (IHP) at 1.2 / 12.3 / 55 nA, and the test holds the
-channel's four-against-one to (3 + r) / (4 r) - 1 of those. fault_avt_x3 predicts the offset sigma from a
+fault_half_width_mirror puts signal cell 1's MP3 (its output copy) at half width. The faulty cell alone (the
+test's own operating points: benches/cell_mc.py `nominal` on a copy of the cell with MP3 at half width, tt, out
+held at mid swing, 0.60 V, the detector's 1 MOhm shunt) copies 0.881 / 0.835 / 0.733 (SKY130) and
+0.559 / 0.545 / 0.534 (IHP) at 1.2 / 12.3 / 55 nA of what the intact cell copies (1.000 within 0.07 %): on SKY130 not the 0.5 a
+square law gives (+75 %), because the narrower channel lowers its threshold; IHP comes near it. The test
+holds the channel's four-against-one to (3 + r) / (4 r) - 1 of those, +10.1 / +14.8 / +27.3 % and
++59.2 / +62.7 / +65.6 % (measured: the table above). fault_avt_x3 predicts the offset sigma from a
 copy of the Pelgrom views with the fitted AVT x 3 (tests/faults/pelgrom.py; the cell's own is
 cell_fault_avt_x3).
 
@@ -354,7 +382,8 @@ by a step (MAZ's and MAZD's variance taken as 1 / C_OS) and every probe is re-me
 times and to at most 8 x its first count; a T the floor or those bounds cannot meet is refused in one line
 on stderr naming the floor's largest switch and the factor, exit 2, and no view is written. The steps
 taken are kept in the view (`predicted.offset.fit`). Measured (`channel_offset.sensitivities`, every probe,
-on copies of views/sky130/channel_params.yaml with cos.m x 2 and x 4, from a script not kept): MAZD's variance went as C_OS^-1.3 and ^-1.15, MCR's fell too and MIS's rose, sigma 64.0
+on copies of views/sky130/channel_params.yaml with cos.m x 2 and x 4 by the sizing's own resize, from a script
+not kept; re-run on today's view, the same to the digits quoted): MAZD's variance went as C_OS^-1.3 and ^-1.15, MCR's fell too and MIS's rose, sigma 64.0
 -> 56.3 -> 53.2 uV; so C_OS is a weak lever, and the floor is most of the offset:
 
 | `vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset T --out DIR` | SKY130 | IHP SG13G2 |
@@ -417,10 +446,11 @@ Three measurements of one figure, each against a prediction by hand:
   frames (15.01 us each: the single-frame schedule repeated) in ONE transient, in a fresh PID namespace
   (`unshare -pf`: trnoise's pool follows the process id), sigma across frames after one settling frame.
   A 4 k T Ron source leaves only 0.65 (SKY130) / 0.64 (IHP) of sqrt(kT/C) on the cell's C_int when its
-  reset switch opens, whatever the source's NT (0.25 to 2 ns): the switch's resistance rises over its 5 ns
+  reset switch opens (at NT 2 ns: `pytest tests/test_trnoise.py -k ktc`), whatever the source's NT (0.25 to 2 ns,
+  swept once): the switch's resistance rises over its 5 ns
   gate edge and the capacitor freezes at a few Ron, which a fixed source does not follow. So each switch's
   source is raised by the measured shortfall (`ktc_gain`, the kT/C bench on the cell's MR, measured again in
-  every run). NT 2 ns (a cost of ~75 s a frame on SKY130, ~130 s on IHP, one core). It cannot hold flicker
+  every run). NT 2 ns (a cost of ~75 s a frame on SKY130, ~130 s on IHP, one core: timed once, not re-timed). It cannot hold flicker
   below 1/T (T its span: 21 frames, 315 us, 3.2 kHz), so the row adds the cells' `.noise` between 1 Hz and 1/T
   in power. The long form (21 frames: the sigma within 0.68 .. 1.32 at 95 %) is committed; `--streams S`
   runs S independent draws of F frames each (stream s: ngspice as PID 1 + s of its namespace) in parallel,
@@ -437,7 +467,7 @@ noise_e_sch takes, per corner and input, the larger of the `.noise` part and the
 and the worst of them; noise_agreement the worse of the `.noise` part and the transient, each against the
 prediction over its own band (tt).
 
-Measured (`reports/<kit>/noise.md`, `vamatch bench channel --noise --frames 21 --report`; e- in the row's
+Measured (`reports/<kit>/noise.md`, `vamatch bench channel --kit K --noise --report` on the committed 21-frame long form; e- in the row's
 currency; the transient's 20 frames hold its sigma within 0.68 .. 1.32 at 95 %):
 
 | | SKY130 zero / 1.2 nA | IHP SG13G2 zero / 1.2 nA |
@@ -456,9 +486,9 @@ currency; the transient's 20 frames hold its sigma within 0.68 .. 1.32 at 95 %):
 | noise_agreement (worst) | -41.2 %: MISS | -30.2 %: MISS |
 | a cell's loop at 1.2 nA from 1 Hz / 1/T (the flicker below the frame rate) | 901 / 220 e- | 1168 / 377 e- |
 
-The transient sits 1.3-1.6 x above `.noise` at zero input on both kits and at 1.2 nA on SKY130 (IHP's 1.2 nA
+The transient sits 1.3-1.5 x above `.noise` at zero input on both kits and at 1.2 nA on SKY130 (IHP's 1.2 nA
 agrees); its 20 frames allow 0.68 .. 1.32. Traced (SKY130 tt, zero input, the transient run again with one
-group of sources at a time, 10-20 frames): cells' devices 113 e- (`.noise` 36), the three amplifiers 1646 (1588),
+group of sources at a time, 10-20 frames; runs not kept, not re-run): cells' devices 113 e- (`.noise` 36), the three amplifiers 1646 (1588),
 the switches 556 (kT/C by hand 419; 361 without the kT/C gain), and the bias block 950, which the `.noise`
 part and the prediction do not count: benches/amp_noise.py feeds each amplifier's iref from an ideal source.
 Almost all of it is the NMOS feeds MBN1..3 (1138 e- alone): the amplifier's second-stage source MP7 (m = 11)
@@ -470,44 +500,51 @@ x 11 ratio taken out of the amplifier's bias (a larger MPB at a larger feed curr
 
 Why the row is not met, and what it takes (measured, SKY130 tt unless said; e- in the row's currency):
 - The input loop (the cell, issue 13's first suspect): the loop holds `det` at its devices' gate noise,
-  which drives v/Rdet into the shunt: gm R << 1 (0.03-0.05 at 1.2 nA) multiplies every loop device's noise
-  into the input. Before: 2790 e- a cell at 1.2 nA (1395 in the row), mostly the NMOS pair's flicker
+  which drives v/Rdet into the shunt: gm R << 1 (gms R = (gm + gmb) R of MN1: 0.031 on SKY130, 0.045
+  on IHP at 1.2 nA, by hand from the tt tables' gm/ID and body factor) multiplies every loop device's noise into the input. Before (that cell's figures, not
+  re-measured): 2790 e- a cell at 1.2 nA (1395 in the row), mostly the NMOS pair's flicker
   (73 %; IHP half PMOS mirror), under a loop of 1.2 kHz. Gate area x4 gave 1415 / 1502 e- a cell, x8
-  1023 / 1084 (SKY130 / IHP). Built: ntau 0.625 (about 8x the area), L = 20 um: 902 e- a cell on SKY130
-  (451 in the row), 1169 on IHP (IHP's ntau relaxed to 0.78 by the detector bias at ff); the cell grew
-  from 1700 to 4141 um2 (SKY130) and 1914 to 4622 um2 (IHP); the detector bias's sigma halved (starved
-  inputs at 1.2 nA 62 -> 30 of 160 on SKY130, 55 -> 14 on IHP); the loop is slower (lag, below).
-  A buffered CMI (a PMOS-input amplifier holding det against ground, driving MN1's gate) was prototyped:
+  1023 / 1084 (SKY130 / IHP). Built: ntau 0.625 (about 8x the area), L = 20 um: 901 e- a cell on SKY130
+  (451 in the row), 1168 on IHP (reports/<kit>/noise.md; IHP's ntau relaxed to 0.78 by the detector bias at
+  ff, views/ihp-sg13g2/cell_params.yaml); the cell grew from 1700 to 4141 um2 (SKY130) and 1914 to 4622 um2
+  (IHP; reports/<kit>/unit_cell.md); the detector bias's sigma fell about threefold (4.3 -> 1.27 mV
+  SKY130, 1.9 -> 0.69 mV IHP; starved inputs at 1.2 nA 62 -> 30 of 160 on SKY130, 55 -> 14 on IHP: the channel's
+  Monte Carlo, above); the loop is slower (lag, below).
+  A buffered CMI (a PMOS-input amplifier holding det against ground, driving MN1's gate) was prototyped (not
+  kept; its figures not re-measured):
   about 950 e- a cell at 1.2 nA at 2 uA a cell, the lag gone, but a five-transistor amplifier's gain
   (~300, the HV PMOS's gm/gds) leaves 0.6-1.6 mV of systematic detector bias against the 100 uV row;
   cascoding its PMOS pair needs its gate below ground. Not built.
-- The amplifiers (the finding of this issue): their sampled noise alone is 1647 e- (SKY130) / 1508 (IHP):
-  TDI signal stage 1016, replica 952, subtraction 774, kT/C 184 (reset) 59 (S1) 165 (S2) 245 (az) 226 (az3).
-  The az sample counts three times (1.17 + 4 x 0.46) like the offset it stores, and 68 % of its power lies
-  above 10 MHz (the two-stage Miller amplifier's second stage in unity feedback). Measured options (SKY130 tt,
-  with the 451-512 e- cells): a resistor in series with MAZ does not band-limit it (it sits inside the az
+- The amplifiers (the finding of this issue): their sampled noise alone is 1642 e- (SKY130) / 1500 (IHP), the
+  `.noise` part at zero input less the cells' loops (reports/<kit>/noise.md, tt): on SKY130 TDI signal stage 1012,
+  replica 948, subtraction 774, kT/C 183 (reset) 61 (S1) 164 (S2) 245 (az) 226 (az3).
+  The az sample counts three times (1.17 + 4 x 0.46, by hand from the loops' gains: sizing/channel_noise.py
+  `samples`) like the offset it stores, and 68 % of its power lies above 10 MHz (the two-stage Miller amplifier's
+  second stage in unity feedback; measured once, not re-run). Measured options (SKY130 tt,
+  with the 451-512 e- cells; prototypes not kept, not re-run): a resistor in series with MAZ does not band-limit it (it sits inside the az
   loop: 924 -> 654 e- at best); more current barely helps (second stage x2: -1 %); a larger C_TDI makes it
   worse in electrons. What works: the amplifier's bandwidth lowered during az/az3 only (a second Miller
   capacitor of 3 x CC switched in through a transmission gate, with 100 k in series with MAZ/MAZ3): the az
   sample 924 -> 407 e-; with MI1 at 40 k (it band-limits the hold sample on C_S), the subtraction's CC x2 and
   C_OS, C_S = C_F x2 the total comes to 975 e- (SKY130) / 941 (IHP), 901 / 861 with an RC-limited output
   read, for 0 uA and about 5.6 pF more MIM: under the row but without margin, and the aim of 450 e- is out
-  of reach while the cells alone give 451-585. This is the next step (the amplifier is a signed-off block).
+  of reach while the cells alone give 451 (SKY130) and 584 (IHP) at tt. This is the next step (the amplifier is a signed-off block).
 
 Lag (stretch row `lag`, benches/lag.py: one cell over periodic frames of 1 us reset + 10 us integration, a
-step at a frame's start):
+step at a frame's start; reports/<kit>/noise.md, `vamatch bench channel --kit K --noise --report`; the frames
+to 99 % are the same bench's `frames_to`, recorded with the row and not in the report):
 
 | | SKY130 tt / ff / ss | IHP SG13G2 tt / ff / ss |
 |---|---|---|
 | 1.2 -> 12.3 nA | 99.9 / 99.9 / 99.9 % (99 % after 19 frames) | 98.4 / 98.6 / 98.4 % (13-15 frames) |
 | 12.3 -> 1.2 nA | 79.0 / 78.8 / 79.3 % (99 % after ~157) | 72.9 / 73.1 / 72.9 % (91-118) |
-| 0 -> 1.2 nA | 100.0 % at every corner (not half way after 350 frames; 2000 frames, 22 ms, took half) | 100.0 % (the same) |
+| 0 -> 1.2 nA | 100.0 % at every corner (not half way after 350 frames; a run of 2000 frames, 22 ms, not kept, took half) | 100.0 % (the same) |
 | loop bandwidth at 0 / 1.2 / 12.3 / 55 nA (tt) | 0.42 Hz / 153 Hz / 10.2 kHz / 80 kHz | 0.47 Hz / 253 Hz / 12.4 kHz / 75 kHz |
 
 Before the noise sizing (the issue's first cell) the same steps read 92.6 / 36.1 / 100 % on SKY130 tt, at
-1.2 kHz of loop bandwidth at 1.2 nA: the gate area bought 3x less loop noise with 8x less bandwidth.
+1.2 kHz of loop bandwidth at 1.2 nA (that cell's figures, not re-measured): the gate area bought 3x less loop noise with 8x less bandwidth.
 A CMI loop with a 1 MOhm shunt carries only the photocurrent: its bandwidth rises with the current to the
-power 1.65-1.8 (weak inversion, gm Rdet << 1), so a step up from dark takes hundreds of frames; the buffered
+power 1.67-1.80 (weak inversion, gm Rdet << 1: the table's bandwidths from 1.2 to 12.3 nA, IHP and SKY130), so a step up from dark takes hundreds of frames; the buffered
 cell above would remove it.
 
 ## Planted faults and damaged LVS copies
@@ -533,9 +570,10 @@ on each kit and each LVS tool (tests/test_lvs_damage.py, against the layout the 
   it, a clean match. The device is picked by a rule: not tied off, no parallel twin, largest W (or L).
   Netgen applies the kit setup's `property ... tolerance` (read from the setup file: 1 % on W and L for the
   MOS used here, both kits). It flags a pair when 2|a - b| / (a + b) exceeds it; measured at a = 1, 1.01004
-  matches and 1.01006 does not. The IHP KLayout deck (run_lvs.py) sets no compare for MOS, so KLayout's
-  default applies: W and L must agree to a relative 1e-6, in practice exactly (measured with the deck on the
-  cell's XMN1: +-0.99e-6 matches, +-1.01e-6 does not).
+  matches and 1.01006 does not (tests/test_lvs_damage.py, test_netgen_edge_is_relative_to_the_mean). The IHP KLayout deck (run_lvs.py) sets no compare for MOS, so KLayout's
+  default applies: W and L must agree to a relative 1e-6, in practice exactly (measured once with the deck on the
+  cell's XMN1: +-0.99e-6 matches, +-1.01e-6 does not; test_klayout_default_compare_is_relative_1e6 holds the same
+  edge on KLayout's NetlistComparer).
 - Two ports swapped in the `.subckt` line fail LVS. Both tools pair a block's top-level pins by NAME, so such
   a copy still matches them ("Circuits match uniquely.", "Cell pin lists are equivalent."; "Congratulations!
   Netlists match."), while every netlist that uses the block instantiates it by POSITION. So vamatch compares
@@ -560,6 +598,9 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
 
 ## Kit recipes learned here (beyond shared KITNOTES)
 
+The figures in these notes were measured once, by hand or by scripts not kept, when each note was written; where a
+test or a committed file holds one today it is named, the others are not re-run.
+
 - ngspice `reset` re-draws the kits' mismatch (agauss in the model cards) from the last `setseed`: the
   same seed before each reset gives the same draw to the last digit, another seed another. So the cases
   of one Monte Carlo run (alterparam + reset) share one draw when each is preceded by the run's setseed.
@@ -576,22 +617,23 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
 - ngspice GMIN (1e-12 S by default) across every junction is pA at volts: in a loop carrying
   0.1 nA it was 4 pA of false leakage. Benches of nA circuits set `.option gmin=1e-15`.
 - SKY130 `m=N` multiplies the current but not the mismatch: the `_mm` delvto divides by
-  sqrt(l*w*mult) and `mult` defaults to 1, so an m=2 device draws one unit's mismatch (measured:
-  3.19 mV against 2.33 for the same total area). The kit file writes `m={m} mult={m}`; netgen's
+  sqrt(l*w*mult) and `mult` defaults to 1, so an m=2 device draws one unit's mismatch (measured once,
+  300 draws a device on the nfet W 3.18 L 2: m=2 3.24 mV against 2.29 for one device of the same total area;
+  the figures are vamatch/sizing/matching.py's). The kit file writes `m={m} mult={m}`; netgen's
   setup deletes `mult`. IHP puts `m` in its sqrt(m*l*w) (measured correct).
 - ngspice `mc_source` builds a new circuit and drops the `save` list: save again after each one,
   or op-point vectors of a `dc` sweep silently hold the last point only.
 - SKY130 `_mm` varies VT only, yet in strong inversion the current factor follows it (BSIM4's
   mobility reads Vth): dbeta tracks dVT with correlation -1. The fit reports Abeta as it comes
-  and beside it the part not explained by dVT (0.002 %um, interval through 0).
-- IHP's 3 nm per-instance dW/dL adds beta mismatch that does not scale with area (pmos fit
-  chi2 12.5; its interval is widened by it). IHP HV PMOS pair AVT fits 6.5 mV um [6.1, 6.9]
-  against the model's 6.36 (KITNOTES' 7.2 is not reproduced).
+  and beside it the part not explained by dVT (0.002 %um, interval through 0: tests/cases/pelgrom_sky130_*.yaml).
+- IHP's 3 nm per-instance dW/dL adds beta mismatch that does not scale with area (pmos Abeta fit
+  reduced chi2 4.6; its interval is widened by it). IHP HV PMOS pair AVT fits 6.5 mV um [6.1, 6.9]
+  against the model's 6.36 (tests/cases/pelgrom_ihp-sg13g2_sg13_hv_pmos.yaml) (KITNOTES' 7.2 is not reproduced).
 - ngspice 45 looks up a relative `.lib`/`.include` first in the current folder, then in every
   `sourcepath` entry, then beside the including file; IHP's .spiceinit puts its models folder on
   `sourcepath`, so a patched copy of cornerMOShv.lib still loads the kit's own includes. ngspice
   opens the includes of every section of a `.lib` file, used or not. The gm/ID cache key hashes
-  the files the deck reaches (119 on SKY130, 10 with the OSDI binaries on IHP).
+  the files the deck reaches (119 on SKY130, 10 with the OSDI binaries on IHP: `gmid.model_files` at tt/ff/ss).
 - The same corner name means opposite skews: SKY130 `sf` is fast-N / slow-P and lies beyond
   ff/ss; IHP `sf` is slow-N / fast-P and lies inside them (tests/test_gmid.py measures both).
 
@@ -604,12 +646,14 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
   substrate") while `ext2spice extresist on` keeps the original coupling caps, so each net's
   coupling came out a second time, to ground (caps to vss 264 fF against 131 fF C-only). The `rc`
   mode hides the `cap` lines of the .ext from extresist and restores them for ext2spice: every
-  net's total capacitance then matches the C-only netlist within 1.6 % on the SKY130 cell, and
+  net's total capacitance then matches the C-only netlist's (largest difference over the nodes 8.19 % on the
+  SKY130 cell: reports/sky130/unit_cell.md), and
   the R+C netlist is re-simulated at tt and gated (rows `cell_*_rc`). On IHP, extresist runs on
   the cell (no antenna diodes in it; it crashes on a dantenna) but its netlist is not consistent:
   caps to the substrate go to node 0 while the bulk becomes a separate net, and per-net totals
   differ by up to 70 %; R+C is therefore off there (`signoff.rc: false`).
-- The out node carries about 20 fF of drains and wiring (4 % of 460 fF). `vamatch layout cell`
+- The out node carries about 25 fF of drains and wiring (5 % of 460 fF: 24.4 fF SKY130, 26.1 fF IHP in
+  views/<kit>/cell_parasitics.yaml). `vamatch layout cell`
   measures it (extracted against schematic integration) into `views/<kit>/cell_parasitics.yaml`;
   `vamatch size cell` then draws the MIM for 460 fF minus that, and the schematic bench loads
   `out` with the same estimate (a bench element, not part of the cell).
@@ -630,20 +674,23 @@ fits the censored sigma of the cell Monte Carlo; optuna comes with the area-vers
   match: the CDL written for it leaves them out (netgen still checks them). It wants M/C device
   lines; netgen with the IHP setup wants X lines and no parasitic C lines.
 - ngspice trnoise, measured from a waveform's PSD (Welch): white, one-sided density 2 NA^2 NT (1.97 measured
-  against 2.0); 1/f, 2 NAMP^2 NT (2 pi f NT)^-alpha (1.89 at alpha = 1, slope -1.02). Every trnoise point is a
+  against 2.0); 1/f, 2 NAMP^2 NT (2 pi f NT)^-alpha (1.88 at alpha = 1, slope -1.02; tests/test_trnoise.py,
+  test_calibration). Every trnoise point is a
   time-step breakpoint: cost goes as 1/NT, and points landing on a switch's 5 ns edge or on each other's stall
   ngspice ("timestep too small"): the sources' NT are moved off those grids. Run in a fresh PID namespace
   (`unshare -pf --mount-proc`, root), the draws are bit for bit the same from run to run (raws differ only in
   their Date line); ngspice as the namespace's PID 1 ignores a plain kill (kill -9).
 - trnoise draws each source's whole sequence for the transient's stop time: a shorter run gives other values
   from its first point on. To reproduce a long run's first frames, keep its `tran` stop time and halt early
-  with `stop when time > t` before `tran` (measured: the first frame to the last digit, 87 s against 26 min).
+  with `stop when time > t` before `tran` (measured: the first frame to the last digit, 87 s against 26 min;
+  timed once).
 - A switch's 4 k T Ron source (Ron at its on-state operating point) leaves 0.64-0.71 of sqrt(kT/C) on the
-  capacitor it opens on (the cell's MR on C_int, both kits, NT 0.25-2 ns alike): over the 5 ns gate edge the
+  capacitor it opens on (the cell's MR on C_int, both kits, NT 0.25-2 ns alike; at NT 2 ns 0.649 on SKY130 and 0.639
+  on IHP, tests/test_trnoise.py, test_ktc, which holds 0.55-0.8): over the 5 ns gate edge the
   resistance rises and the charge freezes at a few Ron. The trnoise bench raises the switches' sources by the
   measured shortfall (kT/C bench, 400 cycles, sigma within 1 -+ 0.07).
 - A gate noise source on a weak-inversion device with a short NT shifts its mean current (23 mV rms at 0.5 ns
-  on a 1.2 nA cell device: +24 %): the cells' sources take NT 100 ns (their loops are far slower).
+  on a 1.2 nA cell device: +24 %, exp(sigma^2 / 2 (n kT/q)^2) by hand: benches/trnoise.py, SIGMA_GATE's note): the cells' sources take NT 100 ns (their loops are far slower).
 - spicelib's RawRead of a whole 2289-trace transient raw (IHP, flattened channel) took 11 GB: read only the
   traces needed.
 - `.noise` of a cell with its detector: `R... noisy=0` makes the shunt noiseless; `alter r noisy=1` in the

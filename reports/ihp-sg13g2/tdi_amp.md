@@ -1,7 +1,7 @@
 # TDI amplifier on ihp-sg13g2: measured
 
-Written by `vamatch layout tdi`; every figure below was measured by ngspice, Magic, Netgen
-and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS
+Written by `vamatch layout tdi --kit ihp-sg13g2`.
+Every figure below was measured by ngspice, Magic, Netgen and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS
 pair, NMOS mirror, NMOS common source, Miller MIM with an NMOS in triode as the nulling
 element, biased from one reference-current pin.
 
@@ -35,7 +35,7 @@ and the amplifier's slew in the step's direction; the amplifier's mean current o
 | corner | amplifier | gain error 1.2n / 12.3n / 55n (%) | nonlinearity (mV) | C_p term meas / hand | settling (ns) | slew (V/us) | amp current (uA) | max v(out) (V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | schematic | +0.021 / +0.008 / +0.006 | 0.068 | 0.00913 / 0.00856 | 178.2 | 27.8 | 43.5 | 2.652 |
-| tt | extracted | - | - | - | 165.6 | 24.8 | 43.3 | 1.112 |
+| tt | extracted | - | - | - | 165.5 | 24.8 | 43.3 | 1.112 |
 | ff | schematic | +0.001 / +0.007 / +0.006 | 0.248 | 0.00915 / 0.00859 | 173.5 | 28.2 | 43.5 | 2.652 |
 | ff | extracted | - | - | - | 160.2 | 25.2 | 43.3 | 1.112 |
 | ss | schematic | +0.022 / +0.006 / +0.007 | 0.032 | 0.00907 / 0.00854 | 183.4 | 27.4 | 43.4 | 2.652 |

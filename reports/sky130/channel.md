@@ -1,7 +1,7 @@
 # Readout channel on sky130: measured at schematic level
 
-Written by `vamatch bench channel --report`; every figure below was measured by ngspice in that run
-(the channel's layout is not built yet: the binding rows stay unmet until it is).
+Written by `vamatch bench channel --kit sky130 --mc 200 --report`.
+Every figure below was measured by ngspice in that run (the channel's layout is not built yet: the binding rows stay unmet until it is).
 
 - C_TDI 1080 fF (x2 at 920 fF), C_OS 1080 fF, C_S = C_F 540 fF, C_int 460 / 920 fF
 - Bias: one reference current 2.99 uA; cascode diodes for vbn 1.063 V, vbp 1.819 V (the cell's sized values)

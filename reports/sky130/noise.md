@@ -1,9 +1,11 @@
 # Readout channel on sky130: input-referred noise and lag at schematic level
 
-Written by `vamatch bench channel --noise --report`; every figure below was measured by ngspice in that
-run (the hand prediction beside it). e = sigma(V_out) C_TDI / (4 q): rms over frames, referred to the charge
+Written by `vamatch bench channel --kit sky130 --noise --report`.
+Every figure below was measured by ngspice in that run (the hand prediction beside it). e = sigma(V_out) C_TDI / (4 q): rms over frames, referred to the charge
 of ONE detector with all four lit (spec row noise_e); the per-cell figure through one cell's gain is 4 e.
 C_TDI 1080 fF. The detectors' 1 MOhm shunts are noiseless; their own noise is beside.
+Transient at tt, 0A: the committed long form (tests/cases/trnoise_sky130.csv, 21 frames, written by `vamatch bench channel --kit sky130 --noise --frames 21 --report`), its first frame reproduced bit for bit in this run (1 frame run).
+Transient at tt, 1.2nA: the committed long form (tests/cases/trnoise_sky130.csv, 21 frames, written by `vamatch bench channel --kit sky130 --noise --frames 21 --report`), its first frame reproduced bit for bit in this run (1 frame run).
 
 | corner | input | e (row) | .noise part | transient | per cell | cells' loops | amp_tdi_signal | amp_tdi_replica | amp_sub | ktc_reset | ktc_s1 | ktc_s2 | ktc_az | ktc_mco | ktc_az3 | ktc_sub_other | ktc_g2_static | detector's own |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

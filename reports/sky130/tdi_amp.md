@@ -1,7 +1,7 @@
 # TDI amplifier on sky130: measured
 
-Written by `vamatch layout tdi`; every figure below was measured by ngspice, Magic, Netgen
-and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS
+Written by `vamatch layout tdi --kit sky130`.
+Every figure below was measured by ngspice, Magic, Netgen and KLayout in that run. The amplifier of the TDI summing stage (thesis Fig. 3.9): PMOS
 pair, NMOS mirror, NMOS common source, Miller MIM with an NMOS in triode as the nulling
 element, biased from one reference-current pin.
 

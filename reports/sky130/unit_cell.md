@@ -1,7 +1,7 @@
 # CMI unit cell on sky130: measured
 
-Written by `vamatch layout cell` (or `vamatch run`); every figure below was measured by
-ngspice, Magic, Netgen and KLayout in that run.
+Written by `vamatch layout cell --kit sky130`.
+Every figure below was measured by ngspice, Magic, Netgen and KLayout in that run.
 
 - Inputs: 1.2e-09..5.5e-08 A, tint 1e-05 s, Cint 4.6e-13 F (MIM drawn 4.3572e-13 F in 4 units of 7.23 x 7.23 um, plus the out-node parasitic 2.438e-14 F of the last extraction)
 - Out-node parasitic measured in this run: 2.437e-14 F (extracted against schematic integrated voltage at 55 nA, tt)
