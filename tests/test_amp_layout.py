@@ -178,7 +178,7 @@ def test_extracted_netlist_runs_in_ngspice(kit, amp):
     got = {}
     for kind, netlist in (("schematic", amp["sch"]), ("extracted", amp["so"]["pex"])):
         deck = OP.format(models=ngspice.models(kit, "tt"), net=Path(netlist).resolve(), vdd=kit["vdd"])
-        got[kind] = ngspice.results(ngspice.run(kit, deck, amp["run"] / f"op_{kind}", "op"))
+        got[kind] = ngspice.results(ngspice.run(kit, deck, amp["run"] / f"op_{kind}", "op", corner="tt"))
     s, e = got["schematic"], got["extracted"]
     assert abs(s["vout"] - 0.6) < 5e-3 and abs(e["vout"] - s["vout"]) < 5e-4, got
     assert abs(e["idd"] / s["idd"] - 1) < 0.01 and e["f3db"] > 0, got

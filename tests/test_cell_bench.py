@@ -71,7 +71,7 @@ def test_cap_model_is_the_kits(kit, cell_params):
             "echo \"RES v $&v\"\n.endc\n.end\n")
     import tempfile
     with tempfile.TemporaryDirectory() as d:
-        v = ngspice.results(ngspice.run(kit, deck, d, "cap"))["v"]
+        v = ngspice.results(ngspice.run(kit, deck, d, "cap", corner="tt"))["v"]
     c_meas = 1e-6 * (1e-6 - 0.5e-9) / v
     assert c_meas == pytest.approx(sizing.cap_value(kit["cap"], cap["w"], cap["l"]), rel=0.01), c_meas
 

@@ -24,6 +24,7 @@ from vamatch.benches.cell import label
 from vamatch.sizing import channel_offset
 from vamatch.sizing.cell import avt_pairs, cap_value
 
+import corners as held
 from faults import channel as fchan
 from faults import pelgrom as fpel
 
@@ -163,6 +164,19 @@ def test_rows_and_recompute(kit, chan, bench):
         assert f["vtdi_max_v"] < kit["vdd"] - 0.3 and f["vmax_v"] < kit["vdd"] - 0.3
         # the island's and the subtraction's virtual ground never forward-bias a junction
         assert f["visl_min_v"] > -0.3 and f["vsg_min_v"] > -0.4
+
+
+def test_corner_benches_prove_their_corners(kit, bench, mc, tmp_path):
+    """The benches behind the rows "worst of tt/ff/ss" ran at ff and ss: the readings recorded per corner move
+    ff > tt > ss, every deck (the start-up points', the open and lit inputs') reads as a table corner and each
+    corner is read, and a copy of each that loads another corner's models is refused (tests/corners.py). The
+    Monte Carlo's decks (the tt mismatch twin) read as tt."""
+    figs, run = bench
+    cs = flow.corners(kit)
+    assert cs == spec.bench()["corners"][kit["name"]] and set(figs) == set(cs)
+    held.recorded(kit, figs, cs, "channel")
+    held.decks(kit, run, cs, tmp_path)
+    held.decks(kit, mc["run"], ["tt"], tmp_path)
 
 
 def test_offset_prediction(kit, chan):

@@ -10,6 +10,7 @@ import math
 
 import pytest
 
+import corners as held
 from vamatch import cli, flow, spec
 from vamatch.benches import cell_noise
 
@@ -28,6 +29,19 @@ def test_every_corner_and_case(kit, noise):
     assert list(noise["corners"]) == flow.corners(kit)
     for c, fig in noise["corners"].items():
         assert set(fig) == {"0", cell_noise.label(flow.NOISE_LIT)}, c
+
+
+def test_noise_benches_prove_their_corners(kit, noise, tmp_path):
+    """The .noise benches at each table corner and the transient at tt: the readings each recorded move
+    ff > tt > ss, every deck of the run reads as a table corner and each corner is read, and a copy of each
+    that loads another corner's models is refused (tests/corners.py)."""
+    cs = flow.corners(kit)
+    for part in ("cell", "amplifiers"):
+        held.recorded(kit, {c: {"corner_probe": noise["corner_probe"][c][part]} for c in cs}, cs, part)
+    held.decks(kit, noise["run"], cs, tmp_path)
+    for c, tr in noise.get("transient", {}).items():
+        for key, t in tr.items():
+            assert held.nearest_corner(kit, t["corner_probe"], tmp_path) == c, (c, key)
 
 
 def test_noise_part_is_the_sum_of_its_terms(noise):

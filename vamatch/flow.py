@@ -447,6 +447,8 @@ def noise_channel(kit, runs=None, params=None, corners=None, transient=None, rec
         cb = cell_noise.run(kit, cell, corner=c, run_root=run_dir / f"cell_{c}", fmins=fmins)
         cell_benches[c] = cb
         ab = amp_noise.run(kit, params, corner=c, run_dir=run_dir / f"amp_{c}", fmin=1.0)
+        # each deck's corner proof (ngspice.run), recorded per corner
+        out.setdefault("corner_probe", {})[c] = {"cell": cb["corner_probe"], "amplifiers": ab["corner_probe"]}
         fig = {}
         for key, i in cases.items():
             cf = cb["figs"][key]

@@ -105,7 +105,8 @@ def run(kit, chan, corner="tt", run_dir=None, fmin=FMIN, fmax=FMAX, net=None):
     run_dir = Path(run_dir).resolve() if run_dir else run_dir_for(kit, corner)
     for f in run_dir.glob("*.raw") if run_dir.exists() else []:
         f.unlink()                   # a re-used folder never hands back an old run's results
-    text = ngspice.run(kit, deck(kit, chan, corner, net, fmin=min(fmin, FMIN), fmax=fmax), run_dir, "amp_noise")
+    text = ngspice.run(kit, deck(kit, chan, corner, net, fmin=min(fmin, FMIN), fmax=fmax), run_dir, "amp_noise",
+                       corner=corner)
     op = ngspice.results(text)
     raw = read(run_dir)
     f = raw["z"]["h"]["f"]
@@ -121,7 +122,8 @@ def run(kit, chan, corner="tt", run_dir=None, fmin=FMIN, fmax=FMAX, net=None):
                terms={i: amps[i] + ktc for i in amps}, band=[fmin, fmax],
                loop_gains={k: float(np.real(z[k]["gain"][0])) for k in ("a", "t", "h", "z", "r")}
                | {"g": float(np.real(z["g"]["gain"][0]))},
-               inoise_1k={k: at(z[k], 1e3) for k in LOOPS}, inoise_1m={k: at(z[k], 1e6) for k in LOOPS})
+               inoise_1k={k: at(z[k], 1e3) for k in LOOPS}, inoise_1m={k: at(z[k], 1e6) for k in LOOPS},
+               corner_probe=ngspice.probed(text))            # the corner proof's readings (ngspice.run)
     out["total_e"] = {i: cn.total(t) for i, t in out["terms"].items()}
     summary = {str(i): [{k: v for k, v in t.items()} for t in ts] for i, ts in out["terms"].items()}
     (run_dir / "terms.json").write_text(json.dumps(dict(corner=corner, terms=summary, times=out["times"],

@@ -95,11 +95,12 @@ def run(kit, params, netlist, corners, run_root, kind="schematic"):
         raise VamatchError(f"netlist not found: {netlist}")
 
     def one(c):
-        out = ngspice.run(kit, deck(kit, params, netlist, c, kind), Path(run_root) / f"{kind}_{c}", "bench")
+        out = ngspice.run(kit, deck(kit, params, netlist, c, kind), Path(run_root) / f"{kind}_{c}", "bench", corner=c)
         res = ngspice.results(out)
         if "v_0" not in res or any(np.isnan(v) for v in res.values()):
             raise VamatchError(f"bench at {c} gave no readings; run folder kept: {Path(run_root) / f'{kind}_{c}'}")
-        return c, figures(res, params)
+        # the corner proof's readings (ngspice.run: the kit's devices at fixed bias under this deck's models)
+        return c, figures(res, params) | {"corner_probe": ngspice.probed(out)}
 
     with ThreadPoolExecutor(workers(len(corners))) as ex:
         return dict(ex.map(one, corners))

@@ -28,7 +28,7 @@ CSV = "cell_mc.csv"
 STARVED = 0.1                # a run is starved when the mirror carries < 10 % of I_det
 DATA = "cell_mc.txt"         # the deck's MC lines (appended: removed before each run)
 LINE = re.compile(r"^MC\s+(ref|run)\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
-LIB = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", re.M | re.I)
+LIB = ngspice.LIB
 # the currents: the cell's gain inputs (spec.view_inputs: its range's smallest, middle and largest bench input,
 # 1.2n, 12.3n, 55n on the table's range; the others add runs, no news)
 
@@ -200,7 +200,8 @@ def _simulate(kit, params, netlist, run_dir, runs, seed, currents, vout, mismatc
     run_dir = Path(run_dir)
     data = run_dir / DATA
     data.unlink(missing_ok=True)
-    ngspice.run(kit, deck(kit, params, netlist, runs, seed, currents, vout, mismatch=mismatch), run_dir, "cell_mc")
+    ngspice.run(kit, deck(kit, params, netlist, runs, seed, currents, vout, corner="tt", mismatch=mismatch), run_dir,
+                "cell_mc", corner="tt")
     df = parse(data.read_text() if data.exists() else "", currents)
     want = ((runs if mismatch else 0) + 1) * len(currents)
     if len(df) != want or not np.isfinite(df[["vdet", "iout"]].values).all():

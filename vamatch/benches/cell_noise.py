@@ -171,7 +171,8 @@ def run(kit, params, corner="tt", run_root=None, currents=INPUTS, tint=None, fmi
     d = run_dir(corner, run_root)
     net = d / "cmi_cell.sp"
     net.write_text(templates.cell_netlist(kit, params))
-    ngspice.run(kit, deck(kit, params, corner, net, currents, ppd), d, "cell_noise")
+    said = ngspice.run(kit, deck(kit, params, corner, net, currents, ppd), d, "cell_noise", corner=corner)
     raws = [read(kit, params, d, k) for k in range(len(currents))]
     return {"run_dir": str(d), "corner": corner, "currents": list(currents), "tint": tint, "raw": raws,
+            "corner_probe": ngspice.probed(said),         # the corner proof's readings (ngspice.run)
             "figs": {label(i): figures(r, i, tint, fmins) for i, r in zip(currents, raws)}}

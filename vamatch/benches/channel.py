@@ -151,7 +151,7 @@ def start_points(kit, chan, corner, netlist, currents, run_dir):
     text = SEED_DECK.format(models=ngspice.models(kit, corner), netlist=netlist, vdd=kit["vdd"],
                             vbp=chan["cell"]["bias"]["vbp"], vbn=chan["cell"]["bias"]["vbn"], rdet=f"{RDET:g}",
                             sweeps="\n".join(sw))
-    res = _check(ngspice.run(kit, text, run_dir, "start"), run_dir, "start-up points")
+    res = _check(ngspice.run(kit, text, run_dir, "start", corner=corner), run_dir, "start-up points")
     out = {i: {nd: res[f"s_{nd}_{j}"] for nd in tdi_stage.SEED_NODES} for j, i in enumerate(currents)}
     out["open"] = {nd: res[f"o_{nd}"] for nd in tdi_stage.SEED_NODES}
     return out
@@ -270,27 +270,30 @@ def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=
         t, sub = timing(chan["tdi"])
         (d / "cases.json").write_text(json.dumps({"timing": t, "sub": sub, "cases": g, "raw": RAW}, indent=1))
         st = start_points(kit, chan, c, net, sorted({i for case in g for i in case["i"]}), d / "start")
-        res = _check(ngspice.run(kit, deck(kit, chan, c, net, g, kind, start=st), d, "bench"), d, f"at {c}")
+        said = ngspice.run(kit, deck(kit, chan, c, net, g, kind, start=st), d, "bench", corner=c)
+        res = _check(said, d, f"at {c}")
         need = [f"v_{i}" for i in range(len(g))]
         if any(k not in res or np.isnan(res[k]) for k in need):
             raise VamatchError(f"channel bench at {c} gave no readings; run folder kept: {d}")
-        return c, g, res
+        return c, g, res, ngspice.probed(said)
 
     jobs = [(c, g) for c in corners for g in groups]
     with ThreadPoolExecutor(workers(len(jobs))) as ex:
         done = list(ex.map(one, jobs))
     out = {}
     for c in corners:
-        res, cc = {}, []
-        for cn, g, r in done:          # one reading table a corner: the cases renumbered in order
+        res, cc, probe = {}, [], {}
+        for cn, g, r, p in done:       # one reading table a corner: the cases renumbered in order
             if cn != c:
                 continue
+            probe = probe or p         # every deck of the corner was proven (ngspice.run); the first's readings
             for i, case in enumerate(g):
                 j = len(cc)
                 cc.append(case)
                 res |= {k.rsplit("_", 1)[0] + f"_{j}": v for k, v in r.items() if k.rsplit("_", 1)[-1] == str(i)}
         f = corner_figures(res, cc, chan)
         f["run_dir"] = str(Path(run_root) / f"{name}_{kind}_{c}")
+        f["corner_probe"] = probe
         out[c] = f
     return out
 
@@ -317,7 +320,8 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
         net = netlist_file(d, netlist_text)
         seeds = [seed + j for j in range(a, b)]
         st = start_points(kit, chan, corner, net, sorted({i for case in cl for i in case["i"]}), d / "start")
-        res = _check(ngspice.run(kit, deck(kit, chan, corner, net, cl, "schematic", seeds, seed, True, st), d, "mc"),
+        res = _check(ngspice.run(kit, deck(kit, chan, corner, net, cl, "schematic", seeds, seed, True, st), d, "mc",
+                                     corner=corner),
                      d, f"Monte Carlo runs {a}..{b - 1}")
         rows = []
         for jl, j in enumerate(range(a, b)):

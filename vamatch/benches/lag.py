@@ -184,7 +184,7 @@ def run(kit, params, corners, run_dir):
 
     def one(c):
         d = run_dir / c
-        out = ngspice.run(kit, deck(kit, params, net.resolve(), c), d, "lag")
+        out = ngspice.run(kit, deck(kit, params, net.resolve(), c), d, "lag", corner=c)
         res = ngspice.results(out)
         err = [l for l in out.splitlines() if l.startswith("Error")]
         if err:             # a lost .nodeset value or a failed meas: not a reading to trust
@@ -196,7 +196,7 @@ def run(kit, params, corners, run_dir):
             raise VamatchError(f"lag bench at {c} gave no reading {bad[0]}; run folder kept: {d}")
         (d / "cases.json").write_text(json.dumps({"frame": frame(params), "treset": TRESET, "tedge": TEDGE,
                                                   "levels": LEVELS, "cases": cases(params)}, indent=1))
-        return c, figures(res, params)
+        return c, figures(res, params) | {"corner_probe": ngspice.probed(out)}   # the corner proof (ngspice.run)
 
     with ThreadPoolExecutor(workers(len(corners))) as ex:
         return dict(ex.map(one, corners))

@@ -1,9 +1,12 @@
 """Batch ngspice: one deck, one run folder, one thread."""
 import contextlib
+import math
 import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
 
@@ -11,15 +14,35 @@ from vamatch import VamatchError, kits
 
 RESULT = re.compile(r"^RES\s+(\S+)\s+(\S+)\s*$", re.M)
 MEAS = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)     # meas's own print: `name = 1.234567e-02 ...`
+LIB = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", re.M | re.I)     # `.lib <file> <section>`
 
 
-def run(kit, deck, run_dir, name="deck", prefix=()):
-    """Write `deck` into run_dir and run it; returns ngspice's stdout.
+def run(kit, deck, run_dir, name="deck", prefix=(), corner=None):
+    """Write `deck` into run_dir and run it; returns ngspice's stdout, and the corner probe's readings as
+    `CORNER <corner> <device> <amps>` lines after it (`probed` reads them back).
 
-    The kit's .spiceinit goes beside the deck (one thread a run). A failure keeps
-    the folder and names it in the one-line error. `prefix`: a command line ngspice runs under
-    (benches/trnoise.py: a fresh PID namespace).
-    """
+    A deck that loads models (a `.lib` line, or an included model file) claims the kit corner it is run at
+    (`corner`), and the claim is proven before the deck runs: `prove` reads the current of each of the kit's
+    MOS devices at a fixed bias under the deck's own model lines, and that reading must be nearest the kit's
+    reference of the claimed corner. A deck that loads another corner's models, or claims none, fails.
+    The kit's .spiceinit goes beside the deck (one thread a run). A failure keeps the folder and names
+    it in the one-line error. `prefix`: a command line ngspice runs under (benches/trnoise.py: a fresh
+    PID namespace)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / f"{name}.sp").write_text(deck)          # kept in the folder when its corner is not proven
+    tail = ""
+    if model_lines(deck, run_dir):
+        if corner is None:
+            raise VamatchError(f"{run_dir / name}.sp loads the kit's models but claims no corner; "
+                               f"run folder kept: {run_dir}")
+        got = prove(kit, deck, corner, run_dir, name)
+        tail = "".join(f"CORNER {corner} {d} {v!r}\n" for d, v in got.items())
+    return _exec(kit, deck, run_dir, name, prefix) + tail
+
+
+def _exec(kit, deck, run_dir, name, prefix=()):
+    """One ngspice process on `deck` in run_dir, beside the kit's .spiceinit; its stdout."""
     exe = kits.tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -41,6 +64,182 @@ def run(kit, deck, run_dir, name="deck", prefix=()):
         raise VamatchError(f"ngspice failed on {sp} ({tail[0].strip() if tail else 'exit ' + str(p.returncode)}); "
                            f"run folder kept: {run_dir}")
     return p.stdout
+
+
+# --- the corner probe -------------------------------------------------------------------------------------
+# Why a deck of its own and not two more devices in the bench deck: two isolated devices added to the cell
+# bench's deck move its zero-input offset in the 4th digit (ngspice's Newton path changes with the matrix),
+# and every committed figure would move with it. So the probe is a second deck, beside the bench deck in its
+# run folder, made of the bench deck's own model lines, verbatim: every `.lib`, every included file that
+# holds models (not a netlist of subcircuits), `.temp` and the temperature options. What the bench deck
+# loads, the probe loads. Its readings are cached a process by the probe deck's text: one text, one reading.
+PROBE_W, PROBE_L = 2.0, 1.0        # um: one fixed geometry, inside every kit device's bins
+PROBED = re.compile(r"^CORNER\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+_DOT = re.compile(r"^\s*\.(\w+)", re.M)
+_INC = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\s\"']+)", re.I)
+_TEMP = re.compile(r"\b(temp|tnom)\s*=\s*(\S+)", re.I)
+_SUBCKT = re.compile(r"^\s*\.subckt\b.*?^\s*\.ends\b[^\n]*", re.M | re.I | re.S)
+_CONTROL = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b[^\n]*", re.M | re.I | re.S)
+_PROBES, _REFS, _LOCKS, _GUARD = {}, {}, {}, threading.Lock()
+
+
+def _holds_models(path):
+    """True when an included file sets anything outside its subcircuits (.model, .lib, .param, ...): a model
+    file, not a netlist. A file that cannot be read counts as one (ngspice then fails on it, as the deck would)."""
+    try:
+        text = _SUBCKT.sub("", Path(path).read_text(errors="replace"))
+    except OSError:
+        return True
+    return any(m.lower() not in ("end", "ends", "subckt", "global") for m in _DOT.findall(text))
+
+
+def model_lines(deck, run_dir="."):
+    """The lines of `deck` that choose its models: `.lib`, includes of model files, `.temp`, and the temp/tnom
+    items of `.option` lines (outside .control and subcircuits; an include is found as ngspice finds it, from
+    the run folder)."""
+    text = _SUBCKT.sub("", _CONTROL.sub("", deck))
+    out = []
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        low = line.strip().lower()
+        if low.startswith(".lib ") or low.startswith(".temp"):
+            out.append(line.strip())
+        elif m := _INC.match(line):
+            if _holds_models(Path(run_dir) / m[1]):
+                out.append(line.strip())
+        elif low.startswith(".option"):
+            t = " ".join(f"{k}={v}" for k, v in _TEMP.findall(line))
+            if t:
+                out.append(f".option {t}")
+    return out
+
+
+def probe_deck(kit, lines):
+    """The probe: one device of each of the kit's MOS types, W x L = PROBE_W x PROBE_L, at |VGS| = |VDS| =
+    VDD/2 (NMOS source at 0, PMOS at VDD), under the model `lines`; prints its drain currents."""
+    vdd, mid = kit["vdd"], kit["vdd"] / 2
+    out = ["* corner probe (vamatch/benches/ngspice.py): the model lines of the bench deck beside it, verbatim",
+           *lines, ".option seed=1", f"Vcp_g cp_g 0 {mid:g}", f"Vcp_s cp_s 0 {vdd:g}"]
+    ctl = [".control", "op"]
+    for k, (dev, d) in enumerate(kit["devices"].items(), start=1):
+        s = "cp_s" if d["type"] == "p" else "0"
+        out += [d["inst"].format(name=f"cp{k}", d=f"cp_d{k}", g="cp_g", s=s, b=s, w=f"{PROBE_W:g}",
+                                 l=f"{PROBE_L:g}", m=1),
+                f"Vcp{k} cp_d{k} 0 {mid:g}"]
+        ctl += [f"let cp{k} = abs(vcp{k}#branch)", f'echo "PROBE {dev} $&cp{k}"']
+    return "\n".join(out + ctl + [".endc", ".end", ""])
+
+
+def probe(kit, lines, run_dir, name):
+    """{device: drain current (A)} of the probe under model `lines`, run as `<name>.corner` in run_dir (once a
+    process for one text); a device not read gives NaN."""
+    text = probe_deck(kit, lines)
+    key = (kit["name"], str(kits.pdk_root()), text)
+    with _GUARD:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:                      # two threads asking for one text: the second takes the first's reading
+        if key not in _PROBES:
+            out = _exec(kit, text, run_dir, f"{name}.corner")
+            got = dict(re.findall(r"^PROBE\s+(\S+)\s+(\S+)\s*$", out, re.M))
+            _PROBES[key] = {d: _float(got.get(d)) for d in kit["devices"]}
+    return dict(_PROBES[key])
+
+
+def _float(s):
+    try:
+        return float(s)
+    except (TypeError, ValueError):
+        return float("nan")
+
+
+def reference(kit, run_dir):
+    """{corner: probe readings} of the kit's own models line at each of its corners, once a process; held
+    against the kit file's `corner_moves` (each corner moves each device type's current up or down from tt):
+    a kit whose corners do not move its devices as written fails here."""
+    k = (kit["name"], str(kits.pdk_root()))
+    with _GUARD:
+        lock = _LOCKS.setdefault(k, threading.Lock())
+    with lock:
+        if k not in _REFS:
+            root = Path(run_dir) / "corner_reference"
+            cs = list(kit["corners"])
+            with ThreadPoolExecutor(max(1, min(len(cs), len(os.sched_getaffinity(0))))) as ex:
+                got = ex.map(lambda c: probe(kit, model_lines(models(kit, c)), root / c, "reference"), cs)
+            ref = dict(zip(cs, got))
+            bad = moves(kit, ref)
+            if bad:
+                raise VamatchError(f"kit {kit['name']}: the corner reference does not move as the kit file says "
+                                   f"({bad[0]}); run folder kept: {root}")
+            _REFS[k] = ref
+    return {c: dict(r) for c, r in _REFS[k].items()}
+
+
+def moves(kit, readings):
+    """What is wrong with {corner: {device: amps}} against the kit's `corner_moves`: every corner read beside
+    tt must move each device's current the way the kit file says (up: above tt, down: below), strictly; a
+    reading that is missing or not a number is wrong. [] when all hold."""
+    bad = []
+    if "tt" not in readings:
+        return ["no tt reading to hold the corners against"]
+    for c, got in readings.items():
+        for dev, d in kit["devices"].items():
+            v, t = got.get(dev, float("nan")), readings["tt"].get(dev, float("nan"))
+            if not (v > 0 and t > 0):
+                bad.append(f"{dev} at {c}: no reading ({v!r}, tt {t!r})")
+                continue
+            if c == "tt":
+                continue
+            want = kit.get("corner_moves", {}).get(c, {}).get(d["type"])
+            if want not in ("up", "down"):
+                bad.append(f"{dev} at {c}: the kit file names no move (corner_moves: up or down)")
+                continue
+            if not ((v > t) if want == "up" else (v < t)):
+                bad.append(f"{dev} at {c}: {v:.6g} A against tt {t:.6g} A, the kit file says {want}")
+    return bad
+
+
+def nearest(readings, ref):
+    """(corner of `ref` nearest the readings, {corner: distance}): the distance is the root sum square over the
+    devices of ln(I / I_ref); a device not read makes every distance NaN and the nearest None."""
+    dist = {}
+    for c, r in ref.items():
+        terms = [math.log(readings[d] / r[d]) if readings.get(d, 0) > 0 and r.get(d, 0) > 0 else float("nan")
+                 for d in r]
+        dist[c] = math.sqrt(sum(x * x for x in terms)) if terms else float("nan")
+    ok = {c: v for c, v in dist.items() if not math.isnan(v)}
+    if len(ok) < len(dist) or not ok:
+        return None, dist
+    best = min(ok, key=ok.get)
+    if sum(1 for v in ok.values() if v == ok[best]) > 1:      # a tie decides nothing
+        return None, dist
+    return best, dist
+
+
+def prove(kit, deck, corner, run_dir, name="deck"):
+    """The corner probe's readings under `deck`'s model lines, when they are nearest the kit's reference at
+    the claimed `corner`; else a one-line error that names the corner they read as."""
+    kits.corner(kit, corner)
+    run_dir = Path(run_dir)
+    ref = reference(kit, run_dir)
+    got = probe(kit, model_lines(deck, run_dir), run_dir, name)
+    best, dist = nearest(got, ref)
+    if best != corner:
+        read = ", ".join(f"{d} {v:.6g} A (reference {ref[corner][d]:.6g})" for d, v in got.items())
+        raise VamatchError(f"{run_dir / name}.sp claims corner {corner} but its models read as "
+                           f"{best or 'no corner'}: {read}; run folder kept: {run_dir}")
+    return got
+
+
+def claim(kit, section):
+    """The kit corner whose models section `section` is: the corner itself, or its mismatch twin (tt_mm)."""
+    for c in kit["corners"]:
+        if section in (c, kit["mismatch_corner"].format(corner=c)):
+            return c
+    raise VamatchError(f"'{section}' is neither a corner of kit {kit['name']} nor a corner's mismatch twin")
+
+
+def probed(text):
+    """{device: amps} of the `CORNER` lines `run` appends to its output (the deck's corner proof)."""
+    return {d: float(v) for _, d, v in PROBED.findall(text)}
 
 
 def results(text):

@@ -91,10 +91,11 @@ def run(kit, params, netlist, corners, run_root, kind="schematic", noise_corners
         c, what = job
         d = Path(run_root) / f"amp_{what}_{kind}_{c}"
         deck = (ac_deck if what == "ac" else noise_deck)(kit, params, netlist, c, kind)
-        res = ngspice.results(ngspice.run(kit, deck, d, what))
+        out = ngspice.run(kit, deck, d, what, corner=c)
+        res = ngspice.results(out)
         if not res or any(np.isnan(v) for v in res.values()):
             raise VamatchError(f"amplifier {what} bench at {c} gave no readings; run folder kept: {d}")
-        return job, res, d
+        return job, res | {"corner_probe": ngspice.probed(out)}, d
 
     with ThreadPoolExecutor(workers(len(jobs))) as ex:
         done = list(ex.map(one, jobs))
@@ -107,7 +108,7 @@ def run(kit, params, netlist, corners, run_root, kind="schematic", noise_corners
                 "pm_transfer_deg": res["pmt"], "pm_reset_deg": res["pmr"],
                 "pm_deg": min(res["pmt"], res["pmr"]),
                 "supply_a": abs(res["isup"]), "vout_op_v": res["vout"], "offset_v": res["vos"],
-                "raw_ac": str(d / AC_RAW)})
+                "raw_ac": str(d / AC_RAW), "corner_probe": res["corner_probe"]})
         else:
             # ngspice 45 prints the integrated totals as rms values (V), not V^2
             figs[c].update({"noise_in_vrms": res["inoise_total"], "noise_out_vrms": res["onoise_total"],

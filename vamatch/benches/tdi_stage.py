@@ -389,7 +389,7 @@ def run(kit, params, cell_params, corners, run_root, kind="schematic", options=O
         (d / "cases.json").write_text(json.dumps({"timing": cl[0], "cases": cl[1], "raw": RAW,
                                                   "ctdi_f": ctdi_value(kit, params), "params": params}, indent=1))
         out = ngspice.run(kit, deck(kit, params, cell_params, c, net.resolve(), kind, options, cl),
-                          d, "bench")
+                          d, "bench", corner=c)
         bad = control_errors(out)
         if bad:
             raise VamatchError(f"TDI bench at {c}: ngspice control error '{bad[0]}'; run folder kept: {d}")
@@ -399,6 +399,7 @@ def run(kit, params, cell_params, corners, run_root, kind="schematic", options=O
             raise VamatchError(f"TDI bench at {c} gave no readings; run folder kept: {d}")
         f = figures(res, kit, params, cl)
         f["run_dir"] = str(d)
+        f["corner_probe"] = ngspice.probed(out)       # the corner proof's readings (ngspice.run)
         for n, case in enumerate(cl[1]):
             if case["settle"]:           # the one transfer again, from its raw (an independent read)
                 raw = transfer_from_raw(d / RAW.format(k=n), case, params["inputs"]["settle"])

@@ -318,7 +318,7 @@ def schedule(kit, chan, els, frames, tf=None):
 
 # ---------------------------------------------------------------------------------------------- runner
 
-def isolated(kit, deck, run_dir, name="deck", stream=0):
+def isolated(kit, deck, run_dir, name="deck", stream=0, corner=None):
     """ngspice on `deck` as a fixed PID of a fresh PID namespace (PID 1, or 1 + stream after `stream` no-op
     processes): trnoise's pool follows the PID, so the draws are the same on every run."""
     if not shutil.which("unshare"):
@@ -331,7 +331,7 @@ def isolated(kit, deck, run_dir, name="deck", stream=0):
     if probe.returncode != 0:
         raise VamatchError(f"trnoise bench: `unshare -pf --mount-proc` refused ({probe.stderr.strip() or 'exit '}"
                            f"{probe.returncode}): run as root for reproducible draws")
-    return ngspice.run(kit, deck, run_dir, name, prefix=pre)
+    return ngspice.run(kit, deck, run_dir, name, prefix=pre, corner=corner)
 
 
 # ---------------------------------------------------------------------------------------------- decks
@@ -518,7 +518,7 @@ def prepare(kit, chan, corner, currents, d, nt=NT_SWITCH):
     saves = ["all"] + [op_vector(kit, e, q) for e in els if classify(kit, ports, e) for q in ("gds", "id")]
     text, _, _ = deck(kit, chan, corner, flat.resolve(), currents, 1, st, noisy=False, saves=saves, els=els,
                       what="the noiseless frame")
-    _check(ngspice.run(kit, text, d / "op", "op"), d / "op")
+    _check(ngspice.run(kit, text, d / "op", "op", corner=corner), d / "op")
     ops = operating_points(kit, chan, ports, els, d / "op" / RAW)
     src, table = size_sources(kit, ops, corner, d / "devnoise", nt)
     return ports, els, st, src, table
@@ -566,7 +566,7 @@ def ktc(kit, cell, corner, nt, cycles, run_dir, stream=0, gain=1.0):
     d = Path(run_dir)
     kt = K_B * noise.temp_k()
     g = _check(ngspice.run(kit, templates.render("bench_trnoise_ktc.sp.j2", noisy=False, density=0, args="",
-                                                  **common), d, "op"), d)["gds"]
+                                                  **common), d, "op", corner=corner), d)["gds"]
     ron = 1.0 / abs(g)
     nt = off_grid(nt, "switch")
     args = f"{white_na(4 * kt * ron, nt) * gain:.6g} {nt:.8g} 0 0"
@@ -575,7 +575,7 @@ def ktc(kit, cell, corner, nt, cycles, run_dir, stream=0, gain=1.0):
                             reads=reads, tstep=f"{min(nt, 1e-9):g}", tstop=f"{reads[-1] + KTC_PERIOD / 4:g}",
                             tmax=f"{nt:.8g}", **common)
     t0 = time.perf_counter()
-    res = _check(isolated(kit, text, d, "ktc", stream), d)
+    res = _check(isolated(kit, text, d, "ktc", stream, corner), d)
     secs = time.perf_counter() - t0
     h = np.array([res[f"h{j}"] for j in range(int(cycles))])
     s = float(h.std(ddof=1))
@@ -618,7 +618,8 @@ def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_ga
                            first=first)
     frames = len(reads)              # the frames read (all of them, or the first ones of a long form)
     t0 = time.perf_counter()
-    res = _check(isolated(kit, text, d / "frames", "frames", stream), d / "frames")
+    said = isolated(kit, text, d / "frames", "frames", stream, corner)
+    res = _check(said, d / "frames")
     secs = time.perf_counter() - t0
     try:
         v = [float(res[f"vf{j}"]) for j in range(frames)]
@@ -627,7 +628,7 @@ def run(kit, chan, corner, case, frames, run_dir, nt=NT_SWITCH, stream=0, ktc_ga
     out = dict(kit=kit["name"], corner=corner, case=case, frames=frames, settle=SETTLE, nt_s=nt, stream=stream,
                ktc_gain=ktc_gain, reads_s=reads, tf_s=tf, span_s=tdi_stage._r(frames * tf), v_out_v=v,
                seconds=secs, seconds_per_frame=secs / frames, sources=len(src), run_dir=str(d),
-               raw=str(d / "frames" / RAW))
+               raw=str(d / "frames" / RAW), corner_probe=ngspice.probed(said))
     if frames >= MIN_FRAMES:           # fewer frames reproduce a reference run's first ones (reproduce())
         out |= stats(v, chan)
     (d / "result.json").write_text(json.dumps(out | {"table": table}, indent=1, default=str))

@@ -118,7 +118,7 @@ def _sweep(kit, corner, vsb, text, paths, run_root, cache):
         root = cache_dir(cache) / "runs"
         root.mkdir(parents=True, exist_ok=True)
         run_dir = Path(tempfile.mkdtemp(prefix=name + "_", dir=root)).absolute()
-    ngspice.run(kit, text, run_dir, "gmid")
+    ngspice.run(kit, text, run_dir, "gmid", corner=corner)
     f = run_dir / RAW
     if not f.exists():
         raise VamatchError(f"gm/ID sweep wrote no {f.name}; run folder kept: {run_dir}")

@@ -109,7 +109,7 @@ def device_noise(kit, points, corner="tt", run_dir=None, fmin=1e3, fmax=1e9, ppd
     run_dir = Path(run_dir).resolve() if run_dir else _run_dir(kit, corner)
     for f in run_dir.glob("*.raw") if run_dir.exists() else []:
         f.unlink()                  # a re-used folder never hands back an old run's results
-    ngspice.run(kit, deck(kit, pts, corner, fmin, fmax, ppd), run_dir, "noise")
+    ngspice.run(kit, deck(kit, pts, corner, fmin, fmax, ppd), run_dir, "noise", corner=corner)
     try:
         bias, plus, minus, ac = (_wave(run_dir / f"{t}.raw") for t in ("bias", "plus", "minus", "ac"))
         fa = np.abs(np.real(ac["frequency"]))

@@ -205,7 +205,7 @@ def det_bias_ops(kit, netlist, corner, grid, currents):
             f".control\n{loop}\n.endc\n.end\n")
     # the readings go to a file: on stdout ngspice's gmin-stepping notes (stderr) cut into the lines
     with tempfile.TemporaryDirectory() as d:
-        ngspice.run(kit, deck, d, "trim")
+        ngspice.run(kit, deck, d, "trim", corner=corner)
         res = Path(d) / "trim.txt"
         text = res.read_text() if res.exists() else ""
     out = {g: [None] * len(currents) for g in grid}

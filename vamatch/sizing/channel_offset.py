@@ -158,7 +158,8 @@ def sensitivities(kit, params, run_dir, workers=None, only=None):
             cl.append(dict(base, key=f"{dev}:{kind}", params=ps))
             prev = (par, nom)
         st = bc.start_points(kit, params, "tt", path, [0.0], d / "start")
-        res = bc._check(ngspice.run(kit, bc.deck(kit, params, "tt", path, cl, start=st, probe=nominal), d, "probe"),
+        res = bc._check(ngspice.run(kit, bc.deck(kit, params, "tt", path, cl, start=st, probe=nominal), d, "probe",
+                                          corner="tt"),
                         d, "offset probes")
         v0 = res["v_0"]
         return {c["key"]: res[f"v_{j}"] - v0 for j, c in enumerate(cl) if j}

@@ -75,6 +75,36 @@ counts (--mc, --seed, --frames, --streams, pelgrom's --runs) take whole numbers 
 | `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 | `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh), `c-units/` (check.sh) and `c-worst-of/` (check.py), each run by `.ci/run`, which fails when one fails |
 
+## Corners: every deck proves the corner it claims
+
+A bench's figure "worst of tt/ff/ss" counts only if its ff and ss decks really loaded the ff and ss models.
+So every deck that loads models names the corner it is run at to `ngspice.run` (`corner=`; a deck that loads
+models and names none is refused), and `ngspice.prove` checks the claim before the deck runs: one device of
+each of the kit's MOS types (W/L 2/1 um, |VGS| = |VDS| = VDD/2) is read under the deck's own model lines, and
+the reading must be nearest (root sum square of ln I/I_ref over the devices) the kit's reference at the claimed
+corner of all its corners. The reference is the kit's models line at each corner, read once a process, and it
+must move as the kit file says (`corner_moves`: ff above tt above ss for both types; SKY130 `sf` fast-N /
+slow-P, IHP `sf` slow-N / fast-P). A deck that loads another corner's models fails with one line that names
+the corner it read as. Each bench records the readings per corner (`corner_probe` in its figures:
+figures.json of the run folder), and the Monte Carlo decks (the corner's mismatch twin) read as their corner.
+
+What is and is not the same deck: the probe is a second deck beside the bench deck in its run folder
+(`<name>.corner.sp`), made of the bench deck's model lines verbatim (every `.lib`, every included file that
+holds models rather than subcircuits, `.temp`, the temperature options). It is not inside the bench deck: two
+isolated devices added to the SKY130 tt cell bench deck moved its zero-input offset from 1.30575 to 1.30641 mV
+(ngspice's Newton path follows the matrix; measured once by a script not kept), which would move every
+committed figure, and the committed transient-noise long form could not be re-run to match. A `.param` line
+of the bench deck is not carried over (no bench sets a model parameter that way). The reading of one probe
+text is cached for the process, so SKY130 pays its model load (about 10 s a corner) once a corner, not once a
+deck; the probe's processes are not counted by `ngspice.counting`.
+
+Tests: tests/test_corners.py (the kit files against the kits' models; the verdict on planted readings each
+side of its limits; the cell's, the amplifier's and stage's, and the lag's benches, schematic and extracted:
+the readings each recorded move ff > tt > ss, every deck under their run folders reads as a corner of the
+bench and each of the bench's corners is read, and a copy of each deck that loads another corner's models,
+tests/faults/corner.py, is refused); tests/test_channel.py and test_channel_noise.py hold the channel's
+corner benches and its transient noise bench the same way.
+
 ## The unit cell (issues 2 and 5)
 
 Thesis section 3.3.1.1 / Fig. 3.6: MN1/MN2 (NMOS) hold the detector node at the potential of
