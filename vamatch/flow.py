@@ -562,7 +562,8 @@ def transient_noise(frames=None, corners=("tt",), streams=1):
         st = trnoise.pooled_stats(vs, params_of[0])
         return {"e": st["e"], "sigma_v": st["sigma_v"], "frames": st["n_stats"], "band": list(st["band"]),
                 "streams": len(vs), "span_s": len(vs[0]) * tf, "v_out_v": list(vs[0]),
-                "streams_v": [list(v) for v in vs], "seconds_per_frame": r["seconds_per_frame"]}
+                "streams_v": [list(v) for v in vs], "seconds_per_frame": r["seconds_per_frame"],
+                "corner_probe": r.get("corner_probe")}        # the frames deck's corner proof (ngspice.run)
 
     params_of = [None]
 
