@@ -126,17 +126,29 @@ def test_lvs_every_tool_matches(kit, amp):
         assert lvs_ok(r), (t, r)
 
 
+def laid_units(kit, amp):
+    """The units the placer lays out a region (a unit split in parallel halves counts twice)."""
+    fp = placer.floorplan(amp["net"])
+    return {t: sum(len(r) for r in fp[t]["rows"]) for t in fp}
+
+
 def test_guard_rings_round_each_region(kit, amp):
     rings = check.guard_rings(amp["gds"], TOP, kit)
     assert [(r["kind"], r["closed"]) for r in rings] == [("p+ tap", True), ("n+ tap", True)], rings
-    net = amp["net"]
-    assert rings[0]["encloses"] == {"nfet": units(net, "n"), "pfet": 0} and not rings[0]["in_nwell"]
-    assert rings[1]["encloses"] == {"nfet": 0, "pfet": units(net, "p")} and rings[1]["in_nwell"]
+    n = laid_units(kit, amp)
+    assert n["n"] >= units(amp["net"], "n") and n["p"] >= units(amp["net"], "p")
+    assert rings[0]["encloses"] == {"nfet": n["n"], "pfet": 0} and not rings[0]["in_nwell"]
+    assert rings[1]["encloses"] == {"nfet": 0, "pfet": n["p"]} and rings[1]["in_nwell"]
 
 
 def test_dummies_tied_off(kit, amp):
+    """The schematic's dummies, laid out as tied-off units of the same total width a net (the placer splits a
+    dummy unit in parallel halves when a region has more matched rows than dummy units to give them)."""
     found = check.dummies(amp["gds"], TOP, kit, amp["run"] / "check")
-    assert len(found) == units(amp["net"], dummy=True) and {d["net"] for d in found} == {"vss", "vdd"}, found
+    assert len(found) >= units(amp["net"], dummy=True) and {d["net"] for d in found} == {"vss", "vdd"}, found
+    for net in ("vss", "vdd"):
+        want = sum(d["w"] * d["m"] for d in amp["net"]["devs"] if d["d"] == d["g"] == d["s"] == net)
+        assert sum(d["w"] for d in found if d["net"] == net) == pytest.approx(want, abs=1e-6), net
 
 
 def test_input_pair_common_centroid_in_gds(kit, amp):

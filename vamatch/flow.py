@@ -208,7 +208,7 @@ def check_layout(kit, corners, block, params, gds, sch, run, runs=None, record_r
     top = b.TOP
     tt = "tt" if "tt" in corners else corners[0]
     rings = check.guard_rings(gds, top, kit)
-    dums = check.dummies(gds, top, kit, run / "check")
+    look = layout_look(kit, gds, top, run / "check")
     with ThreadPoolExecutor(1) as ex:      # the schematic bench runs beside sign-off
         fut = ex.submit(bench_block, kit, corners, block, params=params, run_dir=run / "bench_schematic")
         so = signoff(kit, gds, top, sch, run)
@@ -230,7 +230,7 @@ def check_layout(kit, corners, block, params, gds, sch, run, runs=None, record_r
                                 if not o.startswith(("--path=", "--topcell=", "--run_dir="))]}
                 for d, r in so["drc"].items()},
         "lvs": {t: {k: r[k] for k in ("match", "property_errors", "pins_ok") if k in r} for t, r in so["lvs"].items()},
-        "guard_rings": len(closed), "dummies": len(dums),
+        "guard_rings": len(closed), "dummies": look["dummies"], "layout_check": look,
         "schematic": pre, "extracted": post, "extracted_rc": post_rc,
     }
     summary |= b.layout_extra(kit, params, so, pre, post, tt)
@@ -257,8 +257,7 @@ def layout_values(b, summary, params=None):
     out = {f"{p}_drc_{d}": (r["count"], r["rules"]) for d, r in s["drc"].items()}
     out |= {
         f"{p}_lvs": (int(all(lvs_ok(r) for r in s["lvs"].values())), s["lvs"]),
-        f"{p}_layout_check": (int(s["guard_rings"] > 0 and s["dummies"] > 0),
-                              {"guard_rings": s["guard_rings"], "dummies": s["dummies"]}),
+        f"{p}_layout_check": (layout_verdict(s.get("layout_check")), s.get("layout_check")),
         f"{p}_area": (s["area_um2"], None),
         **b.layout_values(s), **b.bench_values(s["schematic"], "", params),
         **b.bench_values(s["extracted"], "_pex", params),
@@ -266,6 +265,27 @@ def layout_values(b, summary, params=None):
     if s.get("extracted_rc"):
         out |= b.bench_values(s["extracted_rc"], "_rc", params)
     return out
+
+
+def layout_look(kit, gds, top, run_dir):
+    """The layout check, read back from the GDS (layout/check.py): each device region against its ring
+    (regions), every matched group (pairs and mirrors, as the placer claims them) with the distance between its
+    devices' centroids and the dummies at its ends (matched), and the tied-off units counted."""
+    from vamatch.layout import check
+    devs = check.devices(gds, top, kit, run_dir)
+    groups = check.matched(devs, check.ports(gds, top, kit, run_dir), kit["layout"]["rules"]["grid"])
+    return {"regions": check.regions(gds, top, kit), "groups": groups,
+            "dummies": sum(1 for d in devs if len({d["gate"], *d["diff"]}) == 1)}
+
+
+def layout_verdict(look):
+    """1 when the layout check found what the placer claims: every device region inside a closed ring of its
+    kind, and every matched group in common centroid (its centroids within the kit's grid step) with a dummy at
+    each end; 0 when one region or one group falls short, or when nothing was read (no region)."""
+    if not look or not look.get("regions"):
+        return 0
+    return int(all(r.get("ok") is True for r in look["regions"].values())
+               and all(g.get("ok") is True for g in look.get("groups") or []))
 
 
 def signoff_lines(s):
@@ -278,6 +298,16 @@ def signoff_lines(s):
         lines.append(f"- LVS ({t}): match {r['match']}, property errors {r.get('property_errors')}, "
                      f"pins matched {r.get('pins_ok', '-')}")
     lines.append(f"- Layout check: {s['guard_rings']} closed guard ring(s), {s['dummies']} tied-off dummy device(s)")
+    look = s.get("layout_check") or {}
+    kinds = {"n": "p+ tap", "p": "n+ tap in the nwell"}
+    for t, r in (look.get("regions") or {}).items():
+        lines.append(f"  - {t}fet region: {r['enclosed']} of {r['gates']} gates inside a closed {kinds[t]} ring")
+    for g in look.get("groups") or []:
+        gate = " / ".join(g["gate"]) if isinstance(g["gate"], list) else g["gate"]
+        lines.append(f"  - {g['kind']} on {gate}: {' + '.join(str(n) for n in g['units'])} units, centroids "
+                     f"{g['spread_um']:.3f} um apart, dummies at the ends {g['dummies'][0]} / {g['dummies'][1]}")
+    lines.append(f"  - verdict: {'found' if layout_verdict(look) else 'NOT found'} (each region's ring, each "
+                 "matched group's common centroid and dummies)")
     return lines
 
 

@@ -1,7 +1,9 @@
 """DELIBERATE TEST BUG: damaged copies of a laid-out block, for tests that must see a check fail.
 spacing_cut breaks DRC (an m1 patch half the m1 spacing off a wire), open_net and short_nets break LVS
 (a net's m1 track cut; two nets' spines strapped on m3), without_rings breaks the layout check (the tap
-rings taken out). Each reads gds_in and writes gds_out (a run-folder copy; gds_in is never written) and
+rings taken out), ring_gap opens one region's ring (a gap cut across it), without_dummies takes the dummies at
+the ends of one matched row out (their gates cut), and sorted_rows() lays the matched rows out sorted (A A B B,
+not common centroid) for a copy built inside it. Each reads gds_in and writes gds_out (a run-folder copy; gds_in is never written) and
 returns one line saying what was changed. Layers and rule values come from the kit's layout data (the
 placer's names)."""
 from pathlib import Path
@@ -186,3 +188,63 @@ def without_rings(gds_in, gds_out, top, kit):
         raise VamatchError(f"faults: no ring polygon in {top} of {gds_in}")
     _save(ly, gds_out)
     return f"{n} ring polygon(s) on {', '.join(t.ring['band'])} removed"
+
+
+def ring_gap(gds_in, gds_out, top, kit, region, gap=3.0):
+    """Cut a `gap` um gap across the left side of one region's tap ring ("n": the p+ ring of the nfets, "p": the
+    n+ ring of the pfets): the ring's band layers, its contacts and its implant in a box as wide as the ring."""
+    from vamatch.layout import check
+    from vamatch.layout.placer import Tech
+    t = Tech(kit)
+    kind = {"n": "p+ tap", "p": "n+ tap"}[region]
+    rings = [r for r in check.guard_rings(gds_in, top, kit) if r["kind"] == kind and r["closed"]]
+    if len(rings) != 1:
+        raise VamatchError(f"faults: {len(rings)} closed {kind} rings in {gds_in} (want 1)")
+    x1, y1, x2, y2 = rings[0]["bbox"]
+    ly, c = _open(gds_in, gds_out, top)
+    w, ym = rings[0]["width"], (y1 + y2) / 2
+    cut = db.Box(_snap(_um(x1, ly)) - 5, _snap(_um(ym - gap / 2, ly)), _snap(_um(x1 + w, ly)) + 5,
+                 _snap(_um(ym + gap / 2, ly)))
+    lays = list(t.ring["band"]) + list(t.ring["contacts"]) + [t.ring["implant"][k] for k in ("p", "n")
+                                                               if t.ring["implant"].get(k)]
+    for lay in dict.fromkeys(lays):
+        li = ly.find_layer(*t.L(lay))
+        if li is not None:
+            _set(ly, c, t.L(lay), db.Region(c.begin_shapes_rec(li)) - db.Region(cut))
+    _save(ly, gds_out)
+    return f"a {gap:g} um gap cut across the left side of the {kind} ring at y={ym:.3f} um"
+
+
+def without_dummies(gds_in, gds_out, top, kit, boxes):
+    """Take out the dummy units whose gate boxes (um, check.matched's `ends`) are given: the poly over each gate
+    is cut away, so no transistor is left there."""
+    from vamatch.layout.placer import Tech
+    if not boxes:
+        raise VamatchError("faults: no dummy to take out")
+    t = Tech(kit)
+    ly, c = _open(gds_in, gds_out, top)
+    poly = db.Region(c.begin_shapes_rec(ly.layer(*t.L("poly"))))
+    for b in boxes:
+        poly -= db.Region(db.Box(*[_um(v, ly) for v in b]))
+    _set(ly, c, t.L("poly"), poly)
+    _save(ly, gds_out)
+    return f"{len(boxes)} dummy gate(s) cut"
+
+
+class sorted_rows:
+    """DELIBERATE TEST BUG, inside a `with` only: the placer lays each matched row out sorted (A A B B C C), the
+    issue's one-word fault (`sorted(cc_sequence(...))`); a copy built inside it is not common centroid."""
+
+    def __enter__(self):
+        from vamatch.layout import placer
+        self.real = (placer.cc_sequence, placer.pair_sequence, placer.mirror_sequence)
+        cc, ps, ms = self.real
+        placer.cc_sequence = lambda groups: sorted(cc(groups))
+        placer.pair_sequence = lambda a, b, m: sorted(ps(a, b, m), key=lambda n: (n is None, n or ""))
+        placer.mirror_sequence = lambda g, wmin, wgrid: sorted(ms(g, wmin, wgrid), key=lambda s: (s[0], s[1] or 0))
+        return self
+
+    def __exit__(self, *exc):
+        from vamatch.layout import placer
+        placer.cc_sequence, placer.pair_sequence, placer.mirror_sequence = self.real
+        return False

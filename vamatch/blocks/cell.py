@@ -114,7 +114,8 @@ def report(kit, params, summary, corners, cmd):
              f"tint {params['inputs']['tint']:g} s, Cint {params['inputs']['cint']:g} F "
              f"(MIM drawn {params['predicted']['cint_drawn_f']:g} F in {params['cap']['m']} units of "
              f"{params['cap']['w']:g} x {params['cap']['l']:g} um, plus the "
-             f"out-node parasitic {params['predicted']['cout_parasitic_f']:g} F of the last extraction)",
+             f"out-node parasitic {params['predicted']['cout_parasitic_f']:g} F of the extraction the sizing took, "
+             f"views/{kit['name']}/cell_parasitics.yaml)",
              f"- Out-node parasitic measured in this run: {s['cout_parasitic_f']:.4g} F "
              f"(extracted against schematic integrated voltage at 55 nA, tt)",
              f"- Extracted capacitance on `out`: {oc['mim_f'] * 1e15:.1f} fF of {kit['cap']['model']} "

@@ -11,8 +11,8 @@ are classed):
     switch row, pair rows, mirror rows, cascode row
   PMOS region inside an n+ tap ring in one nwell (bulk net of the pfets): the same, top to bottom
   A differential pair is one common-centroid row (pair_sequence), a mirror (an internal gate net,
-  or a gate port with a diode-connected device on it) one common-centroid row (cc_sequence); the
-  region's dummies go to the ends of its first pair row, or of its first mirror row if it has no pair.
+  or a gate port with a diode-connected device on it) one common-centroid row (mirror_sequence); each
+  matched row gets a dummy at each end (row_dummies), the first row any more.
   Cap array over the device rows: its bottom plates on one sheet (the cap's n net; on the unit cell
   it shields the rows from the top plate).
 Rows of one region share a line while it stays within the widest row (pack=True); units much wider
@@ -112,7 +112,9 @@ def parse(netlist, kit):
             raise VamatchError(f"layout: no generator for {tok[0]} ({model}) on kit {tech.kit['name']}")
     if ports is None:
         raise VamatchError(f"layout: no .subckt in {netlist}")
-    return dict(top=top, ports=ports, devs=devs, caps=caps, loud=loud)
+    wmin = {d["model"]: d.get("wmin", 0.0) for d in tech.kit["devices"].values()}
+    return dict(top=top, ports=ports, devs=devs, caps=caps, loud=loud, wmin=wmin,
+                wgrid=tech.d["rules"].get("w_grid", tech.d["rules"]["grid"]))
 
 
 def cc_sequence(groups):
@@ -150,6 +152,47 @@ def pair_sequence(a, b, m):
     return side + [a, b, b, None, a, a, b] + side[::-1]
 
 
+def split(u, k, wmin, wgrid, equal=True):
+    """Unit `u` as k parallel units whose widths add up to its W (LVS adds parallel widths), each on the kit's
+    device width grid (`wgrid`: the step its generator draws W in) and at least the device's minimum width; or
+    None. equal: k units of W/k, None when W/k is off the grid; else the first k - 1 units W/k rounded down to
+    the grid and the last the rest (dummies, whose widths need not match)."""
+    n = round(u["w"] / wgrid)
+    if abs(n * wgrid - u["w"]) > 1e-9 or (equal and n % k):
+        return None
+    ws = [n // k] * (k - 1) + [n - (k - 1) * (n // k)]
+    if min(ws) * wgrid < wmin - 1e-9:
+        return None
+    return [dict(u, w=round(m * wgrid, 6)) for m in ws]
+
+
+def mirror_sequence(g, wmin, wgrid):
+    """Common-centroid order of a mirror's units: [(name, w)] a slot (w None: the device's own W). cc_sequence
+    when at most one device has an odd count (its odd unit takes the centre). With two or more, no row of whole
+    units puts every centroid on one point, so every device of the mirror is laid out as 2m parallel units of
+    W/2 (LVS adds parallel widths): all units stay alike, so the mirror's ratio does not move (halving one unit of
+    a device and not the others would: a narrower unit carries another current density), and every count is
+    even. When a unit cannot be halved (split()), the units stay whole and the layout check finds the mirror off
+    centre."""
+    odd = [d for d in g if d["m"] % 2]
+    if len(odd) > 1 and all(split(d, 2, wmin.get(d["model"], 0.0), wgrid) for d in g):
+        return [(n, _um(next(d["w"] for d in g if d["name"] == n) / 2))
+                for n in cc_sequence([(d["name"], 2 * d["m"]) for d in g])]
+    return [(n, None) for n in cc_sequence([(d["name"], d["m"]) for d in g])]
+
+
+def row_dummies(du, rows, wmin, wgrid):
+    """The region's dummy units for `rows` matched rows, each row one at each end: when there are fewer than
+    2 x rows units, each is split into k parallel units of W/k (split()) so there are enough; when it cannot be,
+    the units as they are (the first rows get them; the layout check finds a row without)."""
+    need = 2 * rows
+    if not du or len(du) >= need:
+        return du
+    k = -(-need // len(du))
+    parts = [split(u, k, wmin.get(u["model"], 0.0), wgrid, equal=False) for u in du]
+    return du if any(p is None for p in parts) else [v for p in parts for v in p]
+
+
 def pairs(devs, bulk):
     """Differential pairs among a region's active devices: two devices of one model, W, L and m on
     one source net with different gate nets, each alone on its gate net (so a pair never takes a
@@ -172,7 +215,8 @@ def floorplan(net):
     mirror: >= 2 devices sharing an internal gate net, or a gate port when one of them is
     diode-connected (d == g: a bias mirror fed from a pin), one common-centroid row each;
     cascode: >= 2 devices sharing a gate port (a bias) with no diode among them; switch: the rest.
-    The region's dummies go to the ends of its first pair row, else of its first mirror row.
+    Each matched row (pairs first, then mirrors) gets one of the region's dummies at each end, the first row
+    the rest (row_dummies splits them when there are too few).
     Each region: dict(rows, bulk, pairs=[[name, name]], mirrors=[[name, ...]]).
     """
     regions = {}
@@ -207,24 +251,34 @@ def floorplan(net):
         def flat(group):
             return [unit(d) for d in group for _ in range(d["m"])]
 
-        # matched rows: pairs first (they take the dummies when there is one), then mirrors
+        # matched rows: pairs first, then mirrors; each with a dummy at each end (the first row takes any more)
+        groups = prs + mirrors
+        du = row_dummies(flat(dum), len(groups), net.get("wmin", {}), net.get("wgrid", 0.005))
         mrows = []
-        for i, g in enumerate(prs + mirrors):
+        for i, g in enumerate(groups):
             if i < len(prs):
-                seq = pair_sequence(g[0]["name"], g[1]["name"], g[0]["m"])
+                seq = [(n, None) for n in pair_sequence(g[0]["name"], g[1]["name"], g[0]["m"])]
             else:
-                seq = cc_sequence([(d["name"], d["m"]) for d in g])
+                seq = mirror_sequence(g, net.get("wmin", {}), net.get("wgrid", 0.005))
             byn = {d["name"]: d for d in g}
             row = []
-            for j, n in enumerate(seq):
+            for j, (n, w) in enumerate(seq):
                 if n is not None:
+                    u = unit(byn[n]) | ({"w": w} if w else {}) | {"matched": True}
                     # `skip`: empty unit slots left before this unit (the odd pair's centre)
-                    row.append(dict(unit(byn[n]), skip=1) if j and seq[j - 1] is None else unit(byn[n]))
-            if i == 0:
-                du = flat(dum)
-                k = len(du) // 2
-                row = du[:k] + row + du[k:]
+                    row.append(dict(u, skip=1) if j and seq[j - 1][0] is None else u)
             mrows.append(row)
+        take, left = [], len(du)
+        for _ in mrows:
+            take.append(min(2, left))
+            left -= take[-1]
+        if mrows:
+            take[0] += left
+        pos = 0
+        for i, t in enumerate(take):
+            part, pos = du[pos:pos + t], pos + t
+            part = [dict(u, matched=True) for u in part]
+            mrows[i] = part[:t // 2] + mrows[i] + part[t // 2:]
         if not mrows and dum:
             mrows.append(flat(dum))
         rows = [r for r in ([flat(sw)] if sw else []) + mrows + ([flat(casc)] if casc else [])]
@@ -457,13 +511,18 @@ def build(kit, netlist, run_dir, pack=True):
             if i == len(rows):
                 break
             x, row = 0, []
+            # the units of matched rows (pairs, mirrors and their dummies) sit on one centre line, so the centres
+            # of a common-centroid row's units stay on one line when their heights differ (a half-width unit, a
+            # split dummy); every other unit, and a matched row of equal units, sits on the line's bottom
+            hb = max([devs[_key(u)].box.height() for u in rows[i] if u.get("matched")] or [0])
             for u in rows[i]:
                 d = devs[_key(u)]
                 x += u.get("skip", 0) * (d.box.width() + GAP)
-                ox, oy = x - d.box.left, y - d.box.bottom
+                up = _g((hb - d.box.height()) / 2) if u.get("matched") else 0
+                ox, oy = x - d.box.left, y - d.box.bottom + up
                 row.append(dict(u=u, d=d, ox=ox, oy=oy))
                 x += d.box.width() + (GROUP if u.get("last") else GAP)
-            h = max(q["d"].top - q["d"].box.bottom for q in row)
+            h = max(q["oy"] - y + q["d"].top for q in row)
             placed.append((typ, i, row))
             prev = rows[i]
             y += h
@@ -601,17 +660,18 @@ def _width(row, devs, gap):
 
 
 def _fold(rows, devs, wlim, gap):
-    """Each row on lines of at most wlim, in order (a symmetric common-centroid sequence cut in
-    halves keeps the centroids of its devices on one vertical: the second half mirrors the first)."""
+    """Each row on lines of at most wlim, in order, cut into the fewest lines of near-equal unit counts (a
+    symmetric common-centroid sequence cut in two equal halves keeps the centroids of its devices on one
+    point: the second half mirrors the first; equal counts keep a row's dummies at the ends of its lines)."""
     lines = []
     for row in rows:
-        cur = []
-        for u in row:
-            if cur and _width(cur + [u], devs, gap) > wlim:
-                lines.append(cur)
-                cur = []
-            cur.append(dict(u))
-        lines.append(cur)
+        n = len(row)
+        for k in range(1, n + 1):
+            cuts = [round(j * n / k) for j in range(k + 1)]
+            parts = [[dict(u) for u in row[a:b]] for a, b in zip(cuts, cuts[1:])]
+            if all(_width(q, devs, gap) <= wlim for q in parts) or k == n:
+                break
+        lines += parts
     return lines
 
 

@@ -111,7 +111,7 @@ rows:
   - {id: cell_lvs, kind: spine, kits: each, op: "==", limit: 1, unit: match,
      brief: "(spine) match", what: "unit cell, every LVS tool of the kit (netgen; IHP also KLayout run_lvs.py): match, no property errors, pins"}
   - {id: cell_layout_check, kind: spine, kits: each, op: "==", limit: 1, unit: found,
-     brief: "(spine) found", what: "unit cell: closed guard ring and tied-off dummies found in the GDS"}
+     brief: "(spine) found", what: "unit cell: read back from the GDS (flow.layout_verdict): each device region inside a closed tap ring of its kind, and each matched group (pairs and mirrors) in common centroid within the kit's grid step with a tied-off dummy at each end of its row"}
   - {id: cell_out_cap, kind: spine, kits: each, op: "<=", limit: 10, abs: true, unit: "%",
      brief: "(spine) within 10 %", what: "unit cell: extracted out-node C (MIM by the kit's model + parasitic) against the C it was sized to integrate on, signed"}
   # detector interface (issue 6): V(det) drives a dark current V(det)/Rdet through the 1 MOhm detector
@@ -175,7 +175,7 @@ rows:
   - {id: tdi_amp_lvs, kind: spine, kits: each, op: "==", limit: 1, unit: match,
      brief: "(spine) match", what: "TDI amplifier, every LVS tool of the kit: match with sizes (the triode nulling device and the MIM too), no property errors, pins"}
   - {id: tdi_amp_layout_check, kind: spine, kits: each, op: "==", limit: 1, unit: found,
-     brief: "(spine) found", what: "TDI amplifier: closed guard rings and tied-off dummies found in the GDS"}
+     brief: "(spine) found", what: "TDI amplifier: read back from the GDS (flow.layout_verdict): each device region inside a closed tap ring of its kind, and each matched group (pairs and mirrors) in common centroid within the kit's grid step with a tied-off dummy at each end of its row"}
   - {id: tdi_amp_area, kind: spine, kits: each, unit: um2, brief: "(spine) reported", what: "TDI amplifier layout area"}
   - {id: tdi_amp_fault_missized, kind: spine, kits: each, op: "==", limit: 1, unit: caught,
      brief: "(spine) must fail", what: "TDI amplifier: MP1 (input pair) at half width in layout -> LVS property error (every tool) AND the extracted offset check fails"}

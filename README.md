@@ -105,6 +105,60 @@ bench and each of the bench's corners is read, and a copy of each deck that load
 tests/faults/corner.py, is refused); tests/test_channel.py and test_channel_noise.py hold the channel's
 corner benches and its transient noise bench the same way.
 
+## The layout check: rings, common centroid and dummies, read back from the GDS
+
+The layout check row of a laid-out block (`cell_layout_check`, `tdi_amp_layout_check`; `flow.layout_look` and
+`flow.layout_verdict`) reads the GDS back, names no device, and holds each term on its own:
+
+- each device region against its ring (`check.regions`): every nfet gate inside the hole of a CLOSED p+ tap
+  ring, every pfet gate inside a closed n+ tap ring in the nwell. An open ring encloses nothing, so one ring cut
+  open fails its region while the other passes.
+- every matched group the placer claims (`check.matched`, from Magic's extraction: a pair by
+  `check.common_centroid`'s rule; a mirror, two or more devices of one model and L on a gate net that is internal
+  or carries a diode-connected device, placer.floorplan's rule): each device's centroid is the gate-area-weighted
+  mean of its units' gate centres (the gate shape at Magic's device point), and the centroids must lie within
+  the kit's grid step of each other (0.005 um on both kits); and on each line of the group, the unit right beside
+  its outermost one must be a tied-off unit of the same model, so the group has a dummy at each end.
+- the verdict is 1 only when every region and every group passes; a layout read as nothing fails.
+
+What the placer changed for it (read back once by `check.matched`, from a script not kept, on the layouts that
+`vamatch layout tdi --kit K` and `vamatch layout cell --kit ihp-sg13g2` wrote before the change): the TDI amplifier's two mirrors were not in common centroid on either kit (MN3/MN4, one unit
+each, 3.35 um apart on SKY130, 3.42 on IHP; the iref mirror, MPB with one unit and MP7 with an odd count, 1.28
+and 1.73 um), its PMOS mirror row had no dummies (the region's two went to the pair's row), and the IHP unit
+cell's NMOS mirror row, folded for latch-up reach five units and one, had its right dummy on the next line.
+Now (placer.py): a mirror with more than one odd-count device is laid out in half-width units, 2m of W/2 for
+every device (`mirror_sequence`; LVS adds parallel widths, netgen `parallel {w add}`), so every count is even and
+every unit of the mirror alike (halving one unit of a device and not the others moved the SKY130 amplifier's
+extracted supply from 44.7 to 35.3 uA in a first try: a narrower unit is another model bin and current density),
+and the units of matched rows sit on one centre line; a region with fewer dummy units than
+two a matched row splits them into parallel units whose widths add up to the dummy's, on the kit's width step
+(`layout.rules.w_grid`: SKY130's generator draws W in 10 nm, so an 8.91 um dummy becomes 4.45 + 4.46 um; a
+first try at 4.455 came out 4.46 and passed netgen's 1 % only by its tolerance), so each matched row has one at
+each end (`row_dummies`: on the amplifier the PMOS dummies, sized as the input pair's devices, are halved, so the mirror
+row's dummies are half-width units of the pair's length, not of the mirror's: the schematic keeps its dummies
+as they are, since a new dummy device would change the channel netlist the committed Monte Carlo and noise
+cases were made on); a folded row is cut into lines of equal unit counts, so each line keeps a dummy at its
+outer end (`_fold`; where a row is cut, the two inner ends have none, as the SKY130 cell's folded PMOS mirror
+had before: the check asks a dummy at each end of a row, not of each line). The SKY130 unit cell's layout is unchanged to the byte; the IHP cell's and both amplifiers' are
+new, and the four reports were written again by the commands in their headers (the amplifier's area grew from
+2909 to 3658 um2 on SKY130 and from 1745 to 3335 um2 on IHP: its iref mirror row, 28 and 24 half-width units, is
+now the widest row; the extracted supply and UGB moved by under 2 %, the gain by under 1 dB, reports/<kit>/tdi_amp.md).
+
+Not re-sized: the IHP cell's new NMOS region (the mirror row on two lines of three, each with its dummy, the
+cascodes on a third) is one line taller, and `vamatch layout cell --kit ihp-sg13g2` measures 2.869e-14 F on
+`out` where the committed sizing took 2.609e-14 F from the layout before. The command writes the new value into
+views/ihp-sg13g2/cell_parasitics.yaml; it is not committed, because taking it re-sizes the cell's MIM, which
+moves the channel's views and the committed 200-run Monte Carlo and 21-frame noise cases made on them (the noise
+case's zero-input run alone took 92 minutes on one core), not re-run here. So the IHP cell integrates on 2.6 fF
+more than it was sized for: its extracted gain error at 12.3 nA reads -0.739 % (ff) to -0.908 % (ss), against
+-0.258 % (ff) to -0.435 % (ss) before, inside the 1 % limit (reports/ihp-sg13g2/unit_cell.md); the report's first lines name
+the parasitic the sizing took, not the one measured.
+
+Tests: tests/test_layout_check.py (every group the placer claims for the cell and the amplifier on each kit,
+read back in common centroid with its dummies; copies laid out sorted (A A B B C C), with one region's ring cut
+open (3 um across its left side), and with one group's end dummies taken out, each fail the verdict while the
+rest of the layout passes; the verdict's terms on planted readings each side of the grid step, in both orders).
+
 ## The unit cell (issues 2 and 5)
 
 Thesis section 3.3.1.1 / Fig. 3.6: MN1/MN2 (NMOS) hold the detector node at the potential of
@@ -253,7 +307,7 @@ extracted netlist. Report: `reports/<kit>/tdi_amp.md`.
   row (ABBA...; an odd m leaves the centre slot empty so the centroids still coincide) with the
   region's dummies at its ends; and a group on a gate port with a diode-connected device (the iref
   mirror) is a mirror row in common centroid. `check.common_centroid` reads the pair's centroids
-  back from Magic's extraction of the GDS. The Miller cap's bottom sheet is `out` (the driven node).
+  back from Magic's extraction of the GDS, `check.matched` every pair's and mirror's (see "The layout check"). The Miller cap's bottom sheet is `out` (the driven node).
 - Planted fault (tdi_amp_fault_missized, tests/test_tdi_signoff.py): a copy of the schematic with MP1 at
   half width, laid out and signed off against the intact schematic -> LVS property error on every tool
   of the kit and the extracted offset row (|Vos| <= 2 mV, out - V+ with out on inn) fails.
@@ -588,6 +642,7 @@ template branch under `vamatch/` builds a faulty design, and the committed views
 | cell_fault_missized, tdi_amp_fault_missized | the block's schematic with MP3 (cell) / MP1 (amplifier) at half width, laid out by the placer (`netlist.py`) | test_cell_signoff.py, test_tdi_signoff.py: LVS against the intact schematic (property error, every tool of the kit) AND the extracted gain-error / offset row |
 | cell_fault_spacing, cell_fault_open, cell_fault_short | the cell's GDS: an m1 patch at half the m1 spacing; a cut m1 track of `out`; an m3 strap between `vm` and `g` (`layout.py`) | test_cell_signoff.py: every DRC deck; every LVS tool |
 | layout check: rings, dummies | the GDS without its tap rings (`layout.py`); the schematic without its dummies, laid out (`netlist.py`) | test_layout.py: guard_rings and dummies find none |
+| layout check: one ring, one row, common centroid | one region's ring cut open, one group's end dummies taken out (`layout.py` ring_gap, without_dummies); the matched rows laid out sorted (`layout.py` sorted_rows) | test_layout_check.py: that region or group fails, the rest pass, the verdict is 0 |
 | fault_replica_dummy_removed, fault_half_width_mirror | `channel.sp`: the replica's stage without its ten dummies; cell 1 of the stage on a unit cell with MP3 at half width (`channel.py`) | test_channel.py: the offset row; the TDI gain-error row |
 | fault_avt_x3, cell_fault_avt_x3 | the Pelgrom views with the fitted AVT x 3 (`pelgrom.py`) | test_channel.py, test_cell_mc.py: the Monte Carlo agreement rows |
 | the stage's S2a dummies; C_TDI at half its units | the stage netlist without MD2A_k (`netlist.py`); a copy of the stage's view | test_tdi_stage.py: the offset grows; dV doubles |

@@ -3,7 +3,7 @@
 Written by `vamatch layout cell --kit sky130`.
 Every figure below was measured by ngspice, Magic, Netgen and KLayout in that run.
 
-- Inputs: 1.2e-09..5.5e-08 A, tint 1e-05 s, Cint 4.6e-13 F (MIM drawn 4.3572e-13 F in 4 units of 7.23 x 7.23 um, plus the out-node parasitic 2.438e-14 F of the last extraction)
+- Inputs: 1.2e-09..5.5e-08 A, tint 1e-05 s, Cint 4.6e-13 F (MIM drawn 4.3572e-13 F in 4 units of 7.23 x 7.23 um, plus the out-node parasitic 2.438e-14 F of the extraction the sizing took, views/sky130/cell_parasitics.yaml)
 - Out-node parasitic measured in this run: 2.437e-14 F (extracted against schematic integrated voltage at 55 nA, tt)
 - Extracted capacitance on `out`: 435.7 fF of sky130_fd_pr__cap_mim_m3_1 (4 devices, by the kit's model) + 22.9 fF parasitic C = 458.6 fF, against 460.1 fF sized (-0.3 %)
 - Bias: vbn 1.063 V, vbp 1.819 V (bench supplies)
@@ -12,6 +12,11 @@ Every figure below was measured by ngspice, Magic, Netgen and KLayout in that ru
 - DRC, KLayout sky130A_mr.drc (feol, beol, offgrid): 0 errors
 - LVS (netgen): match True, property errors False, pins matched True
 - Layout check: 2 closed guard ring(s), 4 tied-off dummy device(s)
+  - nfet region: 10 of 10 gates inside a closed p+ tap ring
+  - pfet region: 11 of 11 gates inside a closed n+ tap in the nwell ring
+  - mirror on g: 2 + 2 units, centroids 0.000 um apart, dummies at the ends 1 / 1
+  - mirror on vm: 2 + 2 + 2 units, centroids 0.000 um apart, dummies at the ends 1 / 1
+  - verdict: found (each region's ring, each matched group's common centroid and dummies)
 
 | corner | netlist | gain error 1.2n | 12.3n | 25n | 55n | nonlinearity (mV) | supply (nA) | detector bias at 0 / 1.2n / 55n (uV) | same, end of window (uV) |
 |---|---|---|---|---|---|---|---|---|---|
