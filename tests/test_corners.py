@@ -104,8 +104,9 @@ def test_a_deck_that_loads_models_must_claim_a_corner(sky130, tmp_path):
     deck = "* no claim\n" + ngspice.models(sky130, "tt") + "\n.end\n"
     with pytest.raises(VamatchError, match="claims no corner"):
         ngspice.run(sky130, deck, tmp_path, "x")
-    with pytest.raises(VamatchError, match="unknown corner 'nokit'"):
+    with pytest.raises(VamatchError, match="'nokit' is neither a corner of kit sky130.*run folder kept"):
         ngspice.run(sky130, deck, tmp_path, "x", corner="nokit")
+    assert (tmp_path / "x.sp").read_text() == deck            # the refused deck is kept in its folder
 
 
 def test_model_lines_are_the_decks_own(tmp_path):

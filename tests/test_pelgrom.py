@@ -27,6 +27,7 @@ import pytest
 import yaml
 
 from vamatch import VamatchError, cli, kits
+from vamatch.benches import ngspice
 from vamatch.models import gmid, pelgrom
 
 from faults import pelgrom as fpel
@@ -431,9 +432,16 @@ def test_bad_input_one_line_nothing_written(args, msg, tmp_path, monkeypatch, ca
 
 
 def test_failed_ngspice_keeps_its_run_folder(ihp, tmp_path):
-    with pytest.raises(VamatchError, match="run folder kept") as e:
+    # a models section no corner of the kit backs: refused before ngspice runs (no corner to prove), the deck kept
+    with pytest.raises(VamatchError, match="'zz' is neither a corner.*run folder kept") as e:
         pelgrom.run_mc(ihp, "sg13_hv_nmos", (1.0, 1.0), 2, 1, tmp_path / "run", corner="zz")
-    assert str(tmp_path / "run") in str(e.value) and (tmp_path / "run" / "pelgrom.log").exists()
+    assert str(tmp_path / "run") in str(e.value) and (tmp_path / "run" / "pelgrom.sp").exists()
+    # ngspice itself failing (a copy of the deck with an instance of no subckt): the folder and its log kept
+    deck = pelgrom.mc_loop_deck(ihp, "sg13_hv_nmos", (1.0, 1.0), 2, 1).replace(
+        ".control", "Xbad a b nosuchsubckt\n.control", 1)
+    with pytest.raises(VamatchError, match="unknown subckt.*run folder kept") as e:
+        ngspice.run(ihp, deck, tmp_path / "bad", "pelgrom", corner="tt_mismatch")
+    assert str(tmp_path / "bad") in str(e.value) and (tmp_path / "bad" / "pelgrom.log").exists()
 
 
 def test_load_reads_the_view_or_names_the_command(monkeypatch, tmp_path):

@@ -22,7 +22,8 @@ def run(kit, deck, run_dir, name="deck", prefix=(), corner=None):
     `CORNER <corner> <device> <amps>` lines after it (`probed` reads them back).
 
     A deck that loads models (a `.lib` line, or an included model file) claims the kit corner it is run at
-    (`corner`), and the claim is proven before the deck runs: `prove` reads the current of each of the kit's
+    (`corner`: the corner, or the models section of its mismatch twin, tt_mm), and the claim is proven before
+    the deck runs: `prove` reads the current of each of the kit's
     MOS devices at a fixed bias under the deck's own model lines, and that reading must be nearest the kit's
     reference of the claimed corner. A deck that loads another corner's models, or claims none, fails.
     The kit's .spiceinit goes beside the deck (one thread a run). A failure keeps the folder and names
@@ -36,6 +37,10 @@ def run(kit, deck, run_dir, name="deck", prefix=(), corner=None):
         if corner is None:
             raise VamatchError(f"{run_dir / name}.sp loads the kit's models but claims no corner; "
                                f"run folder kept: {run_dir}")
+        try:
+            corner = claim(kit, corner)
+        except VamatchError as e:
+            raise VamatchError(f"{run_dir / name}.sp: {e}; run folder kept: {run_dir}") from None
         got = prove(kit, deck, corner, run_dir, name)
         tail = "".join(f"CORNER {corner} {d} {v!r}\n" for d, v in got.items())
     return _exec(kit, deck, run_dir, name, prefix) + tail

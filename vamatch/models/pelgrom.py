@@ -200,7 +200,7 @@ def run_mc(kit, dev, geometry, runs, seed, run_dir, corner=None, rows=None):
     deck = mc_loop_deck(kit, dev, geometry, runs, seed, corner, rows=rows)
     run_dir = Path(run_dir)
     (run_dir / DATA).unlink(missing_ok=True)   # wrdata appends
-    ngspice.run(kit, deck, run_dir, "pelgrom", corner=ngspice.claim(kit, corner or mm_corner(kit)))
+    ngspice.run(kit, deck, run_dir, "pelgrom", corner=corner or mm_corner(kit))
     n = len(rows)
     try:
         raw = np.loadtxt(run_dir / DATA, ndmin=2)
