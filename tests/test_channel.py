@@ -63,7 +63,7 @@ def test_views_are_the_sizing(kit, chan, tmp_path):
     inside them equal to their own committed views (the offset sensitivities, one transient a switch,
     are taken from the view here; test_offset_sensitivities re-measures the largest)."""
     p = flow.size(kit, "channel", out=tmp_path, iin=(1.2e-9, 55e-9), tint=10e-6, cint=[460e-15, 920e-15],
-                  offset=10e-3, sens=chan["predicted"]["offset"]["sensitivity"])
+                  offset=10e-3, probed=chan["predicted"]["offset"])
     assert p == chan
     vd = flow.view_dir(kit)
     assert chan["cell"] == yaml.safe_load((vd / "cell_params.yaml").read_text())
@@ -196,20 +196,35 @@ def test_offset_prediction(kit, chan):
         svt = avt[s["type"]] / math.sqrt(2 * s["w"] * s["l"] * s["m"])
         total += count[d] * ((s["vt"] * svt) ** 2 + (s["dw"] * dw[s["type"]]) ** 2 + (s["dl"] * dl[s["type"]]) ** 2)
     assert math.sqrt(total) == pytest.approx(pr["sigma_v"], rel=1e-3)
-    p3 = channel_offset.predict(kit, chan, avt={t: 3 * a for t, a in avt.items()}, sens=sens)
+    # the target's quantity counts the measured systematic part (the replica does not cancel it)
+    assert pr["mean_3sigma_v"] == pytest.approx(abs(pr["mean_v"]) + 3 * math.sqrt(total), rel=1e-3)
+    assert abs(pr["mean_v"]) > 0
+    p3 = channel_offset.predict(kit, chan, avt={t: 3 * a for t, a in avt.items()}, probed=pr)
     assert 1.0 < p3["sigma_v"] / pr["sigma_v"] <= 3.0 * (1 + 1e-4)          # sigma kept to 5 digits
+    assert p3["mean_v"] == pr["mean_v"]                                       # AVT moves no systematic part
     if not any(g[0] or g[1] for g in geo.values()):         # threshold terms alone: exactly 3
         assert p3["sigma_v"] / pr["sigma_v"] == pytest.approx(3, rel=1e-4)
     assert sum(pr["share"].values()) == pytest.approx(1, abs=2e-3)
 
 
 def test_offset_sensitivities(kit, chan, tmp_path):
-    """The two largest sensitivities re-measured here (another run of the probes) against the view's."""
+    """The two largest sensitivities re-measured here (another run of the probes) against the view's, and the
+    view's systematic offset re-measured (the probes' nominal run; test_offset_mean_is_the_benchs holds it to
+    the corner bench's tt offset, which test_rows_and_recompute reads again from that bench's raw waveform)."""
     pr = chan["predicted"]["offset"]
     top = list(pr["share"])[:2]
-    got = channel_offset.sensitivities(kit, chan, tmp_path, workers=2, only=top)
+    got = channel_offset.probe(kit, chan, tmp_path, workers=2, only=top)
     for d in top:
-        assert got[d]["vt"] == pytest.approx(pr["sensitivity"][d]["vt"], rel=0.05, abs=2e-5), d
+        assert got["sensitivity"][d]["vt"] == pytest.approx(pr["sensitivity"][d]["vt"], rel=0.05, abs=2e-5), d
+    assert got["mean_v"] == pytest.approx(pr["mean_v"], abs=5e-6)
+
+
+def test_offset_mean_is_the_benchs(kit, chan, bench):
+    """The sizing's systematic offset (the probes' nominal run) is the corner bench's offset at tt
+    (channel_offset_sch's tt reading, itself rebuilt from the raws in test_rows_and_recompute):
+    the prediction the offset target is held to counts what the bench measures."""
+    figs, _ = bench
+    assert chan["predicted"]["offset"]["mean_v"] == pytest.approx(figs["tt"]["offset_v"], abs=10e-6)
 
 
 def test_monte_carlo_short_form(kit, chan, mc):
@@ -224,7 +239,15 @@ def test_monte_carlo_short_form(kit, chan, mc):
     assert abs(x.mean()) + 3 * s == pytest.approx(res["offset_short"]["mean_3sigma_v"], rel=1e-9)
     assert spec.check("offset_3sigma_sch", (abs(x.mean()) + 3 * s) * 1e3, kit["name"])
     lo, hi = mc["band_short"]
-    assert lo <= s / mc["predicted"]["sigma_v"] <= hi, (s, mc["predicted"]["sigma_v"], lo, hi)
+    pr = mc["predicted"]
+    assert lo <= s / pr["sigma_v"] <= hi, (s, pr["sigma_v"], lo, hi)
+    # the row's quantity against the prediction the offset target is held to: the mean within 4 standard errors
+    # of the predicted systematic part, |mean| + 3 sigma inside what the sigma's band and that allow (leaving
+    # the mean out, as the sizing once did, predicts 0.19 of SKY130's 0.70 mV)
+    se = 4 * pr["sigma_v"] / math.sqrt(len(x))
+    assert abs(x.mean() - pr["mean_v"]) <= se, (x.mean(), pr["mean_v"])
+    assert abs(pr["mean_v"]) - se + 3 * pr["sigma_v"] * lo <= abs(x.mean()) + 3 * s <= \
+        abs(pr["mean_v"]) + se + 3 * pr["sigma_v"] * hi
     # the draws differ (the seed moves): one draw repeated would give one value (readings come in 0.1 uV
     # steps, 7 digits of 0.6 V, so two runs of 40 may share one)
     assert len(set(np.round(x, 9))) >= 0.9 * len(x)
@@ -257,8 +280,7 @@ def test_fault_avt_x3(kit, chan, mc, tmp_path):
     bad = fpel.avt_scaled(kit, tmp_path / "views")
     avt, avt3 = avt_pairs(kit), avt_pairs(kit, bad)
     assert all(avt3[t] == pytest.approx(3 * avt[t], rel=1e-5) for t in avt), (avt, avt3)
-    sens = chan["predicted"]["offset"]["sensitivity"]
-    pred3 = channel_offset.predict(kit, chan, avt=avt3, sens=sens)
+    pred3 = channel_offset.predict(kit, chan, avt=avt3, probed=chan["predicted"]["offset"])
     s = mc["mc"]["offset"]["sigma_v"]
     err3 = (s / pred3["sigma_v"] - 1) * 100
     caught = spec.check("mc_offset_agreement", err3, kit["name"]) is False

@@ -145,18 +145,19 @@ def test_cell_and_stage_benches_follow_the_view(kit, monkeypatch):
 
 # ---- the offset target ------------------------------------------------------------------------------------
 
-def knob_law(base, m0, power=1.3):
+def knob_law(base, m0, power=1.3, rest=0.32):
     """A stand-in re-measure: MAZ's and MAZD's sensitivities as C_OS^(-power / 2) (their variance as C_OS^-power,
     the 1.15 .. 1.3 measured once on SKY130, sizing/channel_offset.py, not re-measured), the rest as measured
-    on the committed view."""
+    on the committed view; the systematic offset as mean0 (rest + (1 - rest) m0 / m) (SKY130's -0.494 mV at 10
+    units and -0.287 at 26, measured once, give rest 0.32). `base`: the view's predicted offset."""
     def measure(p):
         x = p["cos"]["m"] / m0
-        out = copy.deepcopy(base)
+        out = copy.deepcopy(base["sensitivity"])
         for d in co.KNOB:
             for k in ("vt", "dw", "dl"):           # threshold, width and length alike: one charge, one node
-                out[d][k] = base[d][k] * x ** (-power / 2)
+                out[d][k] = base["sensitivity"][d][k] * x ** (-power / 2)
         measure.calls.append(p["cos"]["m"])
-        return out
+        return {"mean_v": base["mean_v"] * (rest + (1 - rest) / x), "sensitivity": out}
     measure.calls = []
     return measure
 
@@ -196,11 +197,64 @@ def test_target_at_the_prediction_is_met_as_sized(kit):
     got = chan["predicted"]["offset"]["mean_3sigma_v"]
     p = co.fit(kit, copy.deepcopy(chan), got, forbidden, forbidden)
     assert p["cos"] == chan["cos"] and p["predicted"]["offset"]["fit"]["steps"] == [
-        {"cos_units": chan["cos"]["m"], "mean_3sigma_v": got}]
-    m = knob_law(chan["predicted"]["offset"]["sensitivity"], chan["cos"]["m"])
+        {"cos_units": chan["cos"]["m"], "mean_v": chan["predicted"]["offset"]["mean_v"], "mean_3sigma_v": got}]
+    m = knob_law(chan["predicted"]["offset"], chan["cos"]["m"])
     p = co.fit(kit, copy.deepcopy(chan), got * 0.999, channel_resize(kit, chan), m)
     assert m.calls and p["cos"]["m"] > chan["cos"]["m"]
     assert p["predicted"]["offset"]["mean_3sigma_v"] <= got * 0.999
+
+
+def test_target_counts_the_systematic_part(kit):
+    """A target between 3 sigma and |mean| + 3 sigma of the committed view is not met as sized (the systematic
+    part, measured by the sizing's probes, counts: on SKY130 -0.49 mV against 3 sigma 0.19 mV): the loop grows
+    C_OS until the prediction with the stand-in's mean meets it, or refuses; a target just above |mean| + 3
+    sigma is met as sized, one just under is not. The refusal after two steps names the systematic floor."""
+    chan = committed(kit)
+    pr = chan["predicted"]["offset"]
+    three = 3 * pr["sigma_v"]
+    assert abs(pr["mean_v"]) > three / 3                       # the mean is no rounding error on either kit
+    assert pr["mean_3sigma_v"] == pytest.approx(abs(pr["mean_v"]) + three, rel=1e-4)
+    co.fit(kit, copy.deepcopy(chan), pr["mean_3sigma_v"] * 1.001, forbidden, forbidden)
+    for t in (three * 1.01, three + abs(pr["mean_v"]) / 2, pr["mean_3sigma_v"] * 0.999):
+        with pytest.raises((AssertionError, VamatchError)):      # a resize was asked for, or refused
+            co.fit(kit, copy.deepcopy(chan), t, forbidden, forbidden)
+    # the issue's case on SKY130 (0.5 mV against 0.69): grown and met, by the stand-in's laws
+    t = three + 0.6 * abs(pr["mean_v"])
+    m = knob_law(pr, chan["cos"]["m"])
+    p = co.fit(kit, copy.deepcopy(chan), t, channel_resize(kit, chan), m)
+    o = p["predicted"]["offset"]
+    assert m.calls and p["cos"]["m"] > chan["cos"]["m"] and o["mean_3sigma_v"] <= t
+    assert o["mean_3sigma_v"] == pytest.approx(abs(o["mean_v"]) + 3 * o["sigma_v"], rel=1e-4)
+    # a mean C_OS hardly moves (rest 0.95): two steps give its floor, and the target under it is refused
+    m = knob_law(pr, chan["cos"]["m"], rest=0.95)
+    with pytest.raises(VamatchError) as e:
+        co.fit(kit, copy.deepcopy(chan), t, channel_resize(kit, chan), m)
+    assert "\n" not in str(e.value), str(e.value)
+    assert "systematic offset's floor" in str(e.value) or "C_OS would take" in str(e.value), str(e.value)
+
+
+def test_mean_law():
+    """The systematic offset's law from the steps: one step takes all of it as C_OS's; two give a and b
+    through both (either order of C_OS); a C_OS that moved it away from zero is no lever."""
+    assert co.mean_law([{"cos_units": 10, "mean_v": -5e-4}]) == (0.0, -5e-3)
+    for steps in ([{"cos_units": 10, "mean_v": -4e-4}, {"cos_units": 20, "mean_v": -3e-4}],
+                  [{"cos_units": 20, "mean_v": -3e-4}, {"cos_units": 10, "mean_v": -4e-4}]):
+        a, b = co.mean_law(steps)
+        assert a == pytest.approx(-2e-4) and b == pytest.approx(-2e-3)
+        assert co.mean_floor(steps) == pytest.approx(2e-4)
+    # the larger C_OS farther from zero: no lever, the floor is the last mean
+    for steps in ([{"cos_units": 10, "mean_v": -3e-4}, {"cos_units": 20, "mean_v": -4e-4}],
+                  [{"cos_units": 20, "mean_v": -4e-4}, {"cos_units": 10, "mean_v": -3e-4}]):
+        a, b = co.mean_law(steps)
+        assert b == 0 and a == steps[-1]["mean_v"] and co.mean_floor(steps) == abs(a)
+    # a law that crosses zero has no floor of its own
+    steps = [{"cos_units": 10, "mean_v": -4e-4}, {"cos_units": 20, "mean_v": -1e-4}]
+    a, b = co.mean_law(steps)
+    assert a > 0 > b and co.mean_floor(steps) == 0.0
+    # the prediction from a step: |a + b / m| + 3 sqrt(floor^2 / 9 + knob m_last / m)
+    pred = {"sigma_v": 1e-4, "share": {"MAZ": 0.25, "MAZD": 0.25, "MIS": 0.5}}
+    steps = [{"cos_units": 10, "mean_v": -4e-4}]
+    assert co.at_units(pred, steps, 20) == pytest.approx(2e-4 + 3 * math.sqrt(0.5e-8 + 0.5e-8 / 2))
 
 
 def test_target_below_the_floor_is_refused(kit):
@@ -231,14 +285,15 @@ def test_target_grows_cos(kit, tmp_path):
     pr = chan["predicted"]["offset"]
     fl, _ = co.floor_v(pr)
     target = (fl + pr["mean_3sigma_v"]) / 2
-    m = knob_law(pr["sensitivity"], chan["cos"]["m"])
+    m = knob_law(pr, chan["cos"]["m"])
     p = co.fit(kit, copy.deepcopy(chan), target, channel_resize(kit, chan), m)
     o = p["predicted"]["offset"]
     assert o["mean_3sigma_v"] <= target < pr["mean_3sigma_v"]
     assert p["cos"]["m"] == m.calls[-1] > chan["cos"]["m"] and p["cos"]["m"] <= co.GROW_MAX * chan["cos"]["m"]
     assert [s["cos_units"] for s in o["fit"]["steps"]] == [chan["cos"]["m"]] + m.calls
     assert o["fit"]["target_v"] == target
-    assert 3 * math.sqrt(hand_var(o)) == pytest.approx(o["mean_3sigma_v"], rel=1e-3)
+    assert abs(o["mean_v"]) + 3 * math.sqrt(hand_var(o)) == pytest.approx(o["mean_3sigma_v"], rel=1e-3)
+    assert abs(o["mean_v"]) < abs(pr["mean_v"])                   # the stand-in's mean moved with C_OS
     # only C_OS moved; its capacitance follows its units
     assert {k: v for k, v in p.items() if k not in ("cos", "predicted")} == \
         {k: v for k, v in chan.items() if k not in ("cos", "predicted")}
@@ -254,19 +309,25 @@ def test_target_missed_after_the_attempts(kit):
     chan = committed(kit)
     pr = chan["predicted"]["offset"]
     fl, _ = co.floor_v(pr)
-    m = knob_law(pr["sensitivity"], chan["cos"]["m"], power=0.0)
+    m = knob_law(pr, chan["cos"]["m"], power=0.0, rest=1.0)
     with pytest.raises(VamatchError) as e:
         co.fit(kit, copy.deepcopy(chan), (fl + pr["mean_3sigma_v"]) / 2, channel_resize(kit, chan), m)
-    assert "\n" not in str(e.value) and ("missed after" in str(e.value) or "C_OS would take" in str(e.value))
+    assert "\n" not in str(e.value) and any(w in str(e.value) for w in ("missed after", "C_OS would take", "not reachable"))
     assert 1 <= len(m.calls) <= co.ATTEMPTS
 
 
 def test_knob_law_measured(kit, tmp_path):
     """The law the step takes, against ngspice: with C_OS doubled (the product's resize), MAZ's and MAZD's
-    variance falls at least as 1 / C_OS (re-measured here, one transient a probe)."""
+    variance falls at least as 1 / C_OS (re-measured here, one transient a probe); the systematic offset (the
+    probes' nominal run) comes nearer zero, but by no more than 1 / C_OS: the first step's law (a = 0) is the most
+    C_OS can do."""
     chan = committed(kit)
     q = channel_resize(kit, chan)(chan, 2 * chan["cos"]["m"])
-    got = co.sensitivities(kit, q, tmp_path, workers=2, only=list(co.KNOB))
+    probed = co.probe(kit, q, tmp_path, workers=2, only=list(co.KNOB))
+    got = probed["sensitivity"]
+    m0, m1 = chan["predicted"]["offset"]["mean_v"], probed["mean_v"]
+    print(f"\n{kit['name']}: systematic offset {m0 * 1e3:+.4f} -> {m1 * 1e3:+.4f} mV with C_OS x 2")
+    assert abs(m0) / 2 <= abs(m1) < abs(m0), (m0, m1)
     base = chan["predicted"]["offset"]["sensitivity"]
     before = sum(base[d]["vt"] ** 2 for d in co.KNOB)
     after = sum(got[d]["vt"] ** 2 for d in co.KNOB)
@@ -279,14 +340,23 @@ def test_size_channel_refuses_a_target_it_cannot_meet(sky130, tmp_path, monkeypa
     no view (the first sizing's sensitivities taken from the committed view here). SKY130: the command's path is
     the kits' one; fit's refusal on each kit is held above."""
     kit = sky130
-    sens = flow.load_params(kit, "channel")["predicted"]["offset"]["sensitivity"]
-    monkeypatch.setattr(co, "sensitivities", lambda *a, **k: copy.deepcopy(sens))
+    pr = flow.load_params(kit, "channel")["predicted"]["offset"]
+    monkeypatch.setattr(co, "probe", lambda *a, **k: copy.deepcopy({k: pr[k] for k in ("mean_v", "sensitivity")}))
     out = tmp_path / "view"
     rc = cli.main(["size", "channel", "--kit", kit["name"], "--iin", "1.2n,55n", "--tint", "10u", "--cint",
                    "460f,920f", "--offset", "0.05m", "--out", str(out), "--runs", str(tmp_path / "runs")])
     err = capsys.readouterr().err.strip().splitlines()
     assert rc == 2 and len(err) == 1 and "offset target 0.05 mV not reachable" in err[0], err
     assert re.search(r"\d+\.\d\d x the target; largest M\S+", err[0]), err
+    assert not out.exists() or not any(out.iterdir())
+    # the issue's 0.5 mV, under the committed view's |mean| + 3 sigma (0.69 mV) and over its 3 sigma (0.19 mV):
+    # not met as sized; with a stand-in re-measure that gives the same probe at any C_OS (no lever), two steps
+    # show the mean's floor and the command refuses in one line, exit 2, no view
+    assert 3 * pr["sigma_v"] < 0.5e-3 < pr["mean_3sigma_v"]
+    rc = cli.main(["size", "channel", "--kit", kit["name"], "--iin", "1.2n,55n", "--tint", "10u", "--cint",
+                   "460f,920f", "--offset", "0.5m", "--out", str(out), "--runs", str(tmp_path / "runs")])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "offset target 0.5 mV not reachable: the systematic offset's floor" in err[0], err
     assert not out.exists() or not any(out.iterdir())
     # the committed views are untouched by it
     assert yaml.safe_load((flow.view_dir(kit) / "channel_params.yaml").read_text())["inputs"]["offset"] == 10e-3
@@ -307,7 +377,7 @@ def test_resized_case_is_the_sizing(sky130, resized_case, tmp_path):
     one transient a switch, taken from the case)."""
     c = resized_case
     p = flow.size(sky130, "channel", out=tmp_path, iin=tuple(c["inputs"]["iin"]), tint=c["inputs"]["tint"],
-                  cint=c["inputs"]["cint"], offset=c["inputs"]["offset"], sens=c["predicted"]["offset"]["sensitivity"],
+                  cint=c["inputs"]["cint"], offset=c["inputs"]["offset"], probed=c["predicted"]["offset"],
                   measure=forbidden)
     assert p == c
     assert c["inputs"]["iin"] == [0.5e-9, 80e-9] and c["inputs"]["tint"] == 20e-6 and c["cell"]["inputs"]["tint"] == 20e-6
@@ -354,15 +424,15 @@ def test_cos_bound_bites(kit):
     m0 = chan["cos"]["m"]
     knob = sum(s for d, s in pr["share"].items() if d in co.KNOB) * pr["sigma_v"] ** 2
 
-    def target_for(x):             # the target whose step grows C_OS x times (the law in fit, inverted)
-        aim = 3 * math.sqrt(knob / x + (fl / 3) ** 2)
+    def target_for(x):             # the target whose step grows C_OS x times (the laws in fit, inverted)
+        aim = abs(pr["mean_v"]) / x + 3 * math.sqrt(knob / x + (fl / 3) ** 2)
         return fl + (aim - fl) / co.AIM
 
     inside, past = target_for(co.GROW_MAX * (1 - 1e-6)), target_for(co.GROW_MAX * (1 + 1e-3))
     assert fl < past < inside < pr["mean_3sigma_v"]
-    m = knob_law(pr["sensitivity"], m0)
+    m = knob_law(pr, m0, rest=0.0)             # the mean as the first step's law takes it: all C_OS's
     p = co.fit(kit, copy.deepcopy(chan), inside, channel_resize(kit, chan), m)
     assert m.calls[0] == co.GROW_MAX * m0 and p["predicted"]["offset"]["mean_3sigma_v"] <= inside
     with pytest.raises(VamatchError) as e:
         co.fit(kit, copy.deepcopy(chan), past, forbidden, forbidden)
-    assert f"C_OS would take {int(co.GROW_MAX * m0) + 1} units" in str(e.value) and "\n" not in str(e.value)
+    assert f"C_OS would take more than {int(co.GROW_MAX * m0)} units" in str(e.value) and "\n" not in str(e.value)

@@ -284,8 +284,8 @@ def dispatch(a):
         print(json.dumps(params["predicted"], indent=1, default=float))
         if block == "channel":          # sizing refuses a target it cannot meet: here it is met
             o = params["predicted"]["offset"]
-            print(f"offset: predicted sigma {o['sigma_v'] * 1e6:.1f} uV, |mean| + 3 sigma {o['mean_3sigma_v'] * 1e3:.3f} mV "
-                  f"(the replica cancels the systematic part) <= the target {kw['offset'] * 1e3:g} mV; C_OS "
+            print(f"offset at tt: predicted systematic {o['mean_v'] * 1e3:+.3f} mV (measured), sigma {o['sigma_v'] * 1e6:.1f} uV, "
+                  f"|mean| + 3 sigma {o['mean_3sigma_v'] * 1e3:.3f} mV <= the target {kw['offset'] * 1e3:g} mV; C_OS "
                   + " -> ".join(f"{s['cos_units']} units ({s['mean_3sigma_v'] * 1e3:.3g} mV)" for s in o["fit"]["steps"]))
         print(f"views written: {Path(a.out).resolve() if a.out else flow.view_dir(kit)}")
         return 0

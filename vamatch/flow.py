@@ -350,8 +350,8 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
     res = bench_chan.mc(kit, params, b.netlist(kit, params), run_dir, runs=n,
                         seed=bench_chan.SEED if seed is None else seed, gain_runs=min(short, n))
     avt = avt_pairs(kit)
-    sens = params["predicted"]["offset"]["sensitivity"]       # the sizing's, in the committed view
-    pred = channel_offset.predict(kit, params, avt=avt, sens=sens)
+    probed = params["predicted"]["offset"]       # the sizing's measured sensitivities and mean, in the view
+    pred = channel_offset.predict(kit, params, avt=avt, probed=probed)
     s_all, s_short = res["offset"]["sigma_v"], res["offset_short"]["sigma_v"]
     err = (s_all / pred["sigma_v"] - 1) * 100
     err_short = (s_short / pred["sigma_v"] - 1) * 100

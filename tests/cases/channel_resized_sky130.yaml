@@ -109,8 +109,9 @@ predicted:
   vbn_v: 1.098
   vbp_v: 1.741
   offset:
+    mean_v: -0.0002751
     sigma_v: 2.7067e-05
-    mean_3sigma_v: 8.1201e-05
+    mean_3sigma_v: 0.0003563
     share:
       MAZ3D: 0.3107
       MS2A_1: 0.2593
@@ -334,7 +335,8 @@ predicted:
       target_v: 0.005
       steps:
       - cos_units: 27
-        mean_3sigma_v: 8.1201e-05
+        mean_v: -0.0002751
+        mean_3sigma_v: 0.0003563
 cell:
   kit: sky130
   inputs:

@@ -15,13 +15,13 @@ REPORT = "channel.md"
 RC = False
 
 
-def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, measure=None, runs=None, **kw):
+def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, probed=None, measure=None, runs=None, **kw):
     """Size the cell and the stage from the inputs (their own sizing rules), then the channel around them;
     the view holds all three (`cell`, `tdi`, the channel's own keys). The offset target sizes C_OS
     (sizing/channel_offset.py `fit`): the command refuses where the predicted |mean| + 3 sigma cannot meet it.
-    `sens`: the offset sensitivities of the first sizing, taken instead of measuring them (one transient a
-    switch); `measure(params)`: how a resized channel's are measured (default: channel_offset.sensitivities in a
-    run folder under `runs`)."""
+    `probed`: the first sizing's measured offset ({"mean_v", "sensitivity"}, channel_offset.probe), taken instead
+    of measuring it (one transient a switch); `measure(params)`: how a resized channel's are measured (default:
+    channel_offset.probe in a run folder under `runs`)."""
     from vamatch import flow
     from vamatch.blocks import cell as cell_block
     from vamatch.blocks import tdi as tdi_block
@@ -44,14 +44,14 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, sens=None, 
 
     folders = []
 
-    def sensitivities(p):
+    def probe(p):
         folders.append(flow.new_run(runs, f"{kit['name']}-channel-offset-model"))
-        return channel_offset.sensitivities(kit, p, folders[-1])
+        return channel_offset.probe(kit, p, folders[-1])
 
-    measure = measure or sensitivities
+    measure = measure or probe
     p = resize(None, None)
     try:
-        p["predicted"]["offset"] = channel_offset.predict(kit, p, sens=sens if sens is not None else measure(p))
+        p["predicted"]["offset"] = channel_offset.predict(kit, p, probed=probed if probed is not None else measure(p))
         return channel_offset.fit(kit, p, offset, resize, measure)
     except VamatchError as e:           # a refused target: no view is written; the probes' folders are kept
         if not folders:
@@ -121,7 +121,8 @@ def report(kit, params, summary, corners, cmd):
              f"C_S = C_F {pr['cs_f'] * 1e15:.0f} fF, C_int {pr['cint_f'][0] * 1e15:.0f} / {pr['cint_f'][1] * 1e15:.0f} fF",
              f"- Bias: one reference current {params['bias']['iref_a'] * 1e6:.2f} uA; cascode diodes for "
              f"vbn {pr['vbn_v']} V, vbp {pr['vbp_v']} V (the cell's sized values)",
-             f"- Offset predicted: sigma {o['sigma_v'] * 1e6:.1f} uV (shares: "
+             f"- Offset predicted at tt: systematic {o['mean_v'] * 1e3:+.3f} mV (the sizing's probe run at rest), "
+             f"sigma {o['sigma_v'] * 1e6:.1f} uV, |mean| + 3 sigma {o['mean_3sigma_v'] * 1e3:.3f} mV (shares of the sigma: "
              + ", ".join(f"{k} {v * 100:.0f} %" for k, v in o["share"].items()) + ")", ""]
     lines += [f"| corner | offset (mV) | gain error {' / '.join(lab)} (%) | nonlinearity 460 / 920 fF (mV) "
               "| gain ratio 920/460 | supply (uA): cells / TDI amps / subtraction / bias (with iref) = total | max V_TDI (V) |",

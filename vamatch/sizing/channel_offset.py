@@ -1,10 +1,13 @@
-"""The channel's offset sigma predicted from the fitted AVT and the circuit's sensitivities.
+"""The channel's offset at tt: its systematic part (measured) and its sigma, predicted from the fitted AVT and
+the circuit's sensitivities.
 
 With each TDI amplifier's offset stored on C_OS and the subtraction's on C_F (templates/channel.sp.j2),
 an amplifier's Vos (2.8-3.0 mV sigma, reports/<kit>/tdi_amp.md) leaves the output: what is left is the charge
 the switches leave on the nodes whose charge is the signal (the island, the cells' and C_TDI's plates, the
 offset-storage node ina, the subtraction's virtual ground), which the replica reproduces up to the switches'
-mismatch.
+mismatch and up to a systematic part that it does not take back: -0.49 mV on SKY130's committed view, -0.42 mV
+on IHP's (its cause is not analysed here), which `probe` measures (the nominal run) and the prediction adds to
+3 sigma.
 
 First try, by hand (every dummy's whole channel charge Cgc dVT on its node, every main switch's taken as
 leaving through its driven side, an earlier count no longer in the code): 56 uV on SKY130 against 65 uV
@@ -40,6 +43,7 @@ from vamatch.benches import cell_mc, ngspice
 DV = 0.1             # V, the gate shift of a probe: 10 mV moved the output by a few uV (earlier runs), the size of
                      # the transient's own numerical scatter (+-3e-4 V/V between two tolerance settings)
 GEO = 10.0           # a width or length probe moves it by this many of the kit's sigma
+NOMINAL_SPREAD = 2e-6  # V: the chunks' nominal runs (one deck at rest) agree to this
 # (device, where, count a stage): the switches whose charge can reach the signal, the replica's copy probed
 PROBES = [("MIS", "stage", 1), ("MISD", "stage", 1), ("MAZ", "stage", 1), ("MAZD", "stage", 1),
           ("MCR", "stage", 1), ("MCO", "stage", 1), ("MCOP", "stage", 1),
@@ -126,8 +130,16 @@ def scaled(text, by):
 
 def sensitivities(kit, params, run_dir, workers=None, only=None):
     """{dev: {"vt": dV/dVT (V/V), "dw": dV/dW (V/m), "dl": dV/dL (V/m), and the device's type, w, l (um), m}}
-    of the channel's offset, by one
-    transient a probe (the offset case: inputs open), in `workers` ngspice processes; `only`: those devices."""
+    of the channel's offset, by one transient a probe (the offset case: inputs open), in `workers` ngspice
+    processes; `only`: those devices."""
+    return probe(kit, params, run_dir, workers, only)["sensitivity"]
+
+
+def probe(kit, params, run_dir, workers=None, only=None):
+    """The offset's measured inputs at tt: {"mean_v": the systematic offset (the probes' nominal run, every
+    probe at rest: the channel's offset case, V_out - V_ro with the inputs open, as channel_offset_sch reads
+    it at tt), "sensitivity": `sensitivities`}. The replica does not cancel the systematic part (-0.49 mV on
+    SKY130's committed view), so the target counts it."""
     from vamatch.benches import channel as bc
     from vamatch.benches.cell import workers as share
     net, info = probed_netlist(kit, params)
@@ -145,7 +157,7 @@ def sensitivities(kit, params, run_dir, workers=None, only=None):
     nominal = [f"dv_{d}=0" for d in info] + [f"w_{d}={i[4]}" for d, i in info.items()] + \
               [f"l_{d}={i[5]}" for d, i in info.items()]
     base = bc.cases(params, keys=["zero_open"])[0]
-    n = share(min(workers or 99, len(probes)))
+    n = share(max(1, min(workers or 99, len(probes))))      # one run at least: the nominal alone
     chunks = [probes[k::n] for k in range(n)]
 
     def one(k):
@@ -162,27 +174,39 @@ def sensitivities(kit, params, run_dir, workers=None, only=None):
                                           corner="tt"),
                         d, "offset probes")
         v0 = res["v_0"]
-        return {c["key"]: res[f"v_{j}"] - v0 for j, c in enumerate(cl) if j}
+        return {c["key"]: res[f"v_{j}"] - v0 for j, c in enumerate(cl) if j}, v0
 
     with ThreadPoolExecutor(n) as ex:
-        dv = {k: v for r in ex.map(one, range(n)) for k, v in r.items()}
+        got = list(ex.map(one, range(n)))
+    dv = {k: v for r, _ in got for k, v in r.items()}
+    # every chunk's nominal is the same deck at rest: they must agree (a probe left on would show here)
+    v0s = [v0 for _, v0 in got]
+    if max(v0s) - min(v0s) > NOMINAL_SPREAD:
+        raise VamatchError(f"offset probe: the chunks' nominal runs disagree ({', '.join(f'{v * 1e3:.4f}' for v in v0s)} mV)"
+                           f" in {run_dir}")
     out = {}
     for dev, kind, _, _, _, step in probes:
         out.setdefault(dev, {"vt": 0.0, "dw": 0.0, "dl": 0.0})[kind] = float(f"{dv[f'{dev}:{kind}'] / step:.5g}")
     for dev, (t, w, l, m, _, _) in info.items():
         if dev in out:
             out[dev] |= {"type": t, "w": w, "l": l, "m": m}
-    return out
+    # V_out less V_ro, as the benches read the offset (benches/channel.py)
+    return {"mean_v": float(f"{sum(v0s) / len(v0s) - params['inputs']['vro']:.5g}"), "sensitivity": out}
 
 
-def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
-    """sigma of the channel offset (V) and each switch's share. avt: {type: pair AVT in V um} (default: the
-    committed Pelgrom fits); sens: the sensitivities (default: measured by `sensitivities`)."""
+def predict(kit, p, avt=None, probed=None, run_dir=None, workers=None):
+    """The channel offset at tt: its systematic part (measured, `probe`), its sigma (V) and each switch's share,
+    and |mean| + 3 sigma, the quantity the row offset_3sigma_sch holds over the Monte Carlo. avt: {type: pair AVT
+    in V um} (default: the committed Pelgrom fits); probed: {"mean_v", "sensitivity"} as `probe` measures them
+    (default: measured here)."""
     from vamatch import flow
     from vamatch.sizing.cell import avt_pairs
     avt = avt if avt is not None else avt_pairs(kit)
-    if sens is None:
-        sens = sensitivities(kit, p, run_dir or flow.new_run(None, f"{kit['name']}-channel-offset-model"), workers)
+    if probed is None:
+        probed = probe(kit, p, run_dir or flow.new_run(None, f"{kit['name']}-channel-offset-model"), workers)
+    if not isinstance(probed.get("mean_v"), (int, float)) or not math.isfinite(probed["mean_v"]):
+        raise VamatchError(f"offset prediction: no measured systematic offset (mean_v) in {sorted(probed)}")
+    sens, mean = probed["sensitivity"], float(probed["mean_v"])
     geo = geometry_sigma(kit)
     count = {dev: c * (1 if where == "sub" else 2) for dev, where, c in PROBES}
     terms = {}
@@ -194,8 +218,9 @@ def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
     var = sum(terms.values())
     sigma = math.sqrt(var)
     return {
+        "mean_v": float(f"{mean:.5g}"),
         "sigma_v": float(f"{sigma:.5g}"),
-        "mean_3sigma_v": float(f"{3 * sigma:.5g}"),
+        "mean_3sigma_v": float(f"{abs(mean) + 3 * sigma:.5g}"),
         "share": {d: round(v / var, 4) for d, v in sorted(terms.items(), key=lambda x: -x[1])},
         "avt_v_um": {t: float(f"{v:.6g}") for t, v in avt.items()},
         "geometry_sigma_m": {t: list(v) for t, v in geo.items()},
@@ -203,8 +228,8 @@ def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
     }
 
 
-# The offset target (`vamatch size channel --offset`) sizes what the prediction names. Every term is a
-# switch's channel charge landing on a node: by Pelgrom, sigma(dQ) = C_ox W L sigma_VT = C_ox AVT sqrt(W L / 2)
+# The offset target (`vamatch size channel --offset`) sizes what the prediction names. The sigma's terms are
+# switches' channel charge landing on nodes: by Pelgrom, sigma(dQ) = C_ox W L sigma_VT = C_ox AVT sqrt(W L / 2)
 # (a threshold mismatch moves the whole channel charge), so a larger switch gives MORE offset, never less; the
 # switches keep the stage's sizes (the dummies are at the kit's minimum width already). What lowers a term is
 # the capacitance its charge lands on, and of those only C_OS is free: ina (MAZ, MAZD) sits between C_OS and
@@ -214,6 +239,11 @@ def predict(kit, p, avt=None, sens=None, run_dir=None, workers=None):
 # law, and every step is re-measured. C_TDI is set by the swing (sizing/tdi.py: growing it scales the signal down
 # with the offset), and C_S = C_F is the load the amplifiers were sized for; the switches on the island, the
 # cells' plates, C_TDI's plate and the subtraction's nodes are the floor.
+# The systematic part (the mean) is the larger share on both kits (-0.49 mV against 3 sigma 0.19 mV on SKY130's
+# committed view) and C_OS moves it too, not all of it (SKY130, `vamatch size channel --offset 0.17m`, a run
+# before the mean was counted: -0.494 mV at 10 units, -0.287 mV at 26, where 1 / C_OS would give -0.19): the law
+# taken is mean = a + b / C_OS. From one measured point it is taken as all C_OS's (a = 0, the most C_OS can do);
+# from two, a and b through the last two (a is then the mean's floor).
 KNOB = ("MAZ", "MAZD")     # the terms C_OS divides
 GROW_MAX = 8.0             # C_OS grows at most this many times its first size (area: 8 x C_TDI's units)
 ATTEMPTS = 3               # resized and re-measured at most this many times
@@ -221,49 +251,87 @@ AIM = 0.9                  # a step aims this far from the floor to the target (
 
 
 def floor_v(pred):
-    """|mean| + 3 sigma of the terms C_OS does not divide (the prediction's mean is zero: the replica cancels
-    the systematic part), V, and its largest term's device."""
+    """3 sigma of the terms C_OS does not divide, V, and its largest term's device."""
     var = pred["sigma_v"] ** 2
     rest = {d: s * var for d, s in pred["share"].items() if d not in KNOB}
     return 3 * math.sqrt(sum(rest.values())), max(rest, key=rest.get)
 
 
+def mean_law(steps):
+    """(a, b) of the systematic offset as a + b / C_OS units, from the steps taken ({cos_units, mean_v}): the last
+    two with different C_OS; from one, a = 0. A pair in which the larger C_OS did not bring the mean nearer zero
+    gives b = 0 (C_OS is no lever on it: a is the last mean)."""
+    m1, v1 = steps[-1]["cos_units"], steps[-1]["mean_v"]
+    prev = [s for s in steps[:-1] if s["cos_units"] != m1]
+    if not prev:
+        return 0.0, v1 * m1
+    m0, v0 = prev[-1]["cos_units"], prev[-1]["mean_v"]
+    (_, small), (_, large) = sorted([(m0, v0), (m1, v1)])
+    if abs(large) >= abs(small):
+        return v1, 0.0
+    b = (v0 - v1) / (1 / m0 - 1 / m1)
+    return v1 - b / m1, b
+
+
+def mean_floor(steps):
+    """The least |systematic offset| C_OS can give by the law (|a|; zero where the law crosses zero)."""
+    a, b = mean_law(steps)
+    return abs(a) if a * b >= 0 else 0.0
+
+
+def at_units(pred, steps, units):
+    """The predicted |mean| + 3 sigma (V) with C_OS at `units`, by the laws above from the last step."""
+    a, b = mean_law(steps)
+    m = steps[-1]["cos_units"]
+    fl, _ = floor_v(pred)
+    var = pred["sigma_v"] ** 2
+    knob = sum(s * var for d, s in pred["share"].items() if d in KNOB)
+    return abs(a + b / units) + 3 * math.sqrt((fl / 3) ** 2 + knob * m / units)
+
+
 def fit(kit, p, target, resize, measure, attempts=ATTEMPTS):
-    """Size C_OS for the offset target: while the predicted |mean| + 3 sigma exceeds `target` (V), grow C_OS by
-    the law above (the KNOB terms as 1 / C_OS in the variance), resize (`resize(p, units)` -> the channel's
-    parameters with C_OS of that many units) and re-measure (`measure(p)` -> sensitivities); at most `attempts`
-    times. Returns the parameters whose prediction meets the target, with the steps taken under
-    predicted.offset.fit. Refuses (VamatchError, one line) where the floor alone misses the target, where C_OS
-    would pass GROW_MAX, or where the attempts run out."""
+    """Size C_OS for the offset target: while the predicted |mean| + 3 sigma exceeds `target` (V), grow C_OS to
+    the fewest units whose prediction by the laws above lies `AIM` of the way from the floor to the target,
+    resize (`resize(p, units)` -> the channel's parameters with C_OS of that many units) and re-measure
+    (`measure(p)` -> `probe`'s {"mean_v", "sensitivity"}); at most `attempts` times. Returns the parameters whose
+    prediction meets the target, with the steps taken under predicted.offset.fit. Refuses (VamatchError, one
+    line) where the floor alone misses the target (the sigma's terms C_OS does not divide, with the mean's
+    floor once two steps give it), where C_OS would pass GROW_MAX, or where the attempts run out."""
     if not target > 0:
         raise VamatchError(f"--offset must be positive, got {target:g}")
     steps, m0 = [], p["cos"]["m"]
     for k in range(attempts + 1):
         pred = p["predicted"]["offset"]
         got = pred["mean_3sigma_v"]
-        steps.append({"cos_units": p["cos"]["m"], "mean_3sigma_v": got})
+        steps.append({"cos_units": p["cos"]["m"], "mean_v": pred["mean_v"], "mean_3sigma_v": got})
         if got <= target:
             pred["fit"] = {"target_v": target, "steps": steps}
             return p
         fl, dev = floor_v(pred)
-        if fl >= target:
-            raise VamatchError(
-                f"offset target {target * 1e3:g} mV not reachable: the switches whose charge C_OS does not take "
-                f"give |mean| + 3 sigma {fl * 1e3:.3g} mV alone ({fl / target:.2f} x the target; largest {dev}, "
-                f"{pred['share'][dev] * 100:.0f} % of the variance), and a larger switch only adds charge")
+        a = mean_floor(steps)
+        if fl + a >= target:
+            why = (f"the switches whose charge C_OS does not take give 3 sigma {fl * 1e3:.3g} mV alone "
+                   f"({fl / target:.2f} x the target; largest {dev}, {pred['share'][dev] * 100:.0f} % of the variance), "
+                   f"and a larger switch only adds charge")
+            if a:
+                why = (f"the systematic offset's floor {a * 1e3:.3g} mV (measured {steps[-2]['mean_v'] * 1e3:+.3g} and "
+                       f"{steps[-1]['mean_v'] * 1e3:+.3g} mV at {steps[-2]['cos_units']} and {steps[-1]['cos_units']} units "
+                       f"of C_OS) and 3 sigma {fl * 1e3:.3g} mV that C_OS does not divide give "
+                       f"{(fl + a) * 1e3:.3g} mV ({(fl + a) / target:.2f} x the target)")
+            raise VamatchError(f"offset target {target * 1e3:g} mV not reachable: {why}")
         if k == attempts:
             break
-        var = pred["sigma_v"] ** 2
-        knob = sum(s * var for d, s in pred["share"].items() if d in KNOB)
-        aim = fl + AIM * (target - fl)          # between the floor and the target: room below the target
-        x = knob / ((aim / 3) ** 2 - (fl / 3) ** 2)
-        units = math.ceil(p["cos"]["m"] * min(max(x, 1.0 + 1e-9), 2 * GROW_MAX))
-        if units > GROW_MAX * m0:
+        aim = fl + a + AIM * (target - fl - a)     # between the floor and the target: room below it
+        top = int(GROW_MAX * m0)
+        units = next((u for u in range(p["cos"]["m"] + 1, top + 1) if at_units(pred, steps, u) <= aim), None)
+        if units is None:
             raise VamatchError(
-                f"offset target {target * 1e3:g} mV not reachable: C_OS would take {units} units, over {GROW_MAX:g} x "
-                f"its {m0} (MAZD and MAZ, {sum(pred['share'].get(d, 0) for d in KNOB) * 100:.0f} % of the variance; "
-                f"predicted {got * 1e3:.3g} mV)")
+                f"offset target {target * 1e3:g} mV not reachable: C_OS would take more than {top} units, "
+                f"{GROW_MAX:g} x its {m0} (predicted {at_units(pred, steps, top) * 1e3:.3g} mV at {top}: systematic "
+                f"{pred['mean_v'] * 1e3:+.3g} mV at {p['cos']['m']} units, MAZD and MAZ "
+                f"{sum(pred['share'].get(d, 0) for d in KNOB) * 100:.0f} % of the variance)")
         p = resize(p, units)
-        p["predicted"]["offset"] = predict(kit, p, sens=measure(p))
+        p["predicted"]["offset"] = predict(kit, p, probed=measure(p))
     raise VamatchError(f"offset target {target * 1e3:g} mV missed after {attempts} resizings of C_OS: predicted "
-                       f"{p['predicted']['offset']['mean_3sigma_v'] * 1e3:.3g} mV with {p['cos']['m']} units")
+                       f"{p['predicted']['offset']['mean_3sigma_v'] * 1e3:.3g} mV with {p['cos']['m']} units "
+                       f"(systematic {p['predicted']['offset']['mean_v'] * 1e3:+.3g} mV)")

@@ -452,35 +452,54 @@ cell_fault_avt_x3).
 
 ## Resizing: the offset target and a design's own bench inputs
 
-`vamatch size channel ... --offset T` takes T as a limit on the channel offset's |mean| + 3 sigma as the
-sizing predicts it (sigma from the fitted AVT through each switch's measured sensitivity, above; the mean
-zero, as the replica cancels the systematic part, which the corner benches measure as
-channel_offset_sch). Every term of that sigma is a switch's channel charge landing on a node, and by
+`vamatch size channel ... --offset T` takes T as a limit on the channel offset's |mean| + 3 sigma at tt, the
+quantity of the row offset_3sigma_sch, as the sizing predicts it: sigma from the fitted AVT through each
+switch's measured sensitivity (above), and the mean measured, the systematic offset of the probes' own
+nominal run (every probe at rest: the channel's offset case at tt, V_out - V_ro with the inputs open, as the
+corner bench reads channel_offset_sch). The replica does not cancel the systematic part: on the committed
+views it is -0.495 mV (SKY130) against 3 sigma 0.192 mV. An earlier sizing took the mean as zero and called
+targets between 3 sigma and |mean| + 3 sigma met (0.5 mV on SKY130, whose bench and 40-run Monte Carlo give
+0.70 mV); tests/test_resize.py `test_target_counts_the_systematic_part` holds that, and
+tests/test_channel.py holds the view's mean to the tt corner bench's offset (within 10 uV; that offset is read
+again from the bench's raw waveform by spicelib), re-measures it, and holds the Monte Carlo's mean and
+|mean| + 3 sigma to the prediction.
+Every term of that sigma is a switch's channel charge landing on a node, and by
 Pelgrom sigma(dQ) = C_ox AVT sqrt(W L / 2): a larger switch adds offset, never removes it, and the
 dummies already sit at the kits' minimum width. So the sizing grows the capacitance the charge lands on,
 where it is free: C_OS, which takes MAZ's and MAZD's charge. C_TDI is set by the swing (growing it scales
 the signal down with the offset) and C_S = C_F is the load the amplifiers were sized for, so the switches
 on the island, the cells' plates, C_TDI's plate and the subtraction's nodes set a floor. In
 `sizing/channel_offset.py` (`fit`): a first sizing that meets T is written as it is; above T, C_OS grows
-by a step (MAZ's and MAZD's variance taken as 1 / C_OS) and every probe is re-measured, at most three
-times and to at most 8 x its first count; a T the floor or those bounds cannot meet is refused in one line
-on stderr naming the floor's largest switch and the factor, exit 2, and no view is written. The steps
+by a step (MAZ's and MAZD's variance taken as 1 / C_OS; the mean as a + b / C_OS, with a = 0 from the first
+point, the most C_OS can do, and a and b through the last two points after a re-measure) and every probe is
+re-measured, at most three times and to at most 8 x its first count; a T the floor (the sigma's terms C_OS
+does not divide, plus |a| once two points give it) or those bounds cannot meet is refused in one line on
+stderr naming the floor and the factor, exit 2, and no view is written. The steps
 taken are kept in the view (`predicted.offset.fit`). Measured (`channel_offset.sensitivities`, every probe,
 on copies of views/sky130/channel_params.yaml with cos.m x 2 and x 4 by the sizing's own resize, from a script
 not kept; re-run on today's view, the same to the digits quoted): MAZD's variance went as C_OS^-1.3 and ^-1.15, MCR's fell too and MIS's rose, sigma 64.0
--> 56.3 -> 53.2 uV; so C_OS is a weak lever, and the floor is most of the offset:
+-> 56.3 -> 53.2 uV; so C_OS is a weak lever on the sigma. On the mean it is a stronger one: with C_OS
+doubled the systematic offset went from -0.495 to -0.327 mV (SKY130) and from -0.418 to -0.215 mV (IHP)
+(`pytest tests/test_resize.py -k knob_law_measured -s`, which holds it between 1/2 and 1 of the first).
 
 | `vamatch size channel --kit K --iin 1.2n,55n --tint 10u --cint 460f,920f --offset T --out DIR` | SKY130 | IHP SG13G2 |
 |---|---|---|
-| T = 10m (the committed views): the predicted offset (mean + 3 sigma), C_OS | 0.192 mV, 10 units | 0.460 mV, 10 units |
-| the floor (the terms C_OS does not divide), its largest switch | 0.150 mV, MS2A_1 (25 % of the variance) | 0.308 mV, MD2A_1 (10 %) |
-| T = 0.05m | refused: 3.00 x the target, exit 2, no view | refused: 6.15 x, exit 2, no view |
-| T = 0.17m (SKY130), 0.4m (IHP) | C_OS 10 -> 26 units: 0.164 mV | C_OS 10 -> 21 units: 0.369 mV |
+| T = 10m (the committed views): the predicted systematic offset, \|mean\| + 3 sigma, C_OS | -0.495 mV, 0.687 mV, 10 units | -0.418 mV, 0.878 mV, 10 units |
+| the sigma's floor (3 sigma of the terms C_OS does not divide), its largest switch | 0.150 mV, MS2A_1 (25 % of the variance) | 0.308 mV, MD2A_1 (10 %) |
+| T = 0.05m | refused: 3.00 x the target, exit 2, no view | refused: 6.15 x, exit 2, no view (not re-run: the first probe's floor, unchanged) |
+| T = 0.17m (SKY130) | refused: C_OS would take more than 80 units (0.218 mV predicted at 80), exit 2, no view | |
+| T = 0.5m (SKY130), 0.7m (IHP) | C_OS 10 -> 18 -> 23 units: systematic -0.304 mV, 0.470 mV | C_OS 10 -> 17 units: -0.251 mV, 0.638 mV |
+| the same view benched (`flow.bench_block` at tt; `flow.mc_channel`, 40 runs, seed 777) | tt offset -0.304 mV; 40 runs: mean -0.306 mV, sigma 56.3 uV, \|mean\| + 3 sigma 0.475 mV | tt offset -0.251 mV; 40 runs: mean -0.229 mV, sigma 142.6 uV, \|mean\| + 3 sigma 0.657 mV |
+| T = 0.45m (IHP) | | C_OS 10 -> 47 units: -0.089 mV, 0.424 mV |
+| the same view benched (as above) | | tt offset -0.088 mV; 40 runs: mean -0.068 mV, sigma 127.2 uV (predicted 111.7), \|mean\| + 3 sigma 0.449 mV: inside 0.45 by 1 uV, a sample of 40 |
 
-CI holds the loop on the committed views of both kits with a stand-in re-measure (tests/test_resize.py),
-re-measures MAZ and MAZD with C_OS doubled against the step's law on both kits, and runs the refused command
-on SKY130 (its first sensitivities taken from the committed view); the table's grown rows are not re-run in CI
-(each re-measures every probe: minutes a step).
+The grown rows and their benches were run once (the commands in the table's head, then a script not kept
+calling `flow.bench_block` and `flow.mc_channel` on the written view); the SKY130 0.5 mV row is the input of
+the fault that the mean was left out. CI holds the loop on the committed views of both kits with a stand-in
+re-measure (tests/test_resize.py: the sigma's knob terms as C_OS^-1.3, the mean as a third of it fixed and the
+rest as 1 / C_OS), re-measures MAZ and MAZD and the mean with C_OS doubled against the step's laws on both kits,
+and runs the refused command on SKY130 (its first probe taken from the committed view); the table's grown rows
+are not re-run in CI (each re-measures every probe: one to ten minutes a step).
 
 A design is benched at the inputs in its view. The corner benches of the cell, the TDI stage and the
 channel, the channel's Monte Carlo and the tests' planted faults of it, the cell's Monte Carlo and the cascode trim of
@@ -496,7 +515,7 @@ benches keep the noise row's own inputs (zero and 1.2 nA) and the lag bench its 
 0 -> 1.2 nA): those rows are defined there. The committed views are sized for the table's range, so their
 benches, reports and Monte Carlo CSVs are the same as before. A resized channel (SKY130, `vamatch size
 channel --kit sky130 --iin 0.5n,80n --tint 20u --cint 1p,2p --offset 5m`: C_TDI and C_OS 27 units,
-predicted |mean| + 3 sigma 0.081 mV) benched at tt over 0.5, 1.2, 12.3, 25, 55 and 80 nA
+predicted systematic -0.275 mV and |mean| + 3 sigma 0.356 mV) benched at tt over 0.5, 1.2, 12.3, 25, 55 and 80 nA
 (`flow.bench_block`, as `vamatch bench channel --corners tt` runs it): offset -0.275 mV, gain error +0.16 /
 +0.017 / +0.013 % at 0.5 / 12.3 / 80 nA, nonlinearity 0.35 mV, supply 181.8 uA, V_TDI at most 2.68 V; its
 view is committed as tests/cases/channel_resized_sky130.yaml, and CI re-sizes it and benches its two ends.

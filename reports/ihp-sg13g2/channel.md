@@ -5,7 +5,7 @@ Every figure below was measured by ngspice in that run (the channel's layout is 
 
 - C_TDI 1064 fF (x2 at 920 fF), C_OS 1064 fF, C_S = C_F 532 fF, C_int 460 / 920 fF
 - Bias: one reference current 3.57 uA; cascode diodes for vbn 0.975 V, vbp 1.979 V (the cell's sized values)
-- Offset predicted: sigma 153.4 uV (shares: MAZD 43 %, MAZ 13 %, MD2A_1 10 %, MRD 6 %, MAZ3D 6 %, MS2A_1 5 %, MCR 5 %, MS2B_1 3 %, MISD 3 %, MR 2 %, MAZ3 2 %, MS1_1 2 %, MIS 0 %, MCO 0 %, MFR 0 %, MD1_1 0 %, MCOP 0 %, MI1 0 %, MFO 0 %, MFOP 0 %, MI2 0 %, MI2P 0 %, MI1P 0 %)
+- Offset predicted at tt: systematic -0.418 mV (the sizing's probe run at rest), sigma 153.4 uV, |mean| + 3 sigma 0.878 mV (shares of the sigma: MAZD 43 %, MAZ 13 %, MD2A_1 10 %, MRD 6 %, MAZ3D 6 %, MS2A_1 5 %, MCR 5 %, MS2B_1 3 %, MISD 3 %, MR 2 %, MAZ3 2 %, MS1_1 2 %, MIS 0 %, MCO 0 %, MFR 0 %, MD1_1 0 %, MCOP 0 %, MI1 0 %, MFO 0 %, MFOP 0 %, MI2 0 %, MI2P 0 %, MI1P 0 %)
 
 | corner | offset (mV) | gain error 1.2n / 12.3n / 55n (%) | nonlinearity 460 / 920 fF (mV) | gain ratio 920/460 | supply (uA): cells / TDI amps / subtraction / bias (with iref) = total | max V_TDI (V) |
 |---|---|---|---|---|---|---|

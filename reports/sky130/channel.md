@@ -5,7 +5,7 @@ Every figure below was measured by ngspice in that run (the channel's layout is 
 
 - C_TDI 1080 fF (x2 at 920 fF), C_OS 1080 fF, C_S = C_F 540 fF, C_int 460 / 920 fF
 - Bias: one reference current 2.99 uA; cascode diodes for vbn 1.063 V, vbp 1.819 V (the cell's sized values)
-- Offset predicted: sigma 64.0 uV (shares: MAZD 38 %, MS2A_1 25 %, MD2A_1 9 %, MS1_1 6 %, MAZ3D 6 %, MCR 5 %, MR 4 %, MISD 3 %, MAZ3 2 %, MS2B_1 1 %, MAZ 0 %, MRD 0 %, MIS 0 %, MFR 0 %, MD1_1 0 %, MCO 0 %, MI1 0 %, MI2 0 %, MI1P 0 %, MCOP 0 %, MFO 0 %, MI2P 0 %, MFOP 0 %)
+- Offset predicted at tt: systematic -0.495 mV (the sizing's probe run at rest), sigma 64.0 uV, |mean| + 3 sigma 0.687 mV (shares of the sigma: MAZD 38 %, MS2A_1 25 %, MD2A_1 9 %, MS1_1 6 %, MAZ3D 6 %, MCR 5 %, MR 4 %, MISD 3 %, MAZ3 2 %, MS2B_1 1 %, MAZ 0 %, MRD 0 %, MIS 0 %, MFR 0 %, MD1_1 0 %, MCO 0 %, MI1 0 %, MI2 0 %, MI1P 0 %, MCOP 0 %, MFO 0 %, MI2P 0 %, MFOP 0 %)
 
 | corner | offset (mV) | gain error 1.2n / 12.3n / 55n (%) | nonlinearity 460 / 920 fF (mV) | gain ratio 920/460 | supply (uA): cells / TDI amps / subtraction / bias (with iref) = total | max V_TDI (V) |
 |---|---|---|---|---|---|---|
