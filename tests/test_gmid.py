@@ -148,3 +148,39 @@ def test_key_follows_includes_as_ngspice_finds_them(kit, tmp_path):
         (lib.parent / inc.name).unlink()
         dev = kit["mirror_n"]
         assert gmid.table(k2, dev, "tt", cache=tmp_path / "cache").equals(gmid.table(kit, dev, "tt"))
+
+
+def test_at_current_refuses_what_the_table_does_not_hold(kit):
+    """An operating point below the table's VGS = 0 end or above its VDD end is refused (OffTable), never
+    clamped to the end (np.interp would answer for another bias); just inside each end it is answered; a width
+    or current of zero is refused, not divided by."""
+    from vamatch import VamatchError
+    dev = kit["mirror_n"]
+    t = gmid.table(kit, dev, "tt")
+    l = sorted(set(t.l))[1]
+    s = t[t.l == l]
+    lo, hi = float(s.jd.min()), float(s.jd.max())
+    w = 2.0
+    for i in (lo * w * 1.001, hi * w * 0.999):
+        assert np.isfinite(gmid.at_current(t, l, w, i)["vgs"])
+    assert gmid.at_current(t, l, w, lo * w * 1.001)["vgs"] < gmid.at_current(t, l, w, hi * w * 0.999)["vgs"]
+    for i in (lo * w * 0.999, hi * w * 1.001):
+        with pytest.raises(gmid.OffTable):
+            gmid.at_current(t, l, w, i)
+    for w_, i in ((0.0, 1e-9), (2.0, 0.0), (-1.0, 1e-9)):
+        with pytest.raises(VamatchError):
+            gmid.at_current(t, l, w_, i)
+
+
+def test_unit_width_below_wmin_is_none_and_above_wmax_is_wmax(kit):
+    """The cell's settling rule: a current so small that tau asks for a unit under Wmin gives None (no length
+    of it, never a zero width); one so large that it asks for more than the widest unit gives that unit."""
+    from vamatch.sizing import cell
+    dev = kit["mirror_n"]
+    t = gmid.table(kit, dev, "tt")
+    d = kit["devices"][dev]
+    l = 2.0
+    assert cell.unit_width(t, l, 1e-6, 2, 2, 1e-12, d["wmin"]) is None
+    wide = cell.unit_width(t, l, 1e-6, 2, 2, 1e-6, d["wmin"])
+    assert wide is not None and wide > 10
+    assert cell.unit_width(t, l, 1e-6, 2, 2, 1e-6, d["wmin"], wmax=10.0) == 10.0

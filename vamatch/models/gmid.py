@@ -345,10 +345,23 @@ def at_gmid(tab, l, gmid):
     return row
 
 
+class OffTable(VamatchError):
+    """An operating point the table does not hold: a current density below its VGS = 0 end (the device
+    would sit below zero gate voltage) or above its VGS = VDD end, or no device at all (W or I not positive).
+    np.interp would clamp it to the table's end and answer for another bias."""
+
+
 def at_current(tab, l, w, i):
-    """Operating point of a W x L device carrying current i (interpolated on VGS)."""
+    """Operating point of a W x L device carrying current i (interpolated on VGS); OffTable where the table
+    holds none."""
+    if not (w > 0 and i > 0):
+        raise OffTable(f"no operating point of a device W = {w:g} um, L = {l:g} um carrying {i:g} A")
     t = tab[(tab.l == l)].sort_values("vgs")
     jd = i / w
+    lo, hi = float(t.jd.min()), float(t.jd.max())
+    if not lo <= jd <= hi:
+        raise OffTable(f"{i:.3g} A in W = {w:g} um, L = {l:g} um is {jd:.3g} A/um, outside the gm/ID table's "
+                       f"{lo:.3g} .. {hi:.3g} A/um (VGS {t.vgs.min():g} .. {t.vgs.max():g} V)")
     out = {c: float(np.interp(np.log(jd), np.log(t.jd.clip(lower=1e-20)), t[c].values))
            for c in ("vgs", "gmid", "cgg_w", "vth")}
     out["gm"] = out["gmid"] * i

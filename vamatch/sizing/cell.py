@@ -60,6 +60,7 @@ Hand analysis behind the rules (thesis 3.2, 3.3.1.1; the benches check every fig
   sized again.
 """
 import math
+import shutil
 from pathlib import Path
 
 from vamatch import VamatchError, kits
@@ -68,7 +69,10 @@ from vamatch.models import gmid
 Q = 1.602176634e-19
 
 DEFAULTS = dict(iin=(1.2e-9, 55e-9), tint=10e-6, cint=(460e-15, 920e-15), ntau=0.625, relax=1.25, relax_steps=12, trim=True, det_target=0.9,
-                units=2, vds_min=4 * 0.02585, vds_pair=6.5 * 0.02585, cap_unit=115e-15)
+                units=2, vds_min=4 * 0.02585, vds_pair=6.5 * 0.02585, cap_unit=115e-15,
+                # um, the widest mirror unit (as the stage's, sizing/tdi.py): at large currents tau asks for mm-wide
+                # units (66 mm at 0.9 uA on SKY130, past its models' 100 um bins: ngspice found no model)
+                unit_w_max=10.0)
 
 
 def snap(x, grid=0.01, up=False):
@@ -76,9 +80,10 @@ def snap(x, grid=0.01, up=False):
     return round((math.ceil(n - 1e-9) if up else round(n)) * grid, 6)
 
 
-def unit_width(tab, l, tau, gates, units, imin, wmin):
+def unit_width(tab, l, tau, gates, units, imin, wmin, wmax=None):
     """Width of one unit (of `units`) at length l whose diode node settles with tau = gates Cgg/gm at
-    imin; None when even Wmin is slower."""
+    imin, at most `wmax` (a wider unit would settle faster still: the widest the layout takes); None when even
+    Wmin is slower."""
     # gate capacitance one device may have; gm moves a little with W, so iterate (by count)
     w = units * wmin * 4
     wu = snap(w / units)
@@ -86,7 +91,11 @@ def unit_width(tab, l, tau, gates, units, imin, wmin):
         small = gmid.at_current(tab, l, w, imin)
         w_new = w * tau / (gates * small["cgg"] / small["gm"])
         wu = snap(w_new / units, up=False)
+        if wu < wmin:        # tau asks for a unit under Wmin (a small imin: gm falls with it): none is fast enough
+            return None
         w_new = wu * units
+        if wmax and wu >= wmax:  # large currents ask for wider units than a unit may be: the widest meets tau
+            wu, w_new = snap(wmax), snap(wmax) * units
         if abs(w_new - w) < 1e-9:
             break
         w = w_new
@@ -98,7 +107,7 @@ def unit_width(tab, l, tau, gates, units, imin, wmin):
     return wu if wu >= wmin else None
 
 
-def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, vds_min, vds_pair, casc):
+def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, vds_min, vds_pair, casc, wmax=None):
     """Size one mirror: returns dict(w total, l, unit w, cascode l) and its predicted figures.
 
     `key` is the figure the mirror is chosen by: "sigma_i" (current copy error) for the
@@ -108,37 +117,53 @@ def mirror(kit, dev, imin, imax, i0, gates, tau, units, avt_pair, tables, key, v
     """
     d = kits.device(kit, dev)
     tab = tables(dev)
-    best = None
+    best, why = None, {"slow": [], "window": [], "off": []}
     for l in sorted(gmid.lengths(kit, dev, long=True))[1:]:
-        wu = unit_width(tab, l, tau, gates, units, imin, d["wmin"])
-        if wu is None:
+        try:
+            cand = candidate(tab, casc, l, tau, gates, units, imin, imax, i0, d["wmin"], avt_pair, vds_min, vds_pair,
+                             wmax)
+        except gmid.OffTable:            # the table holds no operating point at this length: no candidate
+            why["off"].append(l)
             continue
-        w = wu * units
-        small = gmid.at_current(tab, l, w, imin)
-        big = gmid.at_current(tab, l, w, imax)
-        sig = big["gmid"] * avt_pair / math.sqrt(w * l)   # sigma(dI/I) of a pair at Imax
-        cand = dict(w=w, l=l, wu=wu, lc=l, gmid_max=big["gmid"], gmid_min=small["gmid"],
-                    vgs_max=big["vgs"], vgs_min=small["vgs"],
-                    tau=gates * small["cgg"] / small["gm"], sigma_i=sig,
-                    sigma_vt=avt_pair / math.sqrt(w * l))
-        # the signal range must hold vds_min on both sides; the bias serves the zero-light current too
-        # the cascode is one unit wide: its drain junction leaks at the loop's high-voltage nodes
-        # (vm, g), and the imbalance dI of those leaks holds the detector at about
-        # sqrt(n kT/q dI Rdet) with no light (0.4 pA -> 120 uV measured on IHP at ff in an earlier sizing's
-        # run, not re-measured)
-        cand["wc"] = wc = wu
-        _, cand["vb_margin"] = cascode_bias(casc, l, wc, imin, imax, cand["vgs_min"], vds_min)
-        vgs0 = gmid.at_current(tab, l, w, i0)["vgs"]
-        cand["vb"], cand["vb_margin_i0"] = cascode_bias(casc, l, wc, i0, imax, vgs0, vds_min, vds_pair)
-        if cand["vb_margin"] < 0:
+        if cand is None or cand["vb_margin"] < 0:
+            why["slow" if cand is None else "window"].append(l)
             continue
         rank = (-cand["vb_margin_i0"], cand["sigma_vt"]) if key == "window" else (cand[key],)
         if best is None or rank < best[0]:
             best = (rank, cand)
     if best is None:
-        raise VamatchError(f"no length of {dev} meets tau <= {tau:.3g} s at {imin:.3g} A with {units} "
-                           f"units of Wmin and a cascode bias window")
+        said = {"slow": f"even {units} units of Wmin settle slower than tau", "window": "no cascode bias window "
+                f"holds both {imin:.3g} and {imax:.3g} A", "off": "the gm/ID table holds no operating point"}
+        raise VamatchError(f"no length of {dev} meets tau <= {tau:.3g} s at {imin:.3g} A with a cascode bias window: "
+                           + "; ".join(f"{said[k]} at L = {', '.join(f'{l:g}' for l in ls)} um"
+                                       for k, ls in why.items() if ls))
     return best[1]
+
+
+def candidate(tab, casc, l, tau, gates, units, imin, imax, i0, wmin, avt_pair, vds_min, vds_pair, wmax=None):
+    """One length's mirror: its unit width, operating points and cascode bias window (vb_margin: negative where
+    none holds the range); None where no unit width meets tau."""
+    wu = unit_width(tab, l, tau, gates, units, imin, wmin, wmax)
+    if wu is None:
+        return None
+    w = wu * units
+    small = gmid.at_current(tab, l, w, imin)
+    big = gmid.at_current(tab, l, w, imax)
+    sig = big["gmid"] * avt_pair / math.sqrt(w * l)   # sigma(dI/I) of a pair at Imax
+    cand = dict(w=w, l=l, wu=wu, lc=l, gmid_max=big["gmid"], gmid_min=small["gmid"],
+                vgs_max=big["vgs"], vgs_min=small["vgs"],
+                tau=gates * small["cgg"] / small["gm"], sigma_i=sig,
+                sigma_vt=avt_pair / math.sqrt(w * l))
+    # the signal range must hold vds_min on both sides; the bias serves the zero-light current too
+    # the cascode is one unit wide: its drain junction leaks at the loop's high-voltage nodes
+    # (vm, g), and the imbalance dI of those leaks holds the detector at about
+    # sqrt(n kT/q dI Rdet) with no light (0.4 pA -> 120 uV measured on IHP at ff in an earlier sizing's
+    # run, not re-measured)
+    cand["wc"] = wc = wu
+    _, cand["vb_margin"] = cascode_bias(casc, l, wc, imin, imax, cand["vgs_min"], vds_min)
+    vgs0 = gmid.at_current(tab, l, w, i0)["vgs"]
+    cand["vb"], cand["vb_margin_i0"] = cascode_bias(casc, l, wc, i0, imax, vgs0, vds_min, vds_pair)
+    return cand
 
 
 def cascode_bias(tab_c, lc, w, imin, imax, vgs_m, vds_min, vds_pair=None):
@@ -203,18 +228,22 @@ def det_bias_ops(kit, netlist, corner, grid, currents):
             f".option gmin=1e-15\nX1 vdd 0 det out vbp vbn vdd 0 0 cmi_cell\nVdd vdd 0 {kit['vdd']}\n"
             f"Vbp vbp 0 {grid[0][1]}\nVbn vbn 0 {grid[0][0]}\nIdet det 0 dc 0\nRdet det 0 {spec.bench()['rdet']:g}\n"
             f".control\n{loop}\n.endc\n.end\n")
-    # the readings go to a file: on stdout ngspice's gmin-stepping notes (stderr) cut into the lines
-    with tempfile.TemporaryDirectory() as d:
-        ngspice.run(kit, deck, d, "trim", corner=corner)
-        res = Path(d) / "trim.txt"
-        text = res.read_text() if res.exists() else ""
+    # the readings go to a file: on stdout ngspice's gmin-stepping notes (stderr) cut into the lines. The run
+    # folder is a run folder (removed when every point is read): a failed trim keeps it, as its error says
+    base = spec.runs_dir(None).resolve()
+    base.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=f"{kit['name']}-cell-trim-{corner}-", dir=base))
+    ngspice.run(kit, deck, d, "trim", corner=corner)
+    res = d / "trim.txt"
+    text = res.read_text() if res.exists() else ""
     out = {g: [None] * len(currents) for g in grid}
     for line in text.splitlines():
         f = line.split()
         if len(f) == 4 and f[0] == "RES":
             out[grid[int(f[1])]][int(f[2])] = abs(float(f[3]))
     if any(v is None for vs in out.values() for v in vs):
-        raise VamatchError(f"cascode trim: ngspice left operating points unsolved at {corner}")
+        raise VamatchError(f"cascode trim: ngspice left operating points unsolved at {corner}; run folder kept: {d}")
+    shutil.rmtree(d, ignore_errors=True)
     _OPS[key] = out
     return out
 
@@ -279,7 +308,7 @@ def size(kit, iin=None, tint=None, cint=None, tables=None, cpar=0.0, **kw):
         for k in range(p["relax_steps"] + 1):
             try:
                 return mirror(kit, dev, imin, imax, p["i0"], gates, p["tint"] / nt, p["units"], p["avt_pair"][t],
-                              tables, key, p["vds_min"], p["vds_pair"], casc), nt
+                              tables, key, p["vds_min"], p["vds_pair"], casc, p["unit_w_max"]), nt
             except VamatchError:
                 if k == p["relax_steps"]:
                     raise

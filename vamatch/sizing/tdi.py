@@ -90,8 +90,10 @@ def units_of(w, wmax, wmin):
 
 
 def current_for_gm(tab, l, w, gm):
-    """The drain current at which a W x L device has transconductance gm (bisection on log I)."""
-    lo, hi = 1e-10, 1e-3
+    """The drain current at which a W x L device has transconductance gm (bisection on log I, inside what the
+    table holds at that W and L)."""
+    t = tab[tab.l == l]
+    lo, hi = max(1e-10, float(t.jd.min()) * w), min(1e-3, float(t.jd.max()) * w)
     for _ in range(60):
         mid = math.sqrt(lo * hi)
         if gmid.at_current(tab, l, w, mid)["gm"] < gm:

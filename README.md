@@ -54,6 +54,19 @@ read 460 F). The sizing options also refuse values they cannot mean for this cha
 RANGES): --iin 0.1 pA .. 1 uA, --tint 100 ns .. 10 ms, --cint 1 fF .. 100 pF, --offset 1 uV .. 1 V; the
 counts (--mc, --seed, --frames, --streams, pelgrom's --runs) take whole numbers in their ranges.
 `pytest tests/test_cli.py -k mistyped` walks every numeric option of every command with such inputs.
+Those ranges are what the options accept, not what the sizing can meet: inside them `size cell` and
+`size channel` either size (exit 0, a view) or refuse in one line naming the rule that fails (exit 2, no
+view). Measured (`flow.size`, a script not kept, bisecting the low end with 55 nA on top): the cell sizes
+down to 0.21 nA on SKY130 and 0.58 nA on IHP; below, no mirror length settles within its share of the
+integration time at the smallest current (tau = tint / ntau; the gm/ID table holds no operating point for
+the shortest lengths at 0.1 pA), and the refusal says so. --tint 100 ns is refused the same way; --cint
+1 fF is refused (the out node's own parasitic is larger); --iin 0.5u,1u, --tint 10m and --cint 50p,100p
+size a cell. A mirror unit is at most 10 um wide (`unit_w_max`, as the stage's): at 1 uA the settling rule
+alone asked for 66 mm, past the SKY130 models' widest bin, and ngspice found no model. An operating point
+the gm/ID table does not hold (a current density below its VGS = 0 end or above VDD) is refused
+(`gmid.OffTable`), never clamped to the table's end. `pytest tests/test_range_ends.py` sizes both ends of
+every range on each kit (`size channel` with its offset probes taken from the committed view), and
+tests/fixtures/c-range-ends (run by .ci/run) holds 0.1p,1u and 0.1p,0.2p.
 
 ## Layout of the code
 
