@@ -32,6 +32,8 @@ def vamatch(*args, env=None):
     (["size", "cell", "--iin", "5n"], "two currents"),
     (["size", "channel", "--offset=-1m"], "must be positive"),
     (["size", "channel", "--offset", "0"], "must be positive"),
+    (["bench", "cell", "--netlist", "no/such/extracted.spice"], "--netlist: no such file"),
+    (["bench", "tdi", "--netlist", "no/such/extracted.spice"], "--netlist: no such file"),
 ])
 def test_bad_input_one_line(args, msg):
     p = vamatch(*args)

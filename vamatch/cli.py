@@ -264,6 +264,11 @@ def dispatch(a):
         print(pelgrom.summary(doc))
         return 0
     block = getattr(a, "block", "cell")
+    if getattr(a, "netlist", None):   # the deck runs in its run folder: the netlist is named by its whole path
+        p = Path(a.netlist).resolve()
+        if not p.is_file():
+            raise VamatchError(f"--netlist: no such file {a.netlist}")
+        a.netlist = p
     if block == "channel" and a.cmd == "layout":
         not_yet("`layout channel`")
     if block == "channel" and a.cmd == "bench":
@@ -308,6 +313,7 @@ def dispatch(a):
         if not a.netlist:
             flow.record_bench(kit, figs, "", a.runs, block, params)
         print(json.dumps(figs, indent=1, default=float))
+        print(f"netlist benched: {a.netlist or run / (blocks.get(block).TOP + '.sp')}")
         print(f"run folder: {run}")
         return 0
     if a.cmd == "layout":

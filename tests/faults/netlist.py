@@ -2,7 +2,8 @@
 
 scaled() puts one device's W (or L) off by a factor: laid out by the placer, that copy gives a layout
 with a mis-sized device, which LVS against the intact schematic must report (property error) and the
-extracted bench must show. without() leaves device lines out (the TDI stage's S2a dummies). Both work
+extracted bench must show. without() leaves device lines out (the TDI stage's S2a dummies). units() gives a
+device another count m (a MIM array with half its units: the integrated voltage doubles). All work
 on text and return a new text; the file they came from is never written.
 missized() runs the first of these through layout and sign-off; missized_caught() reads its verdict."""
 import re
@@ -31,6 +32,21 @@ def scaled(text, device, factor, key="w"):
         out.append(line)
     if hits != 1:
         raise VamatchError(f"faults: {key} of {device} found {hits} times (want 1)")
+    return "\n".join(out)
+
+
+def units(text, device, m):
+    """`device`'s multiplier m= (and mult=, where the line has one) set to `m`, on its one line."""
+    out, hits = [], 0
+    for line in _lines(text):
+        t = line.split()
+        if t and _device(t[0], device):
+            line, n = re.subn(r"(?i)\bm=\d+\b", f"m={m}", line)
+            line = re.sub(r"(?i)\bmult=\d+\b", f"mult={m}", line)
+            hits += n
+        out.append(line)
+    if hits != 1:
+        raise VamatchError(f"faults: m of {device} found {hits} times (want 1)")
     return "\n".join(out)
 
 

@@ -35,7 +35,12 @@ Defaults (currents, time, capacitors, corners of each kit) come from the `bench:
 specification table (vamatch/spec/table.yaml), which a test holds against the brief's figures. A sized
 design is benched at its own inputs, read from its view (the section "Resizing" below says which).
 Not built yet (it stands in the unmet list): `layout channel` (the binding rows are after extraction).
-`bench channel` without `--kit` benches every kit that has a channel view (`views/<kit>/channel_params.yaml`,
+`bench cell|tdi --netlist X` benches X (by its whole path; a missing file is refused in one line) with the
+short bench an extracted netlist gets, and prints `netlist benched:` with the path; without it, the
+schematic of the view. `pytest tests/test_bench_netlist.py` runs both through the command line on each kit
+with a copy that cuts one capacitor array (the cell's MIM to half its units: the gain and the reset step go
+up about 2.1 x; the amplifier's C_c to 3 of 7 units: its UGB about 2.1 x against 7/3 by hand) and holds
+each deck to name X. `bench channel` without `--kit` benches every kit that has a channel view (`views/<kit>/channel_params.yaml`,
 written by `size channel`): both kits as committed; `--kit` picks one.
 `pelgrom` takes `--runs` as the customer writes it, draws a geometry (its run folder goes under
 `$VAMATCH_RUNS`, default `./runs`); without `--out` it writes the view the sizing reads,
