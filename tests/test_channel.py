@@ -150,8 +150,11 @@ def test_rows_and_recompute(kit, chan, bench):
         fit = np.polyfit(ins, y, 1)
         assert np.max(np.abs(y - np.polyval(fit, ins))) == pytest.approx(f["nonlinearity_v"], abs=50e-6)
         y9 = np.array([v[f"four_{label(i)}_920"] - v["zero_920"] for i in ins])
-        # 920 fF: a second C_TDI of the same units, so the output holds half a volt per volt
+        # 920 fF: a second C_TDI (CT2) of the same units, so the output holds half a volt per volt: by hand
+        # C_TDI / (C_TDI + CT2), units of one capacitor
+        assert chan["ct2"] == chan["ctdi"]
         assert np.polyfit(ins, y9, 1)[0] / fit[0] == pytest.approx(0.5, rel=0.03)
+        assert chan["predicted"]["gain_ratio_920"] == 0.5
         assert f["gain_ratio_920"] == pytest.approx(np.polyfit(ins, y9, 1)[0] / fit[0], rel=1e-3)
         # supply: the waveforms' currents averaged over the frame, against the hand sum of the blocks
         x = w["zero"]

@@ -257,6 +257,51 @@ def test_mean_law():
     assert co.at_units(pred, steps, 20) == pytest.approx(2e-4 + 3 * math.sqrt(0.5e-8 + 0.5e-8 / 2))
 
 
+@pytest.mark.parametrize("cint", [(460e-15, 1.2e-12), (460e-15, 690e-15), (460e-15, 920e-15), (460e-15, 2.3e-12)])
+def test_cint_pair_sizes_both_settings(kit, cint, tmp_path):
+    """Any --cint pair, not only 1:2: the cell's second MIM C2 is cint[1] - cint[0] by the kit's MIM model (to
+    the side's grid), and the second C_TDI takes (cint[1] / cint[0] - 1) of C_TDI's units, so the gain ratio is
+    cint[0] / cint[1] to a unit; the netlist draws both. (The offset probes are the committed view's: C_OS is
+    not what is held here.)"""
+    from vamatch.sizing.cell import cap_value
+    chan = committed(kit)
+    p = flow.size(kit, "channel", out=tmp_path, iin=(1.2e-9, 55e-9), tint=10e-6, cint=list(cint), offset=10e-3,
+                  probed=chan["predicted"]["offset"], measure=forbidden)
+    cc = p["cell_cap"]
+    c2 = cc["m"] * cap_value(kit["cap"], cc["w"], cc["l"])
+    assert cc["m"] == p["cell"]["cap"]["m"] and cc["w"] == cc["l"]
+    assert c2 == pytest.approx(cint[1] - cint[0], rel=0.01), (c2, cint)
+    pr = p["predicted"]
+    assert pr["cint_f"][1] - pr["cint_f"][0] == pytest.approx(c2, rel=1e-3)
+    assert pr["cint_f"][1] == pytest.approx(cint[1], rel=0.01)
+    m, m2 = p["ctdi"]["m"], p["ct2"]["m"]
+    assert m2 == max(1, round(m * (cint[1] / cint[0] - 1))) and p["ct2"]["w"] == p["ctdi"]["w"]
+    assert pr["gain_ratio_920"] == pytest.approx(m / (m + m2), rel=1e-5)
+    assert abs(pr["gain_ratio_920"] - cint[0] / cint[1]) <= 1 / m, (pr["gain_ratio_920"], cint)
+    net = blocks.get("channel").netlist(kit, p)
+    for dev, want in (("XC2_1", cc), ("XCT2", p["ct2"])):
+        line = next(l for l in net.splitlines() if l.startswith(dev + " "))
+        assert re.search(rf"\bm={want['m']}\b", line), line
+        assert re.search(rf"(?i)\bw={want['w']}u?\b", line), line
+
+
+def test_size_channel_cint_not_one_to_two(sky130, tmp_path, monkeypatch, capsys):
+    """The known answer through the command line (SKY130, `--cint 460f,1.2p`): C2 = 1.2 pF - 460 fF = 740 fF,
+    4 units of 9.47 x 9.47 um by the kit's MIM model (2 fF/um^2 on (9.47 + 0.15)^2: 185.1 fF a unit), cint_f
+    460.1 / 1200.5 fF; a C and 2C pair would give 460 fF."""
+    import yaml
+    pr = flow.load_params(sky130, "channel")["predicted"]["offset"]
+    monkeypatch.setattr(co, "probe", lambda *a, **k: copy.deepcopy({k: pr[k] for k in ("mean_v", "sensitivity")}))
+    out = tmp_path / "view"
+    rc = cli.main(["size", "channel", "--kit", "sky130", "--iin", "1.2n,55n", "--tint", "10u", "--cint", "460f,1.2p",
+                   "--offset", "10m", "--out", str(out), "--runs", str(tmp_path / "runs")])
+    assert rc == 0, capsys.readouterr().err
+    v = yaml.safe_load((out / "channel_params.yaml").read_text())
+    assert v["cell_cap"] == {"w": 9.47, "l": 9.47, "m": 4}
+    assert [round(c * 1e15, 1) for c in v["predicted"]["cint_f"]] == [460.1, 1200.5]
+    assert 4 * 2e-15 * (9.47 + 0.15) ** 2 == pytest.approx(740e-15, rel=1e-3)
+
+
 def test_target_below_the_floor_is_refused(kit):
     """Under the floor (the terms C_OS does not divide) the sizing refuses in one line naming the largest such
     switch and the factor; just above the floor it is refused for C_OS's bound instead (the law's C_OS

@@ -30,6 +30,10 @@ ctdi: &id002
   w: 7.38
   l: 7.38
   m: 27
+ct2:
+  w: 7.38
+  l: 7.38
+  m: 27
 cos:
   w: 7.38
   l: 7.38

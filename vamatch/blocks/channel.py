@@ -96,13 +96,14 @@ def bench_values(figs, suffix="", params=None):
                                          for c in figs} | {"worst": nc})
     s, sc = spec.worst({c: {"i": figs[c]["supply_total_a"]} for c in figs}, "i")
     out["supply_current_sch"] = (s * 1e6, {c: figs[c]["supply_a"] for c in figs} | {"worst": sc})
-    # the ratio itself (thesis Table 3.2: 0.50), the corner farthest from 0.5
+    # the ratio itself (thesis Table 3.2: 0.50), the corner farthest from the sized C_TDI / (C_TDI + CT2)
     # (benches that run no 920 fF case have it at no corner; one that has it at some has it at every corner)
     if any("gain_ratio_920" in figs[c] for c in figs):
-        r = {c: {"e": None if spec.unread(figs[c].get("gain_ratio_920")) else figs[c]["gain_ratio_920"] - 0.5}
+        want = params["predicted"]["gain_ratio_920"] if params else 0.5
+        r = {c: {"e": None if spec.unread(figs[c].get("gain_ratio_920")) else figs[c]["gain_ratio_920"] - want}
              for c in figs}
         e, ec = spec.worst(r, "e")
-        out["channel_gain_ratio_920"] = (e + 0.5, {c: figs[c].get("gain_ratio_920") for c in r} | {"worst": ec})
+        out["channel_gain_ratio_920"] = (e + want, {c: figs[c].get("gain_ratio_920") for c in r} | {"worst": ec})
     return out
 
 

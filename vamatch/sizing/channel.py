@@ -9,9 +9,11 @@ amplifier (sizing/tdi.py). What is sized here:
   and its sampled kT/C, sqrt(kT/C_OS) = 62 uV (both views/sky130/channel_params.yaml), stays well under
   the offset target. Where the offset target asks for less than the switches give, C_OS grows
   (sizing/channel_offset.py `fit`).
-- The 920 fF setting: a second MIM C2 per cell (cint[1] - cint[0], the cell's unit count) joined to
-  the bottom plate by a static switch, and a second C_TDI joined to ct: the output holds twice the
-  charge, so the channel's gain ratio is C_TDI / (2 C_TDI) = 0.5.
+- The second setting (920 fF on the table): a second MIM C2 per cell (cint[1] - cint[0], the cell's unit
+  count) joined to the bottom plate by a static switch, and a second C_TDI, CT2, joined to ct: the output holds
+  cint[1] / cint[0] times the charge at the same swing, so CT2 takes (cint[1] / cint[0] - 1) of C_TDI's units
+  (rounded to a unit) and the channel's gain ratio is C_TDI / (C_TDI + CT2), cint[0] / cint[1] to a unit:
+  0.5 for 460/920 fF (thesis Table 3.2).
 - The subtraction: C_S = C_F (unity, eq. 3.8), `sub_units` units of C_TDI's unit: about the
   next-stage load the amplifier was sized for (tdi `cload`).
 - Switches: the stage's (min length, twice min width), dummies half; static switches in the signal
@@ -75,6 +77,7 @@ def size(kit, cell, tdi, cint=None, offset=10e-3, tables=None, **kw):
     side2 = cap_side(cap, c2 / m2)
     cell_cap = dict(w=side2, l=side2, m=m2)
     ct = tdi["ctdi"]
+    ct2 = dict(ct, m=max(1, round(ct["m"] * (cint[1] / cint[0] - 1))))
     cos = dict(ct, m=int(p["cos_units"] or ct["m"]))
     cs = dict(w=ct["w"], l=ct["l"], m=p["sub_units"])
     # bias: the amplifier's reference current and its PMOS diode unit
@@ -106,7 +109,7 @@ def size(kit, cell, tdi, cint=None, offset=10e-3, tables=None, **kw):
         "ctdi_f": tdi["predicted"]["ctdi_f"],
         "cos_f": cos["m"] * cap_value(cap, cos["w"], cos["l"]),
         "cs_f": cs["m"] * cap_value(cap, cs["w"], cs["l"]),
-        "gain_ratio_920": 0.5,
+        "gain_ratio_920": float(f"{ct['m'] / (ct['m'] + ct2['m']):.6g}"),
         "iref_a": ib,
         # supply: three amplifiers (each with its reference current, drawn here by the bias
         # block's sinks), the bias block's own four branches (MBP0 into the pin, MBN0, MCN, MCP), eight cells
@@ -121,7 +124,7 @@ def size(kit, cell, tdi, cint=None, offset=10e-3, tables=None, **kw):
         "inputs": {"iin": cell["inputs"]["iin"], "tint": cell["inputs"]["tint"], "cint": cint,
                    "offset": offset, "vref": tdi["inputs"]["vref"], "vro": tdi["inputs"]["vref"],
                    "vdd": kit["vdd"], "n_tdi": tdi["inputs"]["n_tdi"]},
-        "switches": sw, "cell_cap": cell_cap, "ctdi": ct, "cos": cos, "cs": cs,
+        "switches": sw, "cell_cap": cell_cap, "ctdi": ct, "ct2": ct2, "cos": cos, "cs": cs,
         "bias": {"iref_a": ib, "devices": devs},
         "predicted": pred,
     }

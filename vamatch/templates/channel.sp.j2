@@ -70,10 +70,10 @@ X{{ k }} vdd vss det{{ k }} out{{ k }} vbp vbn rst{{ k }} rstb{{ k }} cb{{ k }} 
 {{ sw('MS2B_%d' % k, 'out%d' % k, 's2_%d' % k, 'vref', p.switches.w) }}
 {% endfor %}
 * the integrator: C_TDI from the island to ct (on out through MCO, on V+ during az); the second C_TDI
-* (CT2, joined by MGT at 920 fF, so the output holds twice the charge: gain ratio 0.5; shorted to the island by
-* MGTB at 460 fF)
+* (CT2, joined by MGT at the second setting, so the output holds cint[1] / cint[0] times the charge: gain ratio
+* C_TDI / (C_TDI + CT2), 0.5 at 460/920 fF; shorted to the island by MGTB at the first)
 {{ cap('CT', 'isl', 'ct', p.ctdi) }}
-{{ cap('CT2', 'isl', 'ct2', p.ctdi) }}
+{{ cap('CT2', 'isl', 'ct2', p.ct2) }}
 {{ tg('MGT', 'ct2', 'g2', 'g2b', 'ct', p.switches.w_gain, p.switches.wp_gain, 'vdda') }}
 {{ sw('MGTB', 'ct2', 'g2b', 'isl', p.switches.w) }}
 * offset storage: C_OS between the island and the amplifier's inverting input ina

@@ -35,7 +35,7 @@ E {}
 {# the integrator: C_TDI isl -> ct, the second C_TDI isl -> ct2 joined to ct by MGT/MGTP (g2, g2b),
    shorted to the island by MGTB (g2b) #}
 {{ cap('CT', 0, -200, 'isl', 'ct', p.ctdi) }}
-{{ cap('CT2', 200, -200, 'isl', 'ct2', p.ctdi) }}
+{{ cap('CT2', 200, -200, 'isl', 'ct2', p.ct2) }}
 {{ tg('MGT', 500, -200, 'ct2', 'g2', 'g2b', 'ct', s.w_gain, s.wp_gain, 'vdda') }}
 {{ sw('MGTB', 800, -200, 'ct2', 'g2b', 'isl', s.w) }}
 {# offset storage: C_OS from the island to the amplifier's inverting input ina #}

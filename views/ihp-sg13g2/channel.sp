@@ -135,8 +135,8 @@ XMS2A_4 cb4 s2_4 isl vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XMD2A_4 isl s2b_4 isl vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 XMS2B_4 out4 s2_4 vref vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 * the integrator: C_TDI from the island to ct (on out through MCO, on V+ during az); the second C_TDI
-* (CT2, joined by MGT at 920 fF, so the output holds twice the charge: gain ratio 0.5; shorted to the island by
-* MGTB at 460 fF)
+* (CT2, joined by MGT at the second setting, so the output holds cint[1] / cint[0] times the charge: gain ratio
+* C_TDI / (C_TDI + CT2), 0.5 at 460/920 fF; shorted to the island by MGTB at the first)
 XCT isl ct cap_cmim w=8.37u l=8.37u m=10
 XCT2 isl ct2 cap_cmim w=8.37u l=8.37u m=10
 XMGT ct2 g2 ct vss sg13_hv_nmos w=2.4u l=0.45u ng=1 m=1

@@ -135,8 +135,8 @@ XMS2A_4 cb4 s2_4 isl vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1 m=1 mult
 XMD2A_4 isl s2b_4 isl vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 m=1 mult=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMS2B_4 out4 s2_4 vref vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=1 m=1 mult=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * the integrator: C_TDI from the island to ct (on out through MCO, on V+ during az); the second C_TDI
-* (CT2, joined by MGT at 920 fF, so the output holds twice the charge: gain ratio 0.5; shorted to the island by
-* MGTB at 460 fF)
+* (CT2, joined by MGT at the second setting, so the output holds cint[1] / cint[0] times the charge: gain ratio
+* C_TDI / (C_TDI + CT2), 0.5 at 460/920 fF; shorted to the island by MGTB at the first)
 XCT isl ct sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2 m=10
 XCT2 isl ct2 sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2 m=10
 XMGT ct2 g2 ct vss sky130_fd_pr__nfet_g5v0d10v5 W=3.36 L=0.5 nf=1 m=1 mult=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3

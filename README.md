@@ -344,11 +344,16 @@ the runs' CSV as `tests/cases/channel_mc_<kit>.csv`). The layout is the next iss
 
 What it is (`vamatch/templates/channel.sp.j2`), built of the blocks' own subckts (`cmi_cell`, `tdi_amp`):
 - `tdi_az`, a TDI stage: the four cells with their S1/S2 and dummies as in issue 7, C_TDI, the
-  amplifier, and the 920 fF setting: per cell a second MIM C2 joined to the bottom plate by a static
-  switch (g2; shorted across by g2b otherwise, so no plate floats), and a second C_TDI of the same
-  units joined to the output side (g2): the output holds twice the charge, gain ratio 0.5 (measured
-  0.506, SKY130 tt: reports/sky130/channel.md). The signal stage has the detectors; the replica is the same subckt with its four
-  inputs open (zero current), on the same phase pins.
+  amplifier, and the 920 fF setting: per cell a second MIM C2 (cint[1] - cint[0]) joined to the bottom
+  plate by a static switch (g2; shorted across by g2b otherwise, so no plate floats), and a second C_TDI,
+  CT2, joined to the output side (g2), of (cint[1] / cint[0] - 1) of C_TDI's units: at 460/920 fF the same
+  units, the output holds twice the charge, gain ratio 0.5 (measured 0.506, SKY130 tt:
+  reports/sky130/channel.md). Any other pair is built to its own ratio: `vamatch size channel --kit sky130
+  --cint 460f,1.2p` draws C2 as 4 units of 9.47 x 9.47 um (740 fF) and CT2 as 16 of C_TDI's 10 units, gain
+  ratio 10/26 = 0.385, benched at tt 0.390 (`flow.bench_block`, a script not kept, run once); an earlier
+  sizing drew CT2 as C_TDI whatever the pair. `pytest tests/test_resize.py -k cint` holds C2 and CT2 for
+  pairs of 1.5, 2, 2.6 and 5 to 1 on each kit, and the command's known answer. The signal stage has the
+  detectors; the replica is the same subckt with its four inputs open (zero current), on the same phase pins.
 - `chan_sub`, the subtraction: one C_S = C_F (5 C_TDI units, about the 0.5 pF the amplifier was sized
   to drive) round a third `tdi_amp`. It samples V_TDI (p1), then puts C_S on V_replica (p2):
   V_out = V_ro + (C_S/C_F)(V_TDI - V_replica), eq. 3.8 with V_ro the output reference pin. Switched
