@@ -190,6 +190,13 @@ def test_channel_gain_ratio_farthest_from_half():
         figs["ss"]["gain_ratio_920"] = None
         v, d = b.bench_values(figs)["channel_gain_ratio_920"]
         assert isnan(v) and d["worst"] == "ss"
+    # a pair sized to another ratio (460f/1.2p: 10/26): the corner farthest from it, not from 0.5
+    params = {"predicted": {"gain_ratio_920": 10 / 26}}
+    for order in itertools.permutations(CORNERS):
+        r = {"tt": 0.390, "ff": 0.380, "ss": 0.386}
+        figs = {c: dict(channel_figs(), gain_ratio_920=r[c]) for c in order}
+        v, d = b.bench_values(figs, "", params)["channel_gain_ratio_920"]
+        assert v == pytest.approx(0.390) and d["worst"] == "tt", order
 
 
 def test_the_filed_case():
