@@ -74,11 +74,24 @@ def kit(request):
     return need_kit(request.param)
 
 
+# A session fixture of the parametrized `kit` is set up again each time pytest's order moves from one kit to
+# the other and back (measured: the amplifier's whole chain three times on SKY130 in one run); these keep each
+# kit's result for the session, so a flow runs once a kit.
+_ONCE = {}
+
+
+def once(name, kit, make):
+    key = (name, kit["name"])
+    if key not in _ONCE:
+        _ONCE[key] = make()
+    return _ONCE[key]
+
+
 @pytest.fixture(scope="session")
 def cell_params(kit, tmp_path_factory):
     """The cell sized by the tool from its defaults (the committed view must equal it)."""
     from vamatch import flow
-    return flow.size(kit, out=tmp_path_factory.mktemp(f"views-{kit['name']}"))
+    return once("cell_params", kit, lambda: flow.size(kit, out=tmp_path_factory.mktemp(f"views-{kit['name']}")))
 
 
 # The command that writes each committed report (its header names it, whole), and the header of the copy CI
@@ -95,28 +108,34 @@ TDI_CMD = CI_CMD.format(cmd=REPORT_CMDS["tdi"])
 def cell_flow(kit, cell_params):
     """The whole spine once a kit: layout, checks, DRC, LVS, extraction, benches at the kit's corners."""
     from vamatch import flow
-    cs = flow.corners(kit)
-    res = flow.layout(kit, cs, "cell", params=cell_params)
-    flow.write_report(kit, cell_params, res["summary"], cs, CELL_CMD.format(kit=kit["name"]),
-                      folder=res["run"])     # CI writes in run folders
-    return res
+
+    def make():
+        cs = flow.corners(kit)
+        res = flow.layout(kit, cs, "cell", params=cell_params)
+        flow.write_report(kit, cell_params, res["summary"], cs, CELL_CMD.format(kit=kit["name"]),
+                          folder=res["run"])     # CI writes in run folders
+        return res
+    return once("cell_flow", kit, make)
 
 
 @pytest.fixture(scope="session")
 def tdi_params(kit, tmp_path_factory):
     """The TDI stage sized by the tool from the committed cell view (the committed view must equal it)."""
     from vamatch import flow
-    return flow.size(kit, "tdi", out=tmp_path_factory.mktemp(f"tdi-views-{kit['name']}"))
+    return once("tdi_params", kit, lambda: flow.size(kit, "tdi", out=tmp_path_factory.mktemp(f"tdi-views-{kit['name']}")))
 
 
 @pytest.fixture(scope="session")
 def tdi_flow(kit, tdi_params):
     """The amplifier through the one chain once a kit: layout, checks, DRC, LVS, extraction, benches."""
     from vamatch import flow
-    cs = flow.corners(kit)
-    res = flow.layout(kit, cs, "tdi", params=tdi_params)
-    flow.write_report(kit, tdi_params, res["summary"], cs, TDI_CMD.format(kit=kit["name"]), "tdi", folder=res["run"])
-    return res
+
+    def make():
+        cs = flow.corners(kit)
+        res = flow.layout(kit, cs, "tdi", params=tdi_params)
+        flow.write_report(kit, tdi_params, res["summary"], cs, TDI_CMD.format(kit=kit["name"]), "tdi", folder=res["run"])
+        return res
+    return once("tdi_flow", kit, make)
 
 
 @pytest.fixture(scope="session")
@@ -129,10 +148,13 @@ def lag_bench(kit):
     params = flow.load_params(kit, "cell")
     corners = spec.bench()["corners"][kit["name"]]
     d = RUNS / "lag" / kit["name"]
-    t = time.perf_counter()
-    with ngspice.counting() as runs:
-        figs = lag.run(kit, params, corners, d)
-    print(f"\n{kit['name']} lag bench: {time.perf_counter() - t:.1f} s for {', '.join(corners)}")
-    assert len(runs) == len(corners)
-    spec.record(kit["name"], *lag.values(figs))
-    return dict(params=params, figs=figs, dir=d, corners=corners)
+
+    def make():
+        t = time.perf_counter()
+        with ngspice.counting() as runs:
+            figs = lag.run(kit, params, corners, d)
+        print(f"\n{kit['name']} lag bench: {time.perf_counter() - t:.1f} s for {', '.join(corners)}")
+        assert len(runs) == len(corners)
+        spec.record(kit["name"], *lag.values(figs))
+        return dict(params=params, figs=figs, dir=d, corners=corners)
+    return once("lag_bench", kit, make)

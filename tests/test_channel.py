@@ -48,10 +48,19 @@ def bench(kit, chan):
     return figs, run
 
 
+GAIN_LIVE = bc.LIT_CHUNK     # gain runs run here: one process's worth of the committed long form's 40
+
+
 @pytest.fixture(scope="module")
 def mc(kit, chan):
-    """The brief's short form: 40 runs at tt (offset; gain error and nonlinearity on the same draws)."""
-    return flow.mc_channel(kit, n=flow.MC_SHORT, short=flow.MC_SHORT, params=chan)
+    """The brief's short form: 40 runs at tt, the offset's. The gain cases (the stretch rows' gain error,
+    nonlinearity and starved inputs, four transients a run: four fifths of the Monte Carlo's time) run on the
+    first GAIN_LIVE of the same draws; they must reproduce the committed long form's first runs column for
+    column (tests/cases/channel_mc_<kit>.csv, `vamatch bench channel --mc 200`: 40 gain runs), whose 40 runs
+    give the stretch rows (flow.mc_gain_reference)."""
+    m = flow.mc_channel(kit, n=flow.MC_SHORT, short=flow.MC_SHORT, params=chan, gain_runs=GAIN_LIVE)
+    assert flow.mc_gain_reference(kit, CASES / f"channel_mc_{kit['name']}.csv", m, chan) == GAIN_LIVE
+    return m
 
 
 def ctdi(kit, chan):
@@ -257,8 +266,13 @@ def test_monte_carlo_short_form(kit, chan, mc):
     g = res["gain_error"]
     assert set(g) == {label(i) for i in GAIN} and res["starved"]["of"] == 4 * flow.MC_SHORT
     assert all(x["n"] + x["starved_runs"] == flow.MC_SHORT for x in g.values())
-    # the gain error again from the CSV (the runs whose cell 1 is live), its sigma against the one the cells'
-    # gain and detector-bias sigma predict at 55 nA, where the bias is well inside I Rdet
+    # the gain runs: GAIN_LIVE live (reproduced in the long form, mc_gain_reference), the statistics over the
+    # long form's first 40; again from that CSV here (the runs whose cell 1 is live), its sigma against the one
+    # the cells' gain and detector-bias sigma predict at 55 nA, where the bias is well inside I Rdet
+    live = df[df[f"step1_{label(GAIN[0])}"].notna()]
+    assert list(live.run) == list(range(GAIN_LIVE)) and "reproduced" in res["gain_from"]
+    df = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv").iloc[:flow.MC_SHORT]
+    assert df[f"step1_{label(GAIN[0])}"].notna().all()
     for k, x in g.items():
         step = df[f"step1_{k}"]
         col = df[f"gain_error_{k}"][step > 0.1 * step.median()].to_numpy()
@@ -300,6 +314,36 @@ def test_mc_agreement_refuses_another_channel(kit, mc, tmp_path):
     ref.to_csv(p, index=False)
     with pytest.raises(VamatchError):
         flow.mc_agreement(kit, p, mc, record=False)
+
+
+def test_gain_reference_refuses_another_channel(kit, chan, mc, tmp_path):
+    """The long form's gain runs are taken only where the live ones reproduce them: one gain column of one live
+    run moved (a voltage by 2 nV, a ratio by 1e-5), the gain runs cut to fewer than 40, or none, each refused;
+    the committed one passes and gives the stretch rows from its 40 runs (not the live 5)."""
+    import copy
+    src = CASES / f"channel_mc_{kit['name']}.csv"
+    ref = pd.read_csv(src)
+    g = label(GAIN[1])
+    for col, bump in ((f"step1_{g}", 2e-9), (f"gain_error_{g}", None), ("nonlinearity_v", 2e-9), ("vdet2_v", 2e-9)):
+        bad = ref.copy()
+        j = GAIN_LIVE - 1
+        bad.loc[j, col] = bad.loc[j, col] * (1 + 1e-5) if bump is None else bad.loc[j, col] + bump
+        p = tmp_path / f"moved_{col}.csv"
+        bad.to_csv(p, index=False, float_format="%.10g")
+        with pytest.raises(VamatchError):
+            flow.mc_gain_reference(kit, p, copy.deepcopy(mc), chan, record=False)
+    short = ref.copy()
+    short.loc[30:, [c for c in ref.columns if c.startswith(flow.GAIN_COLUMNS)]] = np.nan
+    for name, df in (("short.csv", short), ("none.csv", ref.drop(columns=[c for c in ref.columns
+                                                                          if c.startswith(flow.GAIN_COLUMNS)]))):
+        df.to_csv(tmp_path / name, index=False, float_format="%.10g")
+        with pytest.raises(VamatchError):
+            flow.mc_gain_reference(kit, tmp_path / name, copy.deepcopy(mc), chan, record=False)
+    m = copy.deepcopy(mc)
+    assert flow.mc_gain_reference(kit, src, m, chan, record=False) == GAIN_LIVE
+    assert m["mc"]["gain_runs"] == flow.MC_SHORT and m["mc"]["starved"]["of"] == 4 * flow.MC_SHORT
+    # a live run of only GAIN_LIVE gain runs records no stretch row by itself
+    assert GAIN_LIVE < flow.MC_SHORT
 
 
 def test_planted_faults(kit, chan, mc, tmp_path):

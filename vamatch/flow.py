@@ -332,14 +332,16 @@ def mc_band(n, target=25.0):
     return (1 - target / 100) * (1 - e), (1 + target / 100) * (1 + e)
 
 
-def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=None, record=True):
+def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=None, record=True, gain_runs=None):
     """The channel's matching: a fixed-seed Monte Carlo of the whole channel (benches/channel.mc) against
     the offset sigma predicted by hand (sizing/channel_offset.py). The planted fault fault_avt_x3 is the
     tests' (this Monte Carlo against a prediction from a damaged copy of the Pelgrom view, tests/faults/).
 
     Records offset_3sigma_sch (|mean| + 3 sigma of the first `short` runs, the brief's 40), mc_offset_agreement
     (all n runs), mc_offset_agreement_short (the first `short`, with the band they allow), the stretch rows
-    tdi_gain_error_mc, nonlinearity_mc and starved_cells (the first `short` runs)."""
+    tdi_gain_error_mc, nonlinearity_mc and starved_cells (the first `short` runs). `gain_runs`: run the gain
+    cases on that many runs only (CI: a part of a committed long form, which `mc_gain_reference` checks run for
+    run and takes the stretch rows from); fewer than `short` records no stretch row here."""
     from vamatch.benches import channel as bench_chan
     from vamatch.sizing import channel_offset
     from vamatch.sizing.cell import avt_pairs
@@ -347,8 +349,9 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
     b = blocks.get("channel")
     params = params or load_params(kit, "channel")
     run_dir = new_run(runs, f"{kit['name']}-channel-mc")
+    gain_runs = min(short, n) if gain_runs is None else min(gain_runs, short, n)
     res = bench_chan.mc(kit, params, b.netlist(kit, params), run_dir, runs=n,
-                        seed=bench_chan.SEED if seed is None else seed, gain_runs=min(short, n))
+                        seed=bench_chan.SEED if seed is None else seed, gain_runs=gain_runs, short=min(short, n))
     avt = avt_pairs(kit)
     probed = params["predicted"]["offset"]       # the sizing's measured sensitivities and mean, in the view
     pred = channel_offset.predict(kit, params, avt=avt, probed=probed)
@@ -358,27 +361,8 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
     lo, hi = mc_band(res["offset_short"]["n"])
     out = {"mc": res, "predicted": pred, "agreement_pct": err,
            "agreement_short_pct": err_short, "band_short": [lo, hi], "run": run_dir}
-    g = res.get("gain_error")
-    if g:
-        # The stage sums the cells' charges: the gain error is sum(g_k) / (4 g_1) - 1, to first order
-        # (e2 + e3 + e4 - 3 e1) / 4, sigma s sqrt(3) / 2 for cells of relative gain sigma s. A cell's gain here
-        # is its copy (the cell's predicted gain sigma, sizing/matching.py) and the share of the photocurrent
-        # its detector bias sends into the 1 MOhm shunt: the mismatch holds V(det) (sigma_vdet) whatever the
-        # light, and where it is negative at zero light the loop carries nothing there, so the zero reference
-        # does not take it back: s^2 = gain_sigma^2 + (sigma_vdet / (I Rdet))^2. A starved cell (V(det) below
-        # -I Rdet) gives no charge at all: expected at a fraction Phi(-0.9 I Rdet / sigma_vdet) of the cells.
-        from scipy.stats import norm
-        mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
-        ins, gain_at = spec.view_inputs(params)
-        amps = {c: i for c, i in ((bench_chan.label(i), i) for i in gain_at)}
-        # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 1.2 x (SKY130) / 0.6 x (IHP)
-        # I Rdet in views/<kit>/channel_params.yaml, no prediction)
-        out["gain_error_predicted_sigma"] = {
-            c: 3 ** 0.5 / 2 * (mp[c]["gain_sigma"] ** 2 + (mp[c]["vdet_sigma_v"] / (amps[c] * rdet)) ** 2) ** 0.5
-            for c in g if mp[c]["vdet_sigma_v"] < amps[c] * rdet / 2}
-        i0 = min(ins)
-        st = res["starved"]
-        out["starved_predicted"] = float(st["of"] * norm.cdf(-0.9 * i0 * rdet / mp[bench_chan.label(i0)]["vdet_sigma_v"]))
+    gain_predictions(out, params, gain_runs)
+    g = res.get("gain_error") if gain_runs >= min(short, n) else None
     if record:
         o = res["offset_short"]
         spec.record(kit["name"], "offset_3sigma_sch", o["mean_3sigma_v"] * 1e3,
@@ -394,23 +378,97 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
                      "band_pct": [round((lo - 1) * 100, 1), round((hi - 1) * 100, 1)],
                      "in_band": bool(lo <= s_short / pred["sigma_v"] <= hi)}, runs)
         if g:
-            # the row's current: the middle gain input (12.3 nA on the table's range; the cell's gain-error
-            # rows take the same)
-            c = bench_chan.label(spec.view_inputs(params)[1][1])
-            pr = out["gain_error_predicted_sigma"]
-            spec.record(kit["name"], "tdi_gain_error_mc", g[c]["mean_3sigma"] * 100,
-                        {"at": c, **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100, "runs": x["n"],
-                                         "starved_runs": x["starved_runs"],
-                                         "predicted_sigma_pct": pr[k] * 100 if k in pr else None}
-                                     for k, x in g.items()}}, runs)
-            nl = res["nonlinearity"]
-            spec.record(kit["name"], "nonlinearity_mc", nl["mean_3sigma_v"] * 1e3,
-                        {"mean_mV": nl["mean_v"] * 1e3, "sigma_mV": nl["sigma_v"] * 1e3, "runs": nl["n"]}, runs)
-            st = res["starved"]
-            spec.record(kit["name"], "starved_cells", st["cells"], st | {"predicted": round(out["starved_predicted"], 1)},
-                        runs)
+            record_gain_rows(kit, out, params, runs)
     (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
     return out
+
+
+def gain_predictions(out, params, gain_runs):
+    """The hand predictions beside the stretch rows, from the view alone, into `out` (mc_channel's result):
+    gain_error_predicted_sigma at the gain currents, starved_predicted over 4 x `gain_runs` cells."""
+    from scipy.stats import norm
+    from vamatch.benches import channel as bench_chan
+    # The stage sums the cells' charges: the gain error is sum(g_k) / (4 g_1) - 1, to first order
+    # (e2 + e3 + e4 - 3 e1) / 4, sigma s sqrt(3) / 2 for cells of relative gain sigma s. A cell's gain here
+    # is its copy (the cell's predicted gain sigma, sizing/matching.py) and the share of the photocurrent
+    # its detector bias sends into the 1 MOhm shunt: the mismatch holds V(det) (sigma_vdet) whatever the
+    # light, and where it is negative at zero light the loop carries nothing there, so the zero reference
+    # does not take it back: s^2 = gain_sigma^2 + (sigma_vdet / (I Rdet))^2. A starved cell (V(det) below
+    # -I Rdet) gives no charge at all: expected at a fraction Phi(-0.9 I Rdet / sigma_vdet) of the cells.
+    mp, rdet = params["cell"]["predicted"]["matching"], bench_chan.RDET
+    ins, gain_at = spec.view_inputs(params)
+    amps = {bench_chan.label(i): i for i in gain_at}
+    # (linear only where sigma_vdet is well below I Rdet: at 1.2 nA it is 1.2 x (SKY130) / 0.6 x (IHP)
+    # I Rdet in views/<kit>/channel_params.yaml, no prediction)
+    out["gain_error_predicted_sigma"] = {
+        c: 3 ** 0.5 / 2 * (mp[c]["gain_sigma"] ** 2 + (mp[c]["vdet_sigma_v"] / (amps[c] * rdet)) ** 2) ** 0.5
+        for c in amps if mp[c]["vdet_sigma_v"] < amps[c] * rdet / 2}
+    i0 = min(ins)
+    out["starved_predicted"] = float(4 * gain_runs * norm.cdf(-0.9 * i0 * rdet / mp[bench_chan.label(i0)]["vdet_sigma_v"]))
+
+
+def record_gain_rows(kit, out, params, runs=None):
+    """The stretch rows tdi_gain_error_mc, nonlinearity_mc and starved_cells from out["mc"]'s gain statistics
+    (the short form's runs: live, or a committed long form's, mc_gain_reference)."""
+    from vamatch.benches import channel as bench_chan
+    res = out["mc"]
+    g = res["gain_error"]
+    # the row's current: the middle gain input (12.3 nA on the table's range; the cell's gain-error rows take
+    # the same)
+    c = bench_chan.label(spec.view_inputs(params)[1][1])
+    pr = out["gain_error_predicted_sigma"]
+    src = {"gain_from": res["gain_from"]} if res.get("gain_from") else {}
+    spec.record(kit["name"], "tdi_gain_error_mc", g[c]["mean_3sigma"] * 100,
+                {"at": c, **src, **{k: {"mean_pct": x["mean"] * 100, "sigma_pct": x["sigma"] * 100, "runs": x["n"],
+                                        "starved_runs": x["starved_runs"],
+                                        "predicted_sigma_pct": pr[k] * 100 if k in pr else None}
+                                    for k, x in g.items()}}, runs)
+    nl = res["nonlinearity"]
+    spec.record(kit["name"], "nonlinearity_mc", nl["mean_3sigma_v"] * 1e3,
+                {"mean_mV": nl["mean_v"] * 1e3, "sigma_mV": nl["sigma_v"] * 1e3, "runs": nl["n"], **src}, runs)
+    st = res["starved"]
+    spec.record(kit["name"], "starved_cells", st["cells"], st | {"predicted": round(out["starved_predicted"], 1)} | src,
+                runs)
+
+
+GAIN_COLUMNS = ("step1_", "gain_error_", "nonlinearity_v", "vdet")
+
+
+def mc_gain_reference(kit, reference, live, params, runs=None, record=True):
+    """The stretch rows from a committed Monte Carlo's gain runs (`reference`: its CSV, `vamatch bench channel
+    --mc 200`, whose first MC_SHORT runs carry the gain cases), held to this run: `live` (mc_channel with
+    fewer gain runs, the same seed) must reproduce every gain column of its runs (voltages to 1 nV, ratios to
+    1e-6), so the reference is this channel's. Fills live["mc"]'s gain statistics from the reference's runs
+    (benches/channel.stats) and records the rows. Returns the number of runs verified."""
+    import numpy as np
+    import pandas as pd
+    from vamatch.benches import channel as bench_chan
+    ref, got = pd.read_csv(reference), pd.read_csv(live["mc"]["csv"])
+    cols = [c for c in got.columns if c.startswith(GAIN_COLUMNS)]
+    live_runs = got[got[cols[0]].notna()] if cols else got.iloc[:0]
+    n = len(live_runs)
+    ref_gain = ref[ref[cols[0]].notna()] if cols and cols[0] in ref else ref.iloc[:0]
+    k = len(ref_gain)
+    if not n or k < MC_SHORT or list(ref_gain.run[:n]) != list(live_runs.run) or \
+            list(ref.seed[:n]) != list(live_runs.seed) or set(cols) - set(ref.columns):
+        raise VamatchError(f"the Monte Carlo in {reference} does not hold {MC_SHORT} gain runs matching this run's "
+                           f"{n}: run `vamatch bench channel --kit {kit['name']} --mc {MC_CHANNEL}`")
+    for c in cols:
+        a, b = ref_gain[c].to_numpy()[:n], live_runs[c].to_numpy()
+        ok = np.allclose(a, b, rtol=1e-6, atol=0) if c.startswith("gain_error_") else np.allclose(a, b, rtol=0, atol=1e-9)
+        if not ok:
+            raise VamatchError(f"the Monte Carlo in {reference} does not reproduce its first {n} gain runs here "
+                               f"({c}): it is not this channel's; run `vamatch bench channel --kit {kit['name']} "
+                               f"--mc {MC_CHANNEL}`")
+    st = bench_chan.stats(ref.iloc[:MC_SHORT], MC_SHORT, params)
+    res = live["mc"]
+    res |= {k2: st[k2] for k2 in ("gain_error", "nonlinearity", "starved")}
+    res["gain_runs"] = MC_SHORT
+    res["gain_from"] = f"{Path(reference).name}: the first {MC_SHORT} runs, {n} reproduced here"
+    gain_predictions(live, params, MC_SHORT)
+    if record:
+        record_gain_rows(kit, live, params, runs)
+    return n
 
 
 def mc_agreement(kit, reference, live, runs=None, record=True):

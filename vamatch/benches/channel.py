@@ -298,11 +298,12 @@ def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=
     return out
 
 
-def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_RUNS, corner="tt", name="mc"):
+def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_RUNS, corner="tt", name="mc", short=None):
     """The Monte Carlo: `runs` draws of the offset (run j: setseed seed + j), the first `gain_runs` of them
     with the gain cases too; in processes of MC_CHUNK runs, in parallel. Returns a dict: per run the
     offset and (gain runs) the TDI gain error at 12.3 nA, the nonlinearity and the detector nodes at 1.2 nA;
-    the statistics; the per-run CSV in the run folder."""
+    the statistics (the short form's offset over the first `short` runs, default gain_runs); the per-run CSV in
+    the run folder."""
     if int(runs) != runs or runs < 2:
         raise VamatchError(f"Monte Carlo runs must be an integer >= 2, got {runs}")
     full = cases(chan, mc=True)
@@ -359,12 +360,12 @@ def mc(kit, chan, netlist_text, run_root, runs=MC_RUNS, seed=SEED, gain_runs=MC_
     csv = Path(run_root) / "channel_mc.csv"
     df.to_csv(csv, index=False, float_format="%.10g")
     return {"kit": kit["name"], "seed": seed, "runs": runs, "gain_runs": gain_runs, "corner": corner,
-            "csv": str(csv), **stats(df, gain_runs, chan)}
+            "csv": str(csv), **stats(df, gain_runs, chan, short)}
 
 
-def stats(df, gain_runs, chan):
+def stats(df, gain_runs, chan, short=None):
     """The Monte Carlo's figures from its per-run frame: offset mean, sigma, |mean| + 3 sigma over all runs
-    and over the first gain_runs (the brief's short form); gain error and nonlinearity |mean| + 3 sigma;
+    and over the first `short` runs (default gain_runs; the brief's short form); gain error and nonlinearity |mean| + 3 sigma;
     starved inputs at the smallest current (V(det) below -0.9 x I Rdet: the mirror carries < 10 %); the
     currents are the channel's own (spec.view_inputs)."""
     inputs, gain_at = spec.view_inputs(chan)
@@ -374,7 +375,7 @@ def stats(df, gain_runs, chan):
     out = {}
     m, s, t = ms(df.offset_v)
     out["offset"] = {"mean_v": m, "sigma_v": s, "mean_3sigma_v": t, "n": int(len(df))}
-    short = df[df.run < gain_runs]
+    short = df[df.run < (gain_runs if short is None else short)]
     m, s, t = ms(short.offset_v)
     out["offset_short"] = {"mean_v": m, "sigma_v": s, "mean_3sigma_v": t, "n": int(len(short))}
     cols = [f"gain_error_{label(i)}" for i in gain_at]
