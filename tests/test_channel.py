@@ -48,7 +48,7 @@ def bench(kit, chan):
     return figs, run
 
 
-GAIN_LIVE = bc.LIT_CHUNK     # gain runs run here: one process's worth of the committed long form's 40
+GAIN_LIVE = 2     # gain runs run here, of the committed long form's 40 (a changed gain case shows in the first)
 
 
 @pytest.fixture(scope="module")

@@ -87,6 +87,33 @@ def test_a_skip_fails_the_run(tmp_path, body):
     assert red.returncode == 1 and "FAILED RUN: 1 test(s) skipped" in red.stdout, red.stdout[-2000:]
 
 
+@pytest.mark.parametrize("fail", [None, "ihp", "sky"])
+def test_both_halves_run_and_either_fails_the_tests(tmp_path, fail):
+    """.ci/tests (README's test command) runs both halves: a copy of it over a folder of three tests (one named
+    for ihp, one for sky130, one for neither) runs each once, in the half its name puts it in, merges the
+    halves' measured figures, and exits non-zero when a test of either half fails."""
+    import shutil
+    here = os.path.dirname(__file__)
+    (tmp_path / ".ci").mkdir()
+    shutil.copy(os.path.join(here, "..", ".ci", "tests"), tmp_path / ".ci" / "tests")
+    t = tmp_path / "tests"
+    t.mkdir()
+    body = "import os, pathlib\n\ndef mark(name):\n    p = pathlib.Path(os.environ['VAMATCH_RUNS']) / 'measured' / name\n" \
+           "    p.mkdir(parents=True, exist_ok=True)\n    (p / 'row.json').write_text('{}')\n"
+    (t / "test_x.py").write_text(body + "".join(
+        f"\n\ndef test_{n}():\n    mark('{n}')\n    assert {fail != n.split('_')[0]!r}\n"
+        for n in ("ihp_a", "sky_b", "plain_c")))
+    runs = tmp_path / "runs" / "pytest"
+    p = subprocess.run(["bash", str(tmp_path / ".ci" / "tests"), "-p", "no:cacheprovider"], capture_output=True,
+                       text=True, env=dict(os.environ, VAMATCH_RUNS=str(runs)), cwd=tmp_path)
+    assert (p.returncode == 0) == (fail is None), p.stdout[-2000:]
+    a, b = (runs.parent / "pytest.out.a").read_text(), (runs.parent / "pytest.out.b").read_text()
+    want_a = "1 failed, 1 passed" if fail == "sky" else "2 passed"
+    want_b = "1 failed" if fail == "ihp" else "1 passed"
+    assert want_a in a.splitlines()[-1] and want_b in b.splitlines()[-1], (a[-300:], b[-300:])
+    assert sorted(x.name for x in (runs / "measured").iterdir()) == ["ihp_a", "plain_c", "sky_b"]
+
+
 @pytest.mark.parametrize("args", [["size", "cell", "--iin", "-1n,5n"], ["size", "cell", "--iin", "5n,-.1n"],
                                   ["size", "cell", "--kit", "sky130", "--iin", "-1n"]])
 def test_negative_current_as_separate_argument(args):
@@ -173,6 +200,16 @@ def test_ci_fails_on_a_skip(tmp_path, text, ok):
     if text is not None:
         f.write_text("...\n" + text + "\n")
     p = subprocess.run(["bash", os.path.join(os.path.dirname(__file__), "..", ".ci", "no-skips"), str(f)],
+                       capture_output=True, text=True)
+    assert (p.returncode == 0) == ok, p.stdout
+
+
+@pytest.mark.parametrize("took, ok", [("0", True), ("3599", True), ("3600", True), ("3601", False), ("7670", False),
+                                      ("", False), ("12m", False), ("-5", False), ("3600.5", False)])
+def test_ci_fails_over_an_hour(took, ok):
+    """.ci/in-time (run by .ci/run on its own time): 3600 s passes, a second more fails; a missing or garbled
+    time fails."""
+    p = subprocess.run(["bash", os.path.join(os.path.dirname(__file__), "..", ".ci", "in-time"), took],
                        capture_output=True, text=True)
     assert (p.returncode == 0) == ok, p.stdout
 

@@ -34,6 +34,8 @@ def size(kit, view_dir, iin=None, tint=None, cint=None, offset=None, probed=None
     if not offset > 0:
         raise VamatchError(f"--offset must be positive, got {offset:g}")
     cint = list(cint) if cint else None
+    if cint is not None and (len(cint) != 2 or not cint[1] > cint[0] > 0):     # before the cell is sized
+        raise VamatchError(f"--cint takes two capacitors, the second larger: got {cint}")
     cell = cell_block.size(kit, view_dir, iin=iin, tint=tint, cint=cint[0] if cint else None)
     tdi = tdi_block.size_from_cell(kit, cell)
 

@@ -1,5 +1,5 @@
     python3 -m pip install -e . && vamatch run --kit sky130
-    python3 -m pip install -e . && python3 -m pytest -q -rs tests
+    python3 -m pip install -e . && bash .ci/tests
 
 # vamatch
 
@@ -8,7 +8,8 @@ the kits under `$PDK_ROOT`): the first installs the tool and runs the main job o
 default — the current-mirroring-integration (CMI) unit cell on SKY130, sized, benched at the
 table's corners (tt/ff/ss), laid out, signed off (DRC, LVS, extraction) and re-simulated — then
 prints the specification table and the unmet list. The second runs the tests (`.ci/run` calls
-it); they take the cell through the same chain on SKY130 and on IHP SG13G2. A test that needs a kit
+it): `python3 -m pytest -q -rs tests` in two halves side by side, `-k ihp` and `-k "not ihp"`, each with
+its own run folder (`.ci/tests`; either alone, or the plain command, runs the same tests); they take the cell through the same chain on SKY130 and on IHP SG13G2. A test that needs a kit
 absent from `$PDK_ROOT` (or a tool absent from PATH) fails with one line naming it ("missing kit:
 ..."); no test is skipped: a run that reports a skip or an xfail ends non-zero (tests/conftest.py), and
 `.ci/run` also fails on a skip in pytest's summary line and runs the filed case `c-kit-skip` (copied
