@@ -39,14 +39,16 @@ def cut(kit, block, device, m, tmp_path):
     return x, m0
 
 
-def test_bench_cell_netlist(kit, tmp_path, capsys):
+def test_bench_cell_netlist(kit, cell_flow, tmp_path, capsys):
+    """Against the schematic's own bench at tt (the session's cell flow, the same bench as `vamatch bench cell`
+    runs on the view)."""
     x, m0 = cut(kit, "cell", "C1", 2, tmp_path)
     assert m0 == 4
-    s, said_s, _ = bench(kit, "cell", tmp_path, capsys)
+    s = cell_flow["summary"]["schematic"]["tt"]
     f, said, run = bench(kit, "cell", tmp_path, capsys, x)
-    assert said == str(x.resolve()) and said_s != said
+    assert said == str(x.resolve())
     deck = (Path(run) / "extracted_tt" / "bench.sp").read_text()
-    assert str(x.resolve()) in deck and said_s not in deck
+    assert str(x.resolve()) in deck and not re.search(r"cmi_cell\.sp\b", deck)
     ratio = (1 + f["gain_error_mid"]) / (1 + s["gain_error_mid"])
     print(f"\n{kit['name']}: gain error {s['gain_error_mid'] * 100:+.2f} -> {f['gain_error_mid'] * 100:+.2f} %, "
           f"x {ratio:.3f}; v0 {s['v0_v'] * 1e3:.3f} -> {f['v0_v'] * 1e3:.3f} mV")
@@ -54,17 +56,16 @@ def test_bench_cell_netlist(kit, tmp_path, capsys):
     assert 1.7 < f["v0_v"] / s["v0_v"] < 2.4, (s["v0_v"], f["v0_v"])
 
 
-def test_bench_tdi_netlist(kit, tmp_path, capsys):
-    """The intact amplifier through --netlist too (an unmodified copy: the same short bench, the stage's one
-    transfer, as an extracted netlist gets), so the two runs differ only in C_c."""
+def test_bench_tdi_netlist(kit, tdi_flow, tmp_path, capsys):
+    """Against the schematic amplifier's own AC bench at tt (the session's amplifier flow, the same AC deck as
+    `vamatch bench tdi` runs on the view), so the two differ only in C_c."""
     x, m0 = cut(kit, "tdi", "CC", 3, tmp_path)
-    same, _ = cut(kit, "tdi", "CC", m0, tmp_path)
-    assert m0 == 7 and same.read_text() == blocks.get("tdi").netlist(kit, flow.load_params(kit, "tdi"))
-    s, said_s, _ = bench(kit, "tdi", tmp_path, capsys, same)
+    assert m0 == 7
+    s = tdi_flow["summary"]["schematic"]["tt"]
     f, said, run = bench(kit, "tdi", tmp_path, capsys, x)
-    assert said == str(x.resolve()) and said_s == str(same.resolve())
+    assert said == str(x.resolve())
     assert any(str(x.resolve()) in p.read_text() for p in Path(run).rglob("*.sp"))
-    assert not any(said_s in p.read_text() for p in Path(run).rglob("*.sp"))
+    assert not any(re.search(r"tdi_amp\.sp\b", p.read_text()) for p in Path(run).rglob("*.sp"))
     ratio = f["ugb_hz"] / s["ugb_hz"]
     print(f"\n{kit['name']}: UGB {s['ugb_hz'] / 1e6:.2f} -> {f['ugb_hz'] / 1e6:.2f} MHz, x {ratio:.3f} (C_c x 3/7)")
     assert 7 / 3 * 0.8 < ratio < 7 / 3 * 1.2, ratio

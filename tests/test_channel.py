@@ -352,8 +352,9 @@ def test_planted_faults(kit, chan, mc, tmp_path):
     half width -> the TDI gain-error row fails (by hand (3 + 1/2) / (4 x 1/2) - 1 = +75 % for a copy that halves
     with W; the half-width unit's narrower channel lowers its threshold: its copy is 0.881 / 0.835 / 0.733 at
     1.2 / 12.3 / 55 nA on SKY130 (0.559 / 0.545 / 0.534 on IHP), gain error +10.1 / +14.8 / +27.3 % (IHP +59.3 /
-    +62.8 / +65.6 %) (pytest tests/test_channel.py -k planted_faults, tt); checked here against the faulty
-    cell's own operating points)."""
+    +62.8 / +65.6 %) (pytest tests/test_channel.py -k planted_faults, tt, when it benched all three; it benches
+    the largest gain current, 55 nA, alone now: one current past the limit fails the row); checked here against
+    the faulty cell's own operating points)."""
     res = channel_faults(kit, chan, mc["mc"]["offset_short"]["sigma_v"], tmp_path)
     caught, d = res["fault_replica_dummy_removed"]
     assert caught and d["offset_mean_3sigma_mV"] > 10
@@ -373,7 +374,7 @@ def test_planted_faults(kit, chan, mc, tmp_path):
         r = copy_ratio[c][1]
         assert ge == pytest.approx(((3 + r) / (4 * r) - 1) * 100, rel=0.1, abs=1.0), (c, ge, r)
     # README and this docstring quote the faulty cell's copy r: they must be this run's, to their 3 decimals
-    quote = " / ".join(f"{copy_ratio[c][1]:.3f}" for c in d["per_current_pct"])
+    quote = " / ".join(f"{copy_ratio[label(i)][1]:.3f}" for i in spec.view_inputs(chan)[1])
     for where, text in (("README.md", (ROOT / "README.md").read_text()), ("docstring", test_planted_faults.__doc__)):
         assert quote in " ".join(text.split()), f"{where} does not quote this run's copy ratios {quote}"
     for row, (caught, detail) in res.items():
@@ -397,7 +398,9 @@ def channel_faults(kit, chan, sigma, run_dir):
                                           {"check": "offset_3sigma", "offset_mean_3sigma_mV": round(v1, 3),
                                            "offset_mV": round(f1["offset_v"] * 1e3, 3), "sigma_mV": round(sigma * 1e3, 4),
                                            "removed": list(fchan.REPLICA_DUMMIES)})
-    keys = ["zero"] + [f"{w}_{label(i)}" for i in spec.view_inputs(chan)[1] for w in ("one", "four")]
+    # at the largest gain current only (the fault's largest error there; one current past the limit fails the
+    # row, and three currents took twice the transients)
+    keys = ["zero"] + [f"{w}_{label(spec.view_inputs(chan)[1][-1])}" for w in ("one", "four")]
     f2 = bc.run(kit, chan, fchan.half_width_cell1(net), ["tt"], run_dir / "half_mirror",
                 case_list=bc.cases(chan, keys=keys))["tt"]
     ge = max(f2["gain_error"].values(), key=abs) * 100

@@ -1,8 +1,8 @@
 """Every end of every range the sizing options document (vamatch/cli.py RANGES, README "Commands"): an input the
 options accept either sizes the block (exit 0, a view, nothing on stderr) or is refused in one line on stderr
 (exit 2, no view); a traceback is neither. `size cell` on each kit through the command line, in this process;
-`size channel` the same, with its offset probes (one ngspice transient a switch) taken from the committed view,
-so the sizing around them is what runs. Where a refusal says a run folder is kept, the folder is there."""
+`size channel` at the ends the cell sizes (SKY130) and at both ends of --offset (each kit), with its offset
+probes (one ngspice transient a switch) taken from the committed view, so the sizing around them is what runs. Where a refusal says a run folder is kept, the folder is there."""
 import copy
 import re
 
@@ -69,7 +69,9 @@ def probe_from_view(kit, monkeypatch):
 
 OFFSET = [("offset", cli.eng([cli.RANGES["offset"][2]])), ("offset", cli.eng([cli.RANGES["offset"][3]]))]
 # the channel's sizing begins with the cell's (blocks/channel.py): the ends the cell refuses are refused there
-# the same way (measured once on both kits, not re-run here); these are the ends the cell sizes, and --offset
+# the same way (measured once on both kits, not re-run here); these are the ends the cell sizes, run on SKY130
+# (on IHP once, through flow.size by a script not kept: --iin and --tint sized, --cint 50p,100p refused in one
+# line; not in CI, for its time), and --offset, on each kit
 UPPER = [c for c in CASES if c[0] == "tint" and c[1] == cli.eng([cli.RANGES["tint"][3]])
          or c[0] in ("iin", "cint") and c[1].startswith(cli.eng([cli.RANGES[c[0]][3] / 2]) + ",")]
 
@@ -78,12 +80,22 @@ def test_channel_cases():
     assert len(UPPER) == 3 and {o for o, _ in UPPER} == {"iin", "tint", "cint"}
 
 
-@pytest.mark.parametrize("opt,value", UPPER + OFFSET, ids=[f"{o}={v}" for o, v in UPPER + OFFSET])
-def test_size_channel_at_the_ends(kit, opt, value, probe_from_view, tmp_path, capsys):
+@pytest.mark.parametrize("opt,value", UPPER, ids=[f"{o}={v}" for o, v in UPPER])
+def test_size_channel_at_the_upper_ends(sky130, opt, value, monkeypatch, tmp_path, capsys):
+    pr = flow.load_params(sky130, "channel")["predicted"]["offset"]
+    monkeypatch.setattr(co, "probe", lambda *a, **k: copy.deepcopy({k: pr[k] for k in ("mean_v", "sensitivity")}))
+    out = tmp_path / "views"
+    rc = cli.main(["size", "channel", "--kit", "sky130", f"--{opt}", value, "--out", str(out),
+                   "--runs", str(tmp_path / "runs")])
+    judge(rc, capsys.readouterr().err, out, "channel_params.yaml")
+
+
+@pytest.mark.parametrize("opt,value", OFFSET, ids=[f"{o}={v}" for o, v in OFFSET])
+def test_size_channel_at_the_offset_ends(kit, opt, value, probe_from_view, tmp_path, capsys):
     out = tmp_path / "views"
     rc = cli.main(["size", "channel", "--kit", kit["name"], f"--{opt}", value, "--out", str(out),
                    "--runs", str(tmp_path / "runs")])
     cap = capsys.readouterr()
     verdict = judge(rc, cap.err, out, "channel_params.yaml")
-    if opt == "offset":           # 1 uV is under any floor; 1 V is met as sized
-        assert verdict == ("refused" if units.value(value) < 1e-3 else "sized"), cap.err
+    # 1 uV is under any floor; 1 V is met as sized
+    assert verdict == ("refused" if units.value(value) < 1e-3 else "sized"), cap.err
