@@ -92,7 +92,7 @@ tests/fixtures/c-range-ends (run by .ci/run) holds 0.1p,1u and 0.1p,0.2p.
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
 | `reports/<kit>/` | short committed reports of measured figures, each naming in its header the whole command that wrote it (`unit_cell.md`: `vamatch layout cell --kit K`; `tdi_amp.md`: `vamatch layout tdi --kit K`; `channel.md`: `vamatch bench channel --kit K --mc 200 --report`; `noise.md`: `vamatch bench channel --kit K --noise --report`, whose transient column is the committed 21-frame long form tests/cases/trnoise_<kit>.csv, made by `vamatch bench channel --kit K --noise --frames 21 --report` (its zero-input case took 92 minutes on one shared core of this machine) and reproduced bit for bit in its first frame by every run). The tests render each again from the figures CI measures by the same steps and fail on any line that differs (tests/committed.py); `.ci/run` fails when the run leaves the work tree changed (`.ci/clean-tree`) |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
-| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, which CI's 40 runs must reproduce run for run), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
+| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 40 offsets CI's 40 runs must reproduce run for run, and the gain columns of its first 2 the 2 gain runs CI runs), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 | `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh), `c-units/` (check.sh) and `c-worst-of/` (check.py), each run by `.ci/run`, which fails when one fails |
 
 ## CI's time: 60 minutes on two cores
@@ -121,8 +121,13 @@ earlier main took 7670 s (2 h 8 min) on a loaded machine; what it spent and what
   (`pytest tests/test_cli.py -k both_halves`).
 - `size channel` refused a bad `--cint` only after sizing the cell (30 s a call).
 
-Measured on this machine, a clean clone, `CI=true taskset -c 0,1 bash .ci/run`, empty HOME, with other
-runs on the other cores: MEASURED_HERE.
+Measured on this machine, a clean clone, `CI=true taskset -c 0,1 bash .ci/run`, empty HOME: 2128 s (35 min),
+844 passed, the halves' pytest 1936 s and 2095 s (`runs/pytest.out.a`, `.b`); before the last trims (the
+fault at one current, the --netlist tests on the session's flows, the halves evened) 2321 s with other runs
+on the machine's other cores; in one process with 5 live gain runs, 3094 s. Not shown: that it holds on a
+slower or busier machine. The filed run's machine ran tests/test_channel.py alone 1.65 x slower than this
+one ran it (3724 s against 2262 s); at that ratio 2128 s is 3511 s, inside 3600 s by little. Past 3600 s
+`.ci/in-time` fails the run.
 
 ## Corners: every deck proves the corner it claims
 
@@ -480,7 +485,8 @@ the worst corner; most of it the second stage's 33 uA that keeps 60 deg with the
 sized, views/<kit>/tdi_params.yaml); each gets 7 % (SKY130) and 4 % (IHP) more than its reference (2.99 uA on
 SKY130, 3.57 uA on IHP) because the bias block's PMOS copies (the amplifier's 1 um unit) sit at
 2.5 V against their diode's 0.9 V: the sizing predicts it from the tables' gds/ID (bias_copy_ratio in the
-view: 1.071 and 1.041) and the supply within 8 % (the view's 147 against the report's 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, 40 runs): with the detectors' shunts each
+view: 1.071 and 1.041) and the supply within 8 % (the view's 147 against the report's 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, the committed long form's 40 gain runs, of which CI runs the
+first 2 live and must reproduce them): with the detectors' shunts each
 cell's detector bias, held by its pair's mismatch (sigma 1.27 mV SKY130, 0.69 mV IHP at 1.2 nA on issue 13's cell: the 40 runs' four signal cells in
 tests/cases/channel_mc_<kit>.csv; 4.3 and 1.9 mV before, not re-measured), sends
 V(det)/Rdet of the photocurrent into the shunt where the zero-light reference carries none, so the
