@@ -6,6 +6,9 @@ corner benches (schematic and extracted) through the session's flows: what each 
 loads, and a copy of each deck that loads another corner's models (tests/faults/corner.py), refused.
 The channel's benches are held so in tests/test_channel.py, the transient noise bench in test_channel_noise.py."""
 import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -27,6 +30,96 @@ def planted(**over):
 
 
 # --- the kit files against the kits' models ------------------------------------------------------------
+
+# --- SKY130's lean library: the decks load the kit's library without its legacy discrete models ----------
+
+def lean_deck(kit, lib, mc):
+    """Each of the kit's MOS devices at two geometries and its MIM cap charged by a sine, under `lib` (a models
+    line); the operating currents and the cap's peak current, printed to 12 digits. `mc`: three local-mismatch
+    draws (setseed 42, mc_source before each), the Monte Carlo benches' loop."""
+    vdd, mid = kit["vdd"], kit["vdd"] / 2
+    out = ["* lean library against the kit's", lib, f"Vdd vdd 0 {vdd:g}", f"Vg g 0 {mid:g}"]
+    reads = []
+    for k, (dev, d) in enumerate(kit["devices"].items()):
+        for j, (w, l, m) in enumerate(((2, 1, 1), (5, 0.5, 3))):
+            s = "vdd" if d["type"] == "p" else "0"
+            out += [d["inst"].format(name=f"m{k}{j}", d=f"d{k}{j}", g="g", s=s, b=s, w=w, l=l, m=m),
+                    f"Vd{k}{j} d{k}{j} 0 {mid:g}"]
+            reads.append(f"vd{k}{j}#branch")
+    out += ["Vc c 0 sin(0 1 1meg)", kit["cap"]["inst"].format(name="c1", p="c", n="0", w=10, l=10, m=1)]
+    body = ["op", "print " + " ".join(reads), "tran 1n 1u", "meas tran icap max vc#branch"]
+    ctl = [".control", "set numdgt=12"]
+    if mc:
+        ctl += ["setseed 42", "mc_source", "let k = 0", "while k < 3", *body, "mc_source", "let k = k + 1", "end"]
+    else:
+        ctl += body
+    return "\n".join(out + ctl + [".endc", ".end", ""])
+
+
+def lean_readings(kit, lib, mc, run_dir):
+    out = ngspice._exec(kit, lean_deck(kit, lib, mc), run_dir, "lean")
+    got = re.findall(r"^\s*(v\w+#branch|icap)\s*=\s*(\S+)", out, re.M)
+    assert len(got) == (3 if mc else 1) * (2 * len(kit["devices"]) + 1), out[-2000:]
+    return got
+
+
+def test_the_lean_library_reads_as_the_kits_own(sky130, tmp_path):
+    """Each corner and two mismatch twins, the lean copy (what every SKY130 deck loads) against the kit's own
+    library: every current and every mismatch draw equal to 12 digits. A reading of another corner differs
+    (the comparison can fail); the draws differ from run to run (the mismatch is on)."""
+    kit = sky130
+    full = dict(kit)
+    full.pop("models_skip")
+    cases = [(c, False) for c in kit["corners"]] + [(kit["mismatch_corner"].format(corner=c), True)
+                                                    for c in ("tt", "ss")]
+    jobs = [(name, c, mc) for c, mc in cases for name in ("lean", "full")]
+    with ThreadPoolExecutor(2) as ex:
+        got = dict(zip([(n, c) for n, c, _ in jobs], ex.map(
+            lambda j: lean_readings(kit, ngspice.models(kit if j[0] == "lean" else full, j[1]), j[2],
+                                    tmp_path / f"{j[0]}_{j[1]}"), jobs)))
+    for c, mc in cases:
+        assert "/libs.tech/combined/" not in ngspice.models(kit, c).split()[1]
+        assert ngspice.models(full, c).split()[1].endswith("/libs.tech/combined/sky130.lib.spice")
+        assert got["lean", c] == got["full", c], c
+    assert got["lean", "ss"] != got["full", "tt"] and got["lean", "ff"] != got["lean", "tt"]
+    draws = got["lean", "tt_mm"]
+    n = len(draws) // 3
+    assert draws[:n] != draws[n:2 * n] != draws[2 * n:]
+
+
+def test_the_lean_library_drops_only_what_the_kit_file_names(sky130, ihp, tmp_path, monkeypatch):
+    """The copy holds a corner's section and its mismatch twin's, every line of them but the includes the kit
+    file's models_skip names, the kept includes made absolute; a list that drops nothing, or a section the
+    library lacks, is refused; a list that drops the FET models leaves the decks nothing to read (the corner
+    probe fails); IHP names none and loads its own library."""
+    monkeypatch.setenv("VAMATCH_CACHE", str(tmp_path / "cache"))
+    src = Path(sky130["models"].format(pdk_root=kits.require(sky130), corner="tt").split()[1])
+    for corner, names in (("tt", ("tt", "tt_mm")), ("ss_mm", ("ss", "ss_mm"))):
+        line = ngspice.models(sky130, corner)
+        lean = Path(line.split()[1])
+        assert line == f".lib {lean} {corner}" and lean.parent == tmp_path / "cache" / "models"
+        assert ngspice.lean(sky130, src, names) == lean                    # once: the same copy again
+        inc = re.compile(r"^\s*\.include\s+(\S+)")
+        a = [l for n in names for l in re.search(rf"^\.lib {n}$.*?^\.endl {n}$", src.read_text(), re.M | re.S)
+             .group(0).splitlines()]
+        b = lean.read_text().splitlines()[1:]
+        dropped = [l for l in a if inc.match(l) and inc.match(l)[1].startswith(("corners/", "rescap/"))]
+        assert len(dropped) == 8 and len(b) == len(a) - len(dropped)
+        for x, y in zip([l for l in a if l not in dropped], b):
+            assert x == y or (inc.match(x) and y == x.replace(inc.match(x)[1], str(src.parent / inc.match(x)[1])))
+        assert {m[1] for m in re.finditer(r"^\.lib (\S+)$", lean.read_text(), re.M)} == set(names)
+    assert ngspice.twins(sky130, "mc") == ("mc",)
+    with pytest.raises(VamatchError, match="drops no include"):
+        ngspice.lean(dict(sky130, models_skip=["nothing/"]), src, ("tt",))
+    with pytest.raises(VamatchError, match="section nokit not found"):
+        ngspice.lean(sky130, src, ("nokit",))
+    bare = dict(sky130, models_skip=["corners/", "rescap/", "continuous/models_fet"])
+    deck = f"* bench\n{ngspice.models(bare, 'tt')}\n.end\n"
+    with pytest.raises(VamatchError, match="unknown subckt"):
+        ngspice.prove(bare, deck, "tt", tmp_path / "bare")
+    assert "models_skip" not in ihp and ngspice.models(ihp, "tt") == ihp["models"].format(
+        pdk_root=kits.require(ihp), corner="tt")
+
 
 def test_reference_moves_as_the_kit_file_says(kit, tmp_path):
     ref = ngspice.reference(kit, tmp_path)

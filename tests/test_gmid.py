@@ -3,10 +3,12 @@ and cached under the content of the model files that ngspice loads."""
 import os
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from vamatch import kits
 from vamatch.benches import ngspice
 from vamatch.models import gmid
 
@@ -82,10 +84,12 @@ def test_cached_read_runs_no_ngspice(kit, tabs, monkeypatch):
         assert gmid.table(kit, dev, c).equals(tab)
 
 
-def flip(path):
-    """Change one byte (the case of a letter in a comment line): the file still parses the same."""
+def flip(path, after=rb""):
+    """Change one byte (the case of a letter in a comment line, the first after `after`): the file still parses
+    the same."""
     data = bytearray(path.read_bytes())
-    i = re.search(rb"(?m)^\*[^\n]*?[A-Za-z]", data).end() - 1
+    start = re.search(after, data).end()
+    i = re.compile(rb"(?m)^\*[^\n]*?[A-Za-z]").search(data, start).end() - 1
     data[i] ^= 0x20
     path.write_bytes(bytes(data))
 
@@ -106,8 +110,8 @@ def mirror(src, dst, real=()):
 
 def copied(kit, tmp, real):
     """The kit with its models line pointing into a mirror of the first library's folder."""
-    first = kit["models"].split()[1]                     # `.lib <file> <section>`
-    lib = next(f for f in gmid.model_files(kit, "tt") if f.suffix != ".osdi")
+    first = kit["models"].split()[1]                     # `.lib <file> <section>`: the kit's own library
+    lib = Path(os.path.realpath(ngspice.lib_path(kit, first.format(pdk_root=kits.require(kit)))))
     mirror(lib.parent, tmp, [lib.name] + list(real))
     return dict(kit, models=kit["models"].replace(first, str(tmp / lib.name))), tmp / lib.name
 
@@ -115,17 +119,21 @@ def copied(kit, tmp, real):
 def test_key_follows_the_library(kit, tmp_path):
     k2, lib = copied(kit, tmp_path / "m", [])
     before = gmid.key(k2, "tt")
-    flip(lib)
+    # SKY130's decks load the tt section's lean copy (kit file: models_skip): a byte of that section
+    flip(lib, rb"(?m)^\.lib tt$" if kit.get("models_skip") else rb"")
     assert gmid.key(k2, "tt") != before
 
 
 def test_key_follows_includes_as_ngspice_finds_them(kit, tmp_path):
     names = [str(f) for f in gmid.model_files(kit, "tt")]
     if kit["name"] == "sky130":
-        # includes resolve from the library's folder; ../../../libs.ref from corners/ reaches the pm3 files
+        # the decks load the library's lean copy (kit file: models_skip), its includes resolved from the
+        # library's folder: continuous/ at the corner, none of the legacy discrete models (corners/, rescap/,
+        # and the libs.ref pm3 files these include)
+        assert Path(names[0]).parent == ngspice.cache_dir() / "models"
         assert any(n.endswith("continuous/parameters_fet_tt.spice") for n in names)
         assert not any(n.endswith("parameters_fet_ss.spice") for n in names)
-        assert any("/sky130A/libs.ref/sky130_fd_pr/spice/" in n for n in names)
+        assert not any(s in n for n in names for s in ("/combined/corners/", "/combined/rescap/", "/libs.ref/"))
         k2, lib = copied(kit, tmp_path / "m", ["continuous/parameters_fet_tt.spice",
                                                "continuous/parameters_fet_ss.spice"])
         before = gmid.key(k2, "tt")

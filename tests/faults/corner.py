@@ -13,23 +13,24 @@ LIB = re.compile(r"^(\s*\.lib\s+)(\S+)(\s+)(\S+)(\s*)$", re.M | re.I)
 
 
 def other_corner(kit, deck, claimed, loaded):
-    """Each `.lib <file> <section>` line of the deck whose section is the claimed corner's (or its mismatch
-    twin's) loads the same file's section of `loaded` instead."""
+    """Each `.lib <file> <section>` line of the deck that is the claimed corner's models line (or its mismatch
+    twin's) is the `loaded` corner's line instead: its section, and its file where the kit's line names one a
+    corner (SKY130's lean copies, benches/ngspice.py lean)."""
     swap = {}
     for a, b in ((claimed, loaded), *[(kit["mismatch_corner"].format(corner=x), kit["mismatch_corner"].format(corner=y))
                                       for x, y in [(claimed, loaded)]]):
-        for (f, s), (_, t) in zip(ngspice.LIB.findall(ngspice.models(kit, a)), ngspice.LIB.findall(ngspice.models(kit, b))):
+        for (f, s), (f2, t) in zip(ngspice.LIB.findall(ngspice.models(kit, a)), ngspice.LIB.findall(ngspice.models(kit, b))):
             if s != t:
-                swap[(f, s)] = t
+                swap[(f, s)] = (f2, t)
     n = 0
 
     def one(m):
         nonlocal n
-        t = swap.get((m[2], m[4]))
-        if t is None:
+        got = swap.get((m[2], m[4]))
+        if got is None:
             return m[0]
         n += 1
-        return f"{m[1]}{m[2]}{m[3]}{t}{m[5]}"
+        return f"{m[1]}{got[0]}{m[3]}{got[1]}{m[5]}"
     out = LIB.sub(one, deck)
     if not n:
         raise VamatchError(f"faults: the deck holds no models line of corner {claimed}")

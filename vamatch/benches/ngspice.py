@@ -1,5 +1,6 @@
 """Batch ngspice: one deck, one run folder, one thread."""
 import contextlib
+import hashlib
 import math
 import os
 import re
@@ -271,7 +272,74 @@ def results(text):
 
 
 def models(kit, corner):
-    return kit["models"].format(pdk_root=kits.require(kit), corner=corner)
+    """The kit's models line at `corner`. Where the kit file names `models_skip`, each `.lib` file of the line
+    is its lean copy (`lean`): the section and its twin without the includes the list names."""
+    text = kit["models"].format(pdk_root=kits.require(kit), corner=corner)
+    if not kit.get("models_skip"):
+        return text
+    return LIB.sub(lambda m: f".lib {lean(kit, m.group(1), twins(kit, m.group(2)))} {m.group(2)}", text)
+
+
+def twins(kit, section):
+    """The models section and its other half: a corner and its mismatch twin (tt, tt_mm), either way round;
+    a section that is neither, alone."""
+    for c in kit["corners"]:
+        pair = (c, kit["mismatch_corner"].format(corner=c))
+        if section in pair:
+            return pair
+    return (section,)
+
+
+def cache_dir(cache=None):
+    """What the tool keeps between runs, outside the repository: $VAMATCH_CACHE, or ~/.cache/vamatch."""
+    return Path(cache or os.environ.get("VAMATCH_CACHE", Path.home() / ".cache" / "vamatch"))
+
+
+INCLUDE = re.compile(r"^(\s*\.include\s+)([\"']?)([^\s\"']+)\2(.*)$", re.I)
+
+
+def lean(kit, src, names):
+    """A copy of the sections `names` of the kit's model library `src` without the `.include` lines whose file
+    starts with one of the kit file's `models_skip` (SKY130: its legacy discrete models, which no device of the
+    kit file is among); every other line of those sections is kept, its includes made absolute (resolved from
+    `src`'s folder, as ngspice resolves them there). Only the named sections: ngspice reads the includes of
+    every section of a library, used or not. Measured on one core, a SKY130 deck's model load is 9.2 s with the
+    kit's library, 2.4 s with all its sections lean, 0.15 s with one. Written once into the cache, named by a
+    hash of `src`'s path and of the copy's text: a changed kit file or library makes a new copy. A section
+    not in `src`, or a list that drops nothing, is refused (the kit file and the library disagree)."""
+    src = Path(src)
+    skip = tuple(kit["models_skip"])
+    try:
+        text = src.read_text(errors="replace")     # read each time (not `read`'s cache): a changed library shows
+    except OSError as e:
+        raise VamatchError(f"kit {kit['name']}: model library {src} not readable ({e.strerror})")
+    keep = [f"* sections {', '.join(names)} of {src} without their includes under {', '.join(skip)} "
+            f"(vamatch: ngspice.lean)"]
+    dropped = 0
+    for name in names:
+        m = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$.*?^\s*\.endl\b[^\n]*", text, re.M | re.I | re.S)
+        if not m:
+            raise VamatchError(f"kit {kit['name']}: section {name} not found in {src}")
+        for line in m.group(0).splitlines():
+            i = INCLUDE.match(line)
+            if i:
+                f = i.group(3)
+                if f.startswith(skip):
+                    dropped += 1
+                    continue
+                line = f"{i.group(1)}{Path(f) if Path(f).is_absolute() else src.parent / f}{i.group(4)}"
+            keep.append(line)
+    if not dropped:
+        raise VamatchError(f"kit {kit['name']}: models_skip ({', '.join(skip)}) drops no include of {src}")
+    body = "\n".join(keep) + "\n"
+    h = hashlib.sha256(f"{src}\0{body}".encode()).hexdigest()[:16]
+    out = cache_dir() / "models" / f"{kit['name']}_{names[0]}_{h}.lib"
+    if not (out.is_file() and out.read_text() == body):
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_name(f"{out.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+        tmp.write_text(body)
+        os.replace(tmp, out)            # processes sharing the cache never read a half-written copy
+    return out
 
 
 def lib_path(kit, f):

@@ -25,7 +25,7 @@ STEP = 0.005       # V
 
 
 def cache_dir(cache=None):
-    return Path(cache or os.environ.get("VAMATCH_CACHE", Path.home() / ".cache" / "vamatch"))
+    return ngspice.cache_dir(cache)
 
 
 # long channels, swept for the cell's mirrors only (issue 13): their gate area is set by flicker noise, and
