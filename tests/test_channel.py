@@ -42,8 +42,11 @@ def chan(kit):
 
 @pytest.fixture(scope="module")
 def bench(kit, chan):
-    """The corner benches, as `vamatch bench channel` runs them; their rows recorded."""
-    figs, run = flow.bench_block(kit, flow.corners(kit), "channel", params=chan)
+    """CI's short form of the corner benches (flow.bench_channel): every case at tt, flow.bench_live's at the other
+    corners, each reading equal to the committed long form's (tests/cases/channel_bench_<kit>.csv, `vamatch bench
+    channel --mc 200 --report`: every case at every corner), whose readings give those corners' other cases; the
+    rows recorded."""
+    figs, run = flow.bench_channel(kit, chan, CASES / f"channel_bench_{kit['name']}.csv")
     flow.record_bench(kit, figs, "", None, "channel", chan)
     return figs, run
 
@@ -53,13 +56,15 @@ GAIN_LIVE = 2     # gain runs run here, of the committed long form's 40 (a chang
 
 @pytest.fixture(scope="module")
 def mc(kit, chan):
-    """The brief's short form: 40 runs at tt, the offset's. The gain cases (the stretch rows' gain error,
-    nonlinearity and starved inputs, four transients a run: four fifths of the Monte Carlo's time) run on the
-    first GAIN_LIVE of the same draws; they must reproduce the committed long form's first runs column for
-    column (tests/cases/channel_mc_<kit>.csv, `vamatch bench channel --mc 200`: 40 gain runs), whose 40 runs
-    give the stretch rows (flow.mc_gain_reference)."""
-    m = flow.mc_channel(kit, n=flow.MC_SHORT, short=flow.MC_SHORT, params=chan, gain_runs=GAIN_LIVE)
-    assert flow.mc_gain_reference(kit, CASES / f"channel_mc_{kit['name']}.csv", m, chan) == GAIN_LIVE
+    """The brief's short form, 40 runs at tt, as a part of the committed long form (tests/cases/channel_mc_<kit>.csv,
+    `vamatch bench channel --mc 200`): the first MC_LIVE runs' offsets run here and must reproduce its first runs
+    to 1 nV, and its first 40 give the offset row (flow.mc_offset_reference); the gain cases (the stretch rows'
+    gain error, nonlinearity and starved inputs, four transients a run) run on the first GAIN_LIVE of the same
+    draws and must reproduce its gain columns, and its 40 gain runs give the stretch rows (flow.mc_gain_reference)."""
+    m = flow.mc_channel(kit, n=flow.MC_LIVE, short=flow.MC_LIVE, params=chan, gain_runs=GAIN_LIVE, record=False)
+    src = CASES / f"channel_mc_{kit['name']}.csv"
+    assert flow.mc_offset_reference(kit, src, m, chan) == flow.MC_LIVE
+    assert flow.mc_gain_reference(kit, src, m, chan) == GAIN_LIVE
     return m
 
 
@@ -137,12 +142,18 @@ def test_rows_and_recompute(kit, chan, bench):
     for row in ("channel_offset_sch", "tdi_gain_error_sch", "nonlinearity_sch", "supply_current_sch"):
         assert spec.check(row, vals[row][0], kit["name"]), (row, vals[row])
     ct, tint = ctdi(kit, chan), chan["inputs"]["tint"]
+    full = {x["key"] for x in bc.cases(chan)}
     for c, f in figs.items():
         w, sub = read(run, c)
         tr = sub["tread"]
+        # tt ran every case; the others flow.bench_live's, the rest of their readings are the long form's
+        assert set(w) == (full if c == "tt" else set(flow.bench_live(chan))), (c, sorted(w))
+        assert set(f["v_out_v"]) == full and ("from" in f) == (c != "tt")
         v = {k: float(np.interp(tr, x["time"], x["v(out)"])) for k, x in w.items()}
         for k in v:                        # the meas reading, another read of the same waveform
             assert v[k] == pytest.approx(f["v_out_v"][k], abs=20e-6), (c, k)
+        # by hand from the raws where the case ran here, from the long form's readings where it did not
+        v = {**f["v_out_v"], **v}
         assert v["zero_open"] - chan["inputs"]["vro"] == pytest.approx(f["offset_v"], abs=20e-6)
         for i in GAIN:
             d1, d4 = v[f"one_{label(i)}"] - v["zero"], v[f"four_{label(i)}"] - v["zero"]
@@ -176,6 +187,40 @@ def test_rows_and_recompute(kit, chan, bench):
         assert f["vtdi_max_v"] < kit["vdd"] - 0.3 and f["vmax_v"] < kit["vdd"] - 0.3
         # the island's and the subtraction's virtual ground never forward-bias a junction
         assert f["visl_min_v"] > -0.3 and f["vsg_min_v"] > -0.4
+
+
+def test_bench_reference_refuses_another_channel(kit, chan, bench, tmp_path):
+    """The long form's readings are taken only where this run reproduces them: one reading of a case run here
+    moved by 1e-6 (ff's four at the largest gain input, ss's zero reference, tt's 920 fF zero), a case missing at
+    one corner, or a corner missing, each refused; the committed one passes and gives ff's and ss's figures from
+    its readings (benches/channel.from_readings: the same figures the full run computes)."""
+    import copy
+    src = CASES / f"channel_bench_{kit['name']}.csv"
+    ref = pd.read_csv(src)
+    top = flow.bench_live(chan)[-1]
+    bad = {}
+    for c, k in (("ff", top), ("ss", "zero"), ("tt", "zero_920")):
+        b = ref.copy()
+        j = b.index[(b.corner == c) & (b.case == k) & (b.reading == "v")][0]
+        b.loc[j, "value"] *= 1 + 1e-6
+        bad[f"moved_{c}"] = b
+    bad["no_case"] = ref[~((ref.corner == "ss") & (ref.case == "four_25n_920"))]
+    bad["no_corner"] = ref[ref.corner != "ff"]
+    for name, df in bad.items():
+        p = tmp_path / f"{name}.csv"
+        df.to_csv(p, index=False, float_format="%.10g")
+        live = copy.deepcopy(bench[0])
+        for c, f in live.items():               # as the run left them: fewer cases at ff and ss
+            if c != "tt":
+                f["readings"] = {k: f["readings"][k] for k in f["live_cases"]}
+        with pytest.raises(VamatchError, match="does not hold this channel"):
+            flow.bench_reference(kit, p, live, chan)
+    figs = bench[0]
+    for c in ("ff", "ss"):
+        assert sorted(figs[c]["live_cases"]) == sorted(flow.bench_live(chan)) and "reproduced" in figs[c]["from"]
+        again = bc.from_readings(figs[c]["readings"], bc.cases(chan), chan)
+        for k in ("gain_error", "nonlinearity_v", "gain_ratio_920", "supply_total_a", "offset_v"):
+            assert again[k] == figs[c][k], (c, k)
 
 
 def test_corner_benches_prove_their_corners(kit, bench, mc, tmp_path):
@@ -241,11 +286,17 @@ def test_offset_mean_is_the_benchs(kit, chan, bench):
 
 def test_monte_carlo_short_form(kit, chan, mc):
     """40 runs at tt: the offset row, the band 40 runs allow around the prediction, the stretch rows,
-    fault_avt_x3; sigma recomputed from the CSV; the committed 200-run figure reproduced and recorded."""
+    fault_avt_x3; sigma recomputed from the CSV; the committed 200-run figure reproduced and recorded.
+    The first MC_LIVE runs are this run's (each offset equal to the long form's, to 1 nV), the 40 the long
+    form's."""
     res = mc["mc"]
     df = pd.read_csv(res["csv"])
-    assert len(df) == flow.MC_SHORT and list(df.seed) == [bc.SEED + j for j in range(flow.MC_SHORT)]
-    x = df.offset_v.to_numpy()
+    assert len(df) == flow.MC_LIVE and list(df.seed) == [bc.SEED + j for j in range(flow.MC_LIVE)]
+    ref40 = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv").iloc[:flow.MC_SHORT]
+    assert np.abs(ref40.offset_v.to_numpy()[:flow.MC_LIVE] - df.offset_v.to_numpy()).max() <= 1e-9
+    assert res["offset_short"]["n"] == flow.MC_SHORT and "reproduced" in res["offset_from"]
+    assert spec.measured()[(kit["name"], "offset_3sigma_sch")]["detail"]["runs"] == flow.MC_SHORT
+    x = ref40.offset_v.to_numpy()
     s = math.sqrt(((x - x.mean()) ** 2).sum() / (len(x) - 1))
     assert s == pytest.approx(res["offset_short"]["sigma_v"], rel=1e-9)
     assert abs(x.mean()) + 3 * s == pytest.approx(res["offset_short"]["mean_3sigma_v"], rel=1e-9)
@@ -285,7 +336,7 @@ def test_monte_carlo_short_form(kit, chan, mc):
     assert res["starved"]["cells"] == pytest.approx(mc["starved_predicted"], abs=4 * math.sqrt(mc["starved_predicted"]) + 3)
     # the committed 200 runs: reproduced here run for run, then the agreement row
     err, detail = flow.mc_agreement(kit, CASES / f"channel_mc_{kit['name']}.csv", mc)
-    assert detail["runs"] >= flow.MC_CHANNEL and detail["verified_runs"] == flow.MC_SHORT
+    assert detail["runs"] >= flow.MC_CHANNEL and detail["verified_runs"] == flow.MC_LIVE
     assert spec.check("mc_offset_agreement", err, kit["name"]), detail
     ref = pd.read_csv(CASES / f"channel_mc_{kit['name']}.csv")
     assert err == pytest.approx((ref.offset_v.std(ddof=1) / mc["predicted"]["sigma_v"] - 1) * 100, rel=1e-9)
@@ -298,11 +349,12 @@ def test_fault_avt_x3(kit, chan, mc, tmp_path):
     avt, avt3 = avt_pairs(kit), avt_pairs(kit, bad)
     assert all(avt3[t] == pytest.approx(3 * avt[t], rel=1e-5) for t in avt), (avt, avt3)
     pred3 = channel_offset.predict(kit, chan, avt=avt3, probed=chan["predicted"]["offset"])
-    s = mc["mc"]["offset"]["sigma_v"]
+    s = mc["mc"]["offset_short"]["sigma_v"]
     err3 = (s / pred3["sigma_v"] - 1) * 100
     caught = spec.check("mc_offset_agreement", err3, kit["name"]) is False
     spec.record_fault(kit["name"], "fault_avt_x3", caught,
-                      {"check": "mc_offset_agreement", "agreement_pct_avt_x3": round(err3, 2), "runs": mc["mc"]["offset"]["n"],
+                      {"check": "mc_offset_agreement", "agreement_pct_avt_x3": round(err3, 2),
+                       "runs": mc["mc"]["offset_short"]["n"],
                        "predicted_sigma_uV_avt_x3": pred3["sigma_v"] * 1e6})
     assert caught and err3 < -25, err3
 
@@ -314,6 +366,39 @@ def test_mc_agreement_refuses_another_channel(kit, mc, tmp_path):
     ref.to_csv(p, index=False)
     with pytest.raises(VamatchError):
         flow.mc_agreement(kit, p, mc, record=False)
+
+
+def test_offset_reference_refuses_another_channel(kit, chan, mc, tmp_path):
+    """The long form's offsets are taken only where the live runs reproduce them: one live run's offset moved by
+    2 nV (first and last live run), a long form of fewer than 40 runs, or one with a run missing, each refused;
+    the committed one passes and gives the short form's figures from its first 40 (not the live MC_LIVE)."""
+    import copy
+    src = CASES / f"channel_mc_{kit['name']}.csv"
+    ref = pd.read_csv(src)
+    bad = {}
+    for j in (0, flow.MC_LIVE - 1):
+        b = ref.copy()
+        b.loc[j, "offset_v"] += 2e-9
+        bad[f"moved_{j}"] = b
+    bad["short"] = ref.iloc[:flow.MC_SHORT - 1]
+    bad["gap"] = ref.drop(index=flow.MC_LIVE // 2)
+    nan = ref.copy()
+    nan.loc[flow.MC_SHORT - 1, "offset_v"] = np.nan
+    bad["nan"] = nan
+    for name, df in bad.items():
+        p = tmp_path / f"{name}.csv"
+        df.to_csv(p, index=False, float_format="%.10g")
+        with pytest.raises(VamatchError, match="does not hold"):
+            flow.mc_offset_reference(kit, p, copy.deepcopy(mc), chan, record=False)
+    m = copy.deepcopy(mc)
+    m["mc"]["offset_short"] = {"n": 0}
+    assert flow.mc_offset_reference(kit, src, m, chan, record=False) == flow.MC_LIVE
+    x = ref.offset_v.to_numpy()[:flow.MC_SHORT]
+    o = m["mc"]["offset_short"]
+    assert o["n"] == flow.MC_SHORT and o["sigma_v"] == pytest.approx(x.std(ddof=1), rel=1e-12)
+    assert o["mean_3sigma_v"] == pytest.approx(abs(x.mean()) + 3 * x.std(ddof=1), rel=1e-12)
+    assert m["agreement_short_pct"] == pytest.approx((x.std(ddof=1) / m["predicted"]["sigma_v"] - 1) * 100, rel=1e-9)
+    assert flow.MC_LIVE < flow.MC_SHORT
 
 
 def test_gain_reference_refuses_another_channel(kit, chan, mc, tmp_path):

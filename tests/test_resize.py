@@ -481,3 +481,39 @@ def test_cos_bound_bites(kit):
     with pytest.raises(VamatchError) as e:
         co.fit(kit, copy.deepcopy(chan), past, forbidden, forbidden)
     assert f"C_OS would take more than {int(co.GROW_MAX * m0)} units" in str(e.value) and "\n" not in str(e.value)
+
+
+def test_trim_points_do_not_depend_on_the_mim(kit):
+    """The cascode trim's operating points (sizing/cell.det_bias_ops) are keyed without the cell's MIM lines: a
+    cell whose MIM alone differs (a --cint pair's sizings) reads the same points, as measured here (each netlist
+    run in ngspice, the memo cleared between), and a second call takes them from the memo without ngspice; a
+    cell with one device's width moved is run again."""
+    from vamatch import templates
+    from vamatch.benches import ngspice
+    from vamatch.sizing import cell as sc
+    p = flow.load_params(kit)
+    q = copy.deepcopy(p)
+    q["cap"]["m"] = 2 * p["cap"]["m"]
+    net, net2 = templates.cell_netlist(kit, p), templates.cell_netlist(kit, q)
+    assert net2 != net
+    grid, currents = ((p["bias"]["vbn"], p["bias"]["vbp"]),), (0.0, 1.2e-9)
+    saved = dict(sc._OPS)
+    try:
+        sc._OPS.clear()
+        a = sc.det_bias_ops(kit, net, "tt", grid, currents)
+        sc._OPS.clear()
+        with ngspice.counting() as runs:
+            b = sc.det_bias_ops(kit, net2, "tt", grid, currents)
+        assert len(runs) == 1 and a == b and all(v > 0 for vs in a.values() for v in vs), (a, b)
+        with ngspice.counting() as runs:
+            assert sc.det_bias_ops(kit, net, "tt", grid, currents) == a
+        assert runs == []
+        r = copy.deepcopy(p)
+        dev = next(iter(r["devices"]))
+        r["devices"][dev]["w"] = round(r["devices"][dev]["w"] * 1.5, 3)
+        with ngspice.counting() as runs:
+            sc.det_bias_ops(kit, templates.cell_netlist(kit, r), "tt", grid, currents)
+        assert len(runs) == 1
+    finally:
+        sc._OPS.clear()
+        sc._OPS.update(saved)

@@ -94,8 +94,10 @@ def parser():
     b.add_argument("--streams", type=count("streams"), default=1, help="channel --noise --frames: independent draws of that many "
                                                           "frames each, run in parallel and pooled (default 1)")
     b.add_argument("--report", action="store_true", help="channel: also write "
-                                                          "reports/<kit>/channel.md (and, with --mc, the runs' CSV "
-                                                          "as tests/cases/channel_mc_<kit>.csv)")
+                                                          "reports/<kit>/channel.md, at the table's corners the "
+                                                          "benches' readings as tests/cases/channel_bench_<kit>.csv "
+                                                          "(and, with --mc, the runs' CSV as "
+                                                          "tests/cases/channel_mc_<kit>.csv)")
 
     la = sub.add_parser("layout", parents=[common], help="layout, DRC, LVS, extraction and re-simulation")
     la.add_argument("block", choices=blocks.NAMES)
@@ -225,6 +227,9 @@ def bench_channel(a):
             ok &= bool(spec.check("offset_3sigma_sch", o["mean_3sigma_v"] * 1e3, kit["name"]))
         if a.report:
             summary = {"schematic": figs}
+            if not a.netlist and corners(kit, a.corners) == flow.corners(kit):
+                # every case at every corner: the long form CI's short form reproduces (flow.bench_channel)
+                out["bench_csv"] = str(flow.write_bench_cases(kit, figs))
             if a.mc:
                 summary["mc"] = res
                 csv = flow.ROOT / "tests" / "cases" / f"channel_mc_{kit['name']}.csv"

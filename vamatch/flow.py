@@ -67,8 +67,10 @@ def record_bench(kit, figs, suffix, runs, block="cell", params=None):
     record(kit, blocks.get(block).bench_values(figs, suffix, params), runs)
 
 
-def bench_block(kit, corners, block="cell", runs=None, params=None, netlist=None, kind="schematic", run_dir=None):
-    """A block's benches at the corners on its schematic netlist (or on `netlist`, e.g. an extracted one)."""
+def bench_block(kit, corners, block="cell", runs=None, params=None, netlist=None, kind="schematic", run_dir=None,
+                **kw):
+    """A block's benches at the corners on its schematic netlist (or on `netlist`, e.g. an extracted one);
+    `kw` goes to the block's bench (the channel's cases_at)."""
     b = blocks.get(block)
     params = params or load_params(kit, block)
     run_dir = Path(run_dir) if run_dir else new_run(runs, f"{kit['name']}-{block}-bench-{kind}")
@@ -76,7 +78,7 @@ def bench_block(kit, corners, block="cell", runs=None, params=None, netlist=None
     if netlist is None:
         netlist = run_dir / f"{b.TOP}.sp"
         netlist.write_text(b.netlist(kit, params))
-    figs = b.bench(kit, params, netlist, corners, run_dir, kind)
+    figs = b.bench(kit, params, netlist, corners, run_dir, kind, **kw)
     (run_dir / "figures.json").write_text(json.dumps(figs, indent=1, default=float))
     return figs, run_dir
 
@@ -321,8 +323,88 @@ def write_report(kit, params, summary, corners, cmd, block="cell", folder=None):
     return p
 
 
+def bench_live(params):
+    """The channel's cases CI runs live at the corners other than tt (its short form of the corner benches): the
+    offset (inputs open), the zero reference and cell 1 alone and all four at the largest gain input. tt runs
+    every case; the other corners' remaining cases are the committed long form's (bench_reference)."""
+    from vamatch.benches import channel as bench_chan
+    top = bench_chan.label(max(spec.view_inputs(params)[1]))
+    return ["zero_open", "zero", f"one_{top}", f"four_{top}"]
+
+
+def bench_channel(kit, params, reference, runs=None, corners_=None):
+    """CI's short form of the channel's corner benches: every case at tt, bench_live's at the other corners, the
+    rest of those corners' cases from the committed long form `reference` (tests/cases/channel_bench_<kit>.csv,
+    `vamatch bench channel --kit K --mc 200 --report`), which every live reading must reproduce
+    (bench_reference). Returns (figures, run folder) as bench_block."""
+    from vamatch.benches import channel as bench_chan
+    cs = corners_ or corners(kit)
+    live = bench_chan.cases(params, keys=bench_live(params))
+    figs, run = bench_block(kit, cs, "channel", runs, params=params,
+                            cases_at={c: live for c in cs if c != "tt"})
+    bench_reference(kit, reference, figs, params)
+    (run / "figures.json").write_text(json.dumps(figs, indent=1, default=float))
+    return figs, run
+
+
+def write_bench_cases(kit, figs, path=None):
+    """The corner benches' readings (every case at every corner) as the committed long form
+    (tests/cases/channel_bench_<kit>.csv): one row a corner, case and reading."""
+    import pandas as pd
+    rows = [{"corner": c, "case": k, "reading": n, "value": v}
+            for c, f in figs.items() for k, r in f["readings"].items() for n, v in r.items()]
+    p = Path(path) if path else ROOT / "tests" / "cases" / f"channel_bench_{kit['name']}.csv"
+    pd.DataFrame(rows).to_csv(p, index=False, float_format="%.10g")
+    return p
+
+
+def bench_reference(kit, reference, live, params):
+    """Fills the channel's corner figures `live` (bench_block's, some corners with fewer cases) from the
+    committed long form `reference`, held to this run: every reading of every case run here must equal the
+    long form's (to 1e-9 relative: the same printed digits), and the long form must hold every case of
+    benches/channel.cases at every corner of `live`. A corner that ran fewer cases takes its figures from the
+    long form's readings (`from` says so); its run folder and corner proof stay this run's. Returns the number
+    of readings verified."""
+    import numpy as np
+    import pandas as pd
+    from vamatch.benches import channel as bench_chan
+    full = bench_chan.cases(params)
+    try:
+        t = pd.read_csv(reference)
+        ref = {}
+        for c, k, n, v in zip(t.corner, t.case, t.reading, t.value):
+            ref.setdefault(c, {}).setdefault(k, {})[n] = float(v)
+    except (OSError, ValueError, AttributeError) as e:
+        raise VamatchError(f"the channel's bench long form {reference} not read ({e}): run "
+                           f"`vamatch bench channel --kit {kit['name']} --mc {MC_CHANNEL} --report`")
+    n = 0
+    for c, f in live.items():
+        r = ref.get(c, {})
+        miss = [x["key"] for x in full if x["key"] not in r]
+        bad = [f"{k} {name}" for k, got in f["readings"].items() for name, v in got.items()
+               if k not in r or name not in r[k] or not np.isclose(v, r[k][name], rtol=1e-9, atol=0)]
+        bad += [f"{k} {name}" for k, got in f["readings"].items() for name in r.get(k, {}) if name not in got]
+        if miss or bad:
+            raise VamatchError(f"the channel's bench long form {reference} does not hold this channel at {c} "
+                               f"({'no case ' + miss[0] if miss else 'reading ' + bad[0] + ' differs'}): run "
+                               f"`vamatch bench channel --kit {kit['name']} --mc {MC_CHANNEL} --report`")
+        n += sum(len(x) for x in f["readings"].values())
+        if set(f["readings"]) != {x["key"] for x in full}:
+            got = bench_chan.from_readings(r, full, params)
+            ran = sorted(f["readings"])
+            got |= {"readings": {x["key"]: r[x["key"]] for x in full}, "run_dir": f["run_dir"],
+                    "corner_probe": f["corner_probe"], "live_cases": ran,
+                    "from": f"{Path(reference).name}: {len(full)} cases, {len(ran)} reproduced here"}
+            live[c] = got
+    return n
+
+
 MC_CHANNEL = 200       # draws of the channel's agreement figure (issue 12); the first 40 are the brief's short form
 MC_SHORT = 40
+# CI's live part of the short form: the first 10 of its 40 runs, which must reproduce the committed long form's
+# (tests/cases/channel_mc_<kit>.csv) run for run; the short form's figures are then its first 40
+# (mc_offset_reference). Each run is one transient of the whole channel: 30 more took a fifth of CI's time.
+MC_LIVE = 10
 
 
 def mc_band(n, target=25.0):
@@ -364,23 +446,59 @@ def mc_channel(kit, runs=None, n=MC_CHANNEL, short=MC_SHORT, seed=None, params=N
     gain_predictions(out, params, gain_runs)
     g = res.get("gain_error") if gain_runs >= min(short, n) else None
     if record:
-        o = res["offset_short"]
-        spec.record(kit["name"], "offset_3sigma_sch", o["mean_3sigma_v"] * 1e3,
-                    {"mean_mV": o["mean_v"] * 1e3, "sigma_mV": o["sigma_v"] * 1e3, "runs": o["n"],
-                     "seed": res["seed"], "predicted_sigma_mV": pred["sigma_v"] * 1e3}, runs)
+        record_offset_rows(kit, out, runs)
         if n >= MC_CHANNEL:        # the agreement row is the 200-run figure
             spec.record(kit["name"], "mc_offset_agreement", err,
                         {"runs": res["offset"]["n"], "measured_sigma_uV": s_all * 1e6,
                          "predicted_sigma_uV": pred["sigma_v"] * 1e6, "share": pred["share"], "seed": res["seed"]}, runs)
-        spec.record(kit["name"], "mc_offset_agreement_short", err_short,
-                    {"runs": res["offset_short"]["n"], "measured_sigma_uV": s_short * 1e6,
-                     "predicted_sigma_uV": pred["sigma_v"] * 1e6,
-                     "band_pct": [round((lo - 1) * 100, 1), round((hi - 1) * 100, 1)],
-                     "in_band": bool(lo <= s_short / pred["sigma_v"] <= hi)}, runs)
         if g:
             record_gain_rows(kit, out, params, runs)
     (run_dir / "mc.json").write_text(json.dumps({k: v for k, v in out.items() if k != "run"}, indent=1, default=str))
     return out
+
+
+def record_offset_rows(kit, out, runs=None):
+    """offset_3sigma_sch and mc_offset_agreement_short from out["mc"]["offset_short"] (mc_channel's result: the
+    short form's runs, live or a committed long form's, mc_offset_reference)."""
+    res, pred = out["mc"], out["predicted"]
+    o, (lo, hi) = res["offset_short"], out["band_short"]
+    src = {"offset_from": res["offset_from"]} if res.get("offset_from") else {}
+    spec.record(kit["name"], "offset_3sigma_sch", o["mean_3sigma_v"] * 1e3,
+                {"mean_mV": o["mean_v"] * 1e3, "sigma_mV": o["sigma_v"] * 1e3, "runs": o["n"],
+                 "seed": res["seed"], "predicted_sigma_mV": pred["sigma_v"] * 1e3, **src}, runs)
+    spec.record(kit["name"], "mc_offset_agreement_short", out["agreement_short_pct"],
+                {"runs": o["n"], "measured_sigma_uV": o["sigma_v"] * 1e6,
+                 "predicted_sigma_uV": pred["sigma_v"] * 1e6,
+                 "band_pct": [round((lo - 1) * 100, 1), round((hi - 1) * 100, 1)],
+                 "in_band": bool(lo <= o["sigma_v"] / pred["sigma_v"] <= hi), **src}, runs)
+
+
+def mc_offset_reference(kit, reference, live, params, runs=None, record=True):
+    """The short form's offset figures from a committed Monte Carlo (`reference`: its CSV, `vamatch bench channel
+    --mc 200`), held to this run: `live` (mc_channel with fewer runs, MC_LIVE, the same seed) must reproduce
+    the offsets of its runs to 1 nV, so the reference is this channel's. Sets live["mc"]["offset_short"] (and the
+    agreement and band beside it) to the reference's first MC_SHORT runs and records offset_3sigma_sch and
+    mc_offset_agreement_short from them. Returns the number of runs verified."""
+    import numpy as np
+    import pandas as pd
+    from vamatch.benches import channel as bench_chan
+    ref, got = pd.read_csv(reference), pd.read_csv(live["mc"]["csv"])
+    n = len(got)
+    if n < 2 or len(ref) < MC_SHORT or list(ref.run[:n]) != list(got.run) or list(ref.seed[:n]) != list(got.seed) \
+            or ref.offset_v[:MC_SHORT].isna().any() \
+            or not np.allclose(ref.offset_v[:n], got.offset_v, rtol=0, atol=1e-9):
+        raise VamatchError(f"the Monte Carlo in {reference} does not hold {MC_SHORT} runs whose first {n} this run "
+                           f"reproduces: it is not this channel's; run `vamatch bench channel --kit {kit['name']} "
+                           f"--mc {MC_CHANNEL}`")
+    st = bench_chan.stats(ref.iloc[:MC_SHORT], 0, params, short=MC_SHORT)
+    res, pred = live["mc"], live["predicted"]["sigma_v"]
+    res["offset_short"] = st["offset_short"]
+    res["offset_from"] = f"{Path(reference).name}: the first {MC_SHORT} runs, {n} reproduced here"
+    live["agreement_short_pct"] = (st["offset_short"]["sigma_v"] / pred - 1) * 100
+    live["band_short"] = list(mc_band(MC_SHORT))
+    if record:
+        record_offset_rows(kit, live, runs)
+    return n
 
 
 def gain_predictions(out, params, gain_runs):

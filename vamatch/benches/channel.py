@@ -239,6 +239,22 @@ def corner_figures(res, case_list, chan):
     return f
 
 
+def readings(res, case_list):
+    """{case key: {name: value}} of a corner's reading table (`name_j`: case j's reading)."""
+    out = {c["key"]: {} for c in case_list}
+    for k, v in res.items():
+        name, _, j = k.rpartition("_")
+        if j.isdigit() and int(j) < len(case_list):
+            out[case_list[int(j)]["key"]][name] = float(v)
+    return out
+
+
+def from_readings(read, case_list, chan):
+    """A corner's figures (corner_figures) from {case key: {name: value}}, in the order of `case_list`."""
+    res = {f"{name}_{j}": v for j, c in enumerate(case_list) for name, v in read[c["key"]].items()}
+    return corner_figures(res, case_list, chan)
+
+
 def _check(out, d, what):
     bad = tdi_stage.control_errors(out)
     if bad:
@@ -253,15 +269,18 @@ def netlist_file(d, text):
     return p.resolve()
 
 
-def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=None, name="chan"):
+def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=None, name="chan", cases_at=None):
     """The corner benches: one run folder and one ngspice a corner, corners in parallel (never more
-    workers than cores). Returns {corner: figures}."""
+    workers than cores). `cases_at`: {corner: case list} where a corner runs other cases than `case_list`
+    (CI's short form, flow.bench_channel). Returns {corner: figures}, each with its cases' readings
+    (`readings`: {case key: {name: value}})."""
     for c in corners:
         kits.corner(kit, c)
     cl = case_list or cases(chan)
+    at = {c: (cases_at or {}).get(c) or cl for c in corners}
 
-    # two decks a corner: the open-input cases (no start-up hold) and the lit ones (held), in parallel
-    groups = [g for g in ([c for c in cl if c["rsh"] == OPEN], [c for c in cl if c["rsh"] != OPEN]) if g]
+    def groups(cl):     # two decks a corner: the open-input cases (no start-up hold) and the lit ones (held)
+        return [g for g in ([c for c in cl if c["rsh"] == OPEN], [c for c in cl if c["rsh"] != OPEN]) if g]
 
     def one(job):
         c, g = job
@@ -277,7 +296,7 @@ def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=
             raise VamatchError(f"channel bench at {c} gave no readings; run folder kept: {d}")
         return c, g, res, ngspice.probed(said)
 
-    jobs = [(c, g) for c in corners for g in groups]
+    jobs = [(c, g) for c in corners for g in groups(at[c])]
     with ThreadPoolExecutor(workers(len(jobs))) as ex:
         done = list(ex.map(one, jobs))
     out = {}
@@ -292,6 +311,7 @@ def run(kit, chan, netlist_text, corners, run_root, kind="schematic", case_list=
                 cc.append(case)
                 res |= {k.rsplit("_", 1)[0] + f"_{j}": v for k, v in r.items() if k.rsplit("_", 1)[-1] == str(i)}
         f = corner_figures(res, cc, chan)
+        f["readings"] = readings(res, cc)
         f["run_dir"] = str(Path(run_root) / f"{name}_{kind}_{c}")
         f["corner_probe"] = probe
         out[c] = f

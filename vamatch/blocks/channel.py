@@ -79,9 +79,9 @@ def views(kit, params):
     return out
 
 
-def bench(kit, params, netlist_path, corners, run_dir, kind="schematic"):
+def bench(kit, params, netlist_path, corners, run_dir, kind="schematic", cases_at=None):
     text = netlist_path.read_text() if hasattr(netlist_path, "read_text") else str(netlist_path)
-    return bench_mod.run(kit, params, text, corners, run_dir, kind)
+    return bench_mod.run(kit, params, text, corners, run_dir, kind, cases_at=cases_at)
 
 
 def bench_values(figs, suffix="", params=None):

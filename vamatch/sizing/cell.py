@@ -60,6 +60,7 @@ Hand analysis behind the rules (thesis 3.2, 3.3.1.1; the benches check every fig
   sized again.
 """
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -219,7 +220,11 @@ def det_bias_ops(kit, netlist, corner, grid, currents):
     import tempfile
     from vamatch import spec
     from vamatch.benches import ngspice
-    key = (kit["name"], netlist, corner, grid, currents)
+    # the key leaves out the kit's MIM lines: a capacitor is open at the operating point (both kits' MIM models
+    # are a C, IHP's behind a series R), so a cell differing only in its capacitors (a --cint pair's C2, the
+    # range's C_int) has the same points; those sizings share one trim a process
+    cap = re.compile(rf"^\S+ .*\b{re.escape(kit['cap']['model'])}\b.*$", re.M)
+    key = (kit["name"], cap.sub("", netlist), corner, grid, currents)
     if key in _OPS:
         return _OPS[key]
     loop = "\n".join(f"alter vbn dc = {a}\nalter vbp dc = {b}\nalter idet dc = {i:g}\nop\n"

@@ -8,7 +8,7 @@ the kits under `$PDK_ROOT`): the first installs the tool and runs the main job o
 default — the current-mirroring-integration (CMI) unit cell on SKY130, sized, benched at the
 table's corners (tt/ff/ss), laid out, signed off (DRC, LVS, extraction) and re-simulated — then
 prints the specification table and the unmet list. The second runs the tests (`.ci/run` calls
-it): `python3 -m pytest -q -rs tests` in two halves side by side, `-k "ihp or test_resize"` and the rest,
+it): `python3 -m pytest -q -rs tests` in two halves side by side, `-k ihp` and the rest,
 each with its own run folder (`.ci/tests`; the plain command runs the same tests in one process); they take the cell through the same chain on SKY130 and on IHP SG13G2. A test that needs a kit
 absent from `$PDK_ROOT` (or a tool absent from PATH) fails with one line naming it ("missing kit:
 ..."); no test is skipped: a run that reports a skip or an xfail ends non-zero (tests/conftest.py), and
@@ -80,7 +80,7 @@ tests/fixtures/c-range-ends (run by .ci/run) holds 0.1p,1u and 0.1p,0.2p.
 | folder | what |
 |---|---|
 | `vamatch/kits/` | one YAML file a kit: models, corners, devices, mismatch, the layout recipe (layers, rule values, rings, wells, cap plates and via stacks), sign-off decks, xschem symbols |
-| `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
+| `vamatch/models/` | gm/ID tables (one ngspice process a kit and corner, tt/ff/ss/sf/fs; cached in `~/.cache/vamatch` (`$VAMATCH_CACHE`; SKY130's lean model copies live there too, `benches/ngspice.py` lean) under a key that hashes the content of every model file the deck loads); the Pelgrom fit (`pelgrom.py`) |
 | `vamatch/blocks/` | one module a block (`cell`, `tdi`, `channel`): its templates, sizing, benches, spec rows and report, for the ONE chain of `vamatch/flow.py` (size -> views -> benches -> layout -> checks -> DRC -> LVS -> extraction -> re-bench -> report) |
 | `vamatch/sizing/` | the unit-cell sizing rules (gm/ID, bandwidth, Pelgrom: AVT from the committed fits) and the kits' MIM model; `matching.py`, the cell's mismatch predicted by hand analysis; `tdi.py` the stage; `channel.py` the channel around them, `channel_offset.py` its offset sigma from the fitted AVT and the switches' measured sensitivities, and C_OS sized to the offset target (`fit`); `cell_noise.py`, `channel_noise.py` the noise predicted by hand |
 | `vamatch/templates/` | jinja2 SPICE and xschem: the cell, the gm/ID sweep, the benches |
@@ -92,7 +92,7 @@ tests/fixtures/c-range-ends (run by .ci/run) holds 0.1p,1u and 0.1p,0.2p.
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
 | `reports/<kit>/` | short committed reports of measured figures, each naming in its header the whole command that wrote it (`unit_cell.md`: `vamatch layout cell --kit K`; `tdi_amp.md`: `vamatch layout tdi --kit K`; `channel.md`: `vamatch bench channel --kit K --mc 200 --report`; `noise.md`: `vamatch bench channel --kit K --noise --report`, whose transient column is the committed 21-frame long form tests/cases/trnoise_<kit>.csv, made by `vamatch bench channel --kit K --noise --frames 21 --report` (its zero-input case took 92 minutes on one shared core of this machine) and reproduced bit for bit in its first frame by every run). The tests render each again from the figures CI measures by the same steps and fail on any line that differs (tests/committed.py); `.ci/run` fails when the run leaves the work tree changed (`.ci/clean-tree`) |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
-| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 40 offsets CI's 40 runs must reproduce run for run, and the gain columns of its first 2 the 2 gain runs CI runs), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
+| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 10 offsets CI's 10 live runs must reproduce run for run, and the gain columns of its first 2 the 2 gain runs CI runs), the channel's corner benches, every case at every corner (`channel_bench_<kit>.csv`, whose readings CI's short form must reproduce: every case at tt, four at ff and ss), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 | `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh), `c-units/` (check.sh) and `c-worst-of/` (check.py), each run by `.ci/run`, which fails when one fails |
 
 ## CI's time: 60 minutes on two cores
@@ -105,29 +105,34 @@ earlier main took 7670 s (2 h 8 min) on a loaded machine; what it spent and what
   bench) ran up to three times a session: pytest sets a session fixture of the parametrized `kit` up again
   each time its order moves between the kits. tests/conftest.py `once` keeps each kit's result for the
   session.
-- The channel's Monte Carlo ran the gain cases (four transients a run) on all 40 draws: four fifths of its
-  time, for three stretch rows. The 40 draws' offsets (the binding row's short form) still run live; the gain
-  cases run on the first 2 draws, which must reproduce the committed long form
-  (tests/cases/channel_mc_<kit>.csv, `vamatch bench channel --kit K --mc 200 --report`, 40 gain runs) column
-  for column, to 1 nV and 1e-6 (`flow.mc_gain_reference`; a copy with one value moved, with fewer than 40
-  gain runs or with none is refused: `pytest tests/test_channel.py -k gain_reference`), and the stretch rows
-  tdi_gain_error_mc, nonlinearity_mc and starved_cells are taken from its 40, as mc_offset_agreement is from
-  its 200. `vamatch bench channel --mc N` runs every gain run live, as before.
+- Every SKY130 deck spent 9 s loading the kit's library, nearly all of it in the legacy discrete models no
+  device here uses; it loads a lean copy of its corner's sections in 0.15 s (section "Corners", below).
+- The channel's Monte Carlo ran all 40 draws of the short form live, the gain cases (four transients a run)
+  on each. CI now runs the first 10 draws' offsets and the first 2 draws' gain cases, which must reproduce
+  the committed long form (tests/cases/channel_mc_<kit>.csv, `vamatch bench channel --kit K --mc 200
+  --report`, 200 runs, 40 with the gain cases) run for run: the offsets to 1 nV (`flow.mc_offset_reference`),
+  every gain column to 1 nV and 1e-6 (`flow.mc_gain_reference`); a copy with one value moved, with fewer runs
+  or with a run missing is refused (`pytest tests/test_channel.py -k reference`). The short form's figures
+  (offset_3sigma_sch and mc_offset_agreement_short over 40 runs, the stretch rows tdi_gain_error_mc,
+  nonlinearity_mc and starved_cells over its 40 gain runs) are the long form's first 40, as
+  mc_offset_agreement is its 200. `vamatch bench channel --mc N` runs every run live, as before.
+- The channel's corner benches ran every case (14 transients of the whole channel) at tt, ff and ss. CI runs
+  every case at tt and four at ff and ss (`flow.bench_live`: the offset, the zero reference, cell 1 alone and
+  all four at the largest gain input); every reading of those must equal the committed long form's
+  (tests/cases/channel_bench_<kit>.csv, written by the same command), whose readings give ff's and ss's other
+  cases (`flow.bench_reference`; a copy with one reading moved by 1e-6, a case or a corner missing, is refused:
+  `pytest tests/test_channel.py -k bench_reference`). `vamatch bench channel` runs every case at every corner.
+- The cascode trim's operating points (one ngspice process a corner, 245 points) are kept a process under a
+  key without the cell's MIM lines (a capacitor is open there): sizings whose cells differ in their
+  capacitors alone (the --cint pairs) share them (`pytest tests/test_resize.py -k trim_points`).
 - One pytest process left one core idle about a quarter of the time (Magic, Netgen, the serial small decks;
   measured by sampling /proc/stat every 10 s during a run). README's test command, `.ci/tests`, runs the tests
-  in two halves side by side, `-k "ihp or test_resize"` (the resized designs' tests, SKY130's, even the halves'
-  times) and the rest, each with its own run folder; their measured
-  figures are merged for `vamatch spec`, and either half failing fails the command
+  in two halves side by side, `-k ihp` and the rest, each with its own run folder; their
+  measured figures are merged for `vamatch spec`, and either half failing fails the command
   (`pytest tests/test_cli.py -k both_halves`).
 - `size channel` refused a bad `--cint` only after sizing the cell (30 s a call).
 
-Measured on this machine, a clean clone, `CI=true taskset -c 0,1 bash .ci/run`, empty HOME: 2128 s (35 min),
-844 passed, the halves' pytest 1936 s and 2095 s (`runs/pytest.out.a`, `.b`); before the last trims (the
-fault at one current, the --netlist tests on the session's flows, the halves evened) 2321 s with other runs
-on the machine's other cores; in one process with 5 live gain runs, 3094 s. Not shown: that it holds on a
-slower or busier machine. The filed run's machine ran tests/test_channel.py alone 1.65 x slower than this
-one ran it (3724 s against 2262 s); at that ratio 2128 s is 3511 s, inside 3600 s by little. Past 3600 s
-`.ci/in-time` fails the run.
+MEASURED_CI_TIMES
 
 ## Corners: every deck proves the corner it claims
 
@@ -149,8 +154,22 @@ isolated devices added to the SKY130 tt cell bench deck moved its zero-input off
 (ngspice's Newton path follows the matrix; measured once by a script not kept), which would move every
 committed figure, and the committed transient-noise long form could not be re-run to match. A `.param` line
 of the bench deck is not carried over (no bench sets a model parameter that way). The reading of one probe
-text is cached for the process, so SKY130 pays its model load (about 10 s a corner) once a corner, not once a
-deck; the probe's processes are not counted by `ngspice.counting`.
+text is cached for the process, so a kit pays its model load once a corner, not once a deck; the probe's
+processes are not counted by `ngspice.counting`.
+
+What SKY130's decks load: the kit's models line names `sky130.lib.spice <corner>`; every deck (bench, probe,
+gm/ID sweep, the trim's operating points) loads instead a copy of that corner's section and its mismatch twin's
+(tt and tt_mm) without the includes of the library's "Legacy discrete models (RF, vpp caps, SONOS, and SRAM)",
+the lines under `corners/` and `rescap/` (the kit file's `models_skip`; `benches/ngspice.py` `lean` writes the
+copy once into the cache, `$VAMATCH_CACHE` or `~/.cache/vamatch`, its other includes made absolute into the
+kit). None of the project's devices is among what it drops: the two g5v0d10v5 FETs and the MIM cap are in
+`continuous/`. ngspice reads the includes of every section of a library, used or not; a deck's model load was
+9.2 s with the library, 2.4 s with every section lean, 0.15 s with one (one core, measured once by hand with a
+one-device deck). `pytest tests/test_corners.py -k lean` holds the copy to the library: each of the five
+corners and the tt and ss mismatch twins (three draws, setseed 42) read every current of both FETs at two
+geometries and the MIM cap's charge to 12 digits, equal; a copy that drops nothing or lacks the section is
+refused, and one that drops the FET models leaves the probe nothing to read. The whole-file wrong-corner fault
+(tests/faults/corner.py) swaps the lean copy's file with its section.
 
 Tests: tests/test_corners.py (the kit files against the kits' models; the verdict on planted readings each
 side of its limits; the cell's, the amplifier's and stage's, and the lag's benches, schematic and extracted:
@@ -318,8 +337,10 @@ cell_det_bias_3sigma). Before the noise sizing, when settling capped the mirror 
 it was 12 and 5 mV, with 81 and 47 of 200 draws starving (that cell's figures, not re-measured).
 
 Benchmarks (`python3 benchmarks/speed.py --kit K`, ratios of timings, so a run moves them by some 10 %): cached
-gm/ID read / fresh sweep 0.001 (SKY130) and 0.010 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw
-processes 0.025 (SKY130, whose model load dominates) and 0.092 (IHP).
+gm/ID read / fresh sweep 0.009 (SKY130) and 0.010 (IHP); the in-process Monte Carlo loop of 40 draws / 40 one-draw
+processes 0.051 (SKY130) and 0.092 (IHP). SKY130's before its decks loaded the lean model copy (Corners, above):
+0.001 and 0.022, its model load then dominating (the fresh sweep 10.2 s, now 1.6 s; 40 processes 99 s, now 12 s);
+IHP's not re-run.
 
 ## The TDI summing stage (issue 7)
 
@@ -451,7 +472,13 @@ local-mismatch sections: every device and MIM) checks that the sum is linear and
 Benches (`vamatch/benches/channel.py`, one ngspice a corner and deck, one thread): the offset with every
 input open (0 A sources, as the replica's; no shunt), and with the detectors' 1 MOhm shunts: zero input
 (the reference of every dV), cell 1 alone at 1.2/12.3/55 nA, all four at 1.2/12.3/25/55 nA at 460 fF
-and at 920 fF (the committed views' range; a resized view's own inputs, section "Resizing"). The Monte Carlo runs at tt with `setseed SEED + run` before each case's reset (ngspice's
+and at 920 fF (the committed views' range; a resized view's own inputs, section "Resizing"). CI runs every
+case at tt and four at ff and ss (the offset, the zero reference, cell 1 alone and all four at 55 nA:
+`flow.bench_live`); the other cases at ff and ss are the committed long form's
+(tests/cases/channel_bench_<kit>.csv, written by `vamatch bench channel --kit K --mc 200 --report`), whose
+every reading the cases run must equal (`flow.bench_reference`; a copy with one reading moved by 1e-6, a case
+or a corner missing, is refused: `pytest tests/test_channel.py -k bench_reference`); `vamatch bench channel`
+runs every case at every corner. The Monte Carlo runs at tt with `setseed SEED + run` before each case's reset (ngspice's
 reset re-draws from the seed: the cases of one run share one draw): the offset of every run; on the
 first 40 the gain cases too, where each cell's own step on C_TDI gives four-against-one in one transient.
 Start-up: each cell's loop nodes are guided to their operating point while ngspice solves it, from
@@ -797,8 +824,11 @@ test or a committed file holds one today it is named, the others are not re-run.
 - ngspice 45 looks up a relative `.lib`/`.include` first in the current folder, then in every
   `sourcepath` entry, then beside the including file; IHP's .spiceinit puts its models folder on
   `sourcepath`, so a patched copy of cornerMOShv.lib still loads the kit's own includes. ngspice
-  opens the includes of every section of a `.lib` file, used or not. The gm/ID cache key hashes
-  the files the deck reaches (119 on SKY130, 10 with the OSDI binaries on IHP: `gmid.model_files` at tt/ff/ss).
+  opens the includes of every section of a `.lib` file, used or not (and parses them: SKY130's
+  sky130.lib.spice, 19 sections, loads in 9.2 s; its tt section alone, without the legacy discrete
+  models, in 0.15 s). The gm/ID cache key hashes
+  the files the deck reaches (14 on SKY130, its three lean copies among them, 119 with the kit's library;
+  10 with the OSDI binaries on IHP: `gmid.model_files` at tt/ff/ss).
 - The same corner name means opposite skews: SKY130 `sf` is fast-N / slow-P and lies beyond
   ff/ss; IHP `sf` is slow-N / fast-P and lies inside them (tests/test_gmid.py measures both).
 
