@@ -42,10 +42,9 @@ def chan(kit):
 
 @pytest.fixture(scope="module")
 def bench(kit, chan):
-    """CI's short form of the corner benches (flow.bench_channel): every case at tt, flow.bench_live's at the other
-    corners, each reading equal to the committed long form's (tests/cases/channel_bench_<kit>.csv, `vamatch bench
-    channel --mc 200 --report`: every case at every corner), whose readings give those corners' other cases; the
-    rows recorded."""
+    """CI's short form of the corner benches (flow.bench_channel): flow.bench_live's cases at every corner, each
+    reading equal to the committed long form's (tests/cases/channel_bench_<kit>.csv, `vamatch bench channel --mc 200
+    --report`: every case at every corner), whose readings give the other cases; the rows recorded."""
     figs, run = flow.bench_channel(kit, chan, CASES / f"channel_bench_{kit['name']}.csv")
     flow.record_bench(kit, figs, "", None, "channel", chan)
     return figs, run
@@ -146,9 +145,9 @@ def test_rows_and_recompute(kit, chan, bench):
     for c, f in figs.items():
         w, sub = read(run, c)
         tr = sub["tread"]
-        # tt ran every case; the others flow.bench_live's, the rest of their readings are the long form's
-        assert set(w) == (full if c == "tt" else set(flow.bench_live(chan))), (c, sorted(w))
-        assert set(f["v_out_v"]) == full and ("from" in f) == (c != "tt")
+        # each corner ran flow.bench_live's cases, the rest of its readings are the long form's
+        assert set(w) == set(flow.bench_live(chan)), (c, sorted(w))
+        assert set(f["v_out_v"]) == full and "reproduced" in f["from"]
         v = {k: float(np.interp(tr, x["time"], x["v(out)"])) for k, x in w.items()}
         for k in v:                        # the meas reading, another read of the same waveform
             assert v[k] == pytest.approx(f["v_out_v"][k], abs=20e-6), (c, k)
@@ -191,15 +190,15 @@ def test_rows_and_recompute(kit, chan, bench):
 
 def test_bench_reference_refuses_another_channel(kit, chan, bench, tmp_path):
     """The long form's readings are taken only where this run reproduces them: one reading of a case run here
-    moved by 1e-6 (ff's four at the largest gain input, ss's zero reference, tt's 920 fF zero), a case missing at
-    one corner, or a corner missing, each refused; the committed one passes and gives ff's and ss's figures from
+    moved by 1e-6 (ff's four at the largest gain input, ss's zero reference, tt's offset), a case missing at
+    one corner, or a corner missing, each refused; the committed one passes and gives every corner's figures from
     its readings (benches/channel.from_readings: the same figures the full run computes)."""
     import copy
     src = CASES / f"channel_bench_{kit['name']}.csv"
     ref = pd.read_csv(src)
     top = flow.bench_live(chan)[-1]
     bad = {}
-    for c, k in (("ff", top), ("ss", "zero"), ("tt", "zero_920")):
+    for c, k in (("ff", top), ("ss", "zero"), ("tt", "zero_open")):
         b = ref.copy()
         j = b.index[(b.corner == c) & (b.case == k) & (b.reading == "v")][0]
         b.loc[j, "value"] *= 1 + 1e-6
@@ -210,13 +209,12 @@ def test_bench_reference_refuses_another_channel(kit, chan, bench, tmp_path):
         p = tmp_path / f"{name}.csv"
         df.to_csv(p, index=False, float_format="%.10g")
         live = copy.deepcopy(bench[0])
-        for c, f in live.items():               # as the run left them: fewer cases at ff and ss
-            if c != "tt":
-                f["readings"] = {k: f["readings"][k] for k in f["live_cases"]}
+        for c, f in live.items():               # as the run left them: flow.bench_live's cases
+            f["readings"] = {k: f["readings"][k] for k in f["live_cases"]}
         with pytest.raises(VamatchError, match="does not hold this channel"):
             flow.bench_reference(kit, p, live, chan)
     figs = bench[0]
-    for c in ("ff", "ss"):
+    for c in figs:
         assert sorted(figs[c]["live_cases"]) == sorted(flow.bench_live(chan)) and "reproduced" in figs[c]["from"]
         again = bc.from_readings(figs[c]["readings"], bc.cases(chan), chan)
         for k in ("gain_error", "nonlinearity_v", "gain_ratio_920", "supply_total_a", "offset_v"):

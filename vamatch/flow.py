@@ -324,24 +324,24 @@ def write_report(kit, params, summary, corners, cmd, block="cell", folder=None):
 
 
 def bench_live(params):
-    """The channel's cases CI runs live at the corners other than tt (its short form of the corner benches): the
-    offset (inputs open), the zero reference and cell 1 alone and all four at the largest gain input. tt runs
-    every case; the other corners' remaining cases are the committed long form's (bench_reference)."""
+    """The channel's cases CI runs live at every corner (its short form of the corner benches): the offset
+    (inputs open), the zero reference and cell 1 alone and all four at the largest gain input; the remaining
+    cases are the committed long form's (bench_reference)."""
     from vamatch.benches import channel as bench_chan
     top = bench_chan.label(max(spec.view_inputs(params)[1]))
     return ["zero_open", "zero", f"one_{top}", f"four_{top}"]
 
 
 def bench_channel(kit, params, reference, runs=None, corners_=None):
-    """CI's short form of the channel's corner benches: every case at tt, bench_live's at the other corners, the
-    rest of those corners' cases from the committed long form `reference` (tests/cases/channel_bench_<kit>.csv,
-    `vamatch bench channel --kit K --mc 200 --report`), which every live reading must reproduce
-    (bench_reference). Returns (figures, run folder) as bench_block."""
+    """CI's short form of the channel's corner benches: bench_live's cases at every corner, the rest of the cases
+    from the committed long form `reference` (tests/cases/channel_bench_<kit>.csv, `vamatch bench channel --kit K
+    --mc 200 --report`), which every live reading must reproduce (bench_reference). Returns (figures, run
+    folder) as bench_block."""
     from vamatch.benches import channel as bench_chan
     cs = corners_ or corners(kit)
     live = bench_chan.cases(params, keys=bench_live(params))
     figs, run = bench_block(kit, cs, "channel", runs, params=params,
-                            cases_at={c: live for c in cs if c != "tt"})
+                            cases_at={c: live for c in cs})
     bench_reference(kit, reference, figs, params)
     (run / "figures.json").write_text(json.dumps(figs, indent=1, default=float))
     return figs, run

@@ -8,7 +8,7 @@ the kits under `$PDK_ROOT`): the first installs the tool and runs the main job o
 default — the current-mirroring-integration (CMI) unit cell on SKY130, sized, benched at the
 table's corners (tt/ff/ss), laid out, signed off (DRC, LVS, extraction) and re-simulated — then
 prints the specification table and the unmet list. The second runs the tests (`.ci/run` calls
-it): `python3 -m pytest -q -rs tests` in two halves side by side, `-k ihp` and the rest,
+it): `python3 -m pytest -q -rs tests` in two halves side by side, `-k "ihp and not (test_range_ends or test_resize)"` and the rest,
 each with its own run folder (`.ci/tests`; the plain command runs the same tests in one process); they take the cell through the same chain on SKY130 and on IHP SG13G2. A test that needs a kit
 absent from `$PDK_ROOT` (or a tool absent from PATH) fails with one line naming it ("missing kit:
 ..."); no test is skipped: a run that reports a skip or an xfail ends non-zero (tests/conftest.py), and
@@ -92,7 +92,7 @@ tests/fixtures/c-range-ends (run by .ci/run) holds 0.1p,1u and 0.1p,0.2p.
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
 | `reports/<kit>/` | short committed reports of measured figures, each naming in its header the whole command that wrote it (`unit_cell.md`: `vamatch layout cell --kit K`; `tdi_amp.md`: `vamatch layout tdi --kit K`; `channel.md`: `vamatch bench channel --kit K --mc 200 --report`; `noise.md`: `vamatch bench channel --kit K --noise --report`, whose transient column is the committed 21-frame long form tests/cases/trnoise_<kit>.csv, made by `vamatch bench channel --kit K --noise --frames 21 --report` (its zero-input case took 92 minutes on one shared core of this machine) and reproduced bit for bit in its first frame by every run). The tests render each again from the figures CI measures by the same steps and fail on any line that differs (tests/committed.py); `.ci/run` fails when the run leaves the work tree changed (`.ci/clean-tree`) |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
-| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 10 offsets CI's 10 live runs must reproduce run for run, and the gain columns of its first 2 the 2 gain runs CI runs), the channel's corner benches, every case at every corner (`channel_bench_<kit>.csv`, whose readings CI's short form must reproduce: every case at tt, four at ff and ss), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
+| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 10 offsets CI's 10 live runs must reproduce run for run, and the gain columns of its first 2 the 2 gain runs CI runs), the channel's corner benches, every case at every corner (`channel_bench_<kit>.csv`, whose readings CI's short form must reproduce: four cases at each corner), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 | `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh), `c-units/` (check.sh) and `c-worst-of/` (check.py), each run by `.ci/run`, which fails when one fails |
 
 ## CI's time: 60 minutes on two cores
@@ -117,22 +117,39 @@ earlier main took 7670 s (2 h 8 min) on a loaded machine; what it spent and what
   nonlinearity_mc and starved_cells over its 40 gain runs) are the long form's first 40, as
   mc_offset_agreement is its 200. `vamatch bench channel --mc N` runs every run live, as before.
 - The channel's corner benches ran every case (14 transients of the whole channel) at tt, ff and ss. CI runs
-  every case at tt and four at ff and ss (`flow.bench_live`: the offset, the zero reference, cell 1 alone and
-  all four at the largest gain input); every reading of those must equal the committed long form's
-  (tests/cases/channel_bench_<kit>.csv, written by the same command), whose readings give ff's and ss's other
-  cases (`flow.bench_reference`; a copy with one reading moved by 1e-6, a case or a corner missing, is refused:
+  four at each corner (`flow.bench_live`: the offset, the zero reference, cell 1 alone and all four at the
+  largest gain input); every reading of those must equal the committed long form's
+  (tests/cases/channel_bench_<kit>.csv, written by the same command), whose readings give the other cases and
+  the figures (`flow.bench_reference`; a copy with one reading moved by 1e-6, a case or a corner missing, is refused:
   `pytest tests/test_channel.py -k bench_reference`). `vamatch bench channel` runs every case at every corner.
 - The cascode trim's operating points (one ngspice process a corner, 245 points) are kept a process under a
   key without the cell's MIM lines (a capacitor is open there): sizings whose cells differ in their
   capacitors alone (the --cint pairs) share them (`pytest tests/test_resize.py -k trim_points`).
 - One pytest process left one core idle about a quarter of the time (Magic, Netgen, the serial small decks;
   measured by sampling /proc/stat every 10 s during a run). README's test command, `.ci/tests`, runs the tests
-  in two halves side by side, `-k ihp` and the rest, each with its own run folder; their
+  in two halves side by side, `-k "ihp and not (test_range_ends or test_resize)"` (IHP's tests but its range
+  ends and resized sizings, which use no session flow) and the rest, each with its own run folder; their
   measured figures are merged for `vamatch spec`, and either half failing fails the command
   (`pytest tests/test_cli.py -k both_halves`).
 - `size channel` refused a bad `--cint` only after sizing the cell (30 s a call).
 
-MEASURED_CI_TIMES
+Measured on this project's machine (2 cores a job; a busier host than the one of the earlier figures: one
+SKY130 model load took 6.4 to 8.9 s here against KITNOTES' 5 to 8 s):
+
+- `CI=true taskset -c 2,3 bash .ci/run` on a clean clone of the commit before the last two changes below, empty
+  HOME, with eight other ngspice-heavy processes on the machine's other cores for most of the run: 3990 s, 852
+  passed, `.ci/in-time` FAIL; the halves' pytest 3075 s (SKY130 and kit-free) and 3934 s (IHP).
+- The same tests, each half alone on two cores of its own (`python3 -m pytest -q -rs tests -k ihp --durations=60`
+  and `-k "not ihp"`, beside that run): 2957 s (IHP) and 1924 s. IHP's largest: the channel's noise benches
+  (625 s, the transient's live frame of each case most of it), the channel's corner benches (325 s, tt running
+  every case then) and Monte Carlo (231 s), the amplifier's flow (306 s), the cell's (140 s), the half-width
+  input fault through layout and sign-off (145 s), the range ends (246 s).
+- Then: the channel's corner benches run four cases at tt as at ff and ss, and IHP's range ends and resized
+  sizings (381 s, no session flow) moved to the other half. A clean-clone run of this commit had not ended
+  when this was written: its time is not stated here.
+
+Where the limit cannot be shown: a run over 3600 s fails CI, whatever the machine; on a host as busy as the one
+of the 3990-s run this commit may still run past it.
 
 ## Corners: every deck proves the corner it claims
 
@@ -472,9 +489,9 @@ local-mismatch sections: every device and MIM) checks that the sum is linear and
 Benches (`vamatch/benches/channel.py`, one ngspice a corner and deck, one thread): the offset with every
 input open (0 A sources, as the replica's; no shunt), and with the detectors' 1 MOhm shunts: zero input
 (the reference of every dV), cell 1 alone at 1.2/12.3/55 nA, all four at 1.2/12.3/25/55 nA at 460 fF
-and at 920 fF (the committed views' range; a resized view's own inputs, section "Resizing"). CI runs every
-case at tt and four at ff and ss (the offset, the zero reference, cell 1 alone and all four at 55 nA:
-`flow.bench_live`); the other cases at ff and ss are the committed long form's
+and at 920 fF (the committed views' range; a resized view's own inputs, section "Resizing"). CI runs four
+cases at each corner (the offset, the zero reference, cell 1 alone and all four at 55 nA:
+`flow.bench_live`); the other cases are the committed long form's
 (tests/cases/channel_bench_<kit>.csv, written by `vamatch bench channel --kit K --mc 200 --report`), whose
 every reading the cases run must equal (`flow.bench_reference`; a copy with one reading moved by 1e-6, a case
 or a corner missing, is refused: `pytest tests/test_channel.py -k bench_reference`); `vamatch bench channel`
