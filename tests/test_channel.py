@@ -50,7 +50,7 @@ def bench(kit, chan):
     return figs, run
 
 
-GAIN_LIVE = 2     # gain runs run here, of the committed long form's 40 (a changed gain case shows in the first)
+GAIN_LIVE = 1     # gain runs run here, of the committed long form's 40 (a changed gain case shows in the first)
 
 
 @pytest.fixture(scope="module")

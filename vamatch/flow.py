@@ -401,10 +401,10 @@ def bench_reference(kit, reference, live, params):
 
 MC_CHANNEL = 200       # draws of the channel's agreement figure (issue 12); the first 40 are the brief's short form
 MC_SHORT = 40
-# CI's live part of the short form: the first 10 of its 40 runs, which must reproduce the committed long form's
+# CI's live part of the short form: the first 5 of its 40 runs, which must reproduce the committed long form's
 # (tests/cases/channel_mc_<kit>.csv) run for run; the short form's figures are then its first 40
-# (mc_offset_reference). Each run is one transient of the whole channel: 30 more took a fifth of CI's time.
-MC_LIVE = 10
+# (mc_offset_reference). Each run is one transient of the whole channel: 35 more took a fifth of CI's time.
+MC_LIVE = 5
 
 
 def mc_band(n, target=25.0):

@@ -92,7 +92,7 @@ tests/fixtures/c-range-ends (run by .ci/run) holds 0.1p,1u and 0.1p,0.2p.
 | `benchmarks/` | `speed.py`: ratios, never seconds in a test |
 | `reports/<kit>/` | short committed reports of measured figures, each naming in its header the whole command that wrote it (`unit_cell.md`: `vamatch layout cell --kit K`; `tdi_amp.md`: `vamatch layout tdi --kit K`; `channel.md`: `vamatch bench channel --kit K --mc 200 --report`; `noise.md`: `vamatch bench channel --kit K --noise --report`, whose transient column is the committed 21-frame long form tests/cases/trnoise_<kit>.csv, made by `vamatch bench channel --kit K --noise --frames 21 --report` (its zero-input case took 92 minutes on one shared core of this machine) and reproduced bit for bit in its first frame by every run). The tests render each again from the figures CI measures by the same steps and fail on any line that differs (tests/committed.py); `.ci/run` fails when the run leaves the work tree changed (`.ci/clean-tree`) |
 | `tests/faults/` | the planted faults, each a DELIBERATE TEST BUG that a test applies to a COPY of the view it damages (a netlist, a GDS, a Pelgrom view): nothing under `vamatch/` builds a faulty design (see "Planted faults") |
-| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 10 offsets CI's 10 live runs must reproduce run for run, and the gain columns of its first 2 the 2 gain runs CI runs), the channel's corner benches, every case at every corner (`channel_bench_<kit>.csv`, whose readings CI's short form must reproduce: four cases at each corner), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
+| `tests/cases/` | inputs the project writes itself: Pelgrom draws, the channel's 200-run Monte Carlo (`channel_mc_<kit>.csv`, whose first 5 offsets CI's 5 live runs must reproduce run for run, and the gain columns of its first the one gain run CI runs), the channel's corner benches, every case at every corner (`channel_bench_<kit>.csv`, whose readings CI's short form must reproduce: four cases at each corner), the transient noise's frames (`trnoise_<kit>.csv`, whose first frame CI reproduces) |
 | `tests/fixtures/` | inputs that others wrote, copied as filed: `c-kit-skip/` (check.sh), `c-units/` (check.sh) and `c-worst-of/` (check.py), each run by `.ci/run`, which fails when one fails |
 
 ## CI's time: 60 minutes on two cores
@@ -108,7 +108,7 @@ earlier main took 7670 s (2 h 8 min) on a loaded machine; what it spent and what
 - Every SKY130 deck spent 9 s loading the kit's library, nearly all of it in the legacy discrete models no
   device here uses; it loads a lean copy of its corner's sections in 0.15 s (section "Corners", below).
 - The channel's Monte Carlo ran all 40 draws of the short form live, the gain cases (four transients a run)
-  on each. CI now runs the first 10 draws' offsets and the first 2 draws' gain cases, which must reproduce
+  on each. CI now runs the first 5 draws' offsets and the first draw's gain cases, which must reproduce
   the committed long form (tests/cases/channel_mc_<kit>.csv, `vamatch bench channel --kit K --mc 200
   --report`, 200 runs, 40 with the gain cases) run for run: the offsets to 1 nV (`flow.mc_offset_reference`),
   every gain column to 1 nV and 1e-6 (`flow.mc_gain_reference`); a copy with one value moved, with fewer runs
@@ -136,20 +136,26 @@ earlier main took 7670 s (2 h 8 min) on a loaded machine; what it spent and what
 Measured on this project's machine (2 cores a job; a busier host than the one of the earlier figures: one
 SKY130 model load took 6.4 to 8.9 s here against KITNOTES' 5 to 8 s):
 
-- `CI=true taskset -c 2,3 bash .ci/run` on a clean clone of the commit before the last two changes below, empty
-  HOME, with eight other ngspice-heavy processes on the machine's other cores for most of the run: 3990 s, 852
-  passed, `.ci/in-time` FAIL; the halves' pytest 3075 s (SKY130 and kit-free) and 3934 s (IHP).
+- `CI=true taskset -c 2,3 bash .ci/run` on a clean clone of b7de3e6 (the lean models, 10 live Monte Carlo runs,
+  the corner benches' short form at ff and ss only), empty HOME, the machine's six other cores busy with
+  ngspice for most of the run: 3990 s, 852 passed, `.ci/in-time` FAIL; the halves' pytest 3075 s (SKY130 and
+  kit-free) and 3934 s (IHP).
 - The same tests, each half alone on two cores of its own (`python3 -m pytest -q -rs tests -k ihp --durations=60`
   and `-k "not ihp"`, beside that run): 2957 s (IHP) and 1924 s. IHP's largest: the channel's noise benches
   (625 s, the transient's live frame of each case most of it), the channel's corner benches (325 s, tt running
   every case then) and Monte Carlo (231 s), the amplifier's flow (306 s), the cell's (140 s), the half-width
   input fault through layout and sign-off (145 s), the range ends (246 s).
-- Then: the channel's corner benches run four cases at tt as at ff and ss, and IHP's range ends and resized
-  sizings (381 s, no session flow) moved to the other half. A clean-clone run of this commit had not ended
-  when this was written: its time is not stated here.
+- Then the channel's corner benches ran four cases at tt as at ff and ss, and IHP's range ends and resized
+  sizings (381 s, no session flow) moved to the other half: `CI=true taskset -c 0,1 bash .ci/run` on a clean
+  clone of that commit (50ef07d), empty HOME, the machine otherwise idle: 3247 s, 852 passed, `.ci/in-time`
+  3247 of 3600 s; the halves' pytest 3092 s and 3186 s.
+- Last, the Monte Carlo's live part went from 10 offset runs and 2 gain runs to 5 and 1 (about 300 s of
+  ngspice on the two kits, by the runs' count); of that commit only `pytest tests/test_channel.py` was run
+  (both kits, passed), not a whole clean-clone CI.
 
-Where the limit cannot be shown: a run over 3600 s fails CI, whatever the machine; on a host as busy as the one
-of the 3990-s run this commit may still run past it.
+Where the limit cannot be shown: a run over 3600 s fails CI, whatever the machine. 50ef07d held it by 353 s on
+a quiet host; the 3990-s run above, of more work on a busy host, was over it by 390 s, so on a host as busy CI
+may still run past the limit.
 
 ## Corners: every deck proves the corner it claims
 
@@ -530,7 +536,7 @@ sized, views/<kit>/tdi_params.yaml); each gets 7 % (SKY130) and 4 % (IHP) more t
 SKY130, 3.57 uA on IHP) because the bias block's PMOS copies (the amplifier's 1 um unit) sit at
 2.5 V against their diode's 0.9 V: the sizing predicts it from the tables' gds/ID (bias_copy_ratio in the
 view: 1.071 and 1.041) and the supply within 8 % (the view's 147 against the report's 158.5 uA, 148 against 152 uA). The mismatch beyond the offset (stretch rows, the committed long form's 40 gain runs, of which CI runs the
-first 2 live and must reproduce them): with the detectors' shunts each
+first live and must reproduce it): with the detectors' shunts each
 cell's detector bias, held by its pair's mismatch (sigma 1.27 mV SKY130, 0.69 mV IHP at 1.2 nA on issue 13's cell: the 40 runs' four signal cells in
 tests/cases/channel_mc_<kit>.csv; 4.3 and 1.9 mV before, not re-measured), sends
 V(det)/Rdet of the photocurrent into the shunt where the zero-light reference carries none, so the
