@@ -203,16 +203,30 @@ def test_bench_reference_refuses_another_channel(kit, chan, bench, tmp_path):
         j = b.index[(b.corner == c) & (b.case == k) & (b.reading == "v")][0]
         b.loc[j, "value"] *= 1 + 1e-6
         bad[f"moved_{c}"] = b
+    # just past the limit (1e-9 relative) fails, just inside passes
+    near = {}
+    for name, f in (("past", 1 + 2e-9), ("inside", 1 + 5e-10)):
+        b = ref.copy()
+        j = b.index[(b.corner == "ff") & (b.case == top) & (b.reading == "v")][0]
+        b.loc[j, "value"] *= f
+        near[name] = b
+    bad["just_past"] = near["past"]
     bad["no_case"] = ref[~((ref.corner == "ss") & (ref.case == "four_25n_920"))]
     bad["no_corner"] = ref[ref.corner != "ff"]
     for name, df in bad.items():
         p = tmp_path / f"{name}.csv"
-        df.to_csv(p, index=False, float_format="%.10g")
+        df.to_csv(p, index=False, float_format="%.17g")
         live = copy.deepcopy(bench[0])
         for c, f in live.items():               # as the run left them: flow.bench_live's cases
             f["readings"] = {k: f["readings"][k] for k in f["live_cases"]}
         with pytest.raises(VamatchError, match="does not hold this channel"):
             flow.bench_reference(kit, p, live, chan)
+    p = tmp_path / "inside.csv"
+    near["inside"].to_csv(p, index=False, float_format="%.17g")
+    live = copy.deepcopy(bench[0])
+    for c, f in live.items():
+        f["readings"] = {k: f["readings"][k] for k in f["live_cases"]}
+    assert flow.bench_reference(kit, p, live, chan) > 0
     figs = bench[0]
     for c in figs:
         assert sorted(figs[c]["live_cases"]) == sorted(flow.bench_live(chan)) and "reproduced" in figs[c]["from"]
@@ -385,7 +399,7 @@ def test_offset_reference_refuses_another_channel(kit, chan, mc, tmp_path):
     bad["nan"] = nan
     for name, df in bad.items():
         p = tmp_path / f"{name}.csv"
-        df.to_csv(p, index=False, float_format="%.10g")
+        df.to_csv(p, index=False, float_format="%.17g")
         with pytest.raises(VamatchError, match="does not hold"):
             flow.mc_offset_reference(kit, p, copy.deepcopy(mc), chan, record=False)
     m = copy.deepcopy(mc)
